@@ -1,0 +1,341 @@
+.subckt octant_ring injp injn inj_en rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 o1p o1n o2p o2n o3p o3n o4p o4n
++ ib vdd vss
+
+* CODE DRIVERS
+xcodep5 bankgate5 rcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low turns the bit on
+xcoden5 bankgate5 rcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 5 inverter
+xcodep4 bankgate4 rcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 inverter
+xcoden4 bankgate4 rcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4 inverter
+xcodep3 bankgate3 rcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 inverter
+xcoden3 bankgate3 rcode3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3 inverter
+xcodep2 bankgate2 rcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 inverter
+xcoden2 bankgate2 rcode2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2 inverter
+xcodep1 bankgate1 rcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 inverter
+xcoden1 bankgate1 rcode1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1 inverter
+xcodep0 bankgate0 rcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0 inverter
+xcoden0 bankgate0 rcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 inverter
+xenp inj_enb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injection enable complement
+xenn inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ enable inverter
+
+* BIAS MIRROR
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode
+xireftail ireftail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA amplifier tail
+xloadtail loadtail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA amplifier tail
+xswingtail swingtail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA amplifier tail
+
+* LOAD REFERENCE
+* The first amplifier sinks from xref the current that drops vdd/6 across it (vdd - refv), and
+* xrepsink copies that current into the replica. The second amplifier sets vbp so that the replica
+* drops the same, so each load device is 3 x xref (48 kOhm, about two units of the fixed
+* res_high_po) whatever the mobility.
+xref vdd refnode vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ sets the bank's unit
+xrefsink refnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 19 uA at tt, refv over R
+xrepsink repnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same current, same Vds
+xirefinp irefdiodep refnode ireftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xirefinn irefdioden refv ireftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xirefpd irefdiodep irefdiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
+xirefpo irefgate irefdiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into irefgate
+xirefnd irefdioden irefdioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
+xirefnm ireffold irefdioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folds to the sink
+xireffd ireffold ireffold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink diode
+xireffo irefgate ireffold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks from irefgate
+xirefcap irefgate vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF dominant pole
+xrepsw repmid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=3 m=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always-on switch like the bank
+xrep repnode vbp repmid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=3 m=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ three bank devices
+xloadinp loaddiodep repnode loadtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xloadinn loaddioden refnode loadtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xloadpd loaddiodep loaddiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ short for headroom at 1.5 V input
+xloadpo loadcasc loaddiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vbp
+xloadpc vbp vss loadcasc vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ holds the mirror at the diode's Vds
+xloadnd loaddioden loaddioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
+xloadnm loadfold loaddioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folds to the sink
+xloadfd loadfold loadfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink diode
+xloadfo vbp loadfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ saturated down to vbp 0.1 V
+xvbpcap vbp vdd sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF dominant pole
+
+* SWING REFERENCE
+* Equal res_high_po units: vswref is 6/18 of vdd below vdd (0.6 V, for 0.4 V pp on the ring)
+* and refv 3/18 of vdd below vdd.
+xswdiv1 vdd swdiv1 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ 10 kOhm units, 10 uA
+xswdiv2 swdiv1 swdiv2 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv3 swdiv2 refv vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv4 refv swdiv4 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv5 swdiv4 swdiv5 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv6 swdiv5 vswref vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv7 vswref swdiv7 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv8 swdiv7 swdiv8 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv9 swdiv8 swdiv9 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv10 swdiv9 swdiv10 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv11 swdiv10 swdiv11 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv12 swdiv11 swdiv12 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv13 swdiv12 swdiv13 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv14 swdiv13 swdiv14 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv15 swdiv14 swdiv15 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv16 swdiv15 swdiv16 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv17 swdiv16 swdiv17 vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+xswdiv18 swdiv17 vss vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
+
+* SWING REPLICA
+* A half cell at a quarter of a stage: every load device and switch of a side is four in series, so the
+* replica has a quarter of the conductance at the same code. The amplifier sets vtail so that the
+* replica's full tail current drops vdd - vswref, so every stage swings the same at every code
+* and corner, and the tail current follows the code's conductance.
+xrepfix1 vdd rep_fix1 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part, four in series
+xrepfix2 rep_fix1 rep_fix2 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
+xrepfix3 rep_fix2 rep_fix3 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
+xrepfix4 rep_fix3 swingrep vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
+xrepsw1_b5 rep_b5_s1 bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
+xrepsw2_b5 rep_b5_s2 bankgate5 rep_b5_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
+xrepsw3_b5 rep_b5_s3 bankgate5 rep_b5_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
+xrepsw4_b5 rep_b5_mid bankgate5 rep_b5_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
+xrep1_b5 rep_b5_d1 vbp rep_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5, four in series
+xrep2_b5 rep_b5_d2 vbp rep_b5_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xrep3_b5 rep_b5_d3 vbp rep_b5_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xrep4_b5 swingrep vbp rep_b5_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xrepsw1_b4 rep_b4_s1 bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch, four in series
+xrepsw2_b4 rep_b4_s2 bankgate4 rep_b4_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch, four in series
+xrepsw3_b4 rep_b4_s3 bankgate4 rep_b4_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch, four in series
+xrepsw4_b4 rep_b4_mid bankgate4 rep_b4_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch, four in series
+xrep1_b4 rep_b4_d1 vbp rep_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4, four in series
+xrep2_b4 rep_b4_d2 vbp rep_b4_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xrep3_b4 rep_b4_d3 vbp rep_b4_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xrep4_b4 swingrep vbp rep_b4_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xrepsw1_b3 rep_b3_s1 bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch, four in series
+xrepsw2_b3 rep_b3_s2 bankgate3 rep_b3_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch, four in series
+xrepsw3_b3 rep_b3_s3 bankgate3 rep_b3_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch, four in series
+xrepsw4_b3 rep_b3_mid bankgate3 rep_b3_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch, four in series
+xrep1_b3 rep_b3_d1 vbp rep_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3, four in series
+xrep2_b3 rep_b3_d2 vbp rep_b3_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xrep3_b3 rep_b3_d3 vbp rep_b3_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xrep4_b3 swingrep vbp rep_b3_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xrepsw1_b2 rep_b2_s1 bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch, four in series
+xrepsw2_b2 rep_b2_s2 bankgate2 rep_b2_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch, four in series
+xrepsw3_b2 rep_b2_s3 bankgate2 rep_b2_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch, four in series
+xrepsw4_b2 rep_b2_mid bankgate2 rep_b2_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch, four in series
+xrep1_b2 rep_b2_d1 vbp rep_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2, four in series
+xrep2_b2 rep_b2_d2 vbp rep_b2_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xrep3_b2 rep_b2_d3 vbp rep_b2_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xrep4_b2 swingrep vbp rep_b2_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xrepsw1_b1 rep_b1_s1 bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch, four in series
+xrepsw2_b1 rep_b1_s2 bankgate1 rep_b1_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch, four in series
+xrepsw3_b1 rep_b1_s3 bankgate1 rep_b1_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch, four in series
+xrepsw4_b1 rep_b1_mid bankgate1 rep_b1_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch, four in series
+xrep1_b1 rep_b1_d1 vbp rep_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1, four in series
+xrep2_b1 rep_b1_d2 vbp rep_b1_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xrep3_b1 rep_b1_d3 vbp rep_b1_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xrep4_b1 swingrep vbp rep_b1_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xrepsw1_b0 rep_b0_s1 bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
+xrepsw2_b0 rep_b0_s2 bankgate0 rep_b0_s1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
+xrepsw3_b0 rep_b0_s3 bankgate0 rep_b0_s2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
+xrepsw4_b0 rep_b0_mid bankgate0 rep_b0_s3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
+xrep1_b0 rep_b0_d1 vbp rep_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0, four in series
+xrep2_b0 rep_b0_d2 vbp rep_b0_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xrep3_b0 rep_b0_d3 vbp rep_b0_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xrep4_b0 swingrep vbp rep_b0_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xreppair swingrep vdd reptail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a quarter of a pair, fully on
+xreptail reptail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a stage tail
+xswinginp swingdiodep swingrep swingtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xswinginn swingdioden vswref swingtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
+xswingpd swingdiodep swingdiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
+xswingpo vtail swingdiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sources into vtail
+xswingnd swingdioden swingdioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
+xswingnm swingfold swingdioden vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ folds to the sink
+xswingfd swingfold swingfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sink diode
+xswingfo vtail swingfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks from vtail
+xvtailcap vtail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF dominant pole
+
+* STAGE 1 (INJECTED)
+xpair1a o1n o4n tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a pair
+xpair1b o1p o4p tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair1a
+xtail1 tail1 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a stage
+xo1pfix vdd o1p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo1psw_b5 o1p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo1p_b5 o1p vbp o1p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
+xo1psw_b4 o1p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo1p_b4 o1p vbp o1p_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xo1psw_b3 o1p_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo1p_b3 o1p vbp o1p_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
+xo1psw_b2 o1p_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo1p_b2 o1p vbp o1p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
+xo1psw_b1 o1p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo1p_b1 o1p vbp o1p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
+xo1psw_b0 o1p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
+xo1p_b0 o1p vbp o1p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
+xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo1nsw_b5 o1n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
+xo1n_b5 o1n vbp o1n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xo1nsw_b4 o1n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
+xo1n_b4 o1n vbp o1n_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xo1nsw_b3 o1n_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch
+xo1n_b3 o1n vbp o1n_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xo1nsw_b2 o1n_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch
+xo1n_b2 o1n vbp o1n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xo1nsw_b1 o1n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
+xo1n_b1 o1n vbp o1n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xo1nsw_b0 o1n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
+xo1n_b0 o1n vbp o1n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1.3 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 70 fF: quiet and injection paths lag, stage 1 evened out
+xnodecap1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1.3 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ evens stage 1 out
+cwire1p o1p vss 25f $ estimated wire load
+cwire1n o1n vss 25f $ estimated wire load
+
+* STAGE 2
+xpair2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
+xpair2b o2p o1n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair2a
+xtail2 tail2 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
+xo2pfix vdd o2p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo2psw_b5 o2p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo2p_b5 o2p vbp o2p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
+xo2psw_b4 o2p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo2p_b4 o2p vbp o2p_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xo2psw_b3 o2p_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo2p_b3 o2p vbp o2p_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
+xo2psw_b2 o2p_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo2p_b2 o2p vbp o2p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
+xo2psw_b1 o2p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo2p_b1 o2p vbp o2p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
+xo2psw_b0 o2p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
+xo2p_b0 o2p vbp o2p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
+xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo2nsw_b5 o2n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
+xo2n_b5 o2n vbp o2n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xo2nsw_b4 o2n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
+xo2n_b4 o2n vbp o2n_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xo2nsw_b3 o2n_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch
+xo2n_b3 o2n vbp o2n_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xo2nsw_b2 o2n_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch
+xo2n_b2 o2n vbp o2n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xo2nsw_b1 o2n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
+xo2n_b1 o2n vbp o2n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xo2nsw_b0 o2n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
+xo2n_b0 o2n vbp o2n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
+xnodecap2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+cwire2p o2p vss 25f $ estimated wire load
+cwire2n o2n vss 25f $ estimated wire load
+
+* STAGE 3
+xpair3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
+xpair3b o3p o2n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair3a
+xtail3 tail3 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
+xo3pfix vdd o3p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo3psw_b5 o3p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo3p_b5 o3p vbp o3p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
+xo3psw_b4 o3p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo3p_b4 o3p vbp o3p_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xo3psw_b3 o3p_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo3p_b3 o3p vbp o3p_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
+xo3psw_b2 o3p_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo3p_b2 o3p vbp o3p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
+xo3psw_b1 o3p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo3p_b1 o3p vbp o3p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
+xo3psw_b0 o3p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
+xo3p_b0 o3p vbp o3p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
+xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo3nsw_b5 o3n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
+xo3n_b5 o3n vbp o3n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xo3nsw_b4 o3n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
+xo3n_b4 o3n vbp o3n_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xo3nsw_b3 o3n_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch
+xo3n_b3 o3n vbp o3n_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xo3nsw_b2 o3n_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch
+xo3n_b2 o3n vbp o3n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xo3nsw_b1 o3n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
+xo3n_b1 o3n vbp o3n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xo3nsw_b0 o3n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
+xo3n_b0 o3n vbp o3n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
+xnodecap3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+cwire3p o3p vss 25f $ estimated wire load
+cwire3n o3n vss 25f $ estimated wire load
+
+* STAGE 4
+xpair4a o4n o3p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
+xpair4b o4p o3n tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair4a
+xtail4 tail4 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
+xo4pfix vdd o4p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo4psw_b5 o4p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo4p_b5 o4p vbp o4p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
+xo4psw_b4 o4p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo4p_b4 o4p vbp o4p_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 16 units
+xo4psw_b3 o4p_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo4p_b3 o4p vbp o4p_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 units
+xo4psw_b2 o4p_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo4p_b2 o4p vbp o4p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 4 units
+xo4psw_b1 o4p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
+xo4p_b1 o4p vbp o4p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
+xo4psw_b0 o4p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
+xo4p_b0 o4p vbp o4p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
+xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo4nsw_b5 o4n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
+xo4n_b5 o4n vbp o4n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
+xo4nsw_b4 o4n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
+xo4n_b4 o4n vbp o4n_b4_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=8 m=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 4
+xo4nsw_b3 o4n_b3_mid bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 switch
+xo4n_b3 o4n vbp o4n_b3_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=4 m=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 3
+xo4nsw_b2 o4n_b2_mid bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 switch
+xo4n_b2 o4n vbp o4n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 2
+xo4nsw_b1 o4n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
+xo4n_b1 o4n vbp o4n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
+xo4nsw_b0 o4n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
+xo4n_b0 o4n vbp o4n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
+xnodecap4n vss o4n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+cwire4p o4p vss 25f $ estimated wire load
+cwire4n o4n vss 25f $ estimated wire load
+
+* INJECTION
+xinjcapp injp injgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF coupling
+xinjcapn injn injgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF coupling
+xinjresp injbias injgp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm, 10 ns with the coupling
+xinjresn injbias injgn vss sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kOhm bias feed
+xbiastop vdd injbias vss sky130_fd_pr__res_high_po w=0.35 l=28 $ injbias at 0.7 vdd
+xbiasbot injbias vss vss sky130_fd_pr__res_high_po w=0.35 l=66 $ leaves the cascodes headroom
+xbiascap injbias vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ quiet bias
+xinja injdp injgp injtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3/7 of the feedback pair
+xinjb injdn injgn injtail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xinja
+xinjtail injtail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three tenths of a stage
+
+* QUIET PAIR
+* A copy of the injection branch driven from o4 like the feedback pair: with injection off it makes
+* stage 1 a full stage, and it is the gate dummy that gives o4 the load of a whole pair.
+xqcapp o4n quietgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as the injection coupling
+xqcapn o4p quietgn sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ same as the injection coupling
+xqresp injbias quietgp vss sky130_fd_pr__res_high_po w=0.35 l=100 $ same bias feed
+xqresn injbias quietgn vss sky130_fd_pr__res_high_po w=0.35 l=100 $ same bias feed
+xquieta quietdp quietgp quiettail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the injection pair
+xquietb quietdn quietgn quiettail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xquieta
+xquiettail quiettail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the injection tail
+
+* STEERING
+* The idle pair's current goes to the dump load, so stage 1's load current and node capacitance
+* stay the same on release.
+xsteerip o1n inj_en injdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
+xsteerin o1p inj_en injdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
+xdumpip dump inj_enb injdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
+xdumpin dump inj_enb injdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
+xsteerqp o1n inj_enb quietdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two cascodes match 3 pair units
+xsteerqn o1p inj_enb quietdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
+xdumpqp dump inj_en quietdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
+xdumpqn dump inj_en quietdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
+xdumpload vdd dump vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 0.3 V drop keeps the cascodes on
+
+* DUMMY BUFFER INPUTS
+* The ring divider's buffer sits on o4, so o1 to o3 each carry a copy of its input stage.
+xc2ctail1 c2ctail1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 uA as in the buffer
+xc2cp1 c2cload1p o1p c2ctail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cn1 c2cload1n o1n c2ctail1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cloadp1 vdd c2cload1p vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xc2cloadn1 vdd c2cload1n vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xc2ctail2 c2ctail2 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 uA as in the buffer
+xc2cp2 c2cload2p o2p c2ctail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cn2 c2cload2n o2n c2ctail2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cloadp2 vdd c2cload2p vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xc2cloadn2 vdd c2cload2n vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xc2ctail3 c2ctail3 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 uA as in the buffer
+xc2cp3 c2cload3p o3p c2ctail3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cn3 c2cload3n o3n c2ctail3 vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xc2cloadp3 vdd c2cload3p vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xc2cloadn3 vdd c2cload3n vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+
+.ends octant_ring

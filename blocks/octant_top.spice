@@ -1,0 +1,55 @@
+.subckt octant_fbdiv clkp clkn rstb fb100 fb50 ib vdd vss
+xbuf clkp clkn clk800 ib vdd vss octant_c2c
+xdiv1 clk800 rstb clk400 clk400b vdd vss octant_tspc2
+xdiv2 clk400 rstb clk200 clk200b vdd vss octant_tspc2
+xdiv3 clk200 rstb fb100 fb100b vdd vss octant_tspc2
+xdiv4 fb100 rstb fb50 fb50b vdd vss octant_tspc2
+.ends octant_fbdiv
+
+.subckt octant_ringdiv clkp clkn rstb clk_ring ib vdd vss
+xbuf clkp clkn ring800 ib vdd vss octant_c2c
+xdiv1 ring800 rstb ring400 ring400b vdd vss octant_tspc2
+xdiv2 ring400 rstb ring200 ring200b vdd vss octant_tspc2
+xdiv3 ring200 rstb clk_ring clk_ringb vdd vss octant_tspc2
+.ends octant_ringdiv
+
+* PLL: PFD, pump, filter, LC oscillator with its coil, CML /2 and feedback divider
+.subckt octant_pll ref vtune band3 band2 band1 band0 cp_en vt_force rstb vmid
++ ib_cp ib_vco ib_div ib_fb injp injn fb100 fb50 vdd vss
+xpfd ref fb50 up upb dn dnb vdd vss octant_pfd
+xcp up upb dn dnb cp_en vtune ib_cp vdd vss octant_cp
+xlf vtune vt_force vmid vss octant_lf
+xvco tp tn vtune band3 band2 band1 band0 vmid ib_vco vdd vss octant_vco
+xcoil tp tn vss octant_coil
+xdiv tp tn injp injn ib_div vdd vss octant_div2cml
+xfb injp injn rstb fb100 fb50 ib_fb vdd vss octant_fbdiv
+.ends octant_pll
+
+.subckt octant_top vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100
++ band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune
+
+* RESET FROM POWER-DOWN
+xrstp rstb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+xrstn rstb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
+
+xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
++ ib_buf7 ib_buf8 ib_buf9 octant_bias
+
+xpll ref vtune band3 band2 band1 band0 cp_en vt_force rstb vmid ib_cp ib_vco ib_div ib_buf9 injp injn
++ fb100 fb50 vdd vss octant_pll
+
+xring injp injn inj_en rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 o1p o1n o2p o2n o3p o3n o4p o4n ib_ring
++ vdd vss octant_ring
+
+* PHASE BUFFERS
+xph0 o1p o1n ph0 ib_buf0 vdd vss octant_c2c
+xph1 o2p o2n ph1 ib_buf1 vdd vss octant_c2c
+xph2 o3p o3n ph2 ib_buf2 vdd vss octant_c2c
+xph3 o4p o4n ph3 ib_buf3 vdd vss octant_c2c
+xph4 o1n o1p ph4 ib_buf4 vdd vss octant_c2c
+xph5 o2n o2p ph5 ib_buf5 vdd vss octant_c2c
+xph6 o3n o3p ph6 ib_buf6 vdd vss octant_c2c
+xph7 o4n o4p ph7 ib_buf7 vdd vss octant_c2c
+
+xrdiv o4p o4n rstb clk_ring ib_buf8 vdd vss octant_ringdiv
+.ends octant_top

@@ -1,0 +1,221 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from octant.measure import (
+    WaveformError, average_power, crossings, duty_cycles, duty_error, edge_errors, frequency,
+    read_wrdata, spacing_degrees, spacing_errors, worst)
+
+CASES = Path(__file__).resolve().parent / "cases" / "measure"
+PERIOD = 1.25e-9
+PHASES = [f"v(ph{index})" for index in range(8)]
+
+
+def phase_edges():
+    data = read_wrdata(CASES / "phases_ph5_late_3deg.txt", PHASES)
+    return [crossings(data["time"], data[name], 0.9) for name in PHASES]
+
+
+# READ
+
+def test_read_both_layouts_from_ngspice():
+    multi = read_wrdata(CASES / "ngspice_multi.txt", ["v(clock)", "i(vdd)"])
+    single = read_wrdata(CASES / "ngspice_single.txt", ["v(clock)", "i(vdd)"])
+    assert set(multi) == set(single) == {"time", "v(clock)", "i(vdd)"}
+    for name in multi:
+        np.testing.assert_array_equal(multi[name], single[name])
+    assert multi["time"].size == 136
+    assert multi["time"][-1] == pytest.approx(3.2e-9)
+    assert multi["v(clock)"][0] == pytest.approx(0.5)
+    np.testing.assert_allclose(multi["i(vdd)"], -1.8e-3)
+
+
+def test_read_single_vector():
+    data = read_wrdata(CASES / "sine_800m_uneven.txt", ["v(clock)"])
+    assert data["time"].size == data["v(clock)"].size == 239
+    assert data["v(clock)"].max() == pytest.approx(1.3, abs=1e-3)
+
+
+def test_read_header_line():
+    data = read_wrdata(CASES / "named_header.txt", ["a", "v(b)"])
+    np.testing.assert_allclose(data["a"], [0.0, 0.1, 0.2, 0.3, 0.4])
+    np.testing.assert_allclose(data["v(b)"], [0.0, -0.1, -0.2, -0.3, -0.4])
+    with pytest.raises(WaveformError, match="named_header.txt.*header"):
+        read_wrdata(CASES / "named_header.txt", ["v(b)", "v(a)"])
+
+
+@pytest.mark.parametrize("name, reason", [
+    ("garbled_truncated.txt", "truncated last line"),
+    ("garbled_cut_number.txt", "truncated last line"),
+    ("garbled_ragged.txt", "ragged last line"),
+    ("garbled_token.txt", "line 4 column 4: non-numeric token"),
+    ("garbled_nan.txt", "line 3 column 2: non-finite"),
+    ("garbled_columns.txt", "5 columns, expected 4"),
+    ("garbled_time_backwards.txt", "time not increasing at line 4"),
+    ("garbled_time_columns.txt", "time columns differ"),
+    ("garbled_one_row.txt", "need at least 2"),
+    ("garbled_empty.txt", "empty file"),
+    ("missing.txt", "file not found"),
+])
+def test_read_garbled_names_file(name, reason):
+    path = CASES / name
+    with pytest.raises(WaveformError) as error:
+        read_wrdata(path, ["v(a)", "v(b)"])
+    assert str(path) in str(error.value)
+    assert reason in str(error.value)
+
+
+def test_read_wrong_names_count():
+    with pytest.raises(WaveformError, match="ngspice_multi.txt.*repeats time"):
+        read_wrdata(CASES / "ngspice_multi.txt", ["v(clock)", "i(vdd)", "v(extra)"])
+    with pytest.raises(WaveformError, match="ngspice_single.txt.*3 columns"):
+        read_wrdata(CASES / "ngspice_single.txt", ["v(clock)", "i(vdd)", "v(extra)"])
+
+
+# CROSSINGS AND FREQUENCY
+
+def test_sine_uneven_steps_frequency():
+    data = read_wrdata(CASES / "sine_800m_uneven.txt", ["v(clock)"])
+    time, value = data["time"], data["v(clock)"]
+    edges = crossings(time, value, 0.9)
+    np.testing.assert_allclose(edges, PERIOD * np.arange(1, 8), rtol=0, atol=0.1e-12)
+    assert frequency(time, value, 0.9, 0.0, time[-1]) == pytest.approx(800e6, rel=1e-4)
+    assert frequency(time, value, 0.9, 2e-9, 7e-9) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_ngspice_sine_rise_and_fall():
+    data = read_wrdata(CASES / "ngspice_single.txt", ["v(clock)", "i(vdd)"])
+    time, value = data["time"], data["v(clock)"]
+    np.testing.assert_allclose(crossings(time, value, 0.9), PERIOD * np.array([0.25, 1.25, 2.25]), atol=0.2e-12)
+    np.testing.assert_allclose(crossings(time, value, 0.9, "fall"), PERIOD * np.array([0.75, 1.75]), atol=0.2e-12)
+    assert frequency(time, value, 0.9, 0.0, time[-1]) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_hysteresis_counts_chatter_once():
+    data = read_wrdata(CASES / "chatter_800m.txt", ["v(out)"])
+    time, value = data["time"], data["v(out)"]
+    starts = 0.3e-9 + PERIOD * np.arange(5)
+    plain = crossings(time, value, 0.9)
+    assert plain.size == 10
+    np.testing.assert_allclose(plain, np.sort(np.concatenate((starts, starts + 40e-12))), atol=1e-15)
+    np.testing.assert_allclose(crossings(time, value, 0.9, hysteresis=0.15), starts + 40e-12, atol=1e-15)
+    np.testing.assert_allclose(crossings(time, value, 0.9, "fall", hysteresis=0.15), starts + 0.625e-9, atol=1e-15)
+    assert frequency(time, value, 0.9, 0.0, time[-1], hysteresis=0.15) == pytest.approx(800e6, rel=1e-9)
+    assert frequency(time, value, 0.9, 0.0, time[-1]) > 1.5 * 800e6
+
+
+def test_frequency_needs_three_edges():
+    data = read_wrdata(CASES / "sine_800m_uneven.txt", ["v(clock)"])
+    with pytest.raises(ValueError, match="2 rising edges"):
+        frequency(data["time"], data["v(clock)"], 0.9, 1e-9, 3e-9)
+    with pytest.raises(ValueError):
+        crossings(data["time"], data["v(clock)"], 0.9, "up")
+
+
+# EDGE ERRORS
+
+def test_ref_leading_fb_gives_negative_error():
+    data = read_wrdata(CASES / "ref_leads_fb_200ps_multi.txt", ["v(ref)", "v(fb)"])
+    ref = crossings(data["time"], data["v(ref)"], 0.9)
+    fb = crossings(data["time"], data["v(fb)"], 0.9)
+    times, errors = edge_errors(ref, fb)
+    np.testing.assert_allclose(times, [2e-9, 22e-9, 42e-9, 62e-9], atol=1e-15)
+    np.testing.assert_allclose(errors, -200e-12, rtol=0, atol=0.01e-12)
+    np.testing.assert_allclose(edge_errors(fb, ref)[1], +200e-12, rtol=0, atol=0.01e-12)
+
+
+def test_edge_errors_pick_nearest():
+    times, errors = edge_errors([10.0, 20.0, 30.0], [9.0, 21.5, 29.0, 100.0])
+    np.testing.assert_allclose(errors, [1.0, -1.5, 1.0])
+
+
+# PHASE SPACING
+
+def test_one_phase_late_3_degrees():
+    spacings = spacing_degrees(phase_edges(), PERIOD)
+    means = [float(np.mean(spacing)) for spacing in spacings]
+    np.testing.assert_allclose(means, [45, 45, 45, 45, 48, 42, 45, 45], atol=0.01)
+    assert spacing_errors(phase_edges(), PERIOD) == pytest.approx(3.0, abs=0.01)
+
+
+def test_adjacent_phases_swapped_fail():
+    edges = phase_edges()
+    swapped = edges[:3] + [edges[4], edges[3]] + edges[5:]
+    # ph4 then ph3 reads -45 deg against +45: 90 deg off
+    assert spacing_errors(swapped, PERIOD) == pytest.approx(90.0, abs=0.01)
+    wrapped = [edges[7]] + edges[1:7] + [edges[0]]
+    assert spacing_errors(wrapped, PERIOD) == pytest.approx(90.0, abs=0.01)
+    assert spacing_errors(edges[::-1], PERIOD) > 80.0
+
+
+def test_wrap_pair_counts():
+    base = 0.1e-9 + PERIOD * np.arange(4)
+    edges = [base + index * PERIOD / 8 for index in range(8)]
+    assert spacing_errors(edges, PERIOD) == pytest.approx(0.0, abs=1e-9)
+    edges[0] = edges[0] + 3 / 360 * PERIOD
+    assert spacing_errors(edges, PERIOD) == pytest.approx(3.0, abs=1e-9)
+    assert float(np.mean(spacing_degrees(edges, PERIOD)[7])) == pytest.approx(48.0, abs=1e-9)
+
+
+def test_missing_edge_is_large_error():
+    base = 0.1e-9 + PERIOD * np.arange(6)
+    edges = [base + index * PERIOD / 8 for index in range(8)]
+    edges[2] = np.delete(edges[2], 3)
+    assert spacing_errors(edges, PERIOD) > 100.0
+
+
+# DUTY AND POWER
+
+def test_duty_60_40():
+    data = read_wrdata(CASES / "duty_60_40_single.txt", ["v(out)", "i(vdd)"])
+    time, out = data["time"], data["v(out)"]
+    np.testing.assert_allclose(duty_cycles(time, out, 0.9, 0.1e-9, 5.1e-9), [60, 60, 60], atol=1e-3)
+    np.testing.assert_allclose(duty_cycles(time, 1.8 - out, 0.9, 0.1e-9, 5.1e-9), [40, 40, 40], atol=1e-3)
+    assert duty_error(time, out, 0.9, 0.1e-9, 5.1e-9) == pytest.approx(10.0, abs=1e-3)
+    with pytest.raises(ValueError, match="no whole cycle"):
+        duty_cycles(time, out, 0.9, 0.1e-9, 1.3e-9)
+
+
+def test_average_power_sign_and_value():
+    data = read_wrdata(CASES / "duty_60_40_single.txt", ["v(out)", "i(vdd)"])
+    time, current = data["time"], -data["i(vdd)"]
+    # 1 mA low 40 %, 2 mA high 60 %, whole periods
+    assert average_power(time, current, 1.8, 0.1e-9, 5.1e-9) == pytest.approx(1.8 * 1.6e-3, rel=1e-6)
+    assert average_power(time, current, np.full(time.size, 1.8), 0.3e-9, 4.05e-9) == pytest.approx(2.88e-3, rel=1e-6)
+    assert average_power(time, data["i(vdd)"], 1.8, 0.1e-9, 5.1e-9) == pytest.approx(-2.88e-3, rel=1e-6)
+    with pytest.raises(ValueError):
+        average_power(time, current, 1.8, 0.1e-9, 7e-9)
+
+
+def test_average_power_ngspice_source_sign():
+    data = read_wrdata(CASES / "ngspice_single.txt", ["v(clock)", "i(vdd)"])
+    # 1.8 V into 1 kohm: ngspice i(vdd) = -1.8 mA
+    assert average_power(data["time"], -data["i(vdd)"], 1.8, 0.5e-9, 3e-9) == pytest.approx(3.24e-3, rel=1e-9)
+
+
+def test_average_power_trapezoid_not_sample_mean():
+    time = np.array([0.0, 1.0, 4.0])
+    current = np.array([0.0, 2.0, 2.0])
+    # area 1 + 6 over 4
+    assert average_power(time, current, 1.0, 0.0, 4.0) == pytest.approx(7 / 4)
+    assert average_power(time, current, 1.0, 0.5, 4.0) == pytest.approx((0.75 + 6) / 3.5)
+
+
+# WORST
+
+@pytest.mark.parametrize("values, expected", [
+    ([2.0, -5.0], -5.0), ([-5.0, 2.0], -5.0),
+    ([5.0, -2.0], 5.0), ([-2.0, 5.0], 5.0),
+    ([1.0, -3.0, 2.5], -3.0), ([2.5, -3.0, 1.0], -3.0),
+])
+def test_worst_keeps_sign(values, expected):
+    assert worst(values) == expected
+    assert worst(np.array(values)) == expected
+
+
+def test_worst_rejects_empty_and_nan():
+    with pytest.raises(ValueError):
+        worst([])
+    with pytest.raises(ValueError):
+        worst([1.0, float("nan")])

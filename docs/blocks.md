@@ -1,0 +1,37 @@
+# Blocks and ports
+
+Every block is one subcircuit in `blocks/`, on kit devices (sky130_fd_pr nfet_01v8, pfet_01v8,
+cap_mim_m3_1, res_high_po). The levels above the leaf blocks (`octant_fbdiv`, `octant_ringdiv`,
+`octant_pll`, `octant_top`) are in `blocks/octant_top.spice`, and the coil's pi model is in
+`blocks/coil.spice`.
+
+## Conventions
+
+- Supply `vdd` (1.71 to 1.89 V) and ground `vss`. Logic inputs swing from `vss` to `vdd`.
+- Buses are written out most significant bit first: `band3 band2 band1 band0`, `rcode5 ... rcode0`.
+- A port named `ib` (or `ib_*` at the bias generator) carries a 20 uA bias current that `octant_bias`
+  sources into the block. The block sinks it in its own diode-connected nfet_01v8 and mirrors it.
+- `ib_cp` follows vdd / R of a res_high_po, so Icp R of the pump and the loop resistor stays flat.
+- CML signals (VCO divider outputs, ring outputs) sit high near `vdd` and swing 0.35 to 0.5 V single-ended.
+- Device lines give junction areas and perimeters (ad, as, pd, ps), and `mult` equal to `m` where a device
+  is repeated, so the kit's mismatch model sees the whole area.
+- Wire loads that a layout would add are estimated as plain capacitors, each with a comment.
+
+## Ports
+
+| cell | ports | function |
+|---|---|---|
+| `octant_bias` | `vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ... ib_buf9` | bias currents (20 uA each, off while `pd` is high), `vmid` = vdd/2 |
+| `octant_pfd` | `ref fb up upb dn dnb vdd vss` | tri-state PFD, `up` high while `ref` leads |
+| `octant_cp` | `up upb dn dnb cp_en out ib vdd vss` | Icp = 200 uA; `up` raises `out`; `cp_en` low steers both sources off |
+| `octant_lf` | `out vt_force vmid vss` | R in series with C1, C2 across; `vt_force` high ties `out` to `vmid` |
+| `octant_vco` | `tp tn vtune band3 band2 band1 band0 vmid ib vdd vss` | 1.6 GHz LC core; tank at `tp tn`; higher `vtune` raises the frequency; a higher band code switches in more capacitance (lower frequency) |
+| `octant_coil` | `tp tn vss` | pi model of the 3 nH differential coil, Q = `{coil_q}` at 1.6 GHz |
+| `octant_div2cml` | `inp inn outp outn ib vdd vss` | CML divide-by-2, tank (1.6 GHz) to 800 MHz CML |
+| `octant_c2c` | `inp inn out ib vdd vss` | CML to CMOS buffer, drives 20 fF; `out` follows `inp` - `inn` |
+| `octant_tspc2` | `clk rstb q qb vdd vss` | TSPC divide-by-2, rising-edge; `rstb` low holds `q` low |
+| `octant_ring` | `injp injn inj_en rcode5 ... rcode0 o1p o1n o2p o2n o3p o3n o4p o4n ib vdd vss` | four-stage CML ring, injected at stage 1; `o(k+1)` lags `o(k)` by 45 degrees; a higher `rcode` raises the free-run frequency |
+
+Phase order at the buffered outputs: ph0..ph3 from `o1p`..`o4p`, ph4..ph7 from `o1n`..`o4n`, each 45 degrees
+after the one before. Each ring output carries two phase buffer inputs; `o4p o4n` also carry the ring
+divider's buffer, and the ring holds one dummy buffer input on each of the other three outputs.

@@ -1,0 +1,79 @@
+# Design failures
+
+Each entry is a failure met while designing, with its cause and the fix now in the design. Block entries
+come from the block's own scratch benches at the corner named; loop entries from the loop bench.
+
+## LC oscillator (`octant_vco`)
+
+- Core current was 0.9 to 2 mA instead of 3 mA. The tail sat in triode, because the 0.5 um mirror needed a
+  large saturation voltage and the two pairs' Vgs took the headroom. The pair was widened, the tail mirror
+  made 10/0.25 with a low saturation voltage, and the ratio raised to 165.
+- No oscillation at ss, -40 C, 1.71 V (3 mV amplitude), because |Vgs_p| + Vgs_n exceeded the supply. The NMOS
+  pair is now cross-coupled through MIM with its gates biased from a replica.
+- The frequency drifted about 14 MHz and was still moving after 1.2 us. The floating varactor gate node shifted
+  about 0.1 V as the swing grew, and the 0.5 uA replica could not recharge it. The replica now carries 40 uA
+  behind a level-shift resistor, with 3 kohm gate resistors.
+- At ff the tuning curve turned downward near vdd - 0.3 V (-13 MHz/V). The varactor's C-V curve (source, drain
+  and body tied) is U-shaped. Its midpoint was set about 0.1 V above `vmid` and the varactor made 10 % smaller,
+  which keeps Kvco at `vmid` within 0.97 of its peak.
+
+## CML divider and TSPC divider (`octant_div2cml`, `octant_tspc2`)
+
+- The DC-coupled first cut of the CML divider had its tail at 0.06 V and 0.66 mA. With a 0.9 V gate common
+  mode and a threshold near 0.7 V nothing was left for the tail. The clock pair is now AC-coupled through MIM
+  and biased at 0.66 vdd.
+- The divider latched instead of toggling, because the master copied the slave without inversion. The master's
+  track-pair drains were swapped.
+- The divider rested at its balance point, because the latch loop gain was about 0.8 with 4 um devices. Track
+  and hold pairs were widened to 8 and 16 um, which also cut the input sensitivity to 0.12 to 0.15 V.
+- At ff, 125 C, 1.71 V the TSPC stage toggled in the middle of a long 25 MHz clock-high phase. The sample node
+  leaked up through the off clock PMOS and flipped the state. Clock-gated weak keepers now hold the sample and
+  precharge nodes, at about 20 ps and 15 % current.
+
+## Ring and phase buffers (`octant_ring`, `octant_c2c`)
+
+- The first phase buffer gave 34 % duty. The self-biased inverter had another threshold than the next inverter.
+  Every inverter now has the same length and P to N ratio.
+- The first ring ran with 0.17 to 0.28 V swing, followed its tail current rather than the resistor (design
+  review R5), and needed the top code at ss. It was redesigned with a res_high_po fixed load, a PMOS bank whose
+  gate bias comes from a replica held to a res_high_po, and a replica loop on the tail that holds the swing.
+- An all-PMOS triode load could not hold a 0.4 V ring swing. A four-stage ring swings 0.5 to 0.65 of the
+  replica's DC drop, and the 0.6 V drop needed saturates the PMOS (threshold about 0.9 V). The fixed part of
+  the load is now res_high_po and only the bank is PMOS.
+- The load amplifiers had 24 to 70 mV offset. Their 0.5 um PMOS mirrors pushed the input pair into triode at a
+  1.6 V common mode. Mirrors of 0.2 um with a cascode brought the error to 2 to 6 mV.
+- Bit 0 lowered the frequency. The smallest bit, a stack of four PMOS, had an internal time constant of 1.4 ns.
+  Bit 0 is now one long device and bit 1 one device, with a larger node capacitance, and the steps are 0.9 to
+  1.2 %.
+- The bank's strength moved by +/-20 % with the corner, because the replica's drop was a bias current times R.
+  A divider tap and a third amplifier now force vdd/6 across the reference resistor.
+- Stage 1 lagged by 1.5 to 2 degrees in free run and in lock, from the quiet and injection paths. Its node
+  capacitor is 70 fF against 90 fF on the other stages.
+- The ring did not oscillate after the quiet pair was added, because its coupling had the wrong polarity and
+  cancelled 0.3 of stage 1's gain. `o4n` now drives the quiet gate that feeds `o1n`.
+
+## Behavioural models (`benches/behavioural/`)
+
+- The operating point was singular, because `.func` arguments are not substituted inside `v()`. Values are
+  now passed to the functions.
+- The behavioural CML divider divided by 1 when its clock edge was widened, because master and slave were
+  transparent together. A gap between the two thresholds fixed it.
+
+## PFD, pump, filter and bias (`octant_pfd`, `octant_cp`, `octant_lf`, `octant_bias`)
+
+- The first pump had 25 ps static phase offset. Its switch drivers were weak, and the skew between true and
+  complement PFD outputs moved the UP and DN pairs in opposite directions. The drivers were made strong and
+  both DN drivers got one more stage, so skew moves both pairs alike. The offset is now 1 ps or less at tt,
+  ss and ff.
+- The first PFD's UP/DN overlap was 530 ps, from heavily loaded flop gates and a four-inverter delay chain.
+  The gates were resized and the reset NAND now drives clear directly (179 ps at tt).
+- UP and DN differed by 5 to 9 % at the top of the range after the switches were shrunk, because the replica's
+  dummy switches were no longer a tenth of the main ones. The main switches are now ten units of the dummy's size.
+- `ib_cp` fell to 15 uA at ss, -40 C with a vdd/4 reference, because the cold PMOS diode left no headroom for
+  the follower. The reference is now vdd/6 across 15 kohm with a wider diode.
+- The model stopped at ss for a pfet of w 0.42, l 20, which lies outside the kit's size bins. The start-up
+  pull-up is now l 8.
+- Open: the UP/DN overlap is 235 ps at ss and 135 ps at ff against 150 to 200 ps, because gate delays spread
+  1.7 times from ff to ss. The gain near lock is 1.3 to 1.4 times the gain at large offsets, because the
+  overlap is about 20 ps longer when both flops set together. Icp R moves -5.2 % at ss and +5.3 % at ff against
+  +/-5 %, because vdd/(6R) makes Icp R follow vdd.
