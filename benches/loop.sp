@@ -22,8 +22,10 @@ vrcode1 rcode1 0 {vdd_run * (floor(ring_code / 2) - 2 * floor(ring_code / 4))}
 vrcode0 rcode0 0 {vdd_run * (ring_code - 2 * floor(ring_code / 2))}
 
 * REFERENCE
-* 50 MHz with 100 ps edges through the 200 ohm of an on-chip clock buffer
-vrefsrc refsrc 0 pulse(0 {vdd_run} {t_ref} 100p 100p 9.9n 20n)
+* 50 MHz with 100 ps edges through the 200 ohm of an on-chip clock buffer. The reference starts with one
+* short priming pulse half a period ahead, which clears the DN state that the feedback edges left in the PFD.
+vrefsrc refsum 0 pulse(0 {vdd_run} {t_ref} 100p 100p 9.9n 20n)
+vprime refsrc refsum pulse(0 {vdd_run} {t_ref - 10n} 100p 100p 2n 1)
 rref refsrc ref 200
 
 xtop vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100

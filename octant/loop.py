@@ -157,10 +157,10 @@ def main(argv=None):
 
     # band: vtune forced to vmid, higher code is lower frequency
     def band_trial(code):
-        run(oscillator_deck(corner, behavioural, code, True, None, 60e-9), folder / "band",
+        run(oscillator_deck(corner, behavioural, code, True, None, 45e-9), folder / "band",
             "band%02d" % code)
         frequency, _ = differential_frequency(folder / "band" / "tank.txt",
-                                              ["tp", "tn", "vtune"], 40e-9, 60e-9)
+                                              ["tp", "tn", "vtune"], 30e-9, 45e-9)
         print("band trial: code %d gives %.4f GHz" % (code, frequency / 1e9))
         return frequency
 
@@ -171,10 +171,10 @@ def main(argv=None):
     points = []
     for offset in (-0.15, 0.15):
         vtune0 = vmid + offset
-        run(oscillator_deck(corner, behavioural, band, False, vtune0, 60e-9), folder / "band",
+        run(oscillator_deck(corner, behavioural, band, False, vtune0, 45e-9), folder / "band",
             "tune%+.2f" % offset)
         frequency, data = differential_frequency(folder / "band" / "tank.txt",
-                                                 ["tp", "tn", "vtune"], 40e-9, 60e-9)
+                                                 ["tp", "tn", "vtune"], 30e-9, 45e-9)
         points.append((float(np.mean(data["vtune"])), frequency))
     points.append((vmid, band_seen[band]))
     points.sort()
@@ -191,9 +191,9 @@ def main(argv=None):
 
     # ring: free run, higher code is higher frequency
     def ring_trial(code):
-        run(ring_deck(corner, behavioural, code, 25e-9), folder / "ring", "ring%02d" % code)
+        run(ring_deck(corner, behavioural, code, 16e-9), folder / "ring", "ring%02d" % code)
         frequency, _ = differential_frequency(folder / "ring" / "ring.txt", ["o1p", "o1n"],
-                                              8e-9, 25e-9)
+                                              6e-9, 16e-9)
         print("ring trial: code %d gives %.2f MHz" % (code, frequency / 1e6))
         return frequency
 
@@ -201,34 +201,40 @@ def main(argv=None):
     print("ring code %d: free run %.2f MHz" % (rcode, ring_seen[rcode] / 1e6))
 
     # where the feedback edges fall with the pump off, and how late the reference reaches the PFD
-    t_first = 100e-9
-    t_probe = 10e-9
+    t_first = 40e-9
+    t_probe = 15e-9
     for attempt in range(3):
         data, _ = top_run(corner, behavioural, "prerun", band, rcode, vtune0, t_probe, 1.0,
                           t_first + 2.2 * T_REF)
         fb = measure.crossings(data["time"], data["fb50"], corner.vdd / 2, "rise")
-        fb = fb[fb > t_first]
-        if fb.size < 2:
+        late = fb[fb > t_first]
+        if late.size < 2:
             raise SimulationError("the feedback divider gave %d edges in the run without the pump"
-                                  % fb.size)
-        period = float(np.mean(np.diff(fb)))
+                                  % late.size)
+        period = float(np.mean(np.diff(late)))
         print("pump off: feedback period %.4f ns at vtune %.4f V" % (period * 1e9, vtune0))
-        if abs(period * F_REF - 1) < 2e-4:
+        if abs(period * F_REF - 1) < 2e-4 or attempt == 2:
             break
         vtune0 += (F_VCO - 32 / period) / kvco
     ref = measure.crossings(data["time"], data["ref"], corner.vdd / 2, "rise")
     if ref.size < 1:
         raise SimulationError("the reference gave no edge at the PFD input")
-    ref_delay = float(ref[0] - t_probe)
-    t_ref = float(fb[0]) - STEP_ERROR - ref_delay
+    ref_delay = float(ref[-1] - t_probe) % T_REF
+
+    # Before the reference starts, the feedback edges leave the PFD holding DN. A priming reference
+    # edge half a period ahead clears it, so the first real pair reads as the reference 200 ps ahead.
+    # Two feedback edges must come first, which clears any UP state from the operating point.
+    aligned = max(2, int(np.argmax(fb > t_first)))
+    t_ref = float(fb[aligned]) - STEP_ERROR - ref_delay
     tstop = t_ref + CYCLES * T_REF + 1e-9
 
     data, deck_minutes = top_run(corner, behavioural, "loop", band, rcode, vtune0, t_ref,
-                                 t_ref + 5e-9, tstop)
+                                 t_ref - T_REF / 4, tstop)
     time_axis = data["time"]
     half = corner.vdd / 2
 
     ref_edges = measure.crossings(time_axis, data["ref"], half, "rise")
+    ref_edges = ref_edges[ref_edges > t_ref - T_REF / 4]
     fb_edges = measure.crossings(time_axis, data["fb50"], half, "rise")
     if ref_edges.size < CYCLES:
         raise SimulationError("only %d reference edges in the run" % ref_edges.size)

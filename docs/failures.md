@@ -16,6 +16,24 @@ come from the block's own scratch benches at the corner named; loop entries from
 - At ff the tuning curve turned downward near vdd - 0.3 V (-13 MHz/V). The varactor's C-V curve (source, drain
   and body tied) is U-shaped. Its midpoint was set about 0.1 V above `vmid` and the varactor made 10 % smaller,
   which keeps Kvco at `vmid` within 0.97 of its peak.
+- After start-up the frequency still took 70 to 110 ns to settle within 0.1 %, too slow for the loop deck and
+  the band trials. The varactor feed (3 kohm into about 6 pF) was slow, the replica could sink only its own
+  40 uA against a start-up charge of about 150 uA, the NMOS gate bias rose through its 10 kohm source, and the
+  tail's drain step coupled into the mirror gate. The feed is now 1 kohm from a follower with a shunt
+  regulator, the NMOS gate bias has a low-impedance shunt, and the mirror has a helper follower. The error at
+  30 to 40 ns is now 0.02 % at tt and 0.06 % at ss, -40 C.
+- A plain follower from `vmid` set the varactor bias with the wrong temperature slope, because the gap between
+  the bias and the C-V midpoint follows the PMOS threshold (0.03 V at -40 C, 0.40 V at 125 C). The offset is
+  now carried as a current from a PMOS replica through the level-shift resistor, so the midpoint follows `vmid`
+  (slope 1.07 at tt) and sits 0.08 to 0.16 V above it.
+- The mirror ratio moved by +7 % at ss and -8 % at ff, because the diode's drain sat at 1.4 V against 0.35 V at
+  the tail. The diode now has a cascode whose gate is `vmid`.
+- At codes 12 to 15 the bias oscillated slowly, first through a cascode gate on the mirror's own bias line,
+  then for lack of phase margin in the helper loop. The cascode gate moved to `vmid`, the helper current rose
+  to 40 uA and the bias node got 3.4 pF.
+- Open: a band code changed while the oscillator runs settles slowly (+0.4 % at 30 to 40 ns, +0.09 % at 40 to
+  60 ns after a 7 to 8 step at tt), because the switch nodes of bank bit 3 discharge through 21 kohm. The
+  logic's band search must allow for it in its count windows.
 
 ## CML divider and TSPC divider (`octant_div2cml`, `octant_tspc2`)
 
@@ -29,6 +47,10 @@ come from the block's own scratch benches at the corner named; loop entries from
 - At ff, 125 C, 1.71 V the TSPC stage toggled in the middle of a long 25 MHz clock-high phase. The sample node
   leaked up through the off clock PMOS and flipped the state. Clock-gated weak keepers now hold the sample and
   precharge nodes, at about 20 ps and 15 % current.
+- The TSPC stage then had 20 devices, which slowed the whole-loop deck. The slowest clock that any stage sees is
+  100 MHz, so the keepers were removed and the stage rebuilt with 12 devices. Reset by a single PMOS on qb
+  failed (qb fell to 0.3 V while clk was high), so the NMOS that opens the qb pull-down stack was kept. Hold at
+  ff, 125 C, 1.71 V failed at 25 MHz with 0.15 um clock PMOS devices; 0.18 um holds to 12.5 MHz.
 
 ## Ring and phase buffers (`octant_ring`, `octant_c2c`)
 
