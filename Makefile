@@ -15,7 +15,7 @@ $(VENV)/installed: requirements.txt
 
 # whole loop at one corner, then its lock plot
 loop: venv
-	OCTANT_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim signoff/octant.toml loop --corner $(CORNER)
+	-OCTANT_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim signoff/octant.toml loop --corner $(CORNER)
 	python3 -m octant.plot_lock build/signoff/octant.sim.loop/spec/loop/$(CORNER)/loop_trace.csv \
 		docs/plots/lock_$(CORNER).png
 

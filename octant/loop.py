@@ -103,6 +103,10 @@ def top_run(corner, behavioural, name, band, rcode, vtune0, t_ref, t_pump, tstop
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     setup = corner.includes(behavioural)
+    if behavioural:
+        # Trapezoidal integration stalls ("timestep too small") on the behavioural oscillator driving
+        # transistor dividers; runs with behavioural cells use Gear's method.
+        setup += ".option method=gear\n"
     setup += ".param vdd_run=%g t_ref=%g t_pump=%g vtune0=%g\n" % (corner.vdd, t_ref, t_pump, vtune0)
     setup += ".param band_code=%d ring_code=%d\n" % (band, rcode)
     setup += control(tstop, TOP_VECTORS, "loop.txt").replace(".end\n", "")
@@ -117,6 +121,13 @@ def differential_frequency(path, names, t_start, t_stop):
     data = measure.read_wrdata(path, names)
     difference = data[names[0]] - data[names[1]]
     return measure.frequency(data["time"], difference, 0.0, t_start, t_stop), data
+
+
+def time_mean(time_axis, values, start, stop):
+    """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
+    inside = (time_axis >= start) & (time_axis <= stop)
+    return float(np.trapezoid(values[inside], time_axis[inside]) /
+                 (time_axis[inside][-1] - time_axis[inside][0]))
 
 
 def nearer_search(trial, width, target, rising):
@@ -252,7 +263,7 @@ def main(argv=None):
     spacing = measure.spacing_errors(phase_edges, 1 / F_RING)
     duty = max(abs(measure.duty_error(time_axis, data["ph%d" % n], half, *window)) for n in range(8))
     power = measure.average_power(time_axis, -data["isup"], corner.vdd, *window)
-    vtune_end = float(np.mean(data["vtune"][(time_axis >= window[0]) & (time_axis <= window[1])]))
+    vtune_end = time_mean(time_axis, data["vtune"], *window)
 
     with open(folder / "loop_trace.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -261,7 +272,7 @@ def main(argv=None):
         for cycle, (edge, error) in enumerate(zip(ref_time, errors), start=1):
             inside = ph0[(ph0 >= edge) & (ph0 < edge + T_REF)]
             ring_mhz = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6 if inside.size > 2 else ""
-            vtune_now = float(np.interp(edge, time_axis, data["vtune"]))
+            vtune_now = time_mean(time_axis, data["vtune"], edge, edge + T_REF)
             writer.writerow([cycle, "%.6e" % edge, "%.6e" % error, "%.5f" % vtune_now, ring_mhz])
 
     print("whole deck: %.1f minutes on one thread, %.1f minutes in all"

@@ -71,6 +71,10 @@ come from the block's own scratch benches at the corner named; loop entries from
   A divider tap and a third amplifier now force vdd/6 across the reference resistor.
 - Stage 1 lagged by 1.5 to 2 degrees in free run and in lock, from the quiet and injection paths. Its node
   capacitor is 70 fF against 90 fF on the other stages.
+- Switching the bank's load gates instead of their sources would cut the ring from 236 to 155 devices, but an
+  off device's channel then leaves the node, so node capacitance rises with code (219 to 243 fF). The range
+  fell to 1.38:1, and after re-trimming the swing fell 8 to 11 % with code and the code span from ff to ss no
+  longer fitted. The source-switched bank was kept.
 - The ring did not oscillate after the quiet pair was added, because its coupling had the wrong polarity and
   cancelled 0.3 of stage 1's gain. `o4n` now drives the quiet gate that feeds `o1n`.
 
@@ -95,7 +99,32 @@ come from the block's own scratch benches at the corner named; loop entries from
   the follower. The reference is now vdd/6 across 15 kohm with a wider diode.
 - The model stopped at ss for a pfet of w 0.42, l 20, which lies outside the kit's size bins. The start-up
   pull-up is now l 8.
-- Open: the UP/DN overlap is 235 ps at ss and 135 ps at ff against 150 to 200 ps, because gate delays spread
-  1.7 times from ff to ss. The gain near lock is 1.3 to 1.4 times the gain at large offsets, because the
-  overlap is about 20 ps longer when both flops set together. Icp R moves -5.2 % at ss and +5.3 % at ff against
+- The first PFD and pump had 84 and 55 devices, which made the whole-loop deck too slow. The PFD was rebuilt
+  from two single-phase resettable flops and a NOR reset (32 devices), and the pump around a one-stage
+  rail-to-rail op-amp (37 devices).
+- The first one-stage op-amp oscillated at 16 MHz, because it drove the UP source through a non-inverting
+  mirror, where no Miller compensation is possible. The summed-pair op-amp now drives the UP gate directly,
+  with a Miller capacitor and zero resistor to the dump node.
+- The gain near lock was 1.7, then 1.25 times the gain at large offsets. The series enable switch let the
+  source nodes settle differently when pumping and dumping, and the later flop's output had not fallen when
+  reset came. Matching closed devices in the dump paths and stronger set pull-downs bring the ratio to 1.00 at
+  tt, 1.14 at ss and 1.02 at ff.
+- With `cp_en` low the pump leaked 4 nA at tt and 3 uA at ff, 125 C, because the sources pushed against the
+  open enable switches. Two pass gates now send the output switches to the dump node (112 pA at ss at most).
+- Open: the static phase offset is -0.5 ps at tt, -2.0 ps at ss and +2.8 ps at ff against 2 ps. It behaves like
+  10 uA more DN current during the overlap, and its cause is not found. The UP/DN overlap at lock is 155 ps at
+  tt, 192 ps at ss and 119 ps at ff, against 150 to 200 ps. Icp R moves -5.2 % at ss and +5.3 % at ff against
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
+
+## Whole loop (`octant/loop.py`, `benches/loop.sp`)
+
+- The first whole transistor deck had about 720 devices and did not finish within the bench's 50 minutes.
+  The PFD, pump and TSPC stage were rebuilt with fewer devices (about 580 in all), the trial decks of the
+  searches leave out blocks that do not set their frequency, and only the measured vectors are saved.
+- In the first whole-loop run vtune fell to 0 V as soon as the pump was enabled. The feedback edges that came
+  before the reference had left the PFD holding DN, so every later pair read as the feedback 19.8 ns ahead
+  instead of the reference 200 ps ahead. The reference now starts with a priming pulse half a period before
+  its first edge, after at least two feedback edges, and the pump is enabled between the two.
+- The oscillator read 0.5 to 0.7 % low in the first 30 ns, so vtune fitted in short trials put the first
+  feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
+  and vtune is corrected from its feedback period before the phase step is placed.
