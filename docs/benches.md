@@ -41,3 +41,27 @@ the whole deck runs for 40 reference cycles. Edge errors are taken at the PFD in
 - The `release` bench sweeps the phase at which injection returns over a full ring period in at least 16
   steps and reports the narrowest pulse over all of them; one return at a convenient phase proves nothing.
 - The `ring` bench trims at one temperature extreme and measures spacing at the other.
+
+## Behavioural swaps
+
+The loop was first closed with a behavioural model of every leaf block (`benches/behavioural/`), and the
+blocks were then swapped for their transistor circuits one at a time, in the order below, with the loop run at
+tt after each swap (`make loop CORNER=tt BEHAVIOURAL="..."`, naming the cells still behavioural). Runs with a
+behavioural cell use Gear's method (see `docs/failures.md`); the whole transistor deck uses the trapezoidal
+rule. Power counts what the behavioural models draw from the supply, which is little, so it only grows as
+transistor blocks come in. These runs were made at the commit that added this table.
+
+| transistor cells | lock_err_ps | ring_err_ppm | power_mw | deck minutes |
+|---|---|---|---|---|
+| none | 7.892 | 25.335 | 4.330 | 7.9 |
+| `octant_lf` | 7.627 | 20.360 | 4.330 | 8.1 |
+| and `octant_bias` | 8.207 | 25.807 | 4.435 | 10.6 |
+| and `octant_cp` | 4.322 | 19.954 | 4.851 | 15.0 |
+| and `octant_pfd` | 0.950 | 17.206 | 4.896 | 15.9 |
+| and `octant_tspc2` | 2.250 | 17.945 | 5.087 | 19.1 |
+| and `octant_c2c` | 2.647 | 26.992 | 9.832 | 15.6 |
+| and `octant_div2cml` | 3.477 | 25.355 | 12.459 | 15.7 |
+| and `octant_vco` | 5.397 | 21.293 | 17.728 | 16.4 |
+| every cell (the whole transistor deck) | see the README | | | |
+
+Deck minutes were taken with up to ten runs sharing eight cores.

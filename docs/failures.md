@@ -84,6 +84,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   now passed to the functions.
 - The behavioural CML divider divided by 1 when its clock edge was widened, because master and slave were
   transparent together. A gap between the two thresholds fixed it.
+- With the behavioural oscillator and ring beside transistor buffers and dividers, the swap runs stopped with
+  "timestep too small" at a reference edge, at 164 to 234 ns. A shunt conductance on every node only moved the
+  stop later. Runs with behavioural cells now use Gear's method, and every swap run then locks.
 
 ## PFD, pump, filter and bias (`octant_pfd`, `octant_cp`, `octant_lf`, `octant_bias`)
 
