@@ -1,10 +1,12 @@
 CORNER ?= tt
+BENCH ?= ring
 BEHAVIOURAL ?=
 VENV := .venv
 PYTHON_BASE ?= python3.11
+SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop test pytest signoff venv
+.PHONY: loop sim crossings plots test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -15,9 +17,22 @@ $(VENV)/installed: requirements.txt
 
 # whole loop at one corner, then its lock plot
 loop: venv
-	-OCTANT_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim signoff/octant.toml loop --corner $(CORNER)
-	python3 -m octant.plot_lock build/signoff/octant.sim.loop/spec/loop/$(CORNER)/loop_trace.csv \
-		docs/plots/lock_$(CORNER).png
+	-OCTANT_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim signoff/octant.toml loop --corner $(CORNER) \
+		--out $(SIM).loop.$(CORNER)
+	python3 -m octant.plot_lock $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/loop_trace.csv \
+		doc/plots/lock_$(CORNER).png
+
+# one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
+sim: venv
+	signoff sim signoff/octant.toml $(BENCH) --corner $(CORNER) --out $(SIM).$(BENCH).$(CORNER)
+
+# the ring-side blocks at the crossings the sign-off corners leave out (outside CI)
+crossings: venv
+	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
+
+# bank curves and the injection ramp from runs of make sim
+plots: venv
+	python3 -m octant.plot_ring $(SIM) doc/plots
 
 pytest: venv
 	python3 -m pytest -q tests

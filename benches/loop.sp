@@ -28,9 +28,14 @@ vrefsrc refsum 0 pulse(0 {vdd_run} {t_ref} 100p 100p 9.9n 20n)
 vprime refsrc refsum pulse(0 {vdd_run} {t_ref - 10n} 100p 100p 2n 1)
 rref refsrc ref 200
 
-xtop vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100
-+ band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune
-+ octant_top
+* The chip without its replica ring, whose power the bench takes from its own run and adds: with it,
+* the deck would run over 30 minutes a corner. The replica's bias lines end near a diode's voltage.
+xtop vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100 band3 band2 band1 band0
++ rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune rstb ib_rep ib_repload ib_repdiv
++ octant_core
+rspare_rep ib_rep 0 30k
+rspare_repload ib_repload 0 30k
+rspare_repdiv ib_repdiv 0 30k
 
 * PHASE LOADS
 cph0 ph0 0 20f

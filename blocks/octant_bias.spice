@@ -1,5 +1,5 @@
 .subckt octant_bias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
-+ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9
++ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv
 
 * POWER-DOWN CONTROL
 xpdip pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down inverter
@@ -35,6 +35,9 @@ xobuf6 ib_buf6 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=2
 xobuf7 ib_buf7 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, two mirror units
 xobuf8 ib_buf8 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, two mirror units
 xobuf9 ib_buf9 pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, two mirror units
+xorep ib_rep pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, replica ring
+xorepload ib_repload pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, replica ring loads
+xorepdiv ib_repdiv pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=2 m=2 $ 20 uA, replica ring divider
 
 * SUPPLY DIVIDER, VMID AND SIXTH OF SUPPLY
 xr1 vdd tap5 vss sky130_fd_pr__res_high_po w=1 l=101.4 $ unit, 33 kohm

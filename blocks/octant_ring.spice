@@ -2,20 +2,44 @@
 + ib vdd vss
 
 * CODE DRIVERS
-xcodep5 bankgate5 rcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ low turns the bit on
-xcoden5 bankgate5 rcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 5 inverter
-xcodep4 bankgate4 rcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 inverter
-xcoden4 bankgate4 rcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 4 inverter
-xcodep3 bankgate3 rcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 3 inverter
-xcoden3 bankgate3 rcode3 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 3 inverter
-xcodep2 bankgate2 rcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 2 inverter
-xcoden2 bankgate2 rcode2 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 2 inverter
-xcodep1 bankgate1 rcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 inverter
-xcoden1 bankgate1 rcode1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 1 inverter
-xcodep0 bankgate0 rcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 0 inverter
-xcoden0 bankgate0 rcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 inverter
-xenp inj_enb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ injection enable complement
-xenn inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ enable inverter
+xcodep5a code5a rcode5 vdd vdd sky130_fd_pr__pfet_01v8 w=2.69 l=0.15 ad=0.7801 as=0.7801 pd=5.96 ps=5.96 $ 6 fF on the logic's 1 kOhm
+xcoden5a code5a rcode5 vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ P/N 3.2 evens rise and fall
+xcodep5b code5b code5a vdd vdd sky130_fd_pr__pfet_01v8 w=10.75 l=0.15 ad=3.1175 as=3.1175 pd=22.08 ps=22.08 $ fanout of four
+xcoden5b code5b code5a vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ fanout of four
+xcodep5c bankgate5 code5b vdd vdd sky130_fd_pr__pfet_01v8 w=42.88 l=0.15 ad=12.4352 as=12.4352 pd=86.34 ps=86.34 $ 330 fF of bank gates
+xcoden5c bankgate5 code5b vss vss sky130_fd_pr__nfet_01v8 w=13.4 l=0.15 ad=3.886 as=3.886 pd=27.38 ps=27.38 $ low turns the bit on
+xcodep4a code4a rcode4 vdd vdd sky130_fd_pr__pfet_01v8 w=1.34 l=0.15 ad=0.3886 as=0.3886 pd=3.26 ps=3.26 $ 3 fF on the logic's 1 kOhm
+xcoden4a code4a rcode4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ P/N 3.2 evens rise and fall
+xcodep4b code4b code4a vdd vdd sky130_fd_pr__pfet_01v8 w=5.38 l=0.15 ad=1.5602 as=1.5602 pd=11.34 ps=11.34 $ fanout of four
+xcoden4b code4b code4a vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ fanout of four
+xcodep4c bankgate4 code4b vdd vdd sky130_fd_pr__pfet_01v8 w=21.44 l=0.15 ad=6.2176 as=6.2176 pd=43.46 ps=43.46 $ 165 fF of bank gates
+xcoden4c bankgate4 code4b vss vss sky130_fd_pr__nfet_01v8 w=6.7 l=0.15 ad=1.943 as=1.943 pd=13.98 ps=13.98 $ low turns the bit on
+xcodep3a code3a rcode3 vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum: 2 fF on the logic
+xcoden3a code3a rcode3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcodep3b code3b code3a vdd vdd sky130_fd_pr__pfet_01v8 w=8.04 l=0.15 ad=2.3316 as=2.3316 pd=16.66 ps=16.66 $ oversized: the first stage's delay matches bit 5's chain
+xcoden3b code3b code3a vss vss sky130_fd_pr__nfet_01v8 w=3.35 l=0.15 ad=0.9715 as=0.9715 pd=7.28 ps=7.28 $ delay, not drive
+xcodep3c bankgate3 code3b vdd vdd sky130_fd_pr__pfet_01v8 w=8.06 l=0.15 ad=2.3374 as=2.3374 pd=16.7 ps=16.7 $ 83 fF of bank gates
+xcoden3c bankgate3 code3b vss vss sky130_fd_pr__nfet_01v8 w=3.36 l=0.15 ad=0.9744 as=0.9744 pd=7.3 ps=7.3 $ low turns the bit on
+xcodep2a code2a rcode2 vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum: 2 fF on the logic
+xcoden2a code2a rcode2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcodep2b code2b code2a vdd vdd sky130_fd_pr__pfet_01v8 w=8.52 l=0.15 ad=2.4708 as=2.4708 pd=17.62 ps=17.62 $ oversized: the first stage's delay matches bit 5's chain
+xcoden2b code2b code2a vss vss sky130_fd_pr__nfet_01v8 w=3.55 l=0.15 ad=1.0295 as=1.0295 pd=7.68 ps=7.68 $ delay, not drive
+xcodep2c bankgate2 code2b vdd vdd sky130_fd_pr__pfet_01v8 w=4.03 l=0.15 ad=1.1687 as=1.1687 pd=8.64 ps=8.64 $ 41 fF of bank gates
+xcoden2c bankgate2 code2b vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ low turns the bit on
+xcodep1a code1a rcode1 vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum: 2 fF on the logic
+xcoden1a code1a rcode1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcodep1b code1b code1a vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=0.15 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ oversized: the first stage's delay matches bit 5's chain
+xcoden1b code1b code1a vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=0.15 ad=1.0875 as=1.0875 pd=8.08 ps=8.08 $ delay, not drive
+xcodep1c bankgate1 code1b vdd vdd sky130_fd_pr__pfet_01v8 w=2.02 l=0.15 ad=0.5858 as=0.5858 pd=4.62 ps=4.62 $ 21 fF of bank gates
+xcoden1c bankgate1 code1b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ low turns the bit on
+xcodep0a code0a rcode0 vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ minimum: 2 fF on the logic
+xcoden0a code0a rcode0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+xcodep0b code0b code0a vdd vdd sky130_fd_pr__pfet_01v8 w=9.12 l=0.15 ad=2.6448 as=2.6448 pd=18.82 ps=18.82 $ oversized: the first stage's delay matches bit 5's chain
+xcoden0b code0b code0a vss vss sky130_fd_pr__nfet_01v8 w=3.8 l=0.15 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ delay, not drive
+xcodep0c bankgate0 code0b vdd vdd sky130_fd_pr__pfet_01v8 w=1.01 l=0.15 ad=0.2929 as=0.2929 pd=2.6 ps=2.6 $ 10 fF of bank gates
+xcoden0c bankgate0 code0b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ low turns the bit on
+xenp inj_enb inj_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ complement for the second ramp
+xenn inj_enb inj_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ ahead of the ramps, never after them
 
 * BIAS MIRROR
 xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode
@@ -26,9 +50,8 @@ xswingtail swingtail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 * LOAD REFERENCE
 * The first amplifier sinks from xref the current that drops vdd/6 across it (vdd - refv), and
 * xrepsink copies that current into the replica. The second amplifier sets vbp so that the replica
-* drops the same, so each load device is 3 x xref (48 kOhm, about two units of the fixed
-* res_high_po) whatever the mobility.
-xref vdd refnode vss sky130_fd_pr__res_high_po w=1.41 l=68.4 $ sets the bank's unit
+* drops the same, so each load device is 3 x xref (45 kOhm, two units) whatever the mobility.
+xref vdd refnode vss sky130_fd_pr__res_high_po w=1.41 l=63.97 $ sets the bank's unit: 76 units fixed against 63 switched
 xrefsink refnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 19 uA at tt, refv over R
 xrepsink repnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same current, same Vds
 xirefinp irefdiodep refnode ireftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
@@ -80,10 +103,10 @@ xswdiv18 swdiv17 vss vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
 * replica has a quarter of the conductance at the same code. The amplifier sets vtail so that the
 * replica's full tail current drops vdd - vswref, so every stage swings the same at every code
 * and corner, and the tail current follows the code's conductance.
-xrepfix1 vdd rep_fix1 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part, four in series
-xrepfix2 rep_fix1 rep_fix2 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
-xrepfix3 rep_fix2 rep_fix3 vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
-xrepfix4 rep_fix3 swingrep vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ fixed part
+xrepfix1 vdd rep_fix1 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part, four in series
+xrepfix2 rep_fix1 rep_fix2 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
+xrepfix3 rep_fix2 rep_fix3 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
+xrepfix4 rep_fix3 swingrep vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
 xrepsw1_b5 rep_b5_s1 bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
 xrepsw2_b5 rep_b5_s2 bankgate5 rep_b5_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
 xrepsw3_b5 rep_b5_s3 bankgate5 rep_b5_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
@@ -128,10 +151,10 @@ xrepsw1_b0 rep_b0_s1 bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0
 xrepsw2_b0 rep_b0_s2 bankgate0 rep_b0_s1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
 xrepsw3_b0 rep_b0_s3 bankgate0 rep_b0_s2 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
 xrepsw4_b0 rep_b0_mid bankgate0 rep_b0_s3 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch, four in series
-xrep1_b0 rep_b0_d1 vbp rep_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0, four in series
-xrep2_b0 rep_b0_d2 vbp rep_b0_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xrep3_b0 rep_b0_d3 vbp rep_b0_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xrep4_b0 swingrep vbp rep_b0_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xrep1_b0 rep_b0_d1 vbp rep_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0, four in series
+xrep2_b0 rep_b0_d2 vbp rep_b0_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xrep3_b0 rep_b0_d3 vbp rep_b0_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xrep4_b0 swingrep vbp rep_b0_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
 xreppair swingrep vdd reptail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a quarter of a pair, fully on
 xreptail reptail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a stage tail
 xswinginp swingdiodep swingrep swingtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
@@ -148,7 +171,7 @@ xvtailcap vtail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF dominant pole
 xpair1a o1n o4n tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a pair
 xpair1b o1p o4p tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair1a
 xtail1 tail1 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a stage
-xo1pfix vdd o1p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo1pfix vdd o1p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo1psw_b5 o1p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo1p_b5 o1p vbp o1p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo1psw_b4 o1p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -160,8 +183,8 @@ xo1p_b2 o1p vbp o1p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo1psw_b1 o1p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo1p_b1 o1p vbp o1p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo1psw_b0 o1p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
-xo1p_b0 o1p vbp o1p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
-xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo1p_b0 o1p vbp o1p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
+xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo1nsw_b5 o1n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo1n_b5 o1n vbp o1n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo1nsw_b4 o1n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -173,9 +196,9 @@ xo1n_b2 o1n vbp o1n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo1nsw_b1 o1n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
 xo1n_b1 o1n vbp o1n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo1nsw_b0 o1n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
-xo1n_b0 o1n vbp o1n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1.3 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ 70 fF: quiet and injection paths lag, stage 1 evened out
-xnodecap1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=6.3 l=1.3 ad=1.827 as=1.827 pd=13.18 ps=13.18 $ evens stage 1 out
+xo1n_b0 o1n vbp o1n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1.3 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 63 fF: the steering drains make up the rest
+xnodecap1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1.3 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ evens stage 1 out, trimmed in lock at zero offset
 cwire1p o1p vss 25f $ estimated wire load
 cwire1n o1n vss 25f $ estimated wire load
 
@@ -183,7 +206,7 @@ cwire1n o1n vss 25f $ estimated wire load
 xpair2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair2b o2p o1n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair2a
 xtail2 tail2 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo2pfix vdd o2p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo2pfix vdd o2p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo2psw_b5 o2p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo2p_b5 o2p vbp o2p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo2psw_b4 o2p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -195,8 +218,8 @@ xo2p_b2 o2p vbp o2p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo2psw_b1 o2p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo2p_b1 o2p vbp o2p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo2psw_b0 o2p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
-xo2p_b0 o2p vbp o2p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
-xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo2p_b0 o2p vbp o2p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
+xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo2nsw_b5 o2n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo2n_b5 o2n vbp o2n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo2nsw_b4 o2n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -208,9 +231,9 @@ xo2n_b2 o2n vbp o2n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo2nsw_b1 o2n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
 xo2n_b1 o2n vbp o2n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo2nsw_b0 o2n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
-xo2n_b0 o2n vbp o2n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
-xnodecap2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+xo2n_b0 o2n vbp o2n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 85 fF: sets the span's centre
+xnodecap2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
 cwire2p o2p vss 25f $ estimated wire load
 cwire2n o2n vss 25f $ estimated wire load
 
@@ -218,7 +241,7 @@ cwire2n o2n vss 25f $ estimated wire load
 xpair3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair3b o3p o2n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair3a
 xtail3 tail3 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo3pfix vdd o3p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo3pfix vdd o3p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo3psw_b5 o3p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo3p_b5 o3p vbp o3p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo3psw_b4 o3p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -230,8 +253,8 @@ xo3p_b2 o3p vbp o3p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo3psw_b1 o3p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo3p_b1 o3p vbp o3p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo3psw_b0 o3p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
-xo3p_b0 o3p vbp o3p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
-xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo3p_b0 o3p vbp o3p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
+xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo3nsw_b5 o3n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo3n_b5 o3n vbp o3n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo3nsw_b4 o3n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -243,9 +266,9 @@ xo3n_b2 o3n vbp o3n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo3nsw_b1 o3n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
 xo3n_b1 o3n vbp o3n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo3nsw_b0 o3n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
-xo3n_b0 o3n vbp o3n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
-xnodecap3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+xo3n_b0 o3n vbp o3n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 85 fF: sets the span's centre
+xnodecap3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
 cwire3p o3p vss 25f $ estimated wire load
 cwire3n o3n vss 25f $ estimated wire load
 
@@ -253,7 +276,7 @@ cwire3n o3n vss 25f $ estimated wire load
 xpair4a o4n o3p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair4b o4p o3n tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair4a
 xtail4 tail4 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo4pfix vdd o4p vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo4pfix vdd o4p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo4psw_b5 o4p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo4p_b5 o4p vbp o4p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo4psw_b4 o4p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -265,8 +288,8 @@ xo4p_b2 o4p vbp o4p_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo4psw_b1 o4p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo4p_b1 o4p vbp o4p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo4psw_b0 o4p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
-xo4p_b0 o4p vbp o4p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit, long for its high-frequency loss
-xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=4.01 $ 84 units of res_high_po
+xo4p_b0 o4p vbp o4p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
+xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
 xo4nsw_b5 o4n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo4n_b5 o4n vbp o4n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo4nsw_b4 o4n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -278,9 +301,9 @@ xo4n_b2 o4n vbp o4n_b2_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=2 m=2 a
 xo4nsw_b1 o4n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 1 switch
 xo4n_b1 o4n vbp o4n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo4nsw_b0 o4n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
-xo4n_b0 o4n vbp o4n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 90 fF: keeps the 1/84 unit fast
-xnodecap4n vss o4n vss vss sky130_fd_pr__nfet_01v8 w=8 l=1.3 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ node capacitance
+xo4n_b0 o4n vbp o4n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
+xnodecap4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 85 fF: sets the span's centre
+xnodecap4n vss o4n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
 cwire4p o4p vss 25f $ estimated wire load
 cwire4n o4n vss 25f $ estimated wire load
 
@@ -307,17 +330,29 @@ xquieta quietdp quietgp quiettail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 
 xquietb quietdn quietgn quiettail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=3 m=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xquieta
 xquiettail quiettail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=6 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same as the injection tail
 
+
+* INJECTION RAMPS
+* Each ramp is an RC fed from one phase of the enable: vdd when on, 3/4 vdd when off. The two cross
+* at 7/8 vdd, where the pairs under the cascodes stay saturated, and no threshold device sits between
+* a ramp and the gates it drives.
+xrampatop vdd rampa vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 80 kOhm: floor at 3/4 vdd
+xrampafeed inj_en rampa vss sky130_fd_pr__res_high_po w=0.35 l=240 $ 240 kOhm, 6 uA when off
+xrampacap rampa vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF: 37 ns from 10 to 90 %
+xrampbtop vdd rampb vss sky130_fd_pr__res_high_po w=0.35 l=80 $ matches rampa
+xrampbfeed inj_enb rampb vss sky130_fd_pr__res_high_po w=0.35 l=240 $ matches rampa
+xrampbcap rampb vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ matches rampa
+
 * STEERING
-* The idle pair's current goes to the dump load, so stage 1's load current and node capacitance
-* stay the same on release.
-xsteerip o1n inj_en injdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
-xsteerin o1p inj_en injdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
-xdumpip dump inj_enb injdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
-xdumpin dump inj_enb injdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
-xsteerqp o1n inj_enb quietdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ two cascodes match 3 pair units
-xsteerqn o1p inj_enb quietdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ cascode switch
-xdumpqp dump inj_en quietdp vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
-xdumpqn dump inj_en quietdn vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ idle path
+* rampa steers the injection pair in and the quiet pair out, rampb the reverse. The idle share goes to
+* the dump load, so stage 1's load current and node capacitance stay the same through a ramp.
+xsteerip o1n rampa injdp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w 5: 60 mV of pair headroom at the crossing
+xsteerin o1p rampa injdn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ w 5: 60 mV of pair headroom at the crossing
+xdumpip dump rampb injdp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle path
+xdumpin dump rampb injdn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle path
+xsteerqp o1n rampb quietdp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two cascodes match 3 pair units, w 5 as above
+xsteerqn o1p rampb quietdn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ two cascodes match 3 pair units, w 5 as above
+xdumpqp dump rampa quietdp vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle path
+xdumpqn dump rampa quietdn vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ idle path
 xdumpload vdd dump vss sky130_fd_pr__res_high_po w=1.41 l=6.5 $ 0.3 V drop keeps the cascodes on
 
 * DUMMY BUFFER INPUTS

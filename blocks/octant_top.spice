@@ -13,6 +13,29 @@ xdiv2 ring400 rstb ring200 ring200b vdd vss octant_tspc2
 xdiv3 ring200 rstb clk_ring clk_ringb vdd vss octant_tspc2
 .ends octant_ringdiv
 
+* The replica ring's outputs carry what the phase buffers put on the main ring: the c2c input stage,
+* twice on each output pair, without the CMOS stages behind it.
+.subckt octant_ringload o1p o1n o2p o2n o3p o3n o4p o4n ib vdd vss
+xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 20 uA diode
+xload1 o1p o1n ib vdd vss octant_ringload_pair
+xload2 o2p o2n ib vdd vss octant_ringload_pair
+xload3 o3p o3n ib vdd vss octant_ringload_pair
+xload4 o4p o4n ib vdd vss octant_ringload_pair
+.ends octant_ringload
+
+.subckt octant_ringload_pair inp inn ib vdd vss
+xtaila taila ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 uA as in the buffer
+xinpa stagea inp taila vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xinna stageba inn taila vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ buffer input pair
+xloadpa vdd stagea vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xloadna vdd stageba vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xtailb tailb ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 140 uA as in the buffer
+xinpb stageb inn tailb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second buffer, inputs crossed
+xinnb stagebb inp tailb vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second buffer, inputs crossed
+xloadpb vdd stageb vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+xloadnb vdd stagebb vss sky130_fd_pr__res_high_po w=1.41 l=11 $ buffer load
+.ends octant_ringload_pair
+
 * PLL: PFD, pump, filter, LC oscillator with its coil, CML /2 and feedback divider
 .subckt octant_pll ref vtune band3 band2 band1 band0 cp_en vt_force rstb vmid
 + ib_cp ib_vco ib_div ib_fb injp injn fb100 fb50 vdd vss
@@ -25,15 +48,18 @@ xdiv tp tn injp injn ib_div vdd vss octant_div2cml
 xfb injp injn rstb fb100 fb50 ib_fb vdd vss octant_fbdiv
 .ends octant_pll
 
-.subckt octant_top vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100
+* Everything but the replica ring, which the whole-loop deck leaves out for its run time; its bias lines
+* and reset are brought out.
+.subckt octant_core vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100
 + band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune
++ rstb ib_rep ib_repload ib_repdiv
 
 * RESET FROM POWER-DOWN
 xrstp rstb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xrstn rstb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
-+ ib_buf7 ib_buf8 ib_buf9 octant_bias
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
 
 xpll ref vtune band3 band2 band1 band0 cp_en vt_force rstb vmid ib_cp ib_vco ib_div ib_buf9 injp injn
 + fb100 fb50 vdd vss octant_pll
@@ -52,4 +78,24 @@ xph6 o3n o3p ph6 ib_buf6 vdd vss octant_c2c
 xph7 o4n o4p ph7 ib_buf7 vdd vss octant_c2c
 
 xrdiv o4p o4n rstb clk_ring ib_buf8 vdd vss octant_ringdiv
+.ends octant_core
+
+* REPLICA RING
+* Never injected: its injection inputs sit on vdd and its coupling keeps the gates at their bias.
+.subckt octant_tracker rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 rep_ring rstb
++ ib_rep ib_repload ib_repdiv vdd vss
+xrep vdd vdd vss rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 r1p r1n r2p r2n r3p r3n
++ r4p r4n ib_rep vdd vss octant_ring
+xrepload r1p r1n r2p r2n r3p r3n r4p r4n ib_repload vdd vss octant_ringload
+xrepdiv r4p r4n rstb rep_ring ib_repdiv vdd vss octant_ringdiv
+.ends octant_tracker
+
+.subckt octant_top vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring rep_ring fb100
++ band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
++ rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 inj_en cp_en vt_force pd vtune
+xcore vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100 band3 band2 band1 band0
++ rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune rstb ib_rep ib_repload ib_repdiv
++ octant_core
+xtracker rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 rep_ring rstb ib_rep ib_repload
++ ib_repdiv vdd vss octant_tracker
 .ends octant_top

@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in it. Each finding below is a
 case that they worked through the plan and that failed there. The fixes are in the design; where a finding
-is covered by a test or run, ``docs/review.md`` names it and gives its status.
+is covered by a test or run, ``doc/review.md`` names it and gives its status.
 
 First review of the plan
 ------------------------
@@ -87,7 +87,8 @@ Second review of the plan
 -------------------------
 
 Two further cases were found by reading the plan and the specification. Each was then run on the ring
-schematic at one corner, and both held.
+schematic in a short scratch bench (the ring with its nine phase buffers loaded as in the top level and an
+ideal 20 uA bias), which is not kept in the project, and both held.
 
 .. list-table::
    :header-rows: 1
@@ -104,17 +105,73 @@ schematic at one corner, and both held.
        benches trim and measure at one temperature, or 20 C apart. Run: the ring alone at tt, code 28, gave
        847.2 MHz at -40 C, 798.8 MHz at 27 C and 729.0 MHz at 125 C (-14.8 %).
      - high
-     - None yet. Tracking the ring code while injected (from a replica ring or from the injected ring's own
-       correction) or a swing reference with the opposite temperature slope is needed. The release and ring
-       benches trim at one temperature extreme and run at the other.
-     - release and ring benches (not built); listed as pending
+     - A replica ring beside the main one, never injected, is counted against the reference in the
+       background. The ring search stores a target count for the replica that puts the main ring at
+       800 MHz, and the main code follows the replica one step at a time.
+     - ``tracked`` bench (trim at the far end of the temperature range, tracking at the corner's, with
+       mismatch); ``release`` bench's held code
    * - S2
      - Injection returns at an arbitrary phase after the ring has run free. At the worst phase the injection
        speeds the ring up while it pulls in, and a half period shrinks below the 40 % row. Run: the ring at
        tt, code 28, injection returned at 16 phases over one ring period, gave 38.9 % at the worst phase
        (37.5 % at ss, code 56), in a band of about 30 to 40 degrees of return phase.
      - high
-     - None yet. Injection is to be turned on in steps of strength so that the pull-in stays within the row.
-       The release bench sweeps the return phase over a full ring period in at least 16 steps and reports the
-       narrowest pulse.
-     - release bench (not built); listed as pending
+     - Injection is turned on and off as a ramp of strength over about 30 ring periods, by two complementary
+       ramps on the steering gates.
+     - ``release`` bench, 16 return phases at every corner
+
+Review of the tracking and soft injection
+----------------------------------------
+
+The change that answers S1 and S2 was read again for faults across ordinary operation, mode changes and the
+budgets. Each case below was worked through the change before it was built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - T1
+     - Tracking toward the replica's count at the trimmed code keeps the trim's own error and adds half a
+       step to it: up to 1.5 % against the trim row's 0.75 %.
+     - high
+     - The target is ``R0 + N800 - M0`` over the final pair's window, which aims the main ring at 800 MHz.
+     - ``octant/rules.py`` tests; ``tracked`` bench
+   * - T2
+     - With minimum bank drivers, bit 5's gates (about 350 fF) switch about 1.5 ns after bits 0 to 4, so at
+       a carry all units conduct for a moment and a half period shrinks to about 39 %.
+     - high
+     - Each bit's driver is sized to its gate load, so every bank gate crosses within about 50 ps of the
+       others.
+     - ``carry`` and ``release`` benches; planted fault ``minimum_bank_drivers``
+   * - T3
+     - A ramp on ``inj_en`` followed by the ring's own inverter switches the dump and quiet cascodes in two
+       or three ring periods, so stage 1 loses the quiet pair's current at once.
+     - high
+     - Two complementary ramps drive the steering gates with no threshold device after them, within the
+       cascodes' headroom.
+     - ``release`` bench (return phases, stage 1 drop through the ramp)
+   * - T4
+     - A loss of reference near the end of a tracking window closes it on a count swollen by the outage,
+       and the next step is arbitrary.
+     - medium
+     - The loss detector voids the window in progress by a sticky flag; both windows restart after relock.
+     - the logic's bench (not built)
+   * - T5
+     - Codes are held through an outage as specified; a 14 C rise during it takes the held ring past 2 %.
+     - medium
+     - The datasheet states the held ring's drift per degree and the temperature change an outage
+       tolerates; the release bench prints both.
+     - ``release`` bench figures ``drift_per_c_pct`` and ``outage_tolerance_c``
+   * - T6
+     - Found while writing the rules. Halfway between two codes, both read more than 4 counts off, and a
+       counter reads up to one count high depending on where its window starts: 993 and 1006 one period,
+       994 and 1007 the next, against a target of 1000. A step on a neighbour nearer by one count goes
+       30, 31, 30, 31.
+     - medium
+     - The code moves only when the neighbour is nearer by two counts or more.
+     - ``tests/test_rules.py`` (dither cases)

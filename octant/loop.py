@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from octant import measure
+from octant import measure, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
 
 F_VCO = 1.6e9
@@ -17,86 +17,104 @@ STEP_ERROR = 200e-12
 CYCLES = 40
 LAST = 5
 MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
-BAND_BITS = 4
-RING_BITS = 6
-RING_LOAD = 20e-15
+BAND_STOP = 45e-9
+BAND_WINDOW = (30e-9, 45e-9)
+TUNE_OFFSET = 0.15
+PRERUN_ATTEMPTS = 3
+PRERUN_TOLERANCE = 2e-4
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)"] + ["v(ph%d)" % n for n in range(8)] +
                ["i(vsup)"])
 TOP_NAMES = ["ref", "fb50", "vtune"] + ["ph%d" % n for n in range(8)] + ["isup"]
 
 
-# DECK PIECES
-
-def bits(name, code, width, vdd):
-    return "".join("v%s%d %s%d 0 %g\n" % (name, bit, name, bit, vdd if code >> bit & 1 else 0)
-                   for bit in range(width))
-
-
-def bus(name, width):
-    return " ".join("%s%d" % (name, bit) for bit in reversed(range(width)))
-
-
-BIAS = ("xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring " +
-        " ".join("ib_buf%d" % n for n in range(10)) + " octant_bias\n")
-
-
-def spare_bias(used):
-    """Bias lines that a trial deck leaves unused end in a resistor near a diode's voltage."""
-    return "".join("rspare%d ib_buf%d 0 30k\n" % (n, n) for n in range(10) if n not in used)
-
-
-def supplies(vdd):
-    return "vsup vdd 0 %g\nvgnd vss 0 0\nvpd pd 0 0\n" % vdd
-
-
 def control(tstop, vectors, output):
     names = " ".join(vectors)
-    return (".tran 1p %g 0 %g\n.control\nset num_threads=1\nset wr_singlescale\nsave %s\nrun\n"
-            "wrdata %s %s\n.endc\n.end\n" % (tstop, MAX_STEP, names, output, names))
+    return (".control\nset num_threads=1\nset wr_singlescale\nsave %s\ntran 1p %g 0 %g\n"
+            "wrdata %s %s\n.endc\n" % (names, tstop, MAX_STEP, output, names))
 
 
-def oscillator_deck(corner, behavioural, band, vt_force, vtune0, tstop):
-    """The LC oscillator with its filter, CML divider and feedback divider; the pump is left out."""
-    deck = "* band trial\n" + corner.includes(behavioural) + supplies(corner.vdd)
-    deck += BIAS + spare_bias([9]) + "rspare_cp ib_cp 0 30k\nrspare_ring ib_ring 0 30k\n"
-    deck += "xlf vtune vt_force vmid vss octant_lf\n"
-    deck += "xvco tp tn vtune %s vmid ib_vco vdd vss octant_vco\n" % bus("band", BAND_BITS)
-    deck += "xcoil tp tn vss octant_coil\n"
-    deck += "xdiv tp tn injp injn ib_div vdd vss octant_div2cml\n"
-    deck += "xfb injp injn rstb fb100 fb50 ib_buf9 vdd vss octant_fbdiv\n"
-    deck += "* ring injection pair gates, estimated\ncinjp injp 0 40f\ncinjn injn 0 40f\n"
-    deck += bits("band", band, BAND_BITS, corner.vdd)
-    deck += "vrstb rstb 0 %g\n" % corner.vdd
-    deck += "vforce vt_force 0 %g\n" % (corner.vdd if vt_force else 0)
-    ic = ".ic v(tp)=%g v(tn)=%g" % (corner.vdd / 2 + 0.1, corner.vdd / 2 - 0.1)
-    if vtune0 is not None:
-        ic += " v(vtune)=%g" % vtune0
-    deck += ic + "\n"
-    deck += control(tstop, ["v(tp)", "v(tn)", "v(vtune)"], "tank.txt")
-    return deck
+def time_mean(time_axis, values, start, stop):
+    """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
+    inside = (time_axis >= start) & (time_axis <= stop)
+    return float(np.trapezoid(values[inside], time_axis[inside]) /
+                 (time_axis[inside][-1] - time_axis[inside][0]))
 
 
-def ring_deck(corner, behavioural, rcode, tstop):
-    """Bias and the free ring with its phase buffers and divider, loaded as in the top level."""
-    deck = "* ring trial\n" + corner.includes(behavioural) + supplies(corner.vdd)
-    deck += BIAS + spare_bias(range(9)) + "rspare_cp ib_cp 0 30k\nrspare_vco ib_vco 0 30k\n"
-    deck += "rspare_div ib_div 0 30k\n"
-    deck += ("xring injp injn inj_en %s o1p o1n o2p o2n o3p o3n o4p o4n ib_ring vdd vss octant_ring\n"
-             % bus("rcode", RING_BITS))
-    deck += bits("rcode", rcode, RING_BITS, corner.vdd)
-    deck += "vinj inj_en 0 0\nvinjp injp 0 %g\nvinjn injn 0 %g\nvrstb rstb 0 %g\n" % (
-        corner.vdd - 0.2, corner.vdd - 0.2, corner.vdd)
-    pairs = [("o1p", "o1n"), ("o2p", "o2n"), ("o3p", "o3n"), ("o4p", "o4n")]
-    for phase in range(8):
-        inp, inn = pairs[phase % 4] if phase < 4 else pairs[phase % 4][::-1]
-        deck += "xph%d %s %s ph%d ib_buf%d vdd vss octant_c2c\n" % (phase, inp, inn, phase, phase)
-        deck += "cph%d ph%d 0 %g\n" % (phase, phase, RING_LOAD)
-    deck += "xrdiv o4p o4n rstb clk_ring ib_buf8 vdd vss octant_ringdiv\n"
-    deck += ".ic v(o1p)=%g v(o1n)=%g\n" % (corner.vdd, corner.vdd - 0.4)
-    deck += control(tstop, ["v(o1p)", "v(o1n)"], "ring.txt")
-    return deck
+# BAND
 
+def band_trial(corner, behavioural, name, band, force, vtune0=None):
+    """benches/band.sp with this trial's set-up: the tank's frequency and the mean vtune over
+    BAND_WINDOW."""
+    folder = corner.folder / "band"
+    setup = corner.includes(behavioural) + ".options klu\n"
+    setup += ".param vdd_run=%g band_code=%d force=%d\n" % (corner.vdd, band, 1 if force else 0)
+    setup += ".ic v(tp)=%g v(tn)=%g" % (corner.vdd / 2 + 0.1, corner.vdd / 2 - 0.1)
+    setup += " v(vtune)=%g\n" % vtune0 if vtune0 is not None else "\n"
+    setup += control(BAND_STOP, ["v(tp)", "v(tn)", "v(vtune)"], "%s.txt" % name)
+    (folder / "band_setup.spice").parent.mkdir(parents=True, exist_ok=True)
+    (folder / "band_setup.spice").write_text(setup)
+    run(trials.BAND_DECK.read_text(), folder, name)
+    data = measure.read_wrdata(folder / ("%s.txt" % name), ["tp", "tn", "vtune"])
+    frequency = measure.frequency(data["time"], data["tp"] - data["tn"], 0.0, *BAND_WINDOW)
+    return frequency, time_mean(data["time"], data["vtune"], *BAND_WINDOW)
+
+
+def search_band(corner, behavioural):
+    """The logic's band search with vtune forced to vmid; returns the code, vmid and its frequency."""
+    seen = {}
+
+    def trial(code):
+        frequency, vtune = band_trial(corner, behavioural, "band%02d" % code, code, True)
+        seen[code] = (frequency, vtune)
+        print("band trial: code %d gives %.4f GHz" % (code, frequency / 1e9))
+        return frequency
+
+    band, _ = rules.band_search(trial)
+    frequency, vmid = seen[band]
+    return band, vmid, frequency
+
+
+def fit_vtune(corner, behavioural, band, vmid, f_vmid):
+    """vtune for 1.6 GHz at the band, from a quadratic through three trials with the pump off."""
+    points = [(vmid, f_vmid)]
+    for offset in (-TUNE_OFFSET, TUNE_OFFSET):
+        frequency, vtune = band_trial(corner, behavioural, "tune%+.2f" % offset, band, False, vmid + offset)
+        points.append((vtune, frequency))
+    points.sort()
+    volts = np.array([point[0] for point in points])
+    hertz = np.array([point[1] for point in points])
+    fit = np.polyfit(volts, hertz, 2)
+    roots = np.roots(fit - np.array([0, 0, F_VCO]))
+    roots = roots[np.isreal(roots)].real
+    if roots.size == 0:
+        raise SimulationError("no vtune gives 1.6 GHz at band %d" % band)
+    vtune0 = float(roots[np.argmin(abs(roots - vmid))])
+    kvco = float(np.polyval(np.polyder(fit), vtune0))
+    print("band %d: vtune %.4f V for 1.6 GHz, Kvco %.1f MHz/V" % (band, vtune0, kvco / 1e6))
+    return vtune0, kvco
+
+
+# RING
+
+def search_ring(corner, behavioural):
+    """The logic's ring search, both rings at the same code; returns the code, its free run and the
+    replica's supply power there."""
+    seen = {}
+    with trials.RingRun(corner, corner.folder / "ring", replica=0, behavioural=behavioural) as rings:
+        def trial(code):
+            seen[code] = rings.free_run(code)
+            print("ring trial: code %d gives %.2f MHz (replica %.2f MHz)"
+                  % (code, seen[code][0] / 1e6, seen[code][1] / 1e6))
+            return seen[code][0]
+
+        code, _ = rules.ring_search(trial)
+        replica_power = rings.replica_power(code)
+    print("ring code %d: free run %.2f MHz, replica ring %.3f mW" % (code, seen[code][0] / 1e6, replica_power * 1e3))
+    return code, seen[code][0], replica_power
+
+
+# WHOLE DECK
 
 def top_run(corner, behavioural, name, band, rcode, vtune0, t_ref, t_pump, tstop):
     """The whole deck, benches/loop.sp as it stands, with this run's set-up beside it."""
@@ -107,114 +125,22 @@ def top_run(corner, behavioural, name, band, rcode, vtune0, t_ref, t_pump, tstop
         # Trapezoidal integration stalls ("timestep too small") on the behavioural oscillator driving
         # transistor dividers; runs with behavioural cells use Gear's method.
         setup += ".option method=gear\n"
+    else:
+        setup += ".options klu\n"
     setup += ".param vdd_run=%g t_ref=%g t_pump=%g vtune0=%g\n" % (corner.vdd, t_ref, t_pump, vtune0)
     setup += ".param band_code=%d ring_code=%d\n" % (band, rcode)
-    setup += control(tstop, TOP_VECTORS, "loop.txt").replace(".end\n", "")
+    setup += control(tstop, TOP_VECTORS, "loop.txt")
     (folder / "loop_setup.spice").write_text(setup)
     minutes = run(LOOP_DECK.read_text(), folder, "loop") / 60
     return measure.read_wrdata(folder / "loop.txt", TOP_NAMES), minutes
 
 
-# MEASUREMENTS ON THE TRIAL RUNS
-
-def differential_frequency(path, names, t_start, t_stop):
-    data = measure.read_wrdata(path, names)
-    difference = data[names[0]] - data[names[1]]
-    return measure.frequency(data["time"], difference, 0.0, t_start, t_stop), data
-
-
-def time_mean(time_axis, values, start, stop):
-    """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
-    inside = (time_axis >= start) & (time_axis <= stop)
-    return float(np.trapezoid(values[inside], time_axis[inside]) /
-                 (time_axis[inside][-1] - time_axis[inside][0]))
-
-
-def nearer_search(trial, width, target, rising):
-    """SAR on a code, then the other neighbour of the crossing, keeping the nearer code."""
-    code = 0
-    seen = {}
-
-    def measured(value):
-        if value not in seen:
-            seen[value] = trial(value)
-        return seen[value]
-
-    for bit in reversed(range(width)):
-        candidate = code | 1 << bit
-        below = measured(candidate) <= target
-        if below == rising:
-            code = candidate
-    neighbour = code + 1
-    if neighbour < 1 << width and abs(measured(neighbour) - target) < abs(measured(code) - target):
-        code = neighbour
-    measured(code)
-    return code, seen
-
-
-# WHOLE RUN
-
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="octant.loop")
-    parser.add_argument("--behavioural", default=os.environ.get("OCTANT_BEHAVIOURAL", ""),
-                        help="comma-separated leaf cells to run as behavioural models")
-    args = parser.parse_args(argv)
-    behavioural = [cell for cell in args.behavioural.replace(" ", ",").split(",") if cell]
-    corner = Corner()
-    folder = corner.folder
-    started = time.monotonic()
-    if behavioural:
-        print("behavioural cells in this run: %s" % " ".join(behavioural))
-
-    # band: vtune forced to vmid, higher code is lower frequency
-    def band_trial(code):
-        run(oscillator_deck(corner, behavioural, code, True, None, 45e-9), folder / "band",
-            "band%02d" % code)
-        frequency, _ = differential_frequency(folder / "band" / "tank.txt",
-                                              ["tp", "tn", "vtune"], 30e-9, 45e-9)
-        print("band trial: code %d gives %.4f GHz" % (code, frequency / 1e9))
-        return frequency
-
-    band, band_seen = nearer_search(band_trial, BAND_BITS, F_VCO, rising=False)
-    vmid = measure.read_wrdata(folder / "band" / "tank.txt", ["tp", "tn", "vtune"])["vtune"][-1]
-
-    # vtune for 1.6 GHz at that band, pump off, filter holding its initial condition
-    points = []
-    for offset in (-0.15, 0.15):
-        vtune0 = vmid + offset
-        run(oscillator_deck(corner, behavioural, band, False, vtune0, 45e-9), folder / "band",
-            "tune%+.2f" % offset)
-        frequency, data = differential_frequency(folder / "band" / "tank.txt",
-                                                 ["tp", "tn", "vtune"], 30e-9, 45e-9)
-        points.append((float(np.mean(data["vtune"])), frequency))
-    points.append((vmid, band_seen[band]))
-    points.sort()
-    volts = np.array([p[0] for p in points])
-    hertz = np.array([p[1] for p in points])
-    fit = np.polyfit(volts, hertz, 2)
-    roots = np.roots(fit - np.array([0, 0, F_VCO]))
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise SimulationError("no vtune gives 1.6 GHz at band %d" % band)
-    vtune0 = float(roots[np.argmin(abs(roots - vmid))])
-    kvco = float(np.polyval(np.polyder(fit), vtune0))
-    print("band %d: vtune %.4f V for 1.6 GHz, Kvco %.1f MHz/V" % (band, vtune0, kvco / 1e6))
-
-    # ring: free run, higher code is higher frequency
-    def ring_trial(code):
-        run(ring_deck(corner, behavioural, code, 16e-9), folder / "ring", "ring%02d" % code)
-        frequency, _ = differential_frequency(folder / "ring" / "ring.txt", ["o1p", "o1n"],
-                                              6e-9, 16e-9)
-        print("ring trial: code %d gives %.2f MHz" % (code, frequency / 1e6))
-        return frequency
-
-    rcode, ring_seen = nearer_search(ring_trial, RING_BITS, F_RING, rising=True)
-    print("ring code %d: free run %.2f MHz" % (rcode, ring_seen[rcode] / 1e6))
-
-    # where the feedback edges fall with the pump off, and how late the reference reaches the PFD
+def place_reference(corner, behavioural, band, rcode, vtune0, kvco):
+    """Pump-off runs of the whole deck until the feedback period is within PRERUN_TOLERANCE of 20 ns;
+    returns vtune, the reference start that puts it 200 ps ahead of a feedback edge, and the stop."""
     t_first = 40e-9
     t_probe = 15e-9
-    for attempt in range(3):
+    for attempt in range(1, PRERUN_ATTEMPTS + 1):
         data, _ = top_run(corner, behavioural, "prerun", band, rcode, vtune0, t_probe, 1.0,
                           t_first + 2.2 * T_REF)
         fb = measure.crossings(data["time"], data["fb50"], corner.vdd / 2, "rise")
@@ -223,9 +149,13 @@ def main(argv=None):
             raise SimulationError("the feedback divider gave %d edges in the run without the pump"
                                   % late.size)
         period = float(np.mean(np.diff(late)))
-        print("pump off: feedback period %.4f ns at vtune %.4f V" % (period * 1e9, vtune0))
-        if abs(period * F_REF - 1) < 2e-4 or attempt == 2:
+        error = period * F_REF - 1
+        print("pump off, attempt %d: feedback period %.4f ns at vtune %.4f V" % (attempt, period * 1e9, vtune0))
+        if abs(error) < PRERUN_TOLERANCE:
             break
+        if attempt == PRERUN_ATTEMPTS:
+            raise SimulationError("the feedback period is still %.3f %% off 20 ns after %d pump-off runs"
+                                  % (100 * error, PRERUN_ATTEMPTS))
         vtune0 += (F_VCO - 32 / period) / kvco
     ref = measure.crossings(data["time"], data["ref"], corner.vdd / 2, "rise")
     if ref.size < 1:
@@ -237,55 +167,82 @@ def main(argv=None):
     # Two feedback edges must come first, which clears any UP state from the operating point.
     aligned = max(2, int(np.argmax(fb > t_first)))
     t_ref = float(fb[aligned]) - STEP_ERROR - ref_delay
-    tstop = t_ref + CYCLES * T_REF + 1e-9
+    return vtune0, t_ref, t_ref + CYCLES * T_REF + 1e-9
 
-    data, deck_minutes = top_run(corner, behavioural, "loop", band, rcode, vtune0, t_ref,
-                                 t_ref - T_REF / 4, tstop)
+
+def lock_figures(corner, data, t_ref):
     time_axis = data["time"]
     half = corner.vdd / 2
-
     ref_edges = measure.crossings(time_axis, data["ref"], half, "rise")
     ref_edges = ref_edges[ref_edges > t_ref - T_REF / 4]
     fb_edges = measure.crossings(time_axis, data["fb50"], half, "rise")
     if ref_edges.size < CYCLES:
         raise SimulationError("only %d reference edges in the run" % ref_edges.size)
     ref_time, errors = measure.edge_errors(ref_edges[:CYCLES], fb_edges)
-    lock_err = float(np.mean(np.abs(errors[CYCLES - LAST:CYCLES])))
     window = (ref_edges[CYCLES - LAST], ref_edges[CYCLES - LAST] + LAST * T_REF)
-
-    frequencies = [measure.frequency(time_axis, data["ph%d" % n], half, *window) for n in range(8)]
-    ring_frequency = float(np.mean(frequencies))
-    ring_err = abs(ring_frequency / F_RING - 1) * 1e6
+    ring = trials.ring_frequency({"time": time_axis, **{"v(ph%d)" % n: data["ph%d" % n] for n in range(8)}},
+                                 *window, half)
     phase_edges = []
     for n in range(8):
         edges = measure.crossings(time_axis, data["ph%d" % n], half, "rise")
         phase_edges.append(edges[(edges >= window[0]) & (edges <= window[1])])
-    spacing = measure.spacing_errors(phase_edges, 1 / F_RING)
-    duty = max(abs(measure.duty_error(time_axis, data["ph%d" % n], half, *window)) for n in range(8))
-    power = measure.average_power(time_axis, -data["isup"], corner.vdd, *window)
-    vtune_end = time_mean(time_axis, data["vtune"], *window)
+    return {
+        "lock_err_ps": float(np.max(np.abs(errors[CYCLES - LAST:CYCLES]))) * 1e12,
+        "ring_err_ppm": abs(ring / F_RING - 1) * 1e6,
+        "power_mw": measure.average_power(time_axis, -data["isup"], corner.vdd, *window) * 1e3,
+        "vtune_v": time_mean(time_axis, data["vtune"], *window),
+        "spacing_err_deg": measure.spacing_errors(phase_edges, 1 / F_RING),
+        "duty_err_pct": max(abs(measure.duty_error(time_axis, data["ph%d" % n], half, *window))
+                            for n in range(8)),
+    }, ref_time, errors
 
-    with open(folder / "loop_trace.csv", "w", newline="") as handle:
+
+def write_trace(corner, data, ref_time, errors):
+    time_axis = data["time"]
+    ph0 = measure.crossings(time_axis, data["ph0"], corner.vdd / 2, "rise")
+    with open(corner.folder / "loop_trace.csv", "w", newline="") as handle:
         writer = csv.writer(handle)
         writer.writerow(["cycle", "ref_edge_s", "edge_error_s", "vtune_v", "ring_mhz"])
-        ph0 = measure.crossings(time_axis, data["ph0"], half, "rise")
         for cycle, (edge, error) in enumerate(zip(ref_time, errors), start=1):
             inside = ph0[(ph0 >= edge) & (ph0 < edge + T_REF)]
             ring_mhz = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6 if inside.size > 2 else ""
             vtune_now = time_mean(time_axis, data["vtune"], edge, edge + T_REF)
             writer.writerow([cycle, "%.6e" % edge, "%.6e" % error, "%.5f" % vtune_now, ring_mhz])
 
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="octant.loop")
+    parser.add_argument("--behavioural", default=os.environ.get("OCTANT_BEHAVIOURAL", ""),
+                        help="comma-separated leaf cells to run as behavioural models")
+    args = parser.parse_args(argv)
+    behavioural = [cell for cell in args.behavioural.replace(" ", ",").split(",") if cell]
+    corner = Corner()
+    started = time.monotonic()
+    if behavioural:
+        print("behavioural cells in this run: %s" % " ".join(behavioural))
+
+    band, vmid, f_vmid = search_band(corner, behavioural)
+    vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
+    rcode, _, replica_power = search_ring(corner, behavioural)
+    vtune0, t_ref, tstop = place_reference(corner, behavioural, band, rcode, vtune0, kvco)
+    data, deck_minutes = top_run(corner, behavioural, "loop", band, rcode, vtune0, t_ref,
+                                 t_ref - T_REF / 4, tstop)
+    figures, ref_time, errors = lock_figures(corner, data, t_ref)
+    write_trace(corner, data, ref_time, errors)
+    print("power: %.3f mW in the whole deck, %.3f mW of the replica ring in its own run"
+          % (figures["power_mw"], replica_power * 1e3))
+    figures["power_mw"] += replica_power * 1e3
+
     print("whole deck: %.1f minutes on one thread, %.1f minutes in all"
           % (deck_minutes, (time.monotonic() - started) / 60))
-    print("lock_err_ps = %.3f" % (lock_err * 1e12))
-    print("ring_err_ppm = %.3f" % ring_err)
-    print("power_mw = %.3f" % (power * 1e3))
+    for name in ("lock_err_ps", "ring_err_ppm", "power_mw"):
+        print("%s = %.3f" % (name, figures[name]))
     print("band_code = %d" % band)
     print("ring_code = %d" % rcode)
-    print("vtune_v = %.4f" % vtune_end)
+    print("vtune_v = %.4f" % figures["vtune_v"])
     print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
-    print("spacing_err_deg = %.3f" % spacing)
-    print("duty_err_pct = %.3f" % duty)
+    print("spacing_err_deg = %.3f" % figures["spacing_err_deg"])
+    print("duty_err_pct = %.3f" % figures["duty_err_pct"])
     return 0
 
 

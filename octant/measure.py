@@ -249,6 +249,38 @@ def duty_error(t, v, level, t_start, t_stop, hysteresis=0.0):
     return float(np.max(np.abs(duty_cycles(t, v, level, t_start, t_stop, hysteresis) - 50.0)))
 
 
+def pulse_widths(t, v, level, t_start, t_stop, hysteresis=0.0):
+    """Widths in seconds of each whole high pulse (rise to next fall) and each whole low pulse
+    (fall to next rise) with both edges inside the window."""
+    t, v = _check_trace(t, v)
+    _check_window(t, t_start, t_stop)
+    rises = crossings(t, v, level, "rise", hysteresis)
+    falls = crossings(t, v, level, "fall", hysteresis)
+    rises = rises[(rises >= t_start) & (rises <= t_stop)]
+    falls = falls[(falls >= t_start) & (falls <= t_stop)]
+    edges = np.concatenate((rises, falls))
+    rising = np.concatenate((np.ones(rises.size, dtype=bool), np.zeros(falls.size, dtype=bool)))
+    order = np.argsort(edges, kind="stable")
+    edges, rising = edges[order], rising[order]
+    if np.any(rising[1:] == rising[:-1]):
+        raise ValueError("rising and falling edges do not alternate")
+    widths = np.diff(edges)
+    high = widths[rising[:-1]]
+    low = widths[~rising[:-1]]
+    if high.size == 0 or low.size == 0:
+        raise ValueError(f"{high.size} whole high and {low.size} whole low pulses in "
+                         f"{t_start:g} .. {t_stop:g}, need at least one of each")
+    return high, low
+
+
+def min_pulse_pct(t, v, level, t_start, t_stop, period, hysteresis=0.0):
+    """Narrowest whole high or low pulse in the window, in percent of period."""
+    if not (math.isfinite(period) and period > 0):
+        raise ValueError(f"period must be finite and positive, not {period!r}")
+    high, low = pulse_widths(t, v, level, t_start, t_stop, hysteresis)
+    return 100.0 * float(min(high.min(), low.min())) / period
+
+
 def average_power(t, i, vdd, t_start, t_stop):
     """Mean of vdd * i over the window; i is positive out of the supply's + terminal into the
     circuit, so for ngspice's source current pass -i(vdd)."""
@@ -273,3 +305,15 @@ def worst(values):
     if any(math.isnan(abs(value)) for value in values):
         raise ValueError("NaN among values")
     return max(values, key=lambda value: abs(value))
+
+
+def frequency_offset_pct(frequency, target):
+    """100 (frequency / target - 1): positive when fast."""
+    for name, value in (("frequency", frequency), ("target", target)):
+        if not (math.isfinite(value) and value > 0):
+            raise ValueError(f"{name} must be finite and positive, not {value!r}")
+    return 100.0 * (frequency / target - 1.0)
+
+
+def worst_offset_pct(frequencies, target):
+    return worst([frequency_offset_pct(frequency, target) for frequency in frequencies])

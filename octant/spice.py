@@ -11,6 +11,7 @@ LEAF_CELLS = ["octant_bias", "octant_pfd", "octant_cp", "octant_lf", "octant_vco
               "octant_div2cml", "octant_c2c", "octant_tspc2", "octant_ring"]
 
 FATAL = re.compile(r"(^|\s)(error|fatal)\b|timestep too small|singular matrix|no such vector"
+                   r"|vector \S+ is not available"
                    r"|could not find|unknown subckt|simulation\(s\) aborted|measurement .* failed",
                    re.IGNORECASE)
 
@@ -24,11 +25,14 @@ class Corner:
 
     def __init__(self):
         missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR",
-                                     "SIGNOFF_CORNER", "SIGNOFF_VDD") if not os.environ.get(name)]
+                                     "SIGNOFF_CORNER", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not os.environ.get(name)]
         if missing:
             raise SimulationError("not started by signoff: %s unset" % ", ".join(missing))
         self.name = os.environ["SIGNOFF_CORNER"]
         self.vdd = float(os.environ["SIGNOFF_VDD"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.seed = os.environ.get("SIGNOFF_SEED", "")
         self.header = Path(os.environ["SIGNOFF_HEADER"])
         self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
         self.folder = Path(os.environ["SIGNOFF_DIR"])
@@ -86,3 +90,66 @@ def run(deck, folder, name):
         if FATAL.search(line) and not line.lstrip().startswith("*"):
             raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log_path))
     return seconds
+
+
+class Session:
+    """One interactive ngspice process, for a run that changes codes or temperature between analyses
+    and must keep its mismatch draw."""
+
+    MARK = "octant-session-ready"
+
+    def __init__(self, folder, name, deck, setup):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.name = name
+        self.log_path = self.folder / ("%s.log" % name)
+        self.log = open(self.log_path, "w")
+        self.seconds = 0.0
+        deck_path = self.folder / Path(deck).name
+        deck_path.write_text(Path(deck).read_text())
+        (self.folder / Path(setup[0]).name).write_text(setup[1])
+        self.process = subprocess.Popen(["ngspice", "-p"], cwd=self.folder, stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+        self.command("set num_threads=1")
+        self.command("source %s" % deck_path.name)
+
+    def command(self, *lines):
+        """Send lines, wait until ngspice has done them; raise SimulationError on any failure."""
+        if self.process.poll() is not None:
+            raise SimulationError("%s: ngspice has exited, see %s" % (self.name, self.log_path))
+        start = time.monotonic()
+        self.process.stdin.write("\n".join(lines) + "\necho %s\n" % self.MARK)
+        self.process.stdin.flush()
+        output = []
+        for line in self.process.stdout:
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            output.append(line)
+        else:
+            raise SimulationError("%s: ngspice stopped during %r, see %s" % (self.name, lines[0], self.log_path))
+        self.log.flush()
+        self.seconds += time.monotonic() - start
+        for line in output:
+            if line.lstrip().startswith("ngspice") and "->" in line:
+                continue
+            if FATAL.search(line):
+                raise SimulationError("%s: %s (see %s)" % (self.name, line.strip(), self.log_path))
+        return output
+
+    def close(self):
+        if self.process.poll() is None:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            try:
+                self.process.wait(timeout=60)
+            except subprocess.TimeoutExpired:
+                self.process.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

@@ -5,7 +5,8 @@ import pytest
 
 from octant.measure import (
     WaveformError, average_power, crossings, duty_cycles, duty_error, edge_errors, frequency,
-    read_wrdata, spacing_degrees, spacing_errors, worst)
+    frequency_offset_pct, min_pulse_pct, pulse_widths, read_wrdata, spacing_degrees, spacing_errors,
+    worst, worst_offset_pct)
 
 CASES = Path(__file__).resolve().parent / "cases" / "measure"
 PERIOD = 1.25e-9
@@ -177,6 +178,91 @@ def test_duty_60_40():
         duty_cycles(time, out, 0.9, 0.1e-9, 1.3e-9)
 
 
+# PULSE WIDTHS
+
+def narrow_pulses():
+    data = read_wrdata(CASES / "narrow_pulse_800m.txt", ["v(short_high)", "v(short_low)"])
+    return data["time"], data["v(short_high)"], data["v(short_low)"]
+
+
+def test_narrow_high_pulse():
+    time, short_high, _ = narrow_pulses()
+    high, low = pulse_widths(time, short_high, 0.9, 0.0, time[-1])
+    np.testing.assert_allclose(high, [0.625e-9, 0.625e-9, 0.5e-9, 0.625e-9, 0.625e-9, 0.625e-9], atol=1e-15)
+    np.testing.assert_allclose(low, [0.625e-9, 0.625e-9, 0.75e-9, 0.625e-9, 0.625e-9], atol=1e-15)
+    assert min_pulse_pct(time, short_high, 0.9, 0.0, time[-1], PERIOD) == pytest.approx(40.0, abs=1e-4)
+    # inverted, the narrow pulse is low
+    high, low = pulse_widths(time, 1.8 - short_high, 0.9, 0.0, time[-1])
+    assert low.min() == pytest.approx(0.5e-9, abs=1e-15)
+    assert high.min() == pytest.approx(0.625e-9, abs=1e-15)
+
+
+def test_narrow_low_pulse():
+    time, _, short_low = narrow_pulses()
+    high, low = pulse_widths(time, short_low, 0.9, 0.0, time[-1])
+    np.testing.assert_allclose(high, [0.625e-9, 0.625e-9, 0.625e-9, 0.75e-9, 0.625e-9, 0.625e-9], atol=1e-15)
+    np.testing.assert_allclose(low, [0.625e-9, 0.625e-9, 0.5e-9, 0.625e-9, 0.625e-9], atol=1e-15)
+    assert min_pulse_pct(time, short_low, 0.9, 0.0, time[-1], PERIOD) == pytest.approx(40.0, abs=1e-4)
+    assert min_pulse_pct(time, short_low, 0.9, 0.0, time[-1], 2 * PERIOD) == pytest.approx(20.0, abs=1e-4)
+
+
+def test_pulse_across_the_window_edge_not_counted():
+    time, short_high, short_low = narrow_pulses()
+    # short high pulse 2.7 .. 3.2 ns, short low pulse 3.325 .. 3.825 ns
+    high, low = pulse_widths(time, short_high, 0.9, 2.9e-9, time[-1])
+    np.testing.assert_allclose(high, [0.625e-9] * 3, atol=1e-15)
+    np.testing.assert_allclose(low, [0.75e-9, 0.625e-9, 0.625e-9], atol=1e-15)
+    assert min_pulse_pct(time, short_high, 0.9, 2.9e-9, time[-1], PERIOD) == pytest.approx(50.0, abs=1e-4)
+    assert min_pulse_pct(time, short_high, 0.9, 0.1e-9, 3.0e-9, PERIOD) == pytest.approx(50.0, abs=1e-4)
+    assert min_pulse_pct(time, short_high, 0.9, 0.1e-9, 3.2e-9, PERIOD) == pytest.approx(40.0, abs=1e-4)
+    assert min_pulse_pct(time, short_low, 0.9, 3.5e-9, time[-1], PERIOD) == pytest.approx(50.0, abs=1e-4)
+    assert min_pulse_pct(time, short_low, 0.9, 0.1e-9, 3.7e-9, PERIOD) == pytest.approx(50.0, abs=1e-4)
+    assert min_pulse_pct(time, short_low, 0.9, 3.3e-9, 4.6e-9, PERIOD) == pytest.approx(40.0, abs=1e-4)
+
+
+def test_window_without_whole_pulses_raises():
+    time, short_high, _ = narrow_pulses()
+    with pytest.raises(ValueError, match="0 whole high and 0 whole low"):
+        pulse_widths(time, short_high, 0.9, 0.3e-9, 0.9e-9)
+    with pytest.raises(ValueError, match="1 whole high and 0 whole low"):
+        min_pulse_pct(time, short_high, 0.9, 0.1e-9, 0.9e-9, PERIOD)
+    with pytest.raises(ValueError, match="0 whole high and 0 whole low"):
+        pulse_widths(time, np.full(time.size, 1.8), 0.9, 0.0, time[-1])
+    with pytest.raises(ValueError, match="outside data"):
+        pulse_widths(time, short_high, 0.9, 0.0, 8e-9)
+
+
+@pytest.mark.parametrize("period", [0.0, -PERIOD, float("nan"), float("inf")])
+def test_min_pulse_rejects_bad_period(period):
+    time, short_high, _ = narrow_pulses()
+    with pytest.raises(ValueError):
+        min_pulse_pct(time, short_high, 0.9, 0.0, time[-1], period)
+
+
+@pytest.mark.parametrize("name", [
+    "garbled_truncated.txt", "garbled_ragged.txt", "garbled_token.txt", "garbled_nan.txt",
+    "garbled_time_backwards.txt", "garbled_one_row.txt", "garbled_empty.txt", "missing.txt",
+])
+def test_min_pulse_of_garbled_file_raises(name):
+    with pytest.raises(WaveformError):
+        data = read_wrdata(CASES / name, ["v(a)", "v(b)"])
+        min_pulse_pct(data["time"], data["v(a)"], 0.0, data["time"][0], data["time"][-1], PERIOD)
+
+
+def test_pulse_widths_reject_garbled_arrays():
+    time, short_high, _ = narrow_pulses()
+    broken = short_high.copy()
+    broken[10] = np.nan
+    with pytest.raises(ValueError, match="non-finite"):
+        pulse_widths(time, broken, 0.9, 0.0, time[-1])
+    backwards = time.copy()
+    backwards[[10, 11]] = backwards[[11, 10]]
+    with pytest.raises(ValueError, match="time not increasing"):
+        pulse_widths(backwards, short_high, 0.9, 0.0, time[-1])
+    with pytest.raises(ValueError, match="differ in shape"):
+        pulse_widths(time[:-1], short_high, 0.9, 0.0, time[-2])
+
+
 def test_average_power_sign_and_value():
     data = read_wrdata(CASES / "duty_60_40_single.txt", ["v(out)", "i(vdd)"])
     time, current = data["time"], -data["i(vdd)"]
@@ -219,3 +305,31 @@ def test_worst_rejects_empty_and_nan():
         worst([])
     with pytest.raises(ValueError):
         worst([1.0, float("nan")])
+
+
+# FREQUENCY OFFSET
+
+def test_frequency_offset_sign_and_scale():
+    assert frequency_offset_pct(800.8e6, 800e6) == pytest.approx(0.1, abs=1e-12)
+    assert frequency_offset_pct(799.2e6, 800e6) == pytest.approx(-0.1, abs=1e-12)
+    assert frequency_offset_pct(1.6e9, 800e6) == pytest.approx(100.0, abs=1e-12)
+    assert frequency_offset_pct(800e6, 1.6e9) == pytest.approx(-50.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("frequencies, expected", [
+    ([801.6e6, 799.2e6], 0.2), ([799.2e6, 801.6e6], 0.2),
+    ([800.8e6, 798.4e6], -0.2), ([798.4e6, 800.8e6], -0.2),
+    ([800.4e6, 797.6e6, 801.6e6], -0.3), ([801.6e6, 797.6e6, 800.4e6], -0.3),
+])
+def test_worst_offset_keeps_sign(frequencies, expected):
+    assert worst_offset_pct(frequencies, 800e6) == pytest.approx(expected, abs=1e-12)
+    assert worst_offset_pct(np.array(frequencies), 800e6) == pytest.approx(expected, abs=1e-12)
+
+
+@pytest.mark.parametrize("frequencies, target", [
+    ([800e6, float("nan")], 800e6), ([800e6, float("inf")], 800e6), ([800e6, 0.0], 800e6),
+    ([800e6, -800e6], 800e6), ([800e6], 0.0), ([800e6], -800e6), ([800e6], float("nan")), ([], 800e6),
+])
+def test_offsets_reject_bad_input(frequencies, target):
+    with pytest.raises(ValueError):
+        worst_offset_pct(frequencies, target)

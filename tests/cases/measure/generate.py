@@ -65,6 +65,34 @@ def duty():
     write("duty_60_40_single.txt", single(time, out, supply))
 
 
+def pulse_corners(rises, falls, edge):
+    times, values = [0.0], [0.0]
+    for rise, fall in zip(rises, falls):
+        for corner, value in ((rise - edge / 2, 0.0), (rise + edge / 2, VDD),
+                              (fall - edge / 2, VDD), (fall + edge / 2, 0.0)):
+            times.append(corner)
+            values.append(value)
+    return np.array(times), np.array(values)
+
+
+def narrow_pulses():
+    # 800 MHz, 50 % high, 40 ps edges, rises at 0.2 ns + k period; in v(short_high) the third
+    # high pulse falls 125 ps early (0.5 ns, 40 %), in v(short_low) the fourth rise comes 125 ps
+    # early, so the third low pulse is 0.5 ns
+    t_stop = 7.5e-9
+    rises = 0.2e-9 + PERIOD * np.arange(6)
+    falls = rises + PERIOD / 2
+    short_falls = falls.copy()
+    short_falls[2] -= 0.125e-9
+    short_rises = rises.copy()
+    short_rises[3] -= 0.125e-9
+    high_corners, high_values = pulse_corners(rises, short_falls, 40e-12)
+    low_corners, low_values = pulse_corners(short_rises, falls, 40e-12)
+    time = grid(t_stop, high_corners, low_corners, extra=np.linspace(0, t_stop, 61))
+    write("narrow_pulse_800m.txt",
+          single(time, np.interp(time, high_corners, high_values), np.interp(time, low_corners, low_values)))
+
+
 def phases():
     # eight phases 45 deg apart, ph5 late by 3 deg
     t_stop = 2.6 * PERIOD
@@ -136,6 +164,7 @@ if __name__ == "__main__":
     sine()
     duty()
     phases()
+    narrow_pulses()
     reference_lead()
     chatter()
     named()

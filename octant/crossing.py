@@ -1,0 +1,40 @@
+import sys
+
+from octant import measure, trials
+from octant.spice import Corner, SimulationError
+
+CODES = (0, 32, 63)
+STOP = 20e-9
+WINDOW = (10e-9, 20e-9)
+
+
+def main():
+    corner = Corner()
+    level = corner.vdd / 2
+    figures = {}
+    with trials.RingRun(corner, corner.folder / "crossing") as ring:
+        for code in CODES:
+            figures["free_code%d_mhz" % code] = ring.free_run(code)[0] / 1e6
+        ring.set_codes(CODES[1])
+        data = ring.transient(STOP, ["v(%s)" % name for name in trials.PHASES] + ["v(clk_ring)"])
+        minutes = ring.session.seconds / 60
+    time_axis = data["time"]
+    ring_hz = trials.ring_frequency(data, *WINDOW, level)
+    divided = measure.frequency(time_axis, data["v(clk_ring)"], level, *WINDOW)
+    figures["margin_top_pct"] = measure.frequency_offset_pct(figures["free_code63_mhz"] * 1e6, trials.F_RING)
+    figures["margin_bottom_pct"] = -measure.frequency_offset_pct(figures["free_code0_mhz"] * 1e6, trials.F_RING)
+    figures["buffer_duty_err_pct"] = max(measure.duty_error(time_axis, data["v(%s)" % name], level, *WINDOW)
+                                         for name in trials.PHASES)
+    figures["divider_ratio"] = ring_hz / divided
+    print("session: %.1f minutes on one thread" % minutes)
+    for name, value in figures.items():
+        print("%s = %.4f" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.WaveformError, ValueError) as problem:
+        print("crossing bench failed: %s" % problem, file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,182 @@
+import numpy as np
+
+from octant import measure
+from octant.spice import ROOT, Session, SimulationError
+
+RING_DECK = ROOT / "benches" / "ring.sp"
+REPLICA_DECK = ROOT / "benches" / "replica.sp"
+BAND_DECK = ROOT / "benches" / "band.sp"
+RING_BITS = 6
+BAND_BITS = 4
+F_RING = 800e6
+F_VCO = 1.6e9
+MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
+FREE_STOP = 10e-9
+FREE_START = 4e-9
+EDGE = 100e-12
+KICK_AT = 0.1e-9
+PHASES = ["ph%d" % n for n in range(8)]
+
+
+def code_bits(code, width, vdd):
+    if not 0 <= code < 1 << width:
+        raise ValueError("code %d outside 0 .. %d" % (code, (1 << width) - 1))
+    return [vdd if code >> bit & 1 else 0.0 for bit in range(width)]
+
+
+def ring_setup(corner, code=0, replica=None, enable=False, f_drive=2 * F_RING, kick_at=KICK_AT,
+               step=None, release=None, behavioural=()):
+    """The setup file of benches/ring.sp: models, cells, codes, enable timing and drive, and the
+    replica ring at its own code unless replica is None. step = (code_b, t_step) steps the main code;
+    release = (t_release, t_return) releases injection and returns it."""
+    code_b, t_step = step if step else (code, 1.0)
+    t_release, t_return = release if release else (1.0, 2.0)
+    vdd = corner.vdd
+    en_start = vdd if enable or release else 0.0
+    en_mid = 0.0 if release else en_start
+    values = {"vdd_run": vdd, "t_step": t_step, "t_release": t_release, "t_return": t_return,
+              "en_start": en_start, "en_mid": en_mid, "en_end": en_start, "f_drive": f_drive,
+              "kick_at": kick_at}
+    for bit, (level_a, level_b) in enumerate(zip(code_bits(code, RING_BITS, vdd),
+                                                 code_bits(code_b, RING_BITS, vdd))):
+        values["bit%d_a" % bit] = level_a
+        values["bit%d_b" % bit] = level_b
+    text = corner.includes(behavioural) + ".options klu\n"
+    if replica is None:
+        text += "* no replica: its bias lines end near a diode's voltage\n"
+        text += "".join("rspare_%s %s 0 30k\n" % (line, line) for line in ("ib_rep", "ib_repload", "ib_repdiv"))
+    else:
+        for bit, level in enumerate(code_bits(replica, RING_BITS, vdd)):
+            values["rep%d" % bit] = level
+        text += ".include %s\n" % REPLICA_DECK
+    text += "".join(".param %s=%.12g\n" % item for item in values.items())
+    return text
+
+
+class RingRun:
+    """One ngspice session on benches/ring.sp: a whole mismatch sample, or a nominal run, in one draw."""
+
+    def __init__(self, corner, folder, name="ring", **setup):
+        self.corner = corner
+        self.vdd = corner.vdd
+        self.folder = folder
+        self.name = name
+        self.replica = setup.get("replica") is not None
+        self.session = Session(folder, name, RING_DECK, ("ring_setup.spice", ring_setup(corner, **setup)))
+        self.temperature = corner.temp
+        self.runs = 0
+
+    def close(self):
+        self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+    # SETTINGS
+
+    def set_codes(self, main, replica=None):
+        """Both codes; the replica follows the main code unless given."""
+        lines = ["alter @vrcode%d[pwl] = [ 0 %g 1 %g ]" % (bit, level, level)
+                 for bit, level in enumerate(code_bits(main, RING_BITS, self.vdd))]
+        if self.replica:
+            replica = main if replica is None else replica
+            lines += ["alter @vrep%d[pwl] = [ 0 %g 1 %g ]" % (bit, level, level)
+                      for bit, level in enumerate(code_bits(replica, RING_BITS, self.vdd))]
+        self.session.command(*lines)
+
+    def set_enable(self, on):
+        level = self.vdd if on else 0.0
+        self.session.command("alter @vinjen[pwl] = [ 0 %g 1 %g ]" % (level, level))
+
+    def set_enable_edges(self, start_on, edges):
+        """The enable starts on or off and toggles at each time in edges, with 100 ps edges."""
+        level = self.vdd if start_on else 0.0
+        points = [0.0, level]
+        for edge in edges:
+            points += [edge, level]
+            level = self.vdd - level
+            points += [edge + EDGE, level]
+        self.session.command("alter @vinjen[pwl] = [ %s ]" % " ".join("%g" % value for value in points))
+
+    def set_code_step(self, code_a, code_b, t_step):
+        """The main code steps from code_a to code_b at t_step with 100 ps edges."""
+        lines = []
+        for bit, (level_a, level_b) in enumerate(zip(code_bits(code_a, RING_BITS, self.vdd),
+                                                     code_bits(code_b, RING_BITS, self.vdd))):
+            lines.append("alter @vrcode%d[pwl] = [ 0 %g %g %g %g %g ]"
+                         % (bit, level_a, t_step, level_a, t_step + EDGE, level_b))
+        self.session.command(*lines)
+
+    def set_drive(self, frequency):
+        half = self.vdd / 2
+        self.session.command("alter @vtankp[sin] = [ %g 0.5 %g 0 0 0 ]" % (half, frequency),
+                             "alter @vtankn[sin] = [ %g 0.5 %g 0 0 180 ]" % (half, frequency))
+
+    def set_kick(self, at):
+        """The start kick of the main ring, which sets its phase against the drive."""
+        self.session.command("alter @ikick[pulse] = [ 0 100u %g 20p 20p 100p 1 ]" % at)
+
+    def set_temperature(self, temp):
+        self.session.command("option temp=%g" % temp)
+        self.temperature = temp
+
+    # ANALYSES
+
+    def transient(self, tstop, vectors, max_step=MAX_STEP):
+        self.runs += 1
+        output = "%s_%03d.txt" % (self.name, self.runs)
+        self.session.command("tran 1p %g 0 %g" % (tstop, max_step),
+                             "set wr_singlescale", "wrdata %s %s" % (output, " ".join(vectors)),
+                             "destroy all")
+        return measure.read_wrdata(self.folder / output, vectors)
+
+    def free_run(self, main, replica=None):
+        """Free-run frequencies of the main ring and of the replica (None without one), injection off."""
+        self.set_codes(main, replica)
+        self.set_enable(False)
+        vectors = ["v(o1p)", "v(o1n)"] + (["v(xtracker.r1p)", "v(xtracker.r1n)"] if self.replica else [])
+        data = self.transient(FREE_STOP, vectors)
+        time_axis = data["time"]
+        main_hz = measure.frequency(time_axis, data["v(o1p)"] - data["v(o1n)"], 0.0, FREE_START, FREE_STOP)
+        if not self.replica:
+            return main_hz, None
+        replica_hz = measure.frequency(time_axis, data["v(xtracker.r1p)"] - data["v(xtracker.r1n)"], 0.0,
+                                       FREE_START, FREE_STOP)
+        return main_hz, replica_hz
+
+    def replica_power(self, code):
+        """Supply power of the replica ring, its loads and divider, free at the code, from FREE_START on."""
+        if not self.replica:
+            raise SimulationError("this run has no replica")
+        self.set_codes(code)
+        self.set_enable(False)
+        data = self.transient(FREE_STOP, ["i(vsup_rep)"])
+        return measure.average_power(data["time"], -data["i(vsup_rep)"], self.vdd, FREE_START, FREE_STOP)
+
+    def injected(self, code, f_ring, tstop, vectors=None):
+        """The main ring injected at f_ring from the CML divider; buffered phases and ring nodes."""
+        vectors = vectors or ["v(%s)" % name for name in PHASES]
+        self.set_codes(code)
+        self.set_drive(2 * f_ring)
+        self.set_enable(True)
+        return self.transient(tstop, vectors)
+
+
+def ring_frequency(data, start, stop, level):
+    """Mean frequency of the eight buffered phases over a window."""
+    values = [measure.frequency(data["time"], data["v(%s)" % name], level, start, stop) for name in PHASES]
+    return float(np.mean(values))
+
+
+def phase_edges(data, start, stop, level):
+    edges = []
+    for name in PHASES:
+        rises = measure.crossings(data["time"], data["v(%s)" % name], level, "rise")
+        edges.append(rises[(rises >= start) & (rises <= stop)])
+    if min(edge.size for edge in edges) < 2:
+        raise SimulationError("a buffered phase has fewer than 2 edges in %g .. %g s" % (start, stop))
+    return edges

@@ -62,14 +62,14 @@ runs printed these figures for the review (no mismatch; spacing and duty over th
 | ss | 4 | 58 | 0.989 V | 60 MHz/V | 0.93 deg | 1.28 % | 26.1 min |
 | ff | 12 | 5 | 1.059 V | 66 MHz/V | 1.73 deg | 1.50 % | 28.6 min |
 
-The lock transient at tt is in `docs/plots/lock_tt.png`, written by `make loop` from that run.
+The lock transient at tt is in `doc/plots/lock_tt.png`, written by `make loop` from that run.
 
 ## Use
 
 Two commands do all the set-up on a fresh machine and run the work:
 
 ```
-make loop CORNER=tt   # the whole loop on transistors at one corner, and docs/plots/lock_tt.png
+make loop CORNER=tt   # the whole loop on transistors at one corner, and doc/plots/lock_tt.png
 make test             # known-answer tests, then signoff run signoff/octant.toml, then the pending list
 ```
 
@@ -90,5 +90,5 @@ builds the Python environment and runs `make test`.
 | `octant/` | measurements (`measure.py`), the loop bench (`loop.py`), ngspice runner, lock plot |
 | `tests/` | pytest known-answer tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `docs/` | port table, review table, design failures, plots |
+| `doc/` | port table, review table, design failures, plots |
 | `doc/` | the design review of the plan |

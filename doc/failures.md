@@ -77,6 +77,40 @@ come from the block's own scratch benches at the corner named; loop entries from
   longer fitted. The source-switched bank was kept.
 - The ring did not oscillate after the quiet pair was added, because its coupling had the wrong polarity and
   cancelled 0.3 of stage 1's gain. `o4n` now drives the quiet gate that feeds `o1n`.
+- The free-run trials read the ring 1.7 to 2.4 % slow, and the injected stage's spacing error of about 1.5
+  degrees came from that. The trials started the ring from a large initial condition on o1, which steps o4,
+  and the step, coupled through the quiet pair's 100 fF, held the quiet gate about 0.19 V high for some
+  50 ns (100 kohm). Runs "at zero offset" were really 1.7 % off, and the landed loop's ring codes came from
+  the same reading. The ring benches now start the ring from its balance point with a 10 fC kick, after
+  which it settles within 4 ns; measured that way the spacing error at zero offset is 0.1 degree or less.
+- With the load following the res_high_po reference, the free run still moves -0.104 %/C (tt, code 28: 855.1,
+  797.2 and 718.4 MHz at -40, 27 and 125 C). A swing reference built on a MOS threshold cancels across the
+  corners, because ss comes with 125 C and ff with -40 C, and one made from the bias current and a
+  res_high_po varies about two to one over temperature. Neither is in the cell; the replica ring tracks the
+  code instead.
+- The bank's span did not leave 5 % at the top of ss (836.7 MHz at code 63) or at the bottom of ff
+  (776.0 MHz at code 0). The fixed load went from 84 to 76 units against 63 switched, the unit was made
+  6.8 % stronger, and the node capacitors of stages 2 to 4 went from 90 to 85 fF. At 80 fF ff's code 0 sat
+  exactly on 760 MHz.
+- After that change bit 0 weighed about 1.2 units (1.36 % then 1.15 % at ss). Its device is now l 1.07;
+  l 1.2 overshot to 1.06 and 1.49 %.
+- A 0.5 V swing widened the span but raised the lowest step to 1.41 to 1.47 %, because the free run at low
+  codes follows the swing closely (+8.5 % per 0.1 V at code 0, +1.5 % at code 63). The swing stayed at 0.4 V.
+- With one minimum inverter a bit, bit 5's gates (about 330 fF) switched 1.1 ns after the others at a carry
+  (32 to 31 at tt). Each bit now has a three-stage chain sized to its load.
+- Long-channel first stages, meant to slow the small bits to bit 5's delay, left 130 ps of skew on rising
+  codes, because their rise and fall delays scale differently from the short chain of bit 5. The small
+  bits now start with a minimum inverter into an oversized second stage, and bits 5 and 4 use P/N 3.2; the
+  worst skew is 39 ps at ff.
+- With w 3 steering cascodes the pairs under them kept only 17 mV of Vds - Vdsat where the two injection
+  ramps cross, because both gates sit 0.23 V below vdd there. The cascodes are now w 5 (61 mV), and stage
+  1's node capacitor went from 70 to 63 fF for their drains.
+
+## Decision rules (`octant/rules.py`)
+
+- The tracking step as first written moved to a neighbour whose count was nearer the target by one count.
+  Halfway between two codes, with a counter that reads up to one count high depending on where its window
+  starts, that goes 30, 31, 30, 31. A step now needs the neighbour nearer by two counts.
 
 ## Behavioural models (`benches/behavioural/`)
 
@@ -120,6 +154,11 @@ come from the block's own scratch benches at the corner named; loop entries from
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
+
+- With the replica ring in it, the whole deck ran 40.3 minutes at tt on one thread with `.options klu`,
+  against the 30 minutes a corner that CI allows. The replica ring stays out of the whole deck
+  (`octant_core` in place of `octant_top`), and its supply power, measured in the ring search's session at
+  the searched code, is added to the loop's power.
 
 - The first whole transistor deck had about 720 devices and did not finish within the bench's 50 minutes.
   The PFD, pump and TSPC stage were rebuilt with fewer devices (about 580 in all), the trial decks of the

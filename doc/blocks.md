@@ -21,7 +21,7 @@ cap_mim_m3_1, res_high_po). The levels above the leaf blocks (`octant_fbdiv`, `o
 
 | cell | ports | function |
 |---|---|---|
-| `octant_bias` | `vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ... ib_buf9` | bias currents (20 uA each, off while `pd` is high), `vmid` = vdd/2 |
+| `octant_bias` | `vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ... ib_buf9 ib_rep ib_repload ib_repdiv` | bias currents (20 uA each, off while `pd` is high), `vmid` = vdd/2 |
 | `octant_pfd` | `ref fb up upb dn dnb vdd vss` | tri-state PFD, `up` high while `ref` leads |
 | `octant_cp` | `up upb dn dnb cp_en out ib vdd vss` | Icp = 200 uA; `up` raises `out`; `cp_en` low steers both sources off |
 | `octant_lf` | `out vt_force vmid vss` | R in series with C1, C2 across; `vt_force` high ties `out` to `vmid` |
@@ -30,7 +30,16 @@ cap_mim_m3_1, res_high_po). The levels above the leaf blocks (`octant_fbdiv`, `o
 | `octant_div2cml` | `inp inn outp outn ib vdd vss` | CML divide-by-2, tank (1.6 GHz) to 800 MHz CML |
 | `octant_c2c` | `inp inn out ib vdd vss` | CML to CMOS buffer, drives 20 fF; `out` follows `inp` - `inn` |
 | `octant_tspc2` | `clk rstb q qb vdd vss` | TSPC divide-by-2, rising-edge; `rstb` low holds `q` low |
-| `octant_ring` | `injp injn inj_en rcode5 ... rcode0 o1p o1n o2p o2n o3p o3n o4p o4n ib vdd vss` | four-stage CML ring, injected at stage 1; `o(k+1)` lags `o(k)` by 45 degrees; a higher `rcode` raises the free-run frequency |
+| `octant_ring` | `injp injn inj_en rcode5 ... rcode0 o1p o1n o2p o2n o3p o3n o4p o4n ib vdd vss` | four-stage CML ring, injected at stage 1; `o(k+1)` lags `o(k)` by 45 degrees; a higher `rcode` raises the free-run frequency; injection ramps on and off over about 30 ring periods after an `inj_en` edge |
+
+The levels above, in `blocks/octant_top.spice`:
+
+| cell | ports | contents |
+|---|---|---|
+| `octant_top` | `vdd vss ref ph0 ... ph7 clk_ring rep_ring fb100 band3 ... band0 rcode5 ... rcode0 rcode_rep5 ... rcode_rep0 inj_en cp_en vt_force pd vtune` | the chip: `octant_core` and `octant_tracker` |
+| `octant_core` | the same less the replica's ports, plus `rstb ib_rep ib_repload ib_repdiv` | bias, PLL, main ring, phase buffers and ring divider; the whole-loop deck runs it alone |
+| `octant_tracker` | `rcode_rep5 ... rcode_rep0 rep_ring rstb ib_rep ib_repload ib_repdiv vdd vss` | the replica ring, never injected, with the c2c input stage twice on each output pair (`octant_ringload`) and its own divider giving `rep_ring` |
+| `octant_pll`, `octant_fbdiv`, `octant_ringdiv` | as before | PFD to feedback divider; the four TSPC stages; the ring's c2c and three TSPC stages |
 
 Phase order at the buffered outputs: ph0..ph3 from `o1p`..`o4p`, ph4..ph7 from `o1n`..`o4n`, each 45 degrees
 after the one before. Each ring output carries two phase buffer inputs; `o4p o4n` also carry the ring

@@ -1,0 +1,109 @@
+# Benches and rows
+
+Every bench runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
+needs at the corner that signoff gives. Benches share no results and write no cache. The decks are plain
+ngspice decks in `benches/`, and each script writes a setup file beside its deck with the models, the
+cells, the codes and the timing of that run.
+
+| bench | rows | what it runs |
+|---|---|---|
+| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power; model_bandwidth and model_settling once the model exists | band and ring searches by short transistor runs, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step |
+| `bank` | bank_step, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`) |
+| `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
+| `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
+| `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
+| `carry` | carry_pulse | the code steps across the carries alone |
+| `model`, `vco`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
+
+Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
+that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
+the tracked ring and the carry steps.
+
+## Decks
+
+- `benches/band.sp` is the LC oscillator with its filter, CML divider and feedback divider, the pump left
+  out. `vt_force` holds vtune at `vmid` for the band search, or vtune starts at a set value for the tuning
+  fit.
+- `benches/ring.sp` is the main ring with its eight phase buffers (20 fF each) and ring divider, and the
+  CML divider driven at 1.6 GHz by the tank's swing (0.5 V a side about vdd/2) through 150 ohm a side,
+  loaded by the feedback divider's input buffer. Codes and `inj_en` come from logic-like sources (100 ps
+  edges through 1 kohm). `benches/replica.sp` adds the replica ring with its loads and divider where a run
+  counts it.
+- `benches/loop.sp` is the whole chip (`octant_top`, replica included) with preset codes.
+
+A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
+the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same
+devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 to 10 ns.
+
+## Decision rules
+
+The searches and the tracking in the benches are those of the logic, in `octant/rules.py`, with counts
+quantised as the counters do (start phase zero):
+
+- Band: fb100 counted over 128 reference cycles (0.4 % a count), SAR on band[3:0], then the other
+  neighbour of the crossing, keeping the nearer count.
+- Ring: both edges of ring /8 counted, 100-cycle windows for the SAR (0.25 %), 250-cycle windows for the
+  final pair (0.1 %).
+- Tracking target: `R0 + N800 - M0`, the replica's and main ring's counts at the chosen code over the final
+  pair's window, N800 = 1000.
+- Tracking step: the replica is counted at the present code; beyond 4 counts (0.4 %) off the target, it is
+  counted at the neighbour toward the target, and the code moves when the neighbour is nearer by 2 counts
+  or more. A counter reads up to one count high depending on where its window starts, so a margin of 2
+  counts is what keeps two readings of the same pair of codes from stepping back and forth.
+
+## Figures
+
+| figure | meaning |
+|---|---|
+| `loop.lock_err_ps` | worst |reference - feedback| at the PFD inputs over reference cycles 36 to 40 |
+| `loop.ring_err_ppm` | mean frequency of the eight buffered phases over the last 5 reference cycles against 800 MHz |
+| `loop.power_mw` | supply power over the last 5 reference cycles, replica ring, its loads and divider included |
+| `loop.kvco_mhz_per_v` | oscillator gain at the start point, fitted with vtune averaged by time over the same window as the frequency |
+| `bank.step_max_pct` | largest relative step of the free run between adjacent codes |
+| `bank.margin_top_pct`, `bank.margin_bottom_pct` | free run at code 63 above 800 MHz, and at code 0 below it |
+| `ring.trim_err_pct` | |free run - 800 MHz| at the searched code |
+| `ring.spacing_err_deg`, `ring.duty_err_pct` | injected at 800 MHz, worst adjacent spacing error and worst |duty - 50 %| of the buffered phases from 15 to 25 ns |
+| `ring.spacing_sys_deg` | the same spacing error without mismatch, injected at the ring's own free run (zero offset) |
+| `tracked.err_pct`, `tracked.spacing_err_deg` | free-run error and injected spacing error at the tracked code |
+| `release.min_pulse_pct` | narrowest high or low pulse of any buffered phase over every case of the bench, in percent of 1.25 ns (of the injected period for the carry steps) |
+| `release.drift_pct` | |free run - 800 MHz| of the ring released at the held code |
+| `release.drift_per_c_pct`, `release.outage_tolerance_c` | the held ring's drift per degree, and the temperature change an outage tolerates within the release row's 2 % |
+| `release.return_phase_gap_deg` | largest gap between the 16 return phases actually reached, in degrees of the ring |
+| `carry.min_pulse_pct` | narrowest buffered pulse across the six carry steps |
+
+## Cases of the release bench
+
+- Held code: both rings are searched at the far end of the temperature range (125 C for tt and ff, -40 C
+  for ss), the target is stored, and the code is tracked at the corner's temperature. The free ring at that
+  code gives the drift; the same code 20 C away (hotter, or cooler at ss) gives the outage figures.
+- Release: the ring, locked at the held code, is released at 20 ns and runs to 70 ns.
+- Return: the free ring gets injection back at 5 ns. The 1.6 GHz drive is shifted in 8 steps of 45 degrees,
+  each with the ring started both ways, which gives 16 return phases 22.5 degrees apart over one ring
+  period; the bench prints the largest gap between the phases it reached.
+- Carries: the code steps 15/16, 31/32 and 47/48 both ways at 15 ns with the ring locked, injected halfway
+  between the two codes' free runs so that both lie inside the lock range.
+
+## Behavioural swaps
+
+The loop was first closed with a behavioural model of every leaf block (`benches/behavioural/`), and the
+blocks were then swapped for their transistor circuits one at a time, in the order below, with the loop run at
+tt after each swap (`make loop CORNER=tt BEHAVIOURAL="..."`, naming the cells still behavioural). Runs with a
+behavioural cell use Gear's method (see `doc/failures.md`); the whole transistor deck uses the trapezoidal
+rule. Power counts what the behavioural models draw from the supply, which is little, so it only grows as
+transistor blocks come in. These runs were made at commit 3ab4c3b, before the replica ring.
+
+| transistor cells | lock_err_ps | ring_err_ppm | power_mw | deck minutes |
+|---|---|---|---|---|
+| none | 7.892 | 25.335 | 4.330 | 7.9 |
+| `octant_lf` | 7.627 | 20.360 | 4.330 | 8.1 |
+| and `octant_bias` | 8.207 | 25.807 | 4.435 | 10.6 |
+| and `octant_cp` | 4.322 | 19.954 | 4.851 | 15.0 |
+| and `octant_pfd` | 0.950 | 17.206 | 4.896 | 15.9 |
+| and `octant_tspc2` | 2.250 | 17.945 | 5.087 | 19.1 |
+| and `octant_c2c` | 2.647 | 26.992 | 9.832 | 15.6 |
+| and `octant_div2cml` | 3.477 | 25.355 | 12.459 | 15.7 |
+| and `octant_vco` | 5.397 | 21.293 | 17.728 | 16.4 |
+| every cell (the whole transistor deck) | see the README | | | |
+
+Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in this table is the mean
+|error| over cycles 36 to 40, as the bench measured it then.
