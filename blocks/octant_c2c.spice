@@ -11,17 +11,19 @@ xloadp vdd stage vss sky130_fd_pr__res_high_po w=1.41 l=11 $ 0.4 V swing at 140 
 xloadn vdd stageb vss sky130_fd_pr__res_high_po w=1.41 l=11 $ balances the pair
 
 * SELF-BIASED INVERTER
-* The inverter is AC coupled and held at its own threshold, so the duty cycle does not follow the
-* input common mode or the corner.
+* The inverter is AC coupled and held at its own threshold, so neither the input pair's offset nor the
+* common mode reaches the output. Its threshold mismatch against the slow coupled edge (about 1.3 mV/ps)
+* and the next inverter's against mid set the delay spread, so both are wide: 8 um nfets cut the threshold
+* sigma and steepen mid. The input stage and the coupling are unchanged, so the ring sees the same load.
 xcouple stage gate sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 128 fF against the gate
-xfeedback gate mid vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kOhm bias
-xselfp mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same ratio as the inverters
-xselfn mid gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same ratio as the inverters
+xfeedback gate mid vss sky130_fd_pr__res_high_po w=0.35 l=40 $ 40 kOhm bias, settles in a few ns
+xselfp mid gate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ wide for threshold sigma and a steep mid
+xselfn mid gate vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for threshold sigma and a steep mid
 
 * OUTPUT INVERTERS
-xinvap midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ restores edges
-xinvan midb mid vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ restores edges
-xoutp out midb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives 20 fF
-xoutn out midb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives 20 fF
+xinvap midb mid vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ threshold matched against mid's edge; 1.5 ratio centres duty at tt
+xinvan midb mid vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ threshold matched against mid's edge
+xoutp out midb vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 25 ps edge into 20 fF or a TSPC clock
+xoutn out midb vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 21 ps edge into 20 fF or a TSPC clock
 
 .ends octant_c2c

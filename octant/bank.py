@@ -1,10 +1,9 @@
 import csv
-import sys
 
 import numpy as np
 
 from octant import measure, trials
-from octant.spice import Corner, SimulationError
+from octant.spice import Corner
 
 CODES = 1 << trials.RING_BITS
 
@@ -40,15 +39,9 @@ def main():
 
     figures = bank_figures(frequencies)
     print("bank sweep: %.1f minutes on one thread" % (seconds / 60))
-    for name in ("step_max_pct", "step_min_pct", "span_ratio", "margin_top_pct", "margin_bottom_pct"):
-        print("%s = %.4f" % (name, figures[name]))
-    print("nonmonotonic_steps = %d" % figures["nonmonotonic_steps"])
+    trials.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.WaveformError, ValueError) as problem:
-        print("bank bench failed: %s" % problem, file=sys.stderr)
-        sys.exit(1)
+    trials.run_bench("bank", main)

@@ -1,11 +1,10 @@
-import sys
 
 from octant import measure, trials
-from octant.spice import Corner, SimulationError
+from octant.spice import Corner
 
 CODES = (0, 32, 63)
-STOP = 20e-9
-WINDOW = (10e-9, 20e-9)
+STOP = 45e-9
+WINDOW = (10e-9, 45e-9)              # three or four periods of the ring divider's output
 
 
 def main():
@@ -27,14 +26,9 @@ def main():
                                          for name in trials.PHASES)
     figures["divider_ratio"] = ring_hz / divided
     print("session: %.1f minutes on one thread" % minutes)
-    for name, value in figures.items():
-        print("%s = %.4f" % (name, value))
+    trials.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.WaveformError, ValueError) as problem:
-        print("crossing bench failed: %s" % problem, file=sys.stderr)
-        sys.exit(1)
+    trials.run_bench("crossing", main)

@@ -1,7 +1,6 @@
 import argparse
 import csv
 import os
-import sys
 import time
 
 import numpy as np
@@ -247,8 +246,4 @@ def main(argv=None):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.WaveformError, ValueError) as problem:
-        print("loop bench failed: %s" % problem, file=sys.stderr)
-        sys.exit(1)
+    trials.run_bench("loop", main)

@@ -1,6 +1,5 @@
 import argparse
 import csv
-import sys
 
 import numpy as np
 
@@ -152,14 +151,11 @@ def release_bench(corner):
     with trials.RingRun(corner, corner.folder / "release", code=code) as ring:
         returns, phases, report["ramp_drop_dev_pct"] = return_cases(ring, code, level, ring.folder)
         report["release_pulse_pct"] = release_case(ring, code, level)
-        report["carry_pulse_pct"], skew = carry_cases(ring, level)
-        report["gate_skew_ps"] = skew * 1e12
         minutes += ring.session.seconds / 60
     gaps = np.diff(np.sort(np.array(phases)))
     report["return_pulse_pct"] = min(returns)
     report["return_phase_gap_deg"] = float(max(np.max(gaps), 360 - np.ptp(phases)))
-    report["min_pulse_pct"] = min(report["release_pulse_pct"], report["return_pulse_pct"],
-                                  report["carry_pulse_pct"])
+    report["min_pulse_pct"] = min(report["release_pulse_pct"], report["return_pulse_pct"])
     report["drift_pct"] = abs(report["held_offset_pct"])
     return report, minutes
 
@@ -178,14 +174,9 @@ def main(argv=None):
     corner = Corner()
     report, minutes = carry_bench(corner) if args.carries else release_bench(corner)
     print("sessions: %.1f minutes on one thread" % minutes)
-    for name, value in report.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
+    trials.print_figures(report)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.WaveformError, ValueError) as problem:
-        print("release bench failed: %s" % problem, file=sys.stderr)
-        sys.exit(1)
+    trials.run_bench("release", main)

@@ -1,8 +1,7 @@
 import argparse
-import sys
 
 from octant import measure, rules, trials
-from octant.spice import Corner, SimulationError
+from octant.spice import Corner
 
 COLD = -40.0
 HOT = 125.0
@@ -105,14 +104,9 @@ def main(argv=None):
     corner = Corner()
     figures = tracked(corner) if args.tracked else trimmed(corner)
     print("session: %.1f minutes on one thread" % figures.pop("minutes"))
-    for name, value in figures.items():
-        print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
+    trials.print_figures(figures)
     return 0
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main())
-    except (SimulationError, measure.WaveformError, ValueError, rules.TrackingLimit) as problem:
-        print("ring bench failed: %s" % problem, file=sys.stderr)
-        sys.exit(1)
+    trials.run_bench("ring", main)

@@ -1,6 +1,8 @@
+import sys
+
 import numpy as np
 
-from octant import measure
+from octant import measure, rules
 from octant.spice import ROOT, Session, SimulationError
 
 RING_DECK = ROOT / "benches" / "ring.sp"
@@ -180,3 +182,18 @@ def phase_edges(data, start, stop, level):
     if min(edge.size for edge in edges) < 2:
         raise SimulationError("a buffered phase has fewer than 2 edges in %g .. %g s" % (start, stop))
     return edges
+
+
+def print_figures(figures):
+    """Figures as the sign-off reads them: name = number."""
+    for name, value in figures.items():
+        print("%s = %s" % (name, value if isinstance(value, int) else "%.4f" % value))
+
+
+def run_bench(name, main):
+    """Run a bench's main; a failed simulation or measurement exits 1 with its reason."""
+    try:
+        sys.exit(main())
+    except (SimulationError, measure.WaveformError, ValueError, rules.TrackingLimit) as problem:
+        print("%s bench failed: %s" % (name, problem), file=sys.stderr)
+        sys.exit(1)

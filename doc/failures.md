@@ -102,6 +102,18 @@ come from the block's own scratch benches at the corner named; loop entries from
   codes, because their rise and fall delays scale differently from the short chain of bit 5. The small
   bits now start with a minimum inverter into an oversized second stage, and bits 5 and 4 use P/N 3.2; the
   worst skew is 39 ps at ff.
+- With mismatch the buffered phases' spacing reached 4.95 degrees (ring bench, tt, sample 7) against 4,
+  while the ring's own differential crossings in the same sample stayed within 0.87 degree. In the phase
+  buffers the self-biased inverter (w 2/1) and the inverter after it (w 3/1.5) turned their threshold
+  mismatch against the slow coupled edge into up to 11 ps between two buffers (delay sigma 3.6 ps rising and
+  7.3 ps falling at tt, against the plan's 1.2 ps). They are now w 16/8 and 12/8, with the output inverter
+  10/5: 1.2 to 1.4 ps at tt, ss and ff, at 0.45 mA a buffer in place of 0.22 mA.
+- Other ways tried on the buffer: a long first inverter (6/3, l 0.5) slowed `mid` to 480 ps of delay and
+  -8 % duty; a smaller feedback resistor (8 and 16 kohm) cut the first inverter's gain, so the next
+  inverter's mismatch took over (9.5 ps sigma at 8 kohm); two symmetric paths from both sides of the input
+  stage into a cross-coupled latch added hysteresis and the latch's own mismatch (2.7 to 6.7 ps).
+- Open: the buffers' systematic duty is +1.2 % at ss and -1.3 % at ff (+1.8 % at ss, -40 C) against the
+  plan's 1 %; it builds up in the first inverter and moves all corners alike with the p/n ratio.
 - With w 3 steering cascodes the pairs under them kept only 17 mV of Vds - Vdsat where the two injection
   ramps cross, because both gates sit 0.23 V below vdd there. The cascodes are now w 5 (61 mV), and stage
   1's node capacitor went from 70 to 63 fF for their drains.
