@@ -30,9 +30,9 @@ sim: venv
 crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
 
-# bank curves and the injection ramp from runs of make sim
+# bank curves and the injection ramp from the newest runs of the bank and release benches
 plots: venv
-	python3 -m octant.plot_ring $(SIM) doc/plots
+	python3 -m octant.plot_ring build/signoff doc/plots
 
 pytest: venv
 	python3 -m pytest -q tests

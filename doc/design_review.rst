@@ -107,7 +107,8 @@ ideal 20 uA bias), which is not kept in the project, and both held.
      - high
      - A replica ring beside the main one, never injected, is counted against the reference in the
        background. The ring search stores a target count for the replica that puts the main ring at
-       800 MHz, and the main code follows the replica one step at a time.
+       800 MHz, and the main code follows the replica one step at a time. The residual that the rings'
+       own mismatch leaves is case T7 below.
      - ``tracked`` bench (trim at the far end of the temperature range, tracking at the corner's, with
        mismatch); ``release`` bench's held code
    * - S2
@@ -116,8 +117,8 @@ ideal 20 uA bias), which is not kept in the project, and both held.
        tt, code 28, injection returned at 16 phases over one ring period, gave 38.9 % at the worst phase
        (37.5 % at ss, code 56), in a band of about 30 to 40 degrees of return phase.
      - high
-     - Injection is turned on and off as a ramp of strength over about 30 ring periods, by two complementary
-       ramps on the steering gates.
+     - Injection is turned on and off as a ramp of strength over about 30 ring periods (37 ns from 10 to
+       90 %), by two complementary RC ramps on the steering gates that swing between vdd and 3/4 vdd.
      - ``release`` bench, 16 return phases at every corner
 
 Review of the tracking and soft injection
@@ -175,3 +176,12 @@ budgets. Each case below was worked through the change before it was built.
      - medium
      - The code moves only when the neighbour is nearer by two counts or more.
      - ``tests/test_rules.py`` (dither cases)
+   * - T7
+     - Found by the ``tracked`` bench. The target cancels the two rings' offset at the trimmed code only.
+       Their banks mismatch, so the ratio of their free runs moves with code, and tracking across 16 to 20
+       codes leaves the main ring up to 1.25 % off at ss and 2.55 % at ff (sample 1, trimmed at 125 C, run
+       at -40 C) against 0.75 %. At 2.55 % a held ring is beyond the release row's 2 % as well.
+     - high
+     - None yet: bank units of larger area, or a smaller free-run temperature slope so that tracking
+       crosses fewer codes.
+     - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``

@@ -20,10 +20,18 @@ def rows(path):
     return found
 
 
+def newest(runs, pattern):
+    """The newest file under the signoff output folders in runs that matches the pattern."""
+    found = sorted(Path(runs).glob("**/" + pattern), key=lambda path: path.stat().st_mtime)
+    if not found:
+        raise SystemExit("no %s under %s: run the bench first (make sim BENCH=... CORNER=...)" % (pattern, runs))
+    return found[-1]
+
+
 def bank_plot(runs, image):
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
-        curve = rows(runs + ".bank.%s/spec/bank/%s/bank_curve.csv" % (corner, corner))
+        curve = rows(newest(runs, "spec/bank/%s/bank_curve.csv" % corner))
         axes.plot([int(row["code"]) for row in curve], [float(row["free_run_mhz"]) for row in curve],
                   label=corner)
     for level in (760, 800, 840):
@@ -37,7 +45,7 @@ def bank_plot(runs, image):
 
 
 def ramp_plot(runs, image):
-    folder = Path(runs + ".release.tt/spec/release/tt/release")
+    folder = newest(runs, "spec/release/tt/release/stage1_phase00.csv").parent
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for path in sorted(folder.glob("stage1_phase*.csv")):
         trace = rows(path)
@@ -58,5 +66,5 @@ def main(runs, folder):
 
 if __name__ == "__main__":
     if len(sys.argv) != 3:
-        raise SystemExit("usage: python3 -m octant.plot_ring RUN_PREFIX FOLDER")
+        raise SystemExit("usage: python3 -m octant.plot_ring SIGNOFF_OUTPUT_FOLDER PLOT_FOLDER")
     main(*sys.argv[1:])

@@ -36,12 +36,66 @@ rules).
 
 Every figure is simulated on the schematics (kind models, estimated wire loads) at the corners tt (1.8 V,
 27 C), ss (1.71 V, 125 C, high R and C, coil Q 10) and ff (1.89 V, -40 C, low R and C, coil Q 12). A row that
-is not built or not met is listed in `signoff/pending`, which CI prints. Rows below the line are the
+is not built or not met is listed in `signoff/pending`, which CI prints. The last six rows are the
 project's own (`signoff/octant.toml`).
 
-@@TABLE@@
+| row | limit | tt | ss | ff | status |
+|---|---|---|---|---|---|
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 8.53 ps | 18.52 ps | 13.99 ps | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 31.9 ppm | 8.3 ppm | 10.3 ppm | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 8.53 ps, 31.9 ppm | | | met |
+| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.9 mW | | | met |
+| model_bandwidth, model_settling: model against transistors | <= 20 % | not built | not built | not built | pending |
+| bandwidth (`model.bw_mhz`) | 1.4 to 2.6 MHz | not built | not built | not built | pending |
+| jitter, 10 kHz to 100 MHz (`model.jitter_ps`) | <= 2 ps | not built | not built | not built | pending |
+| lock_time, relock_time (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | not built | not built | not built | pending |
+| band_centre: varactor range spare (`vco.spare_pct`) | >= 20 % | not built | not built | not built | pending |
+| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.27 % | 1.28 % | 1.16 % | met |
+| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.51 % | 0.55 % | 0.50 % | met |
+| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.95 deg | 1.61 deg | 2.65 deg | met |
+| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 1.95 deg | 1.61 deg | 2.65 deg | printed only |
+| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.44 % | 1.31 % | 3.32 % | not met at ff, pending |
+| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.38 % | 46.96 % | 43.51 % | met |
+| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.02 % | 0.09 % | 0.15 % | met |
+| spur (`spur.ref_spur_dbc`) | <= -40 dBc | not built | not built | not built | pending |
+| logic, logic_tests (cocotb) | 0 failures, >= 12 tests | not built | | | pending |
+| flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
+| known-answer tests of the measurements and rules (pytest) | every measurement | 175 passed | | | met |
+| the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
+| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
+| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
+| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 1.00 % | 1.25 % | 2.55 % | not met, pending |
+| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.71 deg | 2.17 deg | 2.99 deg | met |
+| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.49 % | 48.33 % | 46.60 % | met |
+| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
 
-@@RUNS@@
+Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean clone of
+commit 6fcc354, whose circuits and benches are those of this commit (107 minutes on eight cores). That run
+ended SIGNOFF FAIL only because the duty row, missed at ff, was not yet on the pending list. The planted fault
+`tests/faults/minimum_bank_drivers.patch` (one minimum inverter a bank bit) was caught there: carry_skew read 1347 to 1527 ps against 50.
+The same run printed these figures for the review (no mismatch):
+
+| corner | band code | ring code | vtune | Kvco at start | loop spacing error | loop duty error | whole deck on one thread | replica ring power |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 28 | 0.862 V | 78 MHz/V | 0.29 deg | 0.70 % | 27.1 min | 8.7 mW |
+| ss | 3 | 54 | 0.707 V | 81 MHz/V | 0.20 deg | 0.84 % | 25.7 min | 8.2 mW |
+| ff | 11 | 6 | 0.806 V | 63 MHz/V | 0.29 deg | 2.33 % | 31.6 min | 9.8 mW |
+
+The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread
+(with the ring before this change);
+the replica's power, taken from the ring search's own session at the searched code, is added to
+`power_mw`. Deck minutes were taken with eight runs sharing eight cores.
+
+| release bench | tt | ss | ff |
+|---|---|---|---|
+| held code after a trim at the far end and tracking (start code, steps) | 28 (39, 11) | 54 (35, 19) | 6 (23, 17) |
+| held ring's drift per degree (`drift_per_c_pct`) | -0.103 %/C | -0.102 %/C | -0.124 %/C |
+| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 19.3 C | 18.8 C | 14.9 C |
+| largest gap between the 16 return phases reached | 24.9 deg | 23.7 deg | 24.2 deg |
+| stage 1 load drop through the injection ramp, largest deviation | 0.92 % | 0.47 % | 1.52 % |
+
+The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and
+stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from that run.
 
 ## Use
 

@@ -118,6 +118,12 @@ come from the block's own scratch benches at the corner named; loop entries from
   ramps cross, because both gates sit 0.23 V below vdd there. The cascodes are now w 5 (61 mV), and stage
   1's node capacitor went from 70 to 63 fF for their drains.
 
+- Tracking left the main ring 1.25 % off after a trim at -40 C and 20 steps to 125 C (ss, sample 1), and
+  2.55 % off after a trim at 125 C and 19 steps to -40 C (ff, sample 1), against the trim row's 0.75 %. The target cancels the two rings' offset at the trimmed code, but their
+  banks mismatch: in that sample the ratio of their free runs was 1.0143 at code 36, at -40 C and at 125 C
+  alike, and 1.0241 at code 56.
+  Open, listed in `signoff/pending`.
+
 ## Decision rules (`octant/rules.py`)
 
 - The tracking step as first written moved to a neighbour whose count was nearer the target by one count.
@@ -171,6 +177,8 @@ come from the block's own scratch benches at the corner named; loop entries from
   against the 30 minutes a corner that CI allows. The replica ring stays out of the whole deck
   (`octant_core` in place of `octant_top`), and its supply power, measured in the ring search's session at
   the searched code, is added to the loop's power.
+- Open: without the replica the whole deck took 27.1, 25.7 and 31.6 minutes at tt, ss and ff in CI, with
+  eight runs sharing eight cores, so ff is 1.6 minutes over the 30 minutes a corner.
 
 - The first whole transistor deck had about 720 devices and did not finish within the bench's 50 minutes.
   The PFD, pump and TSPC stage were rebuilt with fewer devices (about 580 in all), the trial decks of the
