@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop sim crossings plots test pytest signoff venv
+.PHONY: loop sim crossings plots logic test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -29,6 +29,10 @@ sim: venv
 # the ring-side blocks at the crossings the sign-off corners leave out (outside CI)
 crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
+
+# the logic's cocotb bench around the behavioural plant (no corner)
+logic: venv
+	python3 -m octant.logic
 
 # bank curves and the injection ramp from the newest runs of the bank and release benches
 plots: venv

@@ -23,14 +23,15 @@ First review of the plan
      - high
      - Each search measures the other neighbour of the crossing and keeps the nearer code. Ring bank span
        1.75:1, worst step 1.2 %, final pair counted to 0.1 %.
-     - loop bench searches; ring bench and logic (not built)
+     - loop bench searches; ring bench; logic bench (nearer-neighbour tests, planted fault
+       ``ring_search_no_neighbour``)
    * - R2
      - After the reference returns, injection waits for a ring lock flag that needs injection. A free ring
        0.75 % off never counts equal to fb100, so relock never ends.
      - high
      - Injection returns on PLL lock alone; ring lock is confirmed after. Every count compared across
        domains allows +/-1.
-     - logic bench (not built)
+     - logic bench (loss and return)
    * - R3
      - The band search forces vtune to vdd/2, which need not be the varactor's C-V midpoint, so the loop
        locks far from its design gain or rails.
@@ -56,14 +57,14 @@ First review of the plan
        one phase and reports a false loss of reference.
      - high
      - Toggle flops in each domain, synchronised and counted in ``clk_ring``.
-     - logic bench (not built)
+     - logic bench (reference locked to ``clk_ring`` at 8 phases and 3 duty cycles; missing edges)
    * - R7
      - Five missing reference edges stretch a band window by 3.9 % and the loop never locks; recovery raises
        ``cp_en`` while ``vt_force`` still holds vtune; nothing times out.
      - high
      - Qualify the reference, abort and restart a search on loss, recover only from the closed loop, repeat
        the band search once, then ``cal_fail``.
-     - logic bench (not built)
+     - logic bench (loss in each search, missing edges, calibration that can't succeed)
    * - R8
      - The ring divider's buffer adds about 10 fF to one ring output: 0.6 degrees at a fixed place.
      - medium
@@ -161,7 +162,7 @@ budgets. Each case below was worked through the change before it was built.
        and the next step is arbitrary.
      - medium
      - The loss detector voids the window in progress by a sticky flag; both windows restart after relock.
-     - the logic's bench (not built)
+     - logic bench (loss in a tracking window's last cycles)
    * - T5
      - Codes are held through an outage as specified; a 14 C rise during it takes the held ring past 2 %.
      - medium
@@ -185,3 +186,39 @@ budgets. Each case below was worked through the change before it was built.
      - None yet: bank units of larger area, or a smaller free-run temperature slope so that tracking
        crosses fewer codes.
      - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``
+
+The logic as built
+------------------
+
+The RTL was read against the plan's sequences before its bench was closed. Three cases failed there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - L1
+     - The sequencer runs on ``clk_ref``, which stops with the reference, so ``locked`` stays high through
+       an outage and the relock time reads zero.
+     - medium
+     - ``locked`` is cleared from the ``clk_ring`` side while the detector holds the pump off.
+     - logic bench (loss and return: ``locked`` low during the outage, relock measured)
+   * - L2
+     - When the reference returns, the detector clears its loss at once, but the sequencer sees the loss
+       two or three reference cycles later; meanwhile the old requests turn the pump and injection back on
+       ahead of the divider's realignment.
+     - high
+     - After a loss each enable stays off until the sequencer has withdrawn its request.
+     - logic bench (loss and return: order of realignment, pump, PLL lock, injection, ring lock)
+   * - L3
+     - Ring lock compares ring / 8 with fb100, but a toggle of fb100 changes every 10 ns, as fast as
+       ``clk_ring`` samples it, so its changes can't be counted there.
+     - low
+     - The window is 64 periods of fb50, which the divider makes exactly 128 periods of fb100; the
+       ``clk_ring`` cycles in it must be 127 to 129.
+     - logic bench (every lock and relock)
+

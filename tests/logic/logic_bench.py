@@ -251,7 +251,7 @@ async def test_loss_and_return(dut):
     assert now_us() - last_edge <= 0.2, "loss not seen within 4 reference periods and sync"
     await Timer(3, unit="us")
     assert (level(dut.band), level(dut.rcode), level(dut.rcode_rep)) == held
-    assert level(dut.cp_en) == 0 and level(dut.inj_en) == 0
+    assert level(dut.cp_en) == 0 and level(dut.inj_en) == 0 and level(dut.locked) == 0
 
     plant.start_reference()
     back = now_us()

@@ -190,3 +190,20 @@ come from the block's own scratch benches at the corner named; loop entries from
 - The oscillator read 0.5 to 0.7 % low in the first 30 ns, so vtune fitted in short trials put the first
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
+
+## Logic (`rtl/`, `tests/logic/`)
+
+- In the first bench run the relock time read 0.00 us. The sequencer runs on `clk_ref`, which stops with
+  the reference, so `locked` stayed high through the whole outage. `locked` is now cleared from the
+  `clk_ring` side while the detector holds the pump off.
+- `div_rstb` showed a zero-width high pulse inside its low pulse in Icarus. The sequencer set it high by
+  default and low again in the same block, and Icarus applies both nonblocking updates, so a value-change
+  monitor saw both. It is now a flop of its own, set from a next-state expression.
+- With every test in one simulator, later tests ran up to 30 times slower (14,000 down to 500 ns of
+  simulation a second by the last test), and a new test's monitors saw the previous test's lock fall at
+  reset. Each test now runs in a simulator of its own, and monitors start once reset is asserted.
+- The band search's codes did not match the single sequence from `octant.rules` on the typical plant,
+  though the result did. Band code 7 counts 256.67, so the RTL's window reads 256 or 257 by where it starts,
+  and the SAR takes a different path. The bench now accepts any outcome that the rules give when a window
+  reads one count high (`search_outcomes`), and the nearer-neighbour cases use plants where every such
+  outcome ends on the same code.

@@ -6,25 +6,28 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 
 | finding | fix in the design | covered by | status |
 |---|---|---|---|
-| R1 searches stop a whole step short | each search ends on the nearer of the two codes beside the crossing | `octant/rules.py` and its tests; the loop bench's band and ring searches; the ring bench's trim row (30 samples a corner); the logic's search tests when they are built | ring side met (trim row); logic open |
-| R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | the logic's cocotb bench (relock case) | open: the logic is not built |
+| R1 searches stop a whole step short | each search ends on the nearer of the two codes beside the crossing | `octant/rules.py` and its tests; the loop bench's band and ring searches; the ring bench's trim row (30 samples a corner); the logic bench's `test_band_search_takes_nearer_neighbour`, `test_ring_search_takes_neighbour_above` and `test_ring_search_keeps_code_over_neighbour_below`; planted fault `tests/faults/ring_search_no_neighbour.patch` fails row logic | met (trim row, logic row) |
+| R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | logic bench `test_loss_and_return` (recovery order, relock time) | met: relock 4.27 us |
 | R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the searched code when it is built | built; band_centre row open |
 | R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF checked against the measured Kvco (76 to 97 MHz/V at tt gives zeta 1.0 to 1.2); PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the model rows when the model is built | partly met: lock_tt met; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
 | R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
-| R6 false loss of reference while locked | toggle flops counted across domains | the logic's cocotb bench (reference locked to `clk_ring` at several phases and duty cycles) | open: the logic is not built |
-| R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | the logic's cocotb bench | open: the logic is not built |
+| R6 false loss of reference while locked | toggle flops counted across domains | logic bench `test_phase_locked_reference_no_false_loss` (8 phases, duty 45, 50 and 55 %) and `test_missing_reference_edges` | met |
+| R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
 | R8 the ring divider's buffer loads one output more | three dummy buffer inputs on the other ring outputs (`octant_ring`) | the ring bench's `spacing_sys_deg` (row spacing_sys, at most 0.4 degree without mismatch) and spacing row | met: spacing_sys 0.07 to 0.17 degree |
 | R9 spacing and duty budgets at their limits | phase buffer input pairs sized for about 2.5 mV offset sigma, and the buffer's inverters widened for delay mismatch (`octant_c2c`) | the ring bench's spacing and duty rows with 30 mismatch samples a corner | spacing met (2.65 degree worst, at ff); duty not met at ff (3.32 %), listed in `signoff/pending` |
-| R10 divided clocks above 100 MHz during the searches | the two search counters are timed at those periods | the logic's flow clock definitions | open: the flow is not built |
+| R10 divided clocks above 100 MHz during the searches | the two search counters are timed at those periods | the logic's flow clock definitions | open: the flow is not built (the plant runs `clk_ring` up to 134 MHz at code 63 in the searches) |
 | S1 the ring code is trimmed once, the free run drifts over temperature | replica ring (`octant_tracker` in `octant_top`) counted in the background; target `R0 + N800 - M0`; one step at most a tracking period | the `tracked` bench (rows tracked_trim and tracked_spacing, 5 samples a corner, both rings mismatched); the release bench's held code | spacing after tracking met; the free-run residual is not (T7), listed in `signoff/pending` |
 | S2 injection returns at an arbitrary phase | injection ramps on and off over about 30 ring periods (`octant_ring`, injection ramps) | the release bench: 16 return phases at every corner, the narrowest pulse in release_pulse | met: 43.5 % worst, at ff |
 | T1 tracking keeps the trim error | target aimed at 800 MHz, `R0 + N800 - M0` | `tests/test_rules.py`; the `tracked` bench | built |
 | T2 a step at a carry passes through distant codes | each bit's driver sized to its gate load (`octant_ring`, code drivers) | the `carry` bench (rows carry_skew and carry_pulse); planted fault `tests/faults/minimum_bank_drivers.patch` fails carry_skew | met (see the README) |
 | T3 a ramp on `inj_en` undone by an inverter | two complementary RC ramps on the steering gates, the inverter ahead of them | the release bench's return cases and `ramp_drop_dev_pct` (stage 1's load drop through the ramp) | met: the drop moves 1.5 % at most through a ramp |
-| T4 an outage spans a tracking window | sticky loss flag voids the window | the logic's bench | open: the logic is not built |
+| T4 an outage spans a tracking window | sticky loss flag voids the window | logic bench `test_loss_in_tracking_window_end` | met |
 | T5 a held code drifts through a long outage | the datasheet states the drift per degree and the tolerated change | the release bench's `drift_per_c_pct` and `outage_tolerance_c` | printed; the datasheet is not written |
 | T6 tracking dithers on a counter's one-count error | a step needs the neighbour nearer by two counts | `tests/test_rules.py` | built |
 | T7 tracking carries the rings' bank mismatch | none yet | the `tracked` bench, row tracked_trim | open: 2.55 % worst (ff), listed in `signoff/pending` |
+| L1 `locked` stays high through an outage | `locked` cleared from the `clk_ring` side | logic bench `test_loss_and_return` | met |
+| L2 enables return ahead of the divider's realignment | each enable held off until its request is withdrawn | logic bench `test_loss_and_return` | met |
+| L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |

@@ -1,0 +1,163 @@
+# Logic
+
+The logic calibrates the oscillator's band and the ring's code at power-up, closes the loop, turns
+injection on, and then keeps the ring's code on 800 MHz from the replica ring while the chip warms. It
+also watches the reference and recovers from its loss without a new search. It is synthesisable
+SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
+
+| file | part |
+|---|---|
+| `octant_logic.sv` | top: resets, toggles, counters, crossings, output muxes |
+| `octant_sequencer.sv` | start-up, closing, recovery and failure sequence |
+| `octant_search.sv` | SAR with the final neighbour step, used for the band and the ring |
+| `octant_tracking.sv` | ring-code tracking on the replica's count |
+| `octant_detector.sv` | lock and loss-of-reference detector, pump and injection enables |
+| `octant_counter.sv` | edge counter with a window handshake |
+| `octant_registers.sv` | 8-bit register bus |
+| `octant_sync.sv`, `octant_reset_sync.sv` | two-flop synchroniser, reset synchroniser |
+
+## Ports
+
+| port | dir | domain | use |
+|---|---|---|---|
+| `clk_ref` | in | | 50 MHz reference |
+| `fb100`, `fb50` | in | | oscillator / 16 (band counter), / 32 (lock detector) |
+| `clk_ring`, `rep_ring` | in | | main ring / 8, replica ring / 8 |
+| `rst_n` | in | async | reset, released per domain by its own synchroniser |
+| `sel we addr[3:0] wdata[7:0]`, `rdata[7:0]` | in, out | `clk_ref` | register bus, `rdata` registered one cycle after a read |
+| `band[3:0]` | out | `clk_ref` | oscillator bank |
+| `rcode[5:0]`, `rcode_rep[5:0]` | out | `clk_ref` | main and replica ring codes |
+| `vt_force` | out | `clk_ref` | vtune held at `vmid` (band search, failure) |
+| `cp_en`, `inj_en` | out | `clk_ring` | pump and injection enables, flops on `clk_ring` |
+| `div_rstb` | out | `clk_ref` | feedback divider reset, low two cycles to realign fb50 |
+| `pd` | out | `clk_ref` | power-down from the control register |
+| `locked`, `cal_fail` | out | mixed | status |
+
+## Sequence
+
+| state | code | outputs | leaves when |
+|---|---|---|---|
+| QUALIFY | 0 | `vt_force` | 16 reference cycles with no loss |
+| BIAS | 1 | `vt_force` | 100 cycles (2 us); both searches start |
+| SEARCH | 2 | `vt_force` | band search done |
+| CLOSED | 3 | `cp_en`, lock windows | PLL lock and ring search done; 500 unlocked cycles (10 us) repeat the band search once, then FAILED |
+| INJECT | 4 | `cp_en`, `inj_en` | ring lock; 500 cycles without it go to FAILED |
+| LOCKED | 5 | `cp_en`, `inj_en`, tracking | a loss of reference |
+| RECOVER | 6 | codes held, pump off | reference back, lock windows cleared, 8 cycles |
+| REALIGN | 7 | `div_rstb` low | 2 cycles, then CLOSED |
+| FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or power-down |
+| OFF | 9 | `pd` | power-down released |
+
+The band and ring searches start together. The loop closes as soon as the band search ends, so PLL
+acquisition runs beside the rest of the ring search. A loss of reference during QUALIFY, BIAS or SEARCH
+aborts both searches and starts again from QUALIFY. A loss after the loop has closed goes to RECOVER,
+and restarts the ring search if it had not finished. Injection returns on PLL lock alone, and ring lock
+is confirmed after it (R2).
+
+## Searches and tracking
+
+Both searches run the rules of `octant/rules.py` exactly: a SAR from the top bit, then the SAR's code
+counted over the final window, then its neighbour across the crossing, and the nearer count wins (a tie
+keeps the SAR's code).
+
+| search | counted clock | SAR window | final window | target counts |
+|---|---|---|---|---|
+| band (falls with code) | rising edges of `fb100` | 128 cycles | 128 cycles | 256, 256 |
+| ring (rises with code) | both edges of `clk_ring` | 100 cycles | 250 cycles | 400, 1000 |
+
+Both rings get the same code during the ring search, and the replica is counted on the same gate. At the
+chosen code the tracking target is `R0 + 1000 - M0` (replica and main counts over the final window).
+Tracking counts the replica over 250-cycle windows. When the count is off the target by more than 4
+counts (0.4 %), the replica moves to the neighbour toward the target and is counted again, and the main
+code follows only when that count is nearer by 2 counts or more. A loss of reference sets a sticky void
+flag that the decision checks first, so a window spanning an outage never decides, and tracking starts
+again with fresh windows after relock (T4).
+
+## Lock and loss of reference
+
+The reference and fb50 each toggle a flop in their own domain. Both toggles cross into `clk_ring`
+through two flops and are counted as changes, so a reference phase-locked to `clk_ring` is never
+sampled at one fixed phase (R6).
+
+| check | window | pass |
+|---|---|---|
+| PLL lock | two successive windows of 64 reference periods | fb50 periods 63 to 65 |
+| ring lock (injection on) | 64 fb50 periods, which are 128 fb100 periods | `clk_ring` cycles 127 to 129 |
+| loss of reference | 8 `clk_ring` cycles without a reference change (4 periods at 100 MHz) | |
+
+On a loss, `cp_en` and `inj_en` drop at the next `clk_ring` edge. Both stay off after the reference
+returns until the sequencer has withdrawn its request, so they come back only through RECOVER and
+REALIGN. Because `clk_ref` stops with the reference, `locked` is cleared from the `clk_ring` side
+during an outage.
+
+## Clock domains and crossings
+
+| from | to | signal | scheme |
+|---|---|---|---|
+| `clk_ref` | `fb100`, `clk_ring`, `rep_ring` | counter gates | two flops; rising and falling halves each have their own |
+| counters | `clk_ref` | gate acknowledge | two flops; counts read only after the acknowledge falls (static) |
+| `clk_ref`, `fb50` | `clk_ring` | reference and feedback toggles | two flops, counted as changes |
+| `clk_ref` | `clk_ring` | measure, pump and injection requests, four override bits | two flops each, static levels |
+| `clk_ring` | `clk_ref` | loss toggle | two flops and an edge detector, an event that waits for `clk_ref` to run |
+| `clk_ring` | `clk_ref` | `ref_lost`, `pll_lock`, `ring_lock` | two flops each |
+
+During the searches `fb100` reaches about 112 MHz and `clk_ring` about 134 MHz (code 63 at tt), so the
+counters and their synchronisers must be timed at those periods (R10); everything else runs at or below
+100 MHz.
+
+## Registers
+
+| address | name | access | bits |
+|---|---|---|---|
+| 0x0 | CONTROL | rw | 0 `pd`, 1 restart (write 1, reads 0), 2 tracking enable (reset 1) |
+| 0x1 | STATUS | ro, bit 3 write 1 to clear | 0 locked, 1 loss of reference, 2 done, 3 lost lock (sticky), 4 `cal_fail`, 5 PLL lock, 6 ring lock |
+| 0x2 | BAND | ro | band in use |
+| 0x3 | RCODE | ro | main ring code |
+| 0x4 | RCODE_REP | ro | replica code |
+| 0x5 | OVERRIDE_ENABLE | rw | 0 band, 1 rcode, 2 rcode_rep, 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
+| 0x6 | OVERRIDE_LEVEL | rw | 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
+| 0x7 | BAND_VALUE | rw | band override |
+| 0x8 | RCODE_VALUE | rw | main code override |
+| 0x9 | RCODE_REP_VALUE | rw | replica code override |
+| 0xA, 0xB | TARGET | ro | tracking target, low byte and bits 12:8 |
+| 0xC | STATE | ro | sequencer state code |
+
+## Bench and results
+
+The cocotb bench (`tests/logic/logic_bench.py`) closes the logic around `octant/plant.py`. The plant
+generates the five clocks from the oscillator's frequency at `vmid` for each band while `vt_force` is
+high, a second-order acquisition to 1.6 GHz once the loop closes (or to the rail it cannot leave), the
+held frequency while `cp_en` is low, and the rings' free runs by code and temperature (-0.094 %/C). The
+main ring runs at exactly the oscillator / 2 while injected within 3 % of its free run. Its parameters
+(`tests/cases/logic_typical.json`) are typed from the loop bench's tt run. Every search is checked
+against every outcome that the rules can give when a window's count reads one high, as the RTL's
+counters can.
+
+`make logic` (or `python3 -m octant.logic`) runs each test in a simulator of its own and prints
+`failures` and `tests`. `octant.logic.lock_times(parameters, folder)` runs the lock and relock cases
+with the model bench's parameters and returns `{"lock_us", "relock_us"}`.
+
+Run: logic bench, typical parameters from the loop bench's tt run, commit 32bb9cc of the RTL branch's
+parent, Icarus Verilog 13, cocotb 2.1.
+
+| figure | measured | limit |
+|---|---|---|
+| tests | 14 | at least 12 |
+| failures | 0 | 0 |
+| lock from power-up | 27.34 us | 40 us |
+| relock from the reference's return | 4.27 us | 10 us |
+| run time, one core | 129 s | about 5 minutes |
+
+The lock time is 2.3 us of qualification and bias, 23 us of ring search (with the band search, loop
+acquisition and PLL lock beside it), then injection and one ring-lock window of 1.3 us. The relock is
+the realignment, two PLL lock windows (2.6 us) and one ring-lock window.
+
+Tracking from a search at -40 C through a ramp to 125 C over 800 us stepped the main code once at a
+time from 22 to 39, never back, and the main ring's free run stayed within half a step, 0.3 % of
+counting and margin, and 15 us of ramp of 800 MHz at every 10 us sample.
+
+Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no problems and no latches:
+about 2,500 generic cells with 399 flops.
+
+The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
+search keeps the SAR's code. With it the bench fails (see the review table for the tests that catch it).
