@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop sim crossings plots logic test pytest signoff venv
+.PHONY: loop sim crossings plots logic logic-synth test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -33,6 +33,10 @@ crossings: venv
 # the logic's cocotb bench around the behavioural plant (no corner)
 logic: venv
 	python3 -m octant.logic
+
+# the logic through generic synthesis: fails on a latch or any other problem check finds
+logic-synth:
+	yosys -q -p "read_slang rtl/*.sv --top octant_logic; synth -top octant_logic; check -assert; stat"
 
 # bank curves and the injection ramp from the newest runs of the bank and release benches
 plots: venv

@@ -58,7 +58,7 @@ project's own (`signoff/octant.toml`).
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.38 % | 46.96 % | 43.51 % | met |
 | release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.02 % | 0.09 % | 0.15 % | met |
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | not built | not built | not built | pending |
-| logic, logic_tests (cocotb) | 0 failures, >= 12 tests | not built | | | pending |
+| logic, logic_tests (cocotb) | 0 failures, >= 12 tests | 0 failures, 14 tests (signoff sim at ea9ec2c, not yet a CI run) | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
 | known-answer tests of the measurements and rules (pytest) | every measurement | 175 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
@@ -113,7 +113,8 @@ that everything that failed stands on the pending list.
 
 `make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing, `make plots` redraws the bank
 and injection-ramp plots from such runs, and `make crossings` runs the ring-side blocks at the crossings of
-the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). CI runs
+the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). `make logic`
+runs the logic's cocotb bench (`doc/logic.md`), and `make logic-synth` puts the RTL through generic synthesis. CI runs
 `.ci/run`, which checks the tools, builds the Python environment and runs `make test`.
 
 ## Folders
@@ -122,8 +123,9 @@ the supply, temperature and process ranges that the three corners leave out (`do
 |---|---|
 | `blocks/` | one SPICE subcircuit a file for each leaf block, the coil's pi model, and the levels above in `octant_top.spice` |
 | `benches/` | the decks: whole loop `loop.sp`, LC oscillator `band.sp`, ring `ring.sp` and replica `replica.sp`; behavioural models of every block in `behavioural/` |
-| `octant/` | one module a bench (`loop`, `bank`, `ring`, `release`, `crossing`), the logic's decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
-| `tests/` | pytest known-answer tests; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
+| `rtl/` | the logic, SystemVerilog, one part a file, top `octant_logic` |
+| `octant/` | one module a bench (`loop`, `bank`, `ring`, `release`, `crossing`, `logic`), the logic's plant (`plant.py`), the logic's decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
+| `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `sweeps/` | the configuration of the crossing runs, outside CI |
 | `doc/` | design review, review table, benches, blocks and ports, design failures, crossings, plots |

@@ -137,8 +137,8 @@ counters can.
 `failures` and `tests`. `octant.logic.lock_times(parameters, folder)` runs the lock and relock cases
 with the model bench's parameters and returns `{"lock_us", "relock_us"}`.
 
-Run: logic bench, typical parameters from the loop bench's tt run, commit 32bb9cc of the RTL branch's
-parent, Icarus Verilog 13, cocotb 2.1.
+Run: logic bench at commit b55f7de (`python3 -m octant.logic`), repeated through `signoff sim` at ea9ec2c
+with the same figures; typical parameters from the loop bench's tt run; Icarus Verilog 13, cocotb 2.1.
 
 | figure | measured | limit |
 |---|---|---|
@@ -146,7 +146,7 @@ parent, Icarus Verilog 13, cocotb 2.1.
 | failures | 0 | 0 |
 | lock from power-up | 27.34 us | 40 us |
 | relock from the reference's return | 4.27 us | 10 us |
-| run time, one core | 129 s | about 5 minutes |
+| run time, one core | 129 s (3 min 25 s under `signoff sim`) | about 5 minutes |
 
 The lock time is 2.3 us of qualification and bias, 23 us of ring search (with the band search, loop
 acquisition and PLL lock beside it), then injection and one ring-lock window of 1.3 us. The relock is
@@ -157,7 +157,10 @@ time from 22 to 39, never back, and the main ring's free run stayed within half 
 counting and margin, and 15 us of ramp of 800 MHz at every 10 us sample.
 
 Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no problems and no latches:
-about 2,500 generic cells with 399 flops.
+2,505 generic cells, 399 of them flops.
 
 The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
-search keeps the SAR's code. With it the bench fails (see the review table for the tests that catch it).
+search keeps the SAR's code. With it applied to a copy at ea9ec2c the bench printed `failures = 6`: the
+lock from power-up, the loss in each search and the three nearer-neighbour tests caught it. With the
+tracking's void check removed instead, the test of a loss in a tracking window's last cycles fails (the
+replica stepped on the swollen count).
