@@ -33,6 +33,8 @@ crossings: venv
 # the logic's cocotb bench around the behavioural plant (no corner)
 logic: venv
 	python3 -m octant.logic
+	python3 -m octant.plot_logic build/logic/lock_trace.csv doc/plots/logic_lock.png \
+		"make logic at $$(git rev-parse --short HEAD)"
 
 # the logic through generic synthesis: fails on a latch or any other problem check finds
 logic-synth:

@@ -151,3 +151,29 @@ def test_search_outcomes_single_when_decisive(typical):
 def test_search_outcomes_unknown_kind_raises(typical):
     with pytest.raises(ValueError):
         search_outcomes(PlantModel(typical).band_frequency, "vco")
+
+
+# LOCK TRACE
+
+def test_lock_trace_reads_columns_and_first_times(tmp_path):
+    from octant.plot_logic import first_time, read_trace
+    path = tmp_path / "trace.csv"
+    path.write_text("time_us,oscillator_ghz,ring_mhz,band,rcode,vt_force,inj_en,locked\n"
+                    "0.1,1.583,797.2,8,32,1,0,0\n"
+                    "0.2,1.600,800.0,7,28,0,0,0\n"
+                    "0.3,1.600,800.0,7,28,0,1,1\n")
+    trace = read_trace(path)
+    assert trace["band"] == [8.0, 7.0, 7.0]
+    assert first_time(trace, "vt_force", 0) == 0.2
+    assert first_time(trace, "locked", 1) == 0.3
+    assert first_time(trace, "inj_en", 1) == 0.3 and first_time(trace, "band", 3) is None
+
+
+@pytest.mark.parametrize("text", ["", "time_us,band\n0.1,8\n",
+                                  "time_us,oscillator_ghz,ring_mhz,band,rcode,vt_force,inj_en,locked\n0.1,x,1,1,1,1,1,1\n"])
+def test_lock_trace_garbled_raises(tmp_path, text):
+    from octant.plot_logic import read_trace
+    path = tmp_path / "trace.csv"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_trace(path)

@@ -134,6 +134,20 @@ def check_searches(dut, model, recorder, temperature, after=0.0):
     return band_outcomes, ring_outcomes
 
 
+async def trace_lock(dut, plant, path, step_ns=100):
+    """Oscillator, ring and codes every step_ns until the test ends, as CSV."""
+    with path.open("w") as trace:
+        trace.write("time_us,oscillator_ghz,ring_mhz,band,rcode,rcode_rep,vt_force,cp_en,inj_en,locked\n")
+        while True:
+            await Timer(step_ns, unit="ns")
+            now = now_us()
+            trace.write("%.3f,%.6f,%.3f,%d,%d,%d,%d,%d,%d,%d\n" % (
+                now, plant.oscillator_frequency(now * 1e6) / 1e9, plant.ring_frequency(now * 1e6) / 1e6,
+                plant.band, plant.rcode, plant.rcode_rep, plant.vt_force, plant.cp_en, plant.inj_en,
+                level(dut.locked)))
+            trace.flush()
+
+
 async def lock(dut, parameters=PARAMETERS, temperature=None):
     plant, recorder, start = await power_up(dut, parameters, temperature)
     locked = await wait_level(dut.locked, 1, 60, "locked after power-up")
@@ -163,7 +177,9 @@ async def test_reset_leaves_no_unknown_output(dut):
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def test_lock_from_power_up(dut):
     """Searches as the rules decide, loop closed, injection, ring lock; lock time measured."""
-    plant, recorder, start, locked = await lock(dut)
+    plant, recorder, start = await power_up(dut)
+    cocotb.start_soon(trace_lock(dut, plant, FIGURES.parent / "lock_trace.csv"))
+    locked = await wait_level(dut.locked, 1, 60, "locked after power-up")
     lock_us = locked - start
     dut._log.info("lock from power-up: %.2f us", lock_us)
     record_figure("lock_us", lock_us)
@@ -178,6 +194,8 @@ async def test_lock_from_power_up(dut):
     status = await bus_read(dut, STATUS)
     assert status & (LOCKED_BIT | DONE_BIT) == LOCKED_BIT | DONE_BIT and not status & FAIL_BIT
     assert lock_us <= LOCK_LIMIT_US, f"lock took {lock_us:.2f} us"
+    await Timer(2, unit="us")
+    assert level(dut.locked) == 1 and not recorder.times("locked", 0)
 
 
 # CALIBRATION FAILURE

@@ -160,7 +160,7 @@ Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no prob
 2,505 generic cells, 399 of them flops.
 
 The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
-search keeps the SAR's code. With it applied to a copy at ea9ec2c the bench printed `failures = 6`: the
+search keeps the SAR's code. With it applied to a copy of the RTL of b55f7de the bench printed `failures = 6`: the
 lock from power-up, the loss in each search and the three nearer-neighbour tests caught it. With the
 tracking's void check removed instead, the test of a loss in a tracking window's last cycles fails (the
 replica stepped on the swollen count).
