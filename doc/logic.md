@@ -138,7 +138,7 @@ counters can.
 with the model bench's parameters and returns `{"lock_us", "relock_us"}`.
 
 Run: logic bench at commit b55f7de (`python3 -m octant.logic`), repeated through `signoff sim` at ea9ec2c
-with the same figures; typical parameters from the loop bench's tt run; Icarus Verilog 13, cocotb 2.1.
+and directly at b8ba5ee with the same figures; typical parameters from the loop bench's tt run; Icarus Verilog 13, cocotb 2.1.
 
 | figure | measured | limit |
 |---|---|---|
@@ -146,9 +146,10 @@ with the same figures; typical parameters from the loop bench's tt run; Icarus V
 | failures | 0 | 0 |
 | lock from power-up | 27.34 us | 40 us |
 | relock from the reference's return | 4.27 us | 10 us |
-| run time, one core | 129 s (3 min 25 s under `signoff sim`) | about 5 minutes |
+| run time, one core | 111 to 129 s (3 min 25 s under `signoff sim`) | about 5 minutes |
 
-The lock time is 2.3 us of qualification and bias, 23 us of ring search (with the band search, loop
+The lock sequence of the same run at b8ba5ee is plotted in `doc/plots/logic_lock.png` (oscillator,
+main ring, band and ring code against time). The lock time is 2.3 us of qualification and bias, 23 us of ring search (with the band search, loop
 acquisition and PLL lock beside it), then injection and one ring-lock window of 1.3 us. The relock is
 the realignment, two PLL lock windows (2.6 us) and one ring-lock window.
 
