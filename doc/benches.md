@@ -1,7 +1,7 @@
 # Benches and rows
 
 Every bench runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
-needs at the corner that signoff gives. Benches share no results and write no cache. The decks are plain
+needs at the corner that signoff gives; the logic bench alone has no corner. Benches share no results and write no cache. The decks are plain
 ngspice decks in `benches/`, and each script writes a setup file beside its deck with the models, the
 cells, the codes and the timing of that run.
 
@@ -13,7 +13,8 @@ cells, the codes and the timing of that run.
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
-| `model`, `vco`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
+| `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with the loop bench's typical parameters, each test in a simulator of its own (`doc/logic.md`) |
+| `model`, `vco`, `spur`, `flow` | the rest | not built yet, listed in `signoff/pending` |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
@@ -55,6 +56,7 @@ quantised as the counters do (start phase zero):
 
 | figure | meaning |
 |---|---|
+| `logic.failures`, `logic.tests` | failing and run cocotb tests, from each test's results file; a crash or a missing file stops the bench |
 | `loop.lock_err_ps` | worst |reference - feedback| at the PFD inputs over reference cycles 36 to 40 |
 | `loop.ring_err_ppm` | mean frequency of the eight buffered phases over the last 5 reference cycles against 800 MHz |
 | `loop.power_mw` | supply power over the last 5 reference cycles, replica ring, its loads and divider included |
