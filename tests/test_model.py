@@ -1,0 +1,252 @@
+import math
+from dataclasses import replace
+
+import numpy as np
+import pytest
+
+from octant import model
+from octant.model import LoopParameters, ModelError, NoiseSource
+
+PERIOD = 20e-9
+STEP = -200e-12
+
+
+def critically_damped(icp=200e-6, c2=0.0):
+    """zeta = 1 without C2: R = 2 / (C1 wn)."""
+    loop = LoopParameters(icp_a=icp, kvco_hz_per_v=80e6, r_ohm=1.0, c1_f=15e-12, c2_f=c2)
+    omega, _ = model.natural_frequency(loop)
+    return replace(loop, r_ohm=2 / (loop.c1_f * omega))
+
+
+# S-DOMAIN
+
+def test_bandwidth_closed_form_at_zeta_one():
+    loop = critically_damped()
+    omega, zeta = model.natural_frequency(loop)
+    assert zeta == pytest.approx(1.0)
+    assert omega == pytest.approx(math.sqrt(200e-6 * 80e6 / (32 * 15e-12)))
+    expected = omega * math.sqrt(3 + math.sqrt(10)) / (2 * math.pi)
+    assert expected == pytest.approx(2.2811e6, rel=1e-4)
+    assert model.bandwidth_hz(loop) == pytest.approx(expected, rel=1e-6)
+
+
+def test_phase_margin_closed_form_at_zeta_one():
+    loop = critically_damped()
+    omega, _ = model.natural_frequency(loop)
+    crossover = omega * math.sqrt(2 + math.sqrt(5))
+    assert model.crossover_hz(loop) == pytest.approx(crossover / (2 * math.pi), rel=1e-6)
+    assert model.phase_margin_deg(loop) == pytest.approx(math.degrees(math.atan(2 * crossover / omega)),
+                                                         rel=1e-6)
+    assert model.phase_margin_deg(loop) == pytest.approx(76.35, abs=0.01)
+
+
+def test_ripple_capacitor_lowers_margin_and_raises_peaking():
+    bare = critically_damped()
+    rippled = replace(bare, c2_f=bare.c1_f / 10)
+    assert model.phase_margin_deg(rippled) < model.phase_margin_deg(bare) - 10
+    assert model.peaking_db(rippled) > model.peaking_db(bare) > 0
+
+
+def test_bandwidth_follows_pump_current_both_ways():
+    loop = critically_damped(c2=1.5e-12)
+    base = model.bandwidth_hz(loop)
+    assert model.bandwidth_hz(loop.scaled(2)) > 1.4 * base
+    assert model.bandwidth_hz(loop.scaled(0.5)) < base / 1.4
+
+
+def test_closed_loop_gain_is_n_at_low_frequency_and_falls_above():
+    loop = critically_damped(c2=1.5e-12)
+    assert abs(model.closed_loop(loop, 100.0)[()]) == pytest.approx(32, rel=1e-6)
+    assert abs(model.closed_loop(loop, 100e6)[()]) < 32 * 0.05
+
+
+# Z-DOMAIN
+
+def test_first_error_is_the_step_and_the_loop_pulls_it_in():
+    loop = critically_damped(c2=1.5e-12)
+    errors = model.step_errors(loop, STEP, 40)
+    assert errors[0] == STEP
+    assert STEP < errors[1] < 0
+    assert abs(errors[-1]) < 0.05 * abs(STEP)
+    mirrored = model.step_errors(loop, -STEP, 40)
+    np.testing.assert_allclose(mirrored, -errors, atol=1e-18)
+
+
+def test_sampled_response_matches_continuous_loop_when_slow():
+    # wn T = 0.02: e(t) = step (1 - wn t) exp(-wn t) for zeta = 1 without C2
+    loop = critically_damped(icp=200e-6 * 0.03, c2=15e-15)
+    omega, zeta = model.natural_frequency(loop)
+    assert omega * PERIOD == pytest.approx(0.02, rel=0.01)
+    errors = model.step_errors(loop, STEP, 400)
+    time_axis = np.arange(400) * PERIOD
+    expected = STEP * (1 - omega * time_axis) * np.exp(-omega * time_axis)
+    assert np.max(np.abs(errors - expected)) < 0.02 * abs(STEP)
+    assert np.min(errors) == pytest.approx(STEP, rel=1e-9)
+    assert np.max(errors) == pytest.approx(-STEP * math.exp(-2), rel=0.05)
+
+
+def test_step_settles_to_the_pump_offset():
+    loop = replace(critically_damped(c2=1.5e-12), offset_s=3e-12)
+    errors = model.step_errors(loop, STEP, 120)
+    assert errors[0] == STEP
+    assert errors[-1] == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_settling_time_last_exit_interpolated():
+    errors = np.array([-200, -100, -50, 30, -25, 30, 10, 0, 2, -3]) * 1e-12
+    assert model.settling_time(errors, STEP, PERIOD) == pytest.approx(5.5 * PERIOD)
+    assert model.settling_time(errors[::-1][3:] * 0 + errors[6:7], STEP, PERIOD) == 0.0
+    assert model.settling_time(errors + 25e-12, STEP, PERIOD, final_s=25e-12) == pytest.approx(5.5 * PERIOD)
+
+
+def test_settling_time_picks_the_last_exit_not_the_first():
+    late = np.array([-200, 5, 5, 5, 5, -30, 5, 5]) * 1e-12
+    early = np.array([-200, -30, 5, 5, 5, 5, 5, 5]) * 1e-12
+    assert model.settling_time(late, STEP, PERIOD) == pytest.approx((5 + 10 / 25) * PERIOD)
+    assert model.settling_time(early, STEP, PERIOD) == pytest.approx((1 + 10 / 25) * PERIOD)
+
+
+def test_settling_time_raises_when_never_settled_or_garbled():
+    with pytest.raises(ModelError):
+        model.settling_time(np.array([-200, -100, -50]) * 1e-12, STEP, PERIOD)
+    with pytest.raises(ModelError):
+        model.settling_time(np.array([-200, np.nan, 0, 0]) * 1e-12, STEP, PERIOD)
+    with pytest.raises(ModelError):
+        model.settling_time(["a", "b", "c"], STEP, PERIOD)
+    with pytest.raises(ModelError):
+        model.settling_time(np.zeros(5), 0.0, PERIOD)
+
+
+def test_fit_recovers_a_known_loop_gain():
+    loop = critically_damped(c2=1.5e-12)
+    truth = replace(loop.scaled(0.7), offset_s=3e-12)
+    errors = model.step_errors(truth, STEP, 40, frequency_error=1e-4)
+    fit = model.fit_loop_gain(loop, errors, STEP)
+    assert fit["scale"] == pytest.approx(0.7, rel=1e-4)
+    assert fit["offset_s"] == pytest.approx(3e-12, abs=1e-15)
+    assert fit["frequency_error"] == pytest.approx(1e-4, rel=1e-3)
+    assert fit["rms_residual_s"] < 1e-15
+    high = model.fit_loop_gain(loop, model.step_errors(loop.scaled(1.4), STEP, 40), STEP)
+    assert high["scale"] == pytest.approx(1.4, rel=1e-4)
+
+
+def test_fit_rejects_a_sequence_of_the_wrong_sign_or_garbled():
+    loop = critically_damped(c2=1.5e-12)
+    errors = model.step_errors(loop, STEP, 40)
+    with pytest.raises(ModelError):
+        model.fit_loop_gain(loop, -errors, STEP)
+    with pytest.raises(ModelError):
+        model.fit_loop_gain(loop, errors[:4], STEP)
+    with pytest.raises(ModelError):
+        model.fit_loop_gain(loop, np.where(np.arange(40) == 7, np.inf, errors), STEP)
+
+
+def test_compare_reads_zero_on_its_own_response_and_the_gain_error_otherwise():
+    loop = critically_damped(c2=1.5e-12)
+    same = model.compare(loop, model.step_errors(loop, STEP, 80), STEP)
+    assert same["bw_err_pct"] == pytest.approx(0, abs=0.01)
+    assert same["settle_err_pct"] == pytest.approx(0, abs=0.01)
+    slow = model.compare(loop, model.step_errors(loop.scaled(0.5), STEP, 80), STEP)
+    assert slow["fit_scale"] == pytest.approx(0.5, rel=1e-4)
+    assert slow["bw_transistor_hz"] < slow["bw_model_hz"]
+    expected = 100 * (model.bandwidth_hz(loop) / model.bandwidth_hz(loop.scaled(0.5)) - 1)
+    assert slow["bw_err_pct"] == pytest.approx(expected, rel=1e-3)
+    assert slow["bw_err_pct"] > 20
+
+
+# PARAMETERS
+
+def test_parameters_from_pump_add_the_vtune_capacitance():
+    pump = {"icp_a": 2e-4, "match_pct": 0.5, "reset_delay_s": 1.6e-10, "offset_s": 1e-12, "r_ohm": 25e3,
+            "c1_f": 15e-12, "c2_f": 1.5e-12, "c_vtune_f": 1.1e-12}
+    loop = LoopParameters.from_pump(pump, 78e6)
+    assert loop.c2_f == pytest.approx(2.6e-12)
+    assert loop.reset_delay_s == 1.6e-10 and loop.n == 32 and loop.f_vco == 1.6e9
+    for name in ("icp_a", "c_vtune_f", "offset_s"):
+        with pytest.raises(ModelError):
+            LoopParameters.from_pump({key: value for key, value in pump.items() if key != name}, 78e6)
+    with pytest.raises(ModelError):
+        LoopParameters.from_pump({**pump, "r_ohm": "25k"}, 78e6)
+    with pytest.raises(ModelError):
+        LoopParameters.from_pump({**pump, "c1_f": float("nan")}, 78e6)
+    with pytest.raises(ModelError):
+        LoopParameters(icp_a=-2e-4, kvco_hz_per_v=78e6, r_ohm=25e3, c1_f=15e-12, c2_f=1.5e-12)
+
+
+# PHASE NOISE
+
+def test_integrated_jitter_of_flat_phase_noise():
+    f = np.logspace(3, 9, 50)
+    expected = math.sqrt(2 * 1e-12 * (1e8 - 1e4)) / (2 * math.pi * 800e6)
+    assert expected == pytest.approx(2.8134e-12, rel=1e-4)
+    assert model.integrated_jitter_s(f, np.full(f.size, -120.0)) == pytest.approx(expected, rel=1e-9)
+    assert model.integrated_jitter_s(f, np.full(f.size, -114.0)) == pytest.approx(
+        expected * 10 ** 0.3, rel=1e-9)
+
+
+def test_integrated_jitter_of_twenty_db_a_decade():
+    f = np.logspace(3, 9, 61)
+    level = -100 - 20 * np.log10(f / 1e6)
+    expected = math.sqrt(2 * 1e-10 * 1e12 * (1 / 1e4 - 1 / 1e8)) / (2 * math.pi * 800e6)
+    assert model.integrated_jitter_s(f, level) == pytest.approx(expected, rel=1e-3)
+
+
+def test_integrated_jitter_raises_on_short_or_garbled_data():
+    f = np.logspace(5, 9, 20)
+    with pytest.raises(ModelError):
+        model.integrated_jitter_s(f, np.full(f.size, -120.0))
+    f = np.logspace(3, 9, 20)
+    with pytest.raises(ModelError):
+        model.integrated_jitter_s(f, np.full(f.size - 1, -120.0))
+    with pytest.raises(ModelError):
+        model.integrated_jitter_s(f[::-1], np.full(f.size, -120.0))
+    with pytest.raises(ModelError):
+        model.integrated_jitter_s(f, np.where(np.arange(f.size) == 3, np.nan, -120.0))
+
+
+def test_reference_noise_passes_inside_the_loop_and_oscillator_noise_outside():
+    loop = critically_damped(c2=1.5e-12)
+    f = np.array([1e3, 1e8])
+    sources = [NoiseSource("ref", "reference", h0=1e-26), NoiseSource("osc", "oscillator", h2=1e-13)]
+    levels = model.phase_noise_by_source(loop, sources, f)
+    flat = model.ssb_dbc_hz(1e-26, 800e6)
+    assert levels["ref"][0] == pytest.approx(flat, abs=0.01)
+    assert levels["ref"][1] < flat - 30
+    assert levels["osc"][1] == pytest.approx(model.ssb_dbc_hz(1e-13 / 1e16, 800e6), abs=0.05)
+    assert levels["osc"][0] < model.ssb_dbc_hz(1e-13 / 1e6, 800e6) - 60
+    both = 10 * np.log10(10 ** (levels["ref"] / 10) + 10 ** (levels["osc"] / 10))
+    np.testing.assert_allclose(levels["total"], both, atol=1e-9)
+
+
+def test_pump_noise_equals_the_same_noise_referred_to_the_reference():
+    loop = critically_damped(c2=1.5e-12)
+    f = np.logspace(3, 8, 11)
+    current = 1e-22
+    time_psd = current / (loop.icp_a * loop.f_ref) ** 2
+    levels = model.phase_noise_by_source(
+        loop, [NoiseSource("pump", "pump", h0=current), NoiseSource("ref", "reference", h0=time_psd)], f)
+    np.testing.assert_allclose(levels["pump"], levels["ref"], atol=1e-6)
+
+
+def test_resistor_noise_at_low_offsets_follows_the_loop_not_the_resistor():
+    # below the zero the loop removes vtune noise: output edge noise falls as f rises to bandwidth
+    loop = critically_damped(c2=1.5e-12)
+    thermal = 4 * model.BOLTZMANN * 300 * loop.r_ohm
+    f = np.array([1e4, 1e5, 1e6, 1e8])
+    level = model.phase_noise_by_source(loop, [NoiseSource("resistor", "resistor", h0=thermal)], f)["resistor"]
+    assert level[0] < level[1] < level[2]
+    assert level[3] < level[2] - 20
+
+
+def test_noise_inputs_that_must_raise():
+    loop = critically_damped(c2=1.5e-12)
+    with pytest.raises(ModelError):
+        NoiseSource("x", "vtune", h0=1.0)
+    with pytest.raises(ModelError):
+        NoiseSource("x", "pump", h0=-1.0)
+    with pytest.raises(ModelError):
+        model.phase_noise_by_source(loop, [], np.array([1e6]))
+    with pytest.raises(ModelError):
+        model.phase_noise_by_source(loop, [NoiseSource("a", "pump", h0=1.0)] * 2, np.array([1e6]))
+    with pytest.raises(ModelError):
+        model.open_loop(loop, np.array([0.0, 1e6]))
