@@ -286,8 +286,8 @@ def fit_loop_gain(p, errors, step_s, free_offset=True, free_frequency=True):
 
 def compare(p, errors, step_s):
     """Model against a measured phase-step response: bandwidth of the model against bandwidth of the
-    fitted loop, settling of the model's sequence against the measured one's (each about its own
-    settled error)."""
+    fitted loop, settling of the model's sequence against the measured one's (both about zero error:
+    the fitted offset is a nuisance of the gain fit, too loosely held to centre the band on)."""
     errors = _errors_array(errors, minimum=8)
     period = 1 / p.f_ref
     fit = fit_loop_gain(p, errors, step_s)
@@ -295,8 +295,8 @@ def compare(p, errors, step_s):
     bw_model = bandwidth_hz(p)
     bw_transistors = bandwidth_hz(fitted)
     model_errors = step_errors(p, step_s, errors.size)
-    settle_model = settling_time(model_errors, step_s, period, p.offset_s)
-    settle_transistors = settling_time(errors, step_s, period, fit["offset_s"])
+    settle_model = settling_time(model_errors, step_s, period)
+    settle_transistors = settling_time(errors, step_s, period)
     return {
         "bw_model_hz": bw_model,
         "bw_transistor_hz": bw_transistors,
@@ -312,15 +312,18 @@ def compare(p, errors, step_s):
 
 @dataclass(frozen=True)
 class NoiseSource:
-    """One noise source at its point in the loop, as a power law h0 + h1/f + h2/f^2 + h3/f^3 in its
-    point's unit: reference and oscillator and output in s^2/Hz of edge time, pump in A^2/Hz into
-    the filter, resistor in V^2/Hz in series with R."""
+    """One noise source at its point in the loop, as a power law h0 + h1/f + h2/f^2 + h3/f^3 plus a
+    table interpolated in log-log (held at its end values), in its point's unit: reference and oscillator
+    and output in s^2/Hz of edge time, pump in A^2/Hz into the filter, resistor in V^2/Hz in series
+    with R."""
     name: str
     point: str
     h0: float = 0.0
     h1: float = 0.0
     h2: float = 0.0
     h3: float = 0.0
+    table_hz: tuple = ()
+    table_psd: tuple = ()
 
     def __post_init__(self):
         if self.point not in POINTS:
@@ -330,10 +333,22 @@ class NoiseSource:
             if value < 0:
                 raise ModelError("%s of %s is negative" % (name, self.name))
             object.__setattr__(self, name, value)
+        table_f = np.asarray(self.table_hz, dtype=float)
+        table_psd = np.asarray(self.table_psd, dtype=float)
+        if table_f.shape != table_psd.shape or table_f.ndim != 1 or table_f.size == 1:
+            raise ModelError("table of %s must be two equal lists of 2 or more" % self.name)
+        if table_f.size and (not np.all(np.isfinite(table_f)) or np.any(np.diff(table_f) <= 0)
+                             or table_f[0] <= 0 or not np.all(np.isfinite(table_psd))
+                             or np.any(table_psd <= 0)):
+            raise ModelError("table of %s must have increasing positive frequencies and positive values"
+                             % self.name)
 
     def psd(self, f):
         f = np.asarray(f, dtype=float)
-        return self.h0 + self.h1 / f + self.h2 / f ** 2 + self.h3 / f ** 3
+        value = self.h0 + self.h1 / f + self.h2 / f ** 2 + self.h3 / f ** 3
+        if len(self.table_hz):
+            value = value + 10 ** np.interp(np.log10(f), np.log10(self.table_hz), np.log10(self.table_psd))
+        return value
 
 
 def edge_time_transfer(p, point, f):
