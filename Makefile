@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop sim crossings plots test pytest signoff venv
+.PHONY: loop sim crossings plots noise-plot test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -33,6 +33,11 @@ crossings: venv
 # bank curves and the injection ramp from the newest runs of the bank and release benches
 plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
+
+# phase noise at 800 MHz by source, from a run of make sim BENCH=model at the corner
+noise-plot: venv
+	python3 -m octant.plot_noise $(SIM).model.$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
+		doc/plots/phase_noise_$(CORNER).png $(CORNER)
 
 pytest: venv
 	python3 -m pytest -q tests

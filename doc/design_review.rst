@@ -185,3 +185,36 @@ budgets. Each case below was worked through the change before it was built.
      - None yet: bank units of larger area, or a smaller free-run temperature slope so that tracking
        crosses fewer codes.
      - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``
+
+Findings of the loop model and the noise estimate
+-------------------------------------------------
+
+Found when the model and the noise functions were first run (``doc/model.md``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - M1
+     - The budget gives the PFD and pump 0.5 ps of the 2 ps. The estimate at tt gives the pump 1.52 ps of
+       1.62 ps (ss 1.59 of 1.67, ff 1.53 of 1.63), with a 170 ps overlap. 72 % of the pump's noise current
+       comes from the replica branch's down source, which the op-amp copies onto the UP source ten times
+       over. A 200 ps overlap or a noisier bias takes the margin of 0.3 ps.
+     - high
+     - None yet: a larger replica branch (a smaller copy ratio) or a filter on its node, then the overlap
+       kept near its low end.
+     - jitter row, when the model bench is joined; ``model_noise`` run at tt
+   * - M2
+     - Fitted to the whole deck's phase-step traces, every corner wants a static edge error of -15 to
+       -30 ps, which the traces approach at cycles 36 to 40 (-6 to -18 ps) and which the pump bench's
+       offset (+2.8 ps at ff) does not explain. The model's settling then misses the transistors' by 24 to
+       41 % at tt and ff.
+     - medium
+     - None yet: the pump's offset measured at the lock vtune with the PFD driving it, and the model run on
+       the block benches' own Icp, R, C and vtune capacitance.
+     - model_bandwidth and model_settling rows; listed in ``signoff/pending``

@@ -28,10 +28,10 @@ def main(table, image, corner):
         if name == "total":
             continue
         axes.semilogx(frequency, values, linewidth=1, label=name)
-    axes.semilogx(frequency, levels["total"], color="black", linewidth=2, label="total")
-    axes.set_xlim(1e3, 1e9)
+    axes.semilogx(frequency, levels["total"], color="black", linewidth=1.5, linestyle="--", label="total")
+    axes.set_xlim(1e4, 1e9)
     axes.set_ylim(-190, -70)
-    axes.axvspan(1e4, 1e8, color="grey", alpha=0.08)
+    axes.axvspan(1e4, 1e8, color="grey", alpha=0.08)  # jitter band
     axes.grid(True, which="both", linewidth=0.3)
     axes.set_xlabel("offset (Hz)")
     axes.set_ylabel("phase noise at 800 MHz (dBc/Hz)")

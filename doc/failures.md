@@ -190,3 +190,21 @@ come from the block's own scratch benches at the corner named; loop entries from
 - The oscillator read 0.5 to 0.7 % low in the first 30 ns, so vtune fitted in short trials put the first
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
+
+## Loop model and noise estimate (`octant/model.py`, `octant/noise.py`)
+
+- The first oscillator estimate took the tank's low-frequency noise through the magnitude of the impulse
+  sensitivity and gave -96.9 dBc/Hz at 1 MHz from 1.6 GHz. Almost all of that noise is the tail mirror's and
+  the bias generator's, whose share into the tank changes sign with the tank voltage while the sensitivity
+  peaks at the crossings, so the two nearly cancel. An ac run with a current into the tail now signs each
+  held point, and the estimate is -112.5 dBc/Hz.
+- The phase buffer read 0.84 ps per edge at tt when its output noise (20 mV rms) was set against its output
+  slew. With the inverters held at their threshold, their DC gain multiplies their own low-frequency noise
+  far beyond the ratio of the slews. The output noise is now referred to the input by the gain at 800 MHz
+  and set against the ring's slew (0.39 ps).
+- Settling measured about the fitted static error raised at ss: the fit put it at -53 ps with C2 1.5 pF,
+  and the trace ends at -18 ps, outside its band. Both settling times are now taken about zero error.
+- In a .control block, `noise` did nothing and printed nothing while its input source had no ac value. The
+  decks' supply source carries `ac 1` for the noise runs and is set to zero before an ac run.
+- The first `model_noise` run failed because its cell list left out `octant_tspc2`, which the ring deck's
+  divider needs.

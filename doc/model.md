@@ -1,0 +1,184 @@
+# Loop model and noise estimate
+
+The loop model (`octant/model.py`) gives the bandwidth, the phase-step response and the phase noise at
+800 MHz from the loop's parameters, which come from the block benches at the corner. The noise sources
+behind the jitter figure come from short ngspice runs at the lock point (`octant/noise.py`). Every phase
+noise and jitter figure here is an estimate from simulated device noise: ngspice has no periodic noise
+analysis and its devices are silent in transient.
+
+## Loop model
+
+`LoopParameters` holds Icp, Kvco, R, C1, C2, N = 32, f_ref = 50 MHz, the PFD's reset overlap and the
+pump's static offset. `LoopParameters.from_pump(figures, kvco)` takes the pump bench's dictionary (`icp_a`,
+`r_ohm`, `c1_f`, `c2_f`, `c_vtune_f`, `reset_delay_s`, `offset_s`) and adds the varactors' capacitance on
+vtune to C2. No value of the filter or pump is written into the model.
+
+In the s-domain each block is a function:
+
+- PFD and pump: Icp / 2 pi amperes per radian of reference phase.
+- Filter: Z(s) = 1 / (s C2 + 1 / (R + 1 / (s C1))).
+- Oscillator: 2 pi Kvco / s. Divider: 1 / N.
+- Open loop L(s) = Icp Z(s) Kvco / (N s). Closed loop, reference phase to oscillator phase, N L / (1 + L).
+  Divided by N, it moves every output edge by its share of a reference edge's displacement.
+- Bandwidth is the first frequency where |L / (1 + L)| falls to 1 / sqrt(2). Phase margin is
+  atan(wc R C1) - atan(wc R C1 C2 / (C1 + C2)) at the unity-gain frequency wc. Peaking is the largest
+  |L / (1 + L)| in dB.
+
+The sampled model (`step_errors`) follows the loop trace's convention: the edge error is the reference edge
+minus the feedback edge, negative while the reference leads, and the first error equals the step. The state
+is the C1 voltage, vtune, the feedback edge's advance in seconds and a constant start frequency error. The
+advance grows at Kvco vtune / (N f_ref) plus that error. Each cycle the pump drives -Icp sign(e - offset)
+into C2 for |e - offset| from the edge, and the state is carried to the next edge by the matrix exponential
+of the filter and oscillator, so nothing is approximated between edges. `settling_time` is the last exit
+from +/-10 % of the step around zero error, interpolated between cycles, and raises when the last cycle is
+still outside. `fit_loop_gain` scales Icp Kvco to fit a measured sequence by least squares over the cycles.
+The static offset and the start frequency error are fitted beside it by default, because the whole deck
+starts from a pump-off run whose period is only trimmed to 2e-4. `compare` returns `bw_err_pct` (model
+bandwidth against the bandwidth of the fitted loop) and `settle_err_pct` (the model's settling against the
+measured sequence's), with the figures behind them.
+
+### Fit to the development traces
+
+We fitted the three traces of the loop bench's CI run at 6fcc354 (tt, ss, ff; R 25 kohm, C1 15 pF, C2
+1.5 pF, Icp about 200 uA, Kvco 78.3, 80.7 and 63.4 MHz/V from that run). The sign convention matches: every
+trace starts at -198 to -199 ps for the reference placed 200 ps ahead, and the fit refuses a sequence of the
+other sign. The varactors' capacitance on vtune is not measured yet (the pump bench will give `c_vtune_f`),
+so we show C2 as the filter alone and with 1 pF added.
+
+| C2 | corner | model bandwidth | fitted bandwidth | bw_err_pct | model settling | measured settling | settle_err_pct | fitted gain | rms residual |
+|---|---|---|---|---|---|---|---|---|---|
+| 1.5 pF | tt | 2.80 MHz | 2.42 MHz | 15.5 | 495 ns | 360 ns | 37.6 | 0.855 | 7.3 ps |
+| 1.5 pF | ss | 2.88 MHz | 1.66 MHz | 73.7 | 480 ns | 461 ns | 4.0 | 0.548 | 9.5 ps |
+| 1.5 pF | ff | 2.30 MHz | 1.84 MHz | 25.4 | 611 ns | 491 ns | 24.4 | 0.783 | 4.7 ps |
+| 2.5 pF | tt | 2.59 MHz | 2.76 MHz | 6.1 | 509 ns | 360 ns | 41.3 | 1.085 | 3.2 ps |
+| 2.5 pF | ss | 2.65 MHz | 2.09 MHz | 27.2 | 495 ns | 461 ns | 7.2 | 0.740 | 4.4 ps |
+| 2.5 pF | ff | 2.19 MHz | 2.18 MHz | 0.4 | 621 ns | 491 ns | 26.4 | 0.995 | 1.8 ps |
+
+With 1 pF on vtune the residual halves; the varactors put 270 um2 of gate on vtune, which is about 1 pF
+near the middle of their C-V curve. The fitted gain at ss
+is 0.74 of the nominal Icp Kvco, as expected where the pump current follows a high res_high_po at low
+supply, so the ss bandwidth error should shrink once Icp, R and C come from the pump bench at ss. Every fit
+wants a static error of -15 to -30 ps, which the transistor traces approach at cycles 36 to 40 (-6 to
+-18 ps) and which the pump bench's offset (+2.8 ps at ff) does not explain. The settling errors come from the
+overshoot. The model with its nominal values peaks at 42 ps (C2 1.5 pF) or 60 ps (C2 2.5 pF) in cycle 14 or
+15 and decays slowly through the 20 ps band, while the transistor loop peaks at 28 ps in cycle 16 and then
+undershoots to -13 ps. The fitted offset and start frequency error absorb much of that difference, so a
+fitted gain is only as good as those two nuisances. Both rows stay pending until the model runs
+on the block benches' figures at each corner. These fits are made by a scratch script outside the project
+from `octant.model.compare`.
+
+## Noise sources
+
+Each source is a `NoiseSource` at its point in the loop, a power law h0 + h1/f + h2/f^2 + h3/f^3 or a table.
+`phase_noise_by_source` applies its transfer to the output's edge time and gives the single-sideband phase
+noise at 800 MHz. `integrated_jitter_s` integrates 2 x 10^(L/10) from 10 kHz to 100 MHz, with L interpolated
+in dB against log f.
+
+| point | sources | transfer to the output edge |
+|---|---|---|
+| reference | reference input, feedback divider | L / (1 + L) |
+| pump | pump current into the filter | Z Kvco / (N f_ref s) / (1 + L) |
+| resistor | 4 k T R in series with R | C2 divider of the filter, Kvco / (N f_ref s), 1 / (1 + L) |
+| oscillator | LC oscillator, CML divider | 1 / (1 + L) |
+| output | ring, phase buffer | 1 |
+
+The CML divider sits at the oscillator's point because the loop corrects its edges through the feedback
+divider as it corrects the oscillator's.
+
+### Oscillator
+
+One transient (`benches/oscillator.sp`) runs the oscillator free at its lock vtune, loaded by the CML
+divider, and puts 32 charge kicks of 40 fC into the tank (about 1 % of its charge swing). The kicks are 13
+cycles and 1/32 of a cycle apart, so the amplitude settles between them and they walk once around the
+cycle. The phase shift of each kick is the difference of straight-line fits to the tank's zero crossings
+in the 4 ns before and from 3 to 7.6 ns after, both taken at the kick (`phase_shift`). At tt the impulse
+sensitivity is close to a cosine of 2.9e11 rad/C peak, which is 1 / q_max for the 3.3 pF differential
+tank at 1.07 V.
+
+The same deck then holds the tank at 12 points of one cycle: tp and tn from ideal sources whose currents
+are sensed, and the nodes coupled to the tank through MIM (NMOS gates, varactor gates, bank nodes, divider
+clock inputs) at their voltages of that instant through 1 GH, which holds the bias point and leaves the
+node free at every analysed frequency. `.noise` reads the differential noise current into the tank: at
+1.6 GHz with the coil, and from 10 kHz to 10 MHz without it, fitted as white plus flicker. An ac run with a
+current into the tail gives the sign of the low-frequency share at each point. The white noise at the
+carrier enters as the mean of h(x)^2 S(x); the low-frequency noise, almost all of it the tail mirror's and
+the bias generator's, enters as the square of the mean of h(x) sign(x) sqrt(S(x)). Taken without the sign
+it would be 16 dB higher at 1 MHz, because the tail's share into the tank changes sign in step with the
+voltage while the sensitivity is largest at the crossings.
+
+### Other sources
+
+- Pump: both sources on as in the reset overlap, output held at the lock vtune, `.noise` of the current
+  from 10 kHz to 100 MHz (the op-amp's loop shows a bump near 5 MHz), scaled by the share of the period in
+  which both sources conduct (reset overlap x f_ref).
+- Loop resistor: 4 k T R at the corner's temperature, R from the pump bench.
+- Reference input: the reference's 200 ohm and the PFD's input at its switching level, noise voltage over the
+  slew of a 100 ps edge through 200 ohm.
+- CML divider: the slave latch held at its crossing (master outputs at their common mode, clock nodes at
+  their voltages at the output's crossing), output noise voltage over the output's slew.
+- Ring: the second cell's outputs held at the common mode, so the third cell sits at its crossing; its
+  output noise over its slew, times the square root of four cells between injections.
+- Phase buffer (`octant_c2c`, 20 fF): inputs at the ring's common mode, output noise referred back to the
+  input by the gain at 800 MHz, over the ring's slew. Taken at the output, the gain of the inverters held at
+  their threshold would count their own low-frequency noise many times over. The feedback divider's input
+  buffer is the same cell, and one of its edges in 16 makes a feedback edge.
+- Slews, crossings and common modes come from the injected ring of the ring bench (`trials.RingRun`),
+  20 ns, with the CML divider driven as there.
+
+Every run keeps `.noise` on the default solver (KLU only in the transient) with one thread.
+
+### Results
+
+Run: `signoff sim signoff/octant.toml model_noise --corner tt` at commit 89c57db (a bench entry that ran
+`python3 -m octant.noise` with the values below, removed since), with the loop bench's tt
+operating point of the 6fcc354 run (band 7, vtune 0.8653 V, ring code 28, Kvco 78.34 MHz/V), R 25 kohm,
+C1 15 pF, C2 2.5 pF (1.5 pF and about 1 pF of varactor), Icp 200 uA and a 170 ps reset overlap. Model
+bandwidth 2.59 MHz. The whole noise part took 4.1 minutes on one thread (241 s of ngspice).
+
+| source | phase noise at 1 MHz, 800 MHz | jitter, 10 kHz to 100 MHz |
+|---|---|---|
+| pump | -110.9 dBc/Hz | 1.52 ps |
+| oscillator | -120.7 dBc/Hz | 0.38 ps |
+| ring | -140.3 dBc/Hz | 0.27 ps |
+| phase buffer | -143.1 dBc/Hz | 0.20 ps |
+| feedback divider | -128.6 dBc/Hz | 0.15 ps |
+| loop resistor | -129.0 dBc/Hz | 0.14 ps |
+| CML divider | -158.2 dBc/Hz | 0.05 ps |
+| reference input | -151.4 dBc/Hz | 0.01 ps |
+| total | -110.3 dBc/Hz | 1.62 ps |
+
+The free-running oscillator comes to -112.5 dBc/Hz at 1 MHz from 1.6 GHz. The per-edge jitter is 0.55 ps
+for the ring (four cells), 0.39 ps for the phase buffer, 0.09 ps for the CML divider and 0.03 ps at the
+reference input. The pump's noise current with both sources on is 4.3e-21 A^2/Hz at 1 MHz. Its device shares at
+1 MHz (the same deck with ngspice's per-device summary) are 72 % from the replica branch's down source
+`xdnrep` and 10 % from its up source `xuprep`, against 7 % from the main down source: the op-amp copies
+the replica branch, a tenth of the sources, onto the UP source ten times over. It is scaled by 0.0085 for
+the overlap and still sets most of the jitter, so a larger or filtered replica branch is the first place to
+win margin.
+
+The same functions were run at ss and ff from a scratch script outside the project, on the cells of this
+commit and the corners' models, at the 6fcc354 run's operating points (ss: band 3, vtune 0.7130 V, code 54,
+80.7 MHz/V; ff: band 11, vtune 0.8061 V, code 6, 63.4 MHz/V) and the same nominal loop values:
+
+| corner | total jitter | pump | oscillator | ring | phase buffer | oscillator free running at 1 MHz | run time |
+|---|---|---|---|---|---|---|---|
+| tt | 1.62 ps | 1.52 ps | 0.38 ps | 0.27 ps | 0.20 ps | -112.5 dBc/Hz | 4.1 min |
+| ss | 1.67 ps | 1.59 ps | 0.23 ps | 0.27 ps | 0.26 ps | -117.1 dBc/Hz | 3.0 min |
+| ff | 1.63 ps | 1.53 ps | 0.41 ps | 0.29 ps | 0.16 ps | -113.0 dBc/Hz | 3.8 min |
+
+The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from the tt run's
+`phase_noise.csv`.
+
+### Limits
+
+- Cyclostationary noise is taken at 12 held points of the cycle, and the low-frequency share is signed by
+  the tail's transfer alone. The cross-coupled devices' own flicker, well under 1 % of the low-frequency
+  noise power at tt, is signed the same way.
+- Edge jitter is a linear estimate: noise voltage at a held crossing over the slew of a running edge. The
+  phase buffer's gain at its held point moves from 1.7 to 34 across the corners, and its jitter from 0.31 to
+  0.53 ps per edge, so its figure is the least certain.
+- The four TSPC stages of the feedback divider are not simulated. Their jitter enters at the reference
+  point, like the feedback buffer's, which contributes 0.15 ps.
+- The pump's table is held at its end values outside 10 kHz to 100 MHz.
+- The injected ring is taken to follow the CML divider's edges at every offset, and its own noise is added
+  at the output without the injection's filtering, which overstates it.
