@@ -200,7 +200,7 @@ def oscillator_transient(corner, band, vtune):
     difference = data["v(tp)"] - data["v(tn)"]
     edges = measure.crossings(time_axis, difference, 0.0, "rise")
 
-    kick_centres = KICK_START + np.arange(KICKS) * kick_period + (KICK_WIDTH + KICK_EDGE) / 2
+    kick_centres = KICK_START + np.arange(KICKS) * kick_period + KICK_EDGE + KICK_WIDTH / 2
     delays, phases = [], []
     for centre in kick_centres:
         delay, place = phase_shift(edges, centre)
@@ -346,6 +346,12 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
 
 
 def integrated_sigma(f, psd):
+    """rms of a one-sided PSD over its frequencies."""
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if f.shape != psd.shape or f.size < 2 or np.any(np.diff(f) <= 0) or np.any(psd < 0) \
+            or not np.all(np.isfinite(psd)):
+        raise ValueError("noise spectrum must be finite, not negative, on increasing frequencies")
     return math.sqrt(float(np.trapezoid(psd, f)))
 
 

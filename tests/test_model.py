@@ -250,3 +250,14 @@ def test_noise_inputs_that_must_raise():
         model.phase_noise_by_source(loop, [NoiseSource("a", "pump", h0=1.0)] * 2, np.array([1e6]))
     with pytest.raises(ModelError):
         model.open_loop(loop, np.array([0.0, 1e6]))
+
+
+def test_jitter_breakdown_of_a_white_output_source():
+    # 1 ps rms white at 800 MHz edges: a quarter of the variance falls in 10 kHz to 100 MHz
+    loop = critically_damped(c2=1.5e-12)
+    psd = 2 * 1e-24 / 800e6
+    breakdown = model.jitter_breakdown(loop, [NoiseSource("buffer", "output", h0=psd)])
+    expected = math.sqrt(psd * (1e8 - 1e4))
+    assert expected == pytest.approx(0.5e-12, rel=1e-3)
+    assert breakdown["buffer"] == pytest.approx(expected, rel=1e-6)
+    assert breakdown["total"] == pytest.approx(expected, rel=1e-6)

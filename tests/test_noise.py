@@ -141,3 +141,28 @@ def test_noise_source_table_in_log_log():
         NoiseSource("pump", "pump", table_hz=(1e5, 1e3), table_psd=(1e-20, 1e-22))
     with pytest.raises(ModelError):
         NoiseSource("pump", "pump", table_hz=(1e3, 1e5), table_psd=(1e-20,))
+
+
+def test_integrated_sigma_of_a_flat_spectrum():
+    f = np.linspace(1e4, 1e9, 101)
+    assert noise.integrated_sigma(f, np.full(f.size, 4e-18)) == pytest.approx(math.sqrt(4e-18 * (1e9 - 1e4)))
+    with pytest.raises(ValueError):
+        noise.integrated_sigma(f[::-1], np.full(f.size, 4e-18))
+    with pytest.raises(ValueError):
+        noise.integrated_sigma(f, np.full(f.size, -4e-18))
+
+
+def test_plot_table_reads_back_and_refuses_garbage(tmp_path):
+    from octant import plot_noise
+    table = tmp_path / "phase_noise.csv"
+    noise.write_phase_noise(table, [1e4, 1e5], {"pump": np.array([-100.0, -110.0]),
+                                                "total": np.array([-99.0, -109.5])})
+    frequency, levels = plot_noise.read_levels(table)
+    assert frequency == [1e4, 1e5]
+    assert levels["pump"] == [-100.0, -110.0] and levels["total"] == [-99.0, -109.5]
+    garbled = tmp_path / "garbled.csv"
+    garbled.write_text("f,pump\n1e4,-100\n1e5,-110\n")
+    with pytest.raises(SystemExit):
+        plot_noise.read_levels(garbled)
+    with pytest.raises(SystemExit):
+        plot_noise.read_levels(tmp_path / "missing.csv")
