@@ -202,7 +202,7 @@ Found when the model and the noise functions were first run (``doc/model.md``).
      - covered by
    * - M1
      - The budget gives the PFD and pump 0.5 ps of the 2 ps. The estimate at tt gives the pump 1.52 ps of
-       1.62 ps (ss 1.59 of 1.67, ff 1.53 of 1.63), with a 170 ps overlap. 72 % of the pump's noise current
+       1.61 ps (ss 1.59 of 1.67, ff 1.53 of 1.62), with a 170 ps overlap. 72 % of the pump's noise current
        comes from the replica branch's down source, which the op-amp copies onto the UP source ten times
        over. A 200 ps overlap or a noisier bias takes the margin of 0.3 ps.
      - high

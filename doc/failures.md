@@ -197,7 +197,7 @@ come from the block's own scratch benches at the corner named; loop entries from
   sensitivity and gave -96.9 dBc/Hz at 1 MHz from 1.6 GHz. Almost all of that noise is the tail mirror's and
   the bias generator's, whose share into the tank changes sign with the tank voltage while the sensitivity
   peaks at the crossings, so the two nearly cancel. An ac run with a current into the tail now signs each
-  held point, and the estimate is -112.5 dBc/Hz.
+  held point, and the estimate is -113.6 dBc/Hz.
 - The phase buffer read 0.84 ps per edge at tt when its output noise (20 mV rms) was set against its output
   slew. With the inverters held at their threshold, their DC gain multiplies their own low-frequency noise
   far beyond the ratio of the slews. The output noise is now referred to the input by the gain at 800 MHz

@@ -93,7 +93,8 @@ cycles and 1/32 of a cycle apart, so the amplitude settles between them and they
 cycle. The phase shift of each kick is the difference of straight-line fits to the tank's zero crossings
 in the 4 ns before and from 3 to 7.6 ns after, both taken at the kick (`phase_shift`). At tt the impulse
 sensitivity is close to a cosine of 2.9e11 rad/C peak, which is 1 / q_max for the 3.3 pF differential
-tank at 1.07 V.
+tank at 1.07 V. Kicks of 20, 40 and 80 fC gave an rms of 2.161e11, 2.160e11 and 2.169e11 rad/C and a mean
+of -5.5e10, -5.8e10 and -6.3e10 rad/C (scratch runs at tt).
 
 The same deck then holds the tank at 12 points of one cycle: tp and tn from ideal sources whose currents
 are sensed, and the nodes coupled to the tank through MIM (NMOS gates, varactor gates, bank nodes, divider
@@ -123,31 +124,31 @@ voltage while the sensitivity is largest at the crossings.
   their threshold would count their own low-frequency noise many times over. The feedback divider's input
   buffer is the same cell, and one of its edges in 16 makes a feedback edge.
 - Slews, crossings and common modes come from the injected ring of the ring bench (`trials.RingRun`),
-  20 ns, with the CML divider driven as there.
+  24 ns (slews over its last 8 ns), with the CML divider driven as there.
 
 Every run keeps `.noise` on the default solver (KLU only in the transient) with one thread.
 
 ### Results
 
-Run: `signoff sim signoff/octant.toml model_noise --corner tt` at commit 89c57db (a bench entry that ran
+Run: `signoff sim signoff/octant.toml model_noise --corner tt` at commit 4409d0b (a bench entry that ran
 `python3 -m octant.noise` with the values below, removed since), with the loop bench's tt
 operating point of the 6fcc354 run (band 7, vtune 0.8653 V, ring code 28, Kvco 78.34 MHz/V), R 25 kohm,
 C1 15 pF, C2 2.5 pF (1.5 pF and about 1 pF of varactor), Icp 200 uA and a 170 ps reset overlap. Model
-bandwidth 2.59 MHz. The whole noise part took 4.1 minutes on one thread (241 s of ngspice).
+bandwidth 2.59 MHz. The whole noise part took 3.1 minutes on one thread (184 s of ngspice).
 
 | source | phase noise at 1 MHz, 800 MHz | jitter, 10 kHz to 100 MHz |
 |---|---|---|
 | pump | -110.9 dBc/Hz | 1.52 ps |
-| oscillator | -120.7 dBc/Hz | 0.38 ps |
+| oscillator | -121.8 dBc/Hz | 0.34 ps |
 | ring | -140.3 dBc/Hz | 0.27 ps |
 | phase buffer | -143.1 dBc/Hz | 0.20 ps |
 | feedback divider | -128.6 dBc/Hz | 0.15 ps |
 | loop resistor | -129.0 dBc/Hz | 0.14 ps |
 | CML divider | -158.2 dBc/Hz | 0.05 ps |
 | reference input | -151.4 dBc/Hz | 0.01 ps |
-| total | -110.3 dBc/Hz | 1.62 ps |
+| total | -110.4 dBc/Hz | 1.61 ps |
 
-The free-running oscillator comes to -112.5 dBc/Hz at 1 MHz from 1.6 GHz. The per-edge jitter is 0.55 ps
+The free-running oscillator comes to -113.6 dBc/Hz at 1 MHz from 1.6 GHz. The per-edge jitter is 0.55 ps
 for the ring (four cells), 0.39 ps for the phase buffer, 0.09 ps for the CML divider and 0.03 ps at the
 reference input. The pump's noise current with both sources on is 4.3e-21 A^2/Hz at 1 MHz. Its device shares at
 1 MHz (the same deck with ngspice's per-device summary) are 72 % from the replica branch's down source
@@ -162,9 +163,9 @@ commit and the corners' models, at the 6fcc354 run's operating points (ss: band 
 
 | corner | total jitter | pump | oscillator | ring | phase buffer | oscillator free running at 1 MHz | run time |
 |---|---|---|---|---|---|---|---|
-| tt | 1.62 ps | 1.52 ps | 0.38 ps | 0.27 ps | 0.20 ps | -112.5 dBc/Hz | 4.1 min |
-| ss | 1.67 ps | 1.59 ps | 0.23 ps | 0.27 ps | 0.26 ps | -117.1 dBc/Hz | 3.0 min |
-| ff | 1.63 ps | 1.53 ps | 0.41 ps | 0.29 ps | 0.16 ps | -113.0 dBc/Hz | 3.8 min |
+| tt | 1.61 ps | 1.52 ps | 0.34 ps | 0.27 ps | 0.20 ps | -113.6 dBc/Hz | 3.1 min |
+| ss | 1.67 ps | 1.59 ps | 0.19 ps | 0.27 ps | 0.26 ps | -118.8 dBc/Hz | 2.6 min |
+| ff | 1.62 ps | 1.53 ps | 0.35 ps | 0.29 ps | 0.16 ps | -114.3 dBc/Hz | 3.4 min |
 
 The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from the tt run's
 `phase_noise.csv`.
@@ -172,7 +173,10 @@ The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from 
 ### Limits
 
 - Cyclostationary noise is taken at 12 held points of the cycle, and the low-frequency share is signed by
-  the tail's transfer alone. The cross-coupled devices' own flicker, well under 1 % of the low-frequency
+  the tail's transfer alone. That share is the residue of a near cancellation: moving the kicks' phase
+  reference by 2 ps (0.3 % of a cycle, the kick centre corrected between 89c57db and 4409d0b) moved the
+  free-running figure at tt from -112.5 to -113.6 dBc/Hz, and the kick size moves the sensitivity's mean
+  by 15 %, so the oscillator's low-frequency part is good to a few dB. The cross-coupled devices' own flicker, well under 1 % of the low-frequency
   noise power at tt, is signed the same way.
 - Edge jitter is a linear estimate: noise voltage at a held crossing over the slew of a running edge. The
   phase buffer's gain at its held point moves from 1.7 to 34 across the corners, and its jitter from 0.31 to

@@ -25,7 +25,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | T5 a held code drifts through a long outage | the datasheet states the drift per degree and the tolerated change | the release bench's `drift_per_c_pct` and `outage_tolerance_c` | printed; the datasheet is not written |
 | T6 tracking dithers on a counter's one-count error | a step needs the neighbour nearer by two counts | `tests/test_rules.py` | built |
 | T7 tracking carries the rings' bank mismatch | none yet | the `tracked` bench, row tracked_trim | open: 2.55 % worst (ff), listed in `signoff/pending` |
-| M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the jitter row through the model bench; the `model_noise` run at tt | open: 1.62 ps at tt by estimate (ss 1.67, ff 1.63 in scratch runs) against 2 ps, pump 1.52 ps of it |
+| M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the jitter row through the model bench; the `model_noise` run at tt | open: 1.61 ps at tt by estimate (ss 1.67, ff 1.62 in scratch runs) against 2 ps, pump 1.52 ps of it |
 | M2 the whole deck settles toward -15 to -30 ps | none yet | rows model_bandwidth and model_settling | open: listed in `signoff/pending` |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
