@@ -369,7 +369,7 @@ def edge_time_transfer(p, point, f):
     raise ModelError("unknown noise point %r" % point)
 
 
-def ssb_dbc_hz(time_psd, f_carrier):
+def ssb_from_time_psd(time_psd, f_carrier):
     """Single-sideband phase noise of an edge-time PSD (one-sided, s^2/Hz): S_phi / 2."""
     return 10 * np.log10((2 * np.pi * f_carrier) ** 2 * np.asarray(time_psd) / 2)
 
@@ -387,16 +387,16 @@ def phase_noise_by_source(p, sources, f, f_carrier=800e6):
     for source in sources:
         time_psd = source.psd(f) * np.abs(edge_time_transfer(p, source.point, f)) ** 2
         total = total + time_psd
-        result[source.name] = ssb_dbc_hz(np.maximum(time_psd, 1e-80), f_carrier)
-    result["total"] = ssb_dbc_hz(total, f_carrier)
+        result[source.name] = ssb_from_time_psd(np.maximum(time_psd, 1e-80), f_carrier)
+    result["total"] = ssb_from_time_psd(total, f_carrier)
     return result
 
 
-def integrated_jitter_s(f, ssb_dbc_hz_values, f_low=1e4, f_high=1e8, f_carrier=800e6):
+def integrated_jitter_s(f, ssb_dbc_hz, f_low=1e4, f_high=1e8, f_carrier=800e6):
     """rms jitter: sqrt(2 integral of 10^(L/10) from f_low to f_high) / (2 pi f_carrier), with L
     interpolated linearly in dB against log f."""
     f = np.asarray(f, dtype=float)
-    level = np.asarray(ssb_dbc_hz_values, dtype=float)
+    level = np.asarray(ssb_dbc_hz, dtype=float)
     if f.ndim != 1 or f.shape != level.shape or f.size < 2:
         raise ModelError("frequency and phase noise must be equal 1-D arrays of 2 or more")
     if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.diff(f) > 0)):

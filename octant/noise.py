@@ -265,7 +265,8 @@ def tank_noise(corner, band, vtune, bias):
     (folder / "oscillator_setup.spice").write_text(setup)
     (folder / "tank_hold.spice").write_text(hold_text)
     seconds += run(OSCILLATOR_DECK.read_text(), folder, "tank_sign")
-    transfer = np.array([read_complex_point(folder / ("tank_sign_%02d.txt" % number)) for number in range(len(bias))])
+    transfer = np.array([read_complex_point(folder / ("tank_sign_%02d.txt" % number))
+                         for number in range(len(bias))])
     return np.array(white), np.array(baseband), np.array(flicker), transfer.real, seconds
 
 
@@ -437,12 +438,21 @@ def report(corner, loop, sources, record):
     for name in levels:
         print("%-18s %7.1f dBc/Hz at 1 MHz, %.3f ps rms 10 kHz to 100 MHz"
               % (name, levels[name][at_1m], jitter[name] * 1e12))
-    free = model.ssb_dbc_hz(sources[0].psd(1e6), F_VCO)
+    free = model.ssb_from_time_psd(sources[0].psd(1e6), F_VCO)
     print("oscillator free running: %.1f dBc/Hz at 1 MHz from 1.6 GHz" % free)
     for name, value in record.items():
         if name != "isf":
             print("%s = %.4g" % (name, value))
     return jitter["total"]
+
+
+def estimate(corner, loop, band, vtune, ring_code):
+    """The noise runs at this corner and the model's figures: jitter_ps, bw_mhz and the record behind
+    them; writes phase_noise.csv into the corner's run folder."""
+    sources, record = noise_sources(corner, loop, band, vtune, ring_code)
+    total = report(corner, loop, sources, record)
+    return {"jitter_ps": total * 1e12, "bw_mhz": model.bandwidth_hz(loop) / 1e6, "sources": sources,
+            **{name: value for name, value in record.items() if name != "isf"}}
 
 
 def main(argv=None):
@@ -460,10 +470,9 @@ def main(argv=None):
     corner = Corner()
     loop = model.LoopParameters(icp_a=args.icp, kvco_hz_per_v=args.kvco, r_ohm=args.r, c1_f=args.c1,
                                 c2_f=args.c2, reset_delay_s=args.reset_delay)
-    sources, record = noise_sources(corner, loop, args.band, args.vtune, args.ring_code)
-    total = report(corner, loop, sources, record)
-    print("bw_mhz = %.4f" % (model.bandwidth_hz(loop) / 1e6))
-    print("jitter_ps = %.4f" % (total * 1e12))
+    figures = estimate(corner, loop, args.band, args.vtune, args.ring_code)
+    print("bw_mhz = %.4f" % figures["bw_mhz"])
+    print("jitter_ps = %.4f" % figures["jitter_ps"])
     return 0
 
 

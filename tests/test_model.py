@@ -209,11 +209,11 @@ def test_reference_noise_passes_inside_the_loop_and_oscillator_noise_outside():
     f = np.array([1e3, 1e8])
     sources = [NoiseSource("ref", "reference", h0=1e-26), NoiseSource("osc", "oscillator", h2=1e-13)]
     levels = model.phase_noise_by_source(loop, sources, f)
-    flat = model.ssb_dbc_hz(1e-26, 800e6)
+    flat = model.ssb_from_time_psd(1e-26, 800e6)
     assert levels["ref"][0] == pytest.approx(flat, abs=0.01)
     assert levels["ref"][1] < flat - 30
-    assert levels["osc"][1] == pytest.approx(model.ssb_dbc_hz(1e-13 / 1e16, 800e6), abs=0.05)
-    assert levels["osc"][0] < model.ssb_dbc_hz(1e-13 / 1e6, 800e6) - 60
+    assert levels["osc"][1] == pytest.approx(model.ssb_from_time_psd(1e-13 / 1e16, 800e6), abs=0.05)
+    assert levels["osc"][0] < model.ssb_from_time_psd(1e-13 / 1e6, 800e6) - 60
     both = 10 * np.log10(10 ** (levels["ref"] / 10) + 10 ** (levels["osc"] / 10))
     np.testing.assert_allclose(levels["total"], both, atol=1e-9)
 

@@ -57,7 +57,8 @@ def test_isf_with_white_noise_and_a_tail_source_in_and_out_of_phase():
     isf = peak * np.cos(2 * np.pi * phase)
     points = (np.arange(12) + 0.5) / 12
     ones = np.ones(points.size)
-    white_only, flicker = noise.oscillator_phase_noise(phase, isf, points, 1e-22 * ones, 0 * ones, 0 * ones, ones)
+    white_only, flicker = noise.oscillator_phase_noise(phase, isf, points, 1e-22 * ones, 0 * ones, 0 * ones,
+                                                       ones)
     assert flicker == 0
     assert white_only == pytest.approx(peak ** 2 * 1e-22 / 2 / (2 * math.pi) ** 2, rel=0.01)
     # a tail source whose share follows the ISF's sign adds (2 / pi)^2 of its peak, one at right angles none
