@@ -39,8 +39,9 @@ measured sequence's), with the figures behind them.
 
 ### Fit to the development traces
 
-We fitted the three traces of the loop bench's CI run at 6fcc354 (tt, ss, ff; R 25 kohm, C1 15 pF, C2
-1.5 pF, Icp about 200 uA, Kvco 78.3, 80.7 and 63.4 MHz/V from that run). The sign convention matches: every
+We fitted the three whole-deck traces of an earlier development run of the loop bench on the previous
+circuits (`make loop`, tt, ss and ff, lock errors 9.5, 18.3 and 12.7 ps; R 25 kohm, C1 15 pF, C2 1.5 pF,
+Icp about 200 uA, Kvco 78.3, 80.7 and 63.4 MHz/V from that run). The sign convention matches: every
 trace starts at -198 to -199 ps for the reference placed 200 ps ahead, and the fit refuses a sequence of the
 other sign. The varactors' capacitance on vtune is not measured yet (the pump bench will give `c_vtune_f`),
 so we show C2 as the filter alone and with 1 pF added.
@@ -132,7 +133,7 @@ Every run keeps `.noise` on the default solver (KLU only in the transient) with 
 
 Run: `signoff sim signoff/octant.toml model_noise --corner tt` at commit 4409d0b (a bench entry that ran
 `python3 -m octant.noise` with the values below, removed since), with the loop bench's tt
-operating point of the 6fcc354 run (band 7, vtune 0.8653 V, ring code 28, Kvco 78.34 MHz/V), R 25 kohm,
+operating point of that development run (band 7, vtune 0.8653 V, ring code 28, Kvco 78.34 MHz/V), R 25 kohm,
 C1 15 pF, C2 2.5 pF (1.5 pF and about 1 pF of varactor), Icp 200 uA and a 170 ps reset overlap. Model
 bandwidth 2.59 MHz. The whole noise part took 3.1 minutes on one thread (184 s of ngspice).
 
@@ -158,7 +159,7 @@ the overlap and still sets most of the jitter, so a larger or filtered replica b
 win margin.
 
 The same functions were run at ss and ff from a scratch script outside the project, on the cells of this
-commit and the corners' models, at the 6fcc354 run's operating points (ss: band 3, vtune 0.7130 V, code 54,
+commit and the corners' models, at that development run's operating points (ss: band 3, vtune 0.7130 V, code 54,
 80.7 MHz/V; ff: band 11, vtune 0.8061 V, code 6, 63.4 MHz/V) and the same nominal loop values:
 
 | corner | total jitter | pump | oscillator | ring | phase buffer | oscillator free running at 1 MHz | run time |
@@ -169,6 +170,20 @@ commit and the corners' models, at the 6fcc354 run's operating points (ss: band 
 
 The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from the tt run's
 `phase_noise.csv`.
+
+### Interfaces
+
+| function | returns |
+|---|---|
+| `model.LoopParameters.from_pump(pump, kvco_hz_per_v, n=32, f_ref=50e6)` | the loop's parameters from the pump bench's dictionary |
+| `model.bandwidth_hz(p)`, `model.peaking_db(p)`, `model.phase_margin_deg(p)` | closed-loop -3 dB frequency, peaking, phase margin |
+| `model.step_errors(p, step_s, cycles, frequency_error=0.0)` | edge errors after a reference step, the loop trace's sign (step_s = -200e-12 for the loop bench) |
+| `model.settling_time(errors, step_s, period, final_s=0.0)` | last exit from +/-10 % of the step |
+| `model.fit_loop_gain(p, errors, step_s)` | `scale`, `offset_s`, `frequency_error`, `rms_residual_s` |
+| `model.compare(p, errors, step_s)` | `bw_err_pct`, `settle_err_pct`, both bandwidths and settling times, the fit |
+| `model.phase_noise_by_source(p, sources, f)` | dBc/Hz at 800 MHz for each source and `total` |
+| `model.integrated_jitter_s(f, ssb_dbc_hz, f_low=1e4, f_high=1e8, f_carrier=800e6)` | rms jitter in seconds |
+| `noise.estimate(corner, p, band, vtune, ring_code)` | runs every noise source at the corner, writes `phase_noise.csv` into its run folder, returns `jitter_ps`, `bw_mhz`, the sources and the figures behind them |
 
 ### Limits
 
