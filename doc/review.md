@@ -28,6 +28,8 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | L1 `locked` stays high through an outage | `locked` cleared from the `clk_ring` side | logic bench `test_loss_and_return` | met |
 | L2 enables return ahead of the divider's realignment | each enable held off until its request is withdrawn | logic bench `test_loss_and_return` | met |
 | L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
+| M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the jitter row through the model bench; the `model_noise` run at tt | open: 1.61 ps at tt by estimate (ss 1.67, ff 1.62 in scratch runs) against 2 ps, pump 1.52 ps of it |
+| M2 the whole deck settles toward -15 to -30 ps | none yet | rows model_bandwidth and model_settling | open: listed in `signoff/pending` |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |
