@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop sim crossings plots test pytest signoff venv
+.PHONY: loop vco sim crossings plots test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -21,6 +21,12 @@ loop: venv
 		--out $(SIM).loop.$(CORNER)
 	python3 -m octant.plot_lock $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/loop_trace.csv \
 		doc/plots/lock_$(CORNER).png
+
+# tuning curves of all bands at one corner, then their plot
+vco: venv
+	signoff sim signoff/octant.toml vco --corner $(CORNER) --out $(SIM).vco.$(CORNER)
+	python3 -m octant.plot_vco $(SIM).vco.$(CORNER)/spec/vco/$(CORNER)/vco_curves.csv \
+		doc/plots/tuning_$(CORNER).png
 
 # one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
 sim: venv

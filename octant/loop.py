@@ -7,6 +7,7 @@ import numpy as np
 
 from octant import measure, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
+from octant.vco import band_trial, control, fit_vtune, search_band, time_mean
 
 F_VCO = 1.6e9
 F_RING = 800e6
@@ -15,83 +16,12 @@ T_REF = 1 / F_REF
 STEP_ERROR = 200e-12
 CYCLES = 40
 LAST = 5
-MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
-BAND_STOP = 45e-9
-BAND_WINDOW = (30e-9, 45e-9)
-TUNE_OFFSET = 0.15
 PRERUN_ATTEMPTS = 3
 PRERUN_TOLERANCE = 2e-4
 LOOP_DECK = ROOT / "benches" / "loop.sp"
 TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)"] + ["v(ph%d)" % n for n in range(8)] +
                ["i(vsup)"])
 TOP_NAMES = ["ref", "fb50", "vtune"] + ["ph%d" % n for n in range(8)] + ["isup"]
-
-
-def control(tstop, vectors, output):
-    names = " ".join(vectors)
-    return (".control\nset num_threads=1\nset wr_singlescale\nsave %s\ntran 1p %g 0 %g\n"
-            "wrdata %s %s\n.endc\n" % (names, tstop, MAX_STEP, output, names))
-
-
-def time_mean(time_axis, values, start, stop):
-    """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
-    inside = (time_axis >= start) & (time_axis <= stop)
-    return float(np.trapezoid(values[inside], time_axis[inside]) /
-                 (time_axis[inside][-1] - time_axis[inside][0]))
-
-
-# BAND
-
-def band_trial(corner, behavioural, name, band, force, vtune0=None):
-    """benches/band.sp with this trial's set-up: the tank's frequency and the mean vtune over
-    BAND_WINDOW."""
-    folder = corner.folder / "band"
-    setup = corner.includes(behavioural) + ".options klu\n"
-    setup += ".param vdd_run=%g band_code=%d force=%d\n" % (corner.vdd, band, 1 if force else 0)
-    setup += ".ic v(tp)=%g v(tn)=%g" % (corner.vdd / 2 + 0.1, corner.vdd / 2 - 0.1)
-    setup += " v(vtune)=%g\n" % vtune0 if vtune0 is not None else "\n"
-    setup += control(BAND_STOP, ["v(tp)", "v(tn)", "v(vtune)"], "%s.txt" % name)
-    (folder / "band_setup.spice").parent.mkdir(parents=True, exist_ok=True)
-    (folder / "band_setup.spice").write_text(setup)
-    run(trials.BAND_DECK.read_text(), folder, name)
-    data = measure.read_wrdata(folder / ("%s.txt" % name), ["tp", "tn", "vtune"])
-    frequency = measure.frequency(data["time"], data["tp"] - data["tn"], 0.0, *BAND_WINDOW)
-    return frequency, time_mean(data["time"], data["vtune"], *BAND_WINDOW)
-
-
-def search_band(corner, behavioural):
-    """The logic's band search with vtune forced to vmid; returns the code, vmid and its frequency."""
-    seen = {}
-
-    def trial(code):
-        frequency, vtune = band_trial(corner, behavioural, "band%02d" % code, code, True)
-        seen[code] = (frequency, vtune)
-        print("band trial: code %d gives %.4f GHz" % (code, frequency / 1e9))
-        return frequency
-
-    band, _ = rules.band_search(trial)
-    frequency, vmid = seen[band]
-    return band, vmid, frequency
-
-
-def fit_vtune(corner, behavioural, band, vmid, f_vmid):
-    """vtune for 1.6 GHz at the band, from a quadratic through three trials with the pump off."""
-    points = [(vmid, f_vmid)]
-    for offset in (-TUNE_OFFSET, TUNE_OFFSET):
-        frequency, vtune = band_trial(corner, behavioural, "tune%+.2f" % offset, band, False, vmid + offset)
-        points.append((vtune, frequency))
-    points.sort()
-    volts = np.array([point[0] for point in points])
-    hertz = np.array([point[1] for point in points])
-    fit = np.polyfit(volts, hertz, 2)
-    roots = np.roots(fit - np.array([0, 0, F_VCO]))
-    roots = roots[np.isreal(roots)].real
-    if roots.size == 0:
-        raise SimulationError("no vtune gives 1.6 GHz at band %d" % band)
-    vtune0 = float(roots[np.argmin(abs(roots - vmid))])
-    kvco = float(np.polyval(np.polyder(fit), vtune0))
-    print("band %d: vtune %.4f V for 1.6 GHz, Kvco %.1f MHz/V" % (band, vtune0, kvco / 1e6))
-    return vtune0, kvco
 
 
 # RING

@@ -1,0 +1,50 @@
+pulse-octant tuning curves: the LC oscillator loaded by its CML divider and feedback divider, vtune driven
+* The models, cells, the start of the tank and nothing else come from vco_setup.spice, which octant/vco.py
+* writes into its run folder for the corner that signoff gives; codes and vtune are altered between runs.
+.include vco_setup.spice
+
+* SUPPLIES AND CONTROLS
+vsup vdd 0 {vdd_run}
+vgnd vss 0 0
+vpd pd 0 0
+vrstb rstb 0 {vdd_run}
+vband3 band3 0 0
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+
+* VTUNE
+* vset plus the gain times vmid: gain 1 and vset 0 for the band search's clamp, gain 0 for a curve.
+* A B source here stalls the transient under signoff's ngbehavior=hsa.
+vset vset 0 0.9
+evtune vtune vset vmid 0 0
+
+* BIAS
+xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
+* Lines of blocks left out end near a diode's voltage.
+rspare_cp ib_cp 0 30k
+rspare_ring ib_ring 0 30k
+rspare0 ib_buf0 0 30k
+rspare1 ib_buf1 0 30k
+rspare2 ib_buf2 0 30k
+rspare3 ib_buf3 0 30k
+rspare4 ib_buf4 0 30k
+rspare5 ib_buf5 0 30k
+rspare6 ib_buf6 0 30k
+rspare7 ib_buf7 0 30k
+rspare8 ib_buf8 0 30k
+rspare_rep ib_rep 0 30k
+rspare_repload ib_repload 0 30k
+rspare_repdiv ib_repdiv 0 30k
+
+* OSCILLATOR AND DIVIDERS
+xvco tp tn vtune band3 band2 band1 band0 vmid ib_vco vdd vss octant_vco
+xcoil tp tn vss octant_coil
+xdiv tp tn injp injn ib_div vdd vss octant_div2cml
+xfb injp injn rstb fb100 fb50 ib_buf9 vdd vss octant_fbdiv
+* the ring's injection pair gates, estimated
+cinjp injp 0 40f
+cinjn injn 0 40f
+
+.end

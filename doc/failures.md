@@ -35,6 +35,18 @@ come from the block's own scratch benches at the corner named; loop entries from
   60 ns after a 7 to 8 step at tt), because the switch nodes of bank bit 3 discharge through 21 kohm. The
   logic's band search must allow for it in its count windows.
 
+- Kvco at the lock point read 78 to 97 MHz/V at tt, 60 to 81 at ss and 63 to 66 at ff in different runs
+  (loop bench), so the closed-loop bandwidth spread from 1.9 to 2.9 MHz. One varactor bias gives a C-V step
+  whose slope peaks near the midpoint (96 MHz/V at band 0, tt, against 43 MHz/V 0.6 V below it), and the band
+  step's residual moves the lock point along it. The varactors are now three groups whose gates sit at the
+  bias and 0.4 V either side, 25, 18 and 25 fingers a side, so their steps overlap: the slope at tt is 60 to
+  66 MHz/V over 0.6 to 1.2 V (band 7, scratch sweep of the vco bench's deck). 68 fingers in place of 54 keep
+  the range near 4 %, and the fixed capacitor is 4 % smaller to keep 1.6 GHz at code 7.
+- With the pump off, vtune carried a 3.2 GHz tone of 28 mV (tt, band 7, vtune 0.865 V; 40 ns run with a
+  3 ps step): the varactors' source, drain and well sat on vtune with only C2 against them. They now sit on
+  their own node behind 3 kohm, with 1 pF to vss (19 MHz with the varactors' 1.8 pF); see `doc/blocks.md`
+  for the tone after.
+
 ## CML divider and TSPC divider (`octant_div2cml`, `octant_tspc2`)
 
 - The DC-coupled first cut of the CML divider had its tail at 0.06 V and 0.66 mA. With a 0.9 V gate common
@@ -171,6 +183,11 @@ come from the block's own scratch benches at the corner named; loop entries from
   tt, 192 ps at ss and 119 ps at ff, against 150 to 200 ps. Icp R moves -5.2 % at ss and +5.3 % at ff against
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
+- The filter's comment claimed a third pole above ten times the bandwidth and vtune ripple under 1 mV. With
+  R 25 kohm and C2 1.5 pF plus the varactors' 1.6 pF on vtune, the third pole was at 4.7 MHz, under twice the
+  bandwidth, and the ripple was 28 mV at 3.2 GHz. The comment now gives the pole and the peaking that the
+  sizing calculation finds, and the ripple is filtered inside the oscillator.
+
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
 - With the replica ring in it, the whole deck ran 40.3 minutes at tt on one thread with `.options klu`,
@@ -190,3 +207,15 @@ come from the block's own scratch benches at the corner named; loop entries from
 - The oscillator read 0.5 to 0.7 % low in the first 30 ns, so vtune fitted in short trials put the first
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
+
+## Tuning bench (`octant/vco.py`, `benches/vco.sp`)
+
+- The first trial of the session never ended under signoff, though the same deck ran in 8 s outside it. A B
+  source chose between `vmid` and the set vtune, and under signoff's `ngbehavior=hsa` the transient with it
+  stalled. vtune is now a VCVS from `vmid` in series with a DC source, its gain and value altered between trials.
+- A tank started at 0.5 V a side about vdd/2 stalled the first transient too: the operating point under `.ic`
+  puts the forced voltage across the coil's 2.5 ohm, 0.4 A. The start is now 0.04 V a side, a coil current
+  near the amplitude's (1.07 V peak differential). From 10 ns on a trial reads within 0.12 % of its value at
+  26 ns, an offset common to the trials of a corner.
+- The baseline sweep took 13.0 minutes at tt with 24 ns trials on a loaded machine. Trials are now 20 ns long
+  and measured over 10 to 20 ns.
