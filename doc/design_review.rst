@@ -185,3 +185,47 @@ budgets. Each case below was worked through the change before it was built.
      - None yet: bank units of larger area, or a smaller free-run temperature slope so that tracking
        crosses fewer codes.
      - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``
+
+Review of the oscillator's tuning and the loop gain
+---------------------------------------------------
+
+Worked through on the measured tuning curves (vco bench) and the sizing calculation in ``doc/blocks.md``
+(loop filter).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - One varactor bias gives a C-V step whose slope peaks near the midpoint. The band step's residual
+       moves the lock point along it, so Kvco read 60 to 97 MHz/V over corners and runs, and the bandwidth
+       1.9 to 2.9 MHz against the row's 1.4 to 2.6 MHz.
+     - high
+     - Three varactor groups with gates at the bias and 0.4 V either side (``octant_vco``); Kvco at the
+       lock point 57.5 to 65.1 MHz/V over tt, ss, ff; R 28 kohm, C1 15 pF, C2 0.5 pF (``octant_lf``),
+       2.02 to 2.21 MHz by the sizing calculation.
+     - ``vco`` bench (``kvco_mhz_per_v`` at every corner); the loop bench's lock row; the model's
+       bandwidth rows (not built)
+   * - V2
+     - With the pump off the varactors' 3.2 GHz charge lands on vtune against C2 alone: 28 mV at tt. The
+       pump's output swings with it, and the filter's comment claimed under 1 mV.
+     - medium
+     - The varactors sit on their own node behind 3 kohm with 1 pF to vss (19 MHz): 0.71 mV on vtune.
+     - scratch run noted in ``doc/blocks.md``; the spur bench (not built)
+   * - V3
+     - The varactors put 2.4 to 3.3 pF on vtune. With C2 counted whole the third pole sits at 2.1 MHz,
+       near the bandwidth, and the closed loop peaks 3.2 dB at zeta about 1.
+     - medium
+     - None in the filter: a larger Icp with a smaller R would move the pole up; noted in ``octant_lf``.
+     - the loop bench's lock row; the model's settling row (not built)
+   * - V4
+     - At ss the logic's band search ties on codes 3 and 4 (1.1 % above and 0.4 % below 1.6 GHz at vmid)
+       and keeps 3, so the lock point sits 0.25 V below vmid with 25.5 % of the range spare against 20 %.
+     - medium
+     - None yet: the final pair counted over a longer window would pick code 4.
+     - ``vco`` bench, row band_centre

@@ -13,7 +13,8 @@ cells, the codes and the timing of that run.
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
-| `model`, `vco`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
+| `vco` | band_centre | the logic's band search with vtune at `vmid`, then the tuning curves of all 16 bands from 0.3 V to vdd - 0.3 V (5 points, 9 on the searched band) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point, the band and its range, and writes `vco_curves.csv` |
+| `model`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
@@ -24,6 +25,10 @@ the tracked ring and the carry steps.
 - `benches/band.sp` is the LC oscillator with its filter, CML divider and feedback divider, the pump left
   out. `vt_force` holds vtune at `vmid` for the band search, or vtune starts at a set value for the tuning
   fit.
+- `benches/vco.sp` is the LC oscillator with its coil, CML divider and feedback divider, vtune driven by a
+  VCVS from `vmid` in series with a DC source: gain 1 and 0 V for the band search's clamp, gain 0 and the
+  set voltage for a curve. Codes and vtune are altered between 20 ns trials; the tank starts 0.04 V a side
+  off balance, which puts a coil current near the amplitude's in the operating point.
 - `benches/ring.sp` is the main ring with its eight phase buffers (20 fF each) and ring divider, and the
   CML divider driven at 1.6 GHz by the tank's swing (0.5 V a side about vdd/2) through 150 ohm a side,
   loaded by the feedback divider's input buffer. Codes and `inj_en` come from logic-like sources (100 ps

@@ -219,3 +219,8 @@ come from the block's own scratch benches at the corner named; loop entries from
   26 ns, an offset common to the trials of a corner.
 - The baseline sweep took 13.0 minutes at tt with 24 ns trials on a loaded machine. Trials are now 20 ns long
   and measured over 10 to 20 ns.
+- Open: the 20 ns trials read about 0.2 % below the loop bench's 45 ns band trials (ss, code 4: 1.5936
+  against 1.5967 GHz; code 3: 1.6174 against 1.6207 GHz), because the tail and the varactor bias are still
+  settling. At ss that turns the logic's search from code 4 (the loop bench's pick) to a count tie that keeps
+  code 3, so the vco bench reports the spare at code 3 (25.5 %), the worse of the two. Longer trials cost
+  about 40 % more run time a corner.
