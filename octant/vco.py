@@ -1,6 +1,5 @@
 import argparse
 import csv
-import os
 
 import numpy as np
 
@@ -18,9 +17,9 @@ VCO_DECK = ROOT / "benches" / "vco.sp"
 TUNE_MARGIN = 0.3
 CURVE_POINTS = 5
 SEARCHED_POINTS = 9
-# coil current at the operating point near its amplitude's: 0.08 V over 2.5 ohm
 CURVE_STOP = 20e-9
 CURVE_WINDOW = (10e-9, 20e-9)
+# 0.08 V over the coil's 2.5 ohm: a coil current near the amplitude's
 START_SWING = 0.04
 
 
@@ -163,10 +162,9 @@ def lock_point(volts, hertz, target=F_VCO):
 # TUNING BENCH
 
 def vco_setup(corner):
-    swing = START_SWING
     text = corner.includes() + ".options klu\n"
     text += ".param vdd_run=%g\n" % corner.vdd
-    text += ".ic v(tp)=%g v(tn)=%g\n" % (corner.vdd / 2 + swing, corner.vdd / 2 - swing)
+    text += ".ic v(tp)=%g v(tn)=%g\n" % (corner.vdd / 2 + START_SWING, corner.vdd / 2 - START_SWING)
     return text
 
 
