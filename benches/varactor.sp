@@ -1,0 +1,59 @@
+pulse-octant varactor load: the oscillator running at a band code, vtune driven by a known current
+* The models, cells, band code, start of vtune, current and analysis come from varactor_setup.spice,
+* which octant/pump.py writes into its run folder for the corner that signoff gives.
+.include varactor_setup.spice
+
+* SUPPLIES AND CONTROLS
+vsup vdd 0 {vdd_run}
+vgnd vss 0 0
+vpd pd 0 0
+vrstb rstb 0 {vdd_run}
+vband3 band3 0 {vdd_run * floor(band_code / 8)}
+vband2 band2 0 {vdd_run * (floor(band_code / 4) - 2 * floor(band_code / 8))}
+vband1 band1 0 {vdd_run * (floor(band_code / 2) - 2 * floor(band_code / 4))}
+vband0 band0 0 {vdd_run * (band_code - 2 * floor(band_code / 2))}
+
+* BIAS
+xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
+* Lines of blocks left out end near a diode's voltage.
+rspare_cp ib_cp 0 30k
+rspare_ring ib_ring 0 30k
+rspare0 ib_buf0 0 30k
+rspare1 ib_buf1 0 30k
+rspare2 ib_buf2 0 30k
+rspare3 ib_buf3 0 30k
+rspare4 ib_buf4 0 30k
+rspare5 ib_buf5 0 30k
+rspare6 ib_buf6 0 30k
+rspare7 ib_buf7 0 30k
+rspare8 ib_buf8 0 30k
+rspare_rep ib_rep 0 30k
+rspare_repload ib_repload 0 30k
+rspare_repdiv ib_repdiv 0 30k
+
+* OSCILLATOR AND DIVIDERS, NO FILTER
+xvco tp tn vtune band3 band2 band1 band0 vmid ib_vco vdd vss octant_vco
+xcoil tp tn vss octant_coil
+xdiv tp tn injp injn ib_div vdd vss octant_div2cml
+xfb injp injn rstb fb100 fb50 ib_buf9 vdd vss octant_fbdiv
+* the ring's injection pair gates, estimated
+cinjp injp 0 40f
+cinjn injn 0 40f
+
+* HOLD WHILE THE OSCILLATOR STARTS
+* Without the filter the tank's start-up pushes vtune about 0.1 V off; a transmission gate holds it at
+* vtune0 and opens 2 ns before the probe current starts.
+vhold hold 0 {vtune0}
+vholdgate hold_gate 0 pwl(0 {vdd_run} {t_up - 2n} {vdd_run} {t_up - 1.9n} 0)
+vholdgateb hold_gate_b 0 pwl(0 0 {t_up - 2n} 0 {t_up - 1.9n} {vdd_run})
+xholdn vtune hold_gate hold vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xholdp vtune hold_gate_b hold vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* KNOWN CURRENT INTO VTUNE
+* +i_probe and then -i_probe for equal spans, so that a leak at vtune drops out of the difference of
+* the two slopes
+iprobe 0 vtune pwl(0 0 {t_up} 0 {t_up + 100p} {i_probe} {t_down} {i_probe} {t_down + 100p} {-i_probe})
+
+.ic v(vtune)={vtune0} v(tp)={vdd_run / 2 + 0.1} v(tn)={vdd_run / 2 - 0.1}
+.end

@@ -1,0 +1,56 @@
+import time
+
+import numpy as np
+
+from octant import pump, trials
+from octant.loop import fit_vtune, search_band
+from octant.spice import Corner
+
+F_REF = pump.F_REF
+
+
+def main():
+    corner = Corner()
+    started = time.monotonic()
+
+    band, vmid, f_vmid = search_band(corner, ())
+    vtune0, kvco = fit_vtune(corner, (), band, vmid, f_vmid)
+
+    # PFD, pump and filter at the locked vtune, at the offset where the net charge is zero
+    lock = pump.static_offset(corner, vtune=vtune0)
+    ripple = pump.fourier_amplitude(lock["time"], lock["vtune"], F_REF, *lock["window"])
+    print("vtune %.4f V over the last %d reference periods, %.3f mV peak to peak"
+          % (float(np.mean(lock["vtune"])), pump.LOCK_LAST, 1e3 * float(np.ptp(lock["vtune"]))))
+    print("net charge left %.4f fC a period (%.3f ps of offset), %d lock trials"
+          % (lock["charge_c"] * 1e15, lock["residual_s"] * 1e12, lock["trials"]))
+
+    # the blocks' own figures at this corner, for the records and the model
+    currents = pump.pump_currents(corner)
+    reset = pump.pfd_reset_delay(corner, vtune0)
+    values = pump.filter_values(corner)
+    varactor = pump.vtune_capacitance(corner, band, vtune0)
+    print("pump: UP %s uA" % " ".join("%.1f" % (value * 1e6) for value in currents["up_a"]))
+    print("pump: DN %s uA" % " ".join("%.1f" % (value * 1e6) for value in currents["dn_a"]))
+    print("pump: output %.2f to %.2f V" % (currents["vout_v"][0], currents["vout_v"][-1]))
+    print("bench: %.1f minutes on one thread" % ((time.monotonic() - started) / 60))
+    trials.print_figures({
+        "ref_spur_dbc": pump.spur_dbc(kvco, ripple, F_REF),
+        "static_offset_ps": lock["offset_s"] * 1e12,
+        "ripple_50mhz_uv": ripple * 1e6,
+        "kvco_mhz_per_v": kvco / 1e6,
+        "band_code": band,
+        "vtune_v": vtune0,
+        "icp_ua": currents["icp_a"] * 1e6,
+        "match_pct": currents["match_pct"],
+        "reset_up_ps": reset["up_width_s"] * 1e12,
+        "reset_dn_ps": reset["dn_width_s"] * 1e12,
+        "r_kohm": values["r_ohm"] / 1e3,
+        "c1_pf": values["c1_f"] * 1e12,
+        "c2_pf": values["c2_f"] * 1e12,
+        "c_vtune_pf": varactor["c_vtune_f"] * 1e12,
+    })
+    return 0
+
+
+if __name__ == "__main__":
+    trials.run_bench("spur", main)
