@@ -26,9 +26,10 @@ loop: venv
 sim: venv
 	signoff sim signoff/octant.toml $(BENCH) --corner $(CORNER) --out $(SIM).$(BENCH).$(CORNER)
 
-# the ring-side blocks at the crossings the sign-off corners leave out (outside CI)
+# the ring-side and PLL blocks at the crossings the sign-off corners leave out (outside CI)
 crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
+	signoff sim sweeps/crossings.toml pll_crossing --out build/signoff/crossings_pll
 
 # bank curves and the injection ramp from the newest runs of the bank and release benches
 plots: venv

@@ -185,3 +185,57 @@ budgets. Each case below was worked through the change before it was built.
      - None yet: bank units of larger area, or a smaller free-run temperature slope so that tracking
        crosses fewer codes.
      - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``
+
+Review of the pump and PFD measurements
+---------------------------------------
+
+The block measurements that the loop model takes (``octant/pump.py``) and the ``spur`` bench were read
+against the pump, PFD and filter as they stand, with the same rule: a finding is a case that was run and
+failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_crossing`` bench of
+``sweeps/crossings.toml``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - UP switched on alone with static gates gives 1.42 mA against DN's 0.19 mA at 0.3 V (tt). Both dump
+       paths end on the replica node, whose current balance the op-amp regulates, so a one-sided state has
+       no matched operating point. In a one-sided pulse the replica node falls about 0.1 V/ns and UP is
+       26 to 30 % high after 2 ns, which raises the loop gain during acquisition.
+     - medium
+     - The currents are measured as the pump works: each source switched on from the idle state for 0.3
+       and 0.6 ns, the current taken from the difference of the two charges. A dump node held at the
+       output by its own buffer would remove the case; not built.
+     - ``pump_currents`` and its tests; ``spur`` bench figures ``icp_ua`` and ``match_pct``
+   * - P2
+     - With ``fb`` from a TSPC stage (52 ps edges) against the reference through 200 ohm (81 ps), the
+       static offset is -7.3 ps at tt and -10.8 ps at ss against the plan's 2 ps. The flops' clock
+       devices turn on well below mid-supply, so the two edge rates move their instants apart. The
+       offset adds to the lock row's error at cycles 36 to 40.
+     - medium
+     - None yet: an inverter pair with its threshold at mid-supply on each PFD input. The spur row is met
+       with the offset in place.
+     - ``spur`` bench figure ``static_offset_ps`` at every corner
+   * - P3
+     - UP and DN differ by 2.85 % at tt and up to 4.58 % at the crossings, against the plan's 1 %.
+     - low
+     - None yet; the model takes the measured currents.
+     - ``spur`` bench figure ``match_pct``; crossing row ``crossing_match``; listed in ``signoff/pending``
+   * - P4
+     - The reset delay is 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V, against 150 to 200 ps. The
+       short end still gives full-swing pulses, so there is no dead zone.
+     - low
+     - None yet.
+     - crossing rows ``crossing_reset_up`` and ``crossing_reset_dn``; listed in ``signoff/pending``
+   * - P5
+     - The filter removed, the running oscillator puts 1.36 pF on vtune at tt, nearly as much as C2
+       (1.50 pF), so a model without it places the third pole too high.
+     - medium
+     - ``vtune_capacitance`` measures it at the band and vtune of the corner, and the model adds it to C2.
+     - ``spur`` bench figure ``c_vtune_pf``

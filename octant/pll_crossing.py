@@ -1,5 +1,3 @@
-import numpy as np
-
 from octant import measure, pump, trials
 from octant.loop import MAX_STEP
 from octant.spice import Corner, run

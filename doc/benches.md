@@ -13,7 +13,8 @@ cells, the codes and the timing of that run.
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
-| `model`, `vco`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
+| `spur` | spur | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; also the pump, PFD, filter and varactor figures of `octant/pump.py` |
+| `model`, `vco`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
@@ -34,6 +35,25 @@ the tracked ring and the carry steps.
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
 the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same
 devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 to 10 ns.
+
+## The spur bench
+
+The spur bench measures the oscillator's gain at its corner with the loop bench's own band search and
+tuning fit, then holds the PFD, pump and filter in lock at the vtune that gives 1.6 GHz. The reference
+comes through 200 ohm with 100 ps edges, and `fb` from the last TSPC stage of the feedback divider,
+clocked from a source with the previous stage's edges. A secant search of at most five runs moves the
+feedback clock until the pump's net charge over whole reference periods is zero. The last two periods of
+that run give the static offset (reference minus feedback at mid-supply) and the 50 MHz Fourier component
+A of vtune, taken on a uniform grid over whole periods, so the tank's 3.2 GHz ripple drops out. The spur
+at 800 MHz is then 20 log10(Kvco A / (4 f_ref)): narrowband FM of the 1.6 GHz oscillator gives sidebands
+of Kvco A / (2 f_ref), and the divide by 2 halves them. The bench runs without the oscillator's load on
+vtune, which would only lower the ripple.
+
+It goes on to the block figures that the loop model takes, each from its own deck: the pump's currents
+over 0.3 V to vdd - 0.3 V (`benches/pump.sp`), the PFD's UP and DN pulses with both edges together
+(`benches/pfd.sp`), R, C1 and C2 fitted to the filter's impedance (`benches/filter.sp`), and the
+capacitance that the running oscillator puts on vtune (`benches/varactor.sp`, a known current in and
+out with the filter removed). A corner takes 4 to 6 minutes on one thread.
 
 ## Decision rules
 
@@ -70,6 +90,11 @@ quantised as the counters do (start phase zero):
 | `release.drift_per_c_pct`, `release.outage_tolerance_c` | the held ring's drift per degree, and the temperature change an outage tolerates within the release row's 2 % |
 | `release.return_phase_gap_deg` | largest gap between the 16 return phases actually reached, in degrees of the ring |
 | `carry.min_pulse_pct` | narrowest buffered pulse across the six carry steps |
+| `spur.ref_spur_dbc` | reference sideband at 800 MHz from the 50 MHz component of vtune in lock and the measured Kvco |
+| `spur.static_offset_ps`, `spur.ripple_50mhz_uv` | reference minus feedback at zero net charge, and the 50 MHz amplitude of vtune there |
+| `spur.icp_ua`, `spur.match_pct` | mean of UP and DN at vmid, and the worst |UP/DN - 1| over 0.3 V to vdd - 0.3 V |
+| `spur.reset_up_ps`, `spur.reset_dn_ps` | UP and DN pulse widths with reference and feedback rising together |
+| `spur.r_kohm`, `spur.c1_pf`, `spur.c2_pf`, `spur.c_vtune_pf` | the filter's fitted values and the oscillator's load on vtune |
 
 ## Cases of the release bench
 

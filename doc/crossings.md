@@ -18,3 +18,30 @@ the bank, and the ring divider divides by 8. The phase buffers miss the duty row
 against 3 % on the free ring, without mismatch. Their systematic duty follows the first inverter's
 threshold, which moves with process and temperature together. The case is kept as the row
 `crossing_duty` of `sweeps/crossings.toml` and listed in `signoff/pending`.
+
+## PLL blocks
+
+The PLL blocks were run at the same four crossings with the bench `pll_crossing` of
+`sweeps/crossings.toml` (`octant/pll_crossing.py`, schematics, no mismatch), on the circuits of commit
+ecca240. It switches each pump source on from the idle state across 0.3 V to vdd - 0.3 V, drives the
+PFD with both edges together, fits the filter to an AC run of its impedance, and runs the oscillator at
+band 8 with vtune held at `vmid`, through the CML divider and three TSPC stages to `fb100`. One crossing
+takes 2 to 2.5 minutes.
+
+| crossing | Icp at vmid | Icp R | UP/DN match | UP, DN pulse | R | C1 | C2 | band 8 | tank / fb100 |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, high R and C | 173.2 uA | 4.739 V | 3.46 % | 212.4, 220.1 ps | 27.36 kohm | 17.06 pF | 1.685 pF | 1.508 GHz | 16.001 |
+| ff, 1.71 V, 125 C, low R and C | 207.9 uA | 4.753 V | 2.71 % | 152.3, 156.3 ps | 22.86 kohm | 13.41 pF | 1.326 pF | 1.657 GHz | 16.000 |
+| ss, 1.71 V, 125 C, low R and C | 212.6 uA | 4.754 V | 4.58 % | 192.0, 199.4 ps | 22.36 kohm | 13.41 pF | 1.326 pF | 1.656 GHz | 15.999 |
+| ff, 1.89 V, -40 C, high R and C | 190.3 uA | 5.321 V | 1.62 % | 118.6, 118.3 ps | 27.97 kohm | 17.06 pF | 1.685 pF | 1.501 GHz | 16.002 |
+
+Every PLL block works at every crossing: the bias starts, the pump sources both ways, the PFD resets,
+the oscillator runs and the dividers divide by 16. Three of the plan's budgets are missed, and each is
+a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending`:
+
+- UP/DN match misses 1 % at every crossing (worst 4.58 % at ss, 125 C, low R and C), as it does at tt
+  (2.85 %).
+- The reset delay leaves 150 to 200 ps at ss, -40 C (220 ps on DN) and at ff, -40 C, 1.89 V (118 ps).
+  It follows the devices' speed, and the two cold crossings are its two ends.
+- Icp R, which the plan holds within 5 %, is 5.6 to 5.9 % below the tt value (5.037 V) at 1.71 V and
+  5.6 % above it at 1.89 V, because `ib_cp` is vdd/6 across the reference resistor and follows vdd.

@@ -171,6 +171,26 @@ come from the block's own scratch benches at the corner named; loop entries from
   tt, 192 ps at ss and 119 ps at ff, against 150 to 200 ps. Icp R moves -5.2 % at ss and +5.3 % at ff against
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
+- The pump's currents could not be read with the gates held static. With UP alone on, UP gave 1.42 mA at
+  0.3 V against DN's 0.19 mA (651 % apart at tt). Both dump paths end on the replica node, and the op-amp
+  holds that node at the output by balancing the currents into it. With DN dumping and UP not, only a UP
+  source seven times too strong balances it. `pump_currents` now switches each source on from the idle
+  state for 0.3 and 0.6 ns and takes the current as the difference of the two charges over 0.3 ns. A long
+  one-sided pulse still pulls the replica node down at about 0.1 V/ns, and UP is 26 to 30 % high 2 ns
+  into it.
+  Open: a dump node held at the output by its own buffer would give static currents that match.
+- Measured that way, UP and DN differ by up to 2.85 % at tt over 0.3 to 1.5 V, against the plan's 1 %.
+  The worst points are at 0.7 to 0.8 V, where UP is 2.7 % high, and at 0.3 V, where DN has fallen 5.7 %.
+  The pulses have no time to settle the replica node, so the match in lock depends on the pulse width.
+  Open, the cause within the pulse is not separated.
+- With the feedback edge from a TSPC stage (`benches/offset.sp`) the static offset is -7.3 ps at tt and
+  -10.8 ps at ss, with the reference leading, against the plan's 2 ps. With `fb` from a 200 ohm source
+  like the reference it is -1.9 ps at tt. The TSPC's edge rises in 52 ps (10 to 90 %) against the
+  reference's 81 ps, and each flop's clock device turns on well below mid-supply, so the faster edge is
+  seen about 5.5 ps later for the same mid-supply crossing. The spur row keeps over 35 dB of margin.
+  Open: an inverter pair with its threshold at mid-supply on each PFD input, so that both flops see
+  edges of one shape.
+
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
 - With the replica ring in it, the whole deck ran 40.3 minutes at tt on one thread with `.options klu`,

@@ -25,6 +25,12 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | T5 a held code drifts through a long outage | the datasheet states the drift per degree and the tolerated change | the release bench's `drift_per_c_pct` and `outage_tolerance_c` | printed; the datasheet is not written |
 | T6 tracking dithers on a counter's one-count error | a step needs the neighbour nearer by two counts | `tests/test_rules.py` | built |
 | T7 tracking carries the rings' bank mismatch | none yet | the `tracked` bench, row tracked_trim | open: 2.55 % worst (ff), listed in `signoff/pending` |
+| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); `spur` bench figures `icp_ua`, `match_pct` at tt, ss, ff | measured; the design change is open |
+| P2 static offset with a TSPC feedback edge: -7.3 ps tt, -10.8 ps ss, -4.5 ps ff against 2 ps | none yet (matched input inverters proposed) | `spur` bench figure `static_offset_ps` (`static_offset`, secant search limited to 5 runs) | open; spur row met at -77.3 dBc worst (ff) |
+| P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | `spur` bench `match_pct`; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
+| P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; `spur` bench `reset_up_ps`, `reset_dn_ps` | open, in `signoff/pending` |
+| P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | `spur` bench `c_vtune_pf`; the model bench when it is built | measured |
+| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row, once its `[[fault]]` entry is added | patch built and checked with `git apply --check`; entry waits for the model bench |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |
