@@ -30,7 +30,7 @@ xuo1n up_inverted up_hold vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xuo2p up up_passed vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 15 um dump switch
 xuo2n up up_passed vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives 15 um dump switch
 xuo3p upb up_inverted vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ drives 15 um output switch
-xuo3n upb up_inverted vss vss sky130_fd_pr__nfet_01v8 w=1.64 l=0.15 ad=0.476 as=0.476 pd=3.86 ps=3.86 $ slower turn-on, trims offset to zero
+xuo3n upb up_inverted vss vss sky130_fd_pr__nfet_01v8 w=2.4 l=0.15 ad=0.696 as=0.696 pd=5.38 ps=5.38 $ trims offset to zero, TSPC fb against 200 ohm ref
 
 * DOWN OUTPUTS, MATCHED TRUE AND COMPLEMENT
 xdtgn dn_passed vdd dn_hold vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pass gate, one inverter delay

@@ -215,12 +215,13 @@ failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_c
      - ``pump_currents`` and its tests; ``spur`` bench figures ``icp_ua`` and ``match_pct``
    * - P2
      - With ``fb`` from a TSPC stage (52 ps edges) against the reference through 200 ohm (81 ps), the
-       static offset is -7.3 ps at tt and -10.8 ps at ss against the plan's 2 ps. The flops' clock
-       devices turn on well below mid-supply, so the two edge rates move their instants apart. The
-       offset adds to the lock row's error at cycles 36 to 40.
+       static offset is -7.3 ps at tt and -10.8 ps at ss against the plan's 2 ps. The flop responds
+       later to the slower reference edge; with both inputs from 200 ohm sources the offset is -1.9 ps at
+       tt. The offset is part of the lock row's error at cycles 36 to 40, which read 18.52 ps at ss in
+       the last CI run against 20 ps.
      - medium
-     - None yet: an inverter pair with its threshold at mid-supply on each PFD input. The spur row is met
-       with the offset in place.
+     - None yet. Input inverter pairs at mid-supply threshold made it -10.5 ps at tt and were not kept.
+       The spur row is met with the offset in place.
      - ``spur`` bench figure ``static_offset_ps`` at every corner
    * - P3
      - UP and DN differ by 2.85 % at tt and up to 4.58 % at the crossings, against the plan's 1 %.

@@ -186,10 +186,12 @@ come from the block's own scratch benches at the corner named; loop entries from
 - With the feedback edge from a TSPC stage (`benches/offset.sp`) the static offset is -7.3 ps at tt and
   -10.8 ps at ss, with the reference leading, against the plan's 2 ps. With `fb` from a 200 ohm source
   like the reference it is -1.9 ps at tt. The TSPC's edge rises in 52 ps (10 to 90 %) against the
-  reference's 81 ps, and each flop's clock device turns on well below mid-supply, so the faster edge is
-  seen about 5.5 ps later for the same mid-supply crossing. The spur row keeps over 35 dB of margin.
-  Open: an inverter pair with its threshold at mid-supply on each PFD input, so that both flops see
-  edges of one shape.
+  reference's 81 ps, and the flop takes longer to respond to the slower edge, so the reference is seen
+  about 5.5 ps late. An inverter pair on each PFD input, its threshold within 10 mV of mid-supply (p/n
+  3), was tried on a scratch copy of the PFD: -10.5 ps at tt, worse, because the first inverter's delay
+  also grows with its input's transition time. It was not kept. The spur row keeps over 35 dB of
+  margin. Open: a first stage whose delay does not follow the input's edge rate, or a feedback edge
+  shaped like the reference's.
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
