@@ -219,9 +219,10 @@ failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_c
        later to the slower reference edge; with both inputs from 200 ohm sources the offset is -1.9 ps at
        tt. The offset is part of the lock row's error at cycles 36 to 40, which read 18.52 ps at ss in
        the last CI run against 20 ps.
-     - medium
-     - None yet. Input inverter pairs at mid-supply threshold made it -10.5 ps at tt and were not kept.
-       The spur row is met with the offset in place.
+     - high
+     - The UP complement driver's pull-down (``xuo3n``) widened from 1.64 to 2.4 um, which moves UP's
+       turn-on earlier: +0.8 ps at tt, +1.1 ps at ss, +1.3 ps at ff. Input inverter pairs at mid-supply threshold made
+       it -10.5 ps at tt and were not kept.
      - ``spur`` bench figure ``static_offset_ps`` at every corner
    * - P3
      - UP and DN differ by 2.85 % at tt and up to 4.58 % at the crossings, against the plan's 1 %.

@@ -49,28 +49,29 @@ divider's buffer, and the ring holds one dummy buffer input on each of the other
 
 The loop model takes these figures from `octant/pump.py`, which runs each block in its own short deck at
 the corner that signoff gives. The table is from the `spur` bench (`signoff sim signoff/octant.toml spur`)
-at tt, ss and ff, on the circuits of commit ecca240, schematics without mismatch.
+at tt, ss and ff, on the circuits of commit 6ce3dbd, schematics without mismatch. A corner took 4.8 to
+5.5 minutes on one thread.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
 | Icp at vmid (mean of UP and DN) | 201.5 uA | 159.7 uA | 253.2 uA |
 | Icp R | 5.037 V | 4.769 V (-5.3 %) | 5.303 V (+5.3 %) |
 | worst UP/DN match, 0.3 V to vdd - 0.3 V | 2.85 % | 3.71 % | 1.71 % |
-| UP, DN pulse with the edges together | 155.0, 159.6 ps | 193.0, 199.9 ps | 118.5, 118.9 ps |
-| static offset, reference minus feedback | -7.35 ps | -10.80 ps | -4.46 ps |
+| UP, DN pulse with the edges together | 154.9, 159.5 ps | 192.9, 199.8 ps | 118.4, 118.9 ps |
+| static offset, reference minus feedback | +0.82 ps | +1.06 ps | +1.35 ps |
 | R, fitted | 25.00 kohm | 29.86 kohm | 20.95 kohm |
 | C1, fitted | 15.19 pF | 17.06 pF | 13.41 pF |
 | C2, fitted | 1.501 pF | 1.686 pF | 1.326 pF |
 | oscillator's load on vtune (band, vtune) | 1.356 pF (7, 0.865 V) | 1.440 pF (3, 0.713 V) | 1.464 pF (11, 0.806 V) |
 | Kvco at that vtune | 78.3 MHz/V | 80.7 MHz/V | 63.4 MHz/V |
-| 50 MHz component of vtune in lock | 79.3 uV | 103.1 uV | 430.2 uV |
-| reference spur at 800 MHz | -90.2 dBc | -87.6 dBc | -77.3 dBc |
+| 50 MHz component of vtune in lock | 82.2 uV | 106.1 uV | 434.0 uV |
+| reference spur at 800 MHz | -89.8 dBc | -87.4 dBc | -77.2 dBc |
 
 The pump's currents are read as it works. Each source is switched on from the idle state for 0.3 and
 0.6 ns, and the current is the difference of the two pulses' charges over 0.3 ns. With the gates held
 static the op-amp rails, because both dump paths end on its replica node (`doc/failures.md`). The
-static offset is taken with `fb` from a TSPC stage. At tt it is -1.9 ps when `fb` comes from a 200 ohm
-source like the reference (a scratch run), so most of it comes from the two edges' different rates. At tt
+static offset is taken with `fb` from a TSPC stage, whose edge is faster than the reference's, and the
+PFD is trimmed for that pair (`doc/failures.md`). At tt
 the filter's fit leaves under 0.001 % of error from 1 kHz to 1 GHz, so the kit's resistor and MIM
 models add no parasitic pole there. The oscillator's load on vtune is nearly as large as C2, and the
 model adds it to C2.

@@ -26,7 +26,8 @@ The PLL blocks were run at the same four crossings with the bench `pll_crossing`
 ecca240. It switches each pump source on from the idle state across 0.3 V to vdd - 0.3 V, drives the
 PFD with both edges together, fits the filter to an AC run of its impedance, and runs the oscillator at
 band 8 with vtune held at `vmid`, through the CML divider and three TSPC stages to `fb100`. One crossing
-takes 2 to 2.5 minutes.
+takes 2 to 2.5 minutes. The PFD's later trim (commit 6ce3dbd) changes only the driver of `upb`, which none
+of these figures reads.
 
 | crossing | Icp at vmid | Icp R | UP/DN match | UP, DN pulse | R | C1 | C2 | band 8 | tank / fb100 |
 |---|---|---|---|---|---|---|---|---|---|

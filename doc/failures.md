@@ -166,8 +166,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   tt, 1.14 at ss and 1.02 at ff.
 - With `cp_en` low the pump leaked 4 nA at tt and 3 uA at ff, 125 C, because the sources pushed against the
   open enable switches. Two pass gates now send the output switches to the dump node (112 pA at ss at most).
-- Open: the static phase offset is -0.5 ps at tt, -2.0 ps at ss and +2.8 ps at ff against 2 ps. It behaves like
-  10 uA more DN current during the overlap, and its cause is not found. The UP/DN overlap at lock is 155 ps at
+- With both PFD inputs from 200 ohm sources the static phase offset was -0.5 ps at tt, -2.0 ps at ss and
+  +2.8 ps at ff against 2 ps; the offset with the feedback divider's own edge is the entry below. Open: the
+  UP/DN overlap at lock is 155 ps at
   tt, 192 ps at ss and 119 ps at ff, against 150 to 200 ps. Icp R moves -5.2 % at ss and +5.3 % at ff against
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
@@ -183,15 +184,17 @@ come from the block's own scratch benches at the corner named; loop entries from
   The worst points are at 0.7 to 0.8 V, where UP is 2.7 % high, and at 0.3 V, where DN has fallen 5.7 %.
   The pulses have no time to settle the replica node, so the match in lock depends on the pulse width.
   Open, the cause within the pulse is not separated.
-- With the feedback edge from a TSPC stage (`benches/offset.sp`) the static offset is -7.3 ps at tt and
-  -10.8 ps at ss, with the reference leading, against the plan's 2 ps. With `fb` from a 200 ohm source
-  like the reference it is -1.9 ps at tt. The TSPC's edge rises in 52 ps (10 to 90 %) against the
-  reference's 81 ps, and the flop takes longer to respond to the slower edge, so the reference is seen
-  about 5.5 ps late. An inverter pair on each PFD input, its threshold within 10 mV of mid-supply (p/n
-  3), was tried on a scratch copy of the PFD: -10.5 ps at tt, worse, because the first inverter's delay
-  also grows with its input's transition time. It was not kept. The spur row keeps over 35 dB of
-  margin. Open: a first stage whose delay does not follow the input's edge rate, or a feedback edge
-  shaped like the reference's.
+- With the feedback edge from a TSPC stage (`benches/offset.sp`) the static offset was -7.3 ps at tt,
+  -10.8 ps at ss and -4.5 ps at ff, with the reference leading, against the plan's 2 ps. With `fb` from
+  a 200 ohm source like the reference it was -1.9 ps at tt. The TSPC's edge rises in 52 ps (10 to 90 %)
+  against the reference's 81 ps, and the flop takes longer to respond to the slower edge, so the
+  reference was seen about 5.5 ps late. An inverter pair on each PFD input, its threshold within 10 mV
+  of mid-supply (p/n 3), made it -10.5 ps at tt, because the first inverter's delay also grows with its
+  input's transition time, and was not kept. The pull-down of the UP complement driver (`xuo3n`), which
+  sets when UP's output switch turns on, went from w 1.64 to 2.4 (w 3 gave +4.7 ps and w 4.5 +10.9 ps at
+  tt). The offset is now within 2 ps at tt, ss and ff with the TSPC's edge (`doc/blocks.md`). With two
+  equal 200 ohm sources it would now be about +6 ps, so the trim holds for the chip's own feedback
+  divider and a reference edge like the bench's.
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
