@@ -31,9 +31,11 @@ crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
 	signoff sim sweeps/crossings.toml pll_crossing --out build/signoff/crossings_pll
 
-# bank curves and the injection ramp from the newest runs of the bank and release benches
+# bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
+	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt $(SIM).spur.ss/spec/spur/ss \
+		$(SIM).spur.ff/spec/spur/ff
 
 pytest: venv
 	python3 -m pytest -q tests

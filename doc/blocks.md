@@ -76,6 +76,10 @@ the filter's fit leaves under 0.001 % of error from 1 kHz to 1 GHz, so the kit's
 models add no parasitic pole there. The oscillator's load on vtune is nearly as large as C2, and the
 model adds it to C2.
 
+`doc/plots/spur_vtune.png` shows vtune over the last two reference periods of the same runs. At each
+reference edge it dips by 5.7 mV at tt, 5.5 mV at ss and 11.1 mV at ff, and is back within 0.5 mV of
+its mean 0.22, 0.29 and 1.5 ns after the dip's bottom.
+
 The planted fault `tests/faults/half_width_pump_reference.patch` draws the pump reference resistor
 `xrref` at half its width. `pump_currents` at tt on a copy of the cells with the patch applied gave an
 Icp of 99.4 uA against 201.5 uA (a scratch run, not a sign-off fault run).
