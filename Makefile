@@ -32,9 +32,10 @@ vco: venv
 sim: venv
 	signoff sim signoff/octant.toml $(BENCH) --corner $(CORNER) --out $(SIM).$(BENCH).$(CORNER)
 
-# the ring-side blocks at the crossings the sign-off corners leave out (outside CI)
+# the ring-side and PLL blocks at the crossings the sign-off corners leave out (outside CI)
 crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
+	signoff sim sweeps/crossings.toml pll_crossing --out build/signoff/crossings_pll
 
 # the logic's cocotb bench around the behavioural plant (no corner)
 logic: venv
@@ -46,9 +47,11 @@ logic: venv
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv --top octant_logic; synth -top octant_logic; check -assert; stat"
 
-# bank curves and the injection ramp from the newest runs of the bank and release benches
+# bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
+	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt $(SIM).spur.ss/spec/spur/ss \
+		$(SIM).spur.ff/spec/spur/ff
 
 # phase noise at 800 MHz by source, from a run of make sim BENCH=model at the corner
 noise-plot: venv

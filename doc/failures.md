@@ -178,8 +178,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   tt, 1.14 at ss and 1.02 at ff.
 - With `cp_en` low the pump leaked 4 nA at tt and 3 uA at ff, 125 C, because the sources pushed against the
   open enable switches. Two pass gates now send the output switches to the dump node (112 pA at ss at most).
-- Open: the static phase offset is -0.5 ps at tt, -2.0 ps at ss and +2.8 ps at ff against 2 ps. It behaves like
-  10 uA more DN current during the overlap, and its cause is not found. The UP/DN overlap at lock is 155 ps at
+- With both PFD inputs from 200 ohm sources the static phase offset was -0.5 ps at tt, -2.0 ps at ss and
+  +2.8 ps at ff against 2 ps; the offset with the feedback divider's own edge is the entry below. Open: the
+  UP/DN overlap at lock is 155 ps at
   tt, 192 ps at ss and 119 ps at ff, against 150 to 200 ps. Icp R moves -5.2 % at ss and +5.3 % at ff against
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
@@ -187,6 +188,29 @@ come from the block's own scratch benches at the corner named; loop entries from
   R 25 kohm and C2 1.5 pF plus the varactors' 1.6 pF on vtune, the third pole was at 4.7 MHz, under twice the
   bandwidth, and the ripple was 28 mV at 3.2 GHz. The comment now gives the pole and the peaking that the
   sizing calculation finds, and the ripple is filtered inside the oscillator.
+- The pump's currents could not be read with the gates held static. With UP alone on, UP gave 1.42 mA at
+  0.3 V against DN's 0.19 mA (651 % apart at tt). Both dump paths end on the replica node, and the op-amp
+  holds that node at the output by balancing the currents into it. With DN dumping and UP not, only a UP
+  source seven times too strong balances it. `pump_currents` now switches each source on from the idle
+  state for 0.3 and 0.6 ns and takes the current as the difference of the two charges over 0.3 ns. A long
+  one-sided pulse still pulls the replica node down at about 0.1 V/ns, and UP is 26 to 30 % high 2 ns
+  into it.
+  Open: a dump node held at the output by its own buffer would give static currents that match.
+- Measured that way, UP and DN differ by up to 2.85 % at tt over 0.3 to 1.5 V, against the plan's 1 %.
+  The worst points are at 0.7 to 0.8 V, where UP is 2.7 % high, and at 0.3 V, where DN has fallen 5.7 %.
+  The pulses have no time to settle the replica node, so the match in lock depends on the pulse width.
+  Open, the cause within the pulse is not separated.
+- With the feedback edge from a TSPC stage (`benches/offset.sp`) the static offset was -7.3 ps at tt,
+  -10.8 ps at ss and -4.5 ps at ff, with the reference leading, against the plan's 2 ps. With `fb` from
+  a 200 ohm source like the reference it was -1.9 ps at tt. The TSPC's edge rises in 52 ps (10 to 90 %)
+  against the reference's 81 ps, and the flop takes longer to respond to the slower edge, so the
+  reference was seen about 5.5 ps late. An inverter pair on each PFD input, its threshold within 10 mV
+  of mid-supply (p/n 3), made it -10.5 ps at tt, because the first inverter's delay also grows with its
+  input's transition time, and was not kept. The pull-down of the UP complement driver (`xuo3n`), which
+  sets when UP's output switch turns on, went from w 1.64 to 2.4 (w 3 gave +4.7 ps and w 4.5 +10.9 ps at
+  tt). The offset is now within 2 ps at tt, ss and ff with the TSPC's edge (`doc/blocks.md`). With two
+  equal 200 ohm sources it would now be about +6 ps, so the trim holds for the chip's own feedback
+  divider and a reference edge like the bench's.
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 

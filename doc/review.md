@@ -14,6 +14,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | the logic's cocotb bench (relock case) | open: the logic is not built |
 | R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the code the logic's search picks (row band_centre) | met: band_centre 43.2 % at tt, 25.5 % at ss, 35.5 % at ff (vco bench, e79f3f3) |
 | R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); varactors in three offset groups, Kvco at the lock point 57.5 to 65.1 MHz/V over corners (V1); R 28 kohm, C1 15 pF, C2 0.5 pF plus 2.8 pF of the oscillator, 2.02 to 2.21 MHz by the sizing calculation; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the vco bench's Kvco; the model rows when the model is built | see V1; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
+| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF checked against the measured Kvco (76 to 97 MHz/V at tt gives zeta 1.0 to 1.2); PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the model rows when the model is built | partly met: lock_tt met; in the spur bench Icp R moves -5.3 % at ss and +5.3 % at ff (+/-5 % planned), the static offset with a TSPC feedback edge is +0.8 to +1.3 ps after the trim of P2 (2 ps planned) and the UP/DN overlap 118 ps at ff (150 to 200 ps planned, P4) |
 | R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
 | R6 false loss of reference while locked | toggle flops counted across domains | logic bench `test_phase_locked_reference_no_false_loss` (8 phases, duty 45, 50 and 55 %) and `test_missing_reference_edges` | met |
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
@@ -34,6 +35,12 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
 | M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the jitter row through the model bench; the `model_noise` run at tt | open: 1.61 ps at tt by estimate (ss 1.67, ff 1.62 in scratch runs) against 2 ps, pump 1.52 ps of it |
 | M2 the whole deck settles toward -15 to -30 ps | none yet | rows model_bandwidth and model_settling | open: listed in `signoff/pending` |
+| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); `spur` bench figures `icp_ua`, `match_pct` at tt, ss, ff | measured; the design change is open |
+| P2 static offset with a TSPC feedback edge: -7.3 ps tt, -10.8 ps ss, -4.5 ps ff against 2 ps | `xuo3n` in `octant_pfd` widened from 1.64 to 2.4 um (input inverter pairs tried first: -10.5 ps at tt, not kept) | `spur` bench figure `static_offset_ps` (`static_offset`, secant search limited to 5 runs) | met in the spur bench: +0.8 ps tt, +1.1 ps ss, +1.3 ps ff; the lock rows need the next CI run |
+| P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | `spur` bench `match_pct`; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
+| P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; `spur` bench `reset_up_ps`, `reset_dn_ps` | open, in `signoff/pending` |
+| P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | `spur` bench `c_vtune_pf`; the model bench when it is built | measured |
+| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row, once its `[[fault]]` entry is added | patch built and checked with `git apply --check`; entry waits for the model bench |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |
