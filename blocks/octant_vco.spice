@@ -25,37 +25,12 @@ xrnb_shift nbias nbias_gate vss sky130_fd_pr__res_high_po w=0.35 l=44 $ 0.45 V s
 xmnb_sink nbias_gate tail_gate vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.25 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 10 uA shift current
 
 * VARACTORS
-* Three groups with gates at var_bias - 0.4 V, var_bias and var_bias + 0.4 V: their C-V steps overlap,
-* so Kvco is flat within about 10 % over 0.6 to 1.2 V and depends little on where the loop parks vtune.
-* Their source, drain and well sit on vtune_var, behind a 19 MHz pole that keeps their 3.2 GHz charge off
-* the filter.
-xrtune vtune vtune_var vss sky130_fd_pr__res_high_po w=1 l=9.2 $ 3 kOhm, 19 MHz with 2.8 pF
-xctune vtune_var vss sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4 $ 1 pF, takes the 3.2 GHz charge
-xcc_lo_p tp var_lo_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_lo_p vtune_var var_lo_p vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=25 m=25 $ lower step, outer group
-xrv_lo_p var_lo_p var_lo vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-xcc_lo_n tn var_lo_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_lo_n vtune_var var_lo_n vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=25 m=25 $ lower step, outer group
-xrv_lo_n var_lo_n var_lo vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-xcc_mid_p tp var_mid_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_mid_p vtune_var var_mid_p vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18 $ middle step, fewer: steps overlap
-xrv_mid_p var_mid_p var_bias vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-xcc_mid_n tn var_mid_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_mid_n vtune_var var_mid_n vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=18 m=18 $ middle step, fewer: steps overlap
-xrv_mid_n var_mid_n var_bias vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-xcc_hi_p tp var_hi_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_hi_p vtune_var var_hi_p vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=25 m=25 $ upper step, outer group
-xrv_hi_p var_hi_p var_hi vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-xcc_hi_n tn var_hi_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=2 m=2 $ coupling, 1.6 pF
-xmv_hi_n vtune_var var_hi_n vtune_var vtune_var sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=25 m=25 $ upper step, outer group
-xrv_hi_n var_hi_n var_hi vss sky130_fd_pr__res_high_po w=0.35 l=2.6 $ 3 kOhm, settles in 5 ns
-
-* VARACTOR OFFSETS
-* 20 uA through each string; ratios of one resistor type set the 0.4 V offsets
-xroff_up vdd var_hi vss sky130_fd_pr__res_high_po w=0.35 l=10.0 $ 20 uA from vdd
-xroff_hi var_hi var_bias vss sky130_fd_pr__res_high_po w=0.35 l=19.0 $ 0.4 V above var_bias
-xroff_lo var_bias var_lo vss sky130_fd_pr__res_high_po w=0.35 l=19.0 $ 0.4 V below var_bias
-xroff_down var_lo vss vss sky130_fd_pr__res_high_po w=0.35 l=37.6 $ 20 uA to vss
+xcc_p tp var_p sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=6 m=6 $ coupling, 4.9 pF
+xcc_n tn var_n sky130_fd_pr__cap_mim_m3_1 w=20 l=20 mult=6 m=6 $ coupling, 4.9 pF
+xmv_p vtune var_p vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54 $ 4 % tuning, well at vtune
+xmv_n vtune var_n vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=54 m=54 $ 4 % tuning, well at vtune
+xrv_p var_p var_bias vss sky130_fd_pr__res_high_po w=0.69 l=1 $ 1 kOhm, settles in 6 ns
+xrv_n var_n var_bias vss sky130_fd_pr__res_high_po w=0.69 l=1 $ 1 kOhm, settles in 6 ns
 
 * VARACTOR BIAS REPLICA
 xmrep rep_gate rep_gate vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=9 m=9 $ varactor threshold, 1 uA each
@@ -76,7 +51,7 @@ xmshunt var_bias follow_drain vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45
 xrpull vdd var_bias vss sky130_fd_pr__res_high_po w=0.35 l=16.5 $ 35 uA pull-up
 
 * FIXED TANK CAPACITANCE
-xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=22.0 l=22.0 mult=2 m=2 $ 1.6 GHz at code 7, tt
+xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45 mult=2 m=2 $ 1.6 GHz at code 7, tt
 
 * SWITCHED BANK
 xcb0_p tp bank0_p sky130_fd_pr__cap_mim_m3_1 w=9.45 l=9.45 $ 1.4 % step unit

@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from octant import measure, rules, trials
+from octant import logic, measure, model, noise, pump, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
 from octant.vco import band_trial, control, fit_vtune, search_band, time_mean
 
@@ -22,14 +22,17 @@ LOOP_DECK = ROOT / "benches" / "loop.sp"
 TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)"] + ["v(ph%d)" % n for n in range(8)] +
                ["i(vsup)"])
 TOP_NAMES = ["ref", "fb50", "vtune"] + ["ph%d" % n for n in range(8)] + ["isup"]
+TUNE_MARGIN = 0.3              # the pump's compliance, from either rail
+RING_SLOPE_PER_C = -0.00094    # free-run slope the plant carries; the lock cases hold one temperature
+INJECTION_RANGE = 0.03         # the plant's lock range of the injected ring, as a fraction
 
 
 # RING
 
-def search_ring(corner, behavioural):
+def search_ring(corner, behavioural, seen=None):
     """The logic's ring search, both rings at the same code; returns the code, its free run and the
-    replica's supply power there."""
-    seen = {}
+    replica's supply power there. Every trial's (main, replica) free run is left in seen by code."""
+    seen = {} if seen is None else seen
     with trials.RingRun(corner, corner.folder / "ring", replica=0, behavioural=behavioural) as rings:
         def trial(code):
             seen[code] = rings.free_run(code)
@@ -41,6 +44,70 @@ def search_ring(corner, behavioural):
         replica_power = rings.replica_power(code)
     print("ring code %d: free run %.2f MHz, replica ring %.3f mW" % (code, seen[code][0] / 1e6, replica_power * 1e3))
     return code, seen[code][0], replica_power
+
+
+# MODEL
+
+def block_parameters(corner, band, vtune0, kvco):
+    """The pump, PFD and filter measured at the corner, with the varactors' capacitance on vtune:
+    the loop model's parameters and the figures behind them."""
+    figures = {}
+    currents = pump.pump_currents(corner)
+    figures.update(icp_a=currents["icp_a"], match_pct=currents["match_pct"])
+    figures.update(reset_delay_s=pump.pfd_reset_delay(corner, vtune0)["reset_delay_s"])
+    figures.update(offset_s=pump.static_offset(corner, vtune=vtune0)["offset_s"])
+    figures.update(pump.filter_values(corner))
+    figures.update(c_vtune_f=pump.vtune_capacitance(corner, band, vtune0)["c_vtune_f"])
+    loop = model.LoopParameters.from_pump(figures, kvco)
+    print("blocks: Icp %.1f uA (UP/DN within %.2f %%), reset delay %.0f ps, static offset %.2f ps"
+          % (figures["icp_a"] * 1e6, figures["match_pct"], figures["reset_delay_s"] * 1e12,
+             figures["offset_s"] * 1e12))
+    print("blocks: R %.2f kohm, C1 %.2f pF, C2 %.2f pF and %.2f pF on vtune from the varactors"
+          % (figures["r_ohm"] / 1e3, figures["c1_f"] * 1e12, figures["c2_f"] * 1e12,
+             figures["c_vtune_f"] * 1e12))
+    print("model: bandwidth %.3f MHz, peaking %.2f dB, phase margin %.1f deg"
+          % (model.bandwidth_hz(loop) / 1e6, model.peaking_db(loop), model.phase_margin_deg(loop)))
+    return loop
+
+
+def plant_parameters(corner, loop, band_seen, vmid, ring_seen):
+    """The analog side as the logic sees it, from this corner's trials, for the cocotb plant."""
+    omega, damping = model.natural_frequency(loop)
+    return {
+        "run": "model bench at %s, this run's band and ring trials and loop model" % corner.name,
+        "reference_hz": F_REF,
+        "band_at_vmid_hz": {str(code): hertz for code, (hertz, _) in sorted(band_seen.items())},
+        "kvco_hz_per_v": loop.kvco_hz_per_v,
+        "vmid_v": vmid,
+        "vtune_min_v": TUNE_MARGIN,
+        "vtune_max_v": corner.vdd - TUNE_MARGIN,
+        "loop_natural_rad_s": omega,
+        "loop_damping": damping,
+        "ring_hz": {str(code): main for code, (main, _) in sorted(ring_seen.items())},
+        "replica_hz": {str(code): replica for code, (_, replica) in sorted(ring_seen.items())},
+        "ring_measured_at_c": corner.temp,
+        "ring_slope_per_c": RING_SLOPE_PER_C,
+        "injection_range": INJECTION_RANGE,
+        "temperature_c": corner.temp,
+    }
+
+
+def model_bench(corner, behavioural):
+    """The blocks at the corner, the model fitted to them, its jitter from device noise, and the
+    logic closed around it."""
+    band_seen, ring_seen = {}, {}
+    band, vmid, f_vmid = search_band(corner, behavioural, band_seen)
+    vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
+    rcode, _, _ = search_ring(corner, behavioural, ring_seen)
+    loop = block_parameters(corner, band, vtune0, kvco)
+    estimate = noise.estimate(corner, loop, band, vtune0, rcode)
+    times = logic.lock_times(plant_parameters(corner, loop, band_seen, vmid, ring_seen), corner.folder / "logic")
+    print("jitter is an estimate from simulated device noise (impulse sensitivity and .noise at held bias "
+          "points), the reference taken as noiseless")
+    return {"bw_mhz": model.bandwidth_hz(loop) / 1e6, "jitter_ps": estimate["jitter_ps"],
+            "lock_us": times["lock_us"], "relock_us": times["relock_us"],
+            "peaking_db": model.peaking_db(loop), "kvco_mhz_per_v": kvco / 1e6,
+            "band_code": band, "ring_code": rcode}
 
 
 # WHOLE DECK
@@ -139,20 +206,13 @@ def write_trace(corner, data, ref_time, errors):
             writer.writerow([cycle, "%.6e" % edge, "%.6e" % error, "%.5f" % vtune_now, ring_mhz])
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="octant.loop")
-    parser.add_argument("--behavioural", default=os.environ.get("OCTANT_BEHAVIOURAL", ""),
-                        help="comma-separated leaf cells to run as behavioural models")
-    args = parser.parse_args(argv)
-    behavioural = [cell for cell in args.behavioural.replace(" ", ",").split(",") if cell]
-    corner = Corner()
-    started = time.monotonic()
-    if behavioural:
-        print("behavioural cells in this run: %s" % " ".join(behavioural))
-
+def loop_bench(corner, behavioural, started):
+    """Codes and blocks by short runs, the whole transistor deck from a 200 ps reference phase step,
+    and the model's response to the same step beside it."""
     band, vmid, f_vmid = search_band(corner, behavioural)
     vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
     rcode, _, replica_power = search_ring(corner, behavioural)
+    loop = block_parameters(corner, band, vtune0, kvco)
     vtune0, t_ref, tstop = place_reference(corner, behavioural, band, rcode, vtune0, kvco)
     data, deck_minutes = top_run(corner, behavioural, "loop", band, rcode, vtune0, t_ref,
                                  t_ref - T_REF / 4, tstop)
@@ -161,17 +221,43 @@ def main(argv=None):
     print("power: %.3f mW in the whole deck, %.3f mW of the replica ring in its own run"
           % (figures["power_mw"], replica_power * 1e3))
     figures["power_mw"] += replica_power * 1e3
-
     print("whole deck: %.1f minutes on one thread, %.1f minutes in all"
           % (deck_minutes, (time.monotonic() - started) / 60))
-    for name in ("lock_err_ps", "ring_err_ppm", "power_mw"):
-        print("%s = %.3f" % (name, figures[name]))
-    print("band_code = %d" % band)
-    print("ring_code = %d" % rcode)
-    print("vtune_v = %.4f" % figures["vtune_v"])
-    print("kvco_mhz_per_v = %.2f" % (kvco / 1e6))
-    print("spacing_err_deg = %.3f" % figures["spacing_err_deg"])
-    print("duty_err_pct = %.3f" % figures["duty_err_pct"])
+
+    # the reference leads, so the first error is -STEP_ERROR
+    agreement = model.compare(loop, errors[:CYCLES], -STEP_ERROR)
+    print("model against transistors: bandwidth %.3f against %.3f MHz (fitted gain %.3f), settling %.1f "
+          "against %.1f ns" % (agreement["bw_model_hz"] / 1e6, agreement["bw_transistor_hz"] / 1e6,
+                              agreement["fit_scale"], agreement["settle_model_s"] * 1e9,
+                              agreement["settle_transistor_s"] * 1e9))
+    figures.update(bw_err_pct=agreement["bw_err_pct"], settle_err_pct=agreement["settle_err_pct"],
+                   band_code=band, ring_code=rcode, kvco_mhz_per_v=kvco / 1e6)
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="octant.loop")
+    parser.add_argument("--behavioural", default=os.environ.get("OCTANT_BEHAVIOURAL", ""),
+                        help="comma-separated leaf cells to run as behavioural models")
+    parser.add_argument("--model", action="store_true",
+                        help="stop before the whole deck: the model, its jitter and the logic's lock times")
+    args = parser.parse_args(argv)
+    behavioural = [cell for cell in args.behavioural.replace(" ", ",").split(",") if cell]
+    corner = Corner()
+    started = time.monotonic()
+    if behavioural:
+        print("behavioural cells in this run: %s" % " ".join(behavioural))
+
+    if args.model:
+        figures = model_bench(corner, behavioural)
+        names = ["bw_mhz", "jitter_ps", "lock_us", "relock_us", "peaking_db", "kvco_mhz_per_v",
+                 "band_code", "ring_code"]
+    else:
+        figures = loop_bench(corner, behavioural, started)
+        names = ["lock_err_ps", "ring_err_ppm", "power_mw", "bw_err_pct", "settle_err_pct", "band_code",
+                 "ring_code", "vtune_v", "kvco_mhz_per_v", "spacing_err_deg", "duty_err_pct"]
+    print("bench: %.1f minutes on one thread" % ((time.monotonic() - started) / 60))
+    trials.print_figures({name: figures[name] for name in names})
     return 0
 
 

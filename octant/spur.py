@@ -3,7 +3,7 @@ import time
 import numpy as np
 
 from octant import pump, trials
-from octant.loop import fit_vtune, search_band
+from octant.vco import fit_vtune, search_band
 from octant.spice import Corner
 
 F_REF = pump.F_REF

@@ -55,9 +55,10 @@ def band_trial(corner, behavioural, name, band, force, vtune0=None):
     return frequency, time_mean(data["time"], data["vtune"], *BAND_WINDOW)
 
 
-def search_band(corner, behavioural):
-    """The logic's band search with vtune forced to vmid; returns the code, vmid and its frequency."""
-    seen = {}
+def search_band(corner, behavioural, seen=None):
+    """The logic's band search with vtune forced to vmid; returns the code, vmid and its frequency.
+    Every trial's (frequency, vmid) is left in seen by code."""
+    seen = {} if seen is None else seen
 
     def trial(code):
         frequency, vtune = band_trial(corner, behavioural, "band%02d" % code, code, True)
