@@ -24,14 +24,6 @@ def main():
     print("net charge left %.4f fC a period (%.3f ps of offset), %d lock trials"
           % (lock["charge_c"] * 1e15, lock["residual_s"] * 1e12, lock["trials"]))
 
-    # the blocks' own figures at this corner, for the records and the model
-    currents = pump.pump_currents(corner)
-    reset = pump.pfd_reset_delay(corner, vtune0)
-    values = pump.filter_values(corner)
-    varactor = pump.vtune_capacitance(corner, band, vtune0)
-    print("pump: UP %s uA" % " ".join("%.1f" % (value * 1e6) for value in currents["up_a"]))
-    print("pump: DN %s uA" % " ".join("%.1f" % (value * 1e6) for value in currents["dn_a"]))
-    print("pump: output %.2f to %.2f V" % (currents["vout_v"][0], currents["vout_v"][-1]))
     print("bench: %.1f minutes on one thread" % ((time.monotonic() - started) / 60))
     trials.print_figures({
         "ref_spur_dbc": pump.spur_dbc(kvco, ripple, F_REF),
@@ -40,14 +32,6 @@ def main():
         "kvco_mhz_per_v": kvco / 1e6,
         "band_code": band,
         "vtune_v": vtune0,
-        "icp_ua": currents["icp_a"] * 1e6,
-        "match_pct": currents["match_pct"],
-        "reset_up_ps": reset["up_width_s"] * 1e12,
-        "reset_dn_ps": reset["dn_width_s"] * 1e12,
-        "r_kohm": values["r_ohm"] / 1e3,
-        "c1_pf": values["c1_f"] * 1e12,
-        "c2_pf": values["c2_f"] * 1e12,
-        "c_vtune_pf": varactor["c_vtune_f"] * 1e12,
     })
     return 0
 

@@ -15,7 +15,7 @@ BANDS = 1 << trials.BAND_BITS
 VCO_DECK = ROOT / "benches" / "vco.sp"
 # pump's compliance range, vdd - 0.3 V at the top
 TUNE_MARGIN = 0.3
-CURVE_POINTS = 5
+CURVE_POINTS = 3
 SEARCHED_POINTS = 9
 CURVE_STOP = 20e-9
 CURVE_WINDOW = (10e-9, 20e-9)

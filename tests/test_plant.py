@@ -9,13 +9,13 @@ from octant.plant import (ClockTrack, PlantModel, check_parameters, load_paramet
 from tests.conftest import ROOT
 
 CASES = ROOT / "tests" / "cases"
-TYPICAL = CASES / "logic_typical.json"
+KNOWN = CASES / "plant_known.json"
 WINDOW_PS = 128 * 20000.0     # 128 reference cycles
 
 
 @pytest.fixture
 def typical():
-    return load_parameters(TYPICAL)
+    return load_parameters(KNOWN)
 
 
 # CLOCK GENERATION
@@ -105,7 +105,7 @@ def test_garbled_parameter_file_raises():
 
 def test_not_json_raises(tmp_path):
     path = tmp_path / "cut.json"
-    path.write_text(TYPICAL.read_text()[:100])
+    path.write_text(KNOWN.read_text()[:100])
     with pytest.raises(ValueError, match="not JSON"):
         load_parameters(path)
 

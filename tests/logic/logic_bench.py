@@ -10,6 +10,8 @@ from octant import rules
 from octant.plant import Plant, PlantModel, load_parameters, scaled, search_outcomes
 
 PARAMETERS = load_parameters(os.environ["OCTANT_PLANT"])
+# the nearer-neighbour cases are scaled from one fixed plant, so each stays on its side of a count
+KNOWN = load_parameters(Path(__file__).resolve().parents[1] / "cases" / "plant_known.json")
 FIGURES = Path(os.environ["OCTANT_FIGURES"])
 
 # REGISTERS
@@ -341,19 +343,19 @@ async def nearer_neighbour(dut, parameters, kind, expected_code):
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def test_band_search_takes_nearer_neighbour(dut):
     """Bands 0.92 % fast: the SAR stops on code 7, and code 8 is nearer 1.6 GHz."""
-    await nearer_neighbour(dut, scaled(PARAMETERS, band=1.00916), "band", 8)
+    await nearer_neighbour(dut, scaled(KNOWN, band=1.00916), "band", 8)
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def test_ring_search_takes_neighbour_above(dut):
     """Rings 0.28 % slow: the SAR stops on code 28, and code 29 is nearer 800 MHz."""
-    await nearer_neighbour(dut, scaled(PARAMETERS, ring=0.99721), "ring", 29)
+    await nearer_neighbour(dut, scaled(KNOWN, ring=0.99721), "ring", 29)
 
 
 @cocotb.test(timeout_time=100, timeout_unit="us")
 async def test_ring_search_keeps_code_over_neighbour_below(dut):
     """Code 29 at 801.4 MHz: its final count may read above target, so code 28 is counted and lost."""
-    await nearer_neighbour(dut, scaled(PARAMETERS, ring=0.9957), "ring", 29)
+    await nearer_neighbour(dut, scaled(KNOWN, ring=0.9957), "ring", 29)
 
 
 # TRACKING OVER TEMPERATURE
