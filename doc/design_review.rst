@@ -229,3 +229,12 @@ Worked through on the measured tuning curves (vco bench) and the sizing calculat
      - medium
      - None yet: the final pair counted over a longer window would pick code 4.
      - ``vco`` bench, row band_centre
+   * - V5
+     - Found by the loop bench. The outer varactor groups' offsets come from resistor strings of 7 and
+       13 kohm; the rectified gate charge moves them by 0.1 V over about 55 ns, so the frequency at a fixed
+       vtune climbs 0.24 % in 300 ns. In the loop this acts as a frequency step after the phase step: 66 to
+       72 % overshoot and ring_lock 170 to 187 ppm against 100 ppm at tt, ss and ff.
+     - high
+     - Not yet made: low-impedance drive for ``var_lo`` and ``var_hi`` (a shunt regulator each, or strings of
+       five times the current).
+     - loop bench, rows ring_lock and ring_lock_tt; a 300 ns free run of ``benches/vco.sp``

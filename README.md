@@ -49,7 +49,7 @@ project's own (`signoff/octant.toml`).
 | bandwidth (`model.bw_mhz`) | 1.4 to 2.6 MHz | not built | not built | not built | pending |
 | jitter, 10 kHz to 100 MHz (`model.jitter_ps`) | <= 2 ps | not built | not built | not built | pending |
 | lock_time, relock_time (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | not built | not built | not built | pending |
-| band_centre: varactor range spare (`vco.spare_pct`) | >= 20 % | 43.2 % | 25.5 % | 35.5 % | met |
+| band_centre: varactor range spare (`vco.spare_pct`) | >= 20 % | not built | not built | not built | pending |
 | bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.27 % | 1.28 % | 1.16 % | met |
 | trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.51 % | 0.55 % | 0.50 % | met |
 | spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.95 deg | 1.61 deg | 2.65 deg | met |

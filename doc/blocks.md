@@ -115,3 +115,16 @@ reads the error 36 to 40 cycles after the step and a slower loop leaves more the
 1.9 MHz before). The third pole 1 / (R C1 C2 / (C1 + C2)) is at 2.1 MHz, near the bandwidth, because the
 varactors' capacitance sits on vtune: hence 3.2 dB of peaking at zeta about 1. Moving it up needs a larger
 Icp with a smaller R, which is the pump's sizing, not the filter's.
+
+Whole loop on these circuits (loop bench, `signoff sim signoff/octant.toml loop --corner C`, commit e79f3f3;
+bandwidth by the sizing calculation above from the loop bench's own Kvco fit):
+
+| corner | band | Kvco (loop bench) | bandwidth | lock_err_ps (<= 20) | ring_err_ppm (<= 100) | power_mw | vtune_v | whole deck |
+|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 65.6 MHz/V | 2.22 MHz | 10.9 | 187 (not met) | 32.0 | 0.767 | 26.2 min |
+| ss | 4 | 70.8 MHz/V | 2.34 MHz | 10.7 | 170 (not met) | 29.5 | 0.881 | 25.6 min |
+| ff | 11 | 56.9 MHz/V | 2.01 MHz | 12.4 | 170 (not met) | 37.9 | 0.734 | 30.8 min |
+
+The step response overshoots by 66 to 72 % (`doc/plots/lock_tt.png`) and is still moving over cycles 36 to 40,
+so ring_lock is not met at any corner. The cause is the outer varactor groups' slow bias, not the filter: the
+oscillator's frequency at a fixed vtune climbs 0.24 % over the first 300 ns (`doc/failures.md`, LC oscillator).

@@ -208,6 +208,18 @@ come from the block's own scratch benches at the corner named; loop entries from
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
 
+- The whole loop on the three-group varactors (e79f3f3) overshoots the 200 ps step by 143 ps at tt, 144 ps at
+  ss and 132 ps at ff (19 to 43 ps before), and is still moving over cycles 36 to 40: ring_lock reads 187,
+  170 and 170 ppm against 100 ppm (lock itself 10.9, 10.7 and 12.4 ps, met). vtune ends 40 mV below where
+  the pump-off run put it, so the oscillator's frequency at a fixed vtune rose by about 0.16 % during the
+  run. Cause: the offset strings that bias the outer varactor groups are 7 and 13 kohm sources behind the
+  3 kohm gate resistors, with about 4 pF of gate node on them. The rectified gate charge moves `var_lo`
+  from 0.879 to 0.779 V and `var_hi` from 1.667 to 1.581 V with a time constant of about 55 ns, so the
+  frequency at vtune 0.8 V climbs 0.24 % from 20 to 290 ns (tt, band 7, 300 ns scratch run of
+  `benches/vco.sp`); the single-bias oscillator before settles within 0.02 % by 30 ns. Fix, not yet made:
+  drive `var_lo` and `var_hi` from low-impedance points (a shunt regulator each, as `var_bias` has, or
+  strings of five times the current), then rerun the vco and loop benches.
+
 ## Tuning bench (`octant/vco.py`, `benches/vco.sp`)
 
 - The first trial of the session never ended under signoff, though the same deck ran in 8 s outside it. A B

@@ -9,7 +9,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | R1 searches stop a whole step short | each search ends on the nearer of the two codes beside the crossing | `octant/rules.py` and its tests; the loop bench's band and ring searches; the ring bench's trim row (30 samples a corner); the logic's search tests when they are built | ring side met (trim row); logic open |
 | R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | the logic's cocotb bench (relock case) | open: the logic is not built |
 | R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the code the logic's search picks (row band_centre) | met: band_centre 43.2 % at tt, 25.5 % at ss, 35.5 % at ff (vco bench, e79f3f3) |
-| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); varactors in three offset groups, Kvco at the lock point 57.5 to 65.1 MHz/V over corners (V1); R 28 kohm, C1 15 pF, C2 0.5 pF plus 2.8 pF of the oscillator, 2.02 to 2.21 MHz by the sizing calculation; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the vco bench's Kvco; the model rows when the model is built | see V1; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
+| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); varactors in three offset groups, Kvco at the lock point 57.5 to 65.1 MHz/V over corners (V1); R 28 kohm, C1 15 pF, C2 0.5 pF plus 2.8 pF of the oscillator, 2.02 to 2.21 MHz by the sizing calculation; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the vco bench's Kvco; the model rows when the model is built | lock met (10.9, 10.7, 12.4 ps), ring_lock not (V5); see V1; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
 | R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
 | R6 false loss of reference while locked | toggle flops counted across domains | the logic's cocotb bench (reference locked to `clk_ring` at several phases and duty cycles) | open: the logic is not built |
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | the logic's cocotb bench | open: the logic is not built |
@@ -36,3 +36,4 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | V2 3.2 GHz tone on vtune | varactors behind 3 kohm and 1 pF (19 MHz) inside `octant_vco` | scratch run in `doc/blocks.md` (28.3 mV before, 0.71 mV after, tt); the spur bench when built | fixed; no bench row yet |
 | V3 third pole near the bandwidth | none in the filter; a larger Icp with a smaller R would move it | the loop bench's lock row; the model's settling row when built | open |
 | V4 a count tie at ss keeps the band 1.1 % off | none yet | the vco bench, row band_centre | met at 25.5 % (limit 20 %) |
+| V5 outer varactor offsets settle slowly, the loop overshoots | low-impedance drive for `var_lo`, `var_hi` (not yet made) | the loop bench's ring_lock and ring_lock_tt rows | open: ring_lock 187, 170, 170 ppm at tt, ss, ff (e79f3f3) against 100 ppm |
