@@ -218,7 +218,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   frequency at vtune 0.8 V climbs 0.24 % from 20 to 290 ns (tt, band 7, 300 ns scratch run of
   `benches/vco.sp`); the single-bias oscillator before settles within 0.02 % by 30 ns. Fix, not yet made:
   drive `var_lo` and `var_hi` from low-impedance points (a shunt regulator each, as `var_bias` has, or
-  strings of five times the current), then rerun the vco and loop benches.
+  strings of five times the current), then rerun the vco and loop benches. A scratch run with strings of
+  five times the current (100 uA each, same ratios) settles the offsets with about 20 ns and moves the
+  frequency 0.06 % from 45 to 290 ns, against 0.17 % for the committed strings over the same window.
 
 ## Tuning bench (`octant/vco.py`, `benches/vco.sp`)
 
