@@ -322,3 +322,12 @@ failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_c
      - medium
      - ``vtune_capacitance`` measures it at the band and vtune of the corner, and the model adds it to C2.
      - ``spur`` bench figure ``c_vtune_pf``
+   * - V5
+     - Found by the loop bench. The outer varactor groups' offsets come from resistor strings of 7 and
+       13 kohm; the rectified gate charge moves them by 0.1 V over about 55 ns, so the frequency at a fixed
+       vtune climbs 0.24 % in 300 ns. In the loop this acts as a frequency step after the phase step: 66 to
+       72 % overshoot and ring_lock 170 to 187 ppm against 100 ppm at tt, ss and ff.
+     - high
+     - Not yet made: low-impedance drive for ``var_lo`` and ``var_hi`` (a shunt regulator each, or strings of
+       five times the current).
+     - loop bench, rows ring_lock and ring_lock_tt; a 300 ns free run of ``benches/vco.sp``
