@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop vco sim crossings plots logic logic-synth noise-plot test pytest signoff venv
+.PHONY: loop model vco spur sim crossings plots logic logic-synth test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -22,11 +22,22 @@ loop: venv
 	python3 -m octant.plot_lock $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/loop_trace.csv \
 		doc/plots/lock_$(CORNER).png
 
+# the blocks measured at one corner, the loop model fitted to them, its jitter and the logic's lock
+# times, then the phase noise by source
+model: venv
+	signoff sim signoff/octant.toml model --corner $(CORNER) --out $(SIM).model.$(CORNER)
+	python3 -m octant.plot_noise $(SIM).model.$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
+		doc/plots/phase_noise_$(CORNER).png $(CORNER)
+
 # tuning curves of all bands at one corner, then their plot
 vco: venv
-	signoff sim signoff/octant.toml vco --corner $(CORNER) --out $(SIM).vco.$(CORNER)
+	OCTANT_BANDS=all signoff sim signoff/octant.toml vco --corner $(CORNER) --out $(SIM).vco.$(CORNER)
 	python3 -m octant.plot_vco $(SIM).vco.$(CORNER)/spec/vco/$(CORNER)/vco_curves.csv \
 		doc/plots/tuning_$(CORNER).png
+
+# the reference spur at one corner (outside CI, sweeps/spur.toml)
+spur: venv
+	signoff sim sweeps/spur.toml spur --corner $(CORNER) --out build/signoff/spur.$(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
 sim: venv
@@ -50,13 +61,8 @@ logic-synth:
 # bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
-	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt $(SIM).spur.ss/spec/spur/ss \
-		$(SIM).spur.ff/spec/spur/ff
-
-# phase noise at 800 MHz by source, from a run of make sim BENCH=model at the corner
-noise-plot: venv
-	python3 -m octant.plot_noise $(SIM).model.$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
-		doc/plots/phase_noise_$(CORNER).png $(CORNER)
+	python3 -m octant.plot_spur doc/plots/spur_vtune.png build/signoff/spur.tt/spec/spur/tt \
+		build/signoff/spur.ss/spec/spur/ss build/signoff/spur.ff/spec/spur/ff
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -1,5 +1,6 @@
 import argparse
 import csv
+import os
 
 import numpy as np
 
@@ -15,7 +16,7 @@ BANDS = 1 << trials.BAND_BITS
 VCO_DECK = ROOT / "benches" / "vco.sp"
 # pump's compliance range, vdd - 0.3 V at the top
 TUNE_MARGIN = 0.3
-CURVE_POINTS = 3
+CURVE_POINTS = 5
 SEARCHED_POINTS = 9
 CURVE_STOP = 20e-9
 CURVE_WINDOW = (10e-9, 20e-9)
@@ -213,10 +214,11 @@ def sweep_points(vdd, count):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="octant.vco")
-    parser.add_argument("--bands", default="", help="comma-separated bands to sweep (all by default)")
+    parser.add_argument("--bands", default=os.environ.get("OCTANT_BANDS", ""),
+                        help="comma-separated bands to sweep beside the searched one, or 'all'")
     args = parser.parse_args(argv)
     corner = Corner()
-    bands = [int(band) for band in args.bands.split(",") if band] or list(range(BANDS))
+    bands = list(range(BANDS)) if args.bands == "all" else [int(band) for band in args.bands.split(",") if band]
     curves = {}
     with TuningRun(corner, corner.folder / "vco") as tuning:
         seen = {}

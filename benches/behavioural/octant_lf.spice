@@ -1,4 +1,4 @@
-.subckt octant_lf out vt_force vmid vss params: rz=28k c1=15p c2=0.5p ron=50 vth=0.9
+.subckt octant_lf out vt_force vmid vss params: rz=25k c1=15p c2=1.5p ron=50 vth=0.9
 * LOOP FILTER
 rz out zero {rz} $ loop zero resistor
 cz zero vss {c1} $ integrating capacitor

@@ -48,73 +48,39 @@ divider's buffer, and the ring holds one dummy buffer input on each of the other
 ## LC oscillator (`octant_vco`)
 
 NMOS and PMOS cross-coupled pairs on a 2.9 mA tail, a 4-bit binary MIM bank (unit 9.45 x 9.45 um a side,
-switches biased through inverters), a fixed MIM of 2 x 22 x 22 um, and PMOS-in-nwell varactors coupled to
-the tank through MIM. The coil's pi model (3 nH, Q from the corner) is outside, in `blocks/coil.spice`.
+switches biased through inverters), a fixed MIM of 2 x 22 x 22 um, and PMOS-in-nwell varactors (54 fingers
+of 5 / 0.5 um a side, source, drain and well on `vtune`) coupled to the tank through 4.9 pF of MIM and biased
+through 1 kohm from a replica that follows `vmid`. The coil's pi model (3 nH, Q from the corner) is outside,
+in `blocks/coil.spice`.
 
-Varactors. Three groups a side, each behind its own 1.6 pF coupling MIM and 3 kohm gate resistor:
+Tuning (bench `vco`, `signoff sim signoff/octant.toml vco --corner C` on commit 4eb7cbd; figures at the
+band the logic's search picks, 9 points on that band from 0.3 V to vdd - 0.3 V):
 
-| group | gate bias | fingers a side (5 / 0.5 um) | why |
-|---|---|---|---|
-| lower | var_bias - 0.4 V | 25 | its C-V step sits 0.4 V lower |
-| middle | var_bias (replica, follows `vmid`) | 18 | fewer, so the overlapping steps add to a flat slope |
-| upper | var_bias + 0.4 V | 25 | its C-V step sits 0.4 V higher |
-
-The offsets are 20 uA strings of res_high_po from `var_bias` (ratios of one resistor type). With one group
-the slope peaked near the midpoint (96 MHz/V at band 0, tt, 43 MHz/V 0.6 V below), and Kvco at the lock
-point followed the band step's residual; with three it is flat within about 10 % over 0.6 to 1.2 V.
-
-vtune filter. The varactors' source, drain and well sit on `vtune_var`, fed from `vtune` through 3 kohm
-(res_high_po 1 x 9.2 um) with 1 pF of MIM to vss; with the varactors' own 1.8 pF that is a pole at 19 MHz.
-On `vtune` the oscillator presents 2.4 to 3.3 pF at 1 MHz over vtune 0.6 to 1.2 V (tt, AC run of the block
-with its bias, tank at rest), against 0.8 to 2.1 pF before.
-
-3.2 GHz tone with the pump off (tt, band 7, vtune started at the lock point, `benches/band.sp` with
-`force` 0, 40 ns with a 3 ps step, amplitude of the 3.2 GHz component over the last 15 ns):
-
-| node | before (32bb9cc) | after (e79f3f3) |
-|---|---|---|
-| `vtune` (filter, pump output) | 28.3 mV | 0.71 mV |
-| `vtune_var` (varactors) | (same node as vtune) | 27.1 mV |
-
-Tuning (bench `vco`, `signoff sim signoff/octant.toml vco --corner C`, commit e79f3f3; 16 bands, 5 points
-from 0.3 V to vdd - 0.3 V, 9 on the searched band; figures at the searched band):
-
-| corner | band | f at vmid | vtune at 1.6 GHz | Kvco there | range | spare (row band_centre, >= 20 %) | minutes |
+| corner | band | vmid | vtune at 1.6 GHz | Kvco there | range | spare (row band_centre, >= 20 %) | minutes |
 |---|---|---|---|---|---|---|---|
-| tt | 7 | 1.6046 GHz (vmid 0.901 V) | 0.831 V | 65.1 MHz/V | 3.92 % | 43.2 % | 9.0 |
-| ss | 3 | 1.6174 GHz (vmid 0.856 V) | 0.609 V | 64.2 MHz/V | 3.99 % | 25.5 % | 8.8 |
-| ff | 11 | 1.6087 GHz (vmid 0.946 V) | 0.800 V | 57.5 MHz/V | 3.75 % | 35.5 % | 10.6 |
-| tt, before (32bb9cc, 24 ns trials) | 7 | 1.6010 GHz | 0.889 V | 78.5 MHz/V | 4.24 % | 40.2 % | 13.0 |
+| tt | 7 | 0.901 V | 0.894 V | 78.5 MHz/V | 4.25 % | 40.5 % | 10.4 |
+| ss | 3 | 0.856 V | 0.755 V | 76.2 MHz/V | 4.19 % | 30.6 % | 11.4 |
 
-At ss the logic's search keeps code 3 (1.1 % above 1.6 GHz at vmid) over code 4 (0.4 % below): the two
-counts tie at 128 cycles and a tie keeps the SAR's code, so the lock point sits 0.25 V below vmid and the
-spare is the smallest of the three. Curves: `doc/plots/tuning_tt.png`, `tuning_ss.png`, `tuning_ff.png`
-(`make vco CORNER=C`).
+The varactor's slope peaks near its C-V midpoint, so Kvco at the lock point follows where the band step's
+residual leaves vtune (78 MHz/V at tt, 63 MHz/V at ff in the loop bench's fit). A flatter curve from three
+varactor groups at offset biases was built and taken out again (`doc/failures.md`, tuning and loop gain):
+its filter left the loop underdamped and the ring_lock row was missed at every corner.
+
+The varactors' source, drain and well sit on `vtune` with only C2 against them, so with the pump off
+`vtune` carries a 3.2 GHz tone of about 28 mV (tt, band 7, scratch run of `benches/band.sp`). In lock the
+pump holds the node, and the spur bench reads the 50 MHz component, not this tone. A feed through
+res_high_po with its own MIM (a pole near 20 MHz) removed the tone in the three-group attempt; it must come
+back with a loop filter sized for the capacitance it adds (review V2, V3).
 
 ## Loop filter (`octant_lf`)
 
-R 28 kohm (res_high_po 1 x 84.9 um), C1 15 pF (12 MIM units of 25 x 25 um, 7,500 um2), C2 0.5 pF
-(15.8 x 15.8 um) at the pump output; `vt_force` clamps the output to `vmid` for the band search.
+R 25 kohm (res_high_po 1 x 75.8 um), C1 15 pF (12 MIM units of 25 x 25 um, 7,500 um2), C2 1.5 pF
+(27.2 x 27.2 um) at the pump output; `vt_force` clamps the output to `vmid` for the band search. The
+oscillator adds 1.36 to 1.46 pF on `vtune` (spur and model benches), which the model counts in C2, so the
+third pole 1 / (R C1 C2 / (C1 + C2)) sits near 2.6 MHz, close to the bandwidth, and the model's closed
+loop peaks 2.8 to 3.2 dB. With the measured blocks the model gives 2.30 to 2.52 MHz over the corners
+(model bench), inside the bandwidth row but within 3 % of its top at tt.
 
-Sizing calculation. The standard continuous-time third-order charge-pump loop,
-Z(s) = (1 + s R C1) / (s (C1 + C2) (1 + s R C1 C2 / (C1 + C2))), G(s) = Icp Kvco Z(s) / (N s), with
-Icp 200 uA, N 32, Kvco in rad/s/V, and C2 the whole capacitance on vtune: 0.5 pF here plus the
-oscillator's 2.8 pF at vtune 0.9 V (tt), 3.3 pF. The closed-loop -3 dB bandwidth of G / (1 + G) from the
-Kvco that the vco bench measured at the lock point (runs above), with zeta = R C1 wn / 2 and
-wn = sqrt(Icp Kvco / (2 pi N C1)):
-
-| corner | Kvco (vco bench) | bandwidth | peaking | zeta | bandwidth with C2 2.9 / 3.8 pF |
-|---|---|---|---|---|---|
-| tt | 65.1 MHz/V | 2.21 MHz | 3.2 dB | 1.09 | 2.30 / 2.11 MHz |
-| ss | 64.2 MHz/V | 2.19 MHz | 3.2 dB | 1.09 | 2.27 / 2.09 MHz |
-| ff | 57.5 MHz/V | 2.02 MHz | 3.2 dB | 1.03 | 2.09 / 1.94 MHz |
-
-The row bandwidth allows 1.4 to 2.6 MHz; the spread over corners is now 2.02 to 2.21 MHz, against 1.9 to
-2.9 MHz before. R was kept near the old 25 kohm rather than lowered toward 1.8 MHz, because the lock row
-reads the error 36 to 40 cycles after the step and a slower loop leaves more there (ss read 18.5 ps at
-1.9 MHz before). The third pole 1 / (R C1 C2 / (C1 + C2)) is at 2.1 MHz, near the bandwidth, because the
-varactors' capacitance sits on vtune: hence 3.2 dB of peaking at zeta about 1. Moving it up needs a larger
-Icp with a smaller R, which is the pump's sizing, not the filter's.
 ## Pump, PFD and filter at the corners
 
 The loop model takes these figures from `octant/pump.py`, which runs each block in its own short deck at

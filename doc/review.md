@@ -10,12 +10,6 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | logic bench `test_loss_and_return` (recovery order, relock time) | met: relock 4.27 us |
 | R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the searched code when it is built | built; band_centre row open |
 | R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF checked against the measured Kvco (76 to 97 MHz/V at tt gives zeta 1.0 to 1.2); PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the model rows when the model is built | partly met: lock_tt met; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
-| R1 searches stop a whole step short | each search ends on the nearer of the two codes beside the crossing | `octant/rules.py` and its tests; the loop bench's band and ring searches; the ring bench's trim row (30 samples a corner); the logic's search tests when they are built | ring side met (trim row); logic open |
-| R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | the logic's cocotb bench (relock case) | open: the logic is not built |
-| R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the code the logic's search picks (row band_centre) | met: band_centre 43.2 % at tt, 25.5 % at ss, 35.5 % at ff (vco bench, e79f3f3) |
-| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); varactors in three offset groups, Kvco at the lock point 57.5 to 65.1 MHz/V over corners (V1); R 28 kohm, C1 15 pF, C2 0.5 pF plus 2.8 pF of the oscillator, 2.02 to 2.21 MHz by the sizing calculation; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the vco bench's Kvco; the model rows when the model is built | see V1; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
-| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF checked against the measured Kvco (76 to 97 MHz/V at tt gives zeta 1.0 to 1.2); PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the model rows when the model is built | partly met: lock_tt met; in the spur bench Icp R moves -5.3 % at ss and +5.3 % at ff (+/-5 % planned), the static offset with a TSPC feedback edge is +0.8 to +1.3 ps after the trim of P2 (2 ps planned) and the UP/DN overlap 118 ps at ff (150 to 200 ps planned, P4) |
-| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); varactors in three offset groups, Kvco at the lock point 57.5 to 65.1 MHz/V over corners (V1); R 28 kohm, C1 15 pF, C2 0.5 pF plus 2.8 pF of the oscillator, 2.02 to 2.21 MHz by the sizing calculation; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the vco bench's Kvco; the model rows when the model is built | lock met (10.9, 10.7, 12.4 ps), ring_lock not (V5); see V1; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
 | R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
 | R6 false loss of reference while locked | toggle flops counted across domains | logic bench `test_phase_locked_reference_no_false_loss` (8 phases, duty 45, 50 and 55 %) and `test_missing_reference_edges` | met |
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
