@@ -37,7 +37,7 @@ First review of the plan
        locks far from its design gain or rails.
      - high
      - Varactors coupled through MIM and biased from a replica, so their midpoint tracks ``vmid``.
-     - loop bench figures; vco bench (not built)
+     - loop bench figures; vco bench, row band_centre
    * - R4
      - With the first filter values the slow pole leaves about 12 ps at cycles 36 to 40 plus pump offset, a
        beta-multiplier pump current moves Icp R by +33 % and -22 % over corners, and a 5 % settling time
@@ -51,7 +51,7 @@ First review of the plan
        the injected stage and 4 % drift on release.
      - medium
      - The load bank's gate bias follows a res_high_po reference (about 0.05 %/C).
-     - release bench (not built)
+     - release bench and ``tracked`` bench (see S1)
    * - R6
      - ``clk_ring`` is twice the reference and phase-locked to it, so a synchroniser samples the reference at
        one phase and reports a false loss of reference.
@@ -69,14 +69,14 @@ First review of the plan
      - The ring divider's buffer adds about 10 fF to one ring output: 0.6 degrees at a fixed place.
      - medium
      - Three dummy buffer inputs on the other outputs, inside the ring.
-     - loop bench ``spacing_err_deg``; ring bench (not built)
+     - loop bench ``spacing_err_deg``; ring bench, row spacing_sys
    * - R9
      - The spacing and duty budgets summed to their limits and the trim line was understated (0.64 degrees,
        not 0.5).
      - medium
      - Systematic lines added, random lines root-sum-square at 3 sigma (3.2 degrees); buffer input pairs
        sized for about 2.5 mV offset sigma.
-     - ring bench (not built)
+     - ring bench, rows spacing and duty
    * - R10
      - During the searches fb100 reaches about 112 MHz and the untrimmed ring /8 about 125 MHz, above the
        logic's 100 MHz.
@@ -187,26 +187,14 @@ budgets. Each case below was worked through the change before it was built.
        crosses fewer codes.
      - ``tracked`` bench, row tracked_trim; listed in ``signoff/pending``
 
-The logic as built
-------------------
+Reviews of the built PLL blocks and the logic
+---------------------------------------------
 
-The RTL was read against the plan's sequences before its bench was closed. Three cases failed there.
-Findings of the loop model and the noise estimate
--------------------------------------------------
-
-Found when the model and the noise functions were first run (``doc/model.md``).
-Review of the oscillator's tuning and the loop gain
----------------------------------------------------
-
-Worked through on the measured tuning curves (vco bench) and the sizing calculation in ``doc/blocks.md``
-(loop filter).
-Review of the pump and PFD measurements
----------------------------------------
-
-The block measurements that the loop model takes (``octant/pump.py``) and the ``spur`` bench were read
-against the pump, PFD and filter as they stand, with the same rule: a finding is a case that was run and
-failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_crossing`` bench of
-``sweeps/crossings.toml``.
+Each part was read again once it was built and run, with the same rule: a finding is a case that was run
+and failed. The RTL was read against the plan's sequences before its bench was closed (L1 to L3), the
+model and the noise functions were checked on the whole deck's phase-step traces (M1, M2), the
+oscillator's tuning on the vco and loop benches (V1 to V5), and the pump and PFD on the spur bench and
+the crossings of ``sweeps/crossings.toml`` (P1 to P5).
 
 .. list-table::
    :header-rows: 1
@@ -246,7 +234,7 @@ failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_c
      - high
      - None yet: a larger replica branch (a smaller copy ratio) or a filter on its node, then the overlap
        kept near its low end.
-     - jitter row, when the model bench is joined; ``model_noise`` run at tt
+     - the model bench's jitter row: 1.53, 1.95 and 1.17 ps at tt, ss, ff
    * - M2
      - Fitted to the whole deck's phase-step traces, every corner wants a static edge error of -15 to
        -30 ps, which the traces approach at cycles 36 to 40 (-6 to -18 ps) and which the pump bench's
@@ -261,23 +249,24 @@ failed. The figures are from the ``spur`` bench at tt, ss and ff and the ``pll_c
        moves the lock point along it, so Kvco read 60 to 97 MHz/V over corners and runs, and the bandwidth
        1.9 to 2.9 MHz against the row's 1.4 to 2.6 MHz.
      - high
-     - Three varactor groups with gates at the bias and 0.4 V either side (``octant_vco``); Kvco at the
-       lock point 57.5 to 65.1 MHz/V over tt, ss, ff; R 28 kohm, C1 15 pF, C2 0.5 pF (``octant_lf``),
-       2.02 to 2.21 MHz by the sizing calculation.
-     - ``vco`` bench (``kvco_mhz_per_v`` at every corner); the loop bench's lock row; the model's
-       bandwidth rows (not built)
+     - Attempt 1: three varactor groups with gates at the bias and 0.4 V either side, Kvco at the lock
+       point 57.5 to 65.1 MHz/V, with R 28 kohm, C1 15 pF, C2 0.5 pF. Taken out, because the loop then
+       missed ring_lock at every corner (V5). With the landed oscillator the model gives 2.30 to
+       2.52 MHz over the corners, inside the row.
+     - ``vco`` bench (``kvco_mhz_per_v``); the model bench's bandwidth row
    * - V2
      - With the pump off the varactors' 3.2 GHz charge lands on vtune against C2 alone: 28 mV at tt. The
        pump's output swings with it, and the filter's comment claimed under 1 mV.
      - medium
-     - The varactors sit on their own node behind 3 kohm with 1 pF to vss (19 MHz): 0.71 mV on vtune.
-     - scratch run noted in ``doc/blocks.md``; the spur bench (not built)
+     - Attempt 1: the varactors on their own node behind 3 kohm with 1 pF to vss (19 MHz), 0.71 mV on
+       vtune; taken out with V1. The filter's comment now states the tone.
+     - scratch run noted in ``doc/blocks.md``; the spur bench reads the 50 MHz component only
    * - V3
      - The varactors put 2.4 to 3.3 pF on vtune. With C2 counted whole the third pole sits at 2.1 MHz,
        near the bandwidth, and the closed loop peaks 3.2 dB at zeta about 1.
      - medium
      - None in the filter: a larger Icp with a smaller R would move the pole up; noted in ``octant_lf``.
-     - the loop bench's lock row; the model's settling row (not built)
+     - the loop bench's lock rows; the model bench's peaking and phase margin
    * - V4
      - At ss the logic's band search ties on codes 3 and 4 (1.1 % above and 0.4 % below 1.6 GHz at vmid)
        and keeps 3, so the lock point sits 0.25 V below vmid with 25.5 % of the range spare against 20 %.

@@ -41,15 +41,16 @@ project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 8.53 ps | 18.52 ps | 13.99 ps | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 31.9 ppm | 8.3 ppm | 10.3 ppm | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 8.53 ps, 31.9 ppm | | | met |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 1.72 ps | 6.10 ps | 9.22 ps | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 35.6 ppm | 3.2 ppm | 36.1 ppm | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 1.72 ps, 35.6 ppm | | | met |
 | power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.9 mW | | | met |
-| model_bandwidth, model_settling: model against transistors | <= 20 % | not built | not built | not built | pending |
-| bandwidth (`model.bw_mhz`) | 1.4 to 2.6 MHz | not built | not built | not built | pending |
-| jitter, 10 kHz to 100 MHz (`model.jitter_ps`) | <= 2 ps | not built | not built | not built | pending |
-| lock_time, relock_time (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | not built | not built | not built | pending |
-| band_centre: varactor range spare (`vco.spare_pct`) | >= 20 % | not built | not built | not built | pending |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 9.2 % | 8.7 % | 0.2 % | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 28.1 % | 3.7 % | 13.9 % | not met at tt, pending |
+| bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.52 MHz | 2.30 MHz | 2.33 MHz | met |
+| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 1.53 ps | 1.95 ps | 1.17 ps | met |
+| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.29 us | 27.3, 4.27 us | met |
+| band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.5 % | 30.6 % | 28.7 % | met |
 | bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.27 % | 1.28 % | 1.16 % | met |
 | trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.51 % | 0.55 % | 0.50 % | met |
 | spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.95 deg | 1.61 deg | 2.65 deg | met |
@@ -57,10 +58,10 @@ project's own (`signoff/octant.toml`).
 | duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.44 % | 1.31 % | 3.32 % | not met at ff, pending |
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.38 % | 46.96 % | 43.51 % | met |
 | release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.02 % | 0.09 % | 0.15 % | met |
-| spur (`spur.ref_spur_dbc`) | <= -40 dBc | not built | not built | not built | pending |
-| logic, logic_tests (cocotb) | 0 failures, >= 12 tests | 0 failures, 14 tests (signoff sim at ea9ec2c, not yet a CI run) | | | met |
+| spur (`spur.ref_spur_dbc`), bench outside CI | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met outside CI, pending |
+| logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 14 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements and rules (pytest) | every measurement | 175 passed | | | met |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 287 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
 | spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
@@ -111,21 +112,26 @@ The tools it needs are ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Py
 The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list.
 
-`make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing, `make plots` redraws the bank
-and injection-ramp plots from such runs, and `make crossings` runs the ring-side blocks at the crossings of
-the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). `make logic`
-runs the logic's cocotb bench (`doc/logic.md`), and `make logic-synth` puts the RTL through generic synthesis. CI runs
-`.ci/run`, which checks the tools, builds the Python environment and runs `make test`.
+`make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing. `make model CORNER=ss` fits
+the loop model to the blocks at one corner and draws its phase noise by source
+(`doc/plots/phase_noise_CORNER.png`), `make vco CORNER=ss` draws the tuning curves of all 16 bands
+(`doc/plots/tuning_CORNER.png`), `make spur CORNER=ss` runs the reference-spur bench, which is kept out of
+CI for CI's time (`sweeps/spur.toml`), and `make logic` runs the logic's cocotb bench (`doc/logic.md`);
+`make logic-synth` puts the RTL through generic synthesis. `make plots` redraws the bank, injection-ramp
+and spur plots from such runs, and `make crossings` runs each block's shortest bench at the crossings of
+the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). CI runs
+`.ci/run`, which checks the tools, builds the Python environment and runs `make test`. The Python
+packages are those the specification names: numpy, scipy, control, cocotb, matplotlib and pytest.
 
 ## Folders
 
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a file for each leaf block, the coil's pi model, and the levels above in `octant_top.spice` |
-| `benches/` | the decks: whole loop `loop.sp`, LC oscillator `band.sp`, ring `ring.sp` and replica `replica.sp`; behavioural models of every block in `behavioural/` |
+| `benches/` | the decks: whole loop `loop.sp`; LC oscillator `band.sp` and `vco.sp`; ring `ring.sp` and replica `replica.sp`; pump, PFD, filter, lock and varactor decks (`pump.sp`, `pfd.sp`, `filter.sp`, `offset.sp`, `varactor.sp`); noise decks `oscillator.sp` and `block_noise.sp`; behavioural models of every block in `behavioural/` |
 | `rtl/` | the logic, SystemVerilog, one part a file, top `octant_logic` |
-| `octant/` | one module a bench (`loop`, `bank`, `ring`, `release`, `crossing`, `logic`), the logic's plant (`plant.py`), the logic's decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
+| `octant/` | one module a bench (`loop` with the model bench, `vco`, `spur`, `bank`, `ring`, `release`, `crossing`, `pll_crossing`, `logic`), the loop model (`model.py`), the noise sources (`noise.py`), the block measurements (`pump.py`), the logic's plant (`plant.py`) and decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
 | `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `sweeps/` | the configuration of the crossing runs, outside CI |
-| `doc/` | design review, review table, benches, blocks and ports, design failures, crossings, plots |
+| `sweeps/` | the configurations run outside CI: the crossings and the spur bench |
+| `doc/` | design review, review table, benches, blocks and ports, the logic, the loop model and noise estimate, design failures, crossings, plots |

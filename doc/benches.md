@@ -1,24 +1,22 @@
 # Benches and rows
 
-Every bench runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
+Every bench but `spur` runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
 needs at the corner that signoff gives; the logic bench alone has no corner. Benches share no results and write no cache. The decks are plain
 ngspice decks in `benches/`, and each script writes a setup file beside its deck with the models, the
 cells, the codes and the timing of that run.
 
 | bench | rows | what it runs |
 |---|---|---|
-| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power; model_bandwidth and model_settling once the model exists | band and ring searches by short transistor runs, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step |
+| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs, the pump, PFD, filter and varactor figures of `octant/pump.py`, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
+| `model` | bandwidth, jitter, lock_time, relock_time | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
 | `bank` | bank_step, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`) |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
-| `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with the loop bench's typical parameters, each test in a simulator of its own (`doc/logic.md`) |
-| `model`, `vco`, `spur`, `flow` | the rest | not built yet, listed in `signoff/pending` |
-| `vco` | band_centre | the logic's band search with vtune at `vmid`, then the tuning curves of all 16 bands from 0.3 V to vdd - 0.3 V (5 points, 9 on the searched band) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point, the band and its range, and writes `vco_curves.csv` |
-| `model`, `spur`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
-| `spur` | spur | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; also the pump, PFD, filter and varactor figures of `octant/pump.py` |
-| `model`, `vco`, `logic`, `flow` | the rest | not built yet, listed in `signoff/pending` |
+| `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
+| `vco` | band_centre | the logic's band search with vtune at `vmid`, then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points) and their plot; CI runs the searched band alone for its time |
+| `spur` | spur, outside CI | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur`, configuration `sweeps/spur.toml`; left out of CI for its time, so the row stands in `signoff/pending` with its figures |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,

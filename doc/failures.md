@@ -46,6 +46,13 @@ come from the block's own scratch benches at the corner named; loop entries from
   3 ps step): the varactors' source, drain and well sat on vtune with only C2 against them. They now sit on
   their own node behind 3 kohm, with 1 pF to vss (19 MHz with the varactors' 1.8 pF); see `doc/blocks.md`
   for the tone after.
+- The three groups and their filter (R 28 kohm, C1 15 pF, C2 0.5 pF) failed the loop bench's ring_lock row at
+  every corner: 187, 170 and 170 ppm against 100 ppm (commit e79f3f3). The outer groups' offsets come from
+  resistor strings that the rectified gate charge moves by 0.1 V over about 55 ns, which the loop sees as a
+  frequency step after the phase step (review V5). The oscillator and filter went back to the single varactor
+  group and R 25 kohm, C1 15 pF, C2 1.5 pF, which read 35.6, 3.2 and 36.1 ppm (commit 4eb7cbd). Both repairs
+  (the flatter Kvco and the vtune feed) wait for an offset drive of low impedance and a filter sized for the
+  feed's capacitance.
 
 ## CML divider and TSPC divider (`octant_div2cml`, `octant_tspc2`)
 

@@ -129,7 +129,9 @@ generates the five clocks from the oscillator's frequency at `vmid` for each ban
 high, a second-order acquisition to 1.6 GHz once the loop closes (or to the rail it cannot leave), the
 held frequency while `cp_en` is low, and the rings' free runs by code and temperature (-0.094 %/C). The
 main ring runs at exactly the oscillator / 2 while injected within 3 % of its free run. Its parameters
-(`tests/cases/logic_typical.json`) are typed from the loop bench's tt run. Every search is checked
+(`tests/cases/logic_typical.json`) are typed from the model bench's tt run at commit 4eb7cbd; the
+nearer-neighbour cases are scaled from a fixed plant (`tests/cases/plant_known.json`, an earlier loop
+bench run at tt), so each lands on its intended side of a count. Every search is checked
 against every outcome that the rules can give when a window's count reads one high, as the RTL's
 counters can.
 
@@ -137,8 +139,9 @@ counters can.
 `failures` and `tests`. `octant.logic.lock_times(parameters, folder)` runs the lock and relock cases
 with the model bench's parameters and returns `{"lock_us", "relock_us"}`.
 
-Run: logic bench at commit b55f7de (`python3 -m octant.logic`), repeated through `signoff sim` at ea9ec2c
-and directly at b8ba5ee with the same figures; typical parameters from the loop bench's tt run; Icarus Verilog 13, cocotb 2.1.
+Run: `signoff sim signoff/octant.toml logic` on commit c76ecb3, typical parameters from the model bench's tt
+run; Icarus Verilog 13, cocotb 2.1. The model bench's own lock cases, on each corner's trials, read the
+same lock time and 4.27 to 4.29 us of relock (`doc/model.md`).
 
 | figure | measured | limit |
 |---|---|---|

@@ -171,6 +171,39 @@ commit and the corners' models, at that development run's operating points (ss: 
 The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from the tt run's
 `phase_noise.csv`.
 
+### The model bench and the loop bench
+
+The `model` bench (`python3 -m octant.loop --model`, `make model CORNER=...`) runs the band search and
+tuning fit, the ring search with the replica beside it, the pump, PFD, filter and varactor measurements of
+`octant/pump.py`, fits the model to them, runs the noise functions at that operating point, and closes the
+logic around the plant with that corner's trials and loop (`octant.logic.lock_times`). The `loop` bench
+runs the same block measurements, then the whole deck, and compares the model's response to the 200 ps
+step with the deck's (`model.compare`). Runs: `signoff sim signoff/octant.toml model` and `loop` at each
+corner on commit 4eb7cbd, schematics without mismatch. Every jitter figure is an estimate from simulated
+device noise, with the reference taken as noiseless.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Icp, UP/DN within | 201.5 uA, 2.85 % | 159.7 uA, 3.71 % | 253.2 uA, 1.71 % |
+| R, C1, C2 and the varactors on vtune | 25.0 k, 15.18 p, 1.50 p + 1.36 p | 29.9 k, 17.06 p, 1.69 p + 1.44 p | 21.0 k, 13.41 p, 1.33 p + 1.46 p |
+| Kvco (band trials' fit) | 78.3 MHz/V | 80.7 MHz/V | 63.4 MHz/V |
+| bandwidth (`bw_mhz`, row 1.4 to 2.6 MHz) | 2.521 MHz | 2.299 MHz | 2.332 MHz |
+| peaking, phase margin | 2.78 dB, 44.9 deg | 2.93 dB, 43.0 deg | 3.19 dB |
+| jitter (`jitter_ps`, row 2 ps) | 1.533 ps | 1.949 ps | 1.165 ps |
+| of it the pump | 1.438 ps | 1.875 ps | 1.058 ps |
+| lock from power-up, relock (logic on the plant) | 27.34 us, 4.27 us | 27.34 us, 4.29 us | 27.34 us, 4.27 us |
+| bandwidth fitted to the whole deck, model error (`bw_err_pct`) | 2.776 MHz, 9.2 % | 2.116 MHz, 8.7 % | 2.336 MHz, 0.2 % |
+| settling, model and deck, error (`settle_err_pct`, row 20 %) | 519.8 and 405.6 ns, 28.1 % | 550.4 and 531.0 ns, 3.7 % | 581.3 and 510.2 ns, 13.9 % |
+| model bench minutes, eight runs sharing eight cores | 13.8 | 13.4 | 16.4 |
+
+At tt the deck settles faster than the model: the gain fitted to its response is 1.141 of the model's. A
+local secant of the tuning curve at the lock point reads 80.5 to 83.0 MHz/V (scratch band trials at tt),
+3 to 6 % above the fit's 78.3 MHz/V, so Kvco explains only part of it. The pump's UP source delivers more
+than its measured current in one-sided pulses (review P1), which is the next place to look.
+
+With the pump's reference resistor at half width (`tests/faults/half_width_pump_reference.patch`) the
+model bench at tt reads Icp 99.4 uA and a bandwidth of 1.437 MHz.
+
 ### Interfaces
 
 | function | returns |

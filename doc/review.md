@@ -8,8 +8,8 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 |---|---|---|---|
 | R1 searches stop a whole step short | each search ends on the nearer of the two codes beside the crossing | `octant/rules.py` and its tests; the loop bench's band and ring searches; the ring bench's trim row (30 samples a corner); the logic bench's `test_band_search_takes_nearer_neighbour`, `test_ring_search_takes_neighbour_above` and `test_ring_search_keeps_code_over_neighbour_below`; planted fault `tests/faults/ring_search_no_neighbour.patch` fails row logic | met (trim row, logic row) |
 | R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | logic bench `test_loss_and_return` (recovery order, relock time) | met: relock 4.27 us |
-| R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the loop bench prints `band_code`, `vtune_v` and `kvco_mhz_per_v` at every corner; the vco bench's spare at the searched code when it is built | built; band_centre row open |
-| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF checked against the measured Kvco (76 to 97 MHz/V at tt gives zeta 1.0 to 1.2); PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock and lock_tt rows of the loop bench; the model rows when the model is built | partly met: lock_tt met; in the block benches Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the static offset is +2.8 ps at ff (2 ps planned) and the UP/DN overlap 119 ps at ff (150 to 200 ps planned) |
+| R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the vco bench's spare at the code the logic's search picks (row band_centre) | met: 40.5, 30.6 and 28.7 % at tt, ss, ff against 20 % (vco bench at 4eb7cbd) |
+| R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF, with the oscillator's 1.4 pF on vtune counted in the model; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock rows of the loop bench; the model bench's bandwidth row; the loop bench's model_bandwidth and model_settling rows | partly met: lock 1.7, 6.1, 9.2 ps and bandwidth 2.52, 2.30, 2.33 MHz at tt, ss, ff (4eb7cbd); Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the UP/DN overlap is 118 ps at ff (150 to 200 ps planned); model_settling missed at tt (28.1 %) |
 | R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
 | R6 false loss of reference while locked | toggle flops counted across domains | logic bench `test_phase_locked_reference_no_false_loss` (8 phases, duty 45, 50 and 55 %) and `test_missing_reference_edges` | met |
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
@@ -28,14 +28,14 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | L1 `locked` stays high through an outage | `locked` cleared from the `clk_ring` side | logic bench `test_loss_and_return` | met |
 | L2 enables return ahead of the divider's realignment | each enable held off until its request is withdrawn | logic bench `test_loss_and_return` | met |
 | L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
-| M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the jitter row through the model bench; the `model_noise` run at tt | open: 1.61 ps at tt by estimate (ss 1.67, ff 1.62 in scratch runs) against 2 ps, pump 1.52 ps of it |
-| M2 the whole deck settles toward -15 to -30 ps | none yet | rows model_bandwidth and model_settling | open: listed in `signoff/pending` |
+| M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the model bench's jitter row at tt, ss, ff | met with little margin: 1.53, 1.95, 1.17 ps at tt, ss, ff by estimate (4eb7cbd) against 2 ps |
+| M2 the model and the whole deck differ on the step response | the model takes the block benches' own Icp, R, C, varactor capacitance, reset delay and offset at the corner | rows model_bandwidth and model_settling | bandwidth met (9.2, 8.7, 0.2 %); settling missed at tt (28.1 %, ss 3.7 %, ff 13.9 %), listed in `signoff/pending` |
 | P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); `spur` bench figures `icp_ua`, `match_pct` at tt, ss, ff | measured; the design change is open |
 | P2 static offset with a TSPC feedback edge: -7.3 ps tt, -10.8 ps ss, -4.5 ps ff against 2 ps | `xuo3n` in `octant_pfd` widened from 1.64 to 2.4 um (input inverter pairs tried first: -10.5 ps at tt, not kept) | `spur` bench figure `static_offset_ps` (`static_offset`, secant search limited to 5 runs) | met in the spur bench: +0.8 ps tt, +1.1 ps ss, +1.3 ps ff; the lock rows need the next CI run |
 | P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | `spur` bench `match_pct`; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
 | P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; `spur` bench `reset_up_ps`, `reset_dn_ps` | open, in `signoff/pending` |
-| P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | `spur` bench `c_vtune_pf`; the model bench when it is built | measured |
-| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row, once its `[[fault]]` entry is added | patch built and checked with `git apply --check`; entry waits for the model bench |
+| P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | the model bench and the loop bench (`block_parameters` in `octant/loop.py`) | measured at every corner |
+| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row: 1.437 MHz at tt with the patch (inside 1.4 to 2.6 MHz there) | patch built; no `[[fault]]` entry, because rerunning the model bench at three corners takes CI past its time (listed in `signoff/pending`) |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |
@@ -43,8 +43,11 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | repair: bank range | span re-centred (`octant_ring`); 17 fF a ring node left as the drawn ring's wiring reserve at the top of ss | rows bank_top and bank_bottom | met: 7.18 % at the top of ss, 6.26 % at the bottom of ff |
 | repair: loop bench figures | worst error, a prerun that does not converge fails, Kvco against vtune averaged by time, replica power counted | the loop bench | done |
 | repair: loop deck time | replica out of the whole deck, its power from its own run | the loop bench prints both parts of the power | done |
-| V1 Kvco follows the lock point along a peaked C-V step | three varactor groups at the bias and 0.4 V either side; filter rescaled | the vco bench's `kvco_mhz_per_v` at tt, ss, ff; the loop bench's lock row; the model's bandwidth row when built | Kvco 65.1, 64.2, 57.5 MHz/V (vco bench, e79f3f3); bandwidth row open until the model is built |
-| V2 3.2 GHz tone on vtune | varactors behind 3 kohm and 1 pF (19 MHz) inside `octant_vco` | scratch run in `doc/blocks.md` (28.3 mV before, 0.71 mV after, tt); the spur bench when built | fixed; no bench row yet |
-| V3 third pole near the bandwidth | none in the filter; a larger Icp with a smaller R would move it | the loop bench's lock row; the model's settling row when built | open |
-| V4 a count tie at ss keeps the band 1.1 % off | none yet | the vco bench, row band_centre | met at 25.5 % (limit 20 %) |
-| V5 outer varactor offsets settle slowly, the loop overshoots | low-impedance drive for `var_lo`, `var_hi` (not yet made) | the loop bench's ring_lock and ring_lock_tt rows | open: ring_lock 187, 170, 170 ppm at tt, ss, ff (e79f3f3) against 100 ppm |
+| V1 Kvco follows the lock point along a peaked C-V step | attempt 1: three varactor groups at the bias and 0.4 V either side, filter rescaled; taken out (V5) | the vco bench's `kvco_mhz_per_v`; the loop bench's ring_lock rows | open: the landed oscillator's Kvco is 78, 81, 63 MHz/V at the lock point (loop bench, 4eb7cbd) |
+| V2 3.2 GHz tone on vtune | attempt 1: varactors behind 3 kohm and 1 pF (19 MHz) inside `octant_vco`, 0.71 mV against 28.3 mV (scratch run, tt); taken out with V1 | the spur bench reads the 50 MHz component, not the tone | open |
+| V3 third pole near the bandwidth | none yet: a larger Icp with a smaller R would move it | the model's peaking (2.8 to 3.2 dB) and phase margin (43 to 45 deg) in the model bench | open |
+| V4 a count tie at ss keeps the band 1.1 % off | none yet | the vco bench, row band_centre | seen on the attempt-1 oscillator (25.5 %); the landed one reads 30.6 % at ss |
+| V5 outer varactor offsets settle slowly, the loop overshoots | attempt 1 taken out; a low-impedance drive for the offsets is the next attempt | the loop bench's ring_lock rows | attempt 1 missed ring_lock at 187, 170, 170 ppm (e79f3f3); the landed oscillator reads 35.6, 3.2, 36.1 ppm (4eb7cbd) |
+| repair: loop gain over corners | Kvco spread and the filter: attempt 1 (V1, V5) taken out | the model bench's bandwidth row | open: 2.30 to 2.52 MHz inside 1.4 to 2.6 MHz, 3 % from the top at tt |
+| repair: vtune ripple at 3.2 GHz | attempt 1 (V2) taken out; the filter's comment now says what is true | `octant_lf` comments | open |
+| repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench (make spur) | met outside CI: -89.8, -87.4, -77.2 dBc; the bench is out of CI for its time |
