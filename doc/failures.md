@@ -192,9 +192,10 @@ come from the block's own scratch benches at the corner named; loop entries from
   +/-5 %, because vdd/(6R) makes Icp R follow vdd.
 
 - The filter's comment claimed a third pole above ten times the bandwidth and vtune ripple under 1 mV. With
-  R 25 kohm and C2 1.5 pF plus the varactors' 1.6 pF on vtune, the third pole was at 4.7 MHz, under twice the
-  bandwidth, and the ripple was 28 mV at 3.2 GHz. The comment now gives the pole and the peaking that the
-  sizing calculation finds, and the ripple is filtered inside the oscillator.
+  R 25 kohm, C1 15.2 pF and C2 1.5 pF plus the varactors' 1.36 pF on vtune (tt), the third pole is at
+  2.6 MHz, at the bandwidth, and with the pump off the ripple is 28 mV at 3.2 GHz. The comment now says so.
+  The ripple filter built inside the oscillator was taken out with the three-group varactors (LC oscillator,
+  above), so the tone stays until both come back.
 - The pump's currents could not be read with the gates held static. With UP alone on, UP gave 1.42 mA at
   0.3 V against DN's 0.19 mA (651 % apart at tt). Both dump paths end on the replica node, and the op-amp
   holds that node at the output by balancing the currents into it. With DN dumping and UP not, only a UP
@@ -226,7 +227,8 @@ come from the block's own scratch benches at the corner named; loop entries from
   (`octant_core` in place of `octant_top`), and its supply power, measured in the ring search's session at
   the searched code, is added to the loop's power.
 - Open: without the replica the whole deck took 27.1, 25.7 and 31.6 minutes at tt, ss and ff in CI, with
-  eight runs sharing eight cores, so ff is 1.6 minutes over the 30 minutes a corner.
+  eight runs sharing eight cores, so ff is 1.6 minutes over the 30 minutes a corner; 27.4, 26.9 and
+  29.8 minutes in the loop runs of commit 4eb7cbd.
 
 - The first whole transistor deck had about 720 devices and did not finish within the bench's 50 minutes.
   The PFD, pump and TSPC stage were rebuilt with fewer devices (about 580 in all), the trial decks of the
