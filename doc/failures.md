@@ -287,6 +287,8 @@ come from the block's own scratch benches at the corner named; loop entries from
   strings of five times the current), then rerun the vco and loop benches. A scratch run with strings of
   five times the current (100 uA each, same ratios) settles the offsets with about 20 ns and moves the
   frequency 0.06 % from 45 to 290 ns, against 0.17 % for the committed strings over the same window.
+  The whole loop on it at tt (scratch run of the loop bench, outside the repository) overshoots 70 ps and
+  reads lock 13.2 ps and ring_lock 92.4 ppm: met, but with little margin; ss and ff not run.
 
 ## Tuning bench (`octant/vco.py`, `benches/vco.sp`)
 
