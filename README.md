@@ -70,22 +70,26 @@ project's own (`signoff/octant.toml`).
 | carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.49 % | 48.33 % | 46.60 % | met |
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
 
-Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean clone of
-commit 6fcc354, whose circuits and benches are those of this commit (107 minutes on eight cores). That run
-ended SIGNOFF FAIL only because the duty row, missed at ff, was not yet on the pending list. The planted fault
-`tests/faults/minimum_bank_drivers.patch` (one minimum inverter a bank bit) was caught there: carry_skew read 1347 to 1527 ps against 50.
-The same run printed these figures for the review (no mismatch):
+Every figure in the table but the spur row comes from `signoff run signoff/octant.toml` as `.ci/run` ran it
+on a clean clone of commit e99bf0c, whose circuits and benches are those of this commit (111 minutes on
+eight cores, SIGNOFF OPEN). The spur row comes from `make spur` on the same circuits (`sweeps/spur.toml`):
+the bench is kept out of CI, which would pass its 120 minutes with it, so the row stands in
+`signoff/pending`. Jitter figures are estimates from simulated device noise (`doc/model.md`). In that run
+the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum inverter a bank bit)
+by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search without its neighbour
+step) by the logic row. The loop and model benches printed these figures for the review (no mismatch):
 
-| corner | band code | ring code | vtune | Kvco at start | loop spacing error | loop duty error | whole deck on one thread | replica ring power |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 28 | 0.862 V | 78 MHz/V | 0.29 deg | 0.70 % | 27.1 min | 8.7 mW |
-| ss | 3 | 54 | 0.707 V | 81 MHz/V | 0.20 deg | 0.84 % | 25.7 min | 8.2 mW |
-| ff | 11 | 6 | 0.806 V | 63 MHz/V | 0.29 deg | 2.33 % | 31.6 min | 9.8 mW |
+| corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 28 | 0.862 V | 78.3 MHz/V | 0.24 deg | 0.70 % | 25.1 min | 40.0 min | 12.1 min | 8.7 mW |
+| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 24.1 min | 38.3 min | 11.7 min | 8.2 mW |
+| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.32 % | 29.3 min | 47.6 min | 15.5 min | 9.8 mW |
 
-The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread
-(with the ring before this change);
+The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
 the replica's power, taken from the ring search's own session at the searched code, is added to
-`power_mw`. Deck minutes were taken with eight runs sharing eight cores.
+`power_mw`. Minutes were taken with eight runs sharing eight cores. The other benches of that run took
+1.5 minutes a corner (vco), 16 to 20 (bank), 1 to 3 a sample (ring), 25 to 32 (release), 10 to 20 a
+sample (tracked), 4 to 6 (carry) and 2 (logic); the fault runs after them 6 minutes.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
