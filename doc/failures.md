@@ -257,7 +257,16 @@ come from the block's own scratch benches at the corner named; loop entries from
   and the SAR takes a different path. The bench now accepts any outcome that the rules give when a window
   reads one count high (`search_outcomes`), and the nearer-neighbour cases use plants where every such
   outcome ends on the same code.
+- When the typical plant was refreshed from the model bench's tt run, the two ring nearer-neighbour tests
+  failed: their scale factors had been chosen on the old plant's ring values, and on the new ones the case
+  no longer sat on the intended side of a count. The nearer-neighbour cases are now scaled from a fixed
+  plant (`tests/cases/plant_known.json`), and the typical plant serves the other tests.
+
 ## Loop model and noise estimate (`octant/model.py`, `octant/noise.py`)
+
+- The model bench stopped at tt on the three-group oscillator: the noise functions hold the tank by the
+  names of nodes inside `octant_vco` (`xvco.var_p`, `xvco.var_n`), which that oscillator renamed. The
+  landed oscillator has them again; the list in `octant/noise.py` must follow any change of those nodes.
 
 - The first oscillator estimate took the tank's low-frequency noise through the magnitude of the impulse
   sensitivity and gave -96.9 dBc/Hz at 1 MHz from 1.6 GHz. Almost all of that noise is the tail mirror's and
