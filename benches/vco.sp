@@ -14,10 +14,9 @@ vband1 band1 0 0
 vband0 band0 0 0
 
 * VTUNE
-* vset plus the gain times vmid: gain 1 and vset 0 for the band search's clamp, gain 0 for a curve.
-* A B source here stalls the transient under signoff's ngbehavior=hsa.
-vset vset 0 0.9
-evtune vtune vset vmid 0 0
+* Held at each point of a curve. The band search runs on benches/band.sp, through the filter's own
+* clamp, as in the loop and model benches.
+vset vtune 0 0.9
 
 * BIAS
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6

@@ -153,3 +153,20 @@ class Session:
     def __exit__(self, *exc):
         self.close()
         return False
+
+
+class SessionRun:
+    """A bench's run that holds one Session as self.session and closes it on leaving a with block."""
+
+    session = None
+
+    def close(self):
+        if self.session is not None:
+            self.session.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False

@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from octant import measure, rules
-from octant.spice import ROOT, Session, SimulationError
+from octant.spice import ROOT, Session, SessionRun, SimulationError
 
 RING_DECK = ROOT / "benches" / "ring.sp"
 REPLICA_DECK = ROOT / "benches" / "replica.sp"
@@ -55,7 +55,7 @@ def ring_setup(corner, code=0, replica=None, enable=False, f_drive=2 * F_RING, k
     return text
 
 
-class RingRun:
+class RingRun(SessionRun):
     """One ngspice session on benches/ring.sp: a whole mismatch sample, or a nominal run, in one draw."""
 
     def __init__(self, corner, folder, name="ring", **setup):
@@ -67,16 +67,6 @@ class RingRun:
         self.session = Session(folder, name, RING_DECK, ("ring_setup.spice", ring_setup(corner, **setup)))
         self.temperature = corner.temp
         self.runs = 0
-
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
-        return False
 
     # SETTINGS
 

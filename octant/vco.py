@@ -5,7 +5,7 @@ import os
 import numpy as np
 
 from octant import measure, rules, trials
-from octant.spice import ROOT, Corner, Session, SimulationError, run
+from octant.spice import ROOT, Corner, Session, SessionRun, SimulationError, run
 
 F_VCO = 1.6e9
 MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
@@ -32,7 +32,15 @@ def control(tstop, vectors, output):
 
 def time_mean(time_axis, values, start, stop):
     """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
+    time_axis = np.asarray(time_axis, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time_axis.shape != values.shape or time_axis.ndim != 1:
+        raise ValueError("time and values differ in shape: %s %s" % (time_axis.shape, values.shape))
     inside = (time_axis >= start) & (time_axis <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise ValueError("fewer than 2 points in %g .. %g s" % (start, stop))
+    if not (np.all(np.isfinite(values[inside])) and np.all(np.diff(time_axis[inside]) > 0)):
+        raise ValueError("values not finite or time not increasing in %g .. %g s" % (start, stop))
     return float(np.trapezoid(values[inside], time_axis[inside]) /
                  (time_axis[inside][-1] - time_axis[inside][0]))
 
@@ -170,7 +178,7 @@ def vco_setup(corner):
     return text
 
 
-class TuningRun:
+class TuningRun(SessionRun):
     """One ngspice session on benches/vco.sp: codes and vtune altered between short transients."""
 
     def __init__(self, corner, folder):
@@ -179,23 +187,11 @@ class TuningRun:
         self.session = Session(folder, "vco", VCO_DECK, ("vco_setup.spice", vco_setup(corner)))
         self.runs = 0
 
-    def close(self):
-        self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
-        return False
-
-    def frequency(self, band, vtune=None):
-        """The tank's frequency at a band, vtune at a value or, given None, forced to vmid; returns
-        it and the mean vtune."""
+    def frequency(self, band, vtune):
+        """The tank's frequency at a band with vtune held at a value; returns it and the mean vtune."""
         lines = ["alter @vband%d[dc] = %g" % (bit, level)
                  for bit, level in enumerate(trials.code_bits(band, trials.BAND_BITS, self.corner.vdd))]
-        lines.append("alter @evtune[gain] = %d" % (1 if vtune is None else 0))
-        lines.append("alter @vset[dc] = %g" % (0.0 if vtune is None else vtune))
+        lines.append("alter @vset[dc] = %g" % vtune)
         self.runs += 1
         output = "vco_%03d.txt" % self.runs
         vectors = ["v(tp)", "v(tn)", "v(vtune)"]
@@ -220,16 +216,10 @@ def main(argv=None):
     corner = Corner()
     bands = list(range(BANDS)) if args.bands == "all" else [int(band) for band in args.bands.split(",") if band]
     curves = {}
+    # the band the logic's search picks, on the same trials as the loop and model benches (vtune held
+    # at vmid by the filter's own clamp), so that all three benches judge one band
+    band, vmid, _ = search_band(corner, ())
     with TuningRun(corner, corner.folder / "vco") as tuning:
-        seen = {}
-
-        def trial(code):
-            seen[code] = tuning.frequency(code)
-            print("band trial: code %d gives %.4f GHz at vmid %.4f V" % (code, seen[code][0] / 1e9, seen[code][1]))
-            return seen[code][0]
-
-        band, _ = rules.band_search(trial)
-        vmid = seen[band][1]
         for code in bands + ([band] if band not in bands else []):
             count = SEARCHED_POINTS if code == band else CURVE_POINTS
             curves[code] = [tuning.frequency(code, vtune) for vtune in sweep_points(corner.vdd, count)]

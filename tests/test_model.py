@@ -40,6 +40,48 @@ def test_phase_margin_closed_form_at_zeta_one():
     assert model.phase_margin_deg(loop) == pytest.approx(76.35, abs=0.01)
 
 
+def test_blocks_at_one_frequency_by_hand():
+    loop = LoopParameters(icp_a=200e-6, kvco_hz_per_v=80e6, r_ohm=25e3, c1_f=15e-12, c2_f=3e-12)
+    f = 1e6
+    s = 2j * math.pi * f
+    assert model.pump_gain(loop) == pytest.approx(200e-6 / (2 * math.pi))
+    assert model.divider_gain(loop) == pytest.approx(1 / 32)
+    assert model.oscillator_gain(loop, s) == pytest.approx(2 * math.pi * 80e6 / s)
+    # C2 beside R + 1/(s C1), by admittances
+    z = 1 / (s * 3e-12 + 1 / (25e3 + 1 / (s * 15e-12)))
+    assert model.filter_impedance(loop, s) == pytest.approx(z)
+    assert abs(z) == pytest.approx(2.1067e4, rel=1e-4)   # |(25k - j10.61k) || -j53.05k| by hand
+    loop_gain = 200e-6 / (2 * math.pi) * z * 2 * math.pi * 80e6 / s / 32
+    assert model.open_loop(loop, f)[()] == pytest.approx(loop_gain)
+    # what the loop passes of the reference (over N) and leaves of the oscillator add up to one
+    assert model.error_transfer(loop, f)[()] == pytest.approx(1 / (1 + loop_gain))
+    assert (model.closed_loop(loop, f) / 32 + model.error_transfer(loop, f))[()] == pytest.approx(1.0)
+
+
+@pytest.mark.parametrize("f", [0.0, -1e6, float("nan"), float("inf"), []])
+def test_transfers_refuse_garbled_frequencies(f):
+    loop = critically_damped()
+    for call in (model.open_loop, model.closed_loop, model.error_transfer):
+        with pytest.raises(ModelError):
+            call(loop, f)
+    with pytest.raises(ModelError):
+        model.edge_time_transfer(loop, "pump", f)
+
+
+def test_edge_time_transfer_points_by_hand_and_unknown_point():
+    loop = critically_damped(c2=1.5e-12)
+    f = np.array([1e4, 1e6, 1e8])
+    s = 2j * np.pi * f
+    np.testing.assert_allclose(model.edge_time_transfer(loop, "output", f), 1.0)
+    np.testing.assert_allclose(model.edge_time_transfer(loop, "oscillator", f), model.error_transfer(loop, f))
+    np.testing.assert_allclose(model.edge_time_transfer(loop, "reference", f), model.closed_loop(loop, f) / 32)
+    volts_to_seconds = loop.kvco_hz_per_v / (loop.f_vco * s)
+    np.testing.assert_allclose(model.edge_time_transfer(loop, "pump", f),
+                               model.filter_impedance(loop, s) * volts_to_seconds * model.error_transfer(loop, f))
+    with pytest.raises(ModelError):
+        model.edge_time_transfer(loop, "nokit", f)
+
+
 def test_ripple_capacitor_lowers_margin_and_raises_peaking():
     bare = critically_damped()
     rippled = replace(bare, c2_f=bare.c1_f / 10)

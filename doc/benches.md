@@ -15,7 +15,7 @@ cells, the codes and the timing of that run.
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
 | `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
-| `vco` | band_centre | the logic's band search with vtune at `vmid`, then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points) and their plot; CI runs the searched band alone for its time |
+| `vco` | band_centre | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points) and their plot; CI runs the searched band alone for its time |
 | `spur` | spur, outside CI | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur`, configuration `sweeps/spur.toml`; left out of CI for its time, so the row stands in `signoff/pending` with its figures |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
@@ -32,10 +32,11 @@ the tracked ring and the carry steps.
 - `benches/band.sp` is the LC oscillator with its filter, CML divider and feedback divider, the pump left
   out. `vt_force` holds vtune at `vmid` for the band search, or vtune starts at a set value for the tuning
   fit.
-- `benches/vco.sp` is the LC oscillator with its coil, CML divider and feedback divider, vtune driven by a
-  VCVS from `vmid` in series with a DC source: gain 1 and 0 V for the band search's clamp, gain 0 and the
-  set voltage for a curve. Codes and vtune are altered between 20 ns trials; the tank starts 0.04 V a side
-  off balance, which puts a coil current near the amplitude's in the operating point.
+- `benches/vco.sp` is the LC oscillator with its coil, CML divider and feedback divider, vtune held by a DC
+  source at each point of a curve. Codes and vtune are altered between 20 ns trials; the tank starts 0.04 V
+  a side off balance, which puts a coil current near the amplitude's in the operating point. The band the
+  curve is drawn for comes from the logic's search on `benches/band.sp`, the same trials as the loop and
+  model benches.
 - `benches/ring.sp` is the main ring with its eight phase buffers (20 fF each) and ring divider, and the
   CML divider driven at 1.6 GHz by the tank's swing (0.5 V a side about vdd/2) through 150 ohm a side,
   loaded by the feedback divider's input buffer. Codes and `inj_en` come from logic-like sources (100 ps

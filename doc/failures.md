@@ -315,3 +315,8 @@ come from the block's own scratch benches at the corner named; loop entries from
   settling. At ss that turns the logic's search from code 4 (the loop bench's pick) to a count tie that keeps
   code 3, so the vco bench reports the spare at code 3 (25.5 %), the worse of the two. Longer trials cost
   about 40 % more run time a corner.
+- Mended: the vco bench searched the band on `benches/vco.sp` (vtune forced to `vmid` by a VCVS) while the
+  loop, model and spur benches searched on `benches/band.sp` through the filter's `vt_force` clamp, so two
+  searches could pick different codes near a count tie (the three-group oscillator did at ss). The vco
+  bench now takes the band from the same search as the others (`search_band`), and `benches/vco.sp` only
+  holds vtune for the curves; its VCVS is gone.
