@@ -29,19 +29,26 @@ INJECTION_RANGE = 0.03         # the plant's lock range of the injected ring, as
 
 # RING
 
-def search_ring(corner, behavioural, seen=None):
-    """The logic's ring search, both rings at the same code; returns the code, its free run and the
-    replica's supply power there. Every trial's (main, replica) free run is left in seen by code."""
+def search_ring(corner, behavioural, seen=None, both=True):
+    """The logic's ring search; returns the code, its free run and the replica's supply power there.
+    With both, every trial runs both rings at the same code and leaves (main, replica) in seen by code
+    (the model bench's plant needs the replica's curve); without, the trials run the main ring alone and
+    the replica's power comes from a run of its own, which is shorter for a nominal run."""
     seen = {} if seen is None else seen
-    with trials.RingRun(corner, corner.folder / "ring", replica=0, behavioural=behavioural) as rings:
+    replica = 0 if both else None
+    with trials.RingRun(corner, corner.folder / "ring", replica=replica, behavioural=behavioural) as rings:
         def trial(code):
             seen[code] = rings.free_run(code)
-            print("ring trial: code %d gives %.2f MHz (replica %.2f MHz)"
-                  % (code, seen[code][0] / 1e6, seen[code][1] / 1e6))
+            print("ring trial: code %d gives %.2f MHz%s" % (code, seen[code][0] / 1e6, "" if not both else
+                                                           " (replica %.2f MHz)" % (seen[code][1] / 1e6)))
             return seen[code][0]
 
         code, _ = rules.ring_search(trial)
-        replica_power = rings.replica_power(code)
+        if both:
+            replica_power = rings.replica_power(code)
+    if not both:
+        with trials.RingRun(corner, corner.folder / "replica", replica=code, behavioural=behavioural) as rings:
+            replica_power = rings.replica_power(code)
     print("ring code %d: free run %.2f MHz, replica ring %.3f mW" % (code, seen[code][0] / 1e6, replica_power * 1e3))
     return code, seen[code][0], replica_power
 
@@ -211,7 +218,7 @@ def loop_bench(corner, behavioural, started):
     and the model's response to the same step beside it."""
     band, vmid, f_vmid = search_band(corner, behavioural)
     vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
-    rcode, _, replica_power = search_ring(corner, behavioural)
+    rcode, _, replica_power = search_ring(corner, behavioural, both=False)
     loop = block_parameters(corner, band, vtune0, kvco)
     vtune0, t_ref, tstop = place_reference(corner, behavioural, band, rcode, vtune0, kvco)
     data, deck_minutes = top_run(corner, behavioural, "loop", band, rcode, vtune0, t_ref,
