@@ -252,7 +252,10 @@ the crossings of ``sweeps/crossings.toml`` (P1 to P5).
      - Attempt 1: three varactor groups with gates at the bias and 0.4 V either side, Kvco at the lock
        point 57.5 to 65.1 MHz/V, with R 28 kohm, C1 15 pF, C2 0.5 pF. Taken out, because the loop then
        missed ring_lock at every corner (V5). With the landed oscillator the model gives 2.30 to
-       2.52 MHz over the corners, inside the row.
+       2.52 MHz over the corners, inside the row, but the whole deck's step response fits 2.78 MHz at tt.
+       Attempt 2: R at three quarters and C1 at four thirds (the zero kept), model 1.93 to 2.13 MHz and
+       transistors 1.79 to 2.34 MHz; taken out, because the slower loop had not settled by cycles 36 to 40
+       and ring_lock read 114 ppm at ff (``doc/failures.md``).
      - ``vco`` bench (``kvco_mhz_per_v``); the model bench's bandwidth row
    * - V2
      - With the pump off the varactors' 3.2 GHz charge lands on vtune against C2 alone: 28 mV at tt. The

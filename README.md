@@ -61,7 +61,7 @@ project's own (`signoff/octant.toml`).
 | spur (`spur.ref_spur_dbc`), bench outside CI | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met outside CI, pending |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 14 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 287 passed | | | met |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 299 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
 | spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
@@ -71,9 +71,10 @@ project's own (`signoff/octant.toml`).
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
 
 Every figure in the table but the spur row comes from `signoff run signoff/octant.toml` as `.ci/run` ran it
-on a clean clone of commit e99bf0c, whose circuits and benches are those of this commit (111 minutes on
-eight cores, SIGNOFF OPEN). The spur row comes from `make spur` on the same circuits (`sweeps/spur.toml`):
-the bench is kept out of CI, which would pass its 120 minutes with it, so the row stands in
+on a clean clone of commit 25b3509, whose circuits are those of this commit (105.5 minutes on eight cores:
+100 minutes of benches, 4.7 of planted faults; SIGNOFF OPEN). The figures equal those of the run at
+e99bf0c, which had the same circuits. The spur row comes from `make spur` on the same circuits (`sweeps/spur.toml`):
+the bench is kept out of CI, whose time is already near the 110 minutes the PLL issue sets, so the row stands in
 `signoff/pending`. Jitter figures are estimates from simulated device noise (`doc/model.md`). In that run
 the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum inverter a bank bit)
 by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search without its neighbour
@@ -81,15 +82,18 @@ step) by the logic row. The loop and model benches printed these figures for the
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 28 | 0.862 V | 78.3 MHz/V | 0.24 deg | 0.70 % | 25.1 min | 40.0 min | 12.1 min | 8.7 mW |
-| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 24.1 min | 38.3 min | 11.7 min | 8.2 mW |
-| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.32 % | 29.3 min | 47.6 min | 15.5 min | 9.8 mW |
+| tt | 7 | 28 | 0.862 V | 78.3 MHz/V | 0.24 deg | 0.70 % | 27.0 min | 39.3 min | 11.5 min | 8.7 mW |
+| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 25.7 min | 37.7 min | 10.8 min | 8.2 mW |
+| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.32 % | 31.0 min | 46.2 min | 14.5 min | 9.8 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
-the replica's power, taken from the ring search's own session at the searched code, is added to
-`power_mw`. Minutes were taken with eight runs sharing eight cores. The other benches of that run took
-1.5 minutes a corner (vco), 16 to 20 (bank), 1 to 3 a sample (ring), 25 to 32 (release), 10 to 20 a
-sample (tracked), 4 to 6 (carry) and 2 (logic); the fault runs after them 6 minutes.
+the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
+were taken with eight runs sharing eight cores. The other benches of that run took 1.7 to 1.8 minutes a
+corner (vco), 16 to 23 (bank), 2 to 3 a sample (ring, 93 runs), 28 to 36 (release), 10 to 20 a sample
+(tracked, 15 runs), 4 (carry) and 2 (logic); the fault runs after them 4.7 minutes. signoff starts the
+benches in the order of the rows and of each row's corners, so the project's rows put the tracked samples
+first, the slowest corner first, and the short runs last (`signoff/octant.toml`). At the last landing CI's
+own clock read 117 minutes where `.ci/run` had taken 111 here, so this run stands near the issue's 110.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
@@ -100,7 +104,8 @@ sample (tracked), 4 to 6 (carry) and 2 (logic); the fault runs after them 6 minu
 | stage 1 load drop through the injection ramp, largest deviation | 0.92 % | 0.47 % | 1.52 % |
 
 The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and
-stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from that run.
+stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from the run at
+e99bf0c, whose figures this run repeats.
 
 ## Use
 

@@ -220,6 +220,26 @@ come from the block's own scratch benches at the corner named; loop entries from
   equal 200 ohm sources it would now be about +6 ps, so the trim holds for the chip's own feedback
   divider and a reference edge like the bench's.
 
+- The loop gain, attempt 2 (filter rescaled, taken out). The whole deck's phase-step response at tt fits a
+  loop gain 1.141 times the model's, a bandwidth of 2.78 MHz against the model's 2.52 MHz and the row's
+  2.6 MHz (loop bench at e99bf0c). R at three quarters (18.75 kohm, res_high_po 1 x 56.85 um) and C1 at
+  four thirds (16 units, 20.2 pF) keep the zero near 420 kHz and move the third pole from 2.6 to 3.4 MHz.
+  The model bench read 2.13, 1.99 and 1.93 MHz with 2.1 to 3.1 dB of peaking and 49 to 51 deg of phase
+  margin, jitter 1.41, 1.74 and 1.12 ps, lock and relock times unchanged; the whole deck read 2.34, 1.79
+  and 1.90 MHz at tt, ss and ff. The slower loop has not settled by cycles 36 to 40 of the 200 ps step:
+  lock 5.27, 15.08 and 12.43 ps (1.72, 6.10 and 9.22 before) and ring_lock 14.4, 72.1 and 114.1 ppm,
+  missed at ff against 100 ppm; settle_err_pct 34.9, 6.5 and 9.3 % (the model's settling 661 against
+  490 ns at tt). Runs: signoff sim model and loop at tt, ss and ff on a working copy of commit d81f137
+  with the rescaled filter, not committed. The lock rows need the step settled within about 700 ns, the
+  bandwidth row a loop no faster than 2.6 MHz; a lower bandwidth with the same zero lengthens the tail.
+  The landed filter is back. The model's own step response agrees on the trade: with the block figures of
+  the loop bench at e99bf0c (tt's Icp scaled by the deck's fitted 1.14), the landed filter leaves 5.0,
+  3.6 and 3.9 ps at cycles 36 to 40, attempt 2's filter 10.7, 18.7 and 20.2 ps, and every rescaling of R,
+  C1 and Icp that brings tt under 2.5 MHz leaves 10 to 19 ps at ss (a scan of `octant.model.step_errors`
+  in a Python session, not a bench). The two rows leave a window of about 2.0 to 2.6 MHz on transistors
+  at every corner, so the spread of Icp Kvco over corners must shrink, not the filter alone. Next: the
+  pump current set by band (the fast corner's band has the lowest Kvco), then the filter re-centred.
+
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
 - With the replica ring in it, the whole deck ran 40.3 minutes at tt on one thread with `.options klu`,

@@ -48,6 +48,10 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | V3 third pole near the bandwidth | none yet: a larger Icp with a smaller R would move it | the model's peaking (2.8 to 3.2 dB) and phase margin (43 to 45 deg) in the model bench | open |
 | V4 a count tie at ss keeps the band 1.1 % off | none yet | the vco bench, row band_centre | seen on the attempt-1 oscillator (25.5 %); the landed one reads 30.6 % at ss |
 | V5 outer varactor offsets settle slowly, the loop overshoots | attempt 1 taken out; a low-impedance drive for the offsets is the next attempt | the loop bench's ring_lock rows | attempt 1 missed ring_lock at 187, 170, 170 ppm (e79f3f3); the landed oscillator reads 35.6, 3.2, 36.1 ppm (4eb7cbd) |
-| repair: loop gain over corners | Kvco spread and the filter: attempt 1 (V1, V5) taken out | the model bench's bandwidth row | open: 2.30 to 2.52 MHz inside 1.4 to 2.6 MHz, 3 % from the top at tt |
+| repair: loop gain over corners | Kvco spread and the filter: attempt 1 (V1, V5, three varactor groups) and attempt 2 (R at three quarters, C1 at four thirds) taken out | the model bench's bandwidth row; the loop bench's bw_err_pct beside it | open: the model gives 2.30 to 2.52 MHz, inside 1.4 to 2.6 MHz, but the whole deck's step response fits 2.78 MHz at tt; attempt 2 missed ring_lock at ff (114 ppm) |
 | repair: vtune ripple at 3.2 GHz | attempt 1 (V2) taken out; the filter's comment now says what is true | `octant_lf` comments | open |
 | repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench (make spur) | met outside CI: -89.8, -87.4, -77.2 dBc; the bench is out of CI for its time |
+| read again: two band searches (`benches/vco.sp` with a VCVS at `vmid`, `benches/band.sp` through the filter's clamp) could pick different codes at a count tie (V4) | the vco bench takes its band from `search_band` on `benches/band.sp`, as the loop and model benches do; `benches/vco.sp` only holds vtune for the curves | the vco bench at tt, ss, ff: bands 7, 3, 11 as in the loop and model benches, spare 40.5, 30.6, 28.7 % (signoff sim at d81f137) | done |
+| read again: the tuning run repeated the session wrapper | `SessionRun` in `octant/spice.py`, the base of `RingRun` and `TuningRun` | every ring, tracked, release, carry, bank and vco bench | done |
+| read again: the noise functions hold the tank by node names inside `octant_vco` | not mended | the model bench stops with the missing vector's name when the oscillator changes | open |
+| CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the issue's 110 | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
