@@ -92,7 +92,18 @@ def run(deck, folder, name):
     return seconds
 
 
-class Session:
+class Closing:
+    """Closes itself on leaving a with block."""
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()
+        return False
+
+
+class Session(Closing):
     """One interactive ngspice process, for a run that changes codes or temperature between analyses
     and must keep its mismatch draw."""
 
@@ -147,15 +158,8 @@ class Session:
                 self.process.kill()
         self.log.close()
 
-    def __enter__(self):
-        return self
 
-    def __exit__(self, *exc):
-        self.close()
-        return False
-
-
-class SessionRun:
+class SessionRun(Closing):
     """A bench's run that holds one Session as self.session and closes it on leaving a with block."""
 
     session = None
@@ -163,10 +167,3 @@ class SessionRun:
     def close(self):
         if self.session is not None:
             self.session.close()
-
-    def __enter__(self):
-        return self
-
-    def __exit__(self, *exc):
-        self.close()
-        return False
