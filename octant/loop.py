@@ -7,7 +7,7 @@ import numpy as np
 
 from octant import logic, measure, model, noise, pump, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
-from octant.vco import band_trial, control, fit_vtune, search_band, time_mean
+from octant.vco import band_trial, control, fit_vtune, search_band
 
 F_VCO = 1.6e9
 F_RING = 800e6
@@ -39,8 +39,8 @@ def search_ring(corner, behavioural, seen=None, both=True):
     with trials.RingRun(corner, corner.folder / "ring", replica=replica, behavioural=behavioural) as rings:
         def trial(code):
             seen[code] = rings.free_run(code)
-            print("ring trial: code %d gives %.2f MHz%s" % (code, seen[code][0] / 1e6, "" if not both else
-                                                           " (replica %.2f MHz)" % (seen[code][1] / 1e6)))
+            replica_text = " (replica %.2f MHz)" % (seen[code][1] / 1e6) if both else ""
+            print("ring trial: code %d gives %.2f MHz%s" % (code, seen[code][0] / 1e6, replica_text))
             return seen[code][0]
 
         code, _ = rules.ring_search(trial)
@@ -193,7 +193,7 @@ def lock_figures(corner, data, t_ref):
         "lock_err_ps": float(np.max(np.abs(errors[CYCLES - LAST:CYCLES]))) * 1e12,
         "ring_err_ppm": abs(ring / F_RING - 1) * 1e6,
         "power_mw": measure.average_power(time_axis, -data["isup"], corner.vdd, *window) * 1e3,
-        "vtune_v": time_mean(time_axis, data["vtune"], *window),
+        "vtune_v": measure.window_mean(time_axis, data["vtune"], *window),
         "spacing_err_deg": measure.spacing_errors(phase_edges, 1 / F_RING),
         "duty_err_pct": max(abs(measure.duty_error(time_axis, data["ph%d" % n], half, *window))
                             for n in range(8)),
@@ -209,7 +209,7 @@ def write_trace(corner, data, ref_time, errors):
         for cycle, (edge, error) in enumerate(zip(ref_time, errors), start=1):
             inside = ph0[(ph0 >= edge) & (ph0 < edge + T_REF)]
             ring_mhz = (inside.size - 1) / (inside[-1] - inside[0]) / 1e6 if inside.size > 2 else ""
-            vtune_now = time_mean(time_axis, data["vtune"], edge, edge + T_REF)
+            vtune_now = measure.window_mean(time_axis, data["vtune"], edge, edge + T_REF)
             writer.writerow([cycle, "%.6e" % edge, "%.6e" % error, "%.5f" % vtune_now, ring_mhz])
 
 

@@ -289,12 +289,18 @@ def average_power(t, i, vdd, t_start, t_stop):
     vdd = np.broadcast_to(np.asarray(vdd, dtype=float), t.shape)
     if not np.all(np.isfinite(vdd)):
         raise ValueError("non-finite supply voltage")
-    power = vdd * i
+    return window_mean(t, vdd * i, t_start, t_stop)
+
+
+def window_mean(t, v, t_start, t_stop):
+    """Mean of v over the window, weighted by time (trapezoids, the window's ends interpolated): time
+    steps crowd round edges and pulses, so a mean of samples would weight them."""
+    t, v = _check_trace(t, v)
+    _check_window(t, t_start, t_stop)
     inside = (t > t_start) & (t < t_stop)
     times = np.concatenate(([t_start], t[inside], [t_stop]))
-    values = np.concatenate(([np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]))
-    energy = np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times))
-    return float(energy / (t_stop - t_start))
+    values = np.concatenate(([np.interp(t_start, t, v)], v[inside], [np.interp(t_stop, t, v)]))
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t_stop - t_start))
 
 
 def worst(values):

@@ -30,21 +30,6 @@ def control(tstop, vectors, output):
             "wrdata %s %s\n.endc\n" % (names, tstop, MAX_STEP, output, names))
 
 
-def time_mean(time_axis, values, start, stop):
-    """Mean over a window, weighted by time: the pump's pulses crowd the time steps."""
-    time_axis = np.asarray(time_axis, dtype=float)
-    values = np.asarray(values, dtype=float)
-    if time_axis.shape != values.shape or time_axis.ndim != 1:
-        raise ValueError("time and values differ in shape: %s %s" % (time_axis.shape, values.shape))
-    inside = (time_axis >= start) & (time_axis <= stop)
-    if np.count_nonzero(inside) < 2:
-        raise ValueError("fewer than 2 points in %g .. %g s" % (start, stop))
-    if not (np.all(np.isfinite(values[inside])) and np.all(np.diff(time_axis[inside]) > 0)):
-        raise ValueError("values not finite or time not increasing in %g .. %g s" % (start, stop))
-    return float(np.trapezoid(values[inside], time_axis[inside]) /
-                 (time_axis[inside][-1] - time_axis[inside][0]))
-
-
 # BAND TRIALS OF THE LOOP BENCH
 
 def band_trial(corner, behavioural, name, band, force, vtune0=None):
@@ -61,7 +46,7 @@ def band_trial(corner, behavioural, name, band, force, vtune0=None):
     run(trials.BAND_DECK.read_text(), folder, name)
     data = measure.read_wrdata(folder / ("%s.txt" % name), ["tp", "tn", "vtune"])
     frequency = measure.frequency(data["time"], data["tp"] - data["tn"], 0.0, *BAND_WINDOW)
-    return frequency, time_mean(data["time"], data["vtune"], *BAND_WINDOW)
+    return frequency, measure.window_mean(data["time"], data["vtune"], *BAND_WINDOW)
 
 
 def search_band(corner, behavioural, seen=None):
@@ -201,7 +186,7 @@ class TuningRun(SessionRun):
         data = measure.read_wrdata(self.folder / output, vectors)
         hertz = measure.frequency(data["time"], data["v(tp)"] - data["v(tn)"], 0.0, *CURVE_WINDOW)
         (self.folder / output).unlink()
-        return hertz, time_mean(data["time"], data["v(vtune)"], *CURVE_WINDOW)
+        return hertz, measure.window_mean(data["time"], data["v(vtune)"], *CURVE_WINDOW)
 
 
 def sweep_points(vdd, count):

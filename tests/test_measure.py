@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from octant.measure import (
-    WaveformError, average_power, crossings, duty_cycles, duty_error, edge_errors, frequency,
+    WaveformError, average_power, window_mean, crossings, duty_cycles, duty_error, edge_errors, frequency,
     frequency_offset_pct, min_pulse_pct, pulse_widths, read_wrdata, spacing_degrees, spacing_errors,
     worst, worst_offset_pct)
 
@@ -333,3 +333,23 @@ def test_worst_offset_keeps_sign(frequencies, expected):
 def test_offsets_reject_bad_input(frequencies, target):
     with pytest.raises(ValueError):
         worst_offset_pct(frequencies, target)
+
+
+def test_window_mean_weights_by_time_not_by_sample():
+    # 1 V for 1 ns on two samples, then 3 V for 3 ns on many: the mean over time is 2.5 V
+    time_axis = np.concatenate([[0.0, 1e-9], np.linspace(1e-9 + 1e-12, 4e-9, 301)])
+    values = np.concatenate([[1.0, 1.0], np.full(301, 3.0)])
+    assert window_mean(time_axis, values, 0.0, 4e-9) == pytest.approx(2.5, rel=2e-3)
+    assert window_mean(time_axis, values, 2e-9, 4e-9) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("time_axis, values, window", [
+    ([0.0, 1e-9, 2e-9], [1.0, 2.0, 3.0], (5e-9, 6e-9)),          # no point in the window
+    ([0.0, 1e-9, 2e-9], [1.0, float("nan"), 3.0], (0.0, 2e-9)),  # a lost sample
+    ([0.0, 2e-9, 1e-9], [1.0, 2.0, 3.0], (0.0, 2e-9)),           # time out of order
+    ([0.0, 1e-9], [1.0, 2.0, 3.0], (0.0, 2e-9)),                 # shapes differ
+])
+def test_window_mean_garbled_raises(time_axis, values, window):
+    with pytest.raises(ValueError):
+        window_mean(np.array(time_axis), np.array(values), *window)
+

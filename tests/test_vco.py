@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from octant.vco import lock_point, range_pct, spare_pct, time_mean
+from octant.vco import lock_point, range_pct, spare_pct
 
 VOLTS = np.linspace(0.3, 1.5, 9)
 
@@ -87,23 +87,4 @@ def test_garbled_curve_raises(volts, hertz):
         spare_pct(volts, hertz)
     with pytest.raises(ValueError):
         lock_point(volts, hertz)
-
-
-def test_time_mean_weights_by_time_not_by_sample():
-    # 1 V for 1 ns on two samples, then 3 V for 3 ns on many: the mean over time is 2.5 V
-    time_axis = np.concatenate([[0.0, 1e-9], np.linspace(1e-9 + 1e-12, 4e-9, 301)])
-    values = np.concatenate([[1.0, 1.0], np.full(301, 3.0)])
-    assert time_mean(time_axis, values, 0.0, 4e-9) == pytest.approx(2.5, rel=2e-3)
-    assert time_mean(time_axis, values, 2e-9, 4e-9) == pytest.approx(3.0)
-
-
-@pytest.mark.parametrize("time_axis, values, window", [
-    ([0.0, 1e-9, 2e-9], [1.0, 2.0, 3.0], (5e-9, 6e-9)),          # no point in the window
-    ([0.0, 1e-9, 2e-9], [1.0, float("nan"), 3.0], (0.0, 2e-9)),  # a lost sample
-    ([0.0, 2e-9, 1e-9], [1.0, 2.0, 3.0], (0.0, 2e-9)),           # time out of order
-    ([0.0, 1e-9], [1.0, 2.0, 3.0], (0.0, 2e-9)),                 # shapes differ
-])
-def test_time_mean_garbled_raises(time_axis, values, window):
-    with pytest.raises(ValueError):
-        time_mean(np.array(time_axis), np.array(values), *window)
 

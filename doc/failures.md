@@ -340,3 +340,6 @@ come from the block's own scratch benches at the corner named; loop entries from
   searches could pick different codes near a count tie (the three-group oscillator did at ss). The vco
   bench now takes the band from the same search as the others (`search_band`), and `benches/vco.sp` only
   holds vtune for the curves; its VCVS is gone.
+- The first vco runs with the shared search stopped at every corner on `unknown subckt ... octant_lf`:
+  `benches/band.sp` holds vtune through the filter's clamp, and the vco bench's `cell` list in
+  `signoff/octant.toml` had only the oscillator's cells. The list now has `octant_lf`.
