@@ -35,9 +35,9 @@ vco: venv
 	python3 -m octant.plot_vco $(SIM).vco.$(CORNER)/spec/vco/$(CORNER)/vco_curves.csv \
 		doc/plots/tuning_$(CORNER).png
 
-# the reference spur at one corner (outside CI, sweeps/spur.toml)
+# the reference spur at one corner
 spur: venv
-	signoff sim sweeps/spur.toml spur --corner $(CORNER) --out build/signoff/spur.$(CORNER)
+	signoff sim signoff/octant.toml spur --corner $(CORNER) --out $(SIM).spur.$(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
 sim: venv
@@ -61,8 +61,8 @@ logic-synth:
 # bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
-	python3 -m octant.plot_spur doc/plots/spur_vtune.png build/signoff/spur.tt/spec/spur/tt \
-		build/signoff/spur.ss/spec/spur/ss build/signoff/spur.ff/spec/spur/ff
+	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt \
+		$(SIM).spur.ss/spec/spur/ss $(SIM).spur.ff/spec/spur/ff
 
 pytest: venv
 	python3 -m pytest -q tests

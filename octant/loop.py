@@ -238,7 +238,8 @@ def loop_bench(corner, behavioural, started):
                               agreement["fit_scale"], agreement["settle_model_s"] * 1e9,
                               agreement["settle_transistor_s"] * 1e9))
     figures.update(bw_err_pct=agreement["bw_err_pct"], settle_err_pct=agreement["settle_err_pct"],
-                   band_code=band, ring_code=rcode, kvco_mhz_per_v=kvco / 1e6)
+                   bw_transistor_mhz=agreement["bw_transistor_hz"] / 1e6, band_code=band, ring_code=rcode,
+                   kvco_mhz_per_v=kvco / 1e6)
     return figures
 
 
@@ -261,8 +262,8 @@ def main(argv=None):
                  "band_code", "ring_code"]
     else:
         figures = loop_bench(corner, behavioural, started)
-        names = ["lock_err_ps", "ring_err_ppm", "power_mw", "bw_err_pct", "settle_err_pct", "band_code",
-                 "ring_code", "vtune_v", "kvco_mhz_per_v", "spacing_err_deg", "duty_err_pct"]
+        names = ["lock_err_ps", "ring_err_ppm", "power_mw", "bw_err_pct", "settle_err_pct", "bw_transistor_mhz",
+                 "band_code", "ring_code", "vtune_v", "kvco_mhz_per_v", "spacing_err_deg", "duty_err_pct"]
     print("bench: %.1f minutes on one thread" % ((time.monotonic() - started) / 60))
     trials.print_figures({name: figures[name] for name in names})
     return 0

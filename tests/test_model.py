@@ -196,6 +196,14 @@ def test_compare_reads_zero_on_its_own_response_and_the_gain_error_otherwise():
     assert slow["bw_err_pct"] > 20
 
 
+@pytest.mark.parametrize("gain", [0.7, 1.3])
+def test_transistor_bandwidth_is_the_model_at_the_fitted_gain_both_ways(gain):
+    loop = critically_damped(c2=1.5e-12)
+    result = model.compare(loop, model.step_errors(loop.scaled(gain), STEP, 40), STEP)
+    assert result["bw_transistor_hz"] == pytest.approx(model.bandwidth_hz(loop.scaled(gain)), rel=1e-3)
+    assert (result["bw_transistor_hz"] > result["bw_model_hz"]) == (gain > 1)
+
+
 # PARAMETERS
 
 def test_parameters_from_pump_add_the_vtune_capacitance():
