@@ -323,3 +323,106 @@ the crossings of ``sweeps/crossings.toml`` (P1 to P5).
      - Not yet made: low-impedance drive for ``var_lo`` and ``var_hi`` (a shunt regulator each, or strings of
        five times the current).
      - loop bench, rows ring_lock and ring_lock_tt; a 300 ns free run of ``benches/vco.sp``
+
+Third review: the landed loop, ring, logic and benches
+------------------------------------------------------
+
+The landed netlists, benches, logic and records were read again by a reviewer with no part in them, and the
+loop's figures were recomputed from the netlist values and the model bench's block figures. D10 to D13
+come from a further reading of the fixes alone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 32 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The whole deck's 200 ps step response at tt fits a loop gain 1.141 times the model's, 2.78 MHz
+       against the bandwidth row's 2.6 MHz, and the row passes only because its figure is the model's.
+       ``ib_cp`` is vdd/6 across a res_high_po, so Icp R follows the supply.
+     - high
+     - Icp R independent of vdd, and the transistors' fitted bandwidth judged as the row
+       bandwidth_transistors; not built yet.
+     - loop bench, ``bw_transistor_mhz`` (row bandwidth_transistors); listed in ``signoff/pending``
+   * - D2
+     - With the oscillator's 1.36 pF on vtune beside C2, b = 1 + C1 / (C2 + Cvar) is 5.8 to 6.5, so the
+       phase margin can't exceed 45 to 47 degrees and the loop peaks near 3 dB.
+     - medium
+     - An explicit C2 near 0.1 pF, so that the margin is chosen; not built yet.
+     - the model bench's peaking and phase margin
+   * - D3
+     - A ring node of stages 2 to 4 carries about 42 fF of wiring allowance. At ss code 63 gives 857 MHz,
+       so 19 fF more puts 800 MHz out of reach; a drawn ring at 0.62 of bare speed or slower has no code
+       for 800 MHz at ss.
+     - high
+     - ``xnodecap`` is the drawn ring's reserve, each stage's sized after its own extraction; below 0.62
+       the tails, fixed load and bank unit scale together.
+     - rows bank_top and bank_bottom; the drawn ring's row ring_range (not built)
+   * - D4
+     - The sequencer pulses ``div_rstb`` on the reference's return, and the logic's plant restarts fb50 on
+       it, but ``octant_top`` resets the feedback divider from ``pd`` alone.
+     - high
+     - A ``div_rstb`` pin on the feedback divider alone, and a transistor bench of the realignment; not
+       built yet.
+     - relock_time (model); not covered on transistors yet
+   * - D5
+     - If ``pll_lock`` falls while the reference runs, ``locked`` stays high, injection stays on and the
+       tracking keeps stepping.
+     - high
+     - A ``pll_lock`` fall held for one window is handled as a loss; not built yet.
+     - not covered yet
+   * - D6
+     - The pump's noise is taken with both main sources into the output, a state that lasts about 155 ps a
+       cycle, and the band-limited amplifier noise is scaled by the overlap share as if it were white.
+     - medium
+     - Noise in the idle state, the band-limited part scaled by the share squared; not built yet.
+     - the model bench's jitter row
+   * - D7
+     - The phase buffer's self-biased inverter and the inverter after it have different thresholds, so the
+       duty is centred at tt only: 3.32 % at ff with mismatch, 3.09 % at ss, -40 C, 1.71 V.
+     - high
+     - A buffer whose duty does not rest on two inverter thresholds matching.
+     - ring bench, row duty (30 samples); crossing row crossing_duty
+   * - D8
+     - The free run moves -0.10 to -0.12 %/C, so tracking from the far end of the range crosses 11 to 19
+       codes, the tracked ring lands 1.0 to 2.55 % off, an outage tolerates only 15 to 19 C, and the
+       slope takes half of the span the bank must cover.
+     - high
+     - The loads' own temperature coefficient set against the ring's, for a free run within +/-0.03 %/C.
+     - bank bench, ``slope_pct_per_c``; the tracked and release benches
+   * - D9
+     - The sign-off took 98 to 117 minutes of CI's 120, with the spur bench, the model fault, the drawn
+       ring and the flow still to come.
+     - high
+     - A budget of 60 minutes with every row, corner, sample and fault in it, reached in the benches.
+     - ``.ci/run``; bench times in ``doc/benches.md``
+   * - D10
+     - The lock row bounds the bandwidth from below: a 60-degree loop leaves 15 to 24 ps at cycles 36 to
+       40 in the model, and only a residual near 10 ps keeps the lock row's margin.
+     - high
+     - The loop designed against the lock row's residual first, the transistor bandwidth second, the
+       margin from what remains, with the loop gain held within about 6 %; not built yet.
+     - lock rows; bandwidth_transistors
+   * - D11
+     - At +/-0.03 %/C a trim at the far end still moves the ring 5 %, four to six codes, and the two
+       rings' ratio moves 0.05 to 0.11 % a code, so the tracked ring would still land 0.9 to 1.4 % off.
+     - high
+     - Larger bank units (four times the area halves the mismatch) together with the smaller slope.
+     - ``tracked`` bench, row tracked_trim
+   * - D12
+     - Stage 1's ``xnodecap`` is 63 fF against 85 fF on stages 2 to 4, so stage 1's reserve runs out
+       first, near 0.66 of bare speed.
+     - medium
+     - Each stage's reserve sized from its own extraction, the scale-up threshold taken from stage 1.
+     - the drawn ring's rows (not built)
+   * - D13
+     - 60 minutes of CI's clock allow about 400 CPU-minutes; fewer tracking steps save about 60 of 598,
+       while the spur bench, the model fault, the flow and the drawn ring add more.
+     - medium
+     - A CPU-minute budget for every bench, and a step-size gain counted once measured on the loop and
+       ring benches at three corners.
+     - ``doc/benches.md``, bench time

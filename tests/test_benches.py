@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from octant.bank import bank_figures
+from octant.bank import bank_figures, other_ends, slope_pct_per_c
 from octant.release import gate_skew, narrowest, return_phase
 from octant.ring import far_temperature
 from octant.spice import SimulationError
@@ -43,6 +43,40 @@ def test_bank_figures_count_falling_steps_and_sign():
 def test_bank_figures_garbled(frequencies):
     with pytest.raises(ValueError):
         bank_figures(frequencies)
+
+
+def test_slope_known_answer():
+    # 800 MHz at 27 C, -0.1 %/C to 125 C: 800 x (1 - 0.098)
+    assert slope_pct_per_c([(27, 800e6), (125, 721.6e6)]) == pytest.approx(0.1)
+
+
+def test_slope_takes_the_worst_end_in_either_order():
+    cold = (-40, 800e6 * (1 + 0.0002 * 67))  # -0.02 %/C
+    hot = (125, 800e6 * (1 - 0.0005 * 98))  # -0.05 %/C
+    assert slope_pct_per_c([(27, 800e6), cold, hot]) == pytest.approx(0.05)
+    assert slope_pct_per_c([(27, 800e6), hot, cold]) == pytest.approx(0.05)
+    cold = (-40, 800e6 * (1 - 0.0004 * 67))  # +0.04 %/C
+    assert slope_pct_per_c([(27, 800e6), hot, cold]) == pytest.approx(0.05)
+    assert slope_pct_per_c([(27, 800e6), (-40, 800e6 * (1 + 0.0006 * 67)), hot]) == pytest.approx(0.06)
+
+
+def test_slope_divides_by_the_span_from_the_corner():
+    # 1 % over the whole 165 C: 0.00606 %/C, not twice it, not over 98 C, and relative to the corner's
+    assert slope_pct_per_c([(125, 800e6), (-40, 808e6)]) == pytest.approx(1 / 165)
+    assert slope_pct_per_c([(-40, 808e6), (125, 800e6)]) == pytest.approx(100 * (1 - 800 / 808) / 165)
+
+
+@pytest.mark.parametrize("points", [[(27, 800e6)], [], [(27, 800e6), (27, 790e6)],
+                                    [(27, 800e6), (125, float("nan"))], [(27, 0.0), (125, 790e6)],
+                                    [(27, 800e6), (-40, -790e6)], [(27, 800e6), (float("inf"), 790e6)]])
+def test_slope_garbled(points):
+    with pytest.raises(ValueError):
+        slope_pct_per_c(points)
+
+
+@pytest.mark.parametrize("temp, ends", [(27, [-40.0, 125.0]), (125, [-40.0]), (-40, [125.0])])
+def test_slope_other_ends(temp, ends):
+    assert other_ends(temp) == ends
 
 
 # RING

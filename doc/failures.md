@@ -343,3 +343,23 @@ come from the block's own scratch benches at the corner named; loop entries from
 - The first vco runs with the shared search stopped at every corner on `unknown subckt ... octant_lf`:
   `benches/band.sp` holds vtune through the filter's clamp, and the vco bench's `cell` list in
   `signoff/octant.toml` had only the oscillator's cells. The list now has `octant_lf`.
+
+## Bench time (`octant/trials.py`, `benches/ring.sp`)
+
+Scratch runs of one free-run trial (10 ns, code 28, no mismatch) on the ring deck at tt, with the circuits
+of commit 74c3244, several runs sharing the cores. None of these levers was kept.
+
+- A maximum step of 25 ps in place of 12 ps cut the accepted points from 862 to 544, but the trial still
+  took 10 to 11 s, because each point then needed more Newton iterations. The free run read 798.84 against
+  799.85 MHz (-0.13 %), more than a tenth of the trim row's margin. At 12 ps the trial takes 3458
+  iterations for 862 points, and device evaluation is 7.9 s of the 10.3 s transient.
+- Measuring the free run over 3 to 7 ns (a 7 ns trial) in place of 4 to 10 ns moved the six trials of the
+  search by +0.02 to +0.07 %, because the ring is still settling. A window of 3.5 to 8 ns moved them by up
+  to +0.05 %.
+- `option bypass=1` cut the device evaluation by about a quarter, but the code stopped acting on the ring:
+  723.8, 724.4 and 725.3 MHz at codes 0, 28 and 63 against 587.9, 799.8 and 1081.5 MHz, and the injected
+  spacing error read 8.7 degrees.
+- Saving only the vectors that a trial reads (9.7 to 11.7 s against 10.4 to 11.1 s) and skipping the
+  operating point's first direct Newton attempt (`option noopiter`) gave no gain beyond run-to-run spread.
+  The operating point takes 1.1 to 1.5 s of a trial, and each session's start 13 s, 10 s of it the kit's
+  subcircuit and parameter expansion.
