@@ -143,6 +143,35 @@ come from the block's own scratch benches at the corner named; loop entries from
   alike, and 1.0241 at code 56.
   Open, listed in `signoff/pending`.
 
+- Duty, attempt 2 (review D7): both sides of the input pair fed two equal half-size chains (self-biased
+  inverter 8/4, second inverter 6/3, every inverter at the same 2:1 ratio), with a weak cross-coupled pair
+  (3/1.5) on the two second inverters' outputs, which pulls both edges to the chains' crossing, and a
+  gate-only copy of the output inverter on the unused side. Systematic duty on a one-buffer scratch deck
+  (800 MHz sine inputs, 20 uA bias, 20 fF) read +0.21, +0.50 and -0.02 % at tt, ss and ff and +0.46 % at
+  ss, -40 C, 1.71 V; with 30 mismatch samples at ff the ring bench read 1.51 % worst duty against 3.32 %.
+  It was not kept. The worst spacing at ff rose from 2.65 to 3.18 degrees (the rising delay's sigma from
+  1.1 to 1.4 ps, from the cross pair's own mismatch), the buffer drew 19 % more (556 against 467 uA at tt),
+  and its 28 devices against 15 add about 130 devices to the ring deck, whose run time follows its device
+  count, where CI's time has no room. A variant with the cross pair at 4/2 read 0.42, 0.81 and 0.17 % on the
+  ring bench (no mismatch) and 1.59 % on the cold slow crossing; a second cross pair on the self-biased
+  outputs held the duty within 0.5 % but raised the rising delay's sigma to 2 to 2.5 ps. The ring's free run
+  at a given code moved up about 0.3 % with the new buffer. Next: a duty fix with few devices, such as equal
+  ratios with the output inverter's threshold set against the self-biased one, or a slow duty loop on the
+  first inverter.
+
+- The ring's free run moves 0.108, 0.105 and 0.106 %/C at the code nearest 800 MHz (bank bench,
+  `slope_pct_per_c`, at tt, ss and ff; at tt code 28 reads 857.84, 799.85 and 721.16 MHz at -40, 27 and
+  125 C). Attempt 1 at cancelling it put a third of every load of the load family (`xref`, the eight fixed
+  loads and the swing replica's fixed part) in res_xhigh_po, in series with res_high_po at the same value
+  at 27 C. The slope fell only to 0.080 %/C on the hot side at tt, the cold runs went to a wrong bias
+  state (codes 27 and 28 equal at -40 C), and ss and ff stopped on a singular matrix inside the new
+  resistors. The cause of the small change is the simulator: in a scratch deck of three resistors ngspice did not
+  apply a model's tc1 and tc2 to a resistor whose value is an expression, which is how the kit writes res_xhigh_po's body, so in
+  simulation its body is flat and only its heads move (-0.043 %/C). The kit's models meant -0.23 to
+  -0.26 %/C. res_high_po simulates at +0.035 %/C below 27 C and +0.052 %/C above. No mix of the kit's
+  resistors gets below about -0.05 %/C in simulation, so attempt 1 was taken out. Next: a load or tail
+  reference whose temperature slope comes from devices, not from a resistor's coefficient.
+
 ## Decision rules (`octant/rules.py`)
 
 - The tracking step as first written moved to a neighbour whose count was nearer the target by one count.
