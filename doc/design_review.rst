@@ -285,7 +285,7 @@ the crossings of ``sweeps/crossings.toml`` (P1 to P5).
      - The currents are measured as the pump works: each source switched on from the idle state for 0.3
        and 0.6 ns, the current taken from the difference of the two charges. A dump node held at the
        output by its own buffer would remove the case; not built.
-     - ``pump_currents`` and its tests; ``spur`` bench figures ``icp_ua`` and ``match_pct``
+     - ``pump_currents`` and its tests; the Icp and UP/DN match that the model and loop benches print
    * - P2
      - With ``fb`` from a TSPC stage (52 ps edges) against the reference through 200 ohm (81 ps), the
        static offset is -7.3 ps at tt and -10.8 ps at ss against the plan's 2 ps. The flop responds
@@ -301,7 +301,8 @@ the crossings of ``sweeps/crossings.toml`` (P1 to P5).
      - UP and DN differ by 2.85 % at tt and up to 4.58 % at the crossings, against the plan's 1 %.
      - low
      - None yet; the model takes the measured currents.
-     - ``spur`` bench figure ``match_pct``; crossing row ``crossing_match``; listed in ``signoff/pending``
+     - the UP/DN match that the model and loop benches print; crossing row ``crossing_match``; listed in
+       ``signoff/pending``
    * - P4
      - The reset delay is 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V, against 150 to 200 ps. The
        short end still gives full-swing pulses, so there is no dead zone.
@@ -313,7 +314,7 @@ the crossings of ``sweeps/crossings.toml`` (P1 to P5).
        (1.50 pF), so a model without it places the third pole too high.
      - medium
      - ``vtune_capacitance`` measures it at the band and vtune of the corner, and the model adds it to C2.
-     - ``spur`` bench figure ``c_vtune_pf``
+     - the varactor capacitance that the model and loop benches print
    * - V5
      - Found by the loop bench. The outer varactor groups' offsets come from resistor strings of 7 and
        13 kohm; the rectified gate charge moves them by 0.1 V over about 55 ns, so the frequency at a fixed

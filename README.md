@@ -41,12 +41,13 @@ project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 1.72 ps | 6.10 ps | 9.22 ps | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 35.6 ppm | 3.2 ppm | 36.1 ppm | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 1.72 ps, 35.6 ppm | | | met |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 1.73 ps | 6.10 ps | 9.34 ps | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 35.7 ppm | 3.1 ppm | 37.6 ppm | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 1.73 ps, 35.7 ppm | | | met |
 | power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.9 mW | | | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 9.2 % | 8.7 % | 0.2 % | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 28.1 % | 3.7 % | 13.9 % | not met at tt, pending |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 9.2 % | 8.7 % | 1.0 % | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 28.1 % | 3.7 % | 12.2 % | not met at tt, pending |
+| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.78 MHz | 2.12 MHz | 2.31 MHz | not met at tt, pending |
 | bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.52 MHz | 2.30 MHz | 2.33 MHz | met |
 | jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 1.53 ps | 1.95 ps | 1.17 ps | met |
 | lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.29 us | 27.3, 4.27 us | met |
@@ -58,10 +59,10 @@ project's own (`signoff/octant.toml`).
 | duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.44 % | 1.31 % | 3.32 % | not met at ff, pending |
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.38 % | 46.96 % | 43.51 % | met |
 | release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.02 % | 0.09 % | 0.15 % | met |
-| spur (`spur.ref_spur_dbc`), bench outside CI | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met outside CI, pending |
+| spur (`spur.ref_spur_dbc`) | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 14 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 299 passed | | | met |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 314 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
 | spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
@@ -70,30 +71,28 @@ project's own (`signoff/octant.toml`).
 | carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.49 % | 48.33 % | 46.60 % | met |
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
 
-Every figure in the table but the spur row comes from `signoff run signoff/octant.toml` as `.ci/run` ran it
-on a clean clone of commit 25b3509, whose circuits are those of this commit (105.5 minutes on eight cores:
-100 minutes of benches, 4.7 of planted faults; SIGNOFF OPEN). The figures equal those of the run at
-e99bf0c, which had the same circuits. The spur row comes from `make spur` on the same circuits (`sweeps/spur.toml`):
-the bench is kept out of CI, whose time is already near the 110 minutes the PLL issue sets, so the row stands in
-`signoff/pending`. Jitter figures are estimates from simulated device noise (`doc/model.md`). In that run
-the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum inverter a bank bit)
-by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search without its neighbour
-step) by the logic row. The loop and model benches printed these figures for the review (no mismatch):
+Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
+clone of commit bcd2429, with an empty HOME (151.3 minutes on eight cores here: 144.2 minutes of benches,
+6.4 of planted faults; SIGNOFF OPEN). Its circuits are those of this commit and of the landing before;
+every figure but four at ff repeats that landing's run, and the loop bench at ff moved by a few percent
+(lock 9.34 against 9.22 ps). Jitter figures are estimates from simulated device noise (`doc/model.md`).
+In that run the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
+inverter a bank bit) by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search
+without its neighbour step) by the logic row. The loop and model benches printed these figures for the
+review (no mismatch):
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 28 | 0.862 V | 78.3 MHz/V | 0.24 deg | 0.70 % | 27.0 min | 39.3 min | 11.5 min | 8.7 mW |
-| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 25.7 min | 37.7 min | 10.8 min | 8.2 mW |
-| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.32 % | 31.0 min | 46.2 min | 14.5 min | 9.8 mW |
+| tt | 7 | 28 | 0.862 V | 78.4 MHz/V | 0.24 deg | 0.70 % | 36.3 min | 50.8 min | 13.6 min | 8.7 mW |
+| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 34.6 min | 49.4 min | 13.5 min | 8.2 mW |
+| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.33 % | 40.9 min | 59.8 min | 17.9 min | 9.8 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
 the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
-were taken with eight runs sharing eight cores. The other benches of that run took 1.7 to 1.8 minutes a
-corner (vco), 16 to 23 (bank), 2 to 3 a sample (ring, 93 runs), 28 to 36 (release), 10 to 20 a sample
-(tracked, 15 runs), 4 (carry) and 2 (logic); the fault runs after them 4.7 minutes. signoff starts the
-benches in the order of the rows and of each row's corners, so the project's rows put the tracked samples
-first, the slowest corner first, and the short runs last (`signoff/octant.toml`). At the last landing CI's
-own clock read 117 minutes where `.ci/run` had taken 111 here, so this run stands near the issue's 110.
+were taken with eight runs sharing eight cores, on a machine where every bench ran about 30 % longer
+than at the landing before (the whole deck 27.0, 25.7 and 31.0 minutes there). Each bench's minutes and
+CPU-minutes, and the budget that CI's 60 minutes set, are in `doc/benches.md`. The bank bench also prints
+the free run's temperature slope at the code nearest 800 MHz: 0.108, 0.105 and 0.106 %/C at tt, ss and ff.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
@@ -124,8 +123,8 @@ that everything that failed stands on the pending list.
 `make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing. `make model CORNER=ss` fits
 the loop model to the blocks at one corner and draws its phase noise by source
 (`doc/plots/phase_noise_CORNER.png`), `make vco CORNER=ss` draws the tuning curves of all 16 bands
-(`doc/plots/tuning_CORNER.png`), `make spur CORNER=ss` runs the reference-spur bench, which is kept out of
-CI for CI's time (`sweeps/spur.toml`), and `make logic` runs the logic's cocotb bench (`doc/logic.md`);
+(`doc/plots/tuning_CORNER.png`), `make spur CORNER=ss` runs the reference-spur bench at one corner,
+and `make logic` runs the logic's cocotb bench (`doc/logic.md`);
 `make logic-synth` puts the RTL through generic synthesis. `make plots` redraws the bank, injection-ramp
 and spur plots from such runs, and `make crossings` runs each block's shortest bench at the crossings of
 the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). CI runs
@@ -142,5 +141,5 @@ packages are those the specification names: numpy, scipy, control, cocotb, matpl
 | `octant/` | one module a bench (`loop` with the model bench, `vco`, `spur`, `bank`, `ring`, `release`, `crossing`, `pll_crossing`, `logic`), the loop model (`model.py`), the noise sources (`noise.py`), the block measurements (`pump.py`), the logic's plant (`plant.py`) and decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
 | `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `sweeps/` | the configurations run outside CI: the crossings and the spur bench |
+| `sweeps/` | the configuration run outside CI: the crossings |
 | `doc/` | design review, review table, benches, blocks and ports, the logic, the loop model and noise estimate, design failures, crossings, plots |

@@ -1,6 +1,6 @@
 # Benches and rows
 
-Every bench but `spur` runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
+Every bench runs under `signoff run signoff/octant.toml` at the corners tt, ss and ff, and measures what it
 needs at the corner that signoff gives; the logic bench alone has no corner. Benches share no results and write no cache. The decks are plain
 ngspice decks in `benches/`, and each script writes a setup file beside its deck with the models, the
 cells, the codes and the timing of that run.
@@ -9,14 +9,14 @@ cells, the codes and the timing of that run.
 |---|---|---|
 | `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py`, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
 | `model` | bandwidth, jitter, lock_time, relock_time | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
-| `bank` | bank_step, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`) |
+| `bank` | bank_step, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
 | `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
 | `vco` | band_centre | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points) and their plot; CI runs the searched band alone for its time |
-| `spur` | spur, outside CI | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur`, configuration `sweeps/spur.toml`; left out of CI for its time, so the row stands in `signoff/pending` with its figures |
+| `spur` | spur | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur` runs it at one corner |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
@@ -61,11 +61,7 @@ at 800 MHz is then 20 log10(Kvco A / (4 f_ref)): narrowband FM of the 1.6 GHz os
 of Kvco A / (2 f_ref), and the divide by 2 halves them. The bench runs without the oscillator's load on
 vtune, which would only lower the ripple.
 
-It goes on to the block figures that the loop model takes, each from its own deck: the pump's currents
-over 0.3 V to vdd - 0.3 V (`benches/pump.sp`), the PFD's UP and DN pulses with both edges together
-(`benches/pfd.sp`), R, C1 and C2 fitted to the filter's impedance (`benches/filter.sp`), and the
-capacitance that the running oscillator puts on vtune (`benches/varactor.sp`, a known current in and
-out with the filter removed). A corner takes 4 to 6 minutes on one thread.
+A corner takes 4 to 6 minutes on one thread.
 
 ## Decision rules
 
@@ -94,6 +90,7 @@ quantised as the counters do (start phase zero):
 | `loop.kvco_mhz_per_v` | oscillator gain at the start point, fitted with vtune averaged by time over the same window as the frequency |
 | `bank.step_max_pct` | largest relative step of the free run between adjacent codes |
 | `bank.margin_top_pct`, `bank.margin_bottom_pct` | free run at code 63 above 800 MHz, and at code 0 below it |
+| `bank.slope_pct_per_c`, `bank.slope_code` | largest |f(T) / f(corner) - 1| / |T - corner's temperature| of the code nearest 800 MHz, T at the other end or ends of -40 to 125 C, in percent a degree |
 | `ring.trim_err_pct` | |free run - 800 MHz| at the searched code |
 | `ring.spacing_err_deg`, `ring.duty_err_pct` | injected at 800 MHz, worst adjacent spacing error and worst |duty - 50 %| of the buffered phases from 15 to 25 ns |
 | `ring.spacing_sys_deg` | the same spacing error without mismatch, injected at the ring's own free run (zero offset) |
@@ -105,9 +102,6 @@ quantised as the counters do (start phase zero):
 | `carry.min_pulse_pct` | narrowest buffered pulse across the six carry steps |
 | `spur.ref_spur_dbc` | reference sideband at 800 MHz from the 50 MHz component of vtune in lock and the measured Kvco |
 | `spur.static_offset_ps`, `spur.ripple_50mhz_uv` | reference minus feedback at zero net charge, and the 50 MHz amplitude of vtune there |
-| `spur.icp_ua`, `spur.match_pct` | mean of UP and DN at vmid, and the worst |UP/DN - 1| over 0.3 V to vdd - 0.3 V |
-| `spur.reset_up_ps`, `spur.reset_dn_ps` | UP and DN pulse widths with reference and feedback rising together |
-| `spur.r_kohm`, `spur.c1_pf`, `spur.c2_pf`, `spur.c_vtune_pf` | the filter's fitted values and the oscillator's load on vtune |
 
 ## Cases of the release bench
 
@@ -145,3 +139,40 @@ transistor blocks come in. These runs were made at commit 3ab4c3b, before the re
 
 Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in this table is the mean
 |error| over cycles 36 to 40, as the bench measured it then.
+
+## Bench time
+
+signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
+minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
+from below. Minutes below were taken with eight runs sharing eight cores. Before is the record of
+`.ci/run` on a clean clone of 25b3509 (105.5 minutes), whose CPU-minutes are estimated from the middle of
+each range; after is `.ci/run` on a clean clone of bcd2429, with each run's minutes from the first and last
+write in its folder. The circuits are the same, but every run of the second took about 30 % longer on its
+machine (the loop's whole deck 36.3 against 27.0 minutes at tt), so the two wall times don't compare
+directly. signoff starts the benches in the order of the rows, the included specification's rows first,
+so the tracked samples started 75 minutes into the second run and set its tail.
+
+| bench | runs | minutes a run, before | CPU-minutes, before | minutes a run, after | CPU-minutes, after | budget, CPU-minutes |
+|---|---|---|---|---|---|---|
+| `loop` | 3 | 37.7 to 46.2 | about 123 | 49.4 to 59.8 | 160.0 | 84 |
+| `model` | 3 | 10.8 to 14.5 | about 37 | 13.5 to 17.9 | 45.0 | 24 |
+| `model` under the pump fault (no entry yet) | 3 | | | | | 24 |
+| `spur` | 3 | outside CI | | 5.9 to 7.9 | 19.9 | 15 |
+| `vco` | 3 | 1.7 to 1.8 | about 5 | 1.8 to 2.9 | 6.6 | 6 |
+| `bank` | 3 | 16 to 23 | about 58 | 21.0 to 31.6 | 74.1 | 18 |
+| `ring` | 93 | 2 to 3 | about 230 | 2.5 to 4.7 | 311.3 | 84 |
+| `tracked` | 15 | 10 to 20 | about 225 | 13.7 to 31.3 | 338.5 | 60 |
+| `release` | 3 | 28 to 36 | about 96 | 44.6 to 58.1 | 151.0 | 36 |
+| `carry`, and under its fault | 3 and 3 | 4 | about 12 and 12 | 6.5 to 8.8 | 22.3 and the faults' share | 18 |
+| `logic`, and under its fault | 1 and 1 | 2 | about 2 and 2 | 3.5 | 3.5 and the faults' share | 4 |
+| the drawn ring's configuration | 3 | not built | | not built | | 15 |
+| the logic's flow | 1 | not built | | not built | | 12 |
+| all, with the planted faults | | 105.5 minutes of wall time | about 790 | 151.3 minutes of wall time (6.4 of faults) | 1132 | 400 |
+
+The budget holds every row, corner, sample and planted fault within 400 CPU-minutes, about 60 minutes of
+CI's clock, with room for the drawn ring's configuration and the logic's flow. Every free-run trial of the
+ring benches costs about 1 s a simulated ns, 2.2 s with the replica ring, and that cost follows the
+device count and the Newton iterations a point, not the number of points: a larger maximum step saved
+nothing (`doc/failures.md`, bench time). The budget is therefore met by fewer trials, not cheaper ones:
+the tracked and release benches cross 11 to 19 codes after a trim at the far end of the temperature
+range, and a ring slope within +/-0.03 %/C (review D8) would cut that to a few.

@@ -30,10 +30,10 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
 | M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the model bench's jitter row at tt, ss, ff | met with little margin: 1.53, 1.95, 1.17 ps at tt, ss, ff by estimate (4eb7cbd) against 2 ps |
 | M2 the model and the whole deck differ on the step response | the model takes the block benches' own Icp, R, C, varactor capacitance, reset delay and offset at the corner | rows model_bandwidth and model_settling | bandwidth met (9.2, 8.7, 0.2 %); settling missed at tt (28.1 %, ss 3.7 %, ff 13.9 %), listed in `signoff/pending` |
-| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); `spur` bench figures `icp_ua`, `match_pct` at tt, ss, ff | measured; the design change is open |
+| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); the Icp and UP/DN match that the model and loop benches print at tt, ss, ff | measured; the design change is open |
 | P2 static offset with a TSPC feedback edge: -7.3 ps tt, -10.8 ps ss, -4.5 ps ff against 2 ps | `xuo3n` in `octant_pfd` widened from 1.64 to 2.4 um (input inverter pairs tried first: -10.5 ps at tt, not kept) | `spur` bench figure `static_offset_ps` (`static_offset`, secant search limited to 5 runs) | met in the spur bench: +0.8 ps tt, +1.1 ps ss, +1.3 ps ff; the lock rows need the next CI run |
-| P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | `spur` bench `match_pct`; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
-| P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; `spur` bench `reset_up_ps`, `reset_dn_ps` | open, in `signoff/pending` |
+| P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | the UP/DN match that the model and loop benches print; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
+| P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; the reset delay that the model and loop benches print | open, in `signoff/pending` |
 | P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | the model bench and the loop bench (`block_parameters` in `octant/loop.py`) | measured at every corner |
 | planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row: 1.437 MHz at tt with the patch (inside 1.4 to 2.6 MHz there) | patch built; no `[[fault]]` entry, because rerunning the model bench at three corners takes CI past its time (listed in `signoff/pending`) |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
@@ -50,8 +50,21 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | V5 outer varactor offsets settle slowly, the loop overshoots | attempt 1 taken out; a low-impedance drive for the offsets is the next attempt | the loop bench's ring_lock rows | attempt 1 missed ring_lock at 187, 170, 170 ppm (e79f3f3); the landed oscillator reads 35.6, 3.2, 36.1 ppm (4eb7cbd) |
 | repair: loop gain over corners | Kvco spread and the filter: attempt 1 (V1, V5, three varactor groups) and attempt 2 (R at three quarters, C1 at four thirds) taken out | the model bench's bandwidth row; the loop bench's bw_err_pct beside it | open: the model gives 2.30 to 2.52 MHz, inside 1.4 to 2.6 MHz, but the whole deck's step response fits 2.78 MHz at tt; attempt 2 missed ring_lock at ff (114 ppm) |
 | repair: vtune ripple at 3.2 GHz | attempt 1 (V2) taken out; the filter's comment now says what is true | `octant_lf` comments | open |
-| repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench (make spur) | met outside CI: -89.8, -87.4, -77.2 dBc; the bench is out of CI for its time |
+| repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench in `signoff/octant.toml` | met in CI: -89.8, -87.4, -77.2 dBc (`.ci/run` at bcd2429) |
 | read again: two band searches (`benches/vco.sp` with a VCVS at `vmid`, `benches/band.sp` through the filter's clamp) could pick different codes at a count tie (V4) | the vco bench takes its band from `search_band` on `benches/band.sp`, as the loop and model benches do; `benches/vco.sp` only holds vtune for the curves | the vco bench at tt, ss, ff: bands 7, 3, 11 as in the loop and model benches, spare 40.5, 30.6, 28.7 % (signoff sim at d81f137) | done |
 | read again: the tuning run repeated the session wrapper | `SessionRun` in `octant/spice.py`, the base of `RingRun` and `TuningRun` | every ring, tracked, release, carry, bank and vco bench | done |
 | read again: the noise functions hold the tank by node names inside `octant_vco` | not mended | the model bench stops with the missing vector's name when the oscillator changes | open |
 | CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the issue's 110 | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
+| D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | not built yet | the loop bench's `bw_transistor_mhz`, row bandwidth_transistors | open: 2.78, 2.12, 2.31 MHz at tt, ss, ff (`.ci/run` at bcd2429), listed in `signoff/pending` |
+| D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | not built yet | the model bench's peaking and phase margin | open |
+| D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
+| D4 the feedback divider's realignment is not wired | not built yet | relock_time on the model only | open |
+| D5 the logic stays locked when the PLL unlocks with the reference present | not built yet | none yet | open |
+| D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
+| D7 the phase buffer's duty follows process | attempt 2, two half-size chains with a weak cross-coupled pair, met the duty (1.51 % worst of 30 at ff) but was not kept: spacing 3.18 against 2.65 degrees, 19 % more current, 13 more devices a buffer (`doc/failures.md`) | the ring bench's duty row (30 samples); crossing row crossing_duty | open: 3.32 % at ff, listed in `signoff/pending` |
+| D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out: ngspice leaves that resistor's body flat over temperature, and the slope fell only to 0.080 %/C at tt (`doc/failures.md`) | the bank bench's `slope_pct_per_c` (printed; its row comes with the fix) | open: 0.108, 0.105, 0.106 %/C at tt, ss, ff (`.ci/run` at bcd2429) |
+| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (`doc/failures.md`, bench time); none gave time without moving a figure | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 151.3 minutes here at bcd2429, on a machine 30 % slower than the last landing's run |
+| D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
+| D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units with the smaller slope | the `tracked` bench, row tracked_trim | open |
+| D12 stage 1's reserve runs out first | waits for the drawn ring's extraction | the drawn ring's rows | open |
+| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners | `doc/benches.md` | open: the budget is written, CI is over it |
