@@ -143,7 +143,7 @@ come from the block's own scratch benches at the corner named; loop entries from
   alike, and 1.0241 at code 56.
   Open, listed in `signoff/pending`.
 
-- Duty, attempt 2 (review D7): both sides of the input pair fed two equal half-size chains (self-biased
+- Duty, attempt 2 (review D7; scratch runs on a clone of commit b3bb290 with the buffer changed): both sides of the input pair fed two equal half-size chains (self-biased
   inverter 8/4, second inverter 6/3, every inverter at the same 2:1 ratio), with a weak cross-coupled pair
   (3/1.5) on the two second inverters' outputs, which pulls both edges to the chains' crossing, and a
   gate-only copy of the output inverter on the unused side. Systematic duty on a one-buffer scratch deck
@@ -160,8 +160,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   first inverter.
 
 - The ring's free run moves 0.108, 0.105 and 0.106 %/C at the code nearest 800 MHz (bank bench,
-  `slope_pct_per_c`, at tt, ss and ff; at tt code 28 reads 857.84, 799.85 and 721.16 MHz at -40, 27 and
-  125 C). Attempt 1 at cancelling it put a third of every load of the load family (`xref`, the eight fixed
+  `slope_pct_per_c`, at tt, ss and ff, in scratch runs on a clone of commit b3bb290 and again in `.ci/run`
+  at bcd2429; at tt code 28 reads 857.84, 799.85 and 721.16 MHz at -40, 27 and
+  125 C). Attempt 1 at cancelling it (scratch bank runs on the same clone) put a third of every load of the load family (`xref`, the eight fixed
   loads and the swing replica's fixed part) in res_xhigh_po, in series with res_high_po at the same value
   at 27 C. The slope fell only to 0.080 %/C on the hot side at tt, the cold runs went to a wrong bias
   state (codes 27 and 28 equal at -40 C), and ss and ff stopped on a singular matrix inside the new
