@@ -132,3 +132,98 @@ bandwidth by the sizing calculation above from the loop bench's own Kvco fit):
 The step response overshoots by 66 to 72 % (`doc/plots/lock_tt.png`) and is still moving over cycles 36 to 40,
 so ring_lock is not met at any corner. The cause is the outer varactor groups' slow bias, not the filter: the
 oscillator's frequency at a fixed vtune climbs 0.24 % over the first 300 ns (`doc/failures.md`, LC oscillator).
+
+## Ring node capacitance and layout reserve
+
+Each ring node `o1p o1n` .. `o4p o4n` carries an `xnodecap` (nfet_01v8 as a gate capacitor, source, drain
+and body on `vss`) beside the 25 fF `cwire` estimate. `xnodecap` is the drawn ring's reserve: when the ring
+is laid out, each stage's `xnodecap` is cut by the wiring capacitance its extraction adds beyond the
+estimate. Stage 1's is the smaller (w 5.6 against 7.6 um, l 1.3 um), so it runs out first (reviews D3, D12).
+
+### Capacitance by part at tt
+
+Scratch runs on commit 8628672 (the ring cell is the one the CI check at bcd2429 ran; headers and cells
+from that check's bank folders, schematics without mismatch): a `RingRun` session on `benches/ring.sp` at
+tt (1.8 V, 27 C), code 32, injection off, `op`. The operating point is the ring's balance point, not an
+average over the oscillation: `o1p`, `o1n` at 1.545 V, the other nodes at 1.541 V, `vbp` 0.225 V. A gate
+on the node counts the kit FET's cgg + cgso + cgdo + cgbo, a drain cdd + cgdo + capbd (BSIM4 values of
+the model's internal instance, `m` included), every other terminal held. The quiet pair counts its
+102.3 fF MIM in series with the 9.1 fF on its gate node. The load bank (fixed res_high_po and the six
+switched PMOS loads with their switches) is taken whole from a scratch AC deck at 800 MHz, its devices
+alone at the operating point's `vbp`, bank gates and node voltage, because where a bit's switch is off the
+load's source side is seen through its channel. The values are for each node; `p` and `n` agree to 0.1 fF.
+
+| part (fF) | `o1p`, `o1n` | `o2p` .. `o3n` | `o4p`, `o4n` |
+|---|---|---|---|
+| own pair's drains | 8.9 (seven tenths of a pair) | 12.8 | 12.8 |
+| steering cascodes' drains (injection and quiet branches) | 6.3 | - | - |
+| next pair's gates | 24.1 (stage 2, 3, 4) | 24.1 | 16.9 (stage 1) |
+| quiet pair's gate through its MIM | - | - | 8.4 |
+| load bank at code 32: res_high_po 0.5, PMOS load drains 36.4, the rest behind the load channels | 66.8 | 66.5 | 66.5 |
+| `xnodecap` | 58.5 | 79.4 | 79.4 |
+| `cwire` estimate | 25.0 | 25.0 | 25.0 |
+| two phase buffer inputs (`octant_c2c`) | 49.9 | 49.9 | 49.9 |
+| dummy buffer input (o1 to o3), ring divider's buffer (o4) | 25.0 | 25.0 | 25.0 |
+| total | 264.6 | 282.7 | 283.8 |
+| `xnodecap`'s share | 22.1 % | 28.1 % | 28.0 % |
+
+- The comments in `octant_ring` give `xnodecap` as 63 and 85 fF; at this operating point it is 58.5 and
+  79.4 fF at tt, 57.8 and 78.5 fF at ss (code 63, 1.71 V, 125 C).
+- Of the 24.1 fF of next-pair gate load, cgdo is 4.9 fF, hung between the node and the next stage's drain,
+  which swings 135 degrees from it; in the oscillation it counts about 1.7 times (equal swings). It is
+  counted once here.
+- The load bank's capacitance follows the code: 98.2, 66.5 and 34.9 fF at codes 0, 32 and 63 (same scratch
+  AC deck at tt, node and `vbp` held at the code-32 values). An on switch holds its load's source side at
+  `vdd`; an off one leaves it on the node through the load's channel.
+- Stage 1's total is 18 fF under the other stages'. Its `xnodecap` was trimmed in lock (the comment on
+  `xnodecap1n`), not to equal capacitance; without the reserve the stages are within 3 fF (206.1, 203.2,
+  203.2, 204.4 fF).
+- At ss, code 63, the same method gives 234.6, 252.0, 252.0 and 253.6 fF (load bank 38.5 and 38.0 fF),
+  248.1 fF on the mean node. The free runs below with 0 and 8 fF added on every node give 246.6 fF a
+  node if the frequency goes as 1 / C.
+
+### Reserve at ss
+
+Scratch runs as above (scripts outside the repository) at ss (1.71 V, 125 C), code 63: a copy of
+`benches/ring.sp` with a plain capacitor from each of `o1p` .. `o4n` to ground, set by `alter` between
+free runs (`RingRun.free_run`, 10 ns, edges from 4 ns, one thread, 9 to 16 s a run); for the swaps, a copy of the cells with `xnodecap1p`, `xnodecap1n`
+(or every `xnodecap`, or every `xnodecap` and `cwire`) replaced by a plain capacitor or removed. The bank
+bench gives 857.42 MHz at code 63 (`.ci/run` at bcd2429, margin_top_pct 7.18 %); the first run below
+gives 857.61 MHz (7.20 %).
+
+| case | added capacitance | free run, code 63, ss |
+|---|---|---|
+| as committed | none | 857.61 MHz |
+| as committed | 2, 4, 5.2, 6, 8, 17, 18 fF on every node | 850.69, 843.87, 839.85, 837.20, 830.66, 802.72, 799.72 MHz |
+| as committed | 20, 75, 80 fF on `o1p`, `o1n` | 840.12, 799.92, 796.68 MHz |
+| stage 1's `xnodecap` swapped for 57.84 fF plain | none | 857.53 MHz |
+| the same | 10, 20, 30, 40 fF on `o1p`, `o1n` | 848.57, 840.04, 831.94, 824.25 MHz |
+| every `xnodecap` removed (the bare ring) | none | 1216.13 MHz |
+| every `xnodecap` removed | 77.9 fF on stage 1, 78.5 fF on stages 2 to 4 | 839.65 MHz |
+| every `xnodecap` and `cwire` removed | none | 1416.52 MHz |
+
+- The swap is only a swap: a plain capacitor of `xnodecap1`'s operating-point value moves the free run
+  by 0.01 %, and the run with every `xnodecap` replaced by 77.9 and 78.5 fF lands 0.06 % under the
+  committed ring with 20 fF on stage 1, which it should equal to 0.1 fF. Wiring that replaces `xnodecap`
+  one for one leaves the frequency where it is.
+- Code 63 at ss falls to 840 MHz (5 % to spare) with 5.15 fF more on every node, 2.1 % of the node,
+  interpolated between the 4 and 5.2 fF runs; or with 20.0 fF more on stage 1 alone once its `xnodecap`
+  is gone (swapped runs; 20.1 fF with `xnodecap1` in place). A node of stage 1 thus takes 57.8 + 20.0 =
+  77.8 fF of wiring beyond the estimate while the other stages take no more than their own reserves
+  (78.5 fF a node; their margin alone was not run). 800 MHz with nothing to spare is reached at 17.9 fF
+  on every node or 74.9 fF on stage 1 alone (committed ring, interpolated between the 17 and 18 fF and
+  the 75 and 80 fF runs).
+  With the same excess on every node, stage 1's reserve is gone at 57.8 fF and the remaining stages' at
+  78.5 fF; the run with 77.9 and 78.5 fF in place of every `xnodecap` gives 839.65 MHz, so the 5 % is used
+  up within 1 fF of where stages 2 to 4 run out.
+- As speed ratios, with f_bare the ring without its `xnodecap` (wire estimate kept, 1216.13 MHz) and
+  f_drawn the laid-out ring without its `xnodecap`, both at ss code 63: the bank keeps 5 % to spare while
+  f_drawn / f_bare >= 840 / 1216.13 = 0.691, and reaches 800 MHz with nothing to spare down to
+  800 / 1216.13 = 0.658. The committed schematic sits at 857.61 / 1216.13 = 0.705. Against the ring
+  without the wire estimate too (1416.52 MHz) the same points are 0.593, 0.565 and 0.605. Measured
+  against today's schematic instead, the drawn ring with its reserves cut may run down to
+  840 / 857.61 = 0.979 of it.
+
+Not run: the drawn ring itself (no layout or extraction exists), the capacitance averaged over the
+oscillation, these figures at tt and ff or with mismatch, and the phase spacing with stage 1 loaded
+unequally (20 fF more on stage 1 is 8 % of its node).
