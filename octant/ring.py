@@ -1,4 +1,5 @@
 import argparse
+import itertools
 
 from octant import measure, rules, trials
 from octant.spice import Corner
@@ -8,6 +9,15 @@ HOT = 125.0
 INJECT_STOP = 25e-9
 INJECT_WINDOW = (15e-9, 25e-9)
 TRACK_PERIODS = 64
+# In tracking, a decision trial stands only for a replica more than this far from the frequency that
+# counts the target; nearer, the code is simulated in full. 3 % is six times SHORT_ERROR and over two
+# bank steps, so that a period's two readings lie on one side of the target.
+DECISION_GUARD = 0.03
+# A code that the codes already simulated put within NEAR_SLACK of where a decision trial would not
+# stand is simulated in full at once, as a decision trial there would mostly be repeated in full.
+NEAR_SLACK = 0.01
+# counts a Hz of the tracking counter
+FINAL_COUNTS_PER_HZ = rules.RING_EDGES * rules.FINAL_WINDOW / rules.F_REF
 
 
 def far_temperature(temp):
@@ -16,26 +26,114 @@ def far_temperature(temp):
 
 
 class Trials:
-    """Free-run trials of one session at its present temperature, each code simulated once."""
+    """Free-run trials of one session at its present temperature. A code is simulated once in full;
+    a decision trial (trials.SHORT_STOP) stands in for it only where the logic's decision can't turn
+    on the trial's error, and every figure comes from full trials."""
 
     def __init__(self, ring):
         self.ring = ring
         self.seen = {}
 
-    def at(self, code):
+    def at(self, code, full=True):
+        """(main, replica) Hz at the code; full=False accepts a decision trial."""
         key = (code, self.ring.temperature)
-        if key not in self.seen:
-            self.seen[key] = self.ring.free_run(code)
-            main, replica = self.seen[key]
-            print("%g C, code %d: %.2f MHz%s" % (self.ring.temperature, code, main / 1e6,
-                                                 "" if replica is None else ", replica %.2f MHz" % (replica / 1e6)))
-        return self.seen[key]
+        known = self.seen.get(key)
+        if known and (known[2] or not full):
+            return known[:2]
+        result = None if full else self.ring.free_run(code, short=True)
+        complete = result is None
+        if complete:
+            result = self.ring.free_run(code)
+        self.seen[key] = (result[0], result[1], complete)
+        main, replica = result
+        print("%g C, code %d: %.2f MHz%s%s" % (self.ring.temperature, code, main / 1e6,
+                                               "" if replica is None else ", replica %.2f MHz" % (replica / 1e6),
+                                               "" if complete else " (decision trial)"))
+        return result
+
+    def full(self, code):
+        return self.seen[(code, self.ring.temperature)][2]
 
     def main(self, code):
         return self.at(code)[0]
 
+    def expected(self, code, ring):
+        """The free run of ring 0 (main) or 1 (replica) at the code, interpolated between the two
+        codes nearest to it already simulated at this temperature; None with fewer than two. It only
+        chooses a trial's length."""
+        known = sorted(((abs(at - code), at, values[ring]) for (at, temp), values in self.seen.items()
+                        if temp == self.ring.temperature and at != code), key=lambda item: item[:2])[:2]
+        if len(known) < 2:
+            return None
+        (_, code_a, hz_a), (_, code_b, hz_b) = known
+        return hz_a + (hz_b - hz_a) * (code - code_a) / (code_b - code_a)
+
+    def decision(self, code, ring, aim_hz):
+        """Ring 0 or 1 at the code for one of the logic's decisions aimed at aim_hz: a decision trial
+        unless the code lies, or is expected to lie, near the aim."""
+        expected = self.expected(code, ring)
+        near = expected is not None and abs(expected / aim_hz - 1) < DECISION_GUARD + NEAR_SLACK
+        hz = self.at(code, full=near)[ring]
+        if abs(hz / aim_hz - 1) < DECISION_GUARD:
+            hz = self.at(code)[ring]
+        return hz
+
+    def main_decision(self, code):
+        """The main ring for one SAR step of the search: a decision trial stands when the SAR's count
+        falls on the same side of its target at either end of its error."""
+        error = trials.SHORT_ERROR + trials.SHORT_SPREAD
+
+        def undecided(hz, margin):
+            return sar_side(hz * (1 - margin)) != sar_side(hz * (1 + margin))
+
+        expected = self.expected(code, 0)
+        hz = self.at(code, full=expected is not None and undecided(expected, error + NEAR_SLACK))[0]
+        if not self.full(code) and undecided(hz, error):
+            hz = self.main(code)
+        return hz
+
     def replica_count(self, code):
         return rules.count(self.at(code)[1], rules.FINAL_WINDOW, rules.RING_EDGES)
+
+    def replica_decision(self, code, target_hz):
+        """The replica for a tracking period, aimed at the frequency that counts the target."""
+        return self.decision(code, 1, target_hz)
+
+
+def sar_side(hz):
+    """The SAR's decision at a ring's free run: its count at or under the SAR's target (rules.nearer_search)."""
+    return rules.count(hz, rules.SAR_WINDOW, rules.RING_EDGES) <= rules.ring_target(rules.SAR_WINDOW)
+
+
+def tracking_rule(free, target):
+    """rules.track_step on decision trials of the replica. A period's decision stands when the
+    decision trials it read, moved together to either end of trials.SHORT_ERROR and each to either
+    end of trials.SHORT_SPREAD, leave it the same; otherwise the period decides on full trials."""
+    target_hz = target / FINAL_COUNTS_PER_HZ
+
+    def counted(hz):
+        return rules.count(hz, rules.FINAL_WINDOW, rules.RING_EDGES)
+
+    def step(code, _, target_count, width):
+        read = []
+
+        def nominal(at):
+            read.append(at)
+            return counted(free.replica_decision(at, target_hz))
+
+        outcome = rules.track_step(code, nominal, target_count, width)
+        short = sorted({at for at in read if not free.full(at)})
+        for common, *signs in itertools.product((-1, 1), repeat=len(short) + 1):
+            scale = {at: common * trials.SHORT_ERROR + sign * trials.SHORT_SPREAD for at, sign in zip(short, signs)}
+
+            def moved(at):
+                return counted(free.replica_decision(at, target_hz) * (1 + scale.get(at, 0.0)))
+
+            if rules.track_step(code, moved, target_count, width) != outcome:
+                return rules.track_step(code, free.replica_count, target_count, width)
+        return outcome
+
+    return step
 
 
 def injected_figures(ring, code, f_ring, level):
@@ -56,7 +154,7 @@ def trimmed(corner):
     level = corner.vdd / 2
     with trials.RingRun(corner, corner.folder / "ring") as ring:
         free = Trials(ring)
-        code, _ = rules.ring_search(free.main)
+        code, _ = rules.ring_search(free.main_decision, final_trial=free.main)
         frequency = free.main(code)
         figures = {"code": code, "free_run_mhz": frequency / 1e6,
                    "trim_err_pct": abs(measure.frequency_offset_pct(frequency, trials.F_RING))}
@@ -73,11 +171,12 @@ def track_from_far(corner, free):
     replica. Returns the figures of the tracking; the code is the last."""
     far = far_temperature(corner.temp)
     free.ring.set_temperature(far)
-    start, _ = rules.ring_search(free.main)
-    main_count = rules.count(free.at(start)[0], rules.FINAL_WINDOW, rules.RING_EDGES)
+    start, _ = rules.ring_search(free.main_decision, final_trial=free.main)
+    main_count = rules.count(free.main(start), rules.FINAL_WINDOW, rules.RING_EDGES)
     target = rules.tracking_target(main_count, free.replica_count(start))
     free.ring.set_temperature(corner.temp)
-    codes = rules.track(start, free.replica_count, target, trials.RING_BITS, TRACK_PERIODS)
+    codes = rules.track(start, free.replica_count, target, trials.RING_BITS, TRACK_PERIODS,
+                        step_rule=tracking_rule(free, target))
     return {"far_temp": far, "start_code": start, "target": target, "steps": len(codes) - 1,
             "code": codes[-1]}
 

@@ -101,11 +101,15 @@ class SearchRecord:
     final_counts: dict = field(default_factory=dict)
 
 
-def nearer_search(trial, width, target_frequency, rising, sar_cycles, final_cycles, edges_per_cycle):
+def nearer_search(trial, width, target_frequency, rising, sar_cycles, final_cycles, edges_per_cycle,
+                  final_trial=None):
     """SAR from the top bit on counts over sar_cycles, then the code and its neighbour across the
     crossing counted over final_cycles; the nearer count wins and a tie keeps the SAR's code.
-    Record: codes in the order counted, Hz of each code simulated, counts of the final pair."""
+    final_trial, where given, gives the final pair's Hz in place of trial (a bench that measures the
+    SAR's trials more coarsely than the final pair's). Record: codes in the order counted, Hz of each
+    code as last measured, counts of the final pair."""
     trial = _callable(trial, "trial")
+    final_trial = trial if final_trial is None else _callable(final_trial, "final_trial")
     width = _width(width)
     target_frequency = _frequency(target_frequency, "target_frequency", positive=True)
     if not isinstance(rising, bool):
@@ -114,8 +118,13 @@ def nearer_search(trial, width, target_frequency, rising, sar_cycles, final_cycl
     final_target = count(target_frequency, final_cycles, edges_per_cycle)
     record = SearchRecord()
 
-    def measured(code, cycles):
-        if code not in record.frequencies:
+    finals = set()
+
+    def measured(code, cycles, final=False):
+        if final and final_trial is not trial and code not in finals:
+            record.frequencies[code] = _frequency(final_trial(code), f"final_trial({code})")
+            finals.add(code)
+        elif code not in record.frequencies:
             record.frequencies[code] = _frequency(trial(code), f"trial({code})")
         record.tried.append(code)
         return count(record.frequencies[code], cycles, edges_per_cycle)
@@ -132,11 +141,11 @@ def nearer_search(trial, width, target_frequency, rising, sar_cycles, final_cycl
             code = candidate
 
     # FINAL PAIR
-    chosen = measured(code, final_cycles)
+    chosen = measured(code, final_cycles, final=True)
     record.final_counts[code] = chosen
     neighbour = code + 1 if toward(chosen, final_target) else code - 1
     if 0 <= neighbour < 1 << width:
-        other = measured(neighbour, final_cycles)
+        other = measured(neighbour, final_cycles, final=True)
         record.final_counts[neighbour] = other
         if abs(other - final_target) < abs(chosen - final_target):
             code = neighbour
@@ -147,8 +156,8 @@ def band_search(trial, width=BAND_BITS):
     return nearer_search(trial, width, F_OSCILLATOR, False, BAND_WINDOW, BAND_WINDOW, OSCILLATOR_EDGES)
 
 
-def ring_search(trial, width=RING_BITS):
-    return nearer_search(trial, width, F_RING, True, SAR_WINDOW, FINAL_WINDOW, RING_EDGES)
+def ring_search(trial, width=RING_BITS, final_trial=None):
+    return nearer_search(trial, width, F_RING, True, SAR_WINDOW, FINAL_WINDOW, RING_EDGES, final_trial)
 
 
 # TRACKING
@@ -192,13 +201,15 @@ def track_step(code, replica_count_at, target, width=RING_BITS):
     return code
 
 
-def track(code, replica_count_at, target, width, periods):
+def track(code, replica_count_at, target, width, periods, step_rule=None):
     """Codes visited, the start first, up to the first period without a step; TrackingLimit when
-    every one of `periods` periods stepped."""
+    every one of `periods` periods stepped. step_rule, where given, takes track_step's place with
+    its arguments (a bench that checks each period's decision against its measurement's error)."""
     width = _width(width)
+    step_rule = track_step if step_rule is None else _callable(step_rule, "step_rule")
     codes = [_code(code, width)]
     for _ in range(_whole(periods, "periods", 1)):
-        step = track_step(codes[-1], replica_count_at, target, width)
+        step = step_rule(codes[-1], replica_count_at, target, width)
         if step == codes[-1]:
             return codes
         codes.append(step)

@@ -15,6 +15,15 @@ F_VCO = 1.6e9
 MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
 FREE_STOP = 10e-9
 FREE_START = 4e-9
+# A decision trial: the free run from 2.5 to 6 ns, which reads 0.0 to +0.32 % above the full trial's
+# 4 to 10 ns (both rings, 8 codes, -40 and 125 C, tt, ss and ff, two mismatch samples each; scratch
+# runs, doc/failures.md), and codes a step apart read within 0.03 % of each other's offset. The
+# benches use it only where a common offset of SHORT_ERROR either way, with SHORT_SPREAD either way
+# on each reading, can't change a decision of the logic's rules, and take every figure from full trials.
+SHORT_STOP = 6e-9
+SHORT_START = 2.5e-9
+SHORT_ERROR = 0.005
+SHORT_SPREAD = 0.001
 EDGE = 100e-12
 KICK_AT = 0.1e-9
 PHASES = ["ph%d" % n for n in range(8)]
@@ -126,19 +135,30 @@ class RingRun(SessionRun):
                              "destroy all")
         return measure.read_wrdata(self.folder / output, vectors)
 
-    def free_run(self, main, replica=None):
-        """Free-run frequencies of the main ring and of the replica (None without one), injection off."""
+    def free_run(self, main, replica=None, short=False):
+        """Free-run frequencies of the main ring and of the replica (None without one), injection off.
+        A short trial (a decision trial, SHORT_STOP) returns None where a ring has fewer than two
+        rising edges in its window."""
         self.set_codes(main, replica)
         self.set_enable(False)
         vectors = ["v(o1p)", "v(o1n)"] + (["v(xtracker.r1p)", "v(xtracker.r1n)"] if self.replica else [])
-        data = self.transient(FREE_STOP, vectors)
+        start, stop = (SHORT_START, SHORT_STOP) if short else (FREE_START, FREE_STOP)
+        data = self.transient(stop, vectors)
         time_axis = data["time"]
-        main_hz = measure.frequency(time_axis, data["v(o1p)"] - data["v(o1n)"], 0.0, FREE_START, FREE_STOP)
-        if not self.replica:
-            return main_hz, None
-        replica_hz = measure.frequency(time_axis, data["v(xtracker.r1p)"] - data["v(xtracker.r1n)"], 0.0,
-                                       FREE_START, FREE_STOP)
-        return main_hz, replica_hz
+        rings = [("v(o1p)", "v(o1n)")] + ([("v(xtracker.r1p)", "v(xtracker.r1n)")] if self.replica else [])
+        frequencies = []
+        for plus, minus in rings:
+            difference = data[plus] - data[minus]
+            if short:
+                # as many whole periods as the window holds, one at the least
+                edges = measure.crossings(time_axis, difference, 0.0, "rise")
+                edges = edges[(edges >= start) & (edges <= stop)]
+                if edges.size < 2:
+                    return None
+                frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
+            else:
+                frequencies.append(measure.frequency(time_axis, difference, 0.0, start, stop))
+        return frequencies[0], (frequencies[1] if self.replica else None)
 
     def replica_power(self, code):
         """Supply power of the replica ring, its loads and divider, free at the code, from FREE_START on."""

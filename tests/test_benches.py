@@ -141,3 +141,97 @@ def test_gate_skew_of_the_switching_bits():
     assert gate_skew(data, 15, 16, 1e-9, 0.9) == pytest.approx(20e-12, abs=0.5e-12)
     with pytest.raises(SimulationError, match="did not switch"):
         gate_skew(data, 31, 32, 3e-9, 0.9)
+
+
+# DECISION TRIALS
+
+class FakeRing:
+    """A ring whose decision trials read `bias` high; full trials read the given curves."""
+
+    def __init__(self, main, replica, bias):
+        self.temperature = 27.0
+        self.curves = (main, replica)
+        self.bias = bias
+        self.runs = []
+
+    def free_run(self, code, short=False):
+        self.runs.append((code, short))
+        scale = 1 + self.bias if short else 1.0
+        return self.curves[0](code) * scale, self.curves[1](code) * scale
+
+
+def tracked_codes(ring, start, target):
+    from octant import rules
+    from octant.ring import Trials, tracking_rule
+    free = Trials(ring)
+    return rules.track(start, free.replica_count, target, 6, 64, step_rule=tracking_rule(free, target))
+
+
+def test_tracking_on_decision_trials_takes_the_full_trials_codes():
+    from octant import rules
+    from octant.trials import SHORT_ERROR
+
+    def replica(code):
+        return 700e6 * 1.012 ** code
+
+    exact = rules.track(2, lambda code: rules.count(replica(code), 250, 0.25), 1000, 6, 64)
+    for bias in (0.0, 0.003, SHORT_ERROR, -SHORT_ERROR):
+        ring = FakeRing(replica, replica, bias)
+        assert tracked_codes(ring, 2, 1000) == exact
+        full = {code for code, short in ring.runs if not short}
+        # far codes stay decision trials; codes within 3 % of 800 MHz, or expected within 4 %, in full
+        assert 3 not in full and exact[-1] in full
+        assert all(abs(replica(code) / 800e6 - 1) < 0.04 + 0.012 for code in full)
+
+
+def test_tracking_decides_on_full_trials_where_the_error_could_turn_a_period():
+    from octant import rules
+    from octant.trials import SHORT_ERROR
+    # codes 10 and 11 lie 5 % under the target's frequency with a step of only 2 counts, so that
+    # the period at 10 steps on the full trials and would not with 11's reading moved down
+    counts = {10: 950.5, 11: 952.5}
+
+    def replica(code):
+        return counts.get(code, 940 + 12 * (code - 10) if code < 10 else 952.5 + 12 * (code - 11)) / 1.25e-6
+
+    exact = rules.track_step(10, lambda code: rules.count(replica(code), 250, 0.25), 1000)
+    assert exact == 11
+    ring = FakeRing(replica, replica, SHORT_ERROR)
+    from octant.ring import Trials, tracking_rule
+    free = Trials(ring)
+    step = tracking_rule(free, 1000)
+    assert step(10, free.replica_count, 1000, 6) == exact
+    assert (10, False) in ring.runs and (11, False) in ring.runs
+
+
+def test_search_on_decision_trials_takes_the_full_trials_code():
+    from octant import rules
+    from octant.ring import Trials
+
+    def main(code):
+        return 680e6 * (1 + 0.012 * code)
+
+    exact, _ = rules.ring_search(main)
+    for bias in (0.0, 0.0032, -0.005, 0.005):
+        ring = FakeRing(main, main, bias)
+        free = Trials(ring)
+        code, _ = rules.ring_search(free.main_decision, final_trial=free.main)
+        assert code == exact == 15
+        shorts = {code for code, short in ring.runs if short}
+        assert {32, 16, 8}.issubset(shorts)
+        assert free.full(15) and free.full(14)
+        # 14 and 15 lie within 1.6 % of the SAR's 802 MHz by the codes before them: full at once
+        assert not shorts & {14, 15}
+
+
+def test_a_decision_trial_without_edges_falls_back_to_a_full_trial():
+    from octant.ring import Trials
+
+    class Slow(FakeRing):
+        def free_run(self, code, short=False):
+            self.runs.append((code, short))
+            return None if short else (500e6, 500e6)
+
+    ring = Slow(None, None, 0.0)
+    assert Trials(ring).main_decision(5) == 500e6
+    assert ring.runs == [(5, True), (5, False)]

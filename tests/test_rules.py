@@ -321,3 +321,38 @@ def test_track_step_rejects_bad_input(change):
 def test_track_rejects_bad_period_limit(periods):
     with pytest.raises(ValueError):
         track(30, lambda code: 1000, 1000, 6, periods)
+
+
+# BENCH HOOKS
+
+def test_final_trial_gives_the_final_pair():
+    coarse, fine = [], []
+
+    def trial(code):
+        coarse.append(code)
+        return 680e6 * (1 + 0.012 * code) * 1.003
+
+    def final_trial(code):
+        fine.append(code)
+        return 680e6 * (1 + 0.012 * code)
+
+    code, record = ring_search(trial, final_trial=final_trial)
+    # the same search as without the hook; the pair's counts from final_trial alone
+    assert code == 15
+    assert record.final_counts == {14: 992, 15: 1003}
+    assert fine == [14, 15]
+    assert record.frequencies[15] == pytest.approx(802.4e6)
+    assert 15 in coarse and 14 in coarse
+
+
+def test_track_takes_its_step_rule():
+    calls = []
+
+    def rule(code, count_at, target, width):
+        calls.append(code)
+        return min(code + 1, 20)
+
+    assert track(17, lambda code: 1000, 1000, 6, 10, step_rule=rule) == [17, 18, 19, 20]
+    assert calls == [17, 18, 19, 20]
+    with pytest.raises(ValueError):
+        track(17, lambda code: 1000, 1000, 6, 10, step_rule=3)

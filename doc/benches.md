@@ -46,7 +46,25 @@ the tracked ring and the carry steps.
 
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
 the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same
-devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 to 10 ns.
+devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 to 10 ns. Every figure
+comes from such full trials.
+
+A decision trial runs 6 ns and takes the frequency from 2.5 to 6 ns, which reads 0.0 to +0.32 % above
+the full trial (`doc/failures.md`, bench time). The ring, tracked and release benches use it for the
+logic's decisions only, and only where its error can't change them:
+
+- a SAR step of a ring search, when the SAR's count falls on the same side of its target with the
+  reading moved by 0.6 % either way (`SHORT_ERROR` and `SHORT_SPREAD`); the final pair's codes, whose
+  counts pick the code and whose free run is the trim figure, are always full trials;
+- a tracking period, when the replica at every code it reads lies more than 3 % from the frequency that
+  counts the target, and the period's decision is the same with its readings moved together by 0.5 %
+  either way and each by 0.1 % either way; otherwise the period decides on full trials.
+
+A code that the codes already simulated put near where a decision trial would not stand is simulated in
+full at once. The interpolation between simulated codes only chooses a trial's length. Tests with a
+known ring curve (`tests/test_benches.py`) check that the search and the tracking reach the codes of full
+trials with the decision trials reading 0.5 % high or low, and that a period whose readings could turn it
+is decided on full trials.
 
 ## The spur bench
 

@@ -167,8 +167,8 @@ load's source side is seen through its channel. The values are for each node; `p
 | total | 264.6 | 282.7 | 283.8 |
 | `xnodecap`'s share | 22.1 % | 28.1 % | 28.0 % |
 
-- The comments in `octant_ring` give `xnodecap` as 63 and 85 fF; at this operating point it is 58.5 and
-  79.4 fF at tt, 57.8 and 78.5 fF at ss (code 63, 1.71 V, 125 C).
+- `xnodecap` is 63 and 85 fF by gate area; at this operating point it is 58.5 and 79.4 fF at tt, 57.8 and
+  78.5 fF at ss (code 63, 1.71 V, 125 C). The comments in `octant_ring` give both.
 - Of the 24.1 fF of next-pair gate load, cgdo is 4.9 fF, hung between the node and the next stage's drain,
   which swings 135 degrees from it; in the oscillation it counts about 1.7 times (equal swings). It is
   counted once here.

@@ -393,3 +393,30 @@ of commit 74c3244, several runs sharing the cores. None of these levers was kept
   operating point's first direct Newton attempt (`option noopiter`) gave no gain beyond run-to-run spread.
   The operating point takes 1.1 to 1.5 s of a trial, and each session's start 13 s, 10 s of it the kit's
   subcircuit and parameter expansion.
+
+Scratch runs of this stop (commit 8628672 and the decision trials on top of it; the two mismatch samples
+of the tracked bench's CI run at tt, ss and ff, two to eight runs sharing the cores):
+
+- Under eight runs at once a trial takes about 1.5 times as long as alone (9.1 s alone against 11.7 to
+  15.2 s, tt, 10 ns). Saving only the trial's vectors made no difference under that load either.
+- The operating point before every trial takes 437 Newton iterations at tt but 1000 to 1200 at ff
+  (-40 C), a fifth of a 10 ns trial there: the direct attempt and dynamic gmin stepping fail and true
+  gmin stepping finishes. `option noopiter`, `option gminsteps=10` and both together left it at 890 to
+  1420 iterations. Not kept.
+- A trial run on from a pause (`stop when time > 6n`, then `resume` to 10 ns) gave the same figures as a
+  whole trial, but after a few trials and a temperature change ngspice ignored a new stop ("would set
+  breakpoint in the past") and a run ended without its data file. Not used: a decision trial is a run
+  of its own, and a code that needs a full trial gets one from the start.
+- Starting the free run from a code step in a running ring (continuous trials) read 822.7 MHz at code
+  29 eight ns after a step from code 32, against 811.8 MHz from its own operating point: the swing and
+  load loops settle in far more than a trial. Not used.
+- Leaving the main ring without its start kick in a replica trial did not keep it still (0.78 V pp by
+  4 ns) and did not change the trial's time points (857) or the replica's frequency. Not used.
+- Both rings' free run over 2.5 to 6 ns against 4 to 10 ns, at codes 0, 9, 20, 31, 32, 45, 56 and 63,
+  at the corner's temperature and the far end, two mismatch samples a corner: +0.00 to +0.32 %, highest
+  at the slowest codes (ss, 125 C and -40 C, code 0: +0.25 to +0.32 %), and -0.01 % at the least; codes
+  a step apart read within 0.03 % of each other's offset. This is the decision trial of the ring
+  benches (trials.SHORT_STOP), with SHORT_ERROR 0.5 % and SHORT_SPREAD 0.1 %.
+- Injected at 800 MHz, the ring's lock settles by 11 ns (frequency within 60 ppm), but its spacing
+  figure moves by up to 0.1 degree from one 5 ns window to the next after that (ss, sample 3: 0.84 to
+  0.95 degrees), so the window of 15 to 25 ns was kept.
