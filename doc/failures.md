@@ -159,6 +159,40 @@ come from the block's own scratch benches at the corner named; loop entries from
   ratios with the output inverter's threshold set against the self-biased one, or a slow duty loop on the
   first inverter.
 
+- Duty, attempt 3 (review D7; one-buffer scratch deck: 800 MHz sines vdd - 0.265 V +/- 0.205 V a side,
+  20 uA bias, 20 fF, nominal models; ring runs on a clone of commit 8628672). The self-biased inverter is
+  itself a duty loop whose reference is its own threshold: its feedback resistor holds `mid`'s average at
+  the threshold, about 0.84 V at tt, ss and ff alike, while `mid` clips near both rails, so its 50 %
+  level sits about as far below the threshold as the threshold is below vdd/2 (-60, -21 and -93 mV at tt,
+  ss and ff). That distance moves with temperature, about 0.5 mV/C: the buffer read -0.63, -0.19 and
+  +0.91 % at tt, -40, 27 and 125 C, against -0.74 and -0.27 % for ff and ss at 27 C and 1.8 V. At ss, -40 C,
+  1.71 V `mid` no longer reaches the top rail and the offset vanishes, which is why that crossing reads
+  high. A survey of single inverters (lengths 0.15 to 1 um, P/N 0.5 to 12) found none whose threshold
+  stays within 50 mV of vdd/2 over tt, ss, ff and ss cold, and every passive loop inherits that error:
+  - equal ratios (second inverter 16/8): -1.15, -0.01, -2.27, +0.56 % (tt, ss, ff, ss cold), a shift only;
+  - the feedback resistor from `out` instead of `mid` (a duty loop on `out`'s average): -2.50, -0.49,
+    -4.52, -4.25 %; a passive loop balances `out`'s average against the threshold, not vdd/2;
+  - with equal ratios, a 10 kohm feedback resistor (a more linear `mid`) read -3.13 % at ff and diode
+    clamps from `mid` to `gate` were worse; 40 kohm from `mid` to vdd or to vss, or from `out` to `mid`, moved no case by more
+    than 0.6 %;
+  - a MIM of 5 or 7 um square on `midb` with a 4 um second nfet narrowed the spread over the four cases
+    from 2.9 to 1.4 or 0.7 % but drew 68 or 140 uA more; a 2/0.15 pfet and 2/0.5 nfet as the second
+    inverter, with a 4 um output nfet, read +0.13, +0.75, -0.86, +0.92 %, but the delay sigma at ff (16 scratch samples) rose from
+    1.13/0.90 to 2.03/2.53 ps rising/falling.
+  Best of them, not kept: the second inverter's pfet from w 12 to 9, no device added, which only recentres. Scratch: +0.83,
+  +2.27, -0.47 % at tt, ss, ff, +2.45 % at ss cold (from -0.19, +1.11, -1.40, +1.47), 463 uA at tt, delay
+  sigma 1.13/0.96 ps at ff. Ring bench without mismatch: duty 0.47, 2.00, 1.43 % (from 0.71, 0.83,
+  2.33), spacing 0.11, 0.18, 0.30 degrees, spacing_sys 0.12, 0.09, 0.20 degrees. With mismatch at ff,
+  samples 1 to 5 only: duty 1.66 to 2.37 % (the same samples read 2.51 to 3.32 % before, sample 2 being
+  the old worst of 30), spacing 1.17 to 2.46 degrees (1.05 to 2.52 before).
+  The recentring costs the cold crossing: on the crossing bench (free ring at code 32, no mismatch) ss,
+  -40 C, 1.71 V reads 4.55 % against 3.09 %, and ff, 1.89 V, -40 C 1.38 % against 2.37 %. Recentring
+  can meet either the duty row at ff or the crossing at ss cold, not both, because the 2.9 % spread over
+  the cases is unchanged. The structural fix still needs a reference that is not an inverter threshold
+  (two symmetric paths, as attempt 2, or an amplifier comparing `out` against its complement). The
+  recentring was not taken: its duty without mismatch at ss rises from 0.83 to 2.00 %, and ss was not run
+  with mismatch, so the duty row at ss, met today, would rest on an unmeasured spread.
+
 - The ring's free run moves 0.108, 0.105 and 0.106 %/C at the code nearest 800 MHz (bank bench,
   `slope_pct_per_c`, at tt, ss and ff, in scratch runs on a clone of commit b3bb290 and again in `.ci/run`
   at bcd2429; at tt code 28 reads 857.84, 799.85 and 721.16 MHz at -40, 27 and
