@@ -207,6 +207,46 @@ come from the block's own scratch benches at the corner named; loop entries from
   resistors gets below about -0.05 %/C in simulation, so attempt 1 was taken out. Next: a load or tail
   reference whose temperature slope comes from devices, not from a resistor's coefficient.
 
+- Attempt 2 at the slope (review D8), first try: a PMOS in triode (gate at vss, w 3.8, l 1) in series
+  with the load replica, so that a share of the replica's vdd/6 that grows with temperature would leave the
+  loads less drop and need more conductance. Scratch runs (tt, code 28) read 741.82, 697.67 and 628.08 MHz at
+  -40, 27 and 125 C, still -0.10 %/C. The cause: in the kit's models a PMOS driven 1.6 V hard holds its
+  resistance within about +0.01 %/C (the threshold's fall cancels the mobility's), and an NMOS driven as
+  hard rises about 0.4 %/C, the wrong way for a series element.
+- With only the bank following the reference, its share of the load at the code nearest 800 MHz is about
+  7 % at ff (code 6), 27 % at tt (code 28) and 43 % at ss (code 54), so no reference slope serves every
+  corner. Attempt 2 put 64 units of always-on PMOS at vbp beside 30 units of res_high_po in each fixed load
+  (the fixed load was 76 units of res_high_po), and added to the reference current the current of a PMOS
+  saturated at about 0.4 V overdrive (xptc, gate at the swing divider's 13/18 tap), which rises about
+  0.6 %/C as its threshold falls. Bank benches (`signoff sim signoff/octant.toml bank`, one corner each, on
+  the clone at 7a1cdc3): slope 0.0149, 0.0209 and 0.0130 %/C at tt, ss and ff (codes 30, 51 and 9; at tt
+  789.00, 796.98 and 803.15 MHz at -40, 27 and 125 C), margins 30.2/27.6, 9.14/40.4 and 60.0/10.3 %
+  (top/bottom), largest step 1.37, 1.34 and 1.36 %. Flattening the slope widened both tight margins,
+  because ss runs at 125 C and ff at -40 C. The ring's DC current with its bias (code 28, scratch
+  operating point) rose 3.0 % at tt and 10.7 % at ss at the slope code (its loads must conduct more when
+  hot); at ff it rose 1.1 %.
+- That cut was not kept as it stands: xptc's gate follows vdd, so the free run's supply pushing went
+  from +/-1.75 % to -6.8/+7.4 % for a 5 % supply step (tt, code 28, 27 C; scratch runs at 1.71 and
+  1.89 V), four times the old figure. Taking the added current from `ib` (the beta multiplier's
+  PTAT-over-res_high_po current, +0.34 %/C, which does not follow vdd) in place of xptc, at about 0.44 of
+  the replica's current, read -0.004 %/C and -0.011 %/C at tt (770.91, 768.78 and 760.71 MHz), -0.94/+0.67 %
+  for the same supply steps, at ss (1.71 V, 125 C) 7.79 % of top margin and 0.0075 %/C at code 51, and at
+  ff (1.89 V, -40 C) 13.1 % of bottom margin and 0.0134 %/C at code 9, in scratch free-run trials only
+  (nominal, no mismatch; a branch of the clone, `slope-ib-share`); its bank benches are still to run.
+- The `ib` share on the ring and tracked benches (`signoff sim` on a clone of commit f3c4ab0 with the
+  branch's ring, nominal ring bench and the tracked bench's first two samples at ff): the nominal ring
+  reads trim 0.29, 0.05 and 0.42 %, spacing 0.28, 0.12 and 0.44 degrees, duty 0.47, 0.94 and 1.91 %,
+  spacing_sys 0.11, 0.10 and 0.21 degrees at tt, ss and ff (codes 32, 53 and 13); the tracked ring at ff
+  takes 2 and 3 steps from the far end (16 and 19 before) and lands 0.62 and 1.39 % off (2.55 and 1.76 %
+  before). But the two rings of sample 2 now differ by 6 to 7 % at one code (975.5 against 912.1 MHz at
+  code 32, 125 C), against under 1 % before: the loads that follow `vbp` are now most of each load, so
+  the load reference's own mismatch (`xibm` is w 0.85, l 1, and `xrefsink` and `xrepsink` w 2, l 1)
+  moves the whole ring. A spread of that size would take a mismatch sample at ss past code 63, with 7.8 %
+  of top margin, and the 30-sample ring bench was not run on it, so the candidate was not taken into this
+  stop's CI. Next: the reference's mirror devices and amplifier inputs sized for the new share (area for
+  a spread well under the bank margins), then the bank bench at three corners and the ring bench with
+  its 30 samples.
+
 ## Decision rules (`octant/rules.py`)
 
 - The tracking step as first written moved to a neighbour whose count was nearer the target by one count.
