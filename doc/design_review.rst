@@ -399,8 +399,8 @@ come from a further reading of the fixes alone.
      - The loads' own temperature coefficient set against the ring's, for a free run within +/-0.03 %/C.
        Attempt 2: most of each fixed load is PMOS at vbp beside res_high_po, and the load reference adds
        a current that rises with temperature; 0.013 to 0.021 %/C on the bank bench with a PMOS current
-       that followed vdd (the supply pushing grew fourfold), 0.004 to 0.013 %/C in scratch trials with a
-       share of ``ib``; tracking from the far end fell to 2 or 3 steps at ff, but the two rings of one
+       that followed vdd (the supply pushing grew fourfold), 0.0075 to 0.0113 %/C on the bank bench with
+       a share of ``ib``; tracking from the far end fell to 2 or 3 steps at ff, but the two rings of one
        sample differed by 6 to 7 %, since the reference's mismatch now moves most of the load. Kept on a
        branch until the reference's devices are sized for it.
      - bank bench, ``slope_pct_per_c``; the tracked and release benches

@@ -238,7 +238,10 @@ come from the block's own scratch benches at the corner named; loop entries from
   reads trim 0.29, 0.05 and 0.42 %, spacing 0.28, 0.12 and 0.44 degrees, duty 0.47, 0.94 and 1.91 %,
   spacing_sys 0.11, 0.10 and 0.21 degrees at tt, ss and ff (codes 32, 53 and 13); the tracked ring at ff
   takes 2 and 3 steps from the far end (16 and 19 before) and lands 0.62 and 1.39 % off (2.55 and 1.76 %
-  before). But the two rings of sample 2 now differ by 6 to 7 % at one code (975.5 against 912.1 MHz at
+  before). Its bank benches on the same clone (`signoff sim signoff/octant.toml bank`, one corner each):
+  slope 0.0092, 0.0075 and 0.0113 %/C at tt, ss and ff (codes 32, 53 and 13), margins 27.7/28.7,
+  7.73/41.0 and 53.5/13.1 % (top/bottom), largest step 1.35, 1.32 and 1.30 %, no falling step. But the
+  two rings of sample 2 now differ by 6 to 7 % at one code (975.5 against 912.1 MHz at
   code 32, 125 C), against under 1 % before: the loads that follow `vbp` are now most of each load, so
   the load reference's own mismatch (`xibm` is w 0.85, l 1, and `xrefsink` and `xrepsink` w 2, l 1)
   moves the whole ring. A spread of that size would take a mismatch sample at ss past code 63, with 7.8 %
