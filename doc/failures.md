@@ -232,7 +232,7 @@ come from the block's own scratch benches at the corner named; loop entries from
   the replica's current, read -0.004 %/C and -0.011 %/C at tt (770.91, 768.78 and 760.71 MHz), -0.94/+0.67 %
   for the same supply steps, at ss (1.71 V, 125 C) 7.79 % of top margin and 0.0075 %/C at code 51, and at
   ff (1.89 V, -40 C) 13.1 % of bottom margin and 0.0134 %/C at code 9, in scratch free-run trials only
-  (nominal, no mismatch; a branch of the clone, `slope-ib-share`); its bank benches are still to run.
+  (nominal, no mismatch; branch `slope-d8-ib-share` of this repository); its bank benches follow below.
 - The `ib` share on the ring and tracked benches (`signoff sim` on a clone of commit f3c4ab0 with the
   branch's ring, nominal ring bench and the tracked bench's first two samples at ff): the nominal ring
   reads trim 0.29, 0.05 and 0.42 %, spacing 0.28, 0.12 and 0.44 degrees, duty 0.47, 0.94 and 1.91 %,
