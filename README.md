@@ -62,7 +62,7 @@ project's own (`signoff/octant.toml`).
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 14 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 314 passed | | | met |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 320 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
 | spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
@@ -72,10 +72,12 @@ project's own (`signoff/octant.toml`).
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
 
 Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
-clone of commit bcd2429, with an empty HOME (151.3 minutes on eight cores here: 144.2 minutes of benches,
-6.4 of planted faults; SIGNOFF OPEN). Its circuits are those of this commit and of the landing before;
-every figure but four at ff repeats that landing's run, and the loop bench at ff moved by a few percent
-(lock 9.34 against 9.22 ps). Jitter figures are estimates from simulated device noise (`doc/model.md`).
+clone of commit 8b2dfda, with an empty HOME (82.6 minutes on eight cores here: 78.6 minutes of benches,
+3.1 of planted faults; SIGNOFF OPEN). Its circuits are those of this commit and of the landing before,
+and all 453 figures it printed equal those of `.ci/run` at commit bcd2429: the ring, tracked and release
+benches now take the logic's decisions from shorter trials where the trial's error can't turn them
+(`doc/benches.md`), and every figure still comes from full trials.
+Jitter figures are estimates from simulated device noise (`doc/model.md`).
 In that run the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
 inverter a bank bit) by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search
 without its neighbour step) by the logic row. The loop and model benches printed these figures for the
@@ -83,15 +85,14 @@ review (no mismatch):
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 28 | 0.862 V | 78.4 MHz/V | 0.24 deg | 0.70 % | 36.3 min | 50.8 min | 13.6 min | 8.7 mW |
-| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 34.6 min | 49.4 min | 13.5 min | 8.2 mW |
-| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.33 % | 40.9 min | 59.8 min | 17.9 min | 9.8 mW |
+| tt | 7 | 28 | 0.862 V | 78.4 MHz/V | 0.24 deg | 0.70 % | 21.7 min | 37.7 min | 15.0 min | 8.7 mW |
+| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 21.2 min | 36.5 min | 14.7 min | 8.2 mW |
+| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.33 % | 23.2 min | 41.5 min | 18.4 min | 9.8 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
 the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
-were taken with eight runs sharing eight cores, on a machine where every bench ran about 30 % longer
-than at the landing before (the whole deck 27.0, 25.7 and 31.0 minutes there). Each bench's minutes and
-CPU-minutes, and the budget that CI's 60 minutes set, are in `doc/benches.md`. The bank bench also prints
+were taken with eight runs sharing eight cores. Each bench's minutes and CPU-minutes, and the budget that
+CI's 60 minutes set, are in `doc/benches.md`; CI is not yet within it. The bank bench also prints
 the free run's temperature slope at the code nearest 800 MHz: 0.108, 0.105 and 0.106 %/C at tt, ss and ff.
 
 | release bench | tt | ss | ff |

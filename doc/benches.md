@@ -162,30 +162,32 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 
 signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
 minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
-from below. Minutes below were taken with eight runs sharing eight cores. Before is the record of
-`.ci/run` on a clean clone of 25b3509 (105.5 minutes), whose CPU-minutes are estimated from the middle of
-each range; after is `.ci/run` on a clean clone of bcd2429, with each run's minutes from the first and last
-write in its folder. The circuits are the same, but every run of the second took about 30 % longer on its
-machine (the loop's whole deck 36.3 against 27.0 minutes at tt), so the two wall times don't compare
-directly. signoff starts the benches in the order of the rows, the included specification's rows first,
-so the tracked samples started 75 minutes into the second run and set its tail.
+from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
+last write in its folder. Before is `.ci/run` on a clean clone of commit bcd2429 (151.3 minutes: 144.2 of
+benches, 6.4 of faults); after is `.ci/run` on a clean clone of commit 8b2dfda (82.6 minutes: 78.6 of
+benches, 3.1 of faults), with the decision trials of the ring, tracked and release benches and the same
+figures. The benches that did not change ran 27 to 45 % shorter in the second run (bank, loop, carry; the
+loop's whole deck 21.2 to 23.2 against 34.6 to 40.9 minutes), so the machine or its load differed between
+the two; the decision trials' own share is the trials' simulated time, which fell by 20 to 45 % in the ring,
+tracked and release benches at the three corners (`signoff sim` runs of those benches with the decision
+trials against the bcd2429 run's logs, `doc/failures.md`, bench time).
 
 | bench | runs | minutes a run, before | CPU-minutes, before | minutes a run, after | CPU-minutes, after | budget, CPU-minutes |
 |---|---|---|---|---|---|---|
-| `loop` | 3 | 37.7 to 46.2 | about 123 | 49.4 to 59.8 | 160.0 | 84 |
-| `model` | 3 | 10.8 to 14.5 | about 37 | 13.5 to 17.9 | 45.0 | 24 |
+| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 84 |
+| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 24 |
 | `model` under the pump fault (no entry yet) | 3 | | | | | 24 |
-| `spur` | 3 | outside CI | | 5.9 to 7.9 | 19.9 | 15 |
-| `vco` | 3 | 1.7 to 1.8 | about 5 | 1.8 to 2.9 | 6.6 | 6 |
-| `bank` | 3 | 16 to 23 | about 58 | 21.0 to 31.6 | 74.1 | 18 |
-| `ring` | 93 | 2 to 3 | about 230 | 2.5 to 4.7 | 311.3 | 84 |
-| `tracked` | 15 | 10 to 20 | about 225 | 13.7 to 31.3 | 338.5 | 60 |
-| `release` | 3 | 28 to 36 | about 96 | 44.6 to 58.1 | 151.0 | 36 |
-| `carry`, and under its fault | 3 and 3 | 4 | about 12 and 12 | 6.5 to 8.8 | 22.3 and the faults' share | 18 |
-| `logic`, and under its fault | 1 and 1 | 2 | about 2 and 2 | 3.5 | 3.5 and the faults' share | 4 |
+| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 15 |
+| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 6 |
+| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 18 |
+| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 84 |
+| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 60 |
+| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 36 |
+| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 18 |
+| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 4 |
 | the drawn ring's configuration | 3 | not built | | not built | | 15 |
 | the logic's flow | 1 | not built | | not built | | 12 |
-| all, with the planted faults | | 105.5 minutes of wall time | about 790 | 151.3 minutes of wall time (6.4 of faults) | 1132 | 400 |
+| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 400 |
 
 The budget holds every row, corner, sample and planted fault within 400 CPU-minutes, about 60 minutes of
 CI's clock, with room for the drawn ring's configuration and the logic's flow. Every free-run trial of the
@@ -193,4 +195,5 @@ ring benches costs about 1 s a simulated ns, 2.2 s with the replica ring, and th
 device count and the Newton iterations a point, not the number of points: a larger maximum step saved
 nothing (`doc/failures.md`, bench time). The budget is therefore met by fewer trials, not cheaper ones:
 the tracked and release benches cross 11 to 19 codes after a trim at the far end of the temperature
-range, and a ring slope within +/-0.03 %/C (review D8) would cut that to a few.
+range, and a ring slope within +/-0.03 %/C (review D8) would cut that to a few: the slope's attempt 2
+(branch `slope-d8-ib-share`, `doc/failures.md`) tracked in 2 or 3 steps at ff.

@@ -497,3 +497,8 @@ of the tracked bench's CI run at tt, ss and ff, two to eight runs sharing the co
 - Injected at 800 MHz, the ring's lock settles by 11 ns (frequency within 60 ppm), but its spacing
   figure moves by up to 0.1 degree from one 5 ns window to the next after that (ss, sample 3: 0.84 to
   0.95 degrees), so the window of 15 to 25 ns was kept.
+- With the decision trials (`signoff sim` of the ring bench without mismatch and of the tracked bench's
+  first two samples at tt, ss and ff, and of the release bench at ss and ff, before commit ade6fec), every
+  figure and code equalled the bcd2429 CI run's, and the trials' simulated time fell from 60, 60 and 70 ns
+  to 44, 48 and 54 ns in the ring bench, by 22 to 45 % in the tracked samples and by 27 % in the release
+  bench's held codes (decision trials counted at 6 ns, full trials at 10 ns).
