@@ -63,8 +63,8 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
 | D7 the phase buffer's duty follows process | attempt 2, two half-size chains with a weak cross-coupled pair, met the duty (1.51 % worst of 30 at ff) but was not kept: spacing 3.18 against 2.65 degrees, 19 % more current, 13 more devices a buffer; attempt 3, few-device changes and a recentring, could meet ff or the ss cold crossing but not both and was not kept (`doc/failures.md`) | the ring bench's duty row (30 samples); crossing row crossing_duty | open: 3.32 % at ff, listed in `signoff/pending` |
 | D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out: ngspice leaves that resistor's body flat over temperature, and the slope fell only to 0.080 %/C at tt; attempt 2, most of each fixed load as PMOS at `vbp` with the load reference adding a current that rises with temperature, met 0.013 to 0.021 %/C on the bank bench with a PMOS current that followed vdd and 0.0075 to 0.0113 %/C with a share of `ib`, and cut tracking from the far end to 2 or 3 steps at ff, but the two rings of a sample then differed by 6 to 7 %, so it stays on a branch for the reference's mismatch (`doc/failures.md`) | the bank bench's `slope_pct_per_c` (printed; its row comes with the fix) | open: 0.108, 0.105, 0.106 %/C at tt, ss, ff (`.ci/run` at bcd2429) |
-| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (`doc/failures.md`, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials (`doc/benches.md`) | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 151.3 minutes here at bcd2429, on a machine 30 % slower than the last landing's run |
+| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (`doc/failures.md`, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials (`doc/benches.md`) | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 82.6 minutes here at 8b2dfda (151.3 at bcd2429 on a slower machine or load), against 60 |
 | D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units with the smaller slope | the `tracked` bench, row tracked_trim | open |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 20 fF beyond its 57.8 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
-| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners | `doc/benches.md` | open: the budget is written, CI is over it |
+| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions | `doc/benches.md` | open: 619 CPU-minutes at 8b2dfda against the 400 budgeted |
