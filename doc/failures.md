@@ -246,9 +246,15 @@ come from the block's own scratch benches at the corner named; loop entries from
   the load reference's own mismatch (`xibm` is w 0.85, l 1, and `xrefsink` and `xrepsink` w 2, l 1)
   moves the whole ring. A spread of that size would take a mismatch sample at ss past code 63, with 7.8 %
   of top margin, and the 30-sample ring bench was not run on it, so the candidate was not taken into this
-  stop's CI. Next: the reference's mirror devices and amplifier inputs sized for the new share (area for
-  a spread well under the bank margins), then the bank bench at three corners and the ring bench with
-  its 30 samples.
+  stop's CI. A scratch step on the same clone put `xibm` at w 3.4, l 4 and `xrefsink`, `xrepsink` at
+  w 8, l 4 (16 times the area): sample 2 at ff still put the two rings 4.4 % apart (1000.7 against
+  957.1 MHz at code 32, 125 C), tracking took 5 steps in both samples (`xibm`'s longer channel moved
+  its share, and with it the slope) and left 0.15 and 0.92 %, and the nominal ring at ss searched code 46
+  with trim 0.17 %, spacing 0.20 degrees and duty 0.93 %. The mirrors are not the only source: each
+  ring's own `ib` diode (w 2, l 1), the bias cell's separate outputs for the two rings and the
+  amplifiers' 2.5 mV offsets across vdd/6 remain. Next: a share taken so that its mismatch is common
+  to both rings or small against the bank margins, then the bank bench at three corners and the ring
+  bench with its 30 samples.
 
 ## Decision rules (`octant/rules.py`)
 
