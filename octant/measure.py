@@ -8,6 +8,10 @@ class WaveformError(Exception):
     pass
 
 
+class TooFewEdges(ValueError):
+    """A window holds fewer edges than a frequency needs."""
+
+
 def _vector_key(name):
     key = name.strip().lower()
     if key.startswith("v(") and key.endswith(")"):
@@ -164,13 +168,17 @@ def crossings(t, v, level, edge="rise", hysteresis=0.0):
     return t[starts] + fraction * (t[starts + 1] - t[starts])
 
 
-def frequency(t, v, level, t_start, t_stop, hysteresis=0.0):
+def frequency(t, v, level, t_start, t_stop, hysteresis=0.0, min_edges=3):
+    """Whole periods between the first and last rising edge in the window; TooFewEdges with fewer
+    than min_edges (at least 2)."""
     t, v = _check_trace(t, v)
     _check_window(t, t_start, t_stop)
+    if isinstance(min_edges, bool) or not isinstance(min_edges, int) or min_edges < 2:
+        raise ValueError(f"min_edges must be a whole number of at least 2, not {min_edges!r}")
     edges = crossings(t, v, level, "rise", hysteresis)
     edges = edges[(edges >= t_start) & (edges <= t_stop)]
-    if edges.size < 3:
-        raise ValueError(f"{edges.size} rising edges in {t_start:g} .. {t_stop:g}, need at least 3")
+    if edges.size < min_edges:
+        raise TooFewEdges(f"{edges.size} rising edges in {t_start:g} .. {t_stop:g}, need at least {min_edges}")
     return (edges.size - 1) / (edges[-1] - edges[0])
 
 

@@ -68,16 +68,6 @@ class Trials:
         (_, code_a, hz_a), (_, code_b, hz_b) = known
         return hz_a + (hz_b - hz_a) * (code - code_a) / (code_b - code_a)
 
-    def decision(self, code, ring, aim_hz):
-        """Ring 0 or 1 at the code for one of the logic's decisions aimed at aim_hz: a decision trial
-        unless the code lies, or is expected to lie, near the aim."""
-        expected = self.expected(code, ring)
-        near = expected is not None and abs(expected / aim_hz - 1) < DECISION_GUARD + NEAR_SLACK
-        hz = self.at(code, full=near)[ring]
-        if abs(hz / aim_hz - 1) < DECISION_GUARD:
-            hz = self.at(code)[ring]
-        return hz
-
     def main_decision(self, code):
         """The main ring for one SAR step of the search: a decision trial stands when the SAR's count
         falls on the same side of its target at either end of its error."""
@@ -96,8 +86,14 @@ class Trials:
         return rules.count(self.at(code)[1], rules.FINAL_WINDOW, rules.RING_EDGES)
 
     def replica_decision(self, code, target_hz):
-        """The replica for a tracking period, aimed at the frequency that counts the target."""
-        return self.decision(code, 1, target_hz)
+        """The replica for a tracking period: a decision trial unless the code lies, or is expected to
+        lie, near the frequency that counts the target."""
+        expected = self.expected(code, 1)
+        near = expected is not None and abs(expected / target_hz - 1) < DECISION_GUARD + NEAR_SLACK
+        hz = self.at(code, full=near)[1]
+        if abs(hz / target_hz - 1) < DECISION_GUARD:
+            hz = self.at(code)[1]
+        return hz
 
 
 def sar_side(hz):
@@ -108,13 +104,14 @@ def sar_side(hz):
 def tracking_rule(free, target):
     """rules.track_step on decision trials of the replica. A period's decision stands when the
     decision trials it read, moved together to either end of trials.SHORT_ERROR and each to either
-    end of trials.SHORT_SPREAD, leave it the same; otherwise the period decides on full trials."""
+    end of trials.SHORT_SPREAD, leave it the same; otherwise the period decides on full_count, the count
+    of full trials that rules.track passes."""
     target_hz = target / FINAL_COUNTS_PER_HZ
 
     def counted(hz):
         return rules.count(hz, rules.FINAL_WINDOW, rules.RING_EDGES)
 
-    def step(code, _, target_count, width):
+    def step(code, full_count, target_count, width):
         read = []
 
         def nominal(at):
@@ -130,7 +127,7 @@ def tracking_rule(free, target):
                 return counted(free.replica_decision(at, target_hz) * (1 + scale.get(at, 0.0)))
 
             if rules.track_step(code, moved, target_count, width) != outcome:
-                return rules.track_step(code, free.replica_count, target_count, width)
+                return rules.track_step(code, full_count, target_count, width)
         return outcome
 
     return step

@@ -149,15 +149,14 @@ class RingRun(SessionRun):
         frequencies = []
         for plus, minus in rings:
             difference = data[plus] - data[minus]
-            if short:
-                # as many whole periods as the window holds, one at the least
-                edges = measure.crossings(time_axis, difference, 0.0, "rise")
-                edges = edges[(edges >= start) & (edges <= stop)]
-                if edges.size < 2:
-                    return None
-                frequencies.append((edges.size - 1) / (edges[-1] - edges[0]))
-            else:
+            if not short:
                 frequencies.append(measure.frequency(time_axis, difference, 0.0, start, stop))
+                continue
+            try:
+                # as many whole periods as the window holds, one at the least
+                frequencies.append(measure.frequency(time_axis, difference, 0.0, start, stop, min_edges=2))
+            except measure.TooFewEdges:
+                return None
         return frequencies[0], (frequencies[1] if self.replica else None)
 
     def replica_power(self, code):

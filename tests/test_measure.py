@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from octant.measure import (
+from octant.measure import (TooFewEdges,
     WaveformError, average_power, window_mean, crossings, duty_cycles, duty_error, edge_errors, frequency,
     frequency_offset_pct, min_pulse_pct, pulse_widths, read_wrdata, spacing_degrees, spacing_errors,
     worst, worst_offset_pct)
@@ -112,6 +112,17 @@ def test_frequency_needs_three_edges():
         frequency(data["time"], data["v(clock)"], 0.9, 1e-9, 3e-9)
     with pytest.raises(ValueError):
         crossings(data["time"], data["v(clock)"], 0.9, "up")
+
+
+def test_frequency_from_two_edges_when_asked():
+    data = read_wrdata(CASES / "sine_800m_uneven.txt", ["v(clock)"])
+    # the window of the three-edge test holds two edges: one whole period
+    assert frequency(data["time"], data["v(clock)"], 0.9, 1e-9, 3e-9, min_edges=2) == pytest.approx(800e6, rel=1e-3)
+    with pytest.raises(TooFewEdges):
+        frequency(data["time"], data["v(clock)"], 0.9, 1e-9, 2e-9, min_edges=2)
+    for bad in (1, 2.0, True, None):
+        with pytest.raises(ValueError):
+            frequency(data["time"], data["v(clock)"], 0.9, 1e-9, 3e-9, min_edges=bad)
 
 
 # EDGE ERRORS

@@ -508,3 +508,9 @@ of the tracked bench's CI run at tt, ss and ff, two to eight runs sharing the co
   figure and code equalled the bcd2429 CI run's, and the trials' simulated time fell from 60, 60 and 70 ns
   to 44, 48 and 54 ns in the ring bench, by 22 to 45 % in the tracked samples and by 27 % in the release
   bench's held codes (decision trials counted at 6 ns, full trials at 10 ns).
+- The first decision trials ran every SAR step and tracking period short and repeated in full those that
+  landed near the aim: in the first runs of the ring bench the SAR's last two to four codes were each
+  simulated twice (6 ns, then 10 ns), which cost about what the far codes saved (ring bench at ff, no
+  mismatch, `signoff sim` before commit ade6fec: codes 8, 4, 6 and 7 each ran 6 ns and then 10 ns). Fix: the codes already simulated are
+  interpolated to the new code, and one expected near the aim is simulated in full at once; the
+  interpolation only chooses a trial's length.
