@@ -49,11 +49,14 @@ xswingtail swingtail ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 
 * LOAD REFERENCE
 * The first amplifier sinks from xref the current that drops vdd/6 across it (vdd - refv), and
-* xrepsink copies that current into the replica. The second amplifier sets vbp so that the replica
-* drops the same, so each load device is 3 x xref (45 kOhm, two units) whatever the mobility.
-xref vdd refnode vss sky130_fd_pr__res_high_po w=1.41 l=63.97 $ sets the bank's unit: 76 units fixed against 63 switched
-xrefsink refnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 19 uA at tt, refv over R
-xrepsink repnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ same current, same Vds
+* xrepsink copies that current into the replica. xibm adds a share of ib, the bias cell's PTAT current
+* over res_high_po (+0.34 %/C, and it does not follow vdd). The second amplifier sets vbp so that the
+* replica drops vdd/6 at the sum, so the loads at vbp (the bank and the fixed PMOS share) gain
+* conductance with temperature against the devices' slowing (design review D8).
+xref vdd refnode vss sky130_fd_pr__res_high_po w=1.41 l=114 $ 11 uA at tt, 0.56 of the replica's current
+xibm repnode ib vss vss sky130_fd_pr__nfet_01v8 w=0.85 l=1 ad=0.25 as=0.25 pd=2.4 ps=2.4 $ 0.42 of ib, 0.44 of the replica's current: the loads' temperature slope; l as the diode's, since a longer one moves the share with temperature
+xrefsink refnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 11 uA at tt, refv over R; 16 times the area of w 2 l 1, for the copy's match
+xrepsink repnode irefgate vss vss sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ same current, same Vds, same area
 xirefinp irefdiodep refnode ireftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
 xirefinn irefdioden refv ireftail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
 xirefpd irefdiodep irefdiodep vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ mirror diode
@@ -103,10 +106,18 @@ xswdiv18 swdiv17 vss vss sky130_fd_pr__res_high_po w=0.69 l=20 $ divider unit
 * replica has a quarter of the conductance at the same code. The amplifier sets vtail so that the
 * replica's full tail current drops vdd - vswref, so every stage swings the same at every code
 * and corner, and the tail current follows the code's conductance.
-xrepfix1 vdd rep_fix1 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part, four in series
-xrepfix2 rep_fix1 rep_fix2 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
-xrepfix3 rep_fix2 rep_fix3 vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
-xrepfix4 rep_fix3 swingrep vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ fixed part
+xrepfix1 vdd rep_fix1 vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ fixed part, four in series
+xrepfix2 rep_fix1 rep_fix2 vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ fixed part
+xrepfix3 rep_fix2 rep_fix3 vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ fixed part
+xrepfix4 rep_fix3 swingrep vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ fixed part
+xrepsw1_f rep_f_s1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ fixed PMOS share switch, four in series
+xrepsw2_f rep_f_s2 vss rep_f_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on
+xrepsw3_f rep_f_s3 vss rep_f_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on
+xrepsw4_f rep_f_mid vss rep_f_s3 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on
+xrep1_f rep_f_d1 vbp rep_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed PMOS share, four in series
+xrep2_f rep_f_d2 vbp rep_f_d1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed PMOS share
+xrep3_f rep_f_d3 vbp rep_f_d2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed PMOS share
+xrep4_f swingrep vbp rep_f_d3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fixed PMOS share
 xrepsw1_b5 rep_b5_s1 bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
 xrepsw2_b5 rep_b5_s2 bankgate5 rep_b5_s1 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
 xrepsw3_b5 rep_b5_s3 bankgate5 rep_b5_s2 vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch, four in series
@@ -171,7 +182,9 @@ xvtailcap vtail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF dominant pole
 xpair1a o1n o4n tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a pair
 xpair1b o1p o4p tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair1a
 xtail1 tail1 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=14 m=14 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a stage
-xo1pfix vdd o1p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo1pfix vdd o1p vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo1pswf o1p_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo1pf o1p vbp o1p_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo1psw_b5 o1p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo1p_b5 o1p vbp o1p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo1psw_b4 o1p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -184,7 +197,9 @@ xo1psw_b1 o1p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo1p_b1 o1p vbp o1p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo1psw_b0 o1p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
 xo1p_b0 o1p vbp o1p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
-xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo1nswf o1n_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo1nf o1n vbp o1n_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo1nsw_b5 o1n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo1n_b5 o1n vbp o1n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo1nsw_b4 o1n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -206,7 +221,9 @@ cwire1n o1n vss 25f $ estimated wire load
 xpair2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair2b o2p o1n tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair2a
 xtail2 tail2 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo2pfix vdd o2p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo2pfix vdd o2p vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo2pswf o2p_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo2pf o2p vbp o2p_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo2psw_b5 o2p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo2p_b5 o2p vbp o2p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo2psw_b4 o2p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -219,7 +236,9 @@ xo2psw_b1 o2p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo2p_b1 o2p vbp o2p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo2psw_b0 o2p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
 xo2p_b0 o2p vbp o2p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
-xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo2nswf o2n_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo2nf o2n vbp o2n_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo2nsw_b5 o2n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo2n_b5 o2n vbp o2n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo2nsw_b4 o2n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -241,7 +260,9 @@ cwire2n o2n vss 25f $ estimated wire load
 xpair3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair3b o3p o2n tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair3a
 xtail3 tail3 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo3pfix vdd o3p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo3pfix vdd o3p vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo3pswf o3p_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo3pf o3p vbp o3p_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo3psw_b5 o3p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo3p_b5 o3p vbp o3p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo3psw_b4 o3p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -254,7 +275,9 @@ xo3psw_b1 o3p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo3p_b1 o3p vbp o3p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo3psw_b0 o3p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
 xo3p_b0 o3p vbp o3p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
-xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo3nswf o3n_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo3nf o3n vbp o3n_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo3nsw_b5 o3n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo3n_b5 o3n vbp o3n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo3nsw_b4 o3n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
@@ -276,7 +299,9 @@ cwire3n o3n vss 25f $ estimated wire load
 xpair4a o4n o3p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
 xpair4b o4p o3n tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair4a
 xtail4 tail4 vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=20 m=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.6 mA at the tt trim
-xo4pfix vdd o4p vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo4pfix vdd o4p vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo4pswf o4p_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo4pf o4p vbp o4p_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo4psw_b5 o4p_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
 xo4p_b5 o4p vbp o4p_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 units, 16 devices
 xo4psw_b4 o4p_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ source switch, channel stays on the node
@@ -289,7 +314,9 @@ xo4psw_b1 o4p_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo4p_b1 o4p vbp o4p_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 2 units, one 48 kOhm device
 xo4psw_b0 o4p_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ source switch, channel stays on the node
 xo4p_b0 o4p vbp o4p_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 1 unit: l 1.07 evens the first step
-xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=4.19 $ 76 units of res_high_po: span for 5 % margin at ss and ff
+xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=10.6 $ 30 units of res_high_po
+xo4nswf o4n_f_mid vss vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=32 m=32 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ always on, as a bank switch
+xo4nf o4n vbp o4n_f_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 64 units at vbp: the fixed load follows the reference
 xo4nsw_b5 o4n_b5_mid bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=16 m=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 5 switch
 xo4n_b5 o4n vbp o4n_b5_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 mult=16 m=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 5
 xo4nsw_b4 o4n_b4_mid bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ bit 4 switch
