@@ -401,9 +401,13 @@ come from a further reading of the fixes alone.
        a current that rises with temperature; 0.013 to 0.021 %/C on the bank bench with a PMOS current
        that followed vdd (the supply pushing grew fourfold), 0.0075 to 0.0113 %/C on the bank bench with
        a share of ``ib``; tracking from the far end fell to 2 or 3 steps at ff, but the two rings of one
-       sample differed by 6 to 7 %, since the reference's mismatch now moves most of the load. Kept on a
-       branch until the reference's devices are sized for it.
-     - bank bench, ``slope_pct_per_c``; the tracked and release benches
+       sample differed by 6 to 7 %, since the reference's mismatch now moves most of the load. Built
+       (commit 1df2f8b) with the reference's sinks at 16 times the area and the share's mirror left at
+       its diode's length, since a longer or stacked one moved the share's temperature slope; 0.0095,
+       0.0078 and 0.0116 %/C at tt, ss and ff, margins 7.69 % at the top at ss and 13.1 % at the bottom
+       at ff.
+     - bank bench, row ring_slope (``bank.slope_pct_per_c``, at most 0.03 %/C); the tracked and release
+       benches
    * - D9
      - The sign-off took 98 to 117 minutes of CI's 120, with the spur bench, the model fault, the drawn
        ring and the flow still to come.

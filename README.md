@@ -4,11 +4,12 @@ pulse-octant is an eight-phase 800 MHz receive clock for SKY130 1.8 V chips, sha
 3.2 Gb/s serial lanes that sample data and edges on phases 45 degrees apart. An integer-N charge-pump PLL
 multiplies a 50 MHz reference by 32 in a 1.6 GHz LC oscillator. A CML divide-by-2 of the oscillator
 injection-locks a four-stage differential CML ring at 800 MHz, and the ring's four differential outputs,
-buffered to CMOS, are the eight phases. The ring is trimmed by a 6-bit load bank whose conductance follows a
-poly resistor reference, so the injection only has to correct a small residual offset and the phase spacing
-stays close to 45 degrees. Because the free run still moves about -0.1 %/C, a replica ring beside the main
-one, never injected, is counted against the reference in the background, and the main ring's code follows
-it one step at a time as the die warms or cools. Injection is turned on and off as a ramp of strength over
+buffered to CMOS, are the eight phases. The ring is trimmed by a 6-bit load bank, so the injection only has to correct a small residual offset and
+the phase spacing stays close to 45 degrees. Most of each load is PMOS whose gate bias comes from a
+reference that adds a current rising with temperature to a poly resistor's, so the loads gain conductance
+as the devices slow and the free run moves within +/-0.03 %/C. A replica ring beside the main one, never
+injected, is counted against the reference in the background, and the main ring's code follows it one step
+at a time as the die warms or cools. Injection is turned on and off as a ramp of strength over
 about 30 ring periods, so it can return at any phase of the free ring without a narrow pulse.
 
 ```

@@ -133,7 +133,37 @@ The step response overshoots by 66 to 72 % (`doc/plots/lock_tt.png`) and is stil
 so ring_lock is not met at any corner. The cause is the outer varactor groups' slow bias, not the filter: the
 oscillator's frequency at a fixed vtune climbs 0.24 % over the first 300 ns (`doc/failures.md`, LC oscillator).
 
+## Ring loads and their temperature slope
+
+Each ring node's load is three parts in parallel: 30 units of res_high_po (`xo*fix`), 64 units of PMOS
+at `vbp` that are always on (`xo*f`, with an always-on source switch like a bank bit's), and the 6-bit
+bank of 0 to 63 units at `vbp`. The load reference sets `vbp` so that its replica (`xrep`, three bank
+devices) drops vdd/6 at a current that is the sum of two parts:
+
+- the copy of the current that drops vdd/6 across `xref` (res_high_po, 11 uA at tt), through the matched
+  sinks `xrefsink` and `xrepsink`; this part falls about 0.05 %/C as the resistor's conductance does;
+- a share of the ring's `ib` (`xibm`, 0.42 of it, about 0.44 of the replica's current); `ib` is the bias
+  cell's beta-multiplier current over res_high_po, which rises about 0.34 %/C and does not follow vdd.
+
+The sum rises with temperature, so the PMOS loads gain conductance as the ring's devices slow, and the
+free run at the code nearest 800 MHz stays within the ring_slope row (bank bench, `bank.slope_pct_per_c`,
+design review D8). The ring before this (commit 86e0725 and earlier) had 76 units of res_high_po as its
+fixed load and the bank alone at `vbp`, referred to `xref` alone, and moved -0.10 to -0.12 %/C.
+
+Because most of each load now follows `vbp`, each ring's load reference sets most of its frequency, and
+the two rings of one mismatch sample differ by more than before: in sample 2 at ff, 6 to 7 % with the
+reference's sinks at w 2, l 1 and 4.4 % with the sinks and a longer `xibm` at 16 times the area, against
+under 1 % on the older ring (scratch runs, design failures, ring); the present ring was not run for it
+alone. The tracking target `R0 + N800 - M0` takes a constant ratio
+out; what the tracking sees is the ratio's change with code and temperature. The share's mirror is left at
+the diode's length: a longer or stacked `xibm` moved the share's own temperature slope (design
+failures, ring).
+
 ## Ring node capacitance and layout reserve
+
+The figures of this section were taken on the ring before the loads above (commit 8628672, 76 units of
+res_high_po as the fixed load); they have not been rerun on the present ring, whose load bank puts other
+drain capacitance on each node and whose bank bench reads 7.69 % of top margin at ss (against 7.18 %).
 
 Each ring node `o1p o1n` .. `o4p o4n` carries an `xnodecap` (nfet_01v8 as a gate capacitor, source, drain
 and body on `vss`) beside the 25 fF `cwire` estimate. `xnodecap` is the drawn ring's reserve: when the ring

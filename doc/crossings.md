@@ -4,20 +4,25 @@ The three sign-off corners pair slow devices with heat and fast devices with col
 were also run once at the crossings that the specification's ranges allow and the corners leave out,
 with `make crossings` (`sweeps/crossings.toml`, bench `octant/crossing.py`, schematics with estimated wire
 loads, no mismatch). The bench runs the free ring at codes 0, 32 and 63, then 45 ns at code 32 with its
-eight phase buffers and the ring divider. These runs were made on the circuits of the commit that added this note.
+eight phase buffers and the ring divider. These runs were made on the circuits of commit 1df2f8b, whose
+loads follow a reference that rises with temperature (`doc/blocks.md`, ring loads), with
+`signoff sim sweeps/crossings.toml crossing` (all four crossings, three model runs of CI's planted fault
+sharing the cores).
 
 | crossing | code 0 | code 32 | code 63 | margin above 800 MHz at 63 | margin below at 0 | buffered duty error | ring / divider |
 |---|---|---|---|---|---|---|---|
-| ss, 1.71 V, -40 C, high R and C | 556.8 MHz | 776.1 MHz | 1004.8 MHz | 25.6 % | 30.4 % | 3.09 % | 8.0004 |
-| ff, 1.71 V, 125 C, low R and C | 592.0 MHz | 849.9 MHz | 1113.0 MHz | 39.1 % | 26.0 % | 1.01 % | 8.0004 |
-| ss, 1.71 V, 125 C, low R and C | 576.5 MHz | 810.0 MHz | 1040.5 MHz | 30.1 % | 27.9 % | 0.64 % | 8.0003 |
-| ff, 1.89 V, -40 C, high R and C | 627.8 MHz | 827.5 MHz | 1055.4 MHz | 31.9 % | 21.5 % | 2.37 % | 7.9994 |
+| ss, 1.71 V, -40 C, high R and C | 493.6 MHz | 682.4 MHz | 869.5 MHz | 8.69 % | 38.3 % | 2.20 % | 7.9992 |
+| ff, 1.71 V, 125 C, low R and C | 643.8 MHz | 914.1 MHz | 1183.7 MHz | 48.0 % | 19.5 % | 1.22 % | 8.0004 |
+| ss, 1.71 V, 125 C, low R and C | 560.8 MHz | 779.7 MHz | 995.6 MHz | 24.5 % | 29.9 % | 0.67 % | 7.9996 |
+| ff, 1.89 V, -40 C, high R and C | 533.0 MHz | 738.1 MHz | 942.8 MHz | 17.9 % | 33.4 % | 1.75 % | 8.0001 |
 
-Every block works at every crossing: the ring oscillates over its whole bank, 800 MHz lies well inside
-the bank, and the ring divider divides by 8. The phase buffers miss the duty row at ss, -40 C: 3.09 %
-against 3 % on the free ring, without mismatch. Their systematic duty follows the first inverter's
-threshold, which moves with process and temperature together. The case is kept as the row
-`crossing_duty` of `sweeps/crossings.toml` and listed in `signoff/pending`.
+Every block works at every crossing: the ring oscillates over its whole bank, 800 MHz lies inside the
+bank with at least 8.69 % to spare (ss, -40 C: the flat free run leaves the cold slow crossing as slow as
+the ss corner), and the ring divider divides by 8. The phase buffers meet the duty row at every crossing
+(row `crossing_duty` of `sweeps/crossings.toml`); at ss, -40 C they read 2.20 % against 3.09 % on the ring
+of commit 8628672, with the same buffer. Their systematic duty still follows the first inverter's
+threshold (review D7); the buffer is the same, and what moved its duty with the ring's new loads was not
+measured.
 
 ## PLL blocks
 

@@ -255,6 +255,22 @@ come from the block's own scratch benches at the corner named; loop entries from
   amplifiers' 2.5 mV offsets across vdd/6 remain. Next: a share taken so that its mismatch is common
   to both rings or small against the bank margins, then the bank bench at three corners and the ring
   bench with its 30 samples.
+- The 16-times mirrors on the bank bench (`signoff sim signoff/octant.toml bank` at tt and ss, and the
+  tracked bench's five samples at ff, on the working tree of commit 86e0725 with the scratch ring):
+  `xibm` at w 3.4, l 4 drew a share with another temperature slope than its diode's (w 2, l 1), and the
+  slope rose to 0.042 %/C at tt (code 24) and 0.052 %/C at ss (code 46), over the row's 0.03; tracking at
+  ff took 5 to 6 steps and left 0.05 to 1.10 %. Not kept.
+- Four w 3.4, l 1 devices in series as `xibm` (the diode's length, 16 times the area; the same working
+  tree, bank bench at ss): the upper devices' raised source gave the stack less current than one w 0.85,
+  l 1 device, so the share fell, the slope at ss was 0.032 %/C (code 56) and the top margin 5.33 %. Not
+  kept.
+- Kept (commit 1df2f8b): `xibm` at w 0.85, l 1 as on the branch, `xrefsink` and `xrepsink` at w 8, l 4
+  (a matched pair with one gate, so their length moves no share). The bank bench on its working tree read
+  slope 0.0095, 0.0078 and 0.0116 %/C at tt, ss and ff (codes 32, 53 and 13), margins 27.7/28.7,
+  7.69/41.1 and 53.5/13.1 % (top/bottom) and largest step 1.35, 1.32 and 1.31 %; the nominal ring bench
+  at ff read code 13, trim 0.42 %, duty 1.91 %. The share's own mirror (`xibm` against each ring's `ib`
+  diode) is not enlarged: a longer or stacked device moves its temperature slope, and a larger diode
+  would move every other tail on `ib`.
 
 ## Decision rules (`octant/rules.py`)
 
