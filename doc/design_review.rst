@@ -389,7 +389,9 @@ come from a further reading of the fixes alone.
      - The phase buffer's self-biased inverter and the inverter after it have different thresholds, so the
        duty is centred at tt only: 3.32 % at ff with mismatch, 3.09 % at ss, -40 C, 1.71 V.
      - high
-     - A buffer whose duty does not rest on two inverter thresholds matching.
+     - A buffer whose duty does not rest on two inverter thresholds matching; not built (attempts 2 and 3
+       not kept). With the ring's new loads (D8) and the same buffer, the duty row holds at every corner
+       (2.84 % worst of 30 at ff) and the ss cold crossing reads 2.20 %.
      - ring bench, row duty (30 samples); crossing row crossing_duty
    * - D8
      - The free run moves -0.10 to -0.12 %/C, so tracking from the far end of the range crosses 11 to 19
@@ -413,6 +415,8 @@ come from a further reading of the fixes alone.
        ring and the flow still to come.
      - high
      - A budget of 60 minutes with every row, corner, sample and fault in it, reached in the benches.
+       Decision trials and the flat free run (D8) are built; with the spur bench and three faults CI took
+       94 minutes here at 1df2f8b.
      - ``.ci/run``; bench times in ``doc/benches.md``
    * - D10
      - The lock row bounds the bandwidth from below: a 60-degree loop leaves 15 to 24 ps at cycles 36 to
@@ -425,7 +429,9 @@ come from a further reading of the fixes alone.
      - At +/-0.03 %/C a trim at the far end still moves the ring 5 %, four to six codes, and the two
        rings' ratio moves 0.05 to 0.11 % a code, so the tracked ring would still land 0.9 to 1.4 % off.
      - high
-     - Larger bank units (four times the area halves the mismatch) together with the smaller slope.
+     - Larger bank units (four times the area halves the mismatch) together with the smaller slope; the
+       slope is built, the units are not. With it the tracked ring lands 0.93, 1.91 and 1.59 % off, once
+       with no tracking step (ss): the two rings' slopes also differ.
      - ``tracked`` bench, row tracked_trim
    * - D12
      - Stage 1's ``xnodecap`` is 63 fF against 85 fF on stages 2 to 4, so stage 1's reserve runs out

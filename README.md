@@ -37,76 +37,83 @@ rules).
 
 Every figure is simulated on the schematics (kind models, estimated wire loads) at the corners tt (1.8 V,
 27 C), ss (1.71 V, 125 C, high R and C, coil Q 10) and ff (1.89 V, -40 C, low R and C, coil Q 12). A row that
-is not built or not met is listed in `signoff/pending`, which CI prints. The last six rows are the
+is not built or not met is listed in `signoff/pending`, which CI prints. The last seven rows are the
 project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 1.73 ps | 6.10 ps | 9.34 ps | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 35.7 ppm | 3.1 ppm | 37.6 ppm | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 1.73 ps, 35.7 ppm | | | met |
-| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.9 mW | | | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 9.2 % | 8.7 % | 1.0 % | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 28.1 % | 3.7 % | 12.2 % | not met at tt, pending |
-| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.78 MHz | 2.12 MHz | 2.31 MHz | not met at tt, pending |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 2.70 ps | 5.89 ps | 10.06 ps | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 35.9 ppm | 4.1 ppm | 38.3 ppm | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 2.70 ps, 35.9 ppm | | | met |
+| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 32.3 mW | | | met |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 8.6 % | 8.6 % | 2.0 % | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 29.0 % | 3.6 % | 11.0 % | not met at tt, pending |
+| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.76 MHz | 2.12 MHz | 2.29 MHz | not met at tt, pending |
 | bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.52 MHz | 2.30 MHz | 2.33 MHz | met |
-| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 1.53 ps | 1.95 ps | 1.17 ps | met |
-| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.29 us | 27.3, 4.27 us | met |
+| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 1.54 ps | 1.95 ps | 1.17 ps | met |
+| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.4, 4.27 us | 27.3, 4.29 us | 27.4, 4.27 us | met |
 | band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.5 % | 30.6 % | 28.7 % | met |
-| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.27 % | 1.28 % | 1.16 % | met |
-| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.51 % | 0.55 % | 0.50 % | met |
-| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.95 deg | 1.61 deg | 2.65 deg | met |
-| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 1.95 deg | 1.61 deg | 2.65 deg | printed only |
-| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.44 % | 1.31 % | 3.32 % | not met at ff, pending |
-| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.38 % | 46.96 % | 43.51 % | met |
-| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.02 % | 0.09 % | 0.15 % | met |
+| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.35 % | 1.32 % | 1.31 % | met |
+| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.49 % | 0.49 % | 0.59 % | met |
+| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.30 deg | 1.77 deg | 2.22 deg | met |
+| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.30 deg | 1.77 deg | 2.22 deg | printed only |
+| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.08 % | 1.45 % | 2.84 % | met |
+| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.56 % | 46.26 % | 44.51 % | met |
+| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.31 % | 0.09 % | 0.42 % | met |
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | -89.8 dBc | -87.4 dBc | -77.2 dBc | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 14 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 320 passed | | | met |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 321 passed | | | met |
 | the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
-| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 35.2 %, 26.5 % | 7.18 %, 43.0 % | 68.9 %, 6.26 % | met |
-| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.13 deg | 0.07 deg | 0.17 deg | met |
-| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 1.00 % | 1.25 % | 2.55 % | not met, pending |
-| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.71 deg | 2.17 deg | 2.99 deg | met |
-| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.49 % | 48.33 % | 46.60 % | met |
-| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.7 ps | 26.8 ps | 38.3 ps | met |
+| ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0095 %/C | 0.0078 %/C | 0.0116 %/C | met |
+| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.7 %, 28.7 % | 7.69 %, 41.1 % | 53.5 %, 13.1 % | met |
+| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.12 deg | 0.10 deg | 0.22 deg | met |
+| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 0.93 % | 1.91 % | 1.59 % | not met, pending |
+| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.45 deg | 3.07 deg | 2.04 deg | met |
+| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.76 % | 48.51 % | 47.27 % | met |
+| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.8 ps | 26.8 ps | 38.1 ps | met |
 
 Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
-clone of commit 8b2dfda, with an empty HOME (82.6 minutes on eight cores here: 78.6 minutes of benches,
-3.1 of planted faults; SIGNOFF OPEN). Its circuits are those of this commit and of the landing before,
-and all 453 figures it printed equal those of `.ci/run` at commit bcd2429: the ring, tracked and release
-benches now take the logic's decisions from shorter trials where the trial's error can't turn them
-(`doc/benches.md`), and every figure still comes from full trials.
+clone of commit 1df2f8b, with an empty HOME (94 minutes on eight cores here: 72.7 minutes of benches, 17.4
+of planted faults). That run ended SIGNOFF FAIL for one reason only: the duty row, met at every corner,
+still stood in `signoff/pending`, which the next commit mends; every other failing row is on the list.
+Its circuits are those of this commit. The ring's loads are new in 1df2f8b (a flat free run, row
+ring_slope), so every ring-side figure and the whole loop's differ from the landing before.
 Jitter figures are estimates from simulated device noise (`doc/model.md`).
-In that run the planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
-inverter a bank bit) by carry_skew, and `tests/faults/ring_search_no_neighbour.patch` (the ring search
-without its neighbour step) by the logic row. The loop and model benches printed these figures for the
-review (no mismatch):
+In that run the three planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
+inverter a bank bit) by carry_skew, `tests/faults/ring_search_no_neighbour.patch` (the ring search
+without its neighbour step) by the logic row, and `tests/faults/half_width_pump_reference.patch` (the
+pump's reference resistor at half width) by the bandwidth row at ss and ff (1.355 and 1.318 MHz against
+1.4 to 2.6 MHz; 1.437 MHz at tt). The loop and model benches printed these figures for the review (no
+mismatch):
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 28 | 0.862 V | 78.4 MHz/V | 0.24 deg | 0.70 % | 21.7 min | 37.7 min | 15.0 min | 8.7 mW |
-| ss | 3 | 54 | 0.706 V | 80.7 MHz/V | 0.21 deg | 0.84 % | 21.2 min | 36.5 min | 14.7 min | 8.2 mW |
-| ff | 11 | 6 | 0.806 V | 63.4 MHz/V | 0.30 deg | 2.33 % | 23.2 min | 41.5 min | 18.4 min | 9.8 mW |
+| tt | 7 | 32 | 0.862 V | 78.4 MHz/V | 0.35 deg | 0.47 % | 21.8 min | 32.2 min | 10.8 min | 8.9 mW |
+| ss | 3 | 53 | 0.706 V | 80.7 MHz/V | 0.17 deg | 0.95 % | 22.5 min | 33.8 min | 8.8 min | 8.7 mW |
+| ff | 11 | 13 | 0.806 V | 63.4 MHz/V | 0.46 deg | 1.92 % | 27.1 min | 39.6 min | 11.7 min | 9.8 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
 the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
 were taken with eight runs sharing eight cores. Each bench's minutes and CPU-minutes, and the budget that
-CI's 60 minutes set, are in `doc/benches.md`; CI is not yet within it. The bank bench also prints
-the free run's temperature slope at the code nearest 800 MHz: 0.108, 0.105 and 0.106 %/C at tt, ss and ff.
+CI's 60 minutes set, are in `doc/benches.md`; CI is not yet within it.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
-| held code after a trim at the far end and tracking (start code, steps) | 28 (39, 11) | 54 (35, 19) | 6 (23, 17) |
-| held ring's drift per degree (`drift_per_c_pct`) | -0.103 %/C | -0.102 %/C | -0.124 %/C |
-| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 19.3 C | 18.8 C | 14.9 C |
-| largest gap between the 16 return phases reached | 24.9 deg | 23.7 deg | 24.2 deg |
-| stage 1 load drop through the injection ramp, largest deviation | 0.92 % | 0.47 % | 1.52 % |
+| held code after a trim at the far end and tracking (start code, steps) | 32 (33, 1) | 53 (51, 2) | 13 (14, 1) |
+| held ring's drift per degree (`drift_per_c_pct`) | -0.004 %/C | -0.020 %/C | -0.004 %/C |
+| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 413 C | 95 C | 386 C |
+| largest gap between the 16 return phases reached | 24.2 deg | 24.6 deg | 24.0 deg |
+| stage 1 load drop through the injection ramp, largest deviation | 1.15 % | 1.34 % | 1.95 % |
+
+The outage tolerance is the release row's 2 % over the held ring's drift per degree, and the drift was
+taken over one 20 C step from the corner's temperature; where the tolerance exceeds the 165 C of the whole
+range (tt and ff), a drift at that rate stays inside the row over the range, which was not simulated. Before the flat free run (commit
+86e0725) the held ring drifted -0.102 to -0.124 %/C and tolerated 14.9 to 19.3 C.
 
 The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and
-stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from the run at
-e99bf0c, whose figures this run repeats.
+stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from the
+`.ci/run` at 1df2f8b (`make plots`, `octant.plot_lock`).
 
 ## Use
 

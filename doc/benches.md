@@ -9,7 +9,7 @@ cells, the codes and the timing of that run.
 |---|---|---|
 | `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py`, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
 | `model` | bandwidth, jitter, lock_time, relock_time | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
-| `bank` | bank_step, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
+| `bank` | bank_step, ring_slope, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
@@ -163,37 +163,49 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
 minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
 from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
-last write in its folder. Before is `.ci/run` on a clean clone of commit bcd2429 (151.3 minutes: 144.2 of
-benches, 6.4 of faults); after is `.ci/run` on a clean clone of commit 8b2dfda (82.6 minutes: 78.6 of
-benches, 3.1 of faults), with the decision trials of the ring, tracked and release benches and the same
-figures. The benches that did not change ran 27 to 45 % shorter in the second run (bank, loop, carry; the
-loop's whole deck 21.2 to 23.2 against 34.6 to 40.9 minutes), so the machine or its load differed between
-the two; the decision trials' own share is the trials' simulated time, which fell by 20 to 45 % in the ring,
-tracked and release benches at the three corners (`signoff sim` runs of those benches with the decision
-trials against the bcd2429 run's logs, `doc/failures.md`, bench time).
+last write in its folder. Three runs of `.ci/run`, each on a clean clone with an empty HOME:
 
-| bench | runs | minutes a run, before | CPU-minutes, before | minutes a run, after | CPU-minutes, after | budget, CPU-minutes |
-|---|---|---|---|---|---|---|
-| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 84 |
-| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 24 |
-| `model` under the pump fault (no entry yet) | 3 | | | | | 24 |
-| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 15 |
-| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 6 |
-| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 18 |
-| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 84 |
-| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 60 |
-| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 36 |
-| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 18 |
-| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 4 |
-| the drawn ring's configuration | 3 | not built | | not built | | 15 |
-| the logic's flow | 1 | not built | | not built | | 12 |
-| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 400 |
+- A, commit bcd2429: 151.3 minutes (144.2 of benches, 6.4 of faults).
+- B, commit 8b2dfda: 82.6 minutes (78.6 of benches, 3.1 of faults), with the decision trials of the ring,
+  tracked and release benches and the same figures as A. The benches that did not change ran 27 to 45 %
+  shorter in B (bank, loop, carry; the loop's whole deck 21.2 to 23.2 against 34.6 to 40.9 minutes), so
+  the machine or its load differed between the two; the decision trials' own share is the trials'
+  simulated time, which fell by 20 to 45 % in the ring, tracked and release benches at the three corners
+  (`signoff sim` runs of those benches with the decision trials against A's logs, design failures, bench
+  time).
+- C, commit 1df2f8b: 94 minutes (72.7 of benches, 17.4 of faults), with the ring's flat free run (row
+  ring_slope) and the model fault's entry. Tracking from the far end now takes 0 to 4 steps (up to 19 in
+  B). The faults run one after the other, so the model fault adds its longest corner (9.4 minutes) and
+  the phase's own overhead to the wall time.
+
+| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | budget, CPU-min |
+|---|---|---|---|---|---|---|---|---|
+| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 84 |
+| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 24 |
+| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 24 |
+| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 15 |
+| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 6 |
+| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 18 |
+| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 84 |
+| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 60 |
+| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 36 |
+| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 18 |
+| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 4 |
+| the drawn ring's configuration | 3 | not built | | not built | | not built | | 15 |
+| the logic's flow | 1 | not built | | not built | | not built | | 12 |
+| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 400 |
+
+In C the ring samples ran 1.5 to 2.7 minutes against 1.3 to 2.3 in B: each stage's load now has two
+more device instances (the fixed PMOS share and its switch); how much of the rise is the devices and how
+much the load on the cores was not separated. signoff starts the runs in the order of the rows, the
+specification's first, so the 93 ring samples are dispatched before the release and tracked benches,
+which then start about 47 minutes in and end the spec phase (release 21.7 to 26.4 minutes a run).
 
 The budget holds every row, corner, sample and planted fault within 400 CPU-minutes, about 60 minutes of
 CI's clock, with room for the drawn ring's configuration and the logic's flow. Every free-run trial of the
 ring benches costs about 1 s a simulated ns, 2.2 s with the replica ring, and that cost follows the
 device count and the Newton iterations a point, not the number of points: a larger maximum step saved
-nothing (`doc/failures.md`, bench time). The budget is therefore met by fewer trials, not cheaper ones:
-the tracked and release benches cross 11 to 19 codes after a trim at the far end of the temperature
-range, and a ring slope within +/-0.03 %/C (review D8) would cut that to a few: the slope's attempt 2
-(branch `slope-d8-ib-share`, `doc/failures.md`) tracked in 2 or 3 steps at ff.
+nothing (design failures, bench time). The flat free run (review D8) cut the tracking from the far end
+from 11 to 19 steps to 0 to 4, and the tracked bench from 148.8 to 98.7 CPU-minutes (B to C); the
+release bench did not fall, because its 16 return cases of 50 ns each and the release case (70 ns) are
+most of it, and tracking was a few minutes of its 20. C is still 609 CPU-minutes against the 400.

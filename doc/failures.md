@@ -271,6 +271,22 @@ come from the block's own scratch benches at the corner named; loop entries from
   at ff read code 13, trim 0.42 %, duty 1.91 %. The share's own mirror (`xibm` against each ring's `ib`
   diode) is not enlarged: a longer or stacked device moves its temperature slope, and a larger diode
   would move every other tail on `ib`.
+- The tracked ring on the kept loads (`.ci/run` at 1df2f8b, five samples a corner): tracking from the far
+  end took 0 to 4 steps (up to 19 before), but the main ring landed 0.13 to 0.93 % off at tt, 0.58 to
+  1.91 % at ss and 0.19 to 1.59 % at ff, against 0.75 % (row tracked_trim, attempt 3). At ss, sample 2 the
+  replica stayed within its dead band from -40 to 125 C, no step was taken, and the main ring ended
+  1.39 % off: the two rings' slopes differ by about that over the range. Each ring's load reference sets
+  its own slope through its own share of `ib`, so that share's mismatch is the likely cause; it was not
+  measured alone. Next: the share's mirror and its diode sized together, or a share both rings see alike,
+  then the larger bank units (review D11).
+- The share's mirror and its diode sized together (scratch clone of 9abcd28, not committed): `xbias`,
+  the three amplifier tails and the three dummy buffer tails at w 8, l 4, and `xibm` at w 3.4, l 4, so
+  the share keeps the diode's length at 16 times the area. Bank bench at ss: slope 0.0157 %/C (code 53),
+  top margin 7.55 %. Tracked bench at ss: sample 2 took 2 steps and landed 0.93 % off (1.39 % with no
+  step on the kept ring); in sample 1 the first trial's operating point failed true gmin stepping and
+  source stepping, and the operating point by transient that ngspice then starts ran 25 minutes before
+  it was stopped. Not kept: a ring whose operating point fails in a mismatch sample can't be judged. The
+  kept ring's runs all finished in the CI check at 1df2f8b.
 
 ## Decision rules (`octant/rules.py`)
 
@@ -530,3 +546,21 @@ of the tracked bench's CI run at tt, ss and ff, two to eight runs sharing the co
   mismatch, `signoff sim` before commit ade6fec: codes 8, 4, 6 and 7 each ran 6 ns and then 10 ns). Fix: the codes already simulated are
   interpolated to the new code, and one expected near the aim is simulated in full at once; the
   interpolation only chooses a trial's length.
+
+Scratch runs of this stop on the ring of commit 1df2f8b (ring bench deck at ff, 1.89 V, -40 C, no
+mismatch, free-run trials of 10 ns at codes 13, 14 and 20, `rusage` after each; one or two threads beside
+the CI check of 9abcd28). None of these levers was kept.
+
+- A trial takes 5,285 Newton iterations, 3,972 of them in the transient (955 points): the operating
+  point is a quarter of the trial at ff. Its log shows dynamic gmin stepping failing and true gmin
+  stepping finishing.
+- `option itl1=500` and `itl1=2000` let the first direct attempt run longer; it used all of them and
+  still failed (6,085 and 9,085 iterations a trial).
+- `option gminsteps=0` went to source stepping instead: 5,174 iterations, no gain.
+- `optran 0 0 0 100p 2n 0` (an operating point by transient) gave a start from which the ring did not
+  oscillate: no rising edge between 4 and 10 ns. Not usable without a start of its own.
+- `.nodeset` on all 453 nodes from the first trial's operating point (code 13): a later trial at code
+  13 found its operating point in 7 iterations, but at codes 14 and 20 the direct attempt still failed and
+  gmin stepping took about 1,450 iterations, as without nodesets. A nodeset helps only a trial at a code
+  the session has already run, and only if written before the session starts.
+

@@ -10,7 +10,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | R2 relock deadlock | injection returns on PLL lock alone, ring lock is confirmed after | logic bench `test_loss_and_return` (recovery order, relock time) | met: relock 4.27 us |
 | R3 band search forces vtune off the varactor's midpoint | varactors coupled through MIM, biased from a replica that tracks `vmid` (`octant_vco`); in the block's own bench the midpoint moved 1.07 V per volt of `vmid` at tt | the vco bench's spare at the code the logic's search picks (row band_centre) | met: 40.5, 30.6 and 28.7 % at tt, ss, ff against 20 % (vco bench at 4eb7cbd) |
 | R4 loop gain spread and slow settling | `ib_cp` is vdd over a res_high_po (`octant_bias`); R 25 kohm, C1 15.2 pF, C2 1.5 pF, with the oscillator's 1.4 pF on vtune counted in the model; PFD reset delay and pump matching (`octant_pfd`, `octant_cp`) | the lock rows of the loop bench; the model bench's bandwidth row; the loop bench's model_bandwidth and model_settling rows | partly met: lock 1.7, 6.1, 9.2 ps and bandwidth 2.52, 2.30, 2.33 MHz at tt, ss, ff (4eb7cbd); Icp R moves -5.2 % at ss and +5.3 % at ff (+/-5 % planned), the UP/DN overlap is 118 ps at ff (150 to 200 ps planned); model_settling missed at tt (28.1 %) |
-| R5 trimmed ring drifts with die temperature | the fixed load is res_high_po and the bank's gate bias follows a res_high_po reference (`octant_ring`); the held ring still moves -0.10 to -0.12 %/C, so the code is tracked on a replica ring (S1) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
+| R5 trimmed ring drifts with die temperature | the code is tracked on a replica ring (S1); since commit 1df2f8b most of each load follows a reference that rises with temperature (D8), and the held ring moves -0.004 to -0.020 %/C (-0.10 to -0.12 %/C before) | the `tracked` bench; the release bench's outage case (`drift_per_c_pct`, `outage_tolerance_c`) | covered by S1 and T5 |
 | R6 false loss of reference while locked | toggle flops counted across domains | logic bench `test_phase_locked_reference_no_false_loss` (8 phases, duty 45, 50 and 55 %) and `test_missing_reference_edges` | met |
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
 | R8 the ring divider's buffer loads one output more | three dummy buffer inputs on the other ring outputs (`octant_ring`) | the ring bench's `spacing_sys_deg` (row spacing_sys, at most 0.4 degree without mismatch) and spacing row | met: spacing_sys 0.07 to 0.17 degree |
@@ -35,7 +35,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | the UP/DN match that the model and loop benches print; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
 | P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; the reset delay that the model and loop benches print | open, in `signoff/pending` |
 | P5 the oscillator's load on vtune (1.36 pF at tt) beside C2 (1.50 pF) | `vtune_capacitance` gives it to the model, added to C2 | the model bench and the loop bench (`block_parameters` in `octant/loop.py`) | measured at every corner |
-| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | the model bench's bandwidth row: 1.437 MHz at tt with the patch (inside 1.4 to 2.6 MHz there) | patch built; no `[[fault]]` entry, because rerunning the model bench at three corners takes CI past its time (listed in `signoff/pending`) |
+| planted fault: the pump reference drawn at half width | `tests/faults/half_width_pump_reference.patch` halves `icp_a` (99.4 uA against 201.5 uA at tt) | `[[fault]]` entry in `signoff/octant.toml` (row bandwidth): 1.437, 1.355 and 1.318 MHz at tt, ss and ff with the patch | caught in CI at ss and ff (`.ci/run` at 1df2f8b) |
 | repair: one documentation folder | `docs/` moved into `doc/` | the README's folder table | done |
 | repair: trial decks as decks | `benches/band.sp`, `benches/ring.sp`, `benches/replica.sp` with setup files | every bench | done |
 | repair: one module a bench | `octant/loop.py`, `bank.py`, `ring.py`, `release.py`; rules in `octant/rules.py` | `tests/test_rules.py`, `tests/test_benches.py` | done |
@@ -50,7 +50,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | V5 outer varactor offsets settle slowly, the loop overshoots | attempt 1 taken out; a low-impedance drive for the offsets is the next attempt | the loop bench's ring_lock rows | attempt 1 missed ring_lock at 187, 170, 170 ppm (e79f3f3); the landed oscillator reads 35.6, 3.2, 36.1 ppm (4eb7cbd) |
 | repair: loop gain over corners | Kvco spread and the filter: attempt 1 (V1, V5, three varactor groups) and attempt 2 (R at three quarters, C1 at four thirds) taken out | the model bench's bandwidth row; the loop bench's bw_err_pct beside it | open: the model gives 2.30 to 2.52 MHz, inside 1.4 to 2.6 MHz, but the whole deck's step response fits 2.78 MHz at tt; attempt 2 missed ring_lock at ff (114 ppm) |
 | repair: vtune ripple at 3.2 GHz | attempt 1 (V2) taken out; the filter's comment now says what is true | `octant_lf` comments | open |
-| repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench in `signoff/octant.toml` | met in CI: -89.8, -87.4, -77.2 dBc (`.ci/run` at bcd2429) |
+| repair: spur figure | the 50 MHz Fourier component of vtune over whole reference periods, through the corner's Kvco | `octant/pump.py` `fourier_amplitude`, `spur_dbc` and their tests; the spur bench in `signoff/octant.toml` | met in CI: -89.8, -87.4, -77.2 dBc (`.ci/run` at 1df2f8b) |
 | read again: two band searches (`benches/vco.sp` with a VCVS at `vmid`, `benches/band.sp` through the filter's clamp) could pick different codes at a count tie (V4) | the vco bench takes its band from `search_band` on `benches/band.sp`, as the loop and model benches do; `benches/vco.sp` only holds vtune for the curves | the vco bench at tt, ss, ff: bands 7, 3, 11 as in the loop and model benches, spare 40.5, 30.6, 28.7 % (signoff sim at d81f137) | done |
 | read again: the tuning run repeated the session wrapper | `SessionRun` in `octant/spice.py`, the base of `RingRun` and `TuningRun` | every ring, tracked, release, carry, bank and vco bench | done |
 | read again: the noise functions hold the tank by node names inside `octant_vco` | not mended | the model bench stops with the missing vector's name when the oscillator changes | open |
@@ -61,10 +61,10 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D4 the feedback divider's realignment is not wired | not built yet | relock_time on the model only | open |
 | D5 the logic stays locked when the PLL unlocks with the reference present | not built yet | none yet | open |
 | D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
-| D7 the phase buffer's duty follows process | attempt 2, two half-size chains with a weak cross-coupled pair, met the duty (1.51 % worst of 30 at ff) but was not kept: spacing 3.18 against 2.65 degrees, 19 % more current, 13 more devices a buffer; attempt 3, few-device changes and a recentring, could meet ff or the ss cold crossing but not both and was not kept (`doc/failures.md`) | the ring bench's duty row (30 samples); crossing row crossing_duty | open: 3.32 % at ff, listed in `signoff/pending` |
-| D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out: ngspice leaves that resistor's body flat over temperature, and the slope fell only to 0.080 %/C at tt; attempt 2, most of each fixed load as PMOS at `vbp` with the load reference adding a current that rises with temperature, met 0.013 to 0.021 %/C on the bank bench with a PMOS current that followed vdd and 0.0075 to 0.0113 %/C with a share of `ib`, and cut tracking from the far end to 2 or 3 steps at ff, but the two rings of a sample then differed by 6 to 7 %, so it stays on a branch for the reference's mismatch (`doc/failures.md`) | the bank bench's `slope_pct_per_c` (printed; its row comes with the fix) | open: 0.108, 0.105, 0.106 %/C at tt, ss, ff (`.ci/run` at bcd2429) |
-| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (`doc/failures.md`, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials (`doc/benches.md`) | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 82.6 minutes here at 8b2dfda (151.3 at bcd2429 on a slower machine or load), against 60 |
+| D7 the phase buffer's duty follows process | attempts 2 and 3 on the buffer were not kept (design failures, ring); the buffer is unchanged, and with the ring's new loads (D8) the duty reads 1.08, 1.45 and 2.84 % worst of 30 at tt, ss and ff and 2.20 % at the ss cold crossing | the ring bench's duty row (30 samples); crossing row crossing_duty (`make crossings`, outside CI) | the duty row met in CI (`.ci/run` at 1df2f8b); the buffer's duty still rests on two inverter thresholds, so the finding stays open |
+| D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out (ngspice leaves that resistor's body flat over temperature); attempt 2 (branch `slope-d8-ib-share`) and the built fix (commit 1df2f8b): most of each fixed load is PMOS at `vbp` beside res_high_po, and the load reference adds a share of `ib`, which rises with temperature, to the replica's current; the reference's sinks at 16 times the area, the share's mirror at its diode's length (block notes, ring loads) | row ring_slope (`bank.slope_pct_per_c`, at most 0.03 %/C) on the bank bench; the tracked and release benches | met in CI: 0.0095, 0.0078, 0.0116 %/C at tt, ss, ff (`.ci/run` at 1df2f8b); tracking from the far end 0 to 4 steps, the held ring -0.004 to -0.020 %/C |
+| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 94 minutes here at 1df2f8b with the spur bench and all three faults (72.7 of benches, 17.4 of faults), against 60 |
 | D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
-| D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units with the smaller slope | the `tracked` bench, row tracked_trim | open |
+| D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; each ring's own share of `ib` and its mismatch is the likely cause, not measured alone | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 20 fF beyond its 57.8 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
-| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions | `doc/benches.md` | open: 619 CPU-minutes at 8b2dfda against the 400 budgeted |
+| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | open: 609 CPU-minutes at 1df2f8b against the 400 budgeted |
