@@ -155,7 +155,9 @@ the two rings of one mismatch sample differ by more than before: in sample 2 at 
 reference's sinks at w 2, l 1 and 4.4 % with the sinks and a longer `xibm` at 16 times the area, against
 under 1 % on the older ring (scratch runs, design failures, ring); the present ring was not run for it
 alone. The tracking target `R0 + N800 - M0` takes a constant ratio
-out; what the tracking sees is the ratio's change with code and temperature. The share's mirror is left at
+out; what the tracking sees is the ratio's change with code and temperature. In the CI check at 1df2f8b
+one ss sample's main ring ended 1.39 % off after tracking that took no step from -40 to 125 C, so the two
+rings' slopes differ too (row tracked_trim, in `signoff/pending`). The share's mirror is left at
 the diode's length: a longer or stacked `xibm` moved the share's own temperature slope (design
 failures, ring).
 
