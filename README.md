@@ -76,8 +76,10 @@ project's own (`signoff/octant.toml`).
 Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
 clone of commit 1df2f8b, with an empty HOME (94 minutes on eight cores here: 72.7 minutes of benches, 17.4
 of planted faults). That run ended SIGNOFF FAIL for one reason only: the duty row, met at every corner,
-still stood in `signoff/pending`, which the next commit mends; every other failing row is on the list.
-Its circuits are those of this commit. The ring's loads are new in 1df2f8b (a flat free run, row
+still stood in `signoff/pending`, which commit 9abcd28 mends. `.ci/run` on a clean clone of 9abcd28
+ended SIGNOFF OPEN (rc 0) with all 455 figures equal to those of the 1df2f8b run; it took 100.8 minutes,
+with scratch runs on up to three more threads for its first 40 minutes, so its time is not a bench-time
+figure. The circuits of both runs are those of this commit. The ring's loads are new in 1df2f8b (a flat free run, row
 ring_slope), so every ring-side figure and the whole loop's differ from the landing before.
 Jitter figures are estimates from simulated device noise (`doc/model.md`).
 In that run the three planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
