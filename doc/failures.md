@@ -287,6 +287,14 @@ come from the block's own scratch benches at the corner named; loop entries from
   source stepping, and the operating point by transient that ngspice then starts ran 25 minutes before
   it was stopped. Not kept: a ring whose operating point fails in a mismatch sample can't be judged. The
   kept ring's runs all finished in the CI check at 1df2f8b.
+- The share's part in the two rings' slopes (scratch, after the CI check at 9abcd28): one session with
+  both rings at code 50 at -40 and 125 C on the header and cells of that check's tracked ss sample 2,
+  once as committed and once with `xibm`'s gate on `vss` (the share off, every instance kept so that the
+  draws stay in place). As committed the main ring moved -0.0170 %/C and the replica -0.0116 %/C, and
+  their ratio changed -0.91 % over the range; with the share off both moved about -0.098 %/C and the
+  ratio changed -0.30 %. So in this draw the share adds about two thirds of the ratio's drift. The draw
+  was not the tracked bench's own (814.96 and 794.36 MHz at -40 C against the bench's 801.21 and
+  747.43 MHz; why was not found), so the comparison holds between these two runs only.
 
 ## Decision rules (`octant/rules.py`)
 
