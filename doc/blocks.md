@@ -141,9 +141,12 @@ bank of 0 to 63 units at `vbp`. The load reference sets `vbp` so that its replic
 devices) drops vdd/6 at a current that is the sum of two parts:
 
 - the copy of the current that drops vdd/6 across `xref` (res_high_po, 11 uA at tt), through the matched
-  sinks `xrefsink` and `xrepsink`; this part falls about 0.05 %/C as the resistor's conductance does;
+  sinks `xrefsink` and `xrepsink`; this part falls as the resistor's conductance does (res_high_po rises
+  about +0.05 %/C in the kit's models);
 - a share of the ring's `ib` (`xibm`, 0.42 of it, about 0.44 of the replica's current); `ib` is the bias
-  cell's beta-multiplier current over res_high_po, which rises about 0.34 %/C and does not follow vdd.
+  cell's beta-multiplier current over res_high_po, which rises about 0.34 %/C and does not follow vdd
+  (scratch free-run trials of attempt 2, design failures, ring; the 11 uA and the shares are the device
+  comments' hand figures from the resistor's squares and the mirror ratios, not simulated).
 
 The sum rises with temperature, so the PMOS loads gain conductance as the ring's devices slow, and the
 free run at the code nearest 800 MHz stays within the ring_slope row (bank bench, `bank.slope_pct_per_c`,

@@ -295,6 +295,10 @@ come from the block's own scratch benches at the corner named; loop entries from
   ratio changed -0.30 %. So in this draw the share adds about two thirds of the ratio's drift. The draw
   was not the tracked bench's own (814.96 and 794.36 MHz at -40 C against the bench's 801.21 and
   747.43 MHz; why was not found), so the comparison holds between these two runs only.
+- The CI check at 1df2f8b ended SIGNOFF FAIL although every failing row was listed: the duty row was met
+  at tt, ss and ff with the new loads and still stood in `signoff/pending`, and signoff fails a pending
+  row under which nothing fails. Cause: the list was left as it was until the figures came in. Fix:
+  commit 9abcd28 took the row out, and its CI check ended SIGNOFF OPEN.
 
 ## Decision rules (`octant/rules.py`)
 
