@@ -23,7 +23,10 @@ TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)"] + ["v(ph%d)" % n for n in 
                ["i(vsup)"])
 TOP_NAMES = ["ref", "fb50", "vtune"] + ["ph%d" % n for n in range(8)] + ["isup"]
 TUNE_MARGIN = 0.3              # the pump's compliance, from either rail
-RING_SLOPE_PER_C = -0.00094    # free-run slope the plant carries; the lock cases hold one temperature
+# The free-run slope the plant carries, as a fraction a degree: the bank bench's code 32 at tt read
+# 797.50 MHz at 27 C and 790.06 MHz at 125 C (signoff sim of the bank bench at tt, commit e1fe62a), the
+# steeper side of the range. The lock cases hold one temperature.
+RING_SLOPE_PER_C = -0.000095
 INJECTION_RANGE = 0.03         # the plant's lock range of the injected ring, as a fraction
 
 
@@ -32,8 +35,9 @@ INJECTION_RANGE = 0.03         # the plant's lock range of the injected ring, as
 def search_ring(corner, behavioural, seen=None, both=True):
     """The logic's ring search; returns the code, its free run and the replica's supply power there.
     With both, every trial runs both rings at the same code and leaves (main, replica) in seen by code
-    (the model bench's plant needs the replica's curve); without, the trials run the main ring alone and
-    the replica's power comes from a run of its own, which is shorter for a nominal run."""
+    (the model bench's plant needs the replica's curve), and the power is None: the model bench does
+    not use it. Without, the trials run the main ring alone and the replica's power comes from a run
+    of its own, which is shorter for a nominal run."""
     seen = {} if seen is None else seen
     replica = 0 if both else None
     with trials.RingRun(corner, corner.folder / "ring", replica=replica, behavioural=behavioural) as rings:
@@ -44,11 +48,11 @@ def search_ring(corner, behavioural, seen=None, both=True):
             return seen[code][0]
 
         code, _ = rules.ring_search(trial)
-        if both:
-            replica_power = rings.replica_power(code)
-    if not both:
-        with trials.RingRun(corner, corner.folder / "replica", replica=code, behavioural=behavioural) as rings:
-            replica_power = rings.replica_power(code)
+    if both:
+        print("ring code %d: free run %.2f MHz" % (code, seen[code][0] / 1e6))
+        return code, seen[code][0], None
+    with trials.RingRun(corner, corner.folder / "replica", replica=code, behavioural=behavioural) as rings:
+        replica_power = rings.replica_power(code)
     print("ring code %d: free run %.2f MHz, replica ring %.3f mW" % (code, seen[code][0] / 1e6, replica_power * 1e3))
     return code, seen[code][0], replica_power
 

@@ -127,7 +127,7 @@ counters and their synchronisers must be timed at those periods (R10); everythin
 The cocotb bench (`tests/logic/logic_bench.py`) closes the logic around `octant/plant.py`. The plant
 generates the five clocks from the oscillator's frequency at `vmid` for each band while `vt_force` is
 high, a second-order acquisition to 1.6 GHz once the loop closes (or to the rail it cannot leave), the
-held frequency while `cp_en` is low, and the rings' free runs by code and temperature (-0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's; the lock and relock cases hold one temperature, so the slope enters only the tracking test's temperature ramp). The
+held frequency while `cp_en` is low, and the rings' free runs by code and temperature. The cocotb cases carry -0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's, so the tracking test's temperature ramp crosses more codes than the present ring would; the model bench's plant carries -0.0095 %/C, the present ring's steeper side at tt (bank bench, `octant/loop.py`). The lock and relock cases hold one temperature, so the slope enters only the tracking test's ramp. The
 main ring runs at exactly the oscillator / 2 while injected within 3 % of its free run. Its parameters
 (`tests/cases/logic_typical.json`) are typed from the model bench's tt run at commit 4eb7cbd; the
 nearer-neighbour cases are scaled from a fixed plant (`tests/cases/plant_known.json`, an earlier loop
