@@ -576,3 +576,26 @@ the CI check of 9abcd28). None of these levers was kept.
   gmin stepping took about 1,450 iterations, as without nodesets. A nodeset helps only a trial at a code
   the session has already run, and only if written before the session starts.
 
+
+Scratch runs of this stop on the ring of commit 1df2f8b (headers and cells from `signoff sim` runs of the
+ring bench at tt and ff without mismatch; free-run trials of 10 ns at codes 20, 32 and 45 and one injected
+trial at code 32, four sessions at once at tt; the sessions started without the start-up file that
+signoff writes into a run folder, and read code 32 at 797.499 MHz against the bench's 797.50). None of
+these levers was kept.
+
+- Tolerances: `option abstol=1e-9 vntol=1e-4` took 8 % fewer Newton iterations (20,639 against 22,151 for
+  the session) in the same time, and moved the injected figures (lock -46.6 against -40.6 ppm, spacing
+  0.303 against 0.292 deg). `option reltol=2e-3` took 3 % fewer and moved the lock to -66.2 ppm and the
+  spacing to 0.272 deg. `option method=gear` took 39 % more time points and iterations and read the free
+  run 0.09 % low. Each moves a figure by more than it saves.
+- Operating points at ff (1.89 V, -40 C): each `op` took 1,313 to 1,569 iterations at codes 13, 20 and 40.
+  `.nodeset` lines in a copy of the deck, written before the session from a first session's operating
+  point at code 13, on the CML divider's 19 nodes, on those and every phase buffer's and the ring
+  divider's (130 nodes), or on every node that the code does not drive (330 nodes), left every `op` at
+  1,319 to 1,684 iterations, the ones at code 13 too. The divider's latches and the ring rest at balance
+  points of positive feedback, where the direct Newton attempt fails from any start tried.
+- The machine: one free-run trial of the ring of commit 8628672 at tt, code 28, read 799.85 MHz in 3.7 to
+  3.9 s here with two other runs on the cores, against 9.1 s alone for a 10 ns trial at tt on the same
+  ring in the scratch runs of the stop that took the decision trials (code not recorded there; here codes
+  20, 32 and 45 of the present ring take within 10 % of one another). Trials, benches and CI's minutes on this machine are not comparable with
+  those of earlier stops without that factor (`doc/benches.md`, bench time).
