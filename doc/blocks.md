@@ -166,9 +166,11 @@ failures, ring).
 
 ## Ring node capacitance and layout reserve
 
-The figures of this section were taken on the ring before the loads above (commit 8628672, 76 units of
-res_high_po as the fixed load); they have not been rerun on the present ring, whose load bank puts other
-drain capacitance on each node and whose bank bench reads 7.69 % of top margin at ss (against 7.18 %).
+The figures of this section are from scratch runs on commit e1fe62a, whose ring cell is the one built at
+1df2f8b (each node's fixed load 30 units of res_high_po and 64 always-on PMOS units at `vbp`, the 6-bit
+bank unchanged, the load reference). Their first version was taken on the ring before it (commit 8628672,
+76 units of res_high_po as the fixed load): 264.6 to 283.8 fF a node at tt, code 32, and a bank that kept
+5 % to spare at ss down to 0.691 of bare speed. The PMOS fixed load puts about 40 fF more on each node.
 
 Each ring node `o1p o1n` .. `o4p o4n` carries an `xnodecap` (nfet_01v8 as a gate capacitor, source, drain
 and body on `vss`) beside the 25 fF `cwire` estimate. `xnodecap` is the drawn ring's reserve: when the ring
@@ -177,88 +179,96 @@ estimate. Stage 1's is the smaller (w 5.6 against 7.6 um, l 1.3 um), so it runs 
 
 ### Capacitance by part at tt
 
-Scratch runs on commit 8628672 (the ring cell is the one the CI check at bcd2429 ran; headers and cells
-from that check's bank folders, schematics without mismatch): a `RingRun` session on `benches/ring.sp` at
-tt (1.8 V, 27 C), code 32, injection off, `op`. The operating point is the ring's balance point, not an
-average over the oscillation: `o1p`, `o1n` at 1.545 V, the other nodes at 1.541 V, `vbp` 0.225 V. A gate
-on the node counts the kit FET's cgg + cgso + cgdo + cgbo, a drain cdd + cgdo + capbd (BSIM4 values of
-the model's internal instance, `m` included), every other terminal held. The quiet pair counts its
-102.3 fF MIM in series with the 9.1 fF on its gate node. The load bank (fixed res_high_po and the six
-switched PMOS loads with their switches) is taken whole from a scratch AC deck at 800 MHz, its devices
-alone at the operating point's `vbp`, bank gates and node voltage, because where a bit's switch is off the
-load's source side is seen through its channel. The values are for each node; `p` and `n` agree to 0.1 fF.
+Scratch runs on commit e1fe62a (headers and cells from the run folders of `signoff sim signoff/octant.toml
+bank --corner tt` and `--corner ss` with `--samples 0`, schematics without mismatch; ngspice-45 with the
+start-up file that signoff writes, one thread): a `RingRun` session on `benches/ring.sp` at tt (1.8 V,
+27 C), code 32, injection off, `op`. The operating point is the ring's balance point, not an average over
+the oscillation: `o1p`, `o1n` at 1.600 V, the other nodes at 1.596 V, `vbp` 0.243 V. A gate on the node
+counts the kit FET's cgg + cgso + cgdo + cgbo, a drain cdd + cgdo + capbd (BSIM4 values of the model's
+internal instance, `m` included), every other terminal held. The quiet pair counts its 102.2 fF MIM in
+series with the 9.1 fF on its gate node (the gate and its bias resistor's half of the poly capacitance).
+The load bank (fixed res_high_po, the 64 fixed PMOS units and the six switched PMOS loads, with their
+switches) is taken whole from a scratch AC deck at 800 MHz, its devices alone at the operating point's
+`vbp`, bank gates and node voltage, because where a bit's switch is off the load's source side is seen
+through its channel. The values are for each node; `p` and `n` agree to 0.01 fF.
 
 | part (fF) | `o1p`, `o1n` | `o2p` .. `o3n` | `o4p`, `o4n` |
 |---|---|---|---|
-| own pair's drains | 8.9 (seven tenths of a pair) | 12.8 | 12.8 |
+| own pair's drains | 8.9 (seven tenths of a pair) | 12.7 | 12.7 |
 | steering cascodes' drains (injection and quiet branches) | 6.3 | - | - |
 | next pair's gates | 24.1 (stage 2, 3, 4) | 24.1 | 16.9 (stage 1) |
 | quiet pair's gate through its MIM | - | - | 8.4 |
-| load bank at code 32: res_high_po 0.5, PMOS load drains 36.4, the rest behind the load channels | 66.8 | 66.5 | 66.5 |
-| `xnodecap` | 58.5 | 79.4 | 79.4 |
+| load bank at code 32: res_high_po 0.9, PMOS load drains 73.0 (73.4 on o1), the rest behind the load channels | 107.6 | 107.1 | 107.1 |
+| `xnodecap` | 58.6 | 79.6 | 79.6 |
 | `cwire` estimate | 25.0 | 25.0 | 25.0 |
 | two phase buffer inputs (`octant_c2c`) | 49.9 | 49.9 | 49.9 |
-| dummy buffer input (o1 to o3), ring divider's buffer (o4) | 25.0 | 25.0 | 25.0 |
-| total | 264.6 | 282.7 | 283.8 |
-| `xnodecap`'s share | 22.1 % | 28.1 % | 28.0 % |
+| dummy buffer input (o1 to o3), ring divider's buffer (o4) | 24.9 | 24.9 | 24.9 |
+| total | 305.3 | 323.3 | 324.4 |
+| `xnodecap`'s share | 19.2 % | 24.6 % | 24.5 % |
 
-- `xnodecap` is 63 and 85 fF by gate area; at this operating point it is 58.5 and 79.4 fF at tt, 57.8 and
-  78.5 fF at ss (code 63, 1.71 V, 125 C). The comments in `octant_ring` give both.
+- `xnodecap` is 63 and 85 fF by gate area; at this operating point it is 58.6 and 79.6 fF at tt, 57.9 and
+  78.6 fF at ss (code 63, 1.71 V, 125 C). The comments in `octant_ring` give both.
 - Of the 24.1 fF of next-pair gate load, cgdo is 4.9 fF, hung between the node and the next stage's drain,
   which swings 135 degrees from it; in the oscillation it counts about 1.7 times (equal swings). It is
   counted once here.
-- The load bank's capacitance follows the code: 98.2, 66.5 and 34.9 fF at codes 0, 32 and 63 (same scratch
-  AC deck at tt, node and `vbp` held at the code-32 values). An on switch holds its load's source side at
-  `vdd`; an off one leaves it on the node through the load's channel.
-- Stage 1's total is 18 fF under the other stages'. Its `xnodecap` was trimmed in lock (the comment on
-  `xnodecap1n`), not to equal capacitance; without the reserve the stages are within 3 fF (206.1, 203.2,
-  203.2, 204.4 fF).
-- At ss, code 63, the same method gives 234.6, 252.0, 252.0 and 253.6 fF (load bank 38.5 and 38.0 fF),
-  248.1 fF on the mean node. The free runs below with 0 and 8 fF added on every node give 246.6 fF a
-  node if the frequency goes as 1 / C.
+- The load bank's capacitance follows the code: 139.3, 107.1 and 75.1 fF at codes 0, 32 and 63 on `o2p`
+  .. `o4n`, 139.8, 107.6 and 75.5 fF on `o1p`, `o1n` (same scratch AC deck at tt, node and `vbp` held at
+  the code-32 values). An on switch holds its load's source side at `vdd`; an off one leaves it on the
+  node through the load's channel. Against the ring before (98.2, 66.5 and 34.9 fF) the bank is 40 to
+  41 fF larger at every code: the fixed load's 64 PMOS units in place of most of its res_high_po.
+- Stage 1's total is 18.0 fF under the other stages'. Its `xnodecap` was trimmed in lock (the comment on
+  `xnodecap1n`), not to equal capacitance; without the reserve the stages are within 3 fF (246.7, 243.7,
+  243.7, 244.8 fF).
+- At ss, code 63, the same method gives 277.0, 294.1, 294.2 and 295.7 fF (load bank 80.8 and 79.9 fF;
+  MIM 117.1 fF, quiet gate node 9.3 fF), 290.3 fF on the mean node. The free runs below with 0 and 8 fF
+  added on every node give 288.6 fF a node if the frequency goes as 1 / C.
 
 ### Reserve at ss
 
 Scratch runs as above (scripts outside the repository) at ss (1.71 V, 125 C), code 63: a copy of
 `benches/ring.sp` with a plain capacitor from each of `o1p` .. `o4n` to ground, set by `alter` between
-free runs (`RingRun.free_run`, 10 ns, edges from 4 ns, one thread, 9 to 16 s a run); for the swaps, a copy of the cells with `xnodecap1p`, `xnodecap1n`
-(or every `xnodecap`, or every `xnodecap` and `cwire`) replaced by a plain capacitor or removed. The bank
-bench gives 857.42 MHz at code 63 (`.ci/run` at bcd2429, margin_top_pct 7.18 %); the first run below
-gives 857.61 MHz (7.20 %).
+free runs (`RingRun.free_run`, 10 ns, edges from 4 ns, one thread, 3.2 to 5.7 s a run); for the swaps, a
+copy of the cells with `xnodecap1p`, `xnodecap1n` (or every `xnodecap`, or every `xnodecap` and `cwire`)
+replaced by a plain capacitor or removed. The bank bench gives 861.52 MHz at code 63 (`signoff sim` of
+the bank bench at ss on commit e1fe62a, no mismatch, margin_top_pct 7.69 %); the first run below gives
+861.52 MHz (7.69 %).
 
 | case | added capacitance | free run, code 63, ss |
 |---|---|---|
-| as committed | none | 857.61 MHz |
-| as committed | 2, 4, 5.2, 6, 8, 17, 18 fF on every node | 850.69, 843.87, 839.85, 837.20, 830.66, 802.72, 799.72 MHz |
-| as committed | 20, 75, 80 fF on `o1p`, `o1n` | 840.12, 799.92, 796.68 MHz |
-| stage 1's `xnodecap` swapped for 57.84 fF plain | none | 857.53 MHz |
-| the same | 10, 20, 30, 40 fF on `o1p`, `o1n` | 848.57, 840.04, 831.94, 824.25 MHz |
-| every `xnodecap` removed (the bare ring) | none | 1216.13 MHz |
-| every `xnodecap` removed | 77.9 fF on stage 1, 78.5 fF on stages 2 to 4 | 839.65 MHz |
-| every `xnodecap` and `cwire` removed | none | 1416.52 MHz |
+| as committed | none | 861.52 MHz |
+| as committed | 2, 4, 6, 7, 8, 10, 16, 20, 22, 23, 24 fF on every node | 855.54, 849.69, 843.94, 841.09, 838.28, 832.72, 816.64, 806.31, 801.22, 798.70, 796.18 MHz |
+| as committed | 10, 20, 25, 29.17, 30, 35, 40 fF on `o1p`, `o1n` | 853.85, 846.53, 842.98, 840.07, 839.50, 836.10, 832.78 MHz |
+| as committed | 80, 90, 95, 100, 110 fF on `o1p`, `o1n` | 808.47, 802.90, 800.19, 797.51, 792.29 MHz |
+| stage 1's `xnodecap` swapped for 57.91 fF plain | none | 861.44 MHz |
+| the same | 10, 20, 25, 30, 35, 40 fF on `o1p`, `o1n` | 853.77, 846.45, 842.90, 839.42, 836.03, 832.71 MHz |
+| every `xnodecap` removed (the bare ring) | none | 1151.57 MHz |
+| every `xnodecap` removed | 87.08 fF on stage 1, 78.56 fF on stages 2 to 4 | 839.71 MHz |
+| every `xnodecap` removed | 78.57, 80, 81, 82, 94, 96, 98 fF on every node | 845.68, 841.59, 838.76, 835.97, 804.21, 799.15, 794.13 MHz |
+| every `xnodecap` and `cwire` removed | none | 1300.69 MHz |
 
 - The swap is only a swap: a plain capacitor of `xnodecap1`'s operating-point value moves the free run
-  by 0.01 %, and the run with every `xnodecap` replaced by 77.9 and 78.5 fF lands 0.06 % under the
-  committed ring with 20 fF on stage 1, which it should equal to 0.1 fF. Wiring that replaces `xnodecap`
-  one for one leaves the frequency where it is.
-- Code 63 at ss falls to 840 MHz (5 % to spare) with 5.15 fF more on every node, 2.1 % of the node,
-  interpolated between the 4 and 5.2 fF runs; or with 20.0 fF more on stage 1 alone once its `xnodecap`
-  is gone (swapped runs; 20.1 fF with `xnodecap1` in place). A node of stage 1 thus takes 57.8 + 20.0 =
-  77.8 fF of wiring beyond the estimate while the other stages take no more than their own reserves
-  (78.5 fF a node; their margin alone was not run). 800 MHz with nothing to spare is reached at 17.9 fF
-  on every node or 74.9 fF on stage 1 alone (committed ring, interpolated between the 17 and 18 fF and
-  the 75 and 80 fF runs).
-  With the same excess on every node, stage 1's reserve is gone at 57.8 fF and the remaining stages' at
-  78.5 fF; the run with 77.9 and 78.5 fF in place of every `xnodecap` gives 839.65 MHz, so the 5 % is used
-  up within 1 fF of where stages 2 to 4 run out.
-- As speed ratios, with f_bare the ring without its `xnodecap` (wire estimate kept, 1216.13 MHz) and
+  by 0.01 %, and the run with every `xnodecap` replaced by 87.08 and 78.56 fF lands 0.04 % under the
+  committed ring with 29.17 fF on stage 1, which it should equal to 0.01 fF. Wiring that replaces
+  `xnodecap` one for one leaves the frequency where it is.
+- Code 63 at ss falls to 840 MHz (5 % to spare) with 7.39 fF more on every node, 2.5 % of the node,
+  interpolated between the 7 and 8 fF runs; or with 29.2 fF more on stage 1 alone once its `xnodecap`
+  is gone (swapped runs; 29.3 fF with `xnodecap1` in place). A node of stage 1 thus takes 57.9 + 29.2 =
+  87.1 fF of wiring beyond the estimate while the other stages take no more than their own reserves
+  (78.6 fF a node; their margin alone was not run). 800 MHz with nothing to spare is reached at 22.5 fF
+  on every node or 95.4 fF on stage 1 alone (committed ring, interpolated between the 22 and 23 fF and
+  the 95 and 100 fF runs).
+  With the same excess on every node, stage 1's reserve is gone at 57.9 fF and the remaining stages' at
+  78.6 fF; the bare ring with that excess on every node reads 840 MHz at 80.6 fF and 800 MHz at 95.7 fF
+  (interpolated between the 80 and 81 fF and the 94 and 96 fF runs), so the 5 % is used up 2.0 fF after
+  stages 2 to 4 run out.
+- As speed ratios, with f_bare the ring without its `xnodecap` (wire estimate kept, 1151.57 MHz) and
   f_drawn the laid-out ring without its `xnodecap`, both at ss code 63: the bank keeps 5 % to spare while
-  f_drawn / f_bare >= 840 / 1216.13 = 0.691, and reaches 800 MHz with nothing to spare down to
-  800 / 1216.13 = 0.658. The committed schematic sits at 857.61 / 1216.13 = 0.705. Against the ring
-  without the wire estimate too (1416.52 MHz) the same points are 0.593, 0.565 and 0.605. Measured
+  f_drawn / f_bare >= 840 / 1151.57 = 0.729, and reaches 800 MHz with nothing to spare down to
+  800 / 1151.57 = 0.695. The committed schematic sits at 861.52 / 1151.57 = 0.748. Against the ring
+  without the wire estimate too (1300.69 MHz) the same points are 0.646, 0.615 and 0.662. Measured
   against today's schematic instead, the drawn ring with its reserves cut may run down to
-  840 / 857.61 = 0.979 of it.
+  840 / 861.52 = 0.975 of it.
 
 Not run: the drawn ring itself (no layout or extraction exists), the capacitance averaged over the
 oscillation, these figures at tt and ff or with mismatch, and the phase spacing with stage 1 loaded
-unequally (20 fF more on stage 1 is 8 % of its node).
+unequally (29 fF more on stage 1 is 11 % of its node at ss).

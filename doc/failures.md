@@ -299,6 +299,14 @@ come from the block's own scratch benches at the corner named; loop entries from
   at tt, ss and ff with the new loads and still stood in `signoff/pending`, and signoff fails a pending
   row under which nothing fails. Cause: the list was left as it was until the figures came in. Fix:
   commit 9abcd28 took the row out, and its CI check ended SIGNOFF OPEN.
+- The first scratch free runs of the ring's layout reserve (commit e1fe62a, ss, no mismatch, the bank
+  bench's header and cells) read every code 0.04 to 0.05 % above the bank bench: 861.93 against
+  861.52 MHz at code 63, 471.70 against 471.51 MHz at code 0, and `o1p` at 1.49327 against 1.49320 V at
+  the start of the code-0 transient. Cause: the scratch script started ngspice without the start-up file
+  that signoff writes into a run's `spice` folder (`ngbehavior=hsa` among its settings; the log read "No
+  compatibility mode selected"); which of its settings moves the figures was not isolated. Fix: a
+  scratch session sets `SPICE_USERINIT_DIR` to that folder; the same runs then read 861.52, 856.61 and
+  471.51 MHz at codes 63, 62 and 0, the bank bench's figures.
 
 ## Decision rules (`octant/rules.py`)
 

@@ -57,7 +57,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the issue's 110 | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
 | D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | not built yet | the loop bench's `bw_transistor_mhz`, row bandwidth_transistors | open: 2.78, 2.12, 2.31 MHz at tt, ss, ff (`.ci/run` at bcd2429), listed in `signoff/pending` |
 | D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | not built yet | the model bench's peaking and phase margin | open |
-| D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve (22 % of stage 1's node, 28 % of the others' at tt); each node's capacitance by part, and the drawn-to-bare speed ratio down to which the bank keeps 5 % at ss (0.691 of the ring without `xnodecap`), in `doc/blocks.md` from scratch runs; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
+| D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve (19 % of stage 1's node, 25 % of the others' at tt); each node's capacitance by part, and the drawn-to-bare speed ratio down to which the bank keeps 5 % at ss (0.729 of the ring without `xnodecap`), in `doc/blocks.md` from scratch runs; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
 | D4 the feedback divider's realignment is not wired | not built yet | relock_time on the model only | open |
 | D5 the logic stays locked when the PLL unlocks with the reference present | not built yet | none yet | open |
 | D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
@@ -66,5 +66,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 94 minutes here at 1df2f8b with the spur bench and all three faults (72.7 of benches, 17.4 of faults), against 60 |
 | D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; in one scratch draw each ring's own share of `ib` made about two thirds of that (the ratio drifted 0.91 % over the range with the share, 0.30 % with it off) | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
-| D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 20 fF beyond its 57.8 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
+| D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
 | D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | open: 609 CPU-minutes at 1df2f8b against the 400 budgeted |
