@@ -363,9 +363,9 @@ come from a further reading of the fixes alone.
      - ``xnodecap`` is the drawn ring's reserve, each stage's sized after its own extraction; below 0.62
        the tails, fixed load and bank unit scale together.
      - rows bank_top and bank_bottom; the drawn ring's row ring_range (not built); measured on the
-       schematic in ``doc/blocks.md``: 17.9 fF more on every node leaves no code for 800 MHz at ss, 5.15 fF
-       uses up the 5 % margin, and the bank keeps 5 % down to 0.691 of the speed of the ring without
-       ``xnodecap`` (scratch runs)
+       schematic in ``doc/blocks.md`` (ring of commit 1df2f8b): 22.5 fF more on every node leaves no code
+       for 800 MHz at ss, 7.39 fF uses up the 5 % margin, and the bank keeps 5 % down to 0.729 of the speed
+       of the ring without ``xnodecap`` (scratch runs)
    * - D4
      - The sequencer pulses ``div_rstb`` on the reference's return, and the logic's plant restarts fb50 on
        it, but ``octant_top`` resets the feedback divider from ``pd`` alone.
@@ -438,8 +438,9 @@ come from a further reading of the fixes alone.
        first, near 0.66 of bare speed.
      - medium
      - Each stage's reserve sized from its own extraction, the scale-up threshold taken from stage 1.
-     - the drawn ring's rows (not built); on the schematic at ss, code 63, stage 1 takes 20 fF beyond its
-       57.8 fF before the 5 % margin is used up, and 800 MHz goes out of reach at 0.658 of bare speed
+     - the drawn ring's rows (not built); on the schematic of commit 1df2f8b at ss, code 63, stage 1 takes
+       29.2 fF beyond its 57.9 fF before the 5 % margin is used up (87.1 fF in all, against 78.6 fF of
+       reserve on each other stage), and 800 MHz goes out of reach at 0.695 of bare speed
        (``doc/blocks.md``, scratch runs)
    * - D13
      - 60 minutes of CI's clock allow about 400 CPU-minutes; fewer tracking steps save about 60 of 598,
