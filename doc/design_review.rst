@@ -416,7 +416,8 @@ come from a further reading of the fixes alone.
      - high
      - A budget of 60 minutes with every row, corner, sample and fault in it, reached in the benches.
        Decision trials and the flat free run (D8) are built; with the spur bench and three faults CI took
-       94 minutes here at 1df2f8b.
+       94 minutes at 1df2f8b on the machine of the earlier stops and 39.5 minutes at 4a0f8fc on this
+       one, which runs a ring trial about 2.4 times as fast; the circuits and rows are the same.
      - ``.ci/run``; bench times in ``doc/benches.md``
    * - D10
      - The lock row bounds the bandwidth from below: a 60-degree loop leaves 15 to 24 ps at cycles 36 to
@@ -447,5 +448,6 @@ come from a further reading of the fixes alone.
        while the spur bench, the model fault, the flow and the drawn ring add more.
      - medium
      - A CPU-minute budget for every bench, and a step-size gain counted once measured on the loop and
-       ring benches at three corners.
+       ring benches at three corners. No step-size gain was found; 253.5 CPU-minutes at 4a0f8fc on this
+       machine (608.6 at 1df2f8b on the earlier one).
      - ``doc/benches.md``, bench time

@@ -74,13 +74,12 @@ project's own (`signoff/octant.toml`).
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.8 ps | 26.8 ps | 38.1 ps | met |
 
 Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
-clone of commit 1df2f8b, with an empty HOME (94 minutes on eight cores here: 72.7 minutes of benches, 17.4
-of planted faults). That run ended SIGNOFF FAIL for one reason only: the duty row, met at every corner,
-still stood in `signoff/pending`, which commit 9abcd28 mends. `.ci/run` on a clean clone of 9abcd28
-ended SIGNOFF OPEN (rc 0) with all 455 figures equal to those of the 1df2f8b run; it took 100.8 minutes,
-with scratch runs on up to three more threads for its first 40 minutes, so its time is not a bench-time
-figure. The circuits of both runs are those of this commit. The ring's loads are new in 1df2f8b (a flat free run, row
-ring_slope), so every ring-side figure and the whole loop's differ from the landing before.
+clone of commit 4a0f8fc, with an empty HOME: SIGNOFF OPEN (rc 0) in 39.5 minutes on eight cores here
+(29.8 minutes of benches, 9.3 of planted faults), pytest 321 passed. Each row's worst figure at each
+corner equals that of the runs at 1df2f8b and 9abcd28, whose circuits it has: the ring's loads are new in 1df2f8b (a flat free run, row
+ring_slope), so every ring-side figure and the whole loop's differ from the landings before that. The
+same work took 94 minutes at 1df2f8b on the machine of the earlier stops, which runs a ring trial about
+2.4 times as slowly (`doc/benches.md`, bench time).
 Jitter figures are estimates from simulated device noise (`doc/model.md`).
 In that run the three planted faults were caught: `tests/faults/minimum_bank_drivers.patch` (one minimum
 inverter a bank bit) by carry_skew, `tests/faults/ring_search_no_neighbour.patch` (the ring search
@@ -91,14 +90,14 @@ mismatch):
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 32 | 0.862 V | 78.4 MHz/V | 0.35 deg | 0.47 % | 21.8 min | 32.2 min | 10.8 min | 8.9 mW |
-| ss | 3 | 53 | 0.706 V | 80.7 MHz/V | 0.17 deg | 0.95 % | 22.5 min | 33.8 min | 8.8 min | 8.7 mW |
-| ff | 11 | 13 | 0.806 V | 63.4 MHz/V | 0.46 deg | 1.92 % | 27.1 min | 39.6 min | 11.7 min | 9.8 mW |
+| tt | 7 | 32 | 0.862 V | 78.4 MHz/V | 0.35 deg | 0.47 % | 9.4 min | 14.6 min | 5.2 min | 8.9 mW |
+| ss | 3 | 53 | 0.706 V | 80.7 MHz/V | 0.17 deg | 0.95 % | 9.3 min | 14.4 min | 4.6 min | 8.7 mW |
+| ff | 11 | 13 | 0.806 V | 63.4 MHz/V | 0.46 deg | 1.92 % | 12.1 min | 18.7 min | 5.7 min | 9.8 mW |
 
-The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread;
+The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on the machine of the earlier stops);
 the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
 were taken with eight runs sharing eight cores. Each bench's minutes and CPU-minutes, and the budget that
-CI's 60 minutes set, are in `doc/benches.md`; CI is not yet within it.
+CI's 60 minutes set, are in `doc/benches.md`: 253.5 CPU-minutes here against the 400.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|

@@ -163,7 +163,7 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
 minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
 from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
-last write in its folder. Three runs of `.ci/run`, each on a clean clone with an empty HOME:
+last write in its folder. Four runs of `.ci/run`, each on a clean clone with an empty HOME:
 
 - A, commit bcd2429: 151.3 minutes (144.2 of benches, 6.4 of faults).
 - B, commit 8b2dfda: 82.6 minutes (78.6 of benches, 3.1 of faults), with the decision trials of the ring,
@@ -177,23 +177,30 @@ last write in its folder. Three runs of `.ci/run`, each on a clean clone with an
   ring_slope) and the model fault's entry. Tracking from the far end now takes 0 to 4 steps (up to 19 in
   B). The faults run one after the other, so the model fault adds its longest corner (9.4 minutes) and
   the phase's own overhead to the wall time.
+- D, commit 4a0f8fc: 39.5 minutes (29.8 of benches, 9.3 of faults), SIGNOFF OPEN, each row's worst figure
+  at each corner equal to C's, three of three faults caught. The circuits and benches are C's but for the
+  model bench, which no longer runs the replica ring's power (one 10 ns trial of both rings a corner,
+  whose figure it never used). Nearly all of the fall from C is the machine: one free-run trial of the
+  ring of commit 8628672 at tt ran in 3.7 to 3.9 s on this machine against 9.1 s alone on the machine of
+  the earlier stops (design failures, bench time), a factor of about 2.4, and C's 608.6 CPU-minutes over
+  D's 253.5 is 2.4. On the machine of A to C the same work would take about as long as C.
 
-| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | budget, CPU-min |
-|---|---|---|---|---|---|---|---|---|
-| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 84 |
-| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 24 |
-| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 24 |
-| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 15 |
-| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 6 |
-| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 18 |
-| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 84 |
-| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 60 |
-| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 36 |
-| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 18 |
-| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 4 |
-| the drawn ring's configuration | 3 | not built | | not built | | not built | | 15 |
-| the logic's flow | 1 | not built | | not built | | not built | | 12 |
-| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 400 |
+| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | budget, CPU-min |
+|---|---|---|---|---|---|---|---|---|---|---|
+| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 84 |
+| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 24 |
+| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 24 |
+| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 1.4 to 1.7 | 4.7 | 15 |
+| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 0.6 to 0.9 | 2.3 | 6 |
+| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 5.7 to 6.8 | 19.3 | 18 |
+| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 0.5 to 1.4 | 70.1 | 84 |
+| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 2.1 to 3.4 | 41.4 | 60 |
+| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 7.9 to 10.6 | 26.9 | 36 |
+| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 1.4 to 2.0; 1.3 to 1.9 | 5.0 and 4.6 | 18 |
+| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 1.0; 0.8 | 1.0 and 0.8 | 4 |
+| the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | 15 |
+| the logic's flow | 1 | not built | | not built | | not built | | not built | | 12 |
+| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 400 |
 
 In C the ring samples ran 1.5 to 2.7 minutes against 1.3 to 2.3 in B: each stage's load now has two
 more device instances (the fixed PMOS share and its switch); how much of the rise is the devices and how
@@ -202,10 +209,15 @@ specification's first, so the 93 ring samples are dispatched before the release 
 which then start about 47 minutes in and end the spec phase (release 21.7 to 26.4 minutes a run).
 
 The budget holds every row, corner, sample and planted fault within 400 CPU-minutes, about 60 minutes of
-CI's clock, with room for the drawn ring's configuration and the logic's flow. Every free-run trial of the
-ring benches costs about 1 s a simulated ns, 2.2 s with the replica ring, and that cost follows the
+CI's clock, with room for the drawn ring's configuration and the logic's flow. The budgets were set on
+the machine of A to C; D is within every one of them but the bank bench's (19.3 against 18), and within
+the whole by 146 CPU-minutes, because this machine runs a trial 2.4 times as fast. On the machine of A
+to C the 400 still does not close: C's 608.6 is the figure there. Every free-run trial of the
+ring benches costs about 1 s a simulated ns on that machine (0.4 s here), 2.2 times as much with the replica ring, and that cost follows the
 device count and the Newton iterations a point, not the number of points: a larger maximum step saved
-nothing (design failures, bench time). The flat free run (review D8) cut the tracking from the far end
-from 11 to 19 steps to 0 to 4, and the tracked bench from 148.8 to 98.7 CPU-minutes (B to C); the
-release bench did not fall, because its 16 return cases of 50 ns each and the release case (70 ns) are
-most of it, and tracking was a few minutes of its 20. C is still 609 CPU-minutes against the 400.
+nothing, nor did looser tolerances or nodesets at the operating point (design failures, bench time). The
+flat free run (review D8) cut the tracking from the far end from 11 to 19 steps to 0 to 4, and the
+tracked bench from 148.8 to 98.7 CPU-minutes (B to C); the release bench did not fall, because its 16
+return cases of 50 ns each and the release case (70 ns) are most of it, and tracking was a few minutes
+of its 20. The loop bench, the longest single run, took 14.5 to 18.7 minutes a corner in D (the whole
+deck 9.3 to 12.1 minutes on one thread, two pump-off runs at each corner before it).

@@ -63,8 +63,8 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
 | D7 the phase buffer's duty follows process | attempts 2 and 3 on the buffer were not kept (design failures, ring); the buffer is unchanged, and with the ring's new loads (D8) the duty reads 1.08, 1.45 and 2.84 % worst of 30 at tt, ss and ff and 2.20 % at the ss cold crossing | the ring bench's duty row (30 samples); crossing row crossing_duty (`make crossings`, outside CI) | the duty row met in CI (`.ci/run` at 1df2f8b); the buffer's duty still rests on two inverter thresholds, so the finding stays open |
 | D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out (ngspice leaves that resistor's body flat over temperature); attempt 2 (branch `slope-d8-ib-share`) and the built fix (commit 1df2f8b): most of each fixed load is PMOS at `vbp` beside res_high_po, and the load reference adds a share of `ib`, which rises with temperature, to the replica's current; the reference's sinks at 16 times the area, the share's mirror at its diode's length (block notes, ring loads) | row ring_slope (`bank.slope_pct_per_c`, at most 0.03 %/C) on the bank bench; the tracked and release benches | met in CI: 0.0095, 0.0078, 0.0116 %/C at tt, ss, ff (`.ci/run` at 1df2f8b); tracking from the far end 0 to 4 steps, the held ring -0.004 to -0.020 %/C |
-| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | open: 94 minutes here at 1df2f8b with the spur bench and all three faults (72.7 of benches, 17.4 of faults), against 60 |
+| D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | met here: 39.5 minutes at 4a0f8fc (29.8 of benches, 9.3 of faults, SIGNOFF OPEN), on a machine that runs a ring trial about 2.4 times as fast as the one on which 1df2f8b took 94; the same circuits and rows |
 | D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; in one scratch draw each ring's own share of `ib` made about two thirds of that (the ratio drifted 0.91 % over the range with the share, 0.30 % with it off) | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
-| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | open: 609 CPU-minutes at 1df2f8b against the 400 budgeted |
+| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 253.5 CPU-minutes at 4a0f8fc against the 400 (the bank bench 19.3 against its 18); on the machine of the earlier stops 608.6 at 1df2f8b, so the budget closes through the machine, not through a lever; no step-size gain found |
