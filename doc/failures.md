@@ -602,6 +602,11 @@ these levers was kept.
   divider's (130 nodes), or on every node that the code does not drive (330 nodes), left every `op` at
   1,319 to 1,684 iterations, the ones at code 13 too. The divider's latches and the ring rest at balance
   points of positive feedback, where the direct Newton attempt fails from any start tried.
+- The loop bench's pump-off prerun (40 ns, then the feedback period over 2.2 reference cycles; two runs
+  at each corner): in the first prerun at tt (`signoff sim` of the loop bench at c552aef's circuits) the
+  ring's period, in 5 ns windows, still moved from 1.24978 to 1.25017 ns between 40 and 75 ns with the
+  pump off, so a shorter settling time before the measured cycles would read a period that has not
+  settled. Not shortened.
 - The machine: one free-run trial of the ring of commit 8628672 at tt, code 28, read 799.85 MHz in 3.7 to
   3.9 s here with two other runs on the cores, against 9.1 s alone for a 10 ns trial at tt on the same
   ring in the scratch runs of the stop that took the decision trials (code not recorded there; here codes
