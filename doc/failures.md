@@ -603,7 +603,7 @@ these levers was kept.
   1,319 to 1,684 iterations, the ones at code 13 too. The divider's latches and the ring rest at balance
   points of positive feedback, where the direct Newton attempt fails from any start tried.
 - The loop bench's pump-off prerun (40 ns, then the feedback period over 2.2 reference cycles; two runs
-  at each corner): in the first prerun at tt (`signoff sim` of the loop bench at c552aef's circuits) the
+  at each corner): in the second prerun at tt (`signoff sim` of the loop bench at e1fe62a) the
   ring's period, in 5 ns windows, still moved from 1.24978 to 1.25017 ns between 40 and 75 ns with the
   pump off, so a shorter settling time before the measured cycles would read a period that has not
   settled. Not shortened.
