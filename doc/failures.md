@@ -304,7 +304,9 @@ come from the block's own scratch benches at the corner named; loop entries from
   861.52 MHz at code 63, 471.70 against 471.51 MHz at code 0, and `o1p` at 1.49327 against 1.49320 V at
   the start of the code-0 transient. Cause: the scratch script started ngspice without the start-up file
   that signoff writes into a run's `spice` folder (`ngbehavior=hsa` among its settings; the log read "No
-  compatibility mode selected"); which of its settings moves the figures was not isolated. Fix: a
+  compatibility mode selected"); which of its settings moves the figures was not isolated. It does not
+  explain the 1.7 % and 6 % by which the scratch draw of the share's part (above) missed the tracked
+  bench's own frequencies: that gap is a different draw or set-up, still not found. Fix: a
   scratch session sets `SPICE_USERINIT_DIR` to that folder; the same runs then read 861.52, 856.61 and
   471.51 MHz at codes 63, 62 and 0, the bank bench's figures.
 
@@ -595,13 +597,13 @@ these levers was kept.
   the session) in the same time, and moved the injected figures (lock -46.6 against -40.6 ppm, spacing
   0.303 against 0.292 deg). `option reltol=2e-3` took 3 % fewer and moved the lock to -66.2 ppm and the
   spacing to 0.272 deg. `option method=gear` took 39 % more time points and iterations and read the free
-  run 0.09 % low. Each moves a figure by more than it saves.
+  run 0.09 % low. None saved time without moving a figure.
 - Operating points at ff (1.89 V, -40 C): each `op` took 1,313 to 1,569 iterations at codes 13, 20 and 40.
   `.nodeset` lines in a copy of the deck, written before the session from a first session's operating
   point at code 13, on the CML divider's 19 nodes, on those and every phase buffer's and the ring
   divider's (130 nodes), or on every node that the code does not drive (330 nodes), left every `op` at
   1,319 to 1,684 iterations, the ones at code 13 too. The divider's latches and the ring rest at balance
-  points of positive feedback, where the direct Newton attempt fails from any start tried.
+  points of positive feedback, where the direct Newton attempt failed from each of these starts.
 - The loop bench's pump-off prerun (40 ns, then the feedback period over 2.2 reference cycles; two runs
   at each corner): in the second prerun at tt (`signoff sim` of the loop bench at e1fe62a) the
   ring's period, in 5 ns windows, still moved from 1.24978 to 1.25017 ns between 40 and 75 ns with the
