@@ -7,6 +7,7 @@ from pathlib import Path
 BAND_CODES = 16
 RING_CODES = 64
 PICO = 1e12
+RAILS = ("low", "high")
 
 REQUIRED = {
     "run": str,
@@ -157,10 +158,14 @@ class PlantModel:
         drift = 1 + p["ring_slope_per_c"] * (temperature - p["ring_measured_at_c"])
         return _piecewise(table, int(code)) * drift
 
-    def closed_target(self, code, reference_running):
-        """Where the closed loop settles: 32 x reference, or a rail it can't leave."""
+    def closed_target(self, code, reference_running, rail=None):
+        """Where the closed loop settles: 32 x reference, or a rail it can't leave or is driven to."""
+        if rail is not None and rail not in RAILS:
+            raise ValueError(f"rail must be one of {RAILS} or None, not {rail!r}")
         low, high = self.tuning_range(code)
-        if not reference_running:
+        if rail == "high":
+            return high
+        if rail == "low" or not reference_running:
             return low
         return min(max(self.target_hz, low), high)
 
@@ -213,6 +218,7 @@ class Plant:
         self.reference_running = True
         self.reference_returned_ps = None
         self.mode = "forced"
+        self.rail = None
         self.anchor_ps = 0.0
         self.anchor_hz = self.model.band_frequency(0)
         self.band = 0
@@ -258,6 +264,19 @@ class Plant:
     def drop_reference_edges(self, count):
         self.reference_drops += int(count)
 
+    def rail_vtune(self, side="low"):
+        """From now the closed loop drives vtune to the rail on `side`, the reference running (a stuck
+        pump source, a charge kick): the PLL unlocks. Held and forced vtune are not affected."""
+        if side not in RAILS:
+            raise ValueError(f"rail must be one of {RAILS}, not {side!r}")
+        self._reanchor()
+        self.rail = side
+
+    def release_vtune(self):
+        """The loop acquires again from where the rail left the oscillator."""
+        self._reanchor()
+        self.rail = None
+
     # OSCILLATOR
 
     def oscillator_frequency(self, time_ps):
@@ -265,7 +284,7 @@ class Plant:
             return self.model.band_frequency(self.band)
         if self.mode == "held":
             return self.anchor_hz
-        target = self.model.closed_target(self.band, self.reference_running)
+        target = self.model.closed_target(self.band, self.reference_running, self.rail)
         left = loop_error(self.model.parameters, (time_ps - self.anchor_ps) / PICO)
         return target + (self.anchor_hz - target) * left
 

@@ -26,6 +26,7 @@ module octant_logic (
 );
   localparam int BAND_COUNT_WIDTH = 10;
   localparam int RING_COUNT_WIDTH = 12;
+  localparam int LOCK_WINDOW      = 64;  // reference periods a lock window; an unlock is held this long
 
   // RESETS
   logic ref_rst_n, fb100_rst_n, fb50_rst_n, ring_rst_n, rep_rst_n;
@@ -73,7 +74,7 @@ module octant_logic (
   logic inj_override, cp_override, vt_override, inj_level, cp_level, vt_level;
   logic ref_lost, loss_toggle, pll_lock, ring_lock, holding;
 
-  octant_detector detector (
+  octant_detector #(.WINDOW(LOCK_WINDOW)) detector (
     .clk_ring, .rst_n(ring_rst_n), .ref_toggle, .feedback_toggle,
     .measure, .cp_request, .inj_request,
     .cp_override, .cp_level, .inj_override, .inj_level,
@@ -99,7 +100,7 @@ module octant_logic (
   logic done, lock_lost, sequence_locked;
   logic [3:0] state_code;
 
-  octant_sequencer sequencer (
+  octant_sequencer #(.WINDOW_CYCLES(LOCK_WINDOW)) sequencer (
     .clk(clk_ref), .rst_n(ref_rst_n), .power_down, .restart, .loss_event,
     .ref_lost(ref_lost_synced), .pll_lock(pll_lock_synced), .ring_lock(ring_lock_synced),
     .band_done, .ring_done, .band_start, .ring_start, .search_abort,

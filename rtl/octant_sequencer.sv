@@ -4,7 +4,8 @@ module octant_sequencer #(
   parameter int BIAS_CYCLES    = 100,  // 2 us bias settling
   parameter int LOCK_CYCLES    = 500,  // 10 us for the loop to lock after closing
   parameter int RING_CYCLES    = 500,  // 10 us for ring lock after injection
-  parameter int REALIGN_CYCLES = 2     // feedback divider held in reset
+  parameter int REALIGN_CYCLES = 2,    // feedback divider held in reset
+  parameter int WINDOW_CYCLES  = 64    // the detector's lock window: an unlock is pll_lock low this long
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -46,12 +47,21 @@ module octant_sequencer #(
   state_t state;
   logic [9:0] timer;
   logic retried;
+  logic unlocked;     // an unlock was handled as a loss since LOCKED was last reached
+  logic researched;   // and the band has been searched again since
   logic pll_lock_last;
+  logic [$clog2(WINDOW_CYCLES+1)-1:0] unlock_timer;
 
   assign state_code = 4'(state);
   assign locked     = state == LOCKED;
   assign cal_fail   = state == FAILED;
   assign lock_lost  = state == LOCKED && (loss_event || (pll_lock_last && !pll_lock));
+
+  // UNLOCK
+  // pll_lock low for one lock window with the reference present, once the loop had locked
+  logic unlock_watch, unlock;
+  assign unlock_watch = (state == INJECT || state == LOCKED) && !pll_lock && !ref_lost;
+  assign unlock       = unlock_watch && unlock_timer == ($clog2(WINDOW_CYCLES+1))'(WINDOW_CYCLES - 1);
 
   // DIVIDER RESET
   // A flop of its own, low exactly while the state is REALIGN
@@ -85,6 +95,9 @@ module octant_sequencer #(
       state         <= QUALIFY;
       timer         <= '0;
       retried       <= 1'b0;
+      unlocked      <= 1'b0;
+      researched    <= 1'b0;
+      unlock_timer  <= '0;
       done          <= 1'b0;
       band_start    <= 1'b0;
       ring_start    <= 1'b0;
@@ -95,12 +108,15 @@ module octant_sequencer #(
       ring_start    <= 1'b0;
       search_abort  <= 1'b0;
       pll_lock_last <= pll_lock;
+      unlock_timer  <= unlock_watch && !unlock ? unlock_timer + 1'b1 : '0;
 
       if (power_down || restart) begin
         if (power_down) state <= OFF;
         else            state <= QUALIFY;
         timer        <= '0;
         retried      <= 1'b0;
+        unlocked     <= 1'b0;
+        researched   <= 1'b0;
         done         <= 1'b0;
         search_abort <= 1'b1;
       end else if (loss_event && (state == QUALIFY || state == BIAS || state == SEARCH)) begin
@@ -108,6 +124,8 @@ module octant_sequencer #(
         state        <= QUALIFY;
         timer        <= '0;
         retried      <= 1'b0;
+        unlocked     <= 1'b0;
+        researched   <= 1'b0;
         search_abort <= 1'b1;
       end else if (loss_event && (state == CLOSED || state == INJECT || state == LOCKED
                                  || state == RECOVER || state == REALIGN)) begin
@@ -115,6 +133,26 @@ module octant_sequencer #(
         state <= RECOVER;
         timer <= '0;
         if (!ring_done) ring_start <= 1'b1;
+      end else if (unlock && !unlocked) begin
+        // the first unlock is handled as a loss: pump and injection off, codes held, recovery
+        state    <= RECOVER;
+        timer    <= '0;
+        unlocked <= 1'b1;
+      end else if (unlock || (state == CLOSED && !pll_lock && timer == 10'(LOCK_CYCLES - 1))) begin
+        // FAILURE
+        // a second failure after an unlock searches the band again, with the retry rule afresh;
+        // otherwise the band search is repeated once, then FAILED
+        timer <= '0;
+        if (unlocked && !researched) begin
+          researched <= 1'b1;
+          retried    <= 1'b0;
+          band_start <= 1'b1;
+          state      <= SEARCH;
+        end else if (!retried) begin
+          retried    <= 1'b1;
+          band_start <= 1'b1;
+          state      <= SEARCH;
+        end else state <= FAILED;
       end else begin
         case (state)
           OFF: state <= QUALIFY;
@@ -146,21 +184,15 @@ module octant_sequencer #(
             if (pll_lock && ring_done) begin
               timer <= '0;
               state <= INJECT;
-            end else if (!pll_lock) begin
-              if (timer != 10'(LOCK_CYCLES - 1)) timer <= timer + 1'b1;
-              else if (!retried) begin
-                retried    <= 1'b1;
-                timer      <= '0;
-                band_start <= 1'b1;
-                state      <= SEARCH;
-              end else state <= FAILED;
-            end
+            end else if (!pll_lock) timer <= timer + 1'b1;
 
           // injection on PLL lock alone, ring lock confirmed after
           INJECT:
             if (ring_lock) begin
-              done  <= 1'b1;
-              state <= LOCKED;
+              done       <= 1'b1;
+              unlocked   <= 1'b0;
+              researched <= 1'b0;
+              state      <= LOCKED;
             end else if (timer == 10'(RING_CYCLES - 1)) state <= FAILED;
             else timer <= timer + 1'b1;
 

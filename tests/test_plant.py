@@ -85,6 +85,23 @@ def test_closed_loop_target_and_rails(typical):
     assert slow.closed_target(0, True) == slow.tuning_range(0)[1] < 1.6e9
 
 
+def test_closed_loop_driven_to_a_rail(typical):
+    model = PlantModel(typical)
+    low, high = model.tuning_range(7)
+    # 1.6042 GHz - 78.3 MHz/V x 0.619 V and + 78.3 MHz/V x 0.581 V, the reference running
+    assert model.closed_target(7, True, "low") == low == pytest.approx(1.55573e9, rel=1e-5)
+    assert model.closed_target(7, True, "high") == high == pytest.approx(1.64969e9, rel=1e-5)
+    assert model.closed_target(7, True, None) == 1.6e9
+    # fb50 off by more than one count of a 64-period lock window at either rail
+    assert 64 * abs(low / 1.6e9 - 1) > 1 and 64 * abs(high / 1.6e9 - 1) > 1
+
+
+@pytest.mark.parametrize("rail", ["mid", "", 0, True])
+def test_closed_loop_unknown_rail_raises(typical, rail):
+    with pytest.raises(ValueError):
+        PlantModel(typical).closed_target(7, True, rail)
+
+
 def test_loop_error_second_order(typical):
     wn = typical["loop_natural_rad_s"]
     assert loop_error(typical, 0) == 1.0

@@ -328,6 +328,128 @@ async def test_missing_reference_edges(dut):
     await wait_level(dut.locked, 1, 20, "relock after six missing edges")
 
 
+# PLL UNLOCK WITH THE REFERENCE PRESENT
+
+LOCK_WINDOW_US = 64 / 50     # the detector's window, 64 reference periods
+LOCK_TIMEOUT_US = 500 / 50   # the sequencer's time for PLL lock once the loop is closed
+
+
+async def unlock_from_lock(dut, side):
+    """Locked, then vtune railed on `side` with the reference running; returns the plant, recorder,
+    codes held, rail time and the time locked fell."""
+    plant, recorder, start, locked = await lock(dut)
+    for name in ("rcode", "vt_force", "track_gate"):
+        cocotb.start_soon(recorder._watch(getattr(dut, name), name))
+    await Timer(3, unit="us")
+    held = (level(dut.band), level(dut.rcode), level(dut.rcode_rep))
+    plant.rail_vtune(side)
+    railed = now_us()
+    fell = await wait_level(dut.locked, 0, 3 * LOCK_WINDOW_US + 1, "locked low after the unlock")
+    unlock = recorder.times("pll_lock", 0, railed)[0]
+    # pll_lock held low one window before the unlock is acted on, the reference present throughout
+    assert LOCK_WINDOW_US <= fell - unlock <= LOCK_WINDOW_US + 0.1, f"locked fell {fell - unlock:.3f} us after pll_lock"
+    assert not recorder.times("ref_lost", 1), "the unlock was taken as a loss of reference"
+    await wait_level(dut.inj_en, 0, 0.1, "inj_en low after the unlock")
+    assert level(dut.locked) == 0 and level(dut.vt_force) == 0
+    return plant, recorder, held, railed, fell
+
+
+def changes_between(recorder, name, start, end):
+    return [(t, v) for t, n, v in recorder.changes if n == name and start <= t < end]
+
+
+@cocotb.test(timeout_time=120, timeout_unit="us")
+async def test_unlock_with_reference_present(dut):
+    """vtune railed low with the reference running: one window after pll_lock falls, locked and injection
+    drop and tracking stops; the recovery relocks with the codes held and no search."""
+    plant, recorder, held, railed, fell = await unlock_from_lock(dut, "low")
+    plant.release_vtune()
+    released = now_us()
+    relocked = await wait_level(dut.locked, 1, 20, "locked after the unlock")
+    dut._log.info("relock after the rail is released: %.2f us", relocked - released)
+    dut._log.info("changes after the rail: %s", [c for c in recorder.changes if c[0] >= railed])
+
+    # order of recovery: injection and pump off, divider realigned, pump on, PLL lock, injection, ring lock
+    inj_off = recorder.times("inj_en", 0, railed)[0]
+    cp_off = recorder.times("cp_en", 0, railed)[0]
+    realign_low = recorder.times("div_rstb", 0, railed)[0]
+    realign = recorder.times("div_rstb", 1, railed)[0]
+    pump = recorder.times("cp_en", 1, railed)[0]
+    pll = recorder.times("pll_lock", 1, railed)[0]
+    injection = recorder.times("inj_en", 1, railed)[0]
+    ring = recorder.times("ring_lock", 1, railed)[0]
+    assert fell < inj_off < realign_low and fell < cp_off < realign_low
+    assert realign_low < realign <= pump < pll < injection < ring <= relocked
+
+    # injection left and came back once, glitch-free; no search; the ring kept its code; no tracking window
+    assert [v for _, v in changes_between(recorder, "inj_en", railed, relocked)] == [0, 1]
+    assert recorder.windows_after(recorder.band_windows, railed) == []
+    assert recorder.windows_after(recorder.ring_windows, railed) == []
+    assert changes_between(recorder, "rcode", railed, relocked) == []
+    assert not [v for _, v in changes_between(recorder, "track_gate", fell, relocked) if v == 1]
+    assert (level(dut.band), level(dut.rcode)) == held[:2]
+    assert await bus_read(dut, STATUS) & LOST_BIT, "sticky lost-lock not set by the unlock"
+    assert level(dut.cal_fail) == 0
+
+
+@cocotb.test(timeout_time=150, timeout_unit="us")
+async def test_unlock_second_failure_searches_band(dut):
+    """vtune railed high and held through the recovery: no PLL lock within the recovery's 10 us, so
+    the band is searched again; released then, the loop locks with the ring's code kept."""
+    plant, recorder, held, railed, fell = await unlock_from_lock(dut, "high")
+    research = await wait_level(dut.vt_force, 1, LOCK_TIMEOUT_US + 2, "band search after the second failure")
+    plant.release_vtune()
+    relocked = await wait_level(dut.locked, 1, 40, "locked after the band search")
+    dut._log.info("changes after the rail: %s", [c for c in recorder.changes if c[0] >= railed])
+
+    # recovery first: divider realigned, pump on, then no PLL lock for the recovery's time
+    realign_low = recorder.times("div_rstb", 0, railed)[0]
+    realign = recorder.times("div_rstb", 1, railed)[0]
+    pump = recorder.times("cp_en", 1, railed)[0]
+    assert fell < realign_low < realign <= pump < research
+    assert not recorder.times("pll_lock", 1, railed) or recorder.times("pll_lock", 1, railed)[0] > research
+    assert research - pump >= LOCK_TIMEOUT_US - 0.1, f"band searched {research - pump:.2f} us after the pump"
+
+    # the band search once, as the rules decide; the ring search not run again
+    band_outcomes = search_outcomes(plant.model.band_frequency, "band")
+    band_found = (level(dut.band), tuple(recorder.windows_after(recorder.band_windows, railed)))
+    assert band_found in band_outcomes, f"band search {band_found} is none of the rules' {band_outcomes}"
+    assert recorder.windows_after(recorder.ring_windows, railed) == []
+    assert recorder.windows_after(recorder.band_windows, railed)
+    assert min(t for t, _ in recorder.band_windows if t >= railed) > research
+
+    # then loop closed, PLL lock, injection, ring lock, locked
+    closed = recorder.times("vt_force", 0, research)[0]
+    pll = recorder.times("pll_lock", 1, research)[0]
+    injection = recorder.times("inj_en", 1, research)[0]
+    ring = recorder.times("ring_lock", 1, research)[0]
+    assert research < closed < pll < injection < ring <= relocked
+    assert [v for _, v in changes_between(recorder, "inj_en", railed, relocked)] == [0, 1]
+    assert changes_between(recorder, "rcode", railed, relocked) == []
+    assert (level(dut.band), level(dut.rcode)) == held[:2]
+    assert level(dut.cal_fail) == 0
+
+
+@cocotb.test(timeout_time=200, timeout_unit="us")
+async def test_unlock_that_cannot_recover(dut):
+    """vtune railed for good: the recovery, the band searched again, repeated once, then cal_fail."""
+    plant, recorder, held, railed, fell = await unlock_from_lock(dut, "low")
+    failed = await wait_level(dut.cal_fail, 1, 3 * LOCK_TIMEOUT_US + 60, "cal_fail after the unlock")
+    # two band searches, each split at its vt_force rise, each as the rules decide; the third rise is FAILED
+    searches = recorder.times("vt_force", 1, railed)
+    assert len(searches) == 3 and abs(searches[2] - failed) < 0.01, f"vt_force rose at {searches}"
+    tried = {record for _, record in search_outcomes(plant.model.band_frequency, "band")}
+    first = tuple(recorder.windows_after(recorder.band_windows, searches[0]))
+    second = tuple(recorder.windows_after(recorder.band_windows, searches[1]))
+    first = first[:len(first) - len(second)]
+    assert first in tried and second in tried, f"band windows {first} then {second}, rules {tried}"
+    assert recorder.times("div_rstb", 0, railed)[0] < searches[0]
+    assert searches[1] - searches[0] >= LOCK_TIMEOUT_US, "band search repeated without the loop's time-out"
+    assert not recorder.times("locked", 1, railed)
+    assert level(dut.inj_en) == 0 and level(dut.vt_force) == 1
+    assert (await bus_read(dut, STATUS)) & (FAIL_BIT | LOST_BIT) == FAIL_BIT | LOST_BIT
+
+
 # NEARER NEIGHBOUR
 
 async def nearer_neighbour(dut, parameters, kind, expected_code):
