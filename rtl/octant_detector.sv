@@ -67,9 +67,11 @@ module octant_detector #(
     end
 
   // PLL LOCK
-  // fb50 against the reference over two windows of WINDOW reference periods, +/-1
+  // fb50 against the reference over two windows of WINDOW reference periods, +/-1; once locked, one
+  // failed window drops pll_lock and the next passing window restores it, so only a fall that outlasts
+  // a window is an unlock
   logic [COUNT_WIDTH-1:0] ref_count, feedback_count, feedback_total;
-  logic first_pass, pll_running;
+  logic first_pass, pll_running, slipped;
 
   assign feedback_total = feedback_count + COUNT_WIDTH'(feedback_edge);
 
@@ -78,12 +80,14 @@ module octant_detector #(
       ref_count      <= '0;
       feedback_count <= '0;
       first_pass     <= 1'b0;
+      slipped        <= 1'b0;
       pll_running    <= 1'b0;
       pll_lock       <= 1'b0;
     end else if (!measure_synced || ref_lost) begin
       ref_count      <= '0;
       feedback_count <= '0;
       first_pass     <= 1'b0;
+      slipped        <= 1'b0;
       pll_running    <= 1'b0;
       pll_lock       <= 1'b0;
     end else if (!pll_running) begin
@@ -94,9 +98,11 @@ module octant_detector #(
       feedback_count <= '0;
       if (feedback_total >= COUNT_WIDTH'(WINDOW - 1) && feedback_total <= COUNT_WIDTH'(WINDOW + 1)) begin
         first_pass <= 1'b1;
-        if (first_pass) pll_lock <= 1'b1;
+        slipped    <= 1'b0;
+        if (first_pass || slipped) pll_lock <= 1'b1;
       end else begin
         first_pass <= 1'b0;
+        slipped    <= pll_lock;
         pll_lock   <= 1'b0;
       end
     end else begin

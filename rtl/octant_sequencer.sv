@@ -5,7 +5,7 @@ module octant_sequencer #(
   parameter int LOCK_CYCLES    = 500,  // 10 us for the loop to lock after closing
   parameter int RING_CYCLES    = 500,  // 10 us for ring lock after injection
   parameter int REALIGN_CYCLES = 2,    // feedback divider held in reset
-  parameter int WINDOW_CYCLES  = 64    // the detector's lock window: an unlock is pll_lock low this long
+  parameter int WINDOW_CYCLES  = 64    // the detector's lock window
 ) (
   input  logic       clk,
   input  logic       rst_n,
@@ -50,7 +50,10 @@ module octant_sequencer #(
   logic unlocked;     // an unlock was handled as a loss since LOCKED was last reached
   logic researched;   // and the band has been searched again since
   logic pll_lock_last;
-  logic [$clog2(WINDOW_CYCLES+1)-1:0] unlock_timer;
+  // an unlock: pll_lock low past the window after its fall, which restores it after one bad window,
+  // with four cycles for the crossing
+  localparam int HOLD_CYCLES = WINDOW_CYCLES + 4;
+  logic [$clog2(HOLD_CYCLES+1)-1:0] unlock_timer;
 
   assign state_code = 4'(state);
   assign locked     = state == LOCKED;
@@ -58,10 +61,10 @@ module octant_sequencer #(
   assign lock_lost  = state == LOCKED && (loss_event || (pll_lock_last && !pll_lock));
 
   // UNLOCK
-  // pll_lock low for one lock window with the reference present, once the loop had locked
+  // pll_lock held low for one lock window with the reference present, once the loop had locked
   logic unlock_watch, unlock;
   assign unlock_watch = (state == INJECT || state == LOCKED) && !pll_lock && !ref_lost;
-  assign unlock       = unlock_watch && unlock_timer == ($clog2(WINDOW_CYCLES+1))'(WINDOW_CYCLES - 1);
+  assign unlock       = unlock_watch && unlock_timer == ($clog2(HOLD_CYCLES+1))'(HOLD_CYCLES - 1);
 
   // DIVIDER RESET
   // A flop of its own, low exactly while the state is REALIGN

@@ -313,13 +313,15 @@ async def test_phase_locked_reference_no_false_loss(dut):
 
 @cocotb.test(timeout_time=150, timeout_unit="us")
 async def test_missing_reference_edges(dut):
-    """One or two missing edges are no loss; six are, and the loop relocks."""
+    """One or two missing edges are no loss, and the lock window they spoil is no unlock; six are a
+    loss, and the loop relocks."""
     plant, recorder, start, locked = await lock(dut)
     for missing in (1, 1, 1, 2, 2):
         await Timer(3, unit="us")
         plant.drop_reference_edges(missing)
     await Timer(3, unit="us")
     assert not recorder.times("ref_lost", 1), "missing edges taken as a loss"
+    assert recorder.times("pll_lock", 0, locked), "no lock window spoilt: the case shows no unlock held off"
     assert not recorder.times("locked", 0) and not recorder.times("inj_en", 0, locked)
 
     plant.drop_reference_edges(6)
@@ -347,7 +349,7 @@ async def unlock_from_lock(dut, side):
     fell = await wait_level(dut.locked, 0, 3 * LOCK_WINDOW_US + 1, "locked low after the unlock")
     unlock = recorder.times("pll_lock", 0, railed)[0]
     # pll_lock held low one window before the unlock is acted on, the reference present throughout
-    assert LOCK_WINDOW_US <= fell - unlock <= LOCK_WINDOW_US + 0.1, f"locked fell {fell - unlock:.3f} us after pll_lock"
+    assert LOCK_WINDOW_US < fell - unlock <= LOCK_WINDOW_US + 0.2, f"locked fell {fell - unlock:.3f} us after pll_lock"
     assert not recorder.times("ref_lost", 1), "the unlock was taken as a loss of reference"
     await wait_level(dut.inj_en, 0, 0.1, "inj_en low after the unlock")
     assert level(dut.locked) == 0 and level(dut.vt_force) == 0

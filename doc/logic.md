@@ -40,9 +40,9 @@ SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
 | QUALIFY | 0 | `vt_force` | 16 reference cycles with no loss |
 | BIAS | 1 | `vt_force` | 100 cycles (2 us); both searches start |
 | SEARCH | 2 | `vt_force` | band search done |
-| CLOSED | 3 | `cp_en`, lock windows | PLL lock and ring search done; 500 unlocked cycles (10 us) repeat the band search once, then FAILED |
-| INJECT | 4 | `cp_en`, `inj_en` | ring lock; 500 cycles without it go to FAILED |
-| LOCKED | 5 | `cp_en`, `inj_en`, tracking | a loss of reference |
+| CLOSED | 3 | `cp_en`, lock windows | PLL lock and ring search done; 500 unlocked cycles (10 us) are a failure (below) |
+| INJECT | 4 | `cp_en`, `inj_en` | ring lock; 500 cycles without it go to FAILED; an unlock |
+| LOCKED | 5 | `cp_en`, `inj_en`, tracking | a loss of reference or an unlock |
 | RECOVER | 6 | codes held, pump off | reference back, lock windows cleared, 8 cycles |
 | REALIGN | 7 | `div_rstb` low | 2 cycles, then CLOSED |
 | FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or power-down |
@@ -53,6 +53,15 @@ acquisition runs beside the rest of the ring search. A loss of reference during 
 aborts both searches and starts again from QUALIFY. A loss after the loop has closed goes to RECOVER,
 and restarts the ring search if it had not finished. Injection returns on PLL lock alone, and ring lock
 is confirmed after it (R2).
+
+An unlock is `pll_lock` low for one lock window (64 reference cycles) in INJECT or LOCKED with the
+reference present, as a railed vtune gives (D5). The first is handled as a loss: `locked` falls, the pump
+and injection requests are withdrawn (both enables drop at a `clk_ring` edge), tracking stops, the codes
+are held, and RECOVER and REALIGN run as after the reference's return. A second failure before LOCKED is
+reached again (no PLL lock within the 10 us of CLOSED, or another unlock) searches the band again, the
+ring keeping its code; from that search on, a failure repeats the band search once, then FAILED. Any
+other failure (no unlock before it) repeats the band search once, then FAILED, as at power-up. The sticky
+lost-lock bit is set on the `pll_lock` fall as before.
 
 ## Searches and tracking
 
