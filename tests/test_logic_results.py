@@ -25,6 +25,8 @@ def test_bench_has_twelve_tests_or_more():
     names = bench_tests()
     assert len(names) >= 12 and len(set(names)) == len(names)
     assert "test_lock_from_power_up" in names and "test_loss_and_return" in names
+    # the unlock with the reference present (D5): recovery, and the band searched after a second failure
+    assert "test_unlock_with_reference_present" in names and "test_unlock_second_failure_searches_band" in names
 
 
 # LOCK TIMES

@@ -448,6 +448,12 @@ come from the block's own scratch benches at the corner named; loop entries from
   failed: their scale factors had been chosen on the old plant's ring values, and on the new ones the case
   no longer sat on the intended side of a count. The nearer-neighbour cases are now scaled from a fixed
   plant (`tests/cases/plant_known.json`), and the typical plant serves the other tests.
+- The first unlock handling (D5, commit 6da1e30) took `pll_lock` low for one window as an unlock, and
+  `test_missing_reference_edges` failed (`signoff sim ... logic` at 6da1e30): two missing reference
+  edges spoil one lock window, and the detector then needed two passing windows, so `pll_lock` stayed low
+  two windows and `locked` fell. Once locked, one failed window is now restored by the next passing one,
+  and the sequencer waits for the window after the fall and 4 cycles of crossing (68 cycles; the missing
+  edges' windows reached 64).
 
 ## Loop model and noise estimate (`octant/model.py`, `octant/noise.py`)
 

@@ -94,6 +94,11 @@ sampled at one fixed phase (R6).
 | ring lock (injection on) | 64 fb50 periods, which are 128 fb100 periods | `clk_ring` cycles 127 to 129 |
 | loss of reference | 8 `clk_ring` cycles without a reference change (4 periods at 100 MHz) | |
 
+Once locked, one failed window drops `pll_lock` and the next passing window restores it (two failed
+windows in a row need two passing ones again). The sequencer takes `pll_lock` low for 68 reference
+cycles (the window after the fall, and 4 cycles for the crossing) as an unlock, so a window spoilt by
+missing reference edges is not one.
+
 On a loss, `cp_en` and `inj_en` drop at the next `clk_ring` edge. Both stay off after the reference
 returns until the sequencer has withdrawn its request, so they come back only through RECOVER and
 REALIGN. Because `clk_ref` stops with the reference, `locked` is cleared from the `clk_ring` side
@@ -136,7 +141,9 @@ counters and their synchronisers must be timed at those periods (R10); everythin
 The cocotb bench (`tests/logic/logic_bench.py`) closes the logic around `octant/plant.py`. The plant
 generates the five clocks from the oscillator's frequency at `vmid` for each band while `vt_force` is
 high, a second-order acquisition to 1.6 GHz once the loop closes (or to the rail it cannot leave), the
-held frequency while `cp_en` is low, and the rings' free runs by code and temperature. The cocotb cases carry -0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's, so the tracking test's temperature ramp crosses more codes than the present ring would; the model bench's plant carries -0.0095 %/C, the present ring's steeper side at tt (bank bench, `octant/loop.py`). The lock and relock cases hold one temperature, so the slope enters only the tracking test's ramp. The
+held frequency while `cp_en` is low, and the rings' free runs by code and temperature. A test can
+rail vtune with the reference running (`Plant.rail_vtune`, `release_vtune`): the closed loop then
+settles on the band's low or high rail, which puts fb50 1.8 or 2.0 counts a window off. The cocotb cases carry -0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's, so the tracking test's temperature ramp crosses more codes than the present ring would; the model bench's plant carries -0.0095 %/C, the present ring's steeper side at tt (bank bench, `octant/loop.py`). The lock and relock cases hold one temperature, so the slope enters only the tracking test's ramp. The
 main ring runs at exactly the oscillator / 2 while injected within 3 % of its free run. Its parameters
 (`tests/cases/logic_typical.json`) are typed from the model bench's tt run at commit 4eb7cbd; the
 nearer-neighbour cases are scaled from a fixed plant (`tests/cases/plant_known.json`, an earlier loop
@@ -154,7 +161,7 @@ same lock time and 4.27 to 4.29 us of relock (`doc/model.md`).
 
 | figure | measured | limit |
 |---|---|---|
-| tests | 14 | at least 12 |
+| tests | 17 | at least 12 |
 | failures | 0 | 0 |
 | lock from power-up | 27.34 us | 40 us |
 | relock from the reference's return | 4.27 us | 10 us |
@@ -169,11 +176,26 @@ Tracking from a search at -40 C through a ramp to 125 C over 800 us stepped the 
 time from 22 to 39, never back, and the main ring's free run stayed within half a step, 0.3 % of
 counting and margin, and 15 us of ramp of 800 MHz at every 10 us sample.
 
+The unlock (D5) is covered by three tests, run by `signoff sim signoff/octant.toml logic` on commit
+194478c (17 tests, no failures, lock 27.34 us, relock 4.27 us, 247 s on a shared machine).
+`test_unlock_with_reference_present` rails vtune low: `locked` fell 1.31 us after `pll_lock`, injection
+and pump dropped, the divider was realigned, and PLL lock, injection, ring lock and `locked` followed in
+that order, 4.17 us after the rail was released, with no search, the ring's code unchanged and no
+tracking window opened. `test_unlock_second_failure_searches_band` holds the rail high through the
+recovery: no PLL lock in the 10 us after the pump returned, then one band search as the rules decide, no
+ring search, and the same order to `locked`. `test_unlock_that_cannot_recover` holds the rail for good:
+the recovery, two band searches 10 us of loop time apart, then `cal_fail`. `test_missing_reference_edges`
+now also requires a spoilt lock window that does not drop `locked` (it failed on the detector without
+the one-window restore). On scratch copies of 6da1e30 all three new tests failed on the sequencer
+without the unlock and with the unlock acted on at the fall; the third with the band search after the
+second failure counted as the repeat; the second and third with the second failure going to FAILED.
+
 Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no problems and no latches:
-2,505 generic cells, 399 of them flops.
+2,541 generic cells, 409 of them flops (at 194478c).
 
 The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
 search keeps the SAR's code. With it applied to a copy of the RTL of b55f7de the bench printed `failures = 6`: the
 lock from power-up, the loss in each search and the three nearer-neighbour tests caught it. With the
 tracking's void check removed instead, the test of a loss in a tracking window's last cycles fails (the
-replica stepped on the swollen count).
+replica stepped on the swollen count). On a copy of 194478c the patch still applies (`git apply --check`) and
+the bench printed `failures = 8`: the same six, and the unlock tests that search the band again.
