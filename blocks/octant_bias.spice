@@ -50,17 +50,46 @@ xfoot divider_foot pd_b vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.
 xcmid vmid vss sky130_fd_pr__cap_mim_m3_1 w=40 l=40 mult=2 m=2 $ 6.5 pF, vmid decoupling
 xcsixth sixth vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, reference filter
 
-* PUMP REFERENCE, SIXTH OF SUPPLY ACROSS LOOP RESISTOR TYPE
+* PUMP REFERENCE, BANDGAP VOLTAGE ACROSS LOOP RESISTOR TYPE
+* Banba core: each branch carries Vbe/R2 + dVbe/R1 (4.7 uA at tt), a third copy into R3 gives vbg = 0.30 V
+* flat over supply and temperature (R3/R2 Vbe + R3/R1 VT ln 8); the amplifier and follower force vbg across
+* xrref, so Icp R = 10 vbg R/Rref is resistor ratios of one type times vbg
+xbgd bg_gate bg_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ core diode, long for low mirror error
+xbga bg_a bg_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ branch A source, equal to the diode
+xbgb bg_b bg_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ branch B source, equal to the diode
+xbgo vbg bg_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ copy into R3, equal to the diode
+xbgoff bg_gate pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
+xq1 vss vss bg_a sky130_fd_pr__pnp_05v5_W3p40L3p40 $ one unit, Vbe 0.70 V at tt
+xq2 vss vss bg_q2 sky130_fd_pr__pnp_05v5_W3p40L3p40 mult=8 m=8 $ eight units around xq1, dVbe = VT ln 8
+xrbg1 bg_b bg_q2 vss sky130_fd_pr__res_high_po w=1 l=82.7 $ R1 27.6 kohm, PTAT share; length sets the temperature slope
+xrbg2at bg_a tap_a vss sky130_fd_pr__res_high_po w=1 l=474 $ R2 upper, 156 kohm; R2 260 kohm takes the Vbe share
+xrbg2ab tap_a vss vss sky130_fd_pr__res_high_po w=1 l=316 $ R2 lower, 104 kohm; tap at 0.4 Vbe for the pmos pair
+xrbg2bt bg_b tap_b vss sky130_fd_pr__res_high_po w=1 l=474 $ R2 upper, equal to branch A
+xrbg2bb tap_b vss vss sky130_fd_pr__res_high_po w=1 l=316 $ R2 lower, equal to branch A
+xrbg3 vbg vss vss sky130_fd_pr__res_high_po w=1 l=193.6 $ R3 64 kohm, length sets Icp R at tt
+xcbg vbg vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 $ 1.3 pF, reference filter
+xbtail bg_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 5 uA tail, low gain-bandwidth
+xbin1 bg_left tap_a bg_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ noninverting, wide: tail headroom at ss -40 C 1.71 V
+xbin2 bg_amp tap_b bg_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ inverting, same size
+xbload1 bg_left bg_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode
+xbload2 bg_amp bg_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xbcamp bg_amp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF dominant pole, loop 1.5 to 3.6 MHz, margin 70 deg or more
+xbampoff bg_amp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
+xbgn bg_gate bg_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core sink into the diode
+xbst1 bg_kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, 0.5 uA from the beta multiplier
+xbst2 bg_kick bg_gate vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ releases kick once the core runs
+xbst3 bg_amp bg_kick vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ kick lifts the amplifier output
+xbst4 bg_kick pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ kick off in power-down
 xatail amp_tail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 uA tail
-xain1 amp_left sixth amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ noninverting input
+xain1 amp_left vbg amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ noninverting input
 xain2 amp_out sense amp_tail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ inverting input
 xaload1 amp_left amp_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode
 xaload2 amp_out amp_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
 xcamp amp_out vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF dominant pole
 xampoff amp_out pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
-xfollow cp_diode amp_out sense vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ forces sense to sixth
+xfollow cp_diode amp_out sense vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ forces sense to vbg
 xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=45.0 $ 15 kohm, same type and width as loop R
 xcpd cp_diode cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA diode, wide for cold headroom
 xcpoff cp_diode pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
-xocp ib_cp cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA, follows vdd over R
+xocp ib_cp cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA, vbg over R
 .ends octant_bias

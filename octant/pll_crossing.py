@@ -1,5 +1,5 @@
 from octant import measure, pump, trials
-from octant.loop import MAX_STEP
+from octant.trials import MAX_STEP
 from octant.spice import Corner, run
 
 BAND = 8
