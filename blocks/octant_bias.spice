@@ -73,7 +73,7 @@ xbin1 bg_left tap_a bg_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64
 xbin2 bg_amp tap_b bg_tail vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ inverting, same size
 xbload1 bg_left bg_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load diode
 xbload2 bg_amp bg_left vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
-xbcamp bg_amp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF dominant pole, loop 1.5 to 3.6 MHz, margin 70 deg or more
+xbcamp bg_amp vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF dominant pole, loop 1.4 to 3.6 MHz, margin 68 deg or more
 xbampoff bg_amp pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ power-down clamp
 xbgn bg_gate bg_amp vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ core sink into the diode
 xbst1 bg_kick nbias vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-down, 0.5 uA from the beta multiplier

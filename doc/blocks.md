@@ -81,6 +81,55 @@ third pole 1 / (R C1 C2 / (C1 + C2)) sits near 2.6 MHz, close to the bandwidth, 
 loop peaks 2.8 to 3.2 dB. With the measured blocks the model gives 2.30 to 2.52 MHz over the corners
 (model bench), inside the bandwidth row but within 3 % of its top at tt.
 
+## Bias and pump reference (`octant_bias`)
+
+A beta multiplier (10 uA core, start-up kick) biases every `ib_*` line and the reference's amplifiers; a
+divider of six 33 kohm res_high_po units gives `vmid`. The pump's `ib_cp` is set apart from it, so that
+Icp R stays flat (review D1, D10):
+
+- A Banba bandgap core: two branches of equal PMOS sources (w 10, l 2), one on a unit vertical pnp
+  (`sky130_fd_pr__pnp_05v5_W3p40L3p40`), the other on R1 (27.6 kohm) and eight units around it, each branch
+  shunted by R2 (260 kohm). A PMOS-pair amplifier at a 0.4 tap of R2 (5 uA tail, 2 pF) drives an NMOS sink
+  into the sources' diode, so each branch carries Vbe/R2 + VT ln 8/R1, 4.7 uA at tt. A third source into
+  R3 (64 kohm) gives vbg = R3/R2 Vbe + R3/R1 VT ln 8 = 0.301 V, flat in temperature and supply.
+- The amplifier and follower that forced vdd/6 across `xrref` (15 kohm) now force vbg, and `xocp` copies that
+  20 uA to `ib_cp`. R1, R2, R3 and `xrref` are res_high_po of the loop resistor's width, so
+  Icp R = 10 vbg R/Rref is resistor ratios of one type times vbg; vdd enters only through the mirrors.
+- Start-up: a 0.5 uA pull-down from the beta multiplier holds `bg_kick` low while the core carries no
+  current, and a small PMOS then lifts the amplifier's output; a copy of a core source releases it. `pd`
+  clamps the core's gates, the amplifier's output and the kick.
+
+Icp R from the pump bench's own Icp at vmid and the filter's fitted R (`octant/pll_crossing.py`, figure
+`icp_r_v`), commit e0aef25, schematics without mismatch, one scratch configuration holding the limits'
+corners and the crossings of `sweeps/crossings.toml` (`signoff sim CONFIG pll_crossing --corner NAME`):
+
+| corner | Icp | Icp R | against 5.037 V (tt before) |
+|---|---|---|---|
+| tt, 1.8 V, 27 C | 201.3 uA | 5.033 V | -0.1 % |
+| tt, 1.71 V, 27 C | 200.2 uA | 5.006 V | -0.6 % |
+| tt, 1.89 V, 27 C | 202.3 uA | 5.057 V | +0.4 % |
+| ss, 1.71 V, 125 C, high R and C | 166.9 uA | 4.983 V | -1.1 % |
+| ff, 1.89 V, -40 C, low R and C | 240.9 uA | 5.046 V | +0.2 % |
+| ss, 1.71 V, -40 C, high R and C (crossing) | 182.1 uA | 4.980 V | -1.1 % |
+| ff, 1.71 V, 125 C, low R and C (crossing) | 217.8 uA | 4.978 V | -1.2 % |
+| ss, 1.71 V, 125 C, low R and C (crossing) | 222.9 uA | 4.985 V | -1.0 % |
+| ff, 1.89 V, -40 C, high R and C (crossing) | 181.1 uA | 5.066 V | +0.6 % |
+| ss, 1.89 V, 125 C, high R and C | 168.7 uA | 5.036 V | -0.0 % |
+| ff, 1.71 V, -40 C, low R and C | 237.6 uA | 4.976 V | -1.2 % |
+
+The supply alone at tt moves Icp R -0.5 % at 1.71 V and +0.5 % at 1.89 V; with vdd/6 the 1.71 V and
+1.89 V crossings read -5.9 % and +5.6 %. The rest of the spread lies outside the bias block: its own
+figure (10 x `ib_cp` x the loop resistor, in an operating point of the block alone) stays within -0.47 to
++0.12 % over the same cases and over -40 and 125 C at tt. The core's loop crosses
+unity at 1.4 to 3.6 MHz with 68 to 77 deg of margin over them (broken at the sink's gate); `ib_cp` is
+within 1 % 0.50 to 0.97 us after `pd` falls, 0.35 to 0.82 us after a 1 us supply ramp ends, and moves
++0.07 to +0.12 % for a 50 mV supply step (scratch AC runs and transients of the block alone, commit
+e0aef25). The bias block draws 24.7 uA more at tt (421.1 against 396.4 uA in the
+block's operating point). The divider's `sixth` tap is no longer used. At tt
+the pump still gives 201.3 uA with 2.85 % match (pll_crossing), and the spur bench reads -89.8 dBc with
+a 0.82 ps static offset (`signoff sim signoff/octant.toml spur --corner tt`, commit e0aef25). The planted
+fault (`xrref` at half width) takes Icp at tt to 99.3 uA, 0.49 of it (pll_crossing on a patched copy).
+
 ## Pump, PFD and filter at the corners
 
 The loop model takes these figures from `octant/pump.py`, which runs each block in its own short deck at

@@ -51,3 +51,6 @@ a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending
   It follows the devices' speed, and the two cold crossings are its two ends.
 - Icp R, which the plan holds within 5 %, is 5.6 to 5.9 % below the tt value (5.037 V) at 1.71 V and
   5.6 % above it at 1.89 V, because `ib_cp` is vdd/6 across the reference resistor and follows vdd.
+  The bandgap pump reference (commit e0aef25) takes the four crossings to 4.980, 4.978, 4.985 and 5.066 V
+  (-1.2 to +0.6 %; `doc/blocks.md`, bias and pump reference); in those runs the match reads 3.54, 2.76,
+  4.72 and 1.62 %.

@@ -406,6 +406,19 @@ come from the block's own scratch benches at the corner named; loop entries from
   in a Python session, not a bench). The two rows leave a window of about 2.0 to 2.6 MHz on transistors
   at every corner, so the spread of Icp Kvco over corners must shrink, not the filter alone. Next: the
   pump current set by band (the fast corner's band has the lowest Kvco), then the filter re-centred.
+- The Banba pump reference's first start-up released its kick from the unit pnp's emitter. At 125 C
+  (emitter 0.55 to 0.58 V) the release NMOS could not pull the start node below the kick's threshold, the kick stayed
+  on and set the core current: the block's Icp R figure read +60 to +121 % at 125 C (scratch operating
+  points of the block alone). The kick is now released by a copy of a core source.
+- That core with a 10 uA amplifier tail and 0.5 pF crossed unity gain at 8 to 17 MHz with 5 to 25 deg of
+  margin, near the diode node's and R2 tap's poles, and oscillated after `pd` fell. The tail is now 5 uA and
+  the capacitor 2 pF: 1.4 to 3.6 MHz, 68 deg or more (loop broken at the sink's gate, scratch AC runs).
+- A kick that pulled the core sources' gate line down left the amplifier's output at 0 V from its
+  power-down clamp, climbing about 0.08 V/us, and the core relaxed between kick and release: `ib_cp` was
+  still near 5 uA 6 us after `pd` fell at tt. The kick now lifts the amplifier's output.
+- Its first weak pull-down (w 0.42, l 8, gate on `pd_b`) sank about as much as the release source gave,
+  so the kick stayed half on: Icp R -20 to +49 % over the corners. The pull-down is now a 0.5 uA copy of
+  the beta multiplier's `nbias`, which `pd` also turns off.
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
