@@ -8,6 +8,7 @@ vsup vdd 0 {vdd_run}
 vgnd vss 0 0
 vpd pd 0 0
 vrstb rstb 0 {vdd_run}
+vdivrstb div_rstb 0 {vdd_run}
 vforce vt_force 0 {vdd_run * force}
 vband3 band3 0 {vdd_run * floor(band_code / 8)}
 vband2 band2 0 {vdd_run * (floor(band_code / 4) - 2 * floor(band_code / 8))}
@@ -38,7 +39,7 @@ xlf vtune vt_force vmid vss octant_lf
 xvco tp tn vtune band3 band2 band1 band0 vmid ib_vco vdd vss octant_vco
 xcoil tp tn vss octant_coil
 xdiv tp tn injp injn ib_div vdd vss octant_div2cml
-xfb injp injn rstb fb100 fb50 ib_buf9 vdd vss octant_fbdiv
+xfb injp injn rstb div_rstb fb100 fb50 ib_buf9 vdd vss octant_fbdiv
 * the ring's injection pair gates, estimated
 cinjp injp 0 40f
 cinjn injn 0 40f

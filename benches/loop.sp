@@ -7,6 +7,7 @@ pulse-octant whole loop on transistors
 vsup vdd 0 {vdd_run}
 vgnd vss 0 0
 vpd pd 0 0
+vdivrstb div_rstb 0 {vdd_run}
 vforce vt_force 0 0
 vinj inj_en 0 {vdd_run}
 vcpen cp_en 0 pwl(0 0 {t_pump} 0 {t_pump + 100p} {vdd_run})
@@ -31,8 +32,8 @@ rref refsrc ref 200
 * The chip without its replica ring, whose power the bench takes from its own run and adds: with it,
 * the deck would run over 30 minutes a corner. The replica's bias lines end near a diode's voltage.
 xtop vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100 band3 band2 band1 band0
-+ rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune rstb ib_rep ib_repload ib_repdiv
-+ octant_core
++ rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd div_rstb vtune rstb ib_rep ib_repload
++ ib_repdiv octant_core
 rspare_rep ib_rep 0 30k
 rspare_repload ib_repload 0 30k
 rspare_repdiv ib_repdiv 0 30k

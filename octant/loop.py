@@ -82,8 +82,12 @@ def block_parameters(corner, band, vtune0, kvco):
 
 
 def plant_parameters(corner, loop, band_seen, vmid, ring_seen):
-    """The analog side as the logic sees it, from this corner's trials, for the cocotb plant."""
+    """The analog side as the logic sees it, from this corner's trials and the divider's realignment
+    bench, for the cocotb plant."""
+    from octant import divider
     omega, damping = model.natural_frequency(loop)
+    realign = divider.realign_delay(corner)
+    divider.report(realign)
     return {
         "run": "model bench at %s, this run's band and ring trials and loop model" % corner.name,
         "reference_hz": F_REF,
@@ -100,6 +104,7 @@ def plant_parameters(corner, loop, band_seen, vmid, ring_seen):
         "ring_slope_per_c": RING_SLOPE_PER_C,
         "injection_range": INJECTION_RANGE,
         "temperature_c": corner.temp,
+        "div_realign_s": realign["delay_s"],
     }
 
 

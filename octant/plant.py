@@ -24,6 +24,7 @@ REQUIRED = {
     "ring_slope_per_c": Real,
     "injection_range": Real,
     "temperature_c": Real,
+    "div_realign_s": Real,
 }
 
 
@@ -70,6 +71,9 @@ def check_parameters(parameters):
                 "injection_range"):
         if checked[key] <= 0:
             raise ValueError(f"plant parameter {key!r} must be positive, not {checked[key]!r}")
+    if not 0 <= checked["div_realign_s"] < 1 / checked["reference_hz"]:
+        raise ValueError(f"plant parameter 'div_realign_s' must lie within a reference period, "
+                         f"not {checked['div_realign_s']!r}")
     if not checked["vtune_min_v"] < checked["vmid_v"] < checked["vtune_max_v"]:
         raise ValueError("vmid_v must lie between vtune_min_v and vtune_max_v")
     checked["band_at_vmid_hz"] = _table(parameters["band_at_vmid_hz"], "band_at_vmid_hz", BAND_CODES)
@@ -208,6 +212,9 @@ class Plant:
         self.model = PlantModel(parameters)
         self.temperature = self.model.parameters["temperature_c"] if temperature is None else temperature
         self.reference_period = PICO / self.model.reference_hz
+        # fb50's first edge after div_rstb rises, from the divider bench; at least 1 ps, so that the
+        # probe after a reference edge reads div_rstb as the logic left it at that edge
+        self.realign_ps = max(self.model.parameters["div_realign_s"] * PICO, 1.0)
         self.reference_duty = 0.5
         self.reference_drops = 0
         self.reference_running = True
@@ -294,9 +301,13 @@ class Plant:
             dut.fb50.value = 0
             self.feedback.next_ps = math.inf
         elif not self.div_rstb:
-            # released at a clk_ref edge: the first fb50 edge a reference period later
+            # released at a clk_ref edge: fb50 restarts the realignment delay after it, or a whole
+            # number of reference periods later where this sample comes after that
             release = self.reference.last_rise_ps if self.reference.last_rise_ps is not None else self.now_ps
-            self.feedback.next_ps = max(release + self.reference_period, self.now_ps + 1.0)
+            first = release + self.realign_ps
+            if first < self.now_ps:
+                first += self.reference_period * math.ceil((self.now_ps - first) / self.reference_period)
+            self.feedback.next_ps = first
         self.div_rstb = div_rstb
 
     # RINGS
@@ -333,6 +344,12 @@ class Plant:
             if track is self.reference:
                 self._reference_edge(when)
             elif track is self.feedback:
+                if not self.div_rstb:
+                    # the probe a realignment delay after a reference edge: still held, or released
+                    # at that edge, which puts the first edge now
+                    self._sample()
+                    if not self.div_rstb:
+                        continue
                 frequency = self.oscillator_frequency(when) / 16
                 if track.toggle(frequency):
                     self.fb50 ^= 1
@@ -365,6 +382,8 @@ class Plant:
         track.last_rise_ps = when
         self.dut.clk_ref.value = 1
         self._sample()
+        if not self.div_rstb:
+            self.feedback.next_ps = when + self.realign_ps
         track.next_ps = when + self.reference_duty * self.reference_period
         self.pending_fall_ps = track.next_ps
 
