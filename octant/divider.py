@@ -27,13 +27,15 @@ def realign_delays(t, div_rstb, fb50, level):
     a release, or an fb50 rise while div_rstb is low raises ValueError."""
     releases = measure.crossings(t, div_rstb, level, "rise")
     holds = measure.crossings(t, div_rstb, level, "fall")
+    if np.asarray(div_rstb, dtype=float)[0] < level:
+        holds = np.concatenate(([t[0]], holds))     # held from the start
     fb = measure.crossings(t, fb50, level, "rise")
     if releases.size == 0:
         raise ValueError("div_rstb is never released")
     for hold in holds:
         later = releases[releases > hold]
         end = later[0] if later.size else np.inf
-        inside = fb[(fb > hold) & (fb < end)]
+        inside = fb[(fb >= hold) & (fb < end)]
         if inside.size:
             raise ValueError("fb50 rose at %.4g s while div_rstb held the divider from %.4g s"
                              % (inside[0], hold))

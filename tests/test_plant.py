@@ -117,6 +117,8 @@ def test_not_json_raises(tmp_path):
     ("ring_hz", {"28": 797.22e6}),
     ("replica_hz", {"28": 795.7e6, "64": 1e9}),
     ("reference_hz", True),
+    ("div_realign_s", -0.1e-9),
+    ("div_realign_s", 25e-9),
 ])
 def test_bad_parameter_raises(typical, key, value):
     with pytest.raises(ValueError):

@@ -42,7 +42,11 @@ the tracked ring and the carry steps.
   loaded by the feedback divider's input buffer. Codes and `inj_en` come from logic-like sources (100 ps
   edges through 1 kohm). `benches/replica.sp` adds the replica ring with its loads and divider where a run
   counts it.
-- `benches/loop.sp` is the whole chip without the replica ring (`octant_core`) with preset codes; the replica's power comes from its own run.
+- `benches/loop.sp` is the whole chip without the replica ring (`octant_core`) with preset codes and `div_rstb` held high; the replica's power comes from its own run.
+- `benches/divider.sp` is the CML divider and the feedback divider (`octant_fbdiv`) driven like the ring
+  bench's, with `div_rstb` from a logic-like source (100 ps edges through 1 kohm) low for two reference
+  cycles and released eight times, each 1/8 of an 800 MHz period later in that clock's phase
+  (`octant/divider.py`, which the model bench runs for the plant's realignment delay).
 
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
 the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same

@@ -36,10 +36,12 @@ The levels above, in `blocks/octant_top.spice`:
 
 | cell | ports | contents |
 |---|---|---|
-| `octant_top` | `vdd vss ref ph0 ... ph7 clk_ring rep_ring fb100 band3 ... band0 rcode5 ... rcode0 rcode_rep5 ... rcode_rep0 inj_en cp_en vt_force pd vtune` | the chip: `octant_core` and `octant_tracker` |
+| `octant_top` | `vdd vss ref ph0 ... ph7 clk_ring rep_ring fb100 band3 ... band0 rcode5 ... rcode0 rcode_rep5 ... rcode_rep0 inj_en cp_en vt_force pd div_rstb vtune` | the chip: `octant_core` and `octant_tracker`; `div_rstb` low resets the feedback divider alone (the logic's realignment), `pd` high resets every divider |
 | `octant_core` | the same less the replica's ports, plus `rstb ib_rep ib_repload ib_repdiv` | bias, PLL, main ring, phase buffers and ring divider; the whole-loop deck runs it alone |
 | `octant_tracker` | `rcode_rep5 ... rcode_rep0 rep_ring rstb ib_rep ib_repload ib_repdiv vdd vss` | the replica ring, never injected, with the c2c input stage twice on each output pair (`octant_ringload`) and its own divider giving `rep_ring` |
-| `octant_pll`, `octant_fbdiv`, `octant_ringdiv` | as before | PFD to feedback divider; the four TSPC stages; the ring's c2c and three TSPC stages |
+| `octant_pll` | `ref vtune band3 ... band0 cp_en vt_force rstb div_rstb vmid ib_cp ib_vco ib_div ib_fb injp injn fb100 fb50 vdd vss` | PFD to feedback divider |
+| `octant_fbdiv` | `clkp clkn rstb div_rstb fb100 fb50 ib vdd vss` | c2c, a reset gate (the stages reset while `rstb` or `div_rstb` is low) and the four TSPC stages |
+| `octant_ringdiv` | `clkp clkn rstb clk_ring ib vdd vss` | the ring's c2c and three TSPC stages, reset from `pd` alone, since `clk_ring` clocks the lock detector |
 
 Phase order at the buffered outputs: ph0..ph3 from `o1p`..`o4p`, ph4..ph7 from `o1n`..`o4n`, each 45 degrees
 after the one before. Each ring output carries two phase buffer inputs; `o4p o4n` also carry the ring
