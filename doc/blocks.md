@@ -47,6 +47,30 @@ Phase order at the buffered outputs: ph0..ph3 from `o1p`..`o4p`, ph4..ph7 from `
 after the one before. Each ring output carries two phase buffer inputs; `o4p o4n` also carry the ring
 divider's buffer, and the ring holds one dummy buffer input on each of the other three outputs.
 
+## Feedback divider realignment (`octant_fbdiv`, `div_rstb`)
+
+The logic holds `div_rstb` low for two reference cycles on the reference's return (review D4); a NAND
+and an inverter beside `rstb` reset the four TSPC stages while either is low, and the ring dividers stay
+on `pd`. Bench `benches/divider.sp` (`octant/divider.py`, `realign_delay`): the CML divider and
+`octant_fbdiv` driven by the tank's swing (0.5 V a side through 150 ohm at 1.6 GHz), `div_rstb` from a
+logic-like source (100 ps edges through 1 kohm) low 40 ns and released eight times, 1/8 of an 800 MHz
+period apart in that clock's phase; the delay runs from `div_rstb`'s rise to fb50's first rise, both at
+mid-supply. Released while the 800 MHz clock is high, fb50 follows through the gate and the four stages;
+otherwise it waits for the next rising edge. Model bench (`signoff sim signoff/octant.toml model --corner C
+--samples 0`, commit e0b7a11), which passes the mean to the logic's plant as `div_realign_s`:
+
+| corner | mean | min to max (spread) | seconds on one thread |
+|---|---|---|---|
+| tt | 0.592 ns | 0.418 to 0.998 ns (0.580) | 36 |
+| ss | 0.727 ns | 0.548 to 1.137 ns (0.589) | 35 |
+| ff | 0.479 ns | 0.326 to 0.867 ns (0.541) | 31 |
+
+The plant restarts fb50 that long after the reference edge that releases `div_rstb`. relock_time in the
+same runs: 4.27 us at tt, 4.29 at ss, 4.27 at ff (row at most 10). The logic bench on the stored typical
+plant reads 4.29 us (`signoff sim signoff/octant.toml logic` at ffa861c) against 4.27 before the change (scratch
+run of `python3 -m octant.logic` on e0b7a11's parent). The whole-loop return with the reference 10 ns off is the sweeps' case
+(not run here).
+
 ## LC oscillator (`octant_vco`)
 
 NMOS and PMOS cross-coupled pairs on a 2.9 mA tail, a 4-bit binary MIM bank (unit 9.45 x 9.45 um a side,

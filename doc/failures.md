@@ -71,6 +71,15 @@ come from the block's own scratch benches at the corner named; loop entries from
   failed (qb fell to 0.3 V while clk was high), so the NMOS that opens the qb pull-down stack was kept. Hold at
   ff, 125 C, 1.71 V failed at 25 MHz with 0.15 um clock PMOS devices; 0.18 um holds to 12.5 MHz.
 
+## Divider realignment bench (`octant/divider.py`, `benches/divider.sp`)
+
+- At a 5 ps time step the bench took 67 s at tt (scratch run on the tree of commit e0b7a11), over its
+  one-minute budget. At 12 ps (52 steps a 1.6 GHz cycle, as the band trials) each of the eight delays moved
+  by at most 3 ps, and the bench takes 26 s alone and 31 to 36 s inside the model bench.
+- The check for an fb50 edge during the reset missed a `div_rstb` held low from the trace's start, which
+  has no falling crossing; its known-answer test failed. A trace that starts low now counts as held from
+  its first sample.
+
 ## Ring and phase buffers (`octant_ring`, `octant_c2c`)
 
 - The first phase buffer gave 34 % duty. The self-biased inverter had another threshold than the next inverter.

@@ -127,7 +127,7 @@ counters and their synchronisers must be timed at those periods (R10); everythin
 The cocotb bench (`tests/logic/logic_bench.py`) closes the logic around `octant/plant.py`. The plant
 generates the five clocks from the oscillator's frequency at `vmid` for each band while `vt_force` is
 high, a second-order acquisition to 1.6 GHz once the loop closes (or to the rail it cannot leave), the
-held frequency while `cp_en` is low, and the rings' free runs by code and temperature. The cocotb cases carry -0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's, so the tracking test's temperature ramp crosses more codes than the present ring would; the model bench's plant carries -0.0095 %/C, the present ring's steeper side at tt (bank bench, `octant/loop.py`). The lock and relock cases hold one temperature, so the slope enters only the tracking test's ramp. The
+held frequency while `cp_en` is low, fb50 restarting `div_realign_s` after the reference edge that releases `div_rstb` (the divider bench's mean at the corner, `doc/blocks.md`), and the rings' free runs by code and temperature. The cocotb cases carry -0.094 %/C, the ring before commit 1df2f8b, whose free run moved about ten times as fast as the present ring's, so the tracking test's temperature ramp crosses more codes than the present ring would; the model bench's plant carries -0.0095 %/C, the present ring's steeper side at tt (bank bench, `octant/loop.py`). The lock and relock cases hold one temperature, so the slope enters only the tracking test's ramp. The
 main ring runs at exactly the oscillator / 2 while injected within 3 % of its free run. Its parameters
 (`tests/cases/logic_typical.json`) are typed from the model bench's tt run at commit 4eb7cbd; the
 nearer-neighbour cases are scaled from a fixed plant (`tests/cases/plant_known.json`, an earlier loop
@@ -150,6 +150,10 @@ same lock time and 4.27 to 4.29 us of relock (`doc/model.md`).
 | lock from power-up | 27.34 us | 40 us |
 | relock from the reference's return | 4.27 us | 10 us |
 | run time, one core | 111 to 129 s (3 min 25 s under `signoff sim`) | about 5 minutes |
+
+With the realignment delay (0.592 ns, the tt model bench's divider bench at e0b7a11): `signoff sim
+signoff/octant.toml logic` on commit ffa861c, 14 tests, 0 failures, lock 27.34 us, relock 4.29 us; the
+restart now comes with the releasing reference edge, where the plant before put it one period later.
 
 The lock sequence of the same run at b8ba5ee is plotted in `doc/plots/logic_lock.png` (oscillator,
 main ring, band and ring code against time). The lock time is 2.3 us of qualification and bias, 23 us of ring search (with the band search, loop
