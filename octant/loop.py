@@ -122,7 +122,8 @@ def model_bench(corner, behavioural):
           "points), the reference taken as noiseless")
     return {"bw_mhz": model.bandwidth_hz(loop) / 1e6, "jitter_ps": estimate["jitter_ps"],
             "lock_us": times["lock_us"], "relock_us": times["relock_us"],
-            "peaking_db": model.peaking_db(loop), "kvco_mhz_per_v": kvco / 1e6,
+            "peaking_db": model.peaking_db(loop), "phase_margin_deg": model.phase_margin_deg(loop),
+            "kvco_mhz_per_v": kvco / 1e6,
             "band_code": band, "ring_code": rcode}
 
 
@@ -267,7 +268,7 @@ def main(argv=None):
 
     if args.model:
         figures = model_bench(corner, behavioural)
-        names = ["bw_mhz", "jitter_ps", "lock_us", "relock_us", "peaking_db", "kvco_mhz_per_v",
+        names = ["bw_mhz", "jitter_ps", "lock_us", "relock_us", "peaking_db", "phase_margin_deg", "kvco_mhz_per_v",
                  "band_code", "ring_code"]
     else:
         figures = loop_bench(corner, behavioural, started)

@@ -40,6 +40,23 @@ def test_phase_margin_closed_form_at_zeta_one():
     assert model.phase_margin_deg(loop) == pytest.approx(76.35, abs=0.01)
 
 
+def test_peaking_closed_form_at_zeta_one():
+    # |H|^2 = (1 + 4 x^2) / (1 + x^2)^2 at zeta 1, x = w / wn: largest at x^2 = 1/2, where it is 4/3
+    loop = critically_damped()
+    assert model.peaking_db(loop) == pytest.approx(10 * math.log10(4 / 3), abs=0.002)
+    assert model.peaking_db(loop) == pytest.approx(1.249, abs=0.002)
+
+
+def test_margin_and_peaking_refuse_a_loop_that_never_crosses():
+    # Icp at 1e-22 A: the open loop stays below unity over the whole grid, so there is no crossover and
+    # no -3 dB point, and both must raise rather than read a number
+    starved = replace(critically_damped(), icp_a=1e-22)
+    with pytest.raises(ModelError):
+        model.phase_margin_deg(starved)
+    with pytest.raises(ModelError):
+        model.bandwidth_hz(starved)
+
+
 def test_blocks_at_one_frequency_by_hand():
     loop = LoopParameters(icp_a=200e-6, kvco_hz_per_v=80e6, r_ohm=25e3, c1_f=15e-12, c2_f=3e-12)
     f = 1e6
