@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model vco spur sim crossings plots logic logic-synth test pytest signoff venv
+.PHONY: loop model noise-plots vco spur sim crossings plots logic logic-synth test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -26,8 +26,11 @@ loop: venv
 # times, then the phase noise by source
 model: venv
 	signoff sim signoff/octant.toml model --corner $(CORNER) --out $(SIM).model.$(CORNER)
-	python3 -m octant.plot_noise $(SIM).model.$(CORNER)/spec/model/$(CORNER)/phase_noise.csv \
-		doc/plots/phase_noise_$(CORNER).png $(CORNER)
+	python3 -m octant.plot_noise $(SIM).model.$(CORNER)
+
+# the phase noise plots again from a model run's folder, e.g. make noise-plots RUN=/tmp/model-tt
+noise-plots: venv
+	python3 -m octant.plot_noise $(RUN)
 
 # tuning curves of all bands at one corner, then their plot
 vco: venv

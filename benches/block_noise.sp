@@ -1,4 +1,4 @@
-pulse-octant block noise: pump, reference input, CML divider, ring cell and phase buffer at their crossings
+pulse-octant block noise: reference input, CML divider, ring cell and phase buffer at their crossings
 * The models, cells, codes, held voltages and analyses come from block_noise_setup.spice, which
 * octant/noise.py writes into its run folder for the corner that signoff gives. Each block is held at the
 * bias point where its edge or its current counts, and .noise reads its output there.
@@ -26,13 +26,8 @@ rspare9 ib_buf9 0 30k
 rspare_rep ib_rep 0 30k
 rspare_repload ib_repload 0 30k
 rspare_repdiv ib_repdiv 0 30k
-
-* PUMP, BOTH SOURCES ON AS IN THE RESET OVERLAP
-* The output is held at the lock vtune; the sense source reads the noise current into the filter.
-xcp enable low enable low enable pump_out ib_cp vdd vss octant_cp
-vpump_hold pump_hold 0 {vtune_lock}
-vpump_sense pump_hold pump_out 0
-hpump pump_noise 0 vpump_sense 1
+* the pump's noise is taken in benches/pump_noise.sp
+rspare_cp ib_cp 0 30k
 
 * REFERENCE INPUT
 * 200 ohm source; dc at the PFD's switching level for .noise, a 100 ps edge in the transient.

@@ -1,6 +1,7 @@
 import argparse
 import csv
 import math
+import subprocess
 import time
 
 import numpy as np
@@ -10,6 +11,7 @@ from octant.spice import ROOT, Corner, SimulationError, run
 
 OSCILLATOR_DECK = ROOT / "benches" / "oscillator.sp"
 BLOCK_DECK = ROOT / "benches" / "block_noise.sp"
+PUMP_DECK = ROOT / "benches" / "pump_noise.sp"
 F_VCO = 1.6e9
 F_OUT = 800e6
 F_REF = 50e6
@@ -111,6 +113,58 @@ def fit_white_flicker(f, psd):
     basis = np.column_stack((1 / psd, 1 / (f * psd)))
     (white, flicker), *_ = np.linalg.lstsq(basis, np.ones(f.size), rcond=None)
     return max(white, 0.0), max(flicker, 0.0)
+
+
+# PUMP IN THE RESET OVERLAP
+# The pump drives the filter only while both sources are on, a window of d T each cycle (d = reset overlap x
+# f_ref, T = 1 / f_ref); the rest of the cycle they dump into the replica node. Its noise charge in cycle k is
+# q_k = integral over the window of i_n dt, seen by the loop as a current q_k / T.
+#  - White noise, one-sided density S_w, correlated over far less than d T: var q = (S_w / 2) d T, and
+#    charges independent from cycle to cycle make a current of one-sided density 2 f_ref var q = d S_w.
+#  - Slow noise, bandwidth well under 1 / (d T): what the sources' gates carry (the amplifier's loop through
+#    the UP gate, the bias line through the DN gate, a few MHz to tens of MHz wide) and flicker. The window
+#    samples it, q_k = d T i_n(k T), so q_k / T = d i_n and its density is d^2 S(f).
+# The parts are separated by device, in two .noise runs of the pump in the overlap at the idle state's
+# bias: with its gates copying the idle instance's, noise included (total), and with them quiet (the
+# sources' own noise). Total less own is what the gates carry. The sources' own noise is split over
+# frequency: its floor over the band (at its top, far above the flicker corner) is the white part, and
+# what lies above that floor is their flicker; so white is taken as large as the spectrum allows.
+
+def pump_parts(f, window_a2_hz, own_a2_hz):
+    """White density (A^2/Hz) and the slow part's density at f (A^2/Hz) of the pump's output current in
+    the overlap, from the total (gates noisy) and the sources' own (gates quiet): white is the floor of
+    their own; slow is their own above that floor plus the total less their own."""
+    f = np.asarray(f, dtype=float)
+    window = np.asarray(window_a2_hz, dtype=float)
+    own = np.asarray(own_a2_hz, dtype=float)
+    if f.ndim != 1 or f.size < 2 or window.shape != f.shape or own.shape != f.shape:
+        raise ValueError("pump spectra must be 1-D and on the same frequencies")
+    if not (np.all(np.isfinite(f)) and np.all(f > 0) and np.all(np.diff(f) > 0)):
+        raise ValueError("frequencies must be positive, finite and increasing")
+    if not (np.all(np.isfinite(window)) and np.all(np.isfinite(own))) or np.any(own <= 0):
+        raise ValueError("pump noise must be finite and positive")
+    gates = window - own
+    if np.any(gates < -1e-3 * window):
+        raise ValueError("the sources' own noise exceeds the total")
+    white = float(np.min(own))
+    return white, own - white + np.maximum(gates, 0.0)
+
+
+def pump_source(f, white_a2_hz, slow_a2_hz, share):
+    """The pump's noise source into the filter: d S_w white, d^2 S_slow(f) as a table (see above)."""
+    f = np.asarray(f, dtype=float)
+    slow = np.asarray(slow_a2_hz, dtype=float)
+    if not (isinstance(share, (int, float)) and 0 < share <= 1):
+        raise ValueError("the overlap share d must be in 0 < d <= 1, got %r" % (share,))
+    if not (math.isfinite(white_a2_hz) and white_a2_hz >= 0):
+        raise ValueError("white density must be finite and not negative")
+    if f.ndim != 1 or f.size < 2 or slow.shape != f.shape:
+        raise ValueError("slow density must be 1-D on the same frequencies, two or more")
+    if not np.all(np.isfinite(slow)) or np.any(slow < 0):
+        raise ValueError("slow density must be finite and not negative")
+    # the table is read in log-log, so a zero stands as 1e-60 A^2/Hz
+    return model.NoiseSource("pump", "pump", h0=share * white_a2_hz, table_hz=tuple(f),
+                             table_psd=tuple(np.maximum(share ** 2 * slow, 1e-60)))
 
 
 def edge_time_psd(sigma_s, edge_rate):
@@ -308,14 +362,14 @@ def ring_crossings(corner, ring_code):
     }
 
 
-BLOCK_OUTPUTS = [("pump", "v(pump_noise)", PUMP_BAND), ("reference", "v(ref_in)", EDGE_BAND),
+BLOCK_OUTPUTS = [("reference", "v(ref_in)", EDGE_BAND),
                  ("divider", "v(div_outp,div_outn)", EDGE_BAND), ("ring", "v(o3p,o3n)", EDGE_BAND),
                  ("buffer", "v(ph0)", EDGE_BAND)]
 
 
 def block_noise(corner, vtune, ring_code, held, tank_common):
-    """.noise of each block at its held point (spectra as V^2/Hz, the pump's as A^2/Hz) and the reference
-    input's slew from a 100 ps edge through 200 ohm."""
+    """.noise of each block at its held point (spectra as V^2/Hz) and the reference input's slew from a
+    100 ps edge through 200 ohm."""
     folder = corner.folder / "noise"
     setup = corner.includes()
     values = {"vdd_run": corner.vdd, "vtune_lock": vtune, "tank_common": tank_common,
@@ -326,7 +380,7 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     setup += "".join(".param %s=%.9g\n" % item for item in values.items())
     lines = [".control", "set num_threads=1", "set wr_singlescale"]
     for number, (name, output, band) in enumerate(BLOCK_OUTPUTS):
-        points = 10 if band is EDGE_BAND else 5
+        points = 10
         lines += ["noise %s vsup dec %d %g %g" % (output, points, band[0], band[1]),
                   "setplot noise%d" % (2 * number + 1), "wrdata block_%s.txt onoise_spectrum" % name]
     lines += ["alter @vsup[acmag] = 0", "alter @vbuffer_p[acmag] = 0.5", "alter @vbuffer_n[acmag] = 0.5",
@@ -344,6 +398,26 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     slews, _ = slew_at_crossings(edge["time"], edge["v(ref_in)"], corner.vdd / 2)
     buffer_gain = abs(read_complex_point(folder / "buffer_gain.txt"))
     return spectra, float(slews[0]), buffer_gain, seconds
+
+
+def pump_noise(corner, vtune):
+    """.noise of the pump in the reset overlap at its idle state's bias, the output held at vtune (A^2/Hz):
+    with its gates copying the idle instance's, noise included, and with them quiet."""
+    folder = corner.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    setup = corner.includes() + ".param vdd_run=%.9g vtune_lock=%.9g\n" % (corner.vdd, vtune)
+    lines = [".control", "set num_threads=1", "set wr_singlescale"]
+    for number, (name, output) in enumerate((("window", "v(window_noise)"), ("own", "v(quiet_noise)"))):
+        lines += ["noise %s vsup dec 5 %g %g" % ((output,) + PUMP_BAND), "setplot noise%d" % (2 * number + 1),
+                  "wrdata pump_%s.txt onoise_spectrum" % name]
+    setup += "\n".join(lines + [".endc"]) + "\n"
+    (folder / "pump_noise_setup.spice").write_text(setup)
+    seconds = run(PUMP_DECK.read_text(), folder, "pump_noise")
+    window, own = (measure.read_wrdata(folder / ("pump_%s.txt" % name), ["onoise_spectrum"])
+                   for name in ("window", "own"))
+    if not np.array_equal(window["time"], own["time"]):
+        raise SimulationError("the pump's two noise runs are not on the same frequencies")
+    return window["time"], window["onoise_spectrum"] ** 2, own["onoise_spectrum"] ** 2, seconds
 
 
 def integrated_sigma(f, psd):
@@ -374,7 +448,9 @@ def noise_sources(corner, loop, band, vtune, ring_code):
                                                                       tank_common)
 
     share = loop.reset_delay_s * loop.f_ref
-    pump_f, pump_psd = spectra["pump"]
+    pump_f, window_psd, own_psd, pump_seconds = pump_noise(corner, vtune)
+    pump_white, pump_slow = pump_parts(pump_f, window_psd, own_psd)
+    pump = pump_source(pump_f, pump_white, pump_slow, share)
     sigma = {
         "reference": integrated_sigma(*spectra["reference"]) / reference_slew,
         "divider": integrated_sigma(*spectra["divider"]) / held["divider_slew"],
@@ -387,7 +463,7 @@ def noise_sources(corner, loop, band, vtune, ring_code):
     thermal = 4 * model.BOLTZMANN * (corner.temp + 273.15) * loop.r_ohm
     sources = [
         model.NoiseSource("oscillator", "oscillator", h2=h2_phi * to_time, h3=h3_phi * to_time),
-        model.NoiseSource("pump", "pump", table_hz=tuple(pump_f), table_psd=tuple(pump_psd * share)),
+        pump,
         model.NoiseSource("loop resistor", "resistor", h0=thermal),
         model.NoiseSource("reference input", "reference", h0=edge_time_psd(sigma["reference"], F_REF)),
         # the feedback divider's c2c is the phase buffer's cell; one edge in 16 makes the feedback edge
@@ -404,14 +480,19 @@ def noise_sources(corner, loop, band, vtune, ring_code):
         "tank_white_a2_hz": float(np.mean(white)),
         "tank_baseband_a2_hz": float(np.mean(baseband)),
         "tank_flicker_a2": float(np.mean(flicker)),
-        "pump_a2_hz_at_1mhz": float(np.interp(1e6, pump_f, pump_psd)),
+        "pump_window_a2_hz_at_1mhz": float(np.interp(1e6, pump_f, window_psd)),
+        "pump_own_a2_hz_at_1mhz": float(np.interp(1e6, pump_f, own_psd)),
+        "pump_white_a2_hz": pump_white,
+        "pump_slow_a2_hz_at_10khz": float(pump_slow[0]),
+        "pump_slow_a2_hz_at_1mhz": float(np.interp(1e6, pump_f, pump_slow)),
+        "pump_into_filter_a2_hz_at_1mhz": float(pump.psd(1e6)),
         "buffer_gain_800mhz": buffer_gain,
         "pump_share": share,
         "sigma_reference_s": sigma["reference"],
         "sigma_divider_s": sigma["divider"],
         "sigma_ring_s": sigma["ring"],
         "sigma_buffer_s": sigma["buffer"],
-        "simulation_s": isf["seconds"] + tank_seconds + held["seconds"] + block_seconds,
+        "simulation_s": isf["seconds"] + tank_seconds + held["seconds"] + block_seconds + pump_seconds,
         "wall_s": time.monotonic() - started,
         "isf": isf,
     }
@@ -427,11 +508,22 @@ def write_phase_noise(path, f, levels):
             writer.writerow(["%.6e" % frequency] + ["%.3f" % levels[name][index] for name in names])
 
 
+def source_commit():
+    """The commit the run's sources come from, marked when the tree has changes."""
+    def git(*args):
+        return subprocess.run(["git", "-C", str(ROOT)] + list(args), capture_output=True, text=True).stdout
+    commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
+    return commit + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no").strip()
+                     else "")
+
+
 def report(corner, loop, sources, record):
-    """Phase noise at 800 MHz by source, written beside the run, and the integrated jitter."""
+    """Phase noise at 800 MHz by source, written beside the run with the commit it ran on, and the
+    integrated jitter."""
     f = np.logspace(3, 9, 601)
     levels = model.phase_noise_by_source(loop, sources, f)
     write_phase_noise(corner.folder / "phase_noise.csv", f, levels)
+    (corner.folder / "phase_noise_commit.txt").write_text(source_commit() + "\n")
     jitter = model.jitter_breakdown(loop, sources)
     print("phase noise and jitter below: %s" % ESTIMATE)
     at_1m = int(np.argmin(abs(f - 1e6)))

@@ -113,6 +113,70 @@ def test_fit_white_flicker_recovers_both_terms():
         noise.fit_white_flicker(f[:5], np.ones(6))
 
 
+# PUMP IN THE RESET OVERLAP
+
+PUMP_F = np.logspace(4, 8, 21)
+
+
+def test_pump_parts_split_white_from_flicker_and_gates():
+    own = 1.3e-22 + 1e-16 / PUMP_F                    # white floor and flicker of the sources
+    gates = 8e-21 / (1 + (PUMP_F / 3e7) ** 2)          # what the gates carry, rolling off above 30 MHz
+    white, slow = noise.pump_parts(PUMP_F, own + gates, own)
+    # the floor at 100 MHz holds 1e-24 of flicker, which counts as white
+    assert white == pytest.approx(1.3e-22 + 1e-24, rel=1e-9)
+    assert slow == pytest.approx(1e-16 / PUMP_F - 1e-24 + gates, rel=1e-9)
+    # gates quiet: the slow part is the flicker alone
+    white, slow = noise.pump_parts(PUMP_F, own, own)
+    assert slow[0] == pytest.approx(1e-20 - 1e-24, rel=1e-9) and slow[-1] == 0
+
+
+def test_pump_source_scales_white_by_d_and_slow_by_d_squared():
+    d = 0.0078                                         # 155 ps of 20 ns
+    slow = 4e-20 / (1 + (PUMP_F / 1e6) ** 2)
+    source = noise.pump_source(PUMP_F, 1e-22, slow, d)
+    assert source.point == "pump"
+    assert source.h0 == pytest.approx(7.8e-25, rel=1e-12)
+    assert source.psd(1e4) == pytest.approx(7.8e-25 + 6.084e-5 * 4e-20 / 1.0001, rel=1e-9)
+    # at 1 MHz the slow part is half its low-frequency value
+    assert source.psd(1e6) == pytest.approx(7.8e-25 + 6.084e-5 * 2e-20, rel=1e-9)
+    # a source on for the whole cycle keeps both densities
+    whole = noise.pump_source(PUMP_F, 1e-22, slow, 1.0)
+    assert whole.psd(1e6) == pytest.approx(1e-22 + 2e-20, rel=1e-9)
+    # a slow part of zero at some frequency leaves the white alone there
+    gap = noise.pump_source(PUMP_F, 1e-22, np.where(PUMP_F > 5e7, 0.0, slow), d)
+    assert gap.psd(1e8) == pytest.approx(7.8e-25, rel=1e-9)
+
+
+def test_pump_inputs_that_must_raise():
+    slow = np.full(PUMP_F.size, 1e-20)
+    for share in (-0.01, 0.0, 1.01, float("nan")):
+        with pytest.raises(ValueError):
+            noise.pump_source(PUMP_F, 1e-22, slow, share)
+    with pytest.raises(ValueError):
+        noise.pump_source(PUMP_F, 1e-22, slow[:-1], 0.01)
+    with pytest.raises(ValueError):
+        noise.pump_source(PUMP_F, 1e-22, np.where(PUMP_F > 1e6, np.nan, slow), 0.01)
+    with pytest.raises(ValueError):
+        noise.pump_source(PUMP_F, 1e-22, -slow, 0.01)
+    with pytest.raises(ValueError):
+        noise.pump_source(PUMP_F, float("nan"), slow, 0.01)
+    with pytest.raises(ValueError):
+        noise.pump_source(PUMP_F, -1e-22, slow, 0.01)
+    own = np.full(PUMP_F.size, 1e-22)
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F, own[:-1], own)
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F, own, own.reshape(3, 7))
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F, np.where(PUMP_F > 1e6, np.nan, own), own)
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F, own, -own)
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F, 0.5 * own, own)      # the sources' own above the total
+    with pytest.raises(ValueError):
+        noise.pump_parts(PUMP_F[::-1], own, own)
+
+
 def test_edge_time_psd_of_white_jitter():
     assert noise.edge_time_psd(1e-12, 800e6) == pytest.approx(2.5e-33)
     assert noise.edge_time_psd(1e-12, 50e6) == pytest.approx(16 * 2.5e-33)
@@ -167,3 +231,17 @@ def test_plot_table_reads_back_and_refuses_garbage(tmp_path):
         plot_noise.read_levels(garbled)
     with pytest.raises(SystemExit):
         plot_noise.read_levels(tmp_path / "missing.csv")
+
+
+def test_plots_from_a_run_folder(tmp_path):
+    from octant import plot_noise
+    corner = tmp_path / "run" / "spec" / "model" / "ss"
+    corner.mkdir(parents=True)
+    noise.write_phase_noise(corner / "phase_noise.csv", [1e4, 1e5], {"pump": np.array([-100.0, -110.0]),
+                                                                     "total": np.array([-99.0, -109.5])})
+    (corner / "phase_noise_commit.txt").write_text("abc1234\n")
+    assert plot_noise.run_tables(tmp_path / "run") == [("model", "ss", corner / "phase_noise.csv")]
+    images = plot_noise.main(tmp_path / "run", tmp_path)
+    assert images == [tmp_path / "phase_noise_ss.png"] and images[0].stat().st_size > 0
+    with pytest.raises(SystemExit):
+        plot_noise.run_tables(tmp_path / "empty")
