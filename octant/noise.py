@@ -508,13 +508,16 @@ def write_phase_noise(path, f, levels):
             writer.writerow(["%.6e" % frequency] + ["%.3f" % levels[name][index] for name in names])
 
 
+SOURCES = ("octant", "benches", "blocks", "signoff")   # what a run's figures come from; not its docs
+
+
 def source_commit():
-    """The commit the run's sources come from, marked when the tree has changes."""
+    """The commit the run's sources come from, marked when they have changes."""
     def git(*args):
         return subprocess.run(["git", "-C", str(ROOT)] + list(args), capture_output=True, text=True).stdout
     commit = git("rev-parse", "--short", "HEAD").strip() or "unknown"
-    return commit + (" with uncommitted changes" if git("status", "--porcelain", "--untracked-files=no").strip()
-                     else "")
+    changed = git("status", "--porcelain", "--", *SOURCES).strip()
+    return commit + (" with uncommitted changes" if changed else "")
 
 
 def report(corner, loop, sources, record):
