@@ -27,8 +27,11 @@ the tracked ring and the carry steps.
 - `benches/oscillator.sp` is the LC oscillator free at its lock vtune, loaded by the CML divider, with a
   train of small charge kicks into the tank for its impulse sensitivity; the same deck holds the tank at
   points of its cycle for `.noise` (`octant/noise.py`, `doc/model.md`).
-- `benches/block_noise.sp` holds the pump, the reference input, the CML divider, a ring cell and a phase
-  buffer each at the bias point where its noise counts, for `.noise`.
+- `benches/block_noise.sp` holds the reference input, the CML divider, a ring cell and a phase buffer each
+  at the bias point where its noise counts, for `.noise`.
+- `benches/pump_noise.sp` holds the pump in its idle state (both sources into the replica node) at the
+  lock vtune, and two copies in the reset overlap at that state's bias: one with its gates copying the idle
+  pump's, noise included, one with them quiet, for `.noise` of the output current (`doc/model.md`).
 - `benches/band.sp` is the LC oscillator with its filter, CML divider and feedback divider, the pump left
   out. `vt_force` holds vtune at `vmid` for the band search, or vtune starts at a set value for the tuning
   fit.

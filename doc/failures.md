@@ -470,6 +470,19 @@ come from the block's own scratch benches at the corner named; loop entries from
   decks' supply source carries `ac 1` for the noise runs and is set to zero before an ac run.
 - The first `model_noise` run failed because its cell list left out `octant_tspc2`, which the ring deck's
   divider needs.
+- The pump's noise was taken with both sources into the output (review D6), where the amplifier follows the
+  tenth-size replica branch and puts its noise on the UP source ten times over, and the whole density was
+  scaled by the overlap share d; the pump read 1.44 of 1.54 ps at tt (model bench at 465b942). On the chip
+  that state lasts the reset overlap, and the band-limited part scales by d squared. Now the gates are
+  taken in the idle state and the parts scaled apart (`doc/model.md`, noise sources): 0.20 of 0.58 ps.
+- With the idle pump and its two overlap copies in `benches/block_noise.sp`, that deck's 2.5 ns reference
+  edge transient stopped at its first time point ("timestep too small", at a node of the ring cell), with
+  the quiet copy's gates filtered through 1 GH and 1 F, 10 kH and 1 mF, or 1 ohm and 1 fF alike; with the
+  idle pump and one copy it ran. Cause not found. The pump now has a deck of its own,
+  `benches/pump_noise.sp` (scratch runs on the tt operating point of the model bench at 465b942).
+- The first quiet copy took its UP gate from the idle pump through 1 ohm and 1 F to ground. Above a few Hz
+  that shorts the idle pump's `vbp`, so the gate's noise read flat at 1.66e-20 V^2/Hz, 4 k T x 1 ohm. The
+  filter is now 10 kH in series and 1 mF to ground, which loads neither node.
 - The whole loop on the three-group varactors (e79f3f3) overshoots the 200 ps step by 143 ps at tt, 144 ps at
   ss and 132 ps at ff (19 to 43 ps before), and is still moving over cycles 36 to 40: ring_lock reads 187,
   170 and 170 ppm against 100 ppm (lock itself 10.9, 10.7 and 12.4 ps, met). vtune ends 40 mV below where

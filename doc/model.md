@@ -110,9 +110,21 @@ voltage while the sensitivity is largest at the crossings.
 
 ### Other sources
 
-- Pump: both sources on as in the reset overlap, output held at the lock vtune, `.noise` of the current
-  from 10 kHz to 100 MHz (the op-amp's loop shows a bump near 5 MHz), scaled by the share of the period in
-  which both sources conduct (reset overlap x f_ref).
+- Pump (`benches/pump_noise.sp`): the pump drives the filter only in the reset overlap, a share
+  d = overlap x f_ref of each cycle; the rest of the time both sources dump into the replica node, which the
+  amplifier holds at the output. So its gates are taken in that idle state, output at the lock vtune. A
+  copy in the overlap (both sources into the held output, its current sensed) has its UP gate and bias
+  line copying the idle pump's, noise included; a second copy has them through a 10 kH and 1 mF filter,
+  which keeps their dc and drops their noise. `.noise` of the output current from 10 kHz to 100 MHz: the
+  quiet copy gives the sources' own noise, the noisy copy less the quiet one what the gates carry (the
+  amplifier's loop, with its answer to every source it sees in the idle state, through the UP gate; the
+  bias line through the DN gate). The floor of the sources' own noise is the white part; their flicker
+  above that floor and what the gates carry, a few tens of MHz wide at most against 1 / (d T) of 5 to
+  8 GHz, are the slow part. A white density S_w switched on for d T each cycle gives a charge of variance
+  (S_w / 2) d T, independent from cycle to cycle, so d S_w into the filter; a slow noise is sampled by the
+  window, q = d T i_n(k T), so d^2 S(f). Before (up to 465b942) the pump was taken with both sources into
+  the output, where the amplifier copies the tenth-size replica branch onto the UP source ten times over,
+  and its whole density was scaled by d.
 - Loop resistor: 4 k T R at the corner's temperature, R from the pump bench.
 - Reference input: the reference's 200 ohm and the PFD's input at its switching level, noise voltage over the
   slew of a 100 ps edge through 200 ohm.
@@ -131,45 +143,49 @@ Every run keeps `.noise` on the default solver (KLU only in the transient) with 
 
 ### Results
 
-Run: `signoff sim signoff/octant.toml model_noise --corner tt` at commit 4409d0b (a bench entry that ran
-`python3 -m octant.noise` with the values below, removed since), with the loop bench's tt
-operating point of that development run (band 7, vtune 0.8653 V, ring code 28, Kvco 78.34 MHz/V), R 25 kohm,
-C1 15 pF, C2 2.5 pF (1.5 pF and about 1 pF of varactor), Icp 200 uA and a 170 ps reset overlap. Model
-bandwidth 2.59 MHz. The whole noise part took 3.1 minutes on one thread (184 s of ngspice).
+Runs: `signoff sim signoff/octant.toml model --corner tt --samples 0` at commit 07300ea, then ss and ff
+the same way, schematics without mismatch. At tt the operating point is band 7, vtune 0.8653 V, ring code
+32, Kvco 78.35 MHz/V, with the pump bench's Icp 201.5 uA, R 25.00 kohm, C1 15.18 pF, C2 1.50 pF and 1.36 pF
+of varactor, and a reset overlap of 157 ps (d = 0.00786). Model bandwidth 2.522 MHz. The noise part took
+71 s on one thread.
 
 | source | phase noise at 1 MHz, 800 MHz | jitter, 10 kHz to 100 MHz |
 |---|---|---|
-| pump | -110.9 dBc/Hz | 1.52 ps |
-| oscillator | -121.8 dBc/Hz | 0.34 ps |
+| oscillator | -121.4 dBc/Hz | 0.35 ps |
 | ring | -140.3 dBc/Hz | 0.27 ps |
-| phase buffer | -143.1 dBc/Hz | 0.20 ps |
-| feedback divider | -128.6 dBc/Hz | 0.15 ps |
-| loop resistor | -129.0 dBc/Hz | 0.14 ps |
-| CML divider | -158.2 dBc/Hz | 0.05 ps |
-| reference input | -151.4 dBc/Hz | 0.01 ps |
-| total | -110.4 dBc/Hz | 1.61 ps |
+| phase buffer | -142.1 dBc/Hz | 0.22 ps |
+| pump | -126.0 dBc/Hz | 0.20 ps |
+| feedback divider | -127.3 dBc/Hz | 0.17 ps |
+| loop resistor | -128.8 dBc/Hz | 0.14 ps |
+| CML divider | -157.8 dBc/Hz | 0.05 ps |
+| reference input | -151.2 dBc/Hz | 0.01 ps |
+| total | -118.8 dBc/Hz | 0.58 ps |
 
-The free-running oscillator comes to -113.6 dBc/Hz at 1 MHz from 1.6 GHz. The per-edge jitter is 0.55 ps
-for the ring (four cells), 0.39 ps for the phase buffer, 0.09 ps for the CML divider and 0.03 ps at the
-reference input. The pump's noise current with both sources on is 4.3e-21 A^2/Hz at 1 MHz. Its device shares at
-1 MHz (the same deck with ngspice's per-device summary) are 72 % from the replica branch's down source
-`xdnrep` and 10 % from its up source `xuprep`, against 7 % from the main down source: the op-amp copies
-the replica branch, a tenth of the sources, onto the UP source ten times over. It is scaled by 0.0085 for
-the overlap and still sets most of the jitter, so a larger or filtered replica branch is the first place to
-win margin.
+The free-running oscillator comes to -113.6 dBc/Hz at 1 MHz from 1.6 GHz. The per-edge jitter is 0.54 ps
+for the ring (four cells), 0.44 ps for the phase buffer, 0.09 ps for the CML divider and 0.03 ps at the
+reference input.
 
-The same functions were run at ss and ff from a scratch script outside the project, on the cells of this
-commit and the corners' models, at that development run's operating points (ss: band 3, vtune 0.7130 V, code 54,
-80.7 MHz/V; ff: band 11, vtune 0.8061 V, code 6, 63.4 MHz/V) and the same nominal loop values:
+The pump at tt: in the overlap at the idle state's bias, the sources' own noise has a floor of
+1.34e-22 A^2/Hz (the white part) and rises with their flicker to 3.2e-22 at 1 MHz and 9.5e-21 at 10 kHz.
+What the idle gates carry adds 3.0e-22 at 1 MHz and 8.6e-21 at 10 kHz, with a second rise to 5.5e-22 at 25
+to 40 MHz, where the amplifier's loop ends (in the idle state it carries the main sources beside the replica
+branch, eleven times the overlap's current; not probed further). Into the
+filter the white part gives d x 1.34e-22 = 1.05e-24 A^2/Hz and the slow part d^2 S(f), 1.1e-24 at 10 kHz and
+3e-26 at 1 MHz, so the white part sets the pump's share above a few tens of kHz.
 
-| corner | total jitter | pump | oscillator | ring | phase buffer | oscillator free running at 1 MHz | run time |
-|---|---|---|---|---|---|---|---|
-| tt | 1.61 ps | 1.52 ps | 0.34 ps | 0.27 ps | 0.20 ps | -113.6 dBc/Hz | 3.1 min |
-| ss | 1.67 ps | 1.59 ps | 0.19 ps | 0.27 ps | 0.26 ps | -118.8 dBc/Hz | 2.6 min |
-| ff | 1.62 ps | 1.53 ps | 0.35 ps | 0.29 ps | 0.16 ps | -114.3 dBc/Hz | 3.4 min |
+Before and after, model bench at each corner: before at 465b942 (both sources into the output, the whole
+density scaled by d), after at 07300ea; every other source's jitter reads the same to the last digit.
 
-The plot `doc/plots/phase_noise_tt.png` is drawn by `octant/plot_noise.py` from the tt run's
-`phase_noise.csv`.
+| corner | d | jitter before | of it the pump | jitter after | of it the pump | pump's white floor |
+|---|---|---|---|---|---|---|
+| tt | 0.00786 | 1.539 ps | 1.439 ps | 0.583 ps | 0.204 ps | 1.34e-22 A^2/Hz |
+| ss | 0.00982 | 1.954 ps | 1.875 ps | 0.612 ps | 0.271 ps | 1.29e-22 A^2/Hz |
+| ff | 0.00593 | 1.170 ps | 1.058 ps | 0.520 ps | 0.141 ps | 1.40e-22 A^2/Hz |
+
+The plots `doc/plots/phase_noise_tt.png`, `phase_noise_ss.png` and `phase_noise_ff.png` are drawn from the
+`phase_noise.csv` of these runs at 07300ea. `python3 -m octant.plot_noise RUN_FOLDER` (or
+`make noise-plots RUN=RUN_FOLDER`) draws every corner it finds in a run folder into `doc/plots/`, each
+titled with its bench, corner, commit and run; `make model CORNER=...` runs the bench and draws its plot.
 
 ### The model bench and the loop bench
 
@@ -189,8 +205,8 @@ device noise, with the reference taken as noiseless.
 | Kvco (band trials' fit) | 78.3 MHz/V | 80.7 MHz/V | 63.4 MHz/V |
 | bandwidth (`bw_mhz`, row 1.4 to 2.6 MHz) | 2.521 MHz | 2.299 MHz | 2.332 MHz |
 | peaking, phase margin | 2.78 dB, 44.9 deg | 2.93 dB, 43.0 deg | 3.19 dB |
-| jitter (`jitter_ps`, row 2 ps) | 1.533 ps | 1.949 ps | 1.165 ps |
-| of it the pump | 1.438 ps | 1.875 ps | 1.058 ps |
+| jitter (`jitter_ps`, row 2 ps), model bench at 07300ea | 0.583 ps | 0.612 ps | 0.520 ps |
+| of it the pump, at 07300ea (at 4eb7cbd, both sources into the output: 1.438, 1.875, 1.058 ps) | 0.204 ps | 0.271 ps | 0.141 ps |
 | lock from power-up, relock (logic on the plant) | 27.34 us, 4.27 us | 27.34 us, 4.29 us | 27.34 us, 4.27 us |
 | bandwidth fitted to the whole deck, model error (`bw_err_pct`) | 2.776 MHz, 9.2 % | 2.116 MHz, 8.7 % | 2.336 MHz, 0.2 % |
 | settling, model and deck, error (`settle_err_pct`, row 20 %) | 519.8 and 405.6 ns, 28.1 % | 550.4 and 531.0 ns, 3.7 % | 581.3 and 510.2 ns, 13.9 % |
@@ -232,5 +248,9 @@ model bench at tt reads Icp 99.4 uA and a bandwidth of 1.437 MHz.
 - The four TSPC stages of the feedback divider are not simulated. Their jitter enters at the reference
   point, like the feedback buffer's, which contributes 0.15 ps.
 - The pump's table is held at its end values outside 10 kHz to 100 MHz.
+- The pump's slow part is taken as sampled without folding. What the gates carry above f_ref / 2 (25 MHz)
+  folds back into the band: 7 to 8 % of the white part's density at tt, ss and ff, not counted. In the overlap its
+  gates are ideal copies of the idle state's; the disturbance that the switching puts on them is the
+  pump's pulse charge, not noise.
 - The injected ring is taken to follow the CML divider's edges at every offset, and its own noise is added
   at the output without the injection's filtering, which overstates it.
