@@ -380,8 +380,7 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     setup += "".join(".param %s=%.9g\n" % item for item in values.items())
     lines = [".control", "set num_threads=1", "set wr_singlescale"]
     for number, (name, output, band) in enumerate(BLOCK_OUTPUTS):
-        points = 10
-        lines += ["noise %s vsup dec %d %g %g" % (output, points, band[0], band[1]),
+        lines += ["noise %s vsup dec 10 %g %g" % (output, band[0], band[1]),
                   "setplot noise%d" % (2 * number + 1), "wrdata block_%s.txt onoise_spectrum" % name]
     lines += ["alter @vsup[acmag] = 0", "alter @vbuffer_p[acmag] = 0.5", "alter @vbuffer_n[acmag] = 0.5",
               "alter @vbuffer_n[acphase] = 180", "ac lin 1 %g %g" % (F_OUT, F_OUT),
