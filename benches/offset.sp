@@ -51,6 +51,9 @@ xpfd ref fb up upb dn dnb vdd vss octant_pfd
 xcp up upb dn dnb cp_en pump_out ib_cp vdd vss octant_cp
 vsense pump_out vtune 0
 xlf vtune vt_force vmid vss octant_lf
+* the running oscillator's load on vtune at the corner's band and vtune (varactor bench), most of the
+* node's capacitance beside the filter's 0.1 pF C2
+cosc vtune vss {c_vtune}
 
 .ic v(vtune)={vtune0} v(xlf.zero)={vtune0}
 .end

@@ -66,9 +66,9 @@ def block_parameters(corner, band, vtune0, kvco):
     currents = pump.pump_currents(corner)
     figures.update(icp_a=currents["icp_a"], match_pct=currents["match_pct"])
     figures.update(reset_delay_s=pump.pfd_reset_delay(corner, vtune0)["reset_delay_s"])
-    figures.update(offset_s=pump.static_offset(corner, vtune=vtune0)["offset_s"])
-    figures.update(pump.filter_values(corner))
     figures.update(c_vtune_f=pump.vtune_capacitance(corner, band, vtune0)["c_vtune_f"])
+    figures.update(offset_s=pump.static_offset(corner, figures["c_vtune_f"], vtune=vtune0)["offset_s"])
+    figures.update(pump.filter_values(corner))
     loop = model.LoopParameters.from_pump(figures, kvco)
     print("blocks: Icp %.1f uA (UP/DN within %.2f %%), reset delay %.0f ps, static offset %.2f ps"
           % (figures["icp_a"] * 1e6, figures["match_pct"], figures["reset_delay_s"] * 1e12,

@@ -258,13 +258,14 @@ def pfd_reset_delay(corner, vtune=None):
 
 # LOCK
 
-def lock_trial(corner, fb_delay, vtune, name):
-    """PFD, pump and filter with the feedback clock moved by fb_delay: the edge offset, the net charge
-    a period and vtune over the last whole reference periods."""
+def lock_trial(corner, fb_delay, vtune, name, c_vtune_f):
+    """PFD, pump and filter, with the oscillator's load c_vtune_f on vtune, the feedback clock moved by
+    fb_delay: the edge offset, the net charge a period and vtune over the last whole reference periods."""
     folder = corner.folder / "offset"
     vectors = ["v(ref)", "v(fb)", "i(vsense)", "v(vtune)"]
     stop = EDGE_AT + LOCK_PERIODS * T_REF - T_REF / 2 + 0.1e-9
-    body = ".param vdd_run=%g t_edge=%g fb_delay=%.6g vtune0=%g\n" % (corner.vdd, EDGE_AT, fb_delay, vtune)
+    body = (".param vdd_run=%g t_edge=%g fb_delay=%.6g vtune0=%g c_vtune=%.6g\n"
+            % (corner.vdd, EDGE_AT, fb_delay, vtune, c_vtune_f))
     body += _control("tran 1p %g 0 %g" % (stop, LOCK_STEP), vectors, "%s.txt" % name)
     _setup(corner, "offset", folder, body)
     run(DECKS["offset"].read_text(), folder, name)
@@ -288,13 +289,18 @@ def lock_trial(corner, fb_delay, vtune, name):
             "time": window_time, "vtune": np.interp(window_time, time_axis, data["vtune"])}
 
 
-def static_offset(corner, vtune=None, trials=OFFSET_TRIALS):
+def static_offset(corner, c_vtune_f, vtune=None, trials=OFFSET_TRIALS):
     """The feedback delay at which the pump's net charge a reference period is zero, by a secant
     search of at most trials runs: the edge offset there (reference minus feedback, positive when
-    the reference is late) and vtune over the last whole periods."""
+    the reference is late) and vtune over the last whole periods. c_vtune_f is the oscillator's load
+    on vtune (vtune_capacitance): with an explicit C2 of 0.1 pF it is most of the node's capacitance,
+    and the pump's pulses move the node several times as far without it."""
+    c_vtune_f = float(c_vtune_f)
+    if not 0 < c_vtune_f < 1e-10:
+        raise ValueError("the oscillator's load on vtune must be a capacitance above zero, not %r" % c_vtune_f)
     vtune = corner.vdd / 2 if vtune is None else vtune
     delay = 0.0
-    first = lock_trial(corner, delay, vtune, "lock01")
+    first = lock_trial(corner, delay, vtune, "lock01", c_vtune_f)
     if abs(first["offset_s"]) > T_REF / 4:
         raise SimulationError("the feedback stage rose %.3f ns off the reference edge: wrong clock edge"
                               % (-first["offset_s"] * 1e9))
@@ -302,7 +308,7 @@ def static_offset(corner, vtune=None, trials=OFFSET_TRIALS):
     points = [(delay, first)]
     next_delay = delay + first["offset_s"]
     for count in range(2, trials + 1):
-        trial = lock_trial(corner, next_delay, vtune, "lock%02d" % count)
+        trial = lock_trial(corner, next_delay, vtune, "lock%02d" % count, c_vtune_f)
         points.append((next_delay, trial))
         print("lock trial %d: feedback clock %+.3f ps, offset %+.3f ps, net charge %+.4f fC a period"
               % (count, next_delay * 1e12, trial["offset_s"] * 1e12, trial["charge_c"] * 1e15))

@@ -12,6 +12,10 @@ MAX_STEP = 12e-12              # 52 steps a 1.6 GHz cycle
 BAND_STOP = 45e-9
 BAND_WINDOW = (30e-9, 45e-9)
 TUNE_OFFSET = 0.15
+# the local secant about the lock point: the curve's slope falls by 20 % within 0.15 V of it at ss
+# (band 3: 80 MHz/V at 0.72 to 0.86 V, 64 MHz/V at 0.58 to 0.72 V), where the quadratic through
+# vmid and vmid +/- 0.15 V read 83.6 MHz/V at 0.70 V; +/- 0.04 V keeps the secant within 2 % of the slope
+KVCO_SPAN = 0.04
 BANDS = 1 << trials.BAND_BITS
 VCO_DECK = ROOT / "benches" / "vco.sp"
 # pump's compliance range, vdd - 0.3 V at the top
@@ -80,9 +84,31 @@ def fit_vtune(corner, behavioural, band, vmid, f_vmid):
     if roots.size == 0:
         raise SimulationError("no vtune gives 1.6 GHz at band %d" % band)
     vtune0 = float(roots[np.argmin(abs(roots - vmid))])
-    kvco = float(np.polyval(np.polyder(fit), vtune0))
-    print("band %d: vtune %.4f V for 1.6 GHz, Kvco %.1f MHz/V" % (band, vtune0, kvco / 1e6))
+    quadratic = float(np.polyval(np.polyder(fit), vtune0))
+    pair = []
+    for offset in (-KVCO_SPAN, KVCO_SPAN):
+        frequency, vtune = band_trial(corner, behavioural, "lock%+.2f" % offset, band, False, vtune0 + offset)
+        pair.append((vtune, frequency))
+    vtune0, kvco = secant_at(pair, F_VCO)
+    print("band %d: vtune %.4f V for 1.6 GHz, Kvco %.1f MHz/V there (secant over %.2f V; the quadratic "
+          "through vmid read %.1f MHz/V)" % (band, vtune0, kvco / 1e6, 2 * KVCO_SPAN, quadratic / 1e6))
     return vtune0, kvco
+
+
+def secant_at(pair, target):
+    """vtune for target on the line through two (vtune, frequency) trials, and its slope."""
+    try:
+        (v0, f0), (v1, f1) = [(float(v), float(f)) for v, f in pair]
+    except (TypeError, ValueError):
+        raise ValueError("a secant needs two (vtune, frequency) pairs, not %r" % (pair,)) from None
+    if not all(np.isfinite([v0, f0, v1, f1, target])) or min(f0, f1, target) <= 0:
+        raise ValueError("a secant needs finite vtune and positive frequencies: %r" % (pair,))
+    if abs(v1 - v0) < 1e-3:
+        raise ValueError("the secant's trials are %.1f mV apart" % (1e3 * abs(v1 - v0)))
+    slope = (f1 - f0) / (v1 - v0)
+    if slope <= 0:
+        raise ValueError("the frequency does not rise with vtune over the secant: %g Hz/V" % slope)
+    return v0 + (target - f0) / slope, slope
 
 
 # CURVE MEASUREMENTS

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from octant.vco import lock_point, range_pct, spare_pct
+from octant.vco import lock_point, range_pct, secant_at, spare_pct
 
 VOLTS = np.linspace(0.3, 1.5, 9)
 
@@ -88,3 +88,24 @@ def test_garbled_curve_raises(volts, hertz):
     with pytest.raises(ValueError):
         lock_point(volts, hertz)
 
+
+
+def test_secant_at_a_known_line_both_orders():
+    # 80 MHz/V through 1.6 GHz at 0.85 V
+    pair = [(0.81, 1.6e9 - 0.04 * 80e6), (0.89, 1.6e9 + 0.04 * 80e6)]
+    for trials in (pair, pair[::-1]):
+        vtune, slope = secant_at(trials, 1.6e9)
+        assert vtune == pytest.approx(0.85, abs=1e-9)
+        assert slope == pytest.approx(80e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("pair", [
+    [(0.81, 1.6e9), (0.8105, 1.61e9)],            # trials too close together
+    [(0.81, 1.61e9), (0.89, 1.60e9)],             # frequency falling with vtune
+    [(0.81, float("nan")), (0.89, 1.6e9)],
+    [(0.81, 1.6e9)],
+    [(0.81, -1.0), (0.89, 1.6e9)],
+])
+def test_secant_at_refuses_garbled_trials(pair):
+    with pytest.raises(ValueError):
+        secant_at(pair, 1.6e9)
