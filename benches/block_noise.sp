@@ -14,7 +14,10 @@ vlow low 0 0
 
 * BIAS
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
-+ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0 octant_bias
+* pump current step 0, the tt band's: the noise bench passes no band
+vtrim1 icp_trim1 0 0
+vtrim0 icp_trim0 0 0
 rspare_vco ib_vco 0 30k
 rspare1 ib_buf1 0 30k
 rspare3 ib_buf3 0 30k

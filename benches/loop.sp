@@ -20,6 +20,10 @@ vrcode3 rcode3 0 {vdd_run * (floor(ring_code / 8) - 2 * floor(ring_code / 16))}
 vrcode2 rcode2 0 {vdd_run * (floor(ring_code / 4) - 2 * floor(ring_code / 8))}
 vrcode1 rcode1 0 {vdd_run * (floor(ring_code / 2) - 2 * floor(ring_code / 4))}
 vrcode0 rcode0 0 {vdd_run * (ring_code - 2 * floor(ring_code / 2))}
+* pump current step for band_code, the logic's table (octant/rules.py icp_trim, a test holds them equal)
+.param loop_trim={band_code >= 10}
+vtrim1 icp_trim1 0 {vdd_run * floor(loop_trim / 2)}
+vtrim0 icp_trim0 0 {vdd_run * (loop_trim - 2 * floor(loop_trim / 2))}
 
 * REFERENCE
 * 50 MHz with 100 ps edges through the 200 ohm of an on-chip clock buffer. The reference starts with one
@@ -32,7 +36,7 @@ rref refsrc ref 200
 * the deck would run over 30 minutes a corner. The replica's bias lines end near a diode's voltage.
 xtop vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100 band3 band2 band1 band0
 + rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune rstb ib_rep ib_repload ib_repdiv
-+ octant_core
++ icp_trim1 icp_trim0 octant_core
 rspare_rep ib_rep 0 30k
 rspare_repload ib_repload 0 30k
 rspare_repdiv ib_repdiv 0 30k

@@ -26,7 +26,10 @@ xlast clk rstb fb fbb vdd vss octant_tspc2
 
 * BIAS
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
-+ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0 octant_bias
+* pump current step for the band of this run (icp_trim from octant/rules.py, in the setup)
+vtrim1 icp_trim1 0 {vdd_run * floor(icp_trim / 2)}
+vtrim0 icp_trim0 0 {vdd_run * (icp_trim - 2 * floor(icp_trim / 2))}
 * Lines of blocks left out end near a diode's voltage.
 rspare_vco ib_vco 0 30k
 rspare_div ib_div 0 30k

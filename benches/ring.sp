@@ -13,7 +13,10 @@ vrstb rstb 0 {vdd_run}
 
 * BIAS
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
-+ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0 octant_bias
+* no pump here: the trim steps ib_cp alone
+vtrim1 icp_trim1 0 0
+vtrim0 icp_trim0 0 0
 * The pump and oscillator lines are not used here; they end near a diode's voltage.
 rspare_cp ib_cp 0 30k
 rspare_vco ib_vco 0 30k

@@ -1,5 +1,5 @@
 .subckt octant_bias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
-+ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv
++ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0
 
 * POWER-DOWN CONTROL
 xpdip pd_b pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down inverter
@@ -62,5 +62,16 @@ xfollow cp_diode amp_out sense vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.
 xrref sense vss vss sky130_fd_pr__res_high_po w=1 l=45.0 $ 15 kohm, same type and width as loop R
 xcpd cp_diode cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA diode, wide for cold headroom
 xcpoff cp_diode pd_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ power-down clamp
-xocp ib_cp cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA, follows vdd over R
+
+* PUMP CURRENT OUTPUT, STEPPED BY THE BAND CODE (icp_trim from the logic)
+* The base keeps the two 20 / 2 um fingers of the diode, so trim 0 is the current as before. The steps
+* are one and two equal 5 / 2 um units, each with its own switch, so bit 1 is exactly twice bit 0. A
+* 5 um unit carries more than a quarter of a 20 um finger (narrow-width threshold): the pump bench
+* reads the steps at each corner. Switches at about 2.5 uA each, so every branch drops alike.
+xocp ocp_base cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 mult=2 m=2 $ 20 uA base, as before
+xswb ocp_base vdd ib_cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=8 m=8 $ always on, eight switches for 20 uA
+xocp0 ocp_t0 cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ bit 0: one unit, the diode's length
+xsw0 ocp_t0 icp_trim0 ib_cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ on at logic high; drops under 20 mV
+xocp1 ocp_t1 cp_diode vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=2 m=2 $ bit 1: two units
+xsw1 ocp_t1 icp_trim1 ib_cp vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 mult=2 m=2 $ one switch a unit
 .ends octant_bias

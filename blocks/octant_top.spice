@@ -52,14 +52,14 @@ xfb injp injn rstb fb100 fb50 ib_fb vdd vss octant_fbdiv
 * and reset are brought out.
 .subckt octant_core vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100
 + band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune
-+ rstb ib_rep ib_repload ib_repdiv
++ rstb ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0
 
 * RESET FROM POWER-DOWN
 xrstp rstb pd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 xrstn rstb pd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ minimum inverter
 
 xbias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4 ib_buf5 ib_buf6
-+ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv octant_bias
++ ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0 octant_bias
 
 xpll ref vtune band3 band2 band1 band0 cp_en vt_force rstb vmid ib_cp ib_vco ib_div ib_buf9 injp injn
 + fb100 fb50 vdd vss octant_pll
@@ -93,9 +93,10 @@ xrepdiv r4p r4n rstb rep_ring ib_repdiv vdd vss octant_ringdiv
 .subckt octant_top vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring rep_ring fb100
 + band3 band2 band1 band0 rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
 + rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 inj_en cp_en vt_force pd vtune
++ icp_trim1 icp_trim0
 xcore vdd vss ref ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 clk_ring fb100 band3 band2 band1 band0
 + rcode5 rcode4 rcode3 rcode2 rcode1 rcode0 inj_en cp_en vt_force pd vtune rstb ib_rep ib_repload ib_repdiv
-+ octant_core
++ icp_trim1 icp_trim0 octant_core
 xtracker rcode_rep5 rcode_rep4 rcode_rep3 rcode_rep2 rcode_rep1 rcode_rep0 rep_ring rstb ib_rep ib_repload
 + ib_repdiv vdd vss octant_tracker
 .ends octant_top

@@ -63,10 +63,10 @@ def block_parameters(corner, band, vtune0, kvco):
     """The pump, PFD and filter measured at the corner, with the varactors' capacitance on vtune:
     the loop model's parameters and the figures behind them."""
     figures = {}
-    currents = pump.pump_currents(corner)
+    currents = pump.pump_currents(corner, band)
     figures.update(icp_a=currents["icp_a"], match_pct=currents["match_pct"])
-    figures.update(reset_delay_s=pump.pfd_reset_delay(corner, vtune0)["reset_delay_s"])
-    figures.update(offset_s=pump.static_offset(corner, vtune=vtune0)["offset_s"])
+    figures.update(reset_delay_s=pump.pfd_reset_delay(corner, band, vtune0)["reset_delay_s"])
+    figures.update(offset_s=pump.static_offset(corner, band, vtune=vtune0)["offset_s"])
     figures.update(pump.filter_values(corner))
     figures.update(c_vtune_f=pump.vtune_capacitance(corner, band, vtune0)["c_vtune_f"])
     loop = model.LoopParameters.from_pump(figures, kvco)

@@ -28,8 +28,8 @@ def band_trial(corner):
 
 def main():
     corner = Corner()
-    currents = pump.pump_currents(corner)
-    reset = pump.pfd_reset_delay(corner)
+    currents = pump.pump_currents(corner, BAND)
+    reset = pump.pfd_reset_delay(corner, BAND)
     values = pump.filter_values(corner)
     tank, ratio = band_trial(corner)
     print("pump: UP %s uA" % " ".join("%.1f" % (value * 1e6) for value in currents["up_a"]))

@@ -3,7 +3,7 @@ import math
 import numpy as np
 from scipy.optimize import least_squares
 
-from octant import measure
+from octant import measure, rules
 from octant.spice import ROOT, SimulationError, run
 
 F_REF = 50e6
@@ -191,10 +191,16 @@ def pulse_current(t, i, t_on, width, settle=PULSE_SETTLE):
     return net_charge(t, i, start, stop) - idle * (stop - start)
 
 
-def pump_currents(corner):
+def trim_param(band):
+    """The setup line that steps the pump's current for a band (octant_bias's icp_trim pins)."""
+    return ".param icp_trim=%d\n" % rules.icp_trim(band)
+
+
+def pump_currents(corner, band):
     """UP alone, then DN alone, switched on from the idle state, the output held across the compliance
-    range: each source's current as the charge of a long pulse less a short one over their difference
-    in width, Icp at vmid (mean of UP and DN) and the worst UP/DN match."""
+    range, the pump current stepped for the band: each source's current as the charge of a long pulse
+    less a short one over their difference in width, Icp at vmid (mean of UP and DN) and the worst
+    UP/DN match."""
     folder = corner.folder / "pump"
     vdd = corner.vdd
     vout = np.linspace(HEADROOM, vdd - HEADROOM, SWEEP_POINTS)
@@ -217,7 +223,7 @@ def pump_currents(corner):
         lines.append("alter @%s[pwl] = [ 0 0 1 0 ]" % true_gate)
         lines.append("alter @%s[pwl] = [ 0 %g 1 %g ]" % (complement, vdd, vdd))
     lines.append(".endc")
-    _setup(corner, "pump", folder, ".param vdd_run=%g\n" % vdd + "\n".join(lines) + "\n")
+    _setup(corner, "pump", folder, ".param vdd_run=%g\n" % vdd + trim_param(band) + "\n".join(lines) + "\n")
     run(DECKS["pump"].read_text(), folder, "pump")
 
     charges = {}
@@ -238,13 +244,13 @@ def pump_currents(corner):
             "match_pct": match_pct(up_a, down_a)}
 
 
-def pfd_reset_delay(corner, vtune=None):
+def pfd_reset_delay(corner, band, vtune=None):
     """Reference and feedback rising together through 200 ohm with 100 ps edges: the widths of the UP
-    and DN pulses, the PFD loaded by the pump and filter."""
+    and DN pulses, the PFD loaded by the pump (stepped for the band) and filter."""
     folder = corner.folder / "pfd"
     vtune = corner.vdd / 2 if vtune is None else vtune
     vectors = ["v(up)", "v(dn)"]
-    body = ".param vdd_run=%g t_edge=%g vtune0=%g\n" % (corner.vdd, EDGE_AT, vtune)
+    body = ".param vdd_run=%g t_edge=%g vtune0=%g\n" % (corner.vdd, EDGE_AT, vtune) + trim_param(band)
     body += _control("tran 1p %g 0 %g" % (PFD_STOP, PFD_STEP), vectors, "pfd.txt")
     _setup(corner, "pfd", folder, body)
     run(DECKS["pfd"].read_text(), folder, "pfd")
@@ -258,13 +264,14 @@ def pfd_reset_delay(corner, vtune=None):
 
 # LOCK
 
-def lock_trial(corner, fb_delay, vtune, name):
-    """PFD, pump and filter with the feedback clock moved by fb_delay: the edge offset, the net charge
-    a period and vtune over the last whole reference periods."""
+def lock_trial(corner, band, fb_delay, vtune, name):
+    """PFD, pump (stepped for the band) and filter with the feedback clock moved by fb_delay: the edge
+    offset, the net charge a period and vtune over the last whole reference periods."""
     folder = corner.folder / "offset"
     vectors = ["v(ref)", "v(fb)", "i(vsense)", "v(vtune)"]
     stop = EDGE_AT + LOCK_PERIODS * T_REF - T_REF / 2 + 0.1e-9
     body = ".param vdd_run=%g t_edge=%g fb_delay=%.6g vtune0=%g\n" % (corner.vdd, EDGE_AT, fb_delay, vtune)
+    body += trim_param(band)
     body += _control("tran 1p %g 0 %g" % (stop, LOCK_STEP), vectors, "%s.txt" % name)
     _setup(corner, "offset", folder, body)
     run(DECKS["offset"].read_text(), folder, name)
@@ -288,13 +295,13 @@ def lock_trial(corner, fb_delay, vtune, name):
             "time": window_time, "vtune": np.interp(window_time, time_axis, data["vtune"])}
 
 
-def static_offset(corner, vtune=None, trials=OFFSET_TRIALS):
+def static_offset(corner, band, vtune=None, trials=OFFSET_TRIALS):
     """The feedback delay at which the pump's net charge a reference period is zero, by a secant
     search of at most trials runs: the edge offset there (reference minus feedback, positive when
     the reference is late) and vtune over the last whole periods."""
     vtune = corner.vdd / 2 if vtune is None else vtune
     delay = 0.0
-    first = lock_trial(corner, delay, vtune, "lock01")
+    first = lock_trial(corner, band, delay, vtune, "lock01")
     if abs(first["offset_s"]) > T_REF / 4:
         raise SimulationError("the feedback stage rose %.3f ns off the reference edge: wrong clock edge"
                               % (-first["offset_s"] * 1e9))
@@ -302,7 +309,7 @@ def static_offset(corner, vtune=None, trials=OFFSET_TRIALS):
     points = [(delay, first)]
     next_delay = delay + first["offset_s"]
     for count in range(2, trials + 1):
-        trial = lock_trial(corner, next_delay, vtune, "lock%02d" % count)
+        trial = lock_trial(corner, band, next_delay, vtune, "lock%02d" % count)
         points.append((next_delay, trial))
         print("lock trial %d: feedback clock %+.3f ps, offset %+.3f ps, net charge %+.4f fC a period"
               % (count, next_delay * 1e12, trial["offset_s"] * 1e12, trial["charge_c"] * 1e15))

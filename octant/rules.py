@@ -92,6 +92,21 @@ TRACK_DEADBAND = ring_target(TRACK_WINDOW) * 4 // 1000
 TRACK_MARGIN = 2
 
 
+# PUMP TRIM
+
+# The pump current steps up where the band code says the capacitors are fast (ff picks band 11, tt 7,
+# ss 3 or 4), whose oscillator gain at the lock point is about 0.84 of tt's (tuning survey in the block
+# notes). ICP_TRIM_FROM holds the first band code of each trim code above 0; the logic's pump_trim is
+# the same table. Trim codes 2 and 3 are reached by the register override alone.
+ICP_TRIM_FROM = (10,)
+
+
+def icp_trim(band):
+    """The pump trim code for a band code."""
+    band = _code(band, BAND_BITS)
+    return sum(band >= first for first in ICP_TRIM_FROM)
+
+
 # SEARCH
 
 @dataclass

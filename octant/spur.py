@@ -17,7 +17,7 @@ def main():
     vtune0, kvco = fit_vtune(corner, (), band, vmid, f_vmid)
 
     # PFD, pump and filter at the locked vtune, at the offset where the net charge is zero
-    lock = pump.static_offset(corner, vtune=vtune0)
+    lock = pump.static_offset(corner, band, vtune=vtune0)
     ripple = pump.fourier_amplitude(lock["time"], lock["vtune"], F_REF, *lock["window"])
     print("vtune %.4f V over the last %d reference periods, %.3f mV peak to peak"
           % (float(np.mean(lock["vtune"])), pump.LOCK_LAST, 1e3 * float(np.ptp(lock["vtune"]))))

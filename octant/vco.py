@@ -197,6 +197,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="octant.vco")
     parser.add_argument("--bands", default=os.environ.get("OCTANT_BANDS", ""),
                         help="comma-separated bands to sweep beside the searched one, or 'all'")
+    parser.add_argument("--points", type=int, default=int(os.environ.get("OCTANT_BAND_POINTS", CURVE_POINTS)),
+                        help="points on each band beside the searched one (the pump trim's survey takes 13)")
     args = parser.parse_args(argv)
     corner = Corner()
     bands = list(range(BANDS)) if args.bands == "all" else [int(band) for band in args.bands.split(",") if band]
@@ -206,7 +208,7 @@ def main(argv=None):
     band, vmid, _ = search_band(corner, ())
     with TuningRun(corner, corner.folder / "vco") as tuning:
         for code in bands + ([band] if band not in bands else []):
-            count = SEARCHED_POINTS if code == band else CURVE_POINTS
+            count = SEARCHED_POINTS if code == band else args.points
             curves[code] = [tuning.frequency(code, vtune) for vtune in sweep_points(corner.vdd, count)]
             print("band %d: %s GHz" % (code, " ".join("%.4f" % (point[0] / 1e9) for point in curves[code])))
         seconds = tuning.session.seconds
@@ -217,6 +219,14 @@ def main(argv=None):
         for code in sorted(curves):
             for hertz, vtune in curves[code]:
                 writer.writerow([code, "%.4f" % vtune, "%.6f" % (hertz / 1e9), int(code == band)])
+
+    # the lock point of every swept band that reaches 1.6 GHz (the pump trim's survey)
+    for code in sorted(curves):
+        volts = [point[1] for point in curves[code]]
+        hertz = [point[0] for point in curves[code]]
+        if min(hertz) <= F_VCO <= max(hertz):
+            vtune_lock, kvco = lock_point(volts, hertz)
+            print("band %d: 1.6 GHz at %.4f V, Kvco %.1f MHz/V" % (code, vtune_lock, kvco / 1e6))
 
     volts = [point[1] for point in curves[band]]
     hertz = [point[0] for point in curves[band]]

@@ -14,6 +14,7 @@ module octant_logic (
   output logic [7:0] rdata,
 
   output logic [3:0] band,
+  output logic [1:0] icp_trim,   // pump current step for the band in use, registered
   output logic [5:0] rcode,
   output logic [5:0] rcode_rep,
   output logic       inj_en,
@@ -156,14 +157,16 @@ module octant_logic (
   logic band_override, rcode_override, rcode_rep_override;
   logic [3:0] band_value;
   logic [5:0] rcode_value, rcode_rep_value;
+  logic       icp_trim_override;
+  logic [1:0] icp_trim_value;
 
   octant_registers registers (
     .clk(clk_ref), .rst_n(ref_rst_n), .sel, .we, .addr, .wdata, .rdata,
     .locked(sequence_locked && !ref_lost_synced), .ref_lost(ref_lost_synced), .done, .cal_fail, .pll_lock(pll_lock_synced),
-    .ring_lock(ring_lock_synced), .lock_lost, .band, .rcode, .rcode_rep, .target, .state_code,
+    .ring_lock(ring_lock_synced), .lock_lost, .band, .rcode, .rcode_rep, .target, .state_code, .icp_trim,
     .power_down, .restart, .track_enable, .band_override, .rcode_override, .rcode_rep_override,
     .inj_override, .cp_override, .vt_override, .inj_level, .cp_level, .vt_level,
-    .band_value, .rcode_value, .rcode_rep_value);
+    .band_value, .rcode_value, .rcode_rep_value, .icp_trim_override, .icp_trim_value);
 
   // OUTPUTS
   assign band      = band_override      ? band_value      : band_trial;
@@ -171,6 +174,19 @@ module octant_logic (
   assign rcode_rep = rcode_rep_override ? rcode_rep_value : ring_done ? track_replica_code : ring_trial;
   assign vt_force  = vt_override        ? vt_level        : sequence_vt_force;
   assign pd        = power_down;
+
+  // PUMP TRIM
+  // One pump current step up from band 10, where the fast capacitors' lower oscillator gain lands
+  // (survey in the block notes; octant/rules.py icp_trim is the same table). Codes 2 and 3 are
+  // reached by the register override alone.
+  function automatic logic [1:0] pump_trim(input logic [3:0] code);
+    pump_trim = (code >= 4'd10) ? 2'd1 : 2'd0;
+  endfunction
+
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n)             icp_trim <= pump_trim('0);
+    else if (icp_trim_override) icp_trim <= icp_trim_value;
+    else                        icp_trim <= pump_trim(band);
 
   // clk_ref stops with the reference, so the detector clears locked during an outage
   assign locked    = sequence_locked && !holding;

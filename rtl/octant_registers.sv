@@ -21,6 +21,7 @@ module octant_registers (
   input  logic [5:0]  rcode_rep,
   input  logic [12:0] target,
   input  logic [3:0]  state_code,
+  input  logic [1:0]  icp_trim,
 
   // CONTROL OUT
   output logic        power_down,
@@ -37,7 +38,9 @@ module octant_registers (
   output logic        vt_level,
   output logic [3:0]  band_value,
   output logic [5:0]  rcode_value,
-  output logic [5:0]  rcode_rep_value
+  output logic [5:0]  rcode_rep_value,
+  output logic        icp_trim_override,
+  output logic [1:0]  icp_trim_value
 );
   // ADDRESSES
   localparam logic [3:0] CONTROL          = 4'h0;
@@ -53,6 +56,8 @@ module octant_registers (
   localparam logic [3:0] TARGET_LOW       = 4'hA;
   localparam logic [3:0] TARGET_HIGH      = 4'hB;
   localparam logic [3:0] STATE            = 4'hC;
+  localparam logic [3:0] ICP_TRIM         = 4'hD;
+  localparam logic [3:0] ICP_TRIM_VALUE   = 4'hE;
 
   logic lost_sticky;
   logic write;
@@ -76,6 +81,8 @@ module octant_registers (
       band_value         <= '0;
       rcode_value        <= '0;
       rcode_rep_value    <= '0;
+      icp_trim_override  <= 1'b0;
+      icp_trim_value     <= '0;
       lost_sticky        <= 1'b0;
     end else begin
       restart <= write && addr == CONTROL && wdata[1];
@@ -87,12 +94,13 @@ module octant_registers (
       if (write)
         case (addr)
           CONTROL: {track_enable, power_down} <= {wdata[2], wdata[0]};
-          OVERRIDE_ENABLE: {vt_override, cp_override, inj_override, rcode_rep_override,
-                            rcode_override, band_override} <= wdata[5:0];
+          OVERRIDE_ENABLE: {icp_trim_override, vt_override, cp_override, inj_override,
+                            rcode_rep_override, rcode_override, band_override} <= wdata[6:0];
           OVERRIDE_LEVEL:  {vt_level, cp_level, inj_level} <= wdata[5:3];
           BAND_VALUE:      band_value      <= wdata[3:0];
           RCODE_VALUE:     rcode_value     <= wdata[5:0];
           RCODE_REP_VALUE: rcode_rep_value <= wdata[5:0];
+          ICP_TRIM_VALUE:  icp_trim_value  <= wdata[1:0];
           default: ;
         endcase
     end
@@ -107,8 +115,8 @@ module octant_registers (
         BAND:            rdata <= {4'b0, band};
         RCODE:           rdata <= {2'b0, rcode};
         RCODE_REP:       rdata <= {2'b0, rcode_rep};
-        OVERRIDE_ENABLE: rdata <= {2'b0, vt_override, cp_override, inj_override, rcode_rep_override,
-                                   rcode_override, band_override};
+        OVERRIDE_ENABLE: rdata <= {1'b0, icp_trim_override, vt_override, cp_override, inj_override,
+                                   rcode_rep_override, rcode_override, band_override};
         OVERRIDE_LEVEL:  rdata <= {2'b0, vt_level, cp_level, inj_level, 3'b0};
         BAND_VALUE:      rdata <= {4'b0, band_value};
         RCODE_VALUE:     rdata <= {2'b0, rcode_value};
@@ -116,6 +124,8 @@ module octant_registers (
         TARGET_LOW:      rdata <= target[7:0];
         TARGET_HIGH:     rdata <= {3'b0, target[12:8]};
         STATE:           rdata <= {4'b0, state_code};
+        ICP_TRIM:        rdata <= {6'b0, icp_trim};
+        ICP_TRIM_VALUE:  rdata <= {6'b0, icp_trim_value};
         default:         rdata <= '0;
       endcase
 endmodule

@@ -184,7 +184,7 @@ class FakeCorner:
 def fake_lock(offset_zero, icp=200e-6, clock_to_edge=40e-12, moves=True):
     """A lock trial whose feedback edge follows the clock delay and whose net charge is Icp times the
     feedback's lag behind the zero-charge point."""
-    def trial(corner, delay, vtune, name):
+    def trial(corner, band, delay, vtune, name):
         offset = -(delay + clock_to_edge)
         charge = -icp * (offset - offset_zero) if moves else 1e-15
         time_axis = np.linspace(0, 2 * T_REF, 101)
@@ -196,7 +196,7 @@ def fake_lock(offset_zero, icp=200e-6, clock_to_edge=40e-12, moves=True):
 @pytest.mark.parametrize("offset_zero", [1.3e-12, -7.4e-12])
 def test_static_offset_finds_the_zero_charge_point(monkeypatch, offset_zero):
     monkeypatch.setattr(pump, "lock_trial", fake_lock(offset_zero))
-    result = pump.static_offset(FakeCorner(), vtune=0.86)
+    result = pump.static_offset(FakeCorner(), 7, vtune=0.86)
     assert result["offset_s"] == pytest.approx(offset_zero, abs=0.01e-12)
     assert result["trials"] <= 4
     assert abs(result["residual_s"]) < 0.05e-12
@@ -205,10 +205,10 @@ def test_static_offset_finds_the_zero_charge_point(monkeypatch, offset_zero):
 def test_static_offset_raises_when_the_charge_does_not_move(monkeypatch):
     monkeypatch.setattr(pump, "lock_trial", fake_lock(0.0, moves=False))
     with pytest.raises(SimulationError, match="does not move"):
-        pump.static_offset(FakeCorner(), vtune=0.86)
+        pump.static_offset(FakeCorner(), 7, vtune=0.86)
 
 
 def test_static_offset_raises_on_the_wrong_feedback_edge(monkeypatch):
     monkeypatch.setattr(pump, "lock_trial", fake_lock(0.0, clock_to_edge=10e-9))
     with pytest.raises(SimulationError, match="wrong clock edge"):
-        pump.static_offset(FakeCorner(), vtune=0.86)
+        pump.static_offset(FakeCorner(), 7, vtune=0.86)

@@ -1,10 +1,13 @@
 .subckt octant_bias vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ib_buf1 ib_buf2 ib_buf3 ib_buf4
-+ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv params: ibias=20u rmid=100 vsat=0.1
++ ib_buf5 ib_buf6 ib_buf7 ib_buf8 ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0
++ params: ibias=20u rmid=100 vsat=0.1
 * POWER-DOWN GATE
 .func ion() {{ibias}*0.5*(1-tanh((v(pd,vss)-0.5*v(vdd,vss))/0.05))}
 .func cmp(x) {tanh(max(x,0)/{vsat})}
 * BIAS CURRENTS FROM VDD
-bcp vdd ib_cp i=ion()*cmp(v(vdd,ib_cp)) $ pump bias
+* pump bias in 8, 9, 10 or 11 eighths by the trim bits, as in the transistor cell
+bcp vdd ib_cp i=ion()*cmp(v(vdd,ib_cp))*(8+0.5*(1+tanh((v(icp_trim0,vss)-0.5*v(vdd,vss))/0.05))
++ +1+tanh((v(icp_trim1,vss)-0.5*v(vdd,vss))/0.05))/8 $ pump bias
 bvco vdd ib_vco i=ion()*cmp(v(vdd,ib_vco)) $ oscillator bias
 bdiv vdd ib_div i=ion()*cmp(v(vdd,ib_div)) $ divider bias
 bring vdd ib_ring i=ion()*cmp(v(vdd,ib_ring)) $ ring bias

@@ -17,11 +17,12 @@ FIGURES = Path(os.environ["OCTANT_FIGURES"])
 # REGISTERS
 CONTROL, STATUS, BAND, RCODE, RCODE_REP = 0x0, 0x1, 0x2, 0x3, 0x4
 OVERRIDE_ENABLE, OVERRIDE_LEVEL, BAND_VALUE, RCODE_VALUE, RCODE_REP_VALUE = 0x5, 0x6, 0x7, 0x8, 0x9
-TARGET_LOW, TARGET_HIGH, STATE = 0xA, 0xB, 0xC
+TARGET_LOW, TARGET_HIGH, STATE, ICP_TRIM, ICP_TRIM_VALUE = 0xA, 0xB, 0xC, 0xD, 0xE
+ICP_TRIM_OVERRIDE = 0x40
 LOCKED_BIT, LOR_BIT, DONE_BIT, LOST_BIT, FAIL_BIT = 0x01, 0x02, 0x04, 0x08, 0x10
 
-OUTPUTS = ("rdata", "band", "rcode", "rcode_rep", "inj_en", "cp_en", "vt_force", "pd", "div_rstb",
-           "locked", "cal_fail")
+OUTPUTS = ("rdata", "band", "icp_trim", "rcode", "rcode_rep", "inj_en", "cp_en", "vt_force", "pd",
+           "div_rstb", "locked", "cal_fail")
 LOCK_LIMIT_US = 40
 RELOCK_LIMIT_US = 10
 
@@ -469,3 +470,38 @@ async def test_register_access_and_overrides(dut):
     assert level(dut.pd) == 1 and level(dut.locked) == 0 and level(dut.vt_force) == 1
     await bus_write(dut, CONTROL, 0x04)
     await wait_level(dut.locked, 1, 60, "lock after power-down")
+
+
+# PUMP TRIM
+
+@cocotb.test(timeout_time=60, timeout_unit="us")
+async def test_pump_trim_follows_band(dut):
+    """icp_trim is the rules' table of the band in use, one reference cycle after it, through the band
+    search and for every band code by override; the trim's own override wins over the table."""
+    plant, recorder, start = await power_up(dut)
+    await FallingEdge(dut.clk_ref)
+    before, seen = level(dut.band), set()
+    while level(dut.vt_force) == 1 and now_us() - start < 20:
+        await FallingEdge(dut.clk_ref)
+        assert level(dut.icp_trim) == rules.icp_trim(before), f"band {before}: trim {level(dut.icp_trim)}"
+        before = level(dut.band)
+        seen.add(before)
+    assert len(seen) >= 4, f"the band search tried only bands {sorted(seen)}"
+
+    for code in range(1 << rules.BAND_BITS):
+        await bus_write(dut, BAND_VALUE, code)
+        await bus_write(dut, OVERRIDE_ENABLE, 0x01)
+        await FallingEdge(dut.clk_ref)
+        assert level(dut.band) == code and level(dut.icp_trim) == rules.icp_trim(code), f"band {code}"
+        assert await bus_read(dut, ICP_TRIM) == rules.icp_trim(code)
+
+    for trim in range(4):
+        await bus_write(dut, ICP_TRIM_VALUE, trim)
+        await bus_write(dut, OVERRIDE_ENABLE, ICP_TRIM_OVERRIDE | 0x01)
+        await FallingEdge(dut.clk_ref)
+        assert level(dut.icp_trim) == trim
+        assert await bus_read(dut, ICP_TRIM) == trim and await bus_read(dut, ICP_TRIM_VALUE) == trim
+    assert await bus_read(dut, OVERRIDE_ENABLE) == ICP_TRIM_OVERRIDE | 0x01
+    await bus_write(dut, OVERRIDE_ENABLE, 0x01)
+    await FallingEdge(dut.clk_ref)
+    assert level(dut.icp_trim) == rules.icp_trim(level(dut.band))

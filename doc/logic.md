@@ -26,6 +26,7 @@ SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
 | `rst_n` | in | async | reset, released per domain by its own synchroniser |
 | `sel we addr[3:0] wdata[7:0]`, `rdata[7:0]` | in, out | `clk_ref` | register bus, `rdata` registered one cycle after a read |
 | `band[3:0]` | out | `clk_ref` | oscillator bank |
+| `icp_trim[1:0]` | out | `clk_ref` | pump current step for the band in use (search trial or override), a flop one cycle behind `band` |
 | `rcode[5:0]`, `rcode_rep[5:0]` | out | `clk_ref` | main and replica ring codes |
 | `vt_force` | out | `clk_ref` | vtune held at `vmid` (band search, failure) |
 | `cp_en`, `inj_en` | out | `clk_ring` | pump and injection enables, flops on `clk_ring` |
@@ -114,13 +115,15 @@ counters and their synchronisers must be timed at those periods (R10); everythin
 | 0x2 | BAND | ro | band in use |
 | 0x3 | RCODE | ro | main ring code |
 | 0x4 | RCODE_REP | ro | replica code |
-| 0x5 | OVERRIDE_ENABLE | rw | 0 band, 1 rcode, 2 rcode_rep, 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
+| 0x5 | OVERRIDE_ENABLE | rw | 0 band, 1 rcode, 2 rcode_rep, 3 `inj_en`, 4 `cp_en`, 5 `vt_force`, 6 `icp_trim` |
 | 0x6 | OVERRIDE_LEVEL | rw | 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
 | 0x7 | BAND_VALUE | rw | band override |
 | 0x8 | RCODE_VALUE | rw | main code override |
 | 0x9 | RCODE_REP_VALUE | rw | replica code override |
 | 0xA, 0xB | TARGET | ro | tracking target, low byte and bits 12:8 |
 | 0xC | STATE | ro | sequencer state code |
+| 0xD | ICP_TRIM | ro | bits 1:0 pump trim in use |
+| 0xE | ICP_TRIM_VALUE | rw | bits 1:0 pump trim override |
 
 ## Bench and results
 
