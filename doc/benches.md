@@ -15,7 +15,7 @@ cells, the codes and the timing of that run.
 | `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
 | `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
-| `vco` | band_centre | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points) and their plot; CI runs the searched band alone for its time |
+| `vco` | band_centre | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points, or `OCTANT_BAND_POINTS`) and their plot, and prints the lock point and Kvco of every band that reaches 1.6 GHz (the pump trim's survey; `sweeps/crossings.toml` bench `vco_crossing` runs the same at the crossings); CI runs the searched band alone for its time |
 | `spur` | spur | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur` runs it at one corner |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan

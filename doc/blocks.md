@@ -11,7 +11,8 @@ cap_mim_m3_1, res_high_po). The levels above the leaf blocks (`octant_fbdiv`, `o
 - Buses are written out most significant bit first: `band3 band2 band1 band0`, `rcode5 ... rcode0`.
 - A port named `ib` (or `ib_*` at the bias generator) carries a 20 uA bias current that `octant_bias`
   sources into the block. The block sinks it in its own diode-connected nfet_01v8 and mirrors it.
-- `ib_cp` follows vdd / R of a res_high_po, so Icp R of the pump and the loop resistor stays flat.
+- `ib_cp` follows vdd / R of a res_high_po, so Icp R of the pump and the loop resistor stays flat, and steps
+  up with the band code through `icp_trim1 icp_trim0` (pump trim, below).
 - CML signals (VCO divider outputs, ring outputs) sit high near `vdd` and swing 0.35 to 0.5 V single-ended.
 - Device lines give junction areas and perimeters (ad, as, pd, ps), and `mult` equal to `m` where a device
   is repeated, so the kit's mismatch model sees the whole area.
@@ -21,7 +22,7 @@ cap_mim_m3_1, res_high_po). The levels above the leaf blocks (`octant_fbdiv`, `o
 
 | cell | ports | function |
 |---|---|---|
-| `octant_bias` | `vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ... ib_buf9 ib_rep ib_repload ib_repdiv` | bias currents (20 uA each, off while `pd` is high), `vmid` = vdd/2 |
+| `octant_bias` | `vdd vss pd vmid ib_cp ib_vco ib_div ib_ring ib_buf0 ... ib_buf9 ib_rep ib_repload ib_repdiv icp_trim1 icp_trim0` | bias currents (20 uA each, off while `pd` is high), `vmid` = vdd/2; `ib_cp` steps up by about 14 % for each unit of `icp_trim` (logic levels) |
 | `octant_pfd` | `ref fb up upb dn dnb vdd vss` | tri-state PFD, `up` high while `ref` leads |
 | `octant_cp` | `up upb dn dnb cp_en out ib vdd vss` | Icp = 200 uA; `up` raises `out`; `cp_en` low steers both sources off |
 | `octant_lf` | `out vt_force vmid vss` | R in series with C1, C2 across; `vt_force` high ties `out` to `vmid` |
@@ -36,8 +37,8 @@ The levels above, in `blocks/octant_top.spice`:
 
 | cell | ports | contents |
 |---|---|---|
-| `octant_top` | `vdd vss ref ph0 ... ph7 clk_ring rep_ring fb100 band3 ... band0 rcode5 ... rcode0 rcode_rep5 ... rcode_rep0 inj_en cp_en vt_force pd vtune` | the chip: `octant_core` and `octant_tracker` |
-| `octant_core` | the same less the replica's ports, plus `rstb ib_rep ib_repload ib_repdiv` | bias, PLL, main ring, phase buffers and ring divider; the whole-loop deck runs it alone |
+| `octant_top` | `vdd vss ref ph0 ... ph7 clk_ring rep_ring fb100 band3 ... band0 rcode5 ... rcode0 rcode_rep5 ... rcode_rep0 inj_en cp_en vt_force pd vtune icp_trim1 icp_trim0` | the chip: `octant_core` and `octant_tracker` |
+| `octant_core` | the same less the replica's ports, plus `rstb ib_rep ib_repload ib_repdiv`, with `icp_trim1 icp_trim0` last | bias, PLL, main ring, phase buffers and ring divider; the whole-loop deck runs it alone |
 | `octant_tracker` | `rcode_rep5 ... rcode_rep0 rep_ring rstb ib_rep ib_repload ib_repdiv vdd vss` | the replica ring, never injected, with the c2c input stage twice on each output pair (`octant_ringload`) and its own divider giving `rep_ring` |
 | `octant_pll`, `octant_fbdiv`, `octant_ringdiv` | as before | PFD to feedback divider; the four TSPC stages; the ring's c2c and three TSPC stages |
 
@@ -132,6 +133,82 @@ bandwidth by the sizing calculation above from the loop bench's own Kvco fit):
 The step response overshoots by 66 to 72 % (`doc/plots/lock_tt.png`) and is still moving over cycles 36 to 40,
 so ring_lock is not met at any corner. The cause is the outer varactor groups' slow bias, not the filter: the
 oscillator's frequency at a fixed vtune climbs 0.24 % over the first 300 ns (`doc/failures.md`, LC oscillator).
+
+## Pump trim by band code (review D1, D10)
+
+The loop gain is Icp R Kvco. Icp R is made flat over supply and corners in the pump reference; the pump
+trim takes out the part of Kvco's spread that the band code knows. `octant_logic` sets `icp_trim[1:0]`
+from the band in use (`doc/logic.md`), and `octant_bias` adds switched mirror units to `ib_cp`.
+
+Survey: Kvco at the lock point (the slope where the band reaches 1.6 GHz, from the quadratic through the
+three nearest points) of every band that reaches 1.6 GHz, 13 points a band from 0.3 V to vdd - 0.3 V
+(9 on the searched band). `OCTANT_BANDS=all OCTANT_BAND_POINTS=13 signoff sim signoff/octant.toml vco
+--corner C` at tt, ss and ff, and the same on `sweeps/crossings.toml vco_crossing` at ss_cold (ss, 1.71 V,
+-40 C) and ff_hot_low (ff, 1.71 V, 125 C); oscillator cells of commit 465b942, 7 to 11 minutes a corner.
+
+| corner | searched band | vmid | lock vtune | Kvco at lock | peak slope of that band | other bands at 1.6 GHz (vtune, Kvco) |
+|---|---|---|---|---|---|---|
+| tt, 1.8 V, 27 C | 7 | 0.917 V | 0.894 V | 78.5 MHz/V | 82.5 MHz/V | 6 (0.569 V, 44.3), 8 (1.147 V, 80.5) |
+| ss, 1.71 V, 125 C | 3 | 0.873 V | 0.755 V | 76.2 MHz/V | 85.4 MHz/V | 4 (1.034 V, 84.1) |
+| ff, 1.89 V, -40 C | 11 | 0.963 V | 0.836 V | 65.8 MHz/V | 76.9 MHz/V | 10 (0.390 V, 17.0), 12 (1.091 V, 76.3), 13 (1.340 V, 64.1) |
+| ss_cold, 1.71 V, -40 C | 4 | 0.868 V | 0.876 V | 113.4 MHz/V | 113.1 MHz/V | 3 (0.644 V, 87.7), 5 (1.134 V, 58.5) |
+| ff_hot_low, 1.71 V, 125 C | 11 | 0.875 V | 0.895 V | 71.7 MHz/V | 71.1 MHz/V | 10 (0.632 V, 63.2), 12 (1.157 V, 57.9) |
+
+Three parts make up the spread. The capacitors' corner, which the band code follows: at the sign-off
+corners only ff's band 11 stands apart (0.84 of tt; ss is 0.97). Where the lock lands within the
+searched band: the search leaves the band within half a step (about 0.75 %) of 1.6 GHz at `vmid`, so the
+lock vtune may lie up to about 0.15 V either side of `vmid`, where tt's band 7 reads 67 to 83 MHz/V (-15
+to +6 % of its lock value); ff's lock at 0.13 V below `vmid` costs it 14 % against its band's peak.
+Temperature at a process corner: the ss family reads 113.4 MHz/V at -40 C (band 4) against 76.2 at 125 C
+(band 3), 1.49 times, while the band code moves by one; ff reads 65.8 at -40 C and 71.7 at 125 C on the
+same band 11. A band table takes out the first part only.
+
+Trim table (`octant/rules.py` `icp_trim`, `octant_logic` `pump_trim`): bands 0 to 9 give trim 0, bands 10 to
+15 give trim 1; trims 2 and 3 are reached by the register override alone. One step is the fewest that
+holds the sign-off corners: ff's 65.8 MHz/V times the step's 1.143 is 75.2, beside tt's 78.5 and ss's 76.2,
+within +/-2.2 %. The threshold sits between the bands that tt can pick (6 to 8) and ff's 11. No table
+holds the crossings: ss_cold's band 4 would need 0.69 of tt's current and ss's band 3 beside it 1.03,
+and ff and ff_hot_low pick the same band 11 at 65.8 and 71.7 MHz/V (+/-4.3 % at best). With the table,
+Kvco times the step reads 75.2 (ff), 76.2 (ss), 78.5 (tt), about 81.7 (ff_hot_low, at ff's step) and
+113.4 MHz/V (ss_cold).
+
+Circuit (`octant_bias`, pump current output): the base keeps the diode's two 20 / 2 um fingers, so trim 0
+is the current as before; bit 0 adds one 5 / 2 um unit and bit 1 two, each unit behind its own series
+nfet switch (2 / 0.5 um, gate at the logic's level), and the base runs through eight such switches held
+on, so all branches drop alike. A 5 um unit carries 0.279 of a 20 um finger, not 0.25 (narrow-width
+threshold), so one step is +14 %, read at each corner by `pump_currents` (scratch bench around
+`octant/pump.py`, branch icptrim at ddff847, the setup's trim set to each code in turn):
+
+| Icp at vmid | trim 0 | trim 1 | trim 2 | trim 3 | R (filter fit) |
+|---|---|---|---|---|---|
+| tt | 201.46 uA | 229.54 uA (1.139) | 257.57 uA (1.279) | 285.55 uA (1.417) | 25.00 kohm |
+| ss | 159.69 uA | 181.36 uA (1.136) | 203.00 uA (1.271) | 224.60 uA (1.406) | 29.86 kohm |
+| ff | 253.15 uA | 289.30 uA (1.143) | | | 20.95 kohm |
+
+Bit 1 is twice bit 0 within 0.2 % (steps of 28.08, 28.03 and 27.98 uA at tt). The worst UP/DN match over
+the compliance range grows with the current at ss: 3.71, 4.19 and 4.59 % at trims 0 to 2 (1.78 % at ff
+trim 1).
+
+Loop gain at the corners, before (spur bench on commit 6ce3dbd, table above) and with the trim (spur bench
+`signoff sim signoff/octant.toml spur --corner C` on branch icptrim at ddff847; Icp from the runs above at
+the band's trim; Kvco from the band trials' fit, as the loop and model benches take it):
+
+| corner | band, trim | Icp | Icp R | Kvco (band fit) | Icp Kvco | Icp R Kvco | static offset | spur |
+|---|---|---|---|---|---|---|---|---|
+| tt before | 7, - | 201.5 uA | 5.037 V | 78.3 MHz/V | 15.78 mA MHz/V | 394.4 MHz | +0.82 ps | -89.8 dBc |
+| tt | 7, 0 | 201.46 uA | 5.037 V | 78.35 MHz/V | 15.78 mA MHz/V | 394.6 MHz | +0.81 ps | -89.8 dBc |
+| ss before | 3, - | 159.7 uA | 4.769 V | 80.7 MHz/V | 12.89 mA MHz/V | 384.9 MHz | +1.06 ps | -87.4 dBc |
+| ss | 3, 0 | 159.69 uA | 4.768 V | 80.67 MHz/V | 12.88 mA MHz/V | 384.7 MHz | +1.06 ps | -87.4 dBc |
+| ff before | 11, - | 253.2 uA | 5.303 V | 63.4 MHz/V | 16.05 mA MHz/V | 336.2 MHz | +1.35 ps | -77.2 dBc |
+| ff | 11, 1 | 289.30 uA | 6.060 V | 63.35 MHz/V | 18.33 mA MHz/V | 383.9 MHz | +0.49 ps | -77.1 dBc |
+
+Icp R Kvco moves from 336.2 to 394.4 MHz (+/-8.0 %) to 383.9 to 394.6 MHz (+/-1.4 %) on the band fit's
+Kvco. On the survey's Kvco it moves from 348.9 to 395.4 MHz (+/-6.2 %) to 363.3 to 398.7 MHz (+/-4.6 %),
+where ss's Icp R at -5.3 % is the larger part; the Kvco part alone is +/-2.2 %. The two Kvco figures
+differ: the band fit's lock lies 0.03 to 0.04 V below the survey's at each corner (the 45 ns band
+trials read about 0.15 % higher than the tuning session), and at ss its three points (vmid and +/-0.15 V)
+extrapolate to a lock 0.16 V below `vmid`, where the survey's curve reads about 72 MHz/V against the fit's
+80.7.
 
 ## Ring loads and their temperature slope
 

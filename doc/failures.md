@@ -406,6 +406,22 @@ come from the block's own scratch benches at the corner named; loop entries from
   in a Python session, not a bench). The two rows leave a window of about 2.0 to 2.6 MHz on transistors
   at every corner, so the spread of Icp Kvco over corners must shrink, not the filter alone. Next: the
   pump current set by band (the fast corner's band has the lowest Kvco), then the filter re-centred.
+- Pump trim, first output mirror: the base and the steps all of equal 5 / 2 um units (eight for 20 uA),
+  so that every step is an exact ratio of units. The steps were (9, 10 and 11 eighths within 0.5 %), but
+  trim 0 gave 227.4 uA at tt against 201.5: a 5 um unit carries 0.28 of the diode's 20 um finger, not 0.25
+  (narrow-width threshold). Fix: the base keeps the diode's two 20 um fingers; the steps are equal 5 um
+  units, read by the pump bench at each corner (+13.6 to +14.3 % a unit). Scratch bench around
+  `pump_currents` at tt, branch icptrim before ddff847.
+- Pump trim, second output mirror: steps of the diode's own finger, two and four in series for 1/4 and
+  1/8. They fell 6 and 7 % short (224.8, 248.9 and 272.1 uA at tt for trims 1 to 3 against 226.6, 251.8 and
+  277.0), and bit 1 was 2.03 times bit 0: the stacks' bottom finger sees another drain voltage than the
+  diode. Replaced by the parallel 5 um units above. Same scratch bench at tt.
+- A band-code table does not hold Kvco over temperature. The tuning survey (`doc/blocks.md`, pump trim)
+  read 113.4 MHz/V at ss, -40 C (band 4) against 76.2 at ss, 125 C (band 3), and 65.8 and 71.7 MHz/V at ff,
+  -40 C and ff, 1.71 V, 125 C on the same band 11; where the lock lands in the searched band moves Kvco by
+  -15 to +6 % at tt. The table takes out the sign-off corners' part (+/-2.2 % with one step) and leaves
+  the crossings at +44 % (ss_cold) and about +4 % (ff_hot_low). Open: a varactor whose slope does not
+  follow temperature, or a trim from a quantity that does (the lock vtune or a temperature reading).
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 

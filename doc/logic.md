@@ -106,6 +106,24 @@ During the searches `fb100` reaches about 112 MHz and `clk_ring` about 134 MHz (
 counters and their synchronisers must be timed at those periods (R10); everything else runs at or below
 100 MHz.
 
+## Pump trim
+
+`icp_trim[1:0]` steps the pump's current in `octant_bias` (about +14 % a unit, bit 1 two units) so that
+Icp Kvco stays flat where the band code shows the capacitors' corner (`doc/blocks.md`, pump trim). It is
+a flop on `clk_ref` that takes the table's value of `band` as the outputs give it (search trial or band
+override), so it follows every band trial one reference cycle later; during the band search the pump is
+off, and the step is in place before the loop closes. The register override (OVERRIDE_ENABLE bit 6,
+ICP_TRIM_VALUE) replaces the table; ICP_TRIM reads the trim in use. Reset gives the value for band 0.
+
+| band | 0 to 9 | 10 to 15 |
+|---|---|---|
+| `icp_trim` | 0 | 1 |
+
+`octant/rules.py` `icp_trim(band)` holds the same table for the benches. The cocotb case
+`test_pump_trim_follows_band` checks the output against it at every band trial of a search and for all 16
+band codes by override, then the trim's own override and read-back; `tests/test_pump_trim.py` runs that
+case under pytest and checks that the loop deck's decoding of `band_code` gives the same table.
+
 ## Registers
 
 | address | name | access | bits |
@@ -164,7 +182,12 @@ time from 22 to 39, never back, and the main ring's free run stayed within half 
 counting and margin, and 15 us of ramp of 800 MHz at every 10 us sample.
 
 Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no problems and no latches:
-2,505 generic cells, 399 of them flops.
+2,505 generic cells, 399 of them flops; with the pump trim (branch icptrim at ddff847) 2,506 cells, 404
+of them flops.
+
+With the pump trim, `signoff sim signoff/octant.toml logic` on branch icptrim at ddff847 read 15 tests
+and 0 failures (the new `test_pump_trim_follows_band` among them), lock 27.34 us and relock 4.27 us as
+before, 56 s on one core.
 
 The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
 search keeps the SAR's code. With it applied to a copy of the RTL of b55f7de the bench printed `failures = 6`: the
