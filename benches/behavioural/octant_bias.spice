@@ -5,9 +5,9 @@
 .func ion() {{ibias}*0.5*(1-tanh((v(pd,vss)-0.5*v(vdd,vss))/0.05))}
 .func cmp(x) {tanh(max(x,0)/{vsat})}
 * BIAS CURRENTS FROM VDD
-* pump bias in 8, 9, 10 or 11 eighths by the trim bits, as in the transistor cell
-bcp vdd ib_cp i=ion()*cmp(v(vdd,ib_cp))*(8+0.5*(1+tanh((v(icp_trim0,vss)-0.5*v(vdd,vss))/0.05))
-+ +1+tanh((v(icp_trim1,vss)-0.5*v(vdd,vss))/0.05))/8 $ pump bias
+* pump bias up 14 % for each unit of the trim bits (bit 1 two units), as the transistor cell at tt
+bcp vdd ib_cp i=ion()*cmp(v(vdd,ib_cp))*(1+0.14*(0.5*(1+tanh((v(icp_trim0,vss)-0.5*v(vdd,vss))/0.05))
++ +1+tanh((v(icp_trim1,vss)-0.5*v(vdd,vss))/0.05))) $ pump bias
 bvco vdd ib_vco i=ion()*cmp(v(vdd,ib_vco)) $ oscillator bias
 bdiv vdd ib_div i=ion()*cmp(v(vdd,ib_div)) $ divider bias
 bring vdd ib_ring i=ion()*cmp(v(vdd,ib_ring)) $ ring bias

@@ -210,6 +210,22 @@ trials read about 0.15 % higher than the tuning session), and at ss its three po
 extrapolate to a lock 0.16 V below `vmid`, where the survey's curve reads about 72 MHz/V against the fit's
 80.7.
 
+Whole loop with the trim (loop bench, `signoff sim signoff/octant.toml loop --corner C` on branch icptrim
+at 893e08e; ff also on the base commit 465b942 in a clean worktree, the same machine):
+
+| corner | band, trim | Icp | model bandwidth | transistor bandwidth (fitted gain) | lock_err_ps | ring_err_ppm | power |
+|---|---|---|---|---|---|---|---|
+| tt | 7, 0 | 201.5 uA | 2.521 MHz | 2.759 MHz (1.131), over the row's 2.6 | 2.35 | 35.5 | 32.28 mW |
+| ss | 3, 0 | 159.7 uA | 2.299 MHz | 2.117 MHz (0.890) | 5.89 | 4.2 | 30.67 mW |
+| ff, 465b942 | 11, - | 253.2 uA | 2.331 MHz | 2.286 MHz (0.976) | 10.06 | 38.3 | 37.76 mW |
+| ff | 11, 1 | 289.3 uA | 2.588 MHz | 2.594 MHz (1.003) | 9.93 | 14.2 | 37.84 mW |
+
+The trim moves ff's transistor bandwidth by +13.5 % to within 6 % of tt's; ss is now the low end, where the
+deck's fitted gain is 0.890 against tt's 1.131. At ss the band fit reads Kvco 80.7 MHz/V where the
+survey's curve reads about 72 at the same vtune (above), which is about the size of ss's gap; tt's gap is
+not explained by Kvco (its two figures agree within 2 %). The whole loop still needs its filter
+re-centred for the transistor bandwidth (D1, D10): tt stays over 2.6 MHz and ff sits at 2.594.
+
 ## Ring loads and their temperature slope
 
 Each ring node's load is three parts in parallel: 30 units of res_high_po (`xo*fix`), 64 units of PMOS
