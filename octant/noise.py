@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from octant import measure, model, trials
+from octant import measure, model, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
 
 OSCILLATOR_DECK = ROOT / "benches" / "oscillator.sp"
@@ -399,12 +399,13 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     return spectra, float(slews[0]), buffer_gain, seconds
 
 
-def pump_noise(corner, vtune):
+def pump_noise(corner, band, vtune):
     """.noise of the pump in the reset overlap at its idle state's bias, the output held at vtune (A^2/Hz):
     with its gates copying the idle instance's, noise included, and with them quiet."""
     folder = corner.folder / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     setup = corner.includes() + ".param vdd_run=%.9g vtune_lock=%.9g\n" % (corner.vdd, vtune)
+    setup += ".param icp_trim=%d\n" % rules.icp_trim(band)
     lines = [".control", "set num_threads=1", "set wr_singlescale"]
     for number, (name, output) in enumerate((("window", "v(window_noise)"), ("own", "v(quiet_noise)"))):
         lines += ["noise %s vsup dec 5 %g %g" % ((output,) + PUMP_BAND), "setplot noise%d" % (2 * number + 1),
@@ -447,7 +448,7 @@ def noise_sources(corner, loop, band, vtune, ring_code):
                                                                       tank_common)
 
     share = loop.reset_delay_s * loop.f_ref
-    pump_f, window_psd, own_psd, pump_seconds = pump_noise(corner, vtune)
+    pump_f, window_psd, own_psd, pump_seconds = pump_noise(corner, band, vtune)
     pump_white, pump_slow = pump_parts(pump_f, window_psd, own_psd)
     pump = pump_source(pump_f, pump_white, pump_slow, share)
     sigma = {

@@ -26,6 +26,7 @@ SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
 | `rst_n` | in | async | reset, released per domain by its own synchroniser |
 | `sel we addr[3:0] wdata[7:0]`, `rdata[7:0]` | in, out | `clk_ref` | register bus, `rdata` registered one cycle after a read |
 | `band[3:0]` | out | `clk_ref` | oscillator bank |
+| `icp_trim[1:0]` | out | `clk_ref` | pump current step for the band in use (search trial or override), a flop one cycle behind `band` |
 | `rcode[5:0]`, `rcode_rep[5:0]` | out | `clk_ref` | main and replica ring codes |
 | `vt_force` | out | `clk_ref` | vtune held at `vmid` (band search, failure) |
 | `cp_en`, `inj_en` | out | `clk_ring` | pump and injection enables, flops on `clk_ring` |
@@ -119,6 +120,24 @@ During the searches `fb100` reaches about 112 MHz and `clk_ring` about 134 MHz (
 counters and their synchronisers must be timed at those periods (R10); everything else runs at or below
 100 MHz.
 
+## Pump trim
+
+`icp_trim[1:0]` steps the pump's current in `octant_bias` (about +14 % a unit, bit 1 two units) so that
+Icp Kvco stays flat where the band code shows the capacitors' corner (`doc/blocks.md`, pump trim). It is
+a flop on `clk_ref` that takes the table's value of `band` as the outputs give it (search trial or band
+override), so it follows every band trial one reference cycle later; during the band search the pump is
+off, and the step is in place before the loop closes. The register override (OVERRIDE_ENABLE bit 6,
+ICP_TRIM_VALUE) replaces the table; ICP_TRIM reads the trim in use. Reset gives the value for band 0.
+
+| band | 0 to 9 | 10 to 15 |
+|---|---|---|
+| `icp_trim` | 0 | 1 |
+
+`octant/rules.py` `icp_trim(band)` holds the same table for the benches. The cocotb case
+`test_pump_trim_follows_band` checks the output against it at every band trial of a search and for all 16
+band codes by override, then the trim's own override and read-back; `tests/test_pump_trim.py` runs that
+case under pytest and checks that the loop deck's decoding of `band_code` gives the same table.
+
 ## Registers
 
 | address | name | access | bits |
@@ -128,13 +147,15 @@ counters and their synchronisers must be timed at those periods (R10); everythin
 | 0x2 | BAND | ro | band in use |
 | 0x3 | RCODE | ro | main ring code |
 | 0x4 | RCODE_REP | ro | replica code |
-| 0x5 | OVERRIDE_ENABLE | rw | 0 band, 1 rcode, 2 rcode_rep, 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
+| 0x5 | OVERRIDE_ENABLE | rw | 0 band, 1 rcode, 2 rcode_rep, 3 `inj_en`, 4 `cp_en`, 5 `vt_force`, 6 `icp_trim` |
 | 0x6 | OVERRIDE_LEVEL | rw | 3 `inj_en`, 4 `cp_en`, 5 `vt_force` |
 | 0x7 | BAND_VALUE | rw | band override |
 | 0x8 | RCODE_VALUE | rw | main code override |
 | 0x9 | RCODE_REP_VALUE | rw | replica code override |
 | 0xA, 0xB | TARGET | ro | tracking target, low byte and bits 12:8 |
 | 0xC | STATE | ro | sequencer state code |
+| 0xD | ICP_TRIM | ro | bits 1:0 pump trim in use |
+| 0xE | ICP_TRIM_VALUE | rw | bits 1:0 pump trim override |
 
 ## Bench and results
 
@@ -196,6 +217,13 @@ second failure counted as the repeat; the second and third with the second failu
 
 Yosys (`read_slang`, `synth -top octant_logic`, `check -assert`) reports no problems and no latches:
 2,541 generic cells, 409 of them flops (at 194478c).
+
+2,505 generic cells, 399 of them flops; with the pump trim (branch icptrim at ddff847) 2,506 cells, 404
+of them flops.
+
+With the pump trim, `signoff sim signoff/octant.toml logic` on branch icptrim at ddff847 read 15 tests
+and 0 failures (the new `test_pump_trim_follows_band` among them), lock 27.34 us and relock 4.27 us as
+before, 56 s on one core.
 
 The planted fault `tests/faults/ring_search_no_neighbour.patch` drops the final neighbour step, so the
 search keeps the SAR's code. With it applied to a copy of the RTL of b55f7de the bench printed `failures = 6`: the
