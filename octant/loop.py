@@ -69,10 +69,21 @@ def block_parameters(corner, band, vtune0, kvco):
     figures.update(offset_s=pump.static_offset(corner, vtune=vtune0)["offset_s"])
     figures.update(pump.filter_values(corner))
     figures.update(c_vtune_f=pump.vtune_capacitance(corner, band, vtune0)["c_vtune_f"])
-    loop = model.LoopParameters.from_pump(figures, kvco)
+    curve = pump.charge_curve(corner, vtune0, figures["offset_s"], figures["icp_a"])
+    charge = model.ChargeCurve(curve["errors_s"], curve["charges_c"])
+    # The step response takes the pump's charge a cycle from the measured curve. The linear model's Icp
+    # is the curve's slope at its zero, -dQ/de, the PFD and pump's small-signal gain in lock, which sets
+    # the bandwidth; narrow pulses inside the reset overlap give more charge than the pump's current
+    # (1.07 times it at tt). The fitted gain then scales one pump in both.
+    loop = model.LoopParameters.from_pump({**figures, "icp_a": curve["slope_a"]}, kvco, charge=charge)
     print("blocks: Icp %.1f uA (UP/DN within %.2f %%), reset delay %.0f ps, static offset %.2f ps"
           % (figures["icp_a"] * 1e6, figures["match_pct"], figures["reset_delay_s"] * 1e12,
              figures["offset_s"] * 1e12))
+    print("blocks: charge a cycle %.2f fC at %.0f ps, %.2f fC at %+.0f ps; slope %.1f uA about its zero at "
+          "%.2f ps (%.3f of Icp); UP %.1f uA, DN %.1f uA over the widest pulses (%.0f s of ngspice)"
+          % (curve["charges_c"][0] * 1e15, curve["errors_s"][0] * 1e12, curve["charges_c"][-1] * 1e15,
+             curve["errors_s"][-1] * 1e12, curve["slope_a"] * 1e6, curve["zero_s"] * 1e12,
+             curve["slope_ratio"], curve["up_wide_a"] * 1e6, curve["dn_wide_a"] * 1e6, curve["seconds"]))
     print("blocks: R %.2f kohm, C1 %.2f pF, C2 %.2f pF and %.2f pF on vtune from the varactors"
           % (figures["r_ohm"] / 1e3, figures["c1_f"] * 1e12, figures["c2_f"] * 1e12,
              figures["c_vtune_f"] * 1e12))

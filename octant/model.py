@@ -26,6 +26,52 @@ def _finite(name, value):
 
 
 @dataclass(frozen=True)
+class ChargeCurve:
+    """The pump's net charge into the filter over one reference cycle, Q(e), against the edge error e
+    (reference minus feedback), measured with the PFD driving the pump: linear between the points and
+    along the end segments beyond them. It falls through zero at zero_s, where the pump is balanced."""
+    errors_s: tuple
+    charges_c: tuple
+
+    def __post_init__(self):
+        try:
+            errors = np.asarray(self.errors_s, dtype=float)
+            charges = np.asarray(self.charges_c, dtype=float)
+        except (TypeError, ValueError):
+            raise ModelError("charge curve is not numbers") from None
+        if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 3:
+            raise ModelError("charge curve needs 3 or more points, errors and charges of one shape")
+        if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+            raise ModelError("non-finite point in the charge curve")
+        if np.any(np.diff(errors) <= 0):
+            raise ModelError("charge curve errors are not increasing")
+        if np.any(np.diff(charges) >= 0):
+            raise ModelError("charge curve does not fall as the edge error grows")
+        if not charges[0] > 0 > charges[-1]:
+            raise ModelError("charge curve does not cross zero")
+        object.__setattr__(self, "errors_s", tuple(float(value) for value in errors))
+        object.__setattr__(self, "charges_c", tuple(float(value) for value in charges))
+
+    @property
+    def zero_s(self):
+        return float(np.interp(0.0, self.charges_c[::-1], self.errors_s[::-1]))
+
+    def spans(self, error):
+        return self.errors_s[0] <= error <= self.errors_s[-1]
+
+    def charge(self, error):
+        errors, charges = self.errors_s, self.charges_c
+        if error < errors[0]:
+            return charges[0] + (error - errors[0]) * (charges[1] - charges[0]) / (errors[1] - errors[0])
+        if error > errors[-1]:
+            return charges[-1] + (error - errors[-1]) * (charges[-1] - charges[-2]) / (errors[-1] - errors[-2])
+        return float(np.interp(error, errors, charges))
+
+    def scaled(self, gain):
+        return ChargeCurve(self.errors_s, tuple(gain * value for value in self.charges_c))
+
+
+@dataclass(frozen=True)
 class LoopParameters:
     icp_a: float
     kvco_hz_per_v: float
@@ -36,9 +82,14 @@ class LoopParameters:
     f_ref: float = 50e6
     reset_delay_s: float = 0.0
     offset_s: float = 0.0      # edge error the loop settles to, reference minus feedback
+    charge: ChargeCurve = None  # the pump's measured charge a cycle; None: Icp times the pulse width
 
     def __post_init__(self):
         for field in fields(self):
+            if field.name == "charge":
+                if self.charge is not None and not isinstance(self.charge, ChargeCurve):
+                    raise ModelError("charge must be a ChargeCurve or None, not %r" % (self.charge,))
+                continue
             value = _finite(field.name, getattr(self, field.name))
             object.__setattr__(self, field.name, value)
         for name in ("icp_a", "kvco_hz_per_v", "r_ohm", "c1_f", "n", "f_ref"):
@@ -49,7 +100,7 @@ class LoopParameters:
                 raise ModelError("%s must not be negative, not %g" % (name, getattr(self, name)))
 
     @classmethod
-    def from_pump(cls, pump, kvco_hz_per_v, n=32, f_ref=50e6):
+    def from_pump(cls, pump, kvco_hz_per_v, n=32, f_ref=50e6, charge=None):
         """From the pump bench's figures; C2 is the ripple capacitor plus the capacitance on vtune."""
         missing = [name for name in PUMP_NAMES if name not in pump]
         if missing:
@@ -57,15 +108,16 @@ class LoopParameters:
         values = {name: _finite(name, pump[name]) for name in PUMP_NAMES}
         return cls(icp_a=values["icp_a"], kvco_hz_per_v=kvco_hz_per_v, r_ohm=values["r_ohm"],
                    c1_f=values["c1_f"], c2_f=values["c2_f"] + values["c_vtune_f"], n=n, f_ref=f_ref,
-                   reset_delay_s=values["reset_delay_s"], offset_s=values["offset_s"])
+                   reset_delay_s=values["reset_delay_s"], offset_s=values["offset_s"], charge=charge)
 
     @property
     def f_vco(self):
         return self.n * self.f_ref
 
     def scaled(self, gain):
-        """The same loop with Icp Kvco multiplied by gain (the scale is put on Icp)."""
-        return replace(self, icp_a=self.icp_a * gain)
+        """The same loop with Icp Kvco multiplied by gain (the scale is put on Icp and the pump's charge)."""
+        charge = None if self.charge is None else self.charge.scaled(gain)
+        return replace(self, icp_a=self.icp_a * gain, charge=charge)
 
 
 def _s(f):
@@ -192,17 +244,32 @@ def _propagate(a, b, current, width):
     return exponential[:size, :size], exponential[:size, size] * current
 
 
+def pump_current(p, error, width):
+    """Mean current into the filter of the cycle's pulse, width |error - offset| from the edge:
+    -Icp sign(error - offset), or with a measured charge curve Q(e) moved so that its zero falls at the
+    offset, Q(error - offset + zero) / width."""
+    if p.charge is None:
+        return -p.icp_a * np.sign(error - p.offset_s)
+    if width == 0:
+        return 0.0
+    return p.charge.charge(error - p.offset_s + p.charge.zero_s) / width
+
+
 def step_errors(p, step_s, cycles, frequency_error=0.0):
     """Edge error (reference minus feedback) of each reference cycle after a reference phase step,
-    the first equal to step_s. Each cycle the pump delivers Icp (offset - error) as a pulse of width
-    |error - offset| from the edge; the filter and oscillator are integrated exactly between edges.
-    frequency_error is the oscillator's fractional frequency error at the start."""
+    the first equal to step_s. Each cycle the pump delivers its charge, Icp (offset - error) or the
+    measured curve's, as a pulse of width |error - offset| from the edge; the filter and oscillator are
+    integrated exactly between edges. frequency_error is the oscillator's fractional frequency error at
+    the start."""
     step_s = _finite("step_s", step_s)
     frequency_error = _finite("frequency_error", frequency_error)
     if int(cycles) != cycles or cycles < 1:
         raise ModelError("cycles must be a positive whole number, not %r" % (cycles,))
     if abs(step_s) >= 1 / p.f_ref / 2:
         raise ModelError("a step of %g s is beyond half the reference period" % step_s)
+    if p.charge is not None and not p.charge.spans(step_s - p.offset_s + p.charge.zero_s):
+        raise ModelError("the charge curve's %g .. %g s does not span the step of %g s from the offset"
+                         % (p.charge.errors_s[0], p.charge.errors_s[-1], step_s))
     a, b = _state_space(p)
     period = 1 / p.f_ref
     state = np.array([0.0, 0.0, 0.0, frequency_error])
@@ -211,7 +278,7 @@ def step_errors(p, step_s, cycles, frequency_error=0.0):
         error = step_s + state[2]
         errors[cycle] = error
         width = min(abs(error - p.offset_s), period)
-        current = -p.icp_a * np.sign(error - p.offset_s)
+        current = pump_current(p, error, width)
         transition, forced = _propagate(a, b, current, width)
         state = transition @ state + forced
         transition, forced = _propagate(a, b, 0.0, period - width)

@@ -4,7 +4,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 from octant import measure
-from octant.spice import ROOT, SimulationError, run
+from octant.spice import ROOT, Session, SimulationError, run
 
 F_REF = 50e6
 T_REF = 1 / F_REF
@@ -30,7 +30,22 @@ VARACTOR_CURRENT = 5e-6
 VARACTOR_SETTLE = 40e-9
 VARACTOR_SPAN = 15e-9
 VARACTOR_STEP = 12e-12
-DECKS = {name: ROOT / "benches" / ("%s.sp" % name) for name in ("pump", "pfd", "offset", "filter", "varactor")}
+# The charge curve: edge errors the 200 ps step response goes through, both signs, denser near zero.
+CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 35, 20, 10, 5, 2)
+                      for sign in (-1, 1)) + (0.0,)
+CHARGE_PRIME = 2e-9            # the pair at the static offset
+# From it to the pair under test: the charges at -200 to +200 ps moved by 0.03 fC or less from a gap of
+# 20 ns to 5 ns, and a step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.1 fC off (scratch runs
+# at tt, commit 465b942).
+CHARGE_GAP = T_REF / 4
+CHARGE_WINDOW = (2e-9, 8e-9)   # the charge read from before to after the edge under test
+CHARGE_IDLE = 1e-9             # the idle current from the first part of the window
+CHARGE_STEP = 5e-12
+CHARGE_EDGE = 100e-12
+CLOCK_EDGE = 60e-12
+SLOPE_SPAN = 25e-12            # the small-signal slope from the points this near the curve's zero
+DECKS = {name: ROOT / "benches" / ("%s.sp" % name)
+         for name in ("pump", "pfd", "offset", "filter", "varactor", "charge")}
 
 
 def _setup(corner, name, folder, body):
@@ -329,6 +344,105 @@ def _charge_slope(points):
     if np.ptp(offsets) <= 0:
         raise SimulationError("the feedback delay did not move the edge offset")
     return float(np.polyfit(offsets, charges, 1)[0])
+
+
+# CHARGE A CYCLE
+
+def charge_figures(errors, charges, icp_a, span=SLOPE_SPAN):
+    """Figures of a charge curve (net charge a cycle against the edge error, reference minus feedback):
+    its zero, the small-signal slope as a current (-dQ/de by least squares over the points within span
+    of the zero) against Icp, and the mean current of the widest pulse each way beyond the zero."""
+    errors = np.asarray(errors, dtype=float)
+    charges = np.asarray(charges, dtype=float)
+    if errors.ndim != 1 or errors.shape != charges.shape or errors.size < 5:
+        raise ValueError("charge curve needs 5 or more points, errors and charges of one shape")
+    if not (np.all(np.isfinite(errors)) and np.all(np.isfinite(charges))):
+        raise ValueError("non-finite point in the charge curve")
+    if np.any(np.diff(errors) <= 0):
+        raise ValueError("charge curve errors are not increasing")
+    if np.any(np.diff(charges) >= 0):
+        raise ValueError("charge curve does not fall as the edge error grows: UP and DN reversed or a "
+                         "pulse missed")
+    if not charges[0] > 0 > charges[-1]:
+        raise ValueError("charge curve does not cross zero")
+    if not icp_a > 0:
+        raise ValueError("Icp must be positive, not %r" % icp_a)
+    zero = float(np.interp(0.0, charges[::-1], errors[::-1]))
+    near = np.abs(errors - zero) <= span
+    if np.count_nonzero(near) < 3:
+        raise ValueError("fewer than 3 points within %g s of the curve's zero" % span)
+    slope_a = -float(np.polyfit(errors[near] - zero, charges[near], 1)[0])
+    return {"zero_s": zero, "slope_a": slope_a, "slope_ratio": slope_a / icp_a,
+            "up_wide_a": float(charges[0] / (zero - errors[0])),
+            "dn_wide_a": float(-charges[-1] / (errors[-1] - zero))}
+
+
+def _charge_edges(vdd, ref_edges, clock_edges):
+    """PWL vectors of the reference (rising edges, each high a quarter of the gap) and of the feedback
+    stage's clock (rising edges, each high an eighth of the gap)."""
+    def pulses(edges, rise, high):
+        points = [0.0, 0.0]
+        for edge in edges:
+            points += [edge, 0.0, edge + rise, vdd, edge + high, vdd, edge + high + rise, 0.0]
+        return "[ %s ]" % " ".join("%.6g" % value for value in points)
+
+    return ("alter @vrefsrc[pwl] = %s" % pulses(ref_edges, CHARGE_EDGE, CHARGE_GAP / 4),
+            "alter @vclksrc[pwl] = %s" % pulses(clock_edges, CLOCK_EDGE, CHARGE_GAP / 8))
+
+
+def charge_curve(corner, vtune, offset_s=0.0, icp_a=None, errors=CHARGE_ERRORS):
+    """The pump's net charge into vtune, held at the locked vtune, over one reference cycle against the
+    edge error, with the PFD driving the pump as in the loop: a pair of edges at the static offset, then
+    a reference period on one pair at the error under test, so each pulse starts from the idle state.
+    One ngspice session; the first run places the clock so that its pair sits at offset_s.
+    Returns the measured errors (rising), the charges a cycle and, with icp_a, charge_figures."""
+    folder = corner.folder / "charge"
+    vdd = corner.vdd
+    level = vdd / 2
+    t_test = CHARGE_PRIME + CHARGE_GAP
+    stop = t_test + CHARGE_WINDOW[1] + 0.1e-9
+    vectors = ["v(ref)", "v(fb)", "i(vsense)"]
+    setup = corner.includes() + ".options klu\n.param vdd_run=%g vtune0=%g\n" % (vdd, vtune)
+
+    def trial(clock_shift, test_shift, name):
+        """The pair at the offset with the clock clock_shift after the reference, the pair under test with
+        it test_shift after; the two measured errors and the charge a cycle."""
+        ref_edges = (CHARGE_PRIME, t_test)
+        clock_edges = (CHARGE_PRIME + clock_shift, CHARGE_PRIME + clock_shift + CHARGE_GAP / 2,
+                       t_test + test_shift)
+        session.command(*_charge_edges(vdd, ref_edges, clock_edges))
+        session.command("tran 1p %g 0 %g" % (stop, CHARGE_STEP), "set wr_singlescale",
+                        "wrdata %s %s" % (name, " ".join(vectors)), "destroy all")
+        data = measure.read_wrdata(folder / name, vectors)
+        time_axis = data["time"]
+        ref = measure.crossings(time_axis, data["v(ref)"], level, "rise")
+        fb = measure.crossings(time_axis, data["v(fb)"], level, "rise")
+        if ref.size != 2 or fb.size != 2:
+            raise SimulationError("%s: %d reference and %d feedback edges, not 2 and 2" % (name, ref.size, fb.size))
+        start, end = t_test - CHARGE_WINDOW[0], t_test + CHARGE_WINDOW[1]
+        idle = net_charge(time_axis, data["i(vsense)"], start, start + CHARGE_IDLE) / CHARGE_IDLE
+        charge = net_charge(time_axis, data["i(vsense)"], start, end) + idle * (T_REF - (end - start))
+        return ref - fb, charge
+
+    with Session(folder, "charge", DECKS["charge"], ("charge_setup.spice", setup)) as session:
+        (first, _), _ = trial(0.0, 0.0, "charge_place.txt")
+        placed = first - offset_s
+        points = []
+        for index, error in enumerate(errors):
+            (prime, measured), charge = trial(placed, placed - error, "charge_%02d.txt" % index)
+            if abs(prime - offset_s) > 1e-12:
+                raise SimulationError("the first pair sits at %.2f ps, not at the offset %.2f ps"
+                                      % (prime * 1e12, offset_s * 1e12))
+            points.append((measured, charge))
+    points.sort()
+    result = {"errors_s": np.array([point[0] for point in points]),
+              "charges_c": np.array([point[1] for point in points]), "seconds": session.seconds}
+    with open(corner.folder / "charge_curve.csv", "w") as handle:
+        handle.write("edge_error_s,charge_c\n")
+        handle.writelines("%.6e,%.6e\n" % point for point in points)
+    if icp_a is not None:
+        result.update(charge_figures(result["errors_s"], result["charges_c"], icp_a))
+    return result
 
 
 # FILTER

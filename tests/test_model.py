@@ -204,6 +204,89 @@ def test_transistor_bandwidth_is_the_model_at_the_fitted_gain_both_ways(gain):
     assert (result["bw_transistor_hz"] > result["bw_model_hz"]) == (gain > 1)
 
 
+# MEASURED CHARGE A CYCLE
+
+def linear_curve(icp=200e-6, zero=0.0):
+    errors = np.array([-300, -200, -100, -40, -10, 0, 10, 40, 100, 200, 300]) * 1e-12
+    return model.ChargeCurve(errors, -icp * (errors - zero))
+
+
+@pytest.mark.parametrize("offset, zero", [(0.0, 0.0), (3e-12, 0.0), (3e-12, -2e-12)])
+def test_a_linear_charge_curve_gives_the_present_model_exactly(offset, zero):
+    loop = replace(critically_damped(c2=1.5e-12), offset_s=offset)
+    measured = replace(loop, charge=linear_curve(zero=zero))
+    for step, drift in ((STEP, 0.0), (-STEP, 0.0), (STEP, 1e-4)):
+        np.testing.assert_allclose(model.step_errors(measured, step, 60, drift),
+                                   model.step_errors(loop, step, 60, drift), rtol=1e-12, atol=1e-24)
+    truth = model.step_errors(loop.scaled(1.2), STEP, 40, 5e-5)
+    with_curve, without = model.compare(measured, truth, STEP), model.compare(loop, truth, STEP)
+    for name in ("settle_model_s", "bw_model_hz", "fit_scale", "settle_err_pct"):
+        assert with_curve[name] == pytest.approx(without[name], rel=1e-6)
+
+
+def test_a_known_curve_gives_its_charge_in_the_first_cycle():
+    # UP 1.5 times Icp at the step's width, Icp near zero: the first cycle's change of the edge error is
+    # linear in the charge of the pulse, which has the same width, so it comes out 1.5 times the linear one
+    loop = critically_damped(c2=1.5e-12)
+    errors = np.array([-300, -200, -20, 0, 20, 300]) * 1e-12
+    charges = np.array([450, 300 * 1.5 * 200 / 300, 20, 0, -20, -300]) * 1e-12 * 200e-6
+    curve = model.ChargeCurve(errors, charges)
+    assert curve.charge(-200e-12) == pytest.approx(60e-15, rel=1e-12, abs=0)
+    assert curve.charge(-110e-12) == pytest.approx(0.5 * (60e-15 + 4e-15), rel=1e-12, abs=0)
+    assert curve.charge(-400e-12) == pytest.approx(120e-15, rel=1e-12, abs=0)    # end segment carried on
+    assert curve.charge(400e-12) == pytest.approx(-80e-15, rel=1e-12, abs=0)
+    assert model.pump_current(replace(loop, charge=curve), -200e-12, 200e-12) == pytest.approx(300e-6, abs=0)
+    linear = model.step_errors(loop, STEP, 2)
+    measured = model.step_errors(replace(loop, charge=curve), STEP, 2)
+    assert measured[0] == linear[0] == STEP
+    assert (measured[1] - STEP) == pytest.approx(1.5 * (linear[1] - STEP), rel=1e-9)
+
+
+def test_the_curve_is_moved_so_that_its_zero_falls_at_the_offset():
+    curve = linear_curve(zero=-2e-12)
+    assert curve.zero_s == pytest.approx(-2e-12, abs=1e-18)
+    loop = replace(critically_damped(c2=1.5e-12), offset_s=3e-12, charge=curve)
+    assert model.pump_current(loop, 3e-12, 0.0) == 0.0
+    assert model.pump_current(loop, -97e-12, 100e-12) == pytest.approx(200e-6, rel=1e-9, abs=0)
+    assert model.step_errors(loop, STEP, 120)[-1] == pytest.approx(3e-12, abs=0.05e-12)
+
+
+def test_scaling_the_loop_scales_the_curve_and_the_fit_finds_it():
+    loop = replace(critically_damped(c2=1.5e-12), charge=linear_curve())
+    assert loop.scaled(0.5).charge.charge(-100e-12) == pytest.approx(10e-15, rel=1e-12, abs=0)
+    assert loop.scaled(0.5).icp_a == pytest.approx(100e-6, rel=1e-12, abs=0)
+    errors = np.array([-300, -100, -30, 0, 30, 100, 300]) * 1e-12
+    bent = replace(loop, charge=model.ChargeCurve(errors, -200e-6 * errors * (1 + np.abs(errors) / 1e-9)))
+    truth = model.step_errors(replace(bent.scaled(0.8), offset_s=2e-12), STEP, 40, 1e-4)
+    fit = model.fit_loop_gain(bent, truth, STEP)
+    assert fit["scale"] == pytest.approx(0.8, rel=1e-4)
+    assert fit["offset_s"] == pytest.approx(2e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([-300e-12, 0, 300e-12], [60e-15, 0, -60e-15, 0]),                   # lengths differ
+    ([-300e-12, 300e-12], [60e-15, -60e-15]),                            # too few points
+    ([-300e-12, 0, -100e-12, 300e-12], [60e-15, 0, 20e-15, -60e-15]),    # errors not increasing
+    ([-300e-12, -100e-12, 0, 300e-12], [60e-15, 70e-15, 0, -60e-15]),    # non-monotonic charge
+    ([-300e-12, 0, 300e-12], [60e-15, float("nan"), -60e-15]),           # NaN
+    ([-300e-12, 0, 300e-12], [-60e-15, 0, 60e-15]),                      # UP and DN reversed
+    ([-300e-12, 0, 300e-12], [90e-15, 30e-15, 10e-15]),                  # no zero crossing
+    ([-300e-12, "a", 300e-12], [60e-15, 0, -60e-15]),                    # not numbers
+])
+def test_garbled_charge_curves_raise(errors, charges):
+    with pytest.raises(ModelError):
+        model.ChargeCurve(errors, charges)
+
+
+def test_a_curve_that_does_not_span_the_step_raises():
+    short = model.ChargeCurve(np.array([-150, 0, 150]) * 1e-12, np.array([30, 0, -30]) * 1e-15)
+    loop = replace(critically_damped(c2=1.5e-12), charge=short)
+    with pytest.raises(ModelError, match="span"):
+        model.step_errors(loop, STEP, 40)
+    with pytest.raises(ModelError):
+        replace(loop, charge=[(-1e-10, 1e-14)])
+
+
 # PARAMETERS
 
 def test_parameters_from_pump_add_the_vtune_capacitance():

@@ -212,3 +212,67 @@ def test_static_offset_raises_on_the_wrong_feedback_edge(monkeypatch):
     monkeypatch.setattr(pump, "lock_trial", fake_lock(0.0, clock_to_edge=10e-9))
     with pytest.raises(SimulationError, match="wrong clock edge"):
         pump.static_offset(FakeCorner(), vtune=0.86)
+
+
+# CHARGE A CYCLE
+
+CURVE_ERRORS = np.array([-250, -170, -120, -80, -55, -35, -20, -10, -5, -2, 0, 2, 5, 10, 20, 35, 55, 80, 120,
+                         170, 250]) * 1e-12
+
+
+def test_charge_figures_of_a_linear_curve():
+    charges = -200e-6 * (CURVE_ERRORS - 1e-12)
+    figures = pump.charge_figures(CURVE_ERRORS, charges, 200e-6)
+    assert figures["zero_s"] == pytest.approx(1e-12, rel=1e-9, abs=0)
+    assert figures["slope_a"] == pytest.approx(200e-6, rel=1e-9, abs=0)
+    assert figures["slope_ratio"] == pytest.approx(1.0, rel=1e-9)
+    assert figures["up_wide_a"] == pytest.approx(200e-6, rel=1e-9, abs=0)
+    assert figures["dn_wide_a"] == pytest.approx(200e-6, rel=1e-9, abs=0)
+
+
+def test_charge_figures_of_a_curve_with_up_high():
+    # UP 10 % high in every pulse: the slope over the symmetric points within 25 ps is the mean of the two
+    charges = np.where(CURVE_ERRORS < 0, -220e-6, -200e-6) * CURVE_ERRORS
+    figures = pump.charge_figures(CURVE_ERRORS, charges, 200e-6)
+    assert figures["zero_s"] == 0.0
+    assert figures["slope_a"] == pytest.approx(210e-6, rel=1e-9, abs=0)
+    assert figures["slope_ratio"] == pytest.approx(1.05, rel=1e-9)
+    assert figures["up_wide_a"] == pytest.approx(220e-6, rel=1e-9, abs=0)
+    assert figures["dn_wide_a"] == pytest.approx(200e-6, rel=1e-9, abs=0)
+    # a pulse that grows with its width: 250 ps delivers 1.25 times Icp's charge
+    bent = -200e-6 * CURVE_ERRORS * (1 + np.abs(CURVE_ERRORS) / 1e-9)
+    assert pump.charge_figures(CURVE_ERRORS, bent, 200e-6)["up_wide_a"] == pytest.approx(250e-6, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("garble", ["nan", "reversed", "bump", "no_zero", "sparse", "short", "unsorted"])
+def test_charge_figures_garbled(garble):
+    errors = CURVE_ERRORS.copy()
+    charges = -200e-6 * errors
+    if garble == "nan":
+        charges[4] = np.nan
+    elif garble == "reversed":
+        charges = -charges
+    elif garble == "bump":
+        charges[3] = charges[1]
+    elif garble == "no_zero":
+        charges = charges + 60e-15
+    elif garble == "sparse":
+        keep = np.abs(errors) >= 20e-12
+        errors, charges = errors[keep], charges[keep]
+    elif garble == "short":
+        errors, charges = errors[:4], charges[:4]
+    elif garble == "unsorted":
+        errors = errors[::-1]
+    with pytest.raises(ValueError):
+        pump.charge_figures(errors, charges, 200e-6)
+
+
+def test_charge_edges_are_pwl_vectors_on_a_rising_axis():
+    ref, clock = pump._charge_edges(1.8, (2e-9, 22e-9), (1.95e-9, 11.95e-9, 21.8e-9))
+    for line, edges in ((ref, 2), (clock, 3)):
+        values = [float(word) for word in line.split("= [")[1].split("]")[0].split()]
+        times, levels = values[0::2], values[1::2]
+        assert len(times) == 1 + 4 * edges
+        assert all(later > earlier for earlier, later in zip(times, times[1:]))
+        assert levels.count(1.8) == 2 * edges and levels[0] == 0.0 and levels[-1] == 0.0
+    assert ref.startswith("alter @vrefsrc[pwl]") and clock.startswith("alter @vclksrc[pwl]")
