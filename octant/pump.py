@@ -31,13 +31,13 @@ VARACTOR_SETTLE = 40e-9
 VARACTOR_SPAN = 15e-9
 VARACTOR_STEP = 12e-12
 # The charge curve: edge errors the 200 ps step response goes through, both signs, denser near zero.
-CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 35, 20, 10, 5, 2)
+CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 35, 20, 10, 5)
                       for sign in (-1, 1)) + (0.0,)
 CHARGE_PRIME = 2e-9            # the pair at the static offset
-# From it to the pair under test: the charges at -200 to +200 ps moved by 0.03 fC or less from a gap of
-# 20 ns to 5 ns, and a step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.1 fC off (scratch runs
-# at tt, commit 465b942).
-CHARGE_GAP = T_REF / 4
+# From it to the pair under test a reference period, as in lock: at ff a gap of 5 ns added 2.6 fC to every
+# pulse (0.03 fC at tt). A step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.1 fC off (scratch
+# runs at tt and ff, commits 465b942 and c022455).
+CHARGE_GAP = T_REF
 CHARGE_WINDOW = (2e-9, 8e-9)   # the charge read from before to after the edge under test
 CHARGE_IDLE = 1e-9             # the idle current from the first part of the window
 CHARGE_STEP = 5e-12

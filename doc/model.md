@@ -27,11 +27,13 @@ In the s-domain each block is a function:
 The sampled model (`step_errors`) follows the loop trace's convention: the edge error is the reference edge
 minus the feedback edge, negative while the reference leads, and the first error equals the step. The state
 is the C1 voltage, vtune, the feedback edge's advance in seconds and a constant start frequency error. The
-advance grows at Kvco vtune / (N f_ref) plus that error. Each cycle the pump drives -Icp sign(e - offset)
-into C2 for |e - offset| from the edge, and the state is carried to the next edge by the matrix exponential
-of the filter and oscillator, so nothing is approximated between edges. `settling_time` is the last exit
-from +/-10 % of the step around zero error, interpolated between cycles, and raises when the last cycle is
-still outside. `fit_loop_gain` scales Icp Kvco to fit a measured sequence by least squares over the cycles.
+advance grows at Kvco vtune / (N f_ref) plus that error. Each cycle the pump drives its charge into C2 as a
+pulse of |e - offset| from the edge: Icp (offset - e), or, where the loop carries a measured charge curve
+Q(e) (below), Q(e - offset + zero), the curve moved so that its zero falls at the offset. The state is
+carried to the next edge by the matrix exponential of the filter and oscillator, so nothing is
+approximated between edges. `settling_time` is the last exit from +/-10 % of the step around zero error,
+interpolated between cycles, and raises when the last cycle is still outside. `fit_loop_gain` scales Icp
+Kvco (Icp and the charge curve together) to fit a measured sequence by least squares over the cycles.
 The static offset and the start frequency error are fitted beside it by default, because the whole deck
 starts from a pump-off run whose period is only trimmed to 2e-4. `compare` returns `bw_err_pct` (model
 bandwidth against the bandwidth of the fitted loop) and `settle_err_pct` (the model's settling against the
@@ -210,6 +212,8 @@ model bench at tt reads Icp 99.4 uA and a bandwidth of 1.437 MHz.
 |---|---|
 | `model.LoopParameters.from_pump(pump, kvco_hz_per_v, n=32, f_ref=50e6)` | the loop's parameters from the pump bench's dictionary |
 | `model.bandwidth_hz(p)`, `model.peaking_db(p)`, `model.phase_margin_deg(p)` | closed-loop -3 dB frequency, peaking, phase margin |
+| `model.ChargeCurve(errors_s, charges_c)` | the pump's charge a cycle against the edge error, for `LoopParameters(charge=...)`; raises on a curve that is not falling through zero or not finite |
+| `pump.charge_curve(corner, vtune, offset_s=0.0, icp_a=None)` | runs `benches/charge.sp`: `errors_s`, `charges_c`, and with `icp_a` the figures of `pump.charge_figures` (`zero_s`, `slope_a`, `slope_ratio`, `up_wide_a`, `dn_wide_a`); writes `charge_curve.csv` into the run folder |
 | `model.step_errors(p, step_s, cycles, frequency_error=0.0)` | edge errors after a reference step, the loop trace's sign (step_s = -200e-12 for the loop bench) |
 | `model.settling_time(errors, step_s, period, final_s=0.0)` | last exit from +/-10 % of the step |
 | `model.fit_loop_gain(p, errors, step_s)` | `scale`, `offset_s`, `frequency_error`, `rms_residual_s` |
