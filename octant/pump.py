@@ -35,7 +35,7 @@ CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 
                       for sign in (-1, 1)) + (0.0,)
 CHARGE_PRIME = 2e-9            # the pair at the static offset
 # From it to the pair under test a reference period, as in lock: at ff a gap of 5 ns added 2.6 fC to every
-# pulse (0.03 fC at tt). A step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.1 fC off (scratch
+# pulse (0.03 fC at tt). A step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.13 fC off (scratch
 # runs at tt and ff, commits 465b942 and c022455).
 CHARGE_GAP = T_REF
 CHARGE_WINDOW = (2e-9, 8e-9)   # the charge read from before to after the edge under test

@@ -146,7 +146,7 @@ packages are those the specification names: numpy, scipy, control, cocotb, matpl
 | folder | contents |
 |---|---|
 | `blocks/` | one SPICE subcircuit a file for each leaf block, the coil's pi model, and the levels above in `octant_top.spice` |
-| `benches/` | the decks: whole loop `loop.sp`; LC oscillator `band.sp` and `vco.sp`; ring `ring.sp` and replica `replica.sp`; pump, PFD, filter, lock and varactor decks (`pump.sp`, `pfd.sp`, `filter.sp`, `offset.sp`, `varactor.sp`); noise decks `oscillator.sp` and `block_noise.sp`; behavioural models of every block in `behavioural/` |
+| `benches/` | the decks: whole loop `loop.sp`; LC oscillator `band.sp` and `vco.sp`; ring `ring.sp` and replica `replica.sp`; pump, PFD, filter, lock, charge and varactor decks (`pump.sp`, `pfd.sp`, `filter.sp`, `offset.sp`, `charge.sp`, `varactor.sp`); noise decks `oscillator.sp` and `block_noise.sp`; behavioural models of every block in `behavioural/` |
 | `rtl/` | the logic, SystemVerilog, one part a file, top `octant_logic` |
 | `octant/` | one module a bench (`loop` with the model bench, `vco`, `spur`, `bank`, `ring`, `release`, `crossing`, `pll_crossing`, `logic`), the loop model (`model.py`), the noise sources (`noise.py`), the block measurements (`pump.py`), the logic's plant (`plant.py`) and decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
 | `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |

@@ -7,7 +7,7 @@ cells, the codes and the timing of that run.
 
 | bench | rows | what it runs |
 |---|---|---|
-| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py`, then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
+| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
 | `model` | bandwidth, jitter, lock_time, relock_time | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
 | `bank` | bank_step, ring_slope, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
@@ -42,6 +42,10 @@ the tracked ring and the carry steps.
   loaded by the feedback divider's input buffer. Codes and `inj_en` come from logic-like sources (100 ps
   edges through 1 kohm). `benches/replica.sp` adds the replica ring with its loads and divider where a run
   counts it.
+- `benches/charge.sp` is the PFD and pump with the output held at the locked vtune, the reference through
+  200 ohm and the feedback edge from the last TSPC stage, both from sources the session sets: a pair of
+  edges at the static offset, then a reference period later one pair at the edge error under test, for the
+  net charge a cycle that the model's step response takes (`octant/pump.py`, `charge_curve`).
 - `benches/loop.sp` is the whole chip without the replica ring (`octant_core`) with preset codes; the replica's power comes from its own run.
 
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,

@@ -486,6 +486,23 @@ come from the block's own scratch benches at the corner named; loop entries from
   The whole loop on it at tt (scratch run of the loop bench, outside the repository) overshoots 70 ps and
   reads lock 13.2 ps and ring_lock 92.4 ppm: met, but with little margin; ss and ff not run.
 
+- The pump's measured charge a cycle (`pump.charge_curve`; Loop model and noise estimate, the pump's charge
+  a cycle) did not close model_settling at tt: settle_err_pct 24.5 % against 29.0 %, ss 0.6 %, ff 10.5 %
+  (loop bench at tt, ss and ff on c14f4ef). In the step's pulses, up to 250 ps from lock, UP is 1 to 4 %
+  above Icp and the slope near lock 2 to 7 %, not the 26 to 30 % of a 2 ns one-sided pulse, so the fitted
+  gain at tt moved only from 1.130 to 1.080. At tt the rest points to the deck's start: the oscillator ran
+  249 ppm fast before the step with vtune 7.6 mV above its lock value, and the model with a fitted start
+  state of the filter (C1 9.8 mV below, vtune 3.9 mV above lock) and no gain fitted settles 1.8 % off the
+  deck, 2.84 ps rms. At ss the deck is slower than the model (fitted gain 0.854), which such a start does
+  not explain. Open: start the deck in lock (C1's node set with vtune, the pump on long enough before the
+  step, the oscillator settled at its vtune), or save C1's node and give the model the deck's start state.
+- The first charge runs read the pair under test 5 ns after the pair at the offset. At ff that added
+  2.6 fC to every pulse (the curve's zero at +9.0 ps against a static offset of 1.35 ps; 0.03 fC at tt),
+  because the pump had not recovered from the pair at the offset; the pair under test now comes a reference
+  period later, as in lock. A maximum step of 20 ps put the slope near lock at 188 uA against 215 uA at 5 ps,
+  10 ps read up to 0.13 fC off, and 2 ps stopped once with "timestep too small" at the PFD's UP node; 5 ps
+  is kept (within 0.02 fC of 2.5 ps; scratch runs at tt).
+
 ## Tuning bench (`octant/vco.py`, `benches/vco.sp`)
 
 - The first trial of the session never ended under signoff, though the same deck ran in 8 s outside it. A B

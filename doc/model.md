@@ -201,10 +201,64 @@ device noise, with the reference taken as noiseless.
 At tt the deck settles faster than the model: the gain fitted to its response is 1.141 of the model's. A
 local secant of the tuning curve at the lock point reads 80.5 to 83.0 MHz/V (scratch band trials at tt),
 3 to 6 % above the fit's 78.3 MHz/V, so Kvco explains only part of it. The pump's UP source delivers more
-than its measured current in one-sided pulses (review P1), which is the next place to look.
+than its measured current in one-sided pulses (review P1); in the step's pulses it is 1 to 4 % above
+Icp, and near lock the charge grows 2 to 7 % faster than Icp times the error (the pump's charge a cycle,
+below).
 
 With the pump's reference resistor at half width (`tests/faults/half_width_pump_reference.patch`) the
 model bench at tt reads Icp 99.4 uA and a bandwidth of 1.437 MHz.
+
+### The pump's charge a cycle
+
+The loop does not get Icp times the edge error each cycle. `pump.charge_curve` (`benches/charge.sp`) drives
+the pump from the PFD as in the loop, the feedback edge from the last TSPC stage, the output held at the
+corner's locked vtune, and reads the net charge into vtune over one reference cycle. Each run of its one
+ngspice session puts a pair of edges at the static offset, then a reference period later one pair at the
+edge error under test, so both sources are on for the reset overlap and one of them for the error beyond
+it, from the idle state of lock. The errors are 0, +/-5, 10, 20, 35, 55, 80, 120, 170 and 250 ps; the
+charge is read from 2 ns before to 8 ns after the edge, plus the idle current over the rest of the period.
+`pump.charge_figures` gives the curve's zero, its slope -dQ/de over the points within 25 ps of the zero (the
+PFD and pump's small-signal gain), and the mean current of the widest pulse each way.
+
+`block_parameters` gives the curve to the model (`LoopParameters(charge=ChargeCurve(...))`). The step
+response takes each cycle's charge from the curve, moved so that its zero falls at the static offset. The
+linear model's Icp is the curve's slope: narrow pulses inside the reset overlap give more charge than the
+pump's current, and the bandwidth is a small-signal figure; the fitted gain scales Icp and the curve
+together. The curve runs in the model bench too, so its `bw_mhz` rises with the slope.
+
+Runs: loop bench at tt, ss and ff on commit c14f4ef; the loop bench at tt on commit 465b942 for the
+figures before.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| Icp (pump bench), static offset | 201.5 uA, 0.82 ps | 159.7 uA, 1.06 ps | 253.2 uA, 1.35 ps |
+| charge at -250 and +250 ps | 52.49 and -50.20 fC | 41.40 and -40.10 fC | 63.52 and -62.92 fC |
+| UP and DN over the widest pulses | 209.7 and 201.1 uA (+4.1, -0.2 %) | 165.6 and 160.4 uA (+3.7, +0.4 %) | 255.7 and 250.1 uA (+1.0, -1.2 %) |
+| slope about the zero, against Icp | 215.2 uA, 1.068 | 170.3 uA, 1.066 | 258.5 uA, 1.021 |
+| the curve's zero | -0.19 ps | -0.65 ps | -1.19 ps |
+| ngspice time of the curve, one thread | 84 s | 72 s | 87 s |
+| model bandwidth, Icp and slope | 2.522, 2.647 MHz | 2.299, 2.404 MHz | 2.332, 2.370 MHz |
+| fitted gain, before and with the curve | 1.130, 1.080 | 0.891, 0.854 | 0.975, 0.969 |
+| `bw_transistor_mhz`, before and with | 2.758, 2.800 | 2.116, 2.151 | 2.286, 2.313 |
+| `bw_err_pct`, before and with | 8.6, 5.5 | 8.5, 11.7 | 2.0, 2.5 |
+| `settle_err_pct`, before and with (row 20 %) | 29.0, 24.5 | 3.7, 0.6 | 11.0, 10.5 |
+
+The ss and ff figures before are the present model on the same runs' traces and printed block figures (a
+scratch script on `octant.model.compare`); tt's are the loop bench's at 465b942. In the step's pulses, up to 250 ps
+from lock, UP is at most 4 % above Icp, not the 26 to 30 % of a 2 ns one-sided pulse (review P1), so the
+curve moves the fitted gain by about the slope's share.
+
+What is left at tt points to the deck's start. Before the step vtune sits 7.6, 9.5 and 10.4 mV above its
+value in lock (cycles 36 to 40) at tt, ss and ff, while the feedback period before the step reads the
+oscillator 249 ppm fast, 109 ppm slow and 185 ppm fast: the deck's filter is not at its lock state at the
+step, and the oscillator's frequency at a given vtune moves during the run (compare the varactor bias in
+the design failures, LC oscillator). The model with the curve, no gain fitted, and a fitted start state
+(C1 and vtune from their lock values) settles 1.8, 5.3 and 2.7 % off the deck at tt, ss and ff. C1 comes
+out 9.8, 3.9 and 9.1 mV below lock; vtune 3.9 mV above, 3.8 mV below (the deck reads 9.5 mV above) and
+5.8 mV above. Its rms residual is 2.84, 4.90 and 4.92 ps against the gain fit's 4.11, 1.36 and 2.81 ps, so
+a start state of the filter explains tt, not ss and ff. The loop bench saves vtune but not C1's node, so
+the deck's start is not measured in the bench. These start fits are scratch scripts on `octant.model`
+internals, not a bench.
 
 ### Interfaces
 
