@@ -1,21 +1,25 @@
 .subckt octant_lf out vt_force vmid vss
-.param r_zero_l=75.8 c1_units=12 c2_side=27.2
+.param r_zero_l=63.7 c1_units=12 c2_side=6.8
+
+* The loop is designed against the lock row's residual first, the bandwidth rows second, and takes the
+* phase margin that remains (review D2, D10). The oscillator's 1.26 to 1.46 pF on vtune sits beside C2,
+* so the capacitor ratio b = 1 + C1 / (C2 + Cvar) caps the margin; C2 is kept near 0.1 pF so that b is
+* 9 to 11 and the margin is the design's, 55 to 57 deg in the model at tt, ss and ff.
 
 * ZERO RESISTOR
-* 25 kohm at 325 ohm per square, for zeta about 1 (R C1 wn / 2) at Kvco 80 MHz/V, Icp 200 uA;
-* rescale l with the measured Kvco, keeping R C1 wn / 2 near 1
-xr out zero vss sky130_fd_pr__res_high_po w=1 l={r_zero_l} $ 25 kohm, zeta about 1
+* 21 kohm at 0.331 kohm a micrometre of length (the tt fit of the 75.8 um resistor read 25.0 kohm):
+* with Icp 200 uA, C1 15 pF and Kvco 80 MHz/V at the lock point the model reads 2.4 to 2.5 MHz
+xr out zero vss sky130_fd_pr__res_high_po w=1 l={r_zero_l} $ 21 kohm, bandwidth 2.4 to 2.5 MHz in the model
 
 * INTEGRATING CAPACITOR
-* 15 pF in 1.27 pF units of 25 x 25 um; wn = sqrt(Icp Kvco / (2 pi N C1)) about 5.8e6 rad/s,
-* closed-loop bandwidth 2.3 to 2.5 MHz in the model with the measured blocks and the varactors on vtune
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c1_units} m={c1_units} $ 15 pF, model bandwidth 2.3 to 2.5 MHz
+* 15 pF in 1.27 pF units of 25 x 25 um; b = 1 + C1 / (C2 + Cvar) is about 10 with the varactors' load
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c1_units} m={c1_units} $ 15 pF, sets b near 10
 
 * RIPPLE CAPACITOR
-* Holds the pump's output through its pulses. The oscillator's varactors add about 1.4 pF on vtune, so
-* the third pole 1 / (R C1 C2 / (C1 + C2)) sits near 2.6 MHz, close to the bandwidth;
-* with the pump off, vtune carries a 3.2 GHz tone of about 28 mV from the varactors (doc/blocks.md)
-xc2 out vss sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side} $ 1.5 pF, pump output
+* 0.1 pF: the varactors' load on vtune already holds the pump's pulses (vtune dips a few mV at each
+* reference edge); a larger C2 lowers b and the margin (1.5 pF capped it near 45 deg). With the pump
+* off, vtune carries the oscillator's 3.2 GHz tone, larger than with 1.5 pF (doc/blocks.md)
+xc2 out vss sky130_fd_pr__cap_mim_m3_1 w={c2_side} l={c2_side} $ 0.1 pF, keeps b near 10
 
 * BAND SEARCH CLAMP
 xforce out vt_force vmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long, low leakage when open

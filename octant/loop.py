@@ -19,9 +19,11 @@ LAST = 5
 PRERUN_ATTEMPTS = 3
 PRERUN_TOLERANCE = 2e-4
 LOOP_DECK = ROOT / "benches" / "loop.sp"
-TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)"] + ["v(ph%d)" % n for n in range(8)] +
+TOP_VECTORS = (["v(ref)", "v(xtop.fb50)", "v(vtune)", "v(xtop.xpll.xlf.zero)"] + ["v(ph%d)" % n for n in range(8)] +
                ["i(vsup)"])
-TOP_NAMES = ["ref", "fb50", "vtune"] + ["ph%d" % n for n in range(8)] + ["isup"]
+TOP_NAMES = ["ref", "fb50", "vtune", "c1"] + ["ph%d" % n for n in range(8)] + ["isup"]
+# vtune and C1 averaged over five periods of the 3.2 GHz tone that vtune carries, before the step's edge
+START_WINDOW = 5 / (2 * F_VCO)
 TUNE_MARGIN = 0.3              # the pump's compliance, from either rail
 # The free-run slope the plant carries, as a fraction a degree: the bank bench's code 32 at tt read
 # 797.50 MHz at 27 C and 790.06 MHz at 125 C (signoff sim of the bank bench at tt, commit e1fe62a), the
@@ -211,6 +213,7 @@ def lock_figures(corner, data, t_ref):
         edges = measure.crossings(time_axis, data["ph%d" % n], half, "rise")
         phase_edges.append(edges[(edges >= window[0]) & (edges <= window[1])])
     return {
+        "start": start_state(time_axis, data["vtune"], data["c1"], ref_edges[0], window),
         "lock_err_ps": float(np.max(np.abs(errors[CYCLES - LAST:CYCLES]))) * 1e12,
         "ring_err_ppm": abs(ring / F_RING - 1) * 1e6,
         "power_mw": measure.average_power(time_axis, -data["isup"], corner.vdd, *window) * 1e3,
@@ -219,6 +222,17 @@ def lock_figures(corner, data, t_ref):
         "duty_err_pct": max(abs(measure.duty_error(time_axis, data["ph%d" % n], half, *window))
                             for n in range(8)),
     }, ref_time, errors
+
+
+def start_state(time_axis, vtune, c1, step_edge, window):
+    """The filter's state at the step for the model: C1's voltage and vtune, each averaged over
+    START_WINDOW before the step's reference edge, less its mean over the locked window."""
+    start = (step_edge - START_WINDOW, step_edge)
+    if start[0] < time_axis[0]:
+        raise SimulationError("the run starts %.2f ns before the step, under the %.1f ns start window"
+                              % ((step_edge - time_axis[0]) * 1e9, START_WINDOW * 1e9))
+    return tuple(measure.window_mean(time_axis, node, *start) - measure.window_mean(time_axis, node, *window)
+                 for node in (c1, vtune))
 
 
 def write_trace(corner, data, ref_time, errors):
@@ -252,8 +266,13 @@ def loop_bench(corner, behavioural, started):
     print("whole deck: %.1f minutes on one thread, %.1f minutes in all"
           % (deck_minutes, (time.monotonic() - started) / 60))
 
-    # the reference leads, so the first error is -STEP_ERROR
-    agreement = model.compare(loop, errors[:CYCLES], -STEP_ERROR)
+    # the reference leads, so the first error is -STEP_ERROR. The deck does not start in lock: the pump's
+    # enable 5 ns before the step kicks vtune, and the pump-off interval leaves C1 off its lock value;
+    # the model starts from the deck's measured filter state
+    start = figures.pop("start")
+    print("start of the step: C1 %+.2f mV and vtune %+.2f mV from their lock values"
+          % (start[0] * 1e3, start[1] * 1e3))
+    agreement = model.compare(loop, errors[:CYCLES], -STEP_ERROR, start=start)
     print("model against transistors: bandwidth %.3f against %.3f MHz (fitted gain %.3f), settling %.1f "
           "against %.1f ns" % (agreement["bw_model_hz"] / 1e6, agreement["bw_transistor_hz"] / 1e6,
                               agreement["fit_scale"], agreement["settle_model_s"] * 1e9,

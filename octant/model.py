@@ -255,14 +255,23 @@ def pump_current(p, error, width):
     return p.charge.charge(error - p.offset_s + p.charge.zero_s) / width
 
 
-def step_errors(p, step_s, cycles, frequency_error=0.0):
+def _start_state(start):
+    try:
+        start_c1, start_tune = (_finite("start", value) for value in start)
+    except (TypeError, ValueError):
+        raise ModelError("start must be two voltages, C1's and vtune's, not %r" % (start,)) from None
+    return start_c1, start_tune
+
+
+def step_errors(p, step_s, cycles, frequency_error=0.0, start=(0.0, 0.0)):
     """Edge error (reference minus feedback) of each reference cycle after a reference phase step,
     the first equal to step_s. Each cycle the pump delivers its charge, Icp (offset - error) or the
     measured curve's, as a pulse of width |error - offset| from the edge; the filter and oscillator are
     integrated exactly between edges. frequency_error is the oscillator's fractional frequency error at
-    the start."""
+    the start; start is C1's voltage and vtune at the step's edge, each less its value in lock."""
     step_s = _finite("step_s", step_s)
     frequency_error = _finite("frequency_error", frequency_error)
+    start_c1, start_tune = _start_state(start)
     if int(cycles) != cycles or cycles < 1:
         raise ModelError("cycles must be a positive whole number, not %r" % (cycles,))
     if abs(step_s) >= 1 / p.f_ref / 2:
@@ -272,7 +281,7 @@ def step_errors(p, step_s, cycles, frequency_error=0.0):
                          % (p.charge.errors_s[0], p.charge.errors_s[-1], step_s))
     a, b = _state_space(p)
     period = 1 / p.f_ref
-    state = np.array([0.0, 0.0, 0.0, frequency_error])
+    state = np.array([start_c1, start_tune, 0.0, frequency_error])
     errors = np.empty(int(cycles))
     for cycle in range(int(cycles)):
         error = step_s + state[2]
@@ -318,12 +327,14 @@ def settling_time(errors, step_s, period, final_s=0.0):
     return (last + fraction) * period
 
 
-def fit_loop_gain(p, errors, step_s, free_offset=True, free_frequency=True):
+def fit_loop_gain(p, errors, step_s, free_offset=True, free_frequency=True, start=(0.0, 0.0)):
     """Scale of Icp Kvco whose step response fits the measured edge errors best (least squares over
-    the cycles). The static offset and the start frequency error are fitted beside it unless held.
-    Returns scale, offset_s, frequency_error and the rms residual."""
+    the cycles). The static offset and the start frequency error are fitted beside it unless held;
+    start is the filter's measured state at the step (step_errors). Returns scale, offset_s,
+    frequency_error and the rms residual."""
     errors = _errors_array(errors, minimum=8)
     step_s = _finite("step_s", step_s)
+    start = _start_state(start)
     if abs(errors[0] - step_s) > 0.25 * abs(step_s):
         raise ModelError("first error %g s is not the step %g s: wrong sign or wrong cycle"
                          % (errors[0], step_s))
@@ -338,11 +349,11 @@ def fit_loop_gain(p, errors, step_s, free_offset=True, free_frequency=True):
 
     def residual(values):
         gain, offset, drift = unpack(values)
-        model = step_errors(replace(p.scaled(gain), offset_s=offset), step_s, cycles, drift)
+        model = step_errors(replace(p.scaled(gain), offset_s=offset), step_s, cycles, drift, start)
         return (model - errors) / scale_unit
 
-    start = np.array([0.0, p.offset_s / scale_unit if free_offset else 0.0, 0.0])
-    result = least_squares(residual, start, bounds=([math.log(0.05), -0.5, -50], [math.log(20), 0.5, 50]),
+    first = np.array([0.0, p.offset_s / scale_unit if free_offset else 0.0, 0.0])
+    result = least_squares(residual, first, bounds=([math.log(0.05), -0.5, -50], [math.log(20), 0.5, 50]),
                            x_scale=[0.3, 0.05, 1], xtol=1e-10, ftol=1e-12)
     if not result.success:
         raise ModelError("loop gain fit failed: %s" % result.message)
@@ -351,17 +362,24 @@ def fit_loop_gain(p, errors, step_s, free_offset=True, free_frequency=True):
     return {"scale": gain, "offset_s": offset, "frequency_error": drift, "rms_residual_s": rms}
 
 
-def compare(p, errors, step_s):
+def compare(p, errors, step_s, start=None):
     """Model against a measured phase-step response: bandwidth of the model against bandwidth of the
     fitted loop, settling of the model's sequence against the measured one's (both about zero error:
-    the fitted offset is a nuisance of the gain fit, too loosely held to centre the band on)."""
+    the fitted offset is a nuisance of the gain fit, too loosely held to centre the band on). With
+    start, the filter's measured state at the step (C1's voltage and vtune less their values in lock),
+    the model's response starts from it, and the fit holds the start frequency error at zero, since
+    the start state carries it."""
     errors = _errors_array(errors, minimum=8)
     period = 1 / p.f_ref
-    fit = fit_loop_gain(p, errors, step_s)
+    if start is None:
+        fit = fit_loop_gain(p, errors, step_s)
+        start = (0.0, 0.0)
+    else:
+        fit = fit_loop_gain(p, errors, step_s, free_frequency=False, start=start)
     fitted = replace(p.scaled(fit["scale"]), offset_s=fit["offset_s"])
     bw_model = bandwidth_hz(p)
     bw_transistors = bandwidth_hz(fitted)
-    model_errors = step_errors(p, step_s, errors.size)
+    model_errors = step_errors(p, step_s, errors.size, start=start)
     settle_model = settling_time(model_errors, step_s, period)
     settle_transistors = settling_time(errors, step_s, period)
     return {

@@ -98,7 +98,7 @@ TRACK_MARGIN = 2
 # ss 3 or 4), whose oscillator gain at the lock point is about 0.84 of tt's (tuning survey in the block
 # notes). ICP_TRIM_FROM holds the first band code of each trim code above 0; the logic's pump_trim is
 # the same table. Trim codes 2 and 3 are reached by the register override alone.
-ICP_TRIM_FROM = (10,)
+ICP_TRIM_FROM = (13,)
 
 
 def icp_trim(band):

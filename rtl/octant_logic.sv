@@ -181,7 +181,7 @@ module octant_logic (
   // (survey in the block notes; octant/rules.py icp_trim is the same table). Codes 2 and 3 are
   // reached by the register override alone.
   function automatic logic [1:0] pump_trim(input logic [3:0] code);
-    pump_trim = (code >= 4'd10) ? 2'd1 : 2'd0;
+    pump_trim = (code >= 4'd13) ? 2'd1 : 2'd0;
   endfunction
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)

@@ -14,8 +14,8 @@ BENCHES = ROOT / "benches"
 # TABLE
 
 def test_known_answers():
-    assert [rules.icp_trim(band) for band in range(16)] == [0] * 10 + [1] * 6
-    assert rules.icp_trim(7) == 0 and rules.icp_trim(11) == 1 and rules.icp_trim(15.0) == 1
+    assert [rules.icp_trim(band) for band in range(16)] == [0] * 13 + [1] * 3
+    assert rules.icp_trim(7) == 0 and rules.icp_trim(12) == 0 and rules.icp_trim(13) == 1 and rules.icp_trim(15.0) == 1
 
 
 def test_table_never_falls_with_the_band():
