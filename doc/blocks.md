@@ -215,37 +215,65 @@ The loop gain is Icp R Kvco. Icp R is made flat over supply and corners in the p
 trim takes out the part of Kvco's spread that the band code knows. `octant_logic` sets `icp_trim[1:0]`
 from the band in use (`doc/logic.md`), and `octant_bias` adds switched mirror units to `ib_cp`.
 
-Survey: Kvco at the lock point (the slope where the band reaches 1.6 GHz, from the quadratic through the
-three nearest points) of every band that reaches 1.6 GHz, 13 points a band from 0.3 V to vdd - 0.3 V
-(9 on the searched band). `OCTANT_BANDS=all OCTANT_BAND_POINTS=13 signoff sim signoff/octant.toml vco
---corner C` at tt, ss and ff, and the same on `sweeps/crossings.toml vco_crossing` at ss_cold (ss, 1.71 V,
--40 C) and ff_hot_low (ff, 1.71 V, 125 C); oscillator cells of commit 465b942, 7 to 11 minutes a corner.
+Survey: the tuning curve of every band, 13 points a band from 0.3 V to vdd - 0.3 V (9 on the searched
+band), with vtune held by an ideal source; the lock point is where a band reaches 1.6 GHz and Kvco the slope
+there, from the quadratic through the three nearest points. `OCTANT_BANDS=all OCTANT_BAND_POINTS=13 signoff
+sim signoff/octant.toml vco --corner C` at tt, ss and ff, and the same on `sweeps/crossings.toml
+vco_crossing` at ss_cold (ss, 1.71 V, -40 C) and ff_hot_low (ff, 1.71 V, 125 C). The held curves do not see
+the filter: on commit 8fe97e0 (filter R 21 kohm, C1 15 pF, C2 0.1 pF) they read as on 465b942 (R 25 kohm,
+C1 15 pF, C2 1.5 pF), lock vtune within 1 mV and Kvco within 0.1 MHz/V, but for ff's bands 11 and 12
+(0.3 and 1.0 MHz/V), whose point counts swapped with the searched band; only the search, which runs
+through the filter's clamp, moved (ff from band 11 to 12). The loop takes its Kvco through the
+filter, with the pump off and the oscillator's tone on vtune (`fit_vtune`, secant over +/-0.04 V), so each
+band that reaches 1.6 GHz was also read that way: a scratch bench calling `octant.vco.band_trial` (pump
+off, vtune started at the held lock point +/-0.04 V, the secant's 1.6 GHz point, then once more about it
+where it moved by more than 0.02 V) on each run's own header and cells.
 
-| corner | searched band | vmid | lock vtune | Kvco at lock | peak slope of that band | other bands at 1.6 GHz (vtune, Kvco) |
+Runs on commit 8fe97e0 (filter R 21 kohm, C1 15 pF, C2 0.1 pF), 7.4 to 8.7 minutes a corner on one thread
+(the through-filter reads about 1.5 minutes a corner):
+
+| corner | searched band | vmid | held: lock vtune, Kvco | peak slope of that band (held) | through the filter: lock vtune, Kvco | other bands at 1.6 GHz: band (held vtune, Kvco; through the filter vtune, Kvco) |
 |---|---|---|---|---|---|---|
-| tt, 1.8 V, 27 C | 7 | 0.917 V | 0.894 V | 78.5 MHz/V | 82.5 MHz/V | 6 (0.569 V, 44.3), 8 (1.147 V, 80.5) |
-| ss, 1.71 V, 125 C | 3 | 0.873 V | 0.755 V | 76.2 MHz/V | 85.4 MHz/V | 4 (1.034 V, 84.1) |
-| ff, 1.89 V, -40 C | 11 | 0.963 V | 0.836 V | 65.8 MHz/V | 76.9 MHz/V | 10 (0.390 V, 17.0), 12 (1.091 V, 76.3), 13 (1.340 V, 64.1) |
-| ss_cold, 1.71 V, -40 C | 4 | 0.868 V | 0.876 V | 113.4 MHz/V | 113.1 MHz/V | 3 (0.644 V, 87.7), 5 (1.134 V, 58.5) |
-| ff_hot_low, 1.71 V, 125 C | 11 | 0.875 V | 0.895 V | 71.7 MHz/V | 71.1 MHz/V | 10 (0.632 V, 63.2), 12 (1.157 V, 57.9) |
+| tt, 1.8 V, 27 C | 7 | 0.915 V | 0.894 V, 78.5 MHz/V | 82.5 MHz/V | 0.845 V, 83.6 MHz/V | 6 (0.569 V, 44.3; 0.519 V, 41.7), 8 (1.147 V, 80.5; 1.095 V, 80.6) |
+| ss, 1.71 V, 125 C | 3 | 0.867 V | 0.755 V, 76.2 MHz/V | 85.4 MHz/V | 0.701 V, 81.6 MHz/V | 4 (1.034 V, 84.1; 0.976 V, 87.5) |
+| ff, 1.89 V, -40 C | 12 | 0.962 V | 1.090 V, 75.3 MHz/V | 75.5 MHz/V | 1.035 V, 78.4 MHz/V | 10 (0.390 V, 17.0; 0.299 V, 14.1), 11 (0.836 V, 66.1; 0.789 V, 70.2), 13 (1.340 V, 64.1; 1.288 V, 61.9) |
+| ss_cold, 1.71 V, -40 C | 4 | 0.872 V | 0.876 V, 113.4 MHz/V | 113.1 MHz/V | 0.867 V, 120.7 MHz/V | 3 (0.644 V, 87.7; 0.639 V, 93.5), 5 (1.134 V, 58.5; 1.122 V, 54.5) |
+| ff_hot_low, 1.71 V, 125 C | 11 | 0.870 V | 0.895 V, 71.7 MHz/V | 71.1 MHz/V | 0.863 V, 73.7 MHz/V | 10 (0.632 V, 63.1; 0.608 V, 66.4), 12 (1.157 V, 57.9; 1.130 V, 53.2) |
 
-Three parts make up the spread. The capacitors' corner, which the band code follows: at the sign-off
-corners only ff's band 11 stands apart (0.84 of tt; ss is 0.97). Where the lock lands within the
-searched band: the search leaves the band within half a step (about 0.75 %) of 1.6 GHz at `vmid`, so the
-lock vtune may lie up to about 0.15 V either side of `vmid`, where tt's band 7 reads 67 to 83 MHz/V (-15
-to +6 % of its lock value); ff's lock at 0.13 V below `vmid` costs it 14 % against its band's peak.
-Temperature at a process corner: the ss family reads 113.4 MHz/V at -40 C (band 4) against 76.2 at 125 C
-(band 3), 1.49 times, while the band code moves by one; ff reads 65.8 at -40 C and 71.7 at 125 C on the
-same band 11. A band table takes out the first part only.
+Peak slope: the largest slope over two neighbouring points' spacing on the held curve. Runs:
+`/tmp/survey2-vco-C` (vco, vco_crossing) and the scratch reads beside them, commit 8fe97e0. Through the
+filter the lock sits 0.05 V lower than on the held curve at tt, ss and ff (0.01 to 0.03 V at the crossings)
+and Kvco reads 3 to 7 % higher on the searched bands; they agree with the loop bench's `fit_vtune`
+figures given with issue 15 (83.6, 81.1 and 79.2 MHz/V) within 0.5 MHz/V at tt and ss and 0.8 at ff.
+Reads about centres 0.03 to 0.06 V apart differ by up to 8 % (ss band 4: 82.1 and 87.5 MHz/V; 16 % on
+ff's band 13), part curvature, part the 45 ns trials' resolution, so a figure is good to a few per cent.
 
-Trim table (`octant/rules.py` `icp_trim`, `octant_logic` `pump_trim`): bands 0 to 9 give trim 0, bands 10 to
-15 give trim 1; trims 2 and 3 are reached by the register override alone. One step is the fewest that
-holds the sign-off corners: ff's 65.8 MHz/V times the step's 1.143 is 75.2, beside tt's 78.5 and ss's 76.2,
-within +/-2.2 %. The threshold sits between the bands that tt can pick (6 to 8) and ff's 11. No table
-holds the crossings: ss_cold's band 4 would need 0.69 of tt's current and ss's band 3 beside it 1.03,
-and ff and ff_hot_low pick the same band 11 at 65.8 and 71.7 MHz/V (+/-4.3 % at best). With the table,
-Kvco times the step reads 75.2 (ff), 76.2 (ss), 78.5 (tt), about 81.7 (ff_hot_low, at ff's step) and
-113.4 MHz/V (ss_cold).
+The old filter's survey (commit 465b942, R 25 kohm, C1 15 pF, C2 1.5 pF, held curves only) read
+tt band 7 78.5 MHz/V at 0.894 V, ss band 3 76.2 at 0.755 V, ff band 11 65.8 at 0.836 V, ss_cold band 4
+113.4 at 0.876 V and ff_hot_low band 11 71.7 at 0.895 V; the trim table set from it (bands 10 to 15 at trim 1)
+answered ff's band 11.
+
+Kvco times the trim against tt's, through the filter (held curve in brackets), one step 1.143 (ff's):
+
+| case | band | no step | with a step on that band |
+|---|---|---|---|
+| tt | 7 | 83.6 MHz/V, 0 (78.5, 0) | - |
+| ss | 3 | 81.6, -2.4 % (76.2, -2.9 %) | - |
+| ff | 12 | 78.4, -6.2 % (75.3, -4.1 %) | 89.6, +7.2 % (86.1, +9.6 %) |
+| ff, neighbour | 11 | 70.2, -16.0 % (66.1, -15.8 %) | 80.2, -4.0 % (75.6, -3.8 %) |
+| ss_cold | 4 | 120.7, +44.4 % (113.4, +44.3 %) | - |
+| ff_hot_low | 11 | 73.7, -11.8 % (71.7, -8.8 %) | 84.2, +0.8 % (81.9, +4.3 %) |
+
+No table of +14 % steps holds tt, ss and ff within +/-3 %: ff's band 12 sits at -6.2 % and one step puts it
+at +7.2 %. ss needs no step (-2.4 %). Proposed table: no step, `ICP_TRIM_FROM = ()`, the nearer of the two
+at the three corners (-6.2 % against +7.2 %; -4.1 % against +9.6 % on the held curves); the present
+placeholder (13,) acts the same at every corner and crossing surveyed, none of which picks bands 13 to 15.
+With it the crossings read +44.4 % (ss_cold) and -11.8 % (ff_hot_low). A step from band 11, `(11,)`, is the
+other choice: +7.2 % at ff, but -4.0 % if ff's search picks band 11 (its trial read 1.6126 GHz at `vmid`
+against band 12's 1.5939; the old filter picked 11) and +0.8 % at ff_hot_low. Where the lock lands in the
+band moves Kvco by more than a step (ff's bands 11 and 12 differ by 12 %), and temperature more than
+the band code shows (ss_cold reads 1.48 times ss one band code away); see the design failures, PFD, pump,
+filter and bias.
 
 Circuit (`octant_bias`, pump current output): the base keeps the diode's two 20 / 2 um fingers, so trim 0
 is the current as before; bit 0 adds one 5 / 2 um unit and bit 1 two, each unit behind its own series
@@ -264,7 +292,8 @@ Bit 1 is twice bit 0 within 0.2 % (steps of 28.08, 28.03 and 27.98 uA at tt). Th
 the compliance range grows with the current at ss: 3.71, 4.19 and 4.59 % at trims 0 to 2 (1.78 % at ff
 trim 1).
 
-Loop gain at the corners, before (spur bench on commit 6ce3dbd, table above) and with the trim (spur bench
+Old filter (R 25 kohm, C1 15 pF, C2 1.5 pF): the two tables below were taken with it and the trim from
+band 10. Loop gain at the corners, before (spur bench on commit 6ce3dbd, table above) and with the trim (spur bench
 `signoff sim signoff/octant.toml spur --corner C` on branch icptrim at ddff847; Icp from the runs above at
 the band's trim; Kvco from the band trials' fit, as the loop and model benches take it):
 

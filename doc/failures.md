@@ -444,6 +444,14 @@ come from the block's own scratch benches at the corner named; loop entries from
   -15 to +6 % at tt. The table takes out the sign-off corners' part (+/-2.2 % with one step) and leaves
   the crossings at +44 % (ss_cold) and about +4 % (ff_hot_low). Open: a varactor whose slope does not
   follow temperature, or a trim from a quantity that does (the lock vtune or a temperature reading).
+- On the filter of 8fe97e0 (C2 0.1 pF) no band table of +14 % steps holds Kvco times the trim within
+  +/-3 % of tt's at tt, ss and ff. Through the filter ff's band 12 reads 78.4 MHz/V against tt's 83.6
+  (-6.2 %), +7.2 % with one step; ss is -2.4 %. Cause: the step is twice ff's gap, and where the lock
+  lands in the band (ff's bands 11 and 12 differ by 12 %) is not in the band code. Also, the tuning
+  bench's held curves do not see the filter's tone: they read Kvco 3 to 7 % lower and the lock 0.05 V
+  higher than the band trials through the filter, which the loop takes. Open: a half unit (+7 %) would
+  put ff's band 12 within 1 % of tt. Runs: vco and vco_crossing at tt, ss, ff, ss_cold and ff_hot_low on
+  8fe97e0, with scratch reads through the filter (block notes, pump trim by band code).
 
 ## Whole loop (`octant/loop.py`, `benches/loop.sp`)
 
