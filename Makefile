@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim crossings plots logic logic-synth test pytest signoff venv
+.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -50,6 +50,10 @@ sim: venv
 crossings: venv
 	signoff sim sweeps/crossings.toml crossing --out build/signoff/crossings
 	signoff sim sweeps/crossings.toml pll_crossing --out build/signoff/crossings_pll
+
+# the model bench at the four crossings (about 10 minutes a crossing, outside CI; doc/crossings.md)
+model-crossings: venv
+	signoff sim sweeps/crossings.toml model_crossing --out build/signoff/crossings_model
 
 # the logic's cocotb bench around the behavioural plant (no corner)
 logic: venv

@@ -22,7 +22,7 @@ vrcode2 rcode2 0 {vdd_run * (floor(ring_code / 4) - 2 * floor(ring_code / 8))}
 vrcode1 rcode1 0 {vdd_run * (floor(ring_code / 2) - 2 * floor(ring_code / 4))}
 vrcode0 rcode0 0 {vdd_run * (ring_code - 2 * floor(ring_code / 2))}
 * pump current step for band_code, the logic's table (octant/rules.py icp_trim, a test holds them equal)
-.param loop_trim={band_code >= 13}
+.param loop_trim={(band_code <= 3) + 2 * (band_code == 11)}
 vtrim1 icp_trim1 0 {vdd_run * floor(loop_trim / 2)}
 vtrim0 icp_trim0 0 {vdd_run * (loop_trim - 2 * floor(loop_trim / 2))}
 

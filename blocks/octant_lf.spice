@@ -1,19 +1,21 @@
 .subckt octant_lf out vt_force vmid vss
-.param r_zero_l=63.7 c1_units=12 c2_side=6.8
+.param r_zero_l=55.9 c1_units=13 c2_side=6.8
 
 * The loop is designed against the lock row's residual first, the bandwidth rows second, and takes the
 * phase margin that remains (review D2, D10). The oscillator's 1.26 to 1.46 pF on vtune sits beside C2,
 * so the capacitor ratio b = 1 + C1 / (C2 + Cvar) caps the margin; C2 is kept near 0.1 pF so that b is
-* 9 to 11 and the margin is the design's, 55 to 57 deg in the model at tt, ss and ff.
+* 9 to 12 and the margin is the design's, 53 to 58 deg in the model at tt, ss and ff.
 
 * ZERO RESISTOR
-* 21 kohm at 0.331 kohm a micrometre of length (the tt fit of the 75.8 um resistor read 25.0 kohm):
-* with Icp 200 uA, C1 15 pF and Kvco 80 MHz/V at the lock point the model reads 2.4 to 2.5 MHz
-xr out zero vss sky130_fd_pr__res_high_po w=1 l={r_zero_l} $ 21 kohm, bandwidth 2.4 to 2.5 MHz in the model
+* 18.5 kohm at 0.331 kohm a micrometre of length (the tt fit of the 75.8 um resistor read 25.0 kohm):
+* with the pump's slope at lock (213 uA at tt), C1 15 pF and Kvco 84 MHz/V at the lock point the model
+* reads about 2.4 MHz at tt; 21 kohm read 2.73 MHz, over the bandwidth row (design failures, loop)
+xr out zero vss sky130_fd_pr__res_high_po w=1 l={r_zero_l} $ 18.5 kohm, bandwidth near 2.4 MHz in the model
 
 * INTEGRATING CAPACITOR
-* 15 pF in 1.27 pF units of 25 x 25 um; b = 1 + C1 / (C2 + Cvar) is about 10 with the varactors' load
-xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c1_units} m={c1_units} $ 15 pF, sets b near 10
+* 16.5 pF in 1.27 pF units of 25 x 25 um; b = 1 + C1 / (C2 + Cvar) is 9 to 12 with the varactors'
+* load; the thirteenth unit keeps the peaking under 2.8 dB where ff's lock lands on band 11 (1.49 pF)
+xc1 zero vss sky130_fd_pr__cap_mim_m3_1 w=25 l=25 mult={c1_units} m={c1_units} $ 16.5 pF, sets b near 11
 
 * RIPPLE CAPACITOR
 * 0.1 pF: the varactors' load on vtune already holds the pump's pulses (vtune dips a few mV at each

@@ -370,21 +370,29 @@ come from a further reading of the fixes alone.
      - The sequencer pulses ``div_rstb`` on the reference's return, and the logic's plant restarts fb50 on
        it, but ``octant_top`` resets the feedback divider from ``pd`` alone.
      - high
-     - A ``div_rstb`` pin on the feedback divider alone, and a transistor bench of the realignment; not
-       built yet.
-     - relock_time (model); not covered on transistors yet
+     - A ``div_rstb`` pin resets the feedback divider alone (a reset gate beside ``rstb``; the ring dividers
+       stay on ``pd``). The divider bench measures the release to fb50's first edge at eight phases of the
+       800 MHz clock: 0.592 ns mean at tt, 0.727 at ss, 0.479 at ff; the plant carries the corner's mean.
+     - relock_time (model) with the measured delay, 4.27 to 4.29 us; ``tests/test_divider.py``; the
+       transistor return with the reference 10 ns off is the sweeps' case (issue 9, not built)
    * - D5
      - If ``pll_lock`` falls while the reference runs, ``locked`` stays high, injection stays on and the
        tracking keeps stepping.
      - high
-     - A ``pll_lock`` fall held for one window is handled as a loss; not built yet.
-     - not covered yet
+     - A ``pll_lock`` fall that outlasts the next lock window (64 + 4 reference cycles) with the reference
+       present is handled as a loss: ``locked`` falls, injection is released at a ``clk_ring`` edge,
+       tracking stops and recovery runs; a second failure before LOCKED searches the band again, then the
+       retry rule. Once locked, one failed window is restored by the next passing one.
+     - logic bench: ``test_unlock_with_reference_present``, ``test_unlock_second_failure_searches_band``,
+       ``test_unlock_that_cannot_recover``; ``test_missing_reference_edges`` for a spoilt window that is
+       not an unlock
    * - D6
      - The pump's noise is taken with both main sources into the output, a state that lasts about 155 ps a
        cycle, and the band-limited amplifier noise is scaled by the overlap share as if it were white.
      - medium
-     - Noise in the idle state, the band-limited part scaled by the share squared; not built yet.
-     - the model bench's jitter row
+     - The pump's noise in its idle state (its own deck), the white part scaled by the share, the slow
+       part by the share squared: jitter 0.58, 0.61, 0.52 ps at tt, ss, ff (the pump 0.20, 0.27, 0.14 ps).
+     - the model bench's jitter row; ``tests/test_noise.py`` (the pump's split and scaling)
    * - D7
      - The phase buffer's self-biased inverter and the inverter after it have different thresholds, so the
        duty is centred at tt only: 3.32 % at ff with mismatch, 3.09 % at ss, -40 C, 1.71 V.

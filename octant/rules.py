@@ -94,17 +94,24 @@ TRACK_MARGIN = 2
 
 # PUMP TRIM
 
-# The pump current steps up where the band code says the capacitors are fast (ff picks band 11, tt 7,
-# ss 3 or 4), whose oscillator gain at the lock point is about 0.84 of tt's (tuning survey in the block
-# notes). ICP_TRIM_FROM holds the first band code of each trim code above 0; the logic's pump_trim is
-# the same table. Trim codes 2 and 3 are reached by the register override alone.
-ICP_TRIM_FROM = (13,)
+# The pump current steps up on two sets of band codes. One unit (+14 %) on bands 0 to 3, which the slow
+# capacitors pick (ss at 125 C picks band 3): with Icp R flat the slow corner's R C1 is 1.34 times tt's,
+# and its whole deck answers the 200 ps step at 0.85 of the model's gain (loop bench at ss), which leaves
+# the lock row's residual near its limit without the step. Two units (+28 %) on band 11, where ff's search lands low on the
+# varactor (70.3 MHz/V at the lock point against tt's 83.6; ff at 125 C and 1.71 V reads 73.7 there): the
+# ff search sits on a count boundary between bands 11 and 12 (78.4 MHz/V), and band 11 left the loop slow
+# enough to miss ring_lock at ff: 177 ppm without a step, 123 ppm with one (design failures, loop); the
+# whole deck there answers at 0.84 of the model's gain. ss at -40 C picks
+# band 4 and is left out: its oscillator gain is already the highest of the ranges (tuning survey, block
+# notes). ICP_TRIM holds the trim code of each band code; the logic's pump_trim is the same table.
+# Trim code 3 is reached by the register override alone.
+ICP_TRIM = (1, 1, 1, 1, 0, 0, 0, 0, 0, 0, 0, 2, 0, 0, 0, 0)
 
 
 def icp_trim(band):
     """The pump trim code for a band code."""
     band = _code(band, BAND_BITS)
-    return sum(band >= first for first in ICP_TRIM_FROM)
+    return ICP_TRIM[band]
 
 
 # SEARCH

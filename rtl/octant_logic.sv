@@ -177,11 +177,13 @@ module octant_logic (
   assign pd        = power_down;
 
   // PUMP TRIM
-  // One pump current step up from band 10, where the fast capacitors' lower oscillator gain lands
-  // (survey in the block notes; octant/rules.py icp_trim is the same table). Codes 2 and 3 are
-  // reached by the register override alone.
+  // One pump current step up on bands 0 to 3, which the slow capacitors pick, and two on band 11, where
+  // the fast corner's lock lands low on the varactor (octant/rules.py icp_trim is the same table, with
+  // its reason). Code 3 is reached by the register override alone.
   function automatic logic [1:0] pump_trim(input logic [3:0] code);
-    pump_trim = (code >= 4'd13) ? 2'd1 : 2'd0;
+    if (code <= 4'd3)       pump_trim = 2'd1;
+    else if (code == 4'd11) pump_trim = 2'd2;
+    else                    pump_trim = 2'd0;
   endfunction
 
   always_ff @(posedge clk_ref or negedge ref_rst_n)

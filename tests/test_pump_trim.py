@@ -14,13 +14,15 @@ BENCHES = ROOT / "benches"
 # TABLE
 
 def test_known_answers():
-    assert [rules.icp_trim(band) for band in range(16)] == [0] * 13 + [1] * 3
-    assert rules.icp_trim(7) == 0 and rules.icp_trim(12) == 0 and rules.icp_trim(13) == 1 and rules.icp_trim(15.0) == 1
+    assert [rules.icp_trim(band) for band in range(16)] == [1] * 4 + [0] * 7 + [2] + [0] * 4
+    assert rules.icp_trim(3) == 1 and rules.icp_trim(4) == 0 and rules.icp_trim(7) == 0 and rules.icp_trim(11) == 2
+    assert rules.icp_trim(12) == 0 and rules.icp_trim(15.0) == 0
 
 
-def test_table_never_falls_with_the_band():
+def test_table_steps_on_the_slow_bands_and_band_11_only():
     trims = [rules.icp_trim(band) for band in range(16)]
-    assert all(later >= earlier for earlier, later in zip(trims, trims[1:]))
+    assert set(trims) == {0, 1, 2}
+    assert [band for band, trim in enumerate(trims) if trim] == [0, 1, 2, 3, 11]
 
 
 @pytest.mark.parametrize("band", [-1, 16, 7.5, True, "7", None, float("nan")])

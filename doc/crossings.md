@@ -54,3 +54,30 @@ a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending
   The bandgap pump reference (commit e0aef25) takes the four crossings to 4.980, 4.978, 4.985 and 5.066 V
   (-1.2 to +0.6 %; `doc/blocks.md`, bias and pump reference); in those runs the match reads 3.54, 2.76,
   4.72 and 1.62 %.
+
+## The loop model at the crossings (issue 15)
+
+The model bench (`python3 -m octant.loop --model`: band and ring searches, the blocks measured at the
+crossing, the loop model fitted to them, its jitter from device noise and the logic's lock times) was run
+once at each crossing with `make model-crossings` (bench `model_crossing` of `sweeps/crossings.toml`,
+`signoff sim sweeps/crossings.toml model_crossing`), on the working tree of this stop with the loop filter
+of R 18.5 kohm, C1 16.5 pF, C2 0.1 pF and the pump trim on bands 0 to 3 and 11 (the tree that commit
+the filter; run folder `/tmp/leadP-crossings`, not kept). Every run converged, the noise runs included.
+
+| crossing | band, Kvco at lock | Icp, slope | static offset | bandwidth (row 1.4 to 2.6) | phase margin (> 45) | peaking (< 2.8) | jitter (row 2 ps) | lock, relock |
+|---|---|---|---|---|---|---|---|---|
+| ss, 1.71 V, -40 C, high R and C | 4, 118.4 MHz/V | 182.0 uA, 1.020 | -2.52 ps | 3.192 MHz (missed) | 60.5 deg | 1.42 dB | 0.767 ps | 27.36, 4.27 us |
+| ff, 1.71 V, 125 C, low R and C | 11, 74.1 MHz/V | 247.4 uA, 1.137 | +10.13 ps | 2.630 MHz (missed) | 56.4 deg | 2.29 dB | 0.549 ps | 27.34, 4.27 us |
+| ss, 1.71 V, 125 C, low R and C | 11, 76.1 MHz/V | 252.7 uA, 1.112 | +7.66 ps | 2.645 MHz (missed) | 56.4 deg | 2.31 dB | 0.555 ps | 27.36, 4.27 us |
+| ff, 1.89 V, -40 C, high R and C | 4, 103.4 MHz/V | 181.1 uA, 1.082 | +4.66 ps | 3.012 MHz (missed) | 59.7 deg | 1.49 dB | 6.93 ps (missed) | 27.36, 4.27 us |
+
+The phase-margin and peaking rows hold at every crossing; the bandwidth row is missed at all four, by
+1 to 23 %, and the jitter row at ff, 1.89 V, -40 C. Both are listed in `signoff/pending`
+(`crossing_bandwidth`, `crossing_jitter`).
+- The cold crossings pick band 4, where the varactor's slope at the lock point is 103 to 118 MHz/V
+  against 80 to 84 at tt and ss: the oscillator's gain follows temperature at a process corner, which
+  no band table holds (tuning survey, `doc/blocks.md`).
+- The two crossings of low R and C pick band 11 and take its pump step (+14 %), which the fast corner
+  at -40 C needs and these hot crossings do not: 2.63 and 2.65 MHz.
+- The jitter at ff, 1.89 V, -40 C: the oscillator's impulse sensitivity read 2.1e12 rad/C rms, ten
+  times the other crossings', with a tank swing of 0.79 V; the estimate there was not checked further.

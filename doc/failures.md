@@ -474,6 +474,43 @@ come from the block's own scratch benches at the corner named; loop entries from
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
 
+### Loop design for the margin (issue 15, review D2, D10)
+
+Runs: `signoff sim signoff/octant.toml loop --corner C --samples 0` on scratch copies of the working tree
+between commits 8fe97e0 and the filter of this stop, one filter change at a time; the figures are the
+runs' own.
+- The static offset deck had no oscillator on vtune. With the explicit C2 at 0.1 pF the pump's pulses then
+  moved a 0.1 pF node, and the offset read 8.34, 12.22 and 7.03 ps at tt, ss and ff. With the oscillator's
+  measured load on vtune beside the filter (`cosc` in `benches/offset.sp`) it reads 0.29 to 0.50 ps at tt
+  and ss (scratch run at tt: 0.34 ps). The spur bench takes the same load.
+- The model's Kvco from the quadratic through vmid and vmid +/- 0.15 V read 83.6 MHz/V at ss, where the
+  lock lands 0.16 V below vmid and a secant over +/-0.04 V about the lock point reads 81.1 (80.3 against
+  83.6 at tt). Fix: the secant, two more band trials a bench.
+- R 21 kohm, C1 15.2 pF, C2 0.1 pF, no pump trim (the model without the deck's start state): at ss the
+  deck was still outside +/-10 % of the step at cycle 40 and the bench stopped; lock_err 19.4 ps there.
+  With the start state and the charge curve in the model: lock_err 7.9, 19.1, 4.5 ps; the model's
+  bandwidth 2.73, 2.58, 2.71 MHz (over the row at tt and ff); bw_transistor 2.73, 2.19, 2.42 MHz;
+  settle_err 3.7, 32.6, 1.8 %; phase margin 56.9, 56.9, 55.5 deg; peaking 1.92, 1.65, 2.36 dB.
+- R 20 kohm (tt only): bw_transistor 2.71 MHz. R 19 kohm: lock_err 25.7 ps at ss. R 19 kohm with one pump
+  step at ss: 16.7 ps; R 21 kohm with the step: 13.1 ps, but the model's bandwidth at ss 2.75 MHz.
+- R 18.5 kohm, C1 15.2 pF, the step on bands 0 to 3: tt lock_err 8.1 ps, bw_transistor 2.46 MHz,
+  settle_err 4.0 %; ss 17.8 ps, 2.23 MHz, 23.6 %, the model's bandwidth 2.604 MHz; ff's search took band 11
+  instead of 12 (the two sit on either side of a count boundary: 258 and 255 counts against 256), where
+  Kvco is 70.3 MHz/V: ring_err 177 ppm, lock_err 14.4 ps, peaking 3.18 dB. With C1 16.5 pF at ss:
+  lock_err 18.9 ps, settle_err 26.9 %.
+- Open: every run's whole deck at ss answers the step at 0.84 to 0.85 of the model's gain, and at ff at
+  0.88 (band 12) and 0.79 (band 11), with the measured start state and the charge curve in the model;
+  tt reads 1.00. Not the start state, the Kvco (the deck's own two pump-off runs read 86, 84 and 80 MHz/V at tt, ss and ff) or
+  the pump's charge on a moving vtune (scratch curve on the real filter and the oscillator's load: slope
+  0.87 of the held curve's at both tt and ss). The cause is not found; it leaves the lock row's residual
+  at ss near its limit for any margin above 55 deg, and model_settling missed at ss.
+- The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
+  vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
+  Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error
+  flat near 7.5 ps in cycles 30 to 40 against a static offset of 0.3 ps without it: lock_err 7.8 to 8.1
+  ps at tt against 2.7 before. The row keeps 12 ps of margin; a feed resistor with its own capacitor at
+  the varactors (review V2, V3) would take the tone off the pump, at the price of a pole in the loop.
+
 ## Logic (`rtl/`, `tests/logic/`)
 
 - In the first bench run the relock time read 0.00 us. The sequencer runs on `clk_ref`, which stops with

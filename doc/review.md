@@ -30,7 +30,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | L3 fb100 can't be counted in `clk_ring` | ring lock over 64 fb50 periods | every lock and relock of the logic bench | met |
 | M1 the pump sets most of the jitter | none yet: the replica branch of the pump is the source (`doc/model.md`) | the model bench's jitter row at tt, ss, ff | met with little margin: 1.53, 1.95, 1.17 ps at tt, ss, ff by estimate (4eb7cbd) against 2 ps |
 | M2 the model and the whole deck differ on the step response | the model takes the block benches' own Icp, R, C, varactor capacitance, reset delay and offset at the corner | rows model_bandwidth and model_settling | bandwidth met (9.2, 8.7, 0.2 %); settling missed at tt (28.1 %, ss 3.7 %, ff 13.9 %), listed in `signoff/pending` |
-| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed); the Icp and UP/DN match that the model and loop benches print at tt, ss, ff | measured; the design change is open |
+| P1 pump currents unreadable with static gates; UP 26 to 30 % high in a 2 ns one-sided pulse | currents measured from the idle state by two pulse widths (`pump_currents`); the charge a cycle against the edge error measured as the loop drives the pump (`charge_curve`, `benches/charge.sp`: a pair at the offset, a reference period later a pair at the error under test) and taken by the model's step response: UP 4.1, 3.7, 1.0 % above Icp over 250 ps pulses, slope at lock 1.068, 1.066, 1.021 of Icp at tt, ss, ff (loop bench at c14f4ef); the 2 ns pulse is not reached by the 200 ps step; a buffered dump node is not built | `tests/test_pump.py` (pulse charge, idle current removed; charge figures and garbled curves); `tests/test_model.py` (a linear curve equals the plain model, a known first-cycle charge, garbled curves) | measured and in the model; the design change is open |
 | P2 static offset with a TSPC feedback edge: -7.3 ps tt, -10.8 ps ss, -4.5 ps ff against 2 ps | `xuo3n` in `octant_pfd` widened from 1.64 to 2.4 um (input inverter pairs tried first: -10.5 ps at tt, not kept) | `spur` bench figure `static_offset_ps` (`static_offset`, secant search limited to 5 runs) | met in the spur bench: +0.8 ps tt, +1.1 ps ss, +1.3 ps ff; the lock rows need the next CI run |
 | P3 UP/DN match 2.85 % at tt, up to 4.58 % at the crossings, against 1 % | none yet | the UP/DN match that the model and loop benches print; crossing row `crossing_match`; `tests/test_pump.py` (worst picked in both orders) | open, in `signoff/pending` |
 | P4 reset delay 220 ps at ss, -40 C and 118 ps at ff, -40 C, 1.89 V | none yet | crossing rows `crossing_reset_up`, `crossing_reset_dn`; the reset delay that the model and loop benches print | open, in `signoff/pending` |
@@ -58,9 +58,9 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | not built yet | the loop bench's `bw_transistor_mhz`, row bandwidth_transistors | open: 2.78, 2.12, 2.31 MHz at tt, ss, ff (`.ci/run` at bcd2429), listed in `signoff/pending` |
 | D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | not built yet | the model bench's peaking and phase margin | open |
 | D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve (19 % of stage 1's node, 25 % of the others' at tt); each node's capacitance by part, and the drawn-to-bare speed ratio down to which the bank keeps 5 % at ss (0.729 of the ring without `xnodecap`), in `doc/blocks.md` from scratch runs; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
-| D4 the feedback divider's realignment is not wired | not built yet | relock_time on the model only | open |
-| D5 the logic stays locked when the PLL unlocks with the reference present | not built yet | none yet | open |
-| D6 the pump's noise is taken in the wrong state | not built yet | the model bench's jitter row | open |
+| D4 the feedback divider's realignment is not wired | `div_rstb` on `octant_fbdiv` (a reset gate beside `rstb`), brought out through `octant_pll`, `octant_core` and `octant_top`; the ring dividers stay on `pd`. The divider bench (`benches/divider.sp`, `octant/divider.py`) runs inside the model bench and gives the plant its realignment delay: 0.592 ns mean (0.418 to 0.998 over eight release phases) at tt, 0.727 at ss, 0.479 at ff (model bench at e0b7a11) | relock_time with the measured delay, 4.27 to 4.29 us at tt, ss, ff; `tests/test_divider.py`; the transistor return with the reference 10 ns off belongs to `make sweeps` (issue 9, not built) | wired and measured; the transistor return is open |
+| D5 the logic stays locked when the PLL unlocks with the reference present | `pll_lock` low past the window after its fall (64 + 4 reference cycles) in INJECT or LOCKED is handled as a loss: `locked` and injection fall, recovery runs; a second failure before LOCKED searches the band again, then the retry rule; once locked, one failed window is restored by the next passing one | logic bench `test_unlock_with_reference_present`, `test_unlock_second_failure_searches_band`, `test_unlock_that_cannot_recover`, `test_missing_reference_edges` (signoff sim logic at 194478c: 17 tests, no failures) | met in the logic bench |
+| D6 the pump's noise is taken in the wrong state | the pump's own deck (`benches/pump_noise.sp`): the pump in its idle state, both sources into the dump, with overlap copies whose gates are noisy and quiet; the white part scaled by the overlap share d, the slow part (gate noise from the amplifier, flicker) by d squared (`noise.pump_parts`, `noise.pump_source`) | the model bench's jitter row; `tests/test_noise.py` (split and scaling, garbled inputs) | met at 07300ea: jitter 0.583, 0.612, 0.520 ps at tt, ss, ff (the pump 0.204, 0.271, 0.141) against 1.539, 1.954, 1.170 ps before |
 | D7 the phase buffer's duty follows process | attempts 2 and 3 on the buffer were not kept (design failures, ring); the buffer is unchanged, and with the ring's new loads (D8) the duty reads 1.08, 1.45 and 2.84 % worst of 30 at tt, ss and ff and 2.20 % at the ss cold crossing | the ring bench's duty row (30 samples); crossing row crossing_duty (`make crossings`, outside CI) | the duty row met in CI (`.ci/run` at 1df2f8b); the buffer's duty still rests on two inverter thresholds, so the finding stays open |
 | D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out (ngspice leaves that resistor's body flat over temperature); attempt 2 (branch `slope-d8-ib-share`) and the built fix (commit 1df2f8b): most of each fixed load is PMOS at `vbp` beside res_high_po, and the load reference adds a share of `ib`, which rises with temperature, to the replica's current; the reference's sinks at 16 times the area, the share's mirror at its diode's length (block notes, ring loads) | row ring_slope (`bank.slope_pct_per_c`, at most 0.03 %/C) on the bank bench; the tracked and release benches | met in CI: 0.0095, 0.0078, 0.0116 %/C at tt, ss, ff (`.ci/run` at 1df2f8b); tracking from the far end 0 to 4 steps, the held ring -0.004 to -0.020 %/C |
 | D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | met here: 39.5 minutes at 4a0f8fc (29.8 of benches, 9.3 of faults, SIGNOFF OPEN), on a machine that runs a ring trial about 2.4 times as fast as the one on which 1df2f8b took 94; the same circuits and rows |
