@@ -346,15 +346,19 @@ come from a further reading of the fixes alone.
        against the bandwidth row's 2.6 MHz, and the row passes only because its figure is the model's.
        ``ib_cp`` is vdd/6 across a res_high_po, so Icp R follows the supply.
      - high
-     - Icp R independent of vdd, and the transistors' fitted bandwidth judged as the row
-       bandwidth_transistors; not built yet.
-     - loop bench, ``bw_transistor_mhz`` (row bandwidth_transistors); listed in ``signoff/pending``
+     - A bandgap reference across the pump's reference resistor (Icp R within -1.2 to +0.6 % over corners,
+       crossings and supply); a pump trim from the band code; the model takes the Kvco secant at the lock
+       point, the pump's slope at lock and the deck's start state, which closes the tt gap (fitted gain
+       1.01). The ss and ff decks still answer at 0.84 of the model; the cause is open.
+     - loop bench, ``bw_transistor_mhz`` (row bandwidth_transistors, met: 2.45, 2.23, 2.25 MHz); the planted
+       fault ``half_width_pump_reference``; model_settling listed in ``signoff/pending``
    * - D2
      - With the oscillator's 1.36 pF on vtune beside C2, b = 1 + C1 / (C2 + Cvar) is 5.8 to 6.5, so the
        phase margin can't exceed 45 to 47 degrees and the loop peaks near 3 dB.
      - medium
-     - An explicit C2 near 0.1 pF, so that the margin is chosen; not built yet.
-     - the model bench's peaking and phase margin
+     - An explicit C2 of 0.1 pF, R 18.5 kohm, C1 16.5 pF: 54 to 58 deg and 1.6 to 2.5 dB at the corners,
+       56 to 60 deg at the crossings. The oscillator's 3.2 GHz tone on vtune doubles to 56 mV.
+     - project rows phase_margin and peaking (model bench); ``doc/crossings.md``
    * - D3
      - A ring node of stages 2 to 4 carries about 42 fF of wiring allowance. At ss code 63 gives 857 MHz,
        so 19 fF more puts 800 MHz out of reach; a drawn ring at 0.62 of bare speed or slower has no code
@@ -431,9 +435,11 @@ come from a further reading of the fixes alone.
      - The lock row bounds the bandwidth from below: a 60-degree loop leaves 15 to 24 ps at cycles 36 to
        40 in the model, and only a residual near 10 ps keeps the lock row's margin.
      - high
-     - The loop designed against the lock row's residual first, the transistor bandwidth second, the
-       margin from what remains, with the loop gain held within about 6 %; not built yet.
-     - lock rows; bandwidth_transistors
+     - The loop designed against the deck's residual first; pump steps on the slow corner's bands and on
+       band 11 keep lock and ring_lock where the decks answer slower than the model. The ss residual is
+       18.9 ps against 20; the loop gain is not held within 6 % at the crossings (cold bands read 103 to
+       118 MHz/V).
+     - lock rows; bandwidth_transistors; model_settling and the crossings' bandwidth listed
    * - D11
      - At +/-0.03 %/C a trim at the far end still moves the ring 5 %, four to six codes, and the two
        rings' ratio moves 0.05 to 0.11 % a code, so the tracked ring would still land 0.9 to 1.4 % off.

@@ -101,12 +101,22 @@ back with a loop filter sized for the capacitance it adds (review V2, V3).
 
 ## Loop filter (`octant_lf`)
 
-R 25 kohm (res_high_po 1 x 75.8 um), C1 15 pF (12 MIM units of 25 x 25 um, 7,500 um2), C2 1.5 pF
-(27.2 x 27.2 um) at the pump output; `vt_force` clamps the output to `vmid` for the band search. The
-oscillator adds 1.36 to 1.46 pF on `vtune` (spur and model benches), which the model counts in C2, so the
-third pole 1 / (R C1 C2 / (C1 + C2)) sits near 2.6 MHz, close to the bandwidth, and the model's closed
-loop peaks 2.8 to 3.2 dB. With the measured blocks the model gives 2.30 to 2.52 MHz over the corners
-(model bench), inside the bandwidth row but within 3 % of its top at tt.
+R 18.5 kohm (res_high_po 1 x 55.9 um), C1 16.5 pF (13 MIM units of 25 x 25 um, 8,125 um2), C2 0.1 pF
+(6.8 x 6.8 um) at the pump output; `vt_force` clamps the output to `vmid` for the band search. The
+oscillator adds 1.26 to 1.49 pF on `vtune`, which the model counts beside C2, so b = 1 + C1 / (C2 + Cvar)
+is 9 to 12 and the margin is the design's (review D2): the model bench reads 57.7, 58.3 and 54.0 deg and
+2.07, 1.63 and 2.54 dB at tt, ss and ff (runs before commit e3fd95a, `doc/model.md`). The filter before it
+(R 25 kohm, C1 15 pF, C2 1.5 pF) read 43 to 45 deg and 2.8 to 3.2 dB.
+
+The 3.2 GHz tone on vtune: the varactors' source, drain and well sit on `vtune`, so the oscillator's second
+harmonic reaches the node through them, and only C2 and the pump's switches hold it. With C2 at 0.1 pF it
+reads 56 mV in lock at tt (Fourier amplitude over the loop bench's last 100 ns), against 25 mV with 1.5 pF.
+What it does: it moves the tuning curve seen through the filter (the band trials' lock vtune 0.02 to 0.05 V
+lower and Kvco 3 to 7 % higher than the held tuning curve, tuning survey above), it put ff's band search on
+a count boundary between bands 11 and 12, and it leaves the tt deck's error flat near 7.5 ps in its last
+cycles against a static offset of 0.3 ps measured without it (lock_err 9.5 ps at tt, limit 20). It is
+coherent with the carrier, so it adds no spur at 50 MHz offsets. A feed resistor with its own capacitor at
+the varactors (review V2, V3) would take it off the pump, with a pole the loop must then carry.
 
 ## Bias and pump reference (`octant_bias`)
 

@@ -498,6 +498,10 @@ runs' own.
   instead of 12 (the two sit on either side of a count boundary: 258 and 255 counts against 256), where
   Kvco is 70.3 MHz/V: ring_err 177 ppm, lock_err 14.4 ps, peaking 3.18 dB. With C1 16.5 pF at ss:
   lock_err 18.9 ps, settle_err 26.9 %.
+- C1 16.5 pF with one unit on band 11 as well (ff took band 11 again): ff peaking 2.73 dB and the model's
+  bandwidth 2.356 MHz, but ring_err 122.7 ppm at ff (lock_err 5.7 ps, the deck at 0.82 of the model's gain).
+  Kept: two units on band 11 (committed in e3fd95a): ring_err 68.3 ppm and lock_err 9.6 ps at ff, the
+  model's bandwidth there 2.629 MHz, 1 % over its row (listed in `signoff/pending`).
 - Open: every run's whole deck at ss answers the step at 0.84 to 0.85 of the model's gain, and at ff at
   0.88 (band 12) and 0.79 (band 11), with the measured start state and the charge curve in the model;
   tt reads 1.00. Not the start state, the Kvco (the deck's own two pump-off runs read 86, 84 and 80 MHz/V at tt, ss and ff) or

@@ -185,9 +185,35 @@ density scaled by d), after at 07300ea; every other source's jitter reads the sa
 | ff | 0.00593 | 1.170 ps | 1.058 ps | 0.520 ps | 0.141 ps | 1.40e-22 A^2/Hz |
 
 The plots `doc/plots/phase_noise_tt.png`, `phase_noise_ss.png` and `phase_noise_ff.png` are drawn from the
-`phase_noise.csv` of these runs at 07300ea. `python3 -m octant.plot_noise RUN_FOLDER` (or
+`phase_noise.csv` of the model bench on the loop filter of commit e3fd95a (R 18.5 kohm, C1 16.5 pF,
+C2 0.1 pF; `signoff sim signoff/octant.toml model --corner C` on that tree before its commit; jitter
+0.541, 0.570 and 0.471 ps at tt, ss and ff); the table above is from the runs at 07300ea. `python3 -m octant.plot_noise RUN_FOLDER` (or
 `make noise-plots RUN=RUN_FOLDER`) draws every corner it finds in a run folder into `doc/plots/`, each
 titled with its bench, corner, commit and run; `make model CORNER=...` runs the bench and draws its plot.
+
+### The loop of issue 15: margin, start state and the model's gap
+
+Runs: `signoff sim signoff/octant.toml loop` and `model` at tt, ss and ff on the working tree that became
+commit e3fd95a (tt and ss; ff with the pump's two-unit step on band 11, as committed). The model takes the
+pump's slope at lock as Icp, Kvco from the secant over +/-0.04 V at the lock point, and the deck's measured
+filter state at the step (C1 and vtune less their lock values) as its start.
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, pump trim, Kvco at the lock point | 7, 0, 83.5 MHz/V | 3, 1, 80.8 MHz/V | 11, 2, 70.3 MHz/V |
+| Icp, static offset | 201.3 uA, 0.29 ps | 189.5 uA, -0.31 ps | 309.8 uA, -0.14 ps |
+| bandwidth, phase margin, peaking (model) | 2.428 MHz, 57.7 deg, 2.07 dB | 2.595 MHz, 58.3 deg, 1.63 dB | 2.629 MHz, 54.0 deg, 2.54 dB |
+| start: C1, vtune from lock | -3.6 mV, +12.2 mV | -0.9 mV, +12.9 mV | -0.2 mV, +14.1 mV |
+| fitted gain, bw_transistor | 1.010, 2.452 MHz | 0.853, 2.230 MHz | 0.837, 2.254 MHz |
+| settle_err_pct (row 20 %) | 2.8 % | 26.9 % | 8.7 % |
+| lock_err, ring_err | 9.5 ps, 17.7 ppm | 18.9 ps, 58.0 ppm | 9.6 ps, 68.3 ppm |
+
+At tt the model with the start state and the charge curve follows the deck (gain 1.01, 2.8 %): the gap of
+1.141 that the review found was the deck's start (the pump's enable 5 ns before the step lifts vtune by
+12 to 14 mV, and C1 sits a few mV off lock) and Kvco (the quadratic fit read 80.4 against the secant's 83.5
+MHz/V), not the loop. At ss and ff the deck answers at 0.84 to 0.85 of the model's gain; the cause is not
+found (`doc/failures.md`, loop design for the margin), and it leaves model_settling at ss and the model's
+bandwidth at ff (1 % over, with the step that holds ring_lock there) in `signoff/pending`.
 
 ### The model bench and the loop bench
 

@@ -55,8 +55,8 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | read again: the tuning run repeated the session wrapper | `SessionRun` in `octant/spice.py`, the base of `RingRun` and `TuningRun` | every ring, tracked, release, carry, bank and vco bench | done |
 | read again: the noise functions hold the tank by node names inside `octant_vco` | not mended | the model bench stops with the missing vector's name when the oscillator changes | open |
 | CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the issue's 110 | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
-| D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | not built yet | the loop bench's `bw_transistor_mhz`, row bandwidth_transistors | open: 2.78, 2.12, 2.31 MHz at tt, ss, ff (`.ci/run` at bcd2429), listed in `signoff/pending` |
-| D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | not built yet | the model bench's peaking and phase margin | open |
+| D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | a Banba bandgap forces 0.301 V across the pump reference resistor: Icp R within -1.2 to +0.6 % of 5.037 V over tt, ss, ff, the four crossings and 1.71 / 1.89 V (pll_crossing, e0aef25); a pump trim from the band code (`icp_trim`, one unit +14 %); the model's Kvco is the secant at the lock point, Icp the pump's slope at lock, and its step response starts from the deck's measured filter state | row bandwidth_transistors (loop bench); the planted fault `half_width_pump_reference` on the new reference; `tests/test_pump_trim.py`, `tests/test_loop_start.py` | bandwidth_transistors met: 2.452, 2.230, 2.254 MHz at tt, ss, ff (loop runs before e3fd95a); the tt gap of 1.141 is closed (fitted gain 1.01), the ss and ff decks answer at 0.84 to 0.85 of the model: open |
+| D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | explicit C2 0.1 pF (b 9 to 12), R 18.5 kohm, C1 16.5 pF; the 3.2 GHz tone on vtune grows to 56 mV in lock, which moves the band trials and leaves about 7 ps in the tt deck's error | project rows phase_margin (> 45 deg) and peaking (< 2.8 dB) on the model bench | met before commit: 57.7, 58.3, 54.0 deg and 2.07, 1.63, 2.54 dB at tt, ss, ff; at the four crossings 56.4 to 60.5 deg, 1.42 to 2.31 dB |
 | D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve (19 % of stage 1's node, 25 % of the others' at tt); each node's capacitance by part, and the drawn-to-bare speed ratio down to which the bank keeps 5 % at ss (0.729 of the ring without `xnodecap`), in `doc/blocks.md` from scratch runs; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
 | D4 the feedback divider's realignment is not wired | `div_rstb` on `octant_fbdiv` (a reset gate beside `rstb`), brought out through `octant_pll`, `octant_core` and `octant_top`; the ring dividers stay on `pd`. The divider bench (`benches/divider.sp`, `octant/divider.py`) runs inside the model bench and gives the plant its realignment delay: 0.592 ns mean (0.418 to 0.998 over eight release phases) at tt, 0.727 at ss, 0.479 at ff (model bench at e0b7a11) | relock_time with the measured delay, 4.27 to 4.29 us at tt, ss, ff; `tests/test_divider.py`; the transistor return with the reference 10 ns off belongs to `make sweeps` (issue 9, not built) | wired and measured; the transistor return is open |
 | D5 the logic stays locked when the PLL unlocks with the reference present | `pll_lock` low past the window after its fall (64 + 4 reference cycles) in INJECT or LOCKED is handled as a loss: `locked` and injection fall, recovery runs; a second failure before LOCKED searches the band again, then the retry rule; once locked, one failed window is restored by the next passing one | logic bench `test_unlock_with_reference_present`, `test_unlock_second_failure_searches_band`, `test_unlock_that_cannot_recover`, `test_missing_reference_edges` (signoff sim logic at 194478c: 17 tests, no failures) | met in the logic bench |
@@ -64,7 +64,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D7 the phase buffer's duty follows process | attempts 2 and 3 on the buffer were not kept (design failures, ring); the buffer is unchanged, and with the ring's new loads (D8) the duty reads 1.08, 1.45 and 2.84 % worst of 30 at tt, ss and ff and 2.20 % at the ss cold crossing | the ring bench's duty row (30 samples); crossing row crossing_duty (`make crossings`, outside CI) | the duty row met in CI (`.ci/run` at 1df2f8b); the buffer's duty still rests on two inverter thresholds, so the finding stays open |
 | D8 the ring's temperature slope | attempt 1, a third of each load in res_xhigh_po, was taken out (ngspice leaves that resistor's body flat over temperature); attempt 2 (branch `slope-d8-ib-share`) and the built fix (commit 1df2f8b): most of each fixed load is PMOS at `vbp` beside res_high_po, and the load reference adds a share of `ib`, which rises with temperature, to the replica's current; the reference's sinks at 16 times the area, the share's mirror at its diode's length (block notes, ring loads) | row ring_slope (`bank.slope_pct_per_c`, at most 0.03 %/C) on the bank bench; the tracked and release benches | met in CI: 0.0095, 0.0078, 0.0116 %/C at tt, ss, ff (`.ci/run` at 1df2f8b); tracking from the far end 0 to 4 steps, the held ring -0.004 to -0.020 %/C |
 | D9 the sign-off takes 98 to 117 of CI's 120 minutes | the levers of a free-run trial measured (design failures, bench time); decision trials of 6 ns for the logic's SAR steps and far tracking periods where their error can't turn a decision, every figure from 10 ns trials; the flat free run (D8), which cut tracking to 0 to 4 steps | `.ci/run` on a clean clone; `doc/benches.md`, bench time | met here: 39.5 minutes at 4a0f8fc (29.8 of benches, 9.3 of faults, SIGNOFF OPEN), on a machine that runs a ring trial about 2.4 times as fast as the one on which 1df2f8b took 94; the same circuits and rows |
-| D10 the lock row bounds the bandwidth from below | not built yet | lock rows; bandwidth_transistors | open |
+| D10 the lock row bounds the bandwidth from below | the loop designed against the deck's residual first; the slow corner's and band 11's pump steps keep the residual and ring_lock where the decks answer slower than the model | lock rows; bandwidth_transistors; model_settling | lock met: 9.5, 18.9, 9.6 ps at tt, ss, ff (ss within 1.1 ps of its limit); no loop of margin above 55 deg left the ss residual near 10 ps while the model's bandwidth stayed in its row (design failures, loop design for the margin): open |
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; in one scratch draw each ring's own share of `ib` made about two thirds of that (the ratio drifted 0.91 % over the range with the share, 0.30 % with it off) | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
 | D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 253.5 CPU-minutes at 4a0f8fc against the 400 (the bank bench 19.3 against its 18); on the machine of the earlier stops 608.6 at 1df2f8b, so the budget closes through the machine, not through a lever; no step-size gain found |
