@@ -7,16 +7,16 @@ cells, the codes and the timing of that run.
 
 | bench | rows | what it runs |
 |---|---|---|
-| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
-| `model` | bandwidth, jitter, lock_time, relock_time | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
-| `bank` | bank_step, ring_slope, bank_top, bank_bottom | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
-| `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
-| `tracked` | tracked_trim, tracked_spacing (5 samples) | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
-| `release` | release_pulse, release_drift | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
+| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | 12.3 to 14.8 | 39.5 | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
+| `model` | bandwidth, jitter, lock_time, relock_time | 6.2 to 7.1 | 19.5 | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
+| `bank` | bank_step, ring_slope, bank_top, bank_bottom | 4.5 to 5.3 | 14.6 | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
+| `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | 0.4 to 0.9 | 53.7 | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
+| `tracked` | tracked_trim, tracked_spacing (5 samples) | 1.6 to 2.9 | 36.1 | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
+| `release` | release_pulse, release_drift | 7.0 to 8.0 | 22.6 | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
 | `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
-| `vco` | band_centre | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points, or `OCTANT_BAND_POINTS`) and their plot, and prints the lock point and Kvco of every band that reaches 1.6 GHz (the pump trim's survey; `sweeps/crossings.toml` bench `vco_crossing` runs the same at the crossings); CI runs the searched band alone for its time |
-| `spur` | spur | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur` runs it at one corner |
+| `vco` | band_centre | 0.7 to 0.8 | 2.1 | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points, or `OCTANT_BAND_POINTS`) and their plot, and prints the lock point and Kvco of every band that reaches 1.6 GHz (the pump trim's survey; `sweeps/crossings.toml` bench `vco_crossing` runs the same at the crossings); CI runs the searched band alone for its time |
+| `spur` | spur | 1.6 to 2.1 | 5.4 | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur` runs it at one corner |
 
 Rows named in `signoff/octant.toml` and not in the specification are our own. They hold lines of the plan
 that the specification's rows rest on: the bank's margins, the injection's share of the spacing budget,
@@ -174,7 +174,7 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
 minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
 from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
-last write in its folder. Four runs of `.ci/run`, each on a clean clone with an empty HOME:
+last write in its folder. Five runs of `.ci/run`, each on a clean clone with an empty HOME:
 
 - A, commit bcd2429: 151.3 minutes (144.2 of benches, 6.4 of faults).
 - B, commit 8b2dfda: 82.6 minutes (78.6 of benches, 3.1 of faults), with the decision trials of the ring,
@@ -195,23 +195,29 @@ last write in its folder. Four runs of `.ci/run`, each on a clean clone with an 
   ring of commit 8628672 at tt ran in 3.7 to 3.9 s on this machine against 9.1 s alone on the machine of
   the earlier stops (design failures, bench time), a factor of about 2.4, and C's 608.6 CPU-minutes over
   D's 253.5 is 2.4. On the machine of A to C the same work would take about as long as C.
+- E, commit e3fd95a (issue 15's loop: the pump's bandgap reference and trim, the charge curve, the
+  divider bench in the model bench, the Kvco secant's two trials): 41 minutes (25.5 of benches, 15.1 of
+  faults), SIGNOFF FAIL only because the pump fault was entered on a row that failed without it (moved to
+  peaking in 3b0f5ea; the landing run of 9ef61ff passed in 39.1 minutes). The loop bench's whole deck ran
+  6.7 minutes on one thread at tt and ss. The faults phase is longer than D's because the model fault now
+  runs the model bench with the charge curve and the divider bench (7.0 to 8.1 minutes a corner).
 
-| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | budget, CPU-min |
-|---|---|---|---|---|---|---|---|---|---|---|
-| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 84 |
-| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 24 |
-| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 24 |
-| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 1.4 to 1.7 | 4.7 | 15 |
-| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 0.6 to 0.9 | 2.3 | 6 |
-| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 5.7 to 6.8 | 19.3 | 18 |
-| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 0.5 to 1.4 | 70.1 | 84 |
-| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 2.1 to 3.4 | 41.4 | 60 |
-| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 7.9 to 10.6 | 26.9 | 36 |
-| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 1.4 to 2.0; 1.3 to 1.9 | 5.0 and 4.6 | 18 |
-| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 1.0; 0.8 | 1.0 and 0.8 | 4 |
-| the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | 15 |
-| the logic's flow | 1 | not built | | not built | | not built | | not built | | 12 |
-| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 400 |
+| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | budget, CPU-min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 84 |
+| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 6.2 to 7.1 | 19.5 | 24 |
+| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 7.0 to 8.1 | 22.1 | 24 |
+| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 1.4 to 1.7 | 4.7 | 1.6 to 2.1 | 5.4 | 15 |
+| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 0.6 to 0.9 | 2.3 | 0.7 to 0.8 | 2.1 | 6 |
+| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 5.7 to 6.8 | 19.3 | 4.5 to 5.3 | 14.6 | 18 |
+| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 0.5 to 1.4 | 70.1 | 0.4 to 0.9 | 53.7 | 84 |
+| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 2.1 to 3.4 | 41.4 | 1.6 to 2.9 | 36.1 | 60 |
+| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 7.9 to 10.6 | 26.9 | 7.0 to 8.0 | 22.6 | 36 |
+| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 1.4 to 2.0; 1.3 to 1.9 | 5.0 and 4.6 | 1.6 to 2.0; 1.4 to 1.6 | 5.5 and 4.5 | 18 |
+| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 1.0; 0.8 | 1.0 and 0.8 | 1.0; 1.0 | 1.0 and 1.0 | 4 |
+| the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | not built |  | 15 |
+| the logic's flow | 1 | not built | | not built | | not built | | not built | | not built |  | 12 |
+| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 41 minutes of wall time (15.1 of faults) | 227.6 | 400 |
 
 In C the ring samples ran 1.5 to 2.7 minutes against 1.3 to 2.3 in B: each stage's load now has two
 more device instances (the fixed PMOS share and its switch); how much of the rise is the devices and how

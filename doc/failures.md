@@ -508,6 +508,19 @@ runs' own.
   the pump's charge on a moving vtune (scratch curve on the real filter and the oscillator's load: slope
   0.87 of the held curve's at both tt and ss). The cause is not found; it leaves the lock row's residual
   at ss near its limit for any margin above 55 deg, and model_settling missed at ss.
+- The gap's shape at ss is the oscillator's slow answer to vtune. A held-vtune step (`benches/vco.sp`
+  with vtune stepped 10 mV at 200 ns and run to 800 ns, the searched band and lock vtune of the CI check at
+  e3fd95a; scratch runs outside the repository) gives Kvco in 20 ns windows after the step of 72.6, 77.8,
+  80.8 and 83.0 MHz/V at 11, 31, 91 and 231 ns at ss against 83.6 settled: about 0.85 at once and the
+  rest with a time constant near 90 ns. tt reads 75.8 against 80.9 settled (most of it within 50 ns), ff
+  62.6 against 65.6 (within 30 ns). The varactor bias `var_bias` moves under 1 mV. A model with
+  Kvco (a + (1 - a) / (1 + s tau)) fitted to the ss deck's 40 edge errors of that check gives a 0.81,
+  tau 96 ns, gain 0.912 and 0.95 ps rms, against 0.853 and 5.58 ps rms for the gain alone; with a 0.85 and
+  tau 90 ns held it gives 0.897, 1.64 ps rms and settle_err 24.9 %. tt gives a 0.78, tau 39 ns, gain 1.036,
+  1.28 ps rms; at ff the fit does not settle on a value (it runs to a pure integrator). The slow part is
+  not the whole gap: the gain left at ss (0.90 to 0.91) and ff is still open. Next: find what in the
+  oscillator answers in 90 ns at ss (the amplitude and tail loop, the varactor bias's res_high_po), and
+  give the model the oscillator's measured step answer where it cannot be taken out.
 - The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
   vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
   Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error

@@ -214,6 +214,9 @@ At tt the model with the start state and the charge curve follows the deck (gain
 MHz/V), not the loop. At ss and ff the deck answers at 0.84 to 0.85 of the model's gain; the cause is not
 found (`doc/failures.md`, loop design for the margin), and it leaves model_settling at ss and the model's
 bandwidth at ff (1 % over, with the step that holds ring_lock there) in `signoff/pending`.
+Part of the ss gap has a shape: the oscillator answers a vtune step with about 0.85 of its settled Kvco
+at once and the rest over about 90 ns at ss, and a model with that lag fits the ss deck within 0.95 ps
+rms at a gain of 0.91 (design failures, loop design for the margin). The model does not take it yet.
 
 ### The model bench and the loop bench
 
