@@ -518,9 +518,16 @@ runs' own.
   tau 96 ns, gain 0.912 and 0.95 ps rms, against 0.853 and 5.58 ps rms for the gain alone; with a 0.85 and
   tau 90 ns held it gives 0.897, 1.64 ps rms and settle_err 24.9 %. tt gives a 0.78, tau 39 ns, gain 1.036,
   1.28 ps rms; at ff the fit does not settle on a value (it runs to a pure integrator). The slow part is
-  not the whole gap: the gain left at ss (0.90 to 0.91) and ff is still open. Next: find what in the
-  oscillator answers in 90 ns at ss (the amplitude and tail loop, the varactor bias's res_high_po), and
-  give the model the oscillator's measured step answer where it cannot be taken out.
+  not the whole gap: the gain left at ss (0.90 to 0.91) and ff is still open.
+- Its cause is the varactor bias `var_bias`. The same step with `var_bias` held by an ideal source at its
+  operating point (scratch copy of the cells) settles within about 30 ns at 75.9 MHz/V at ss (79.5 at
+  tt), with no slow part; with a 20 pF MIM added on `var_bias` instead, the slow part grows slower (86.1
+  MHz/V at 741 ns and still rising) and `var_bias` falls 1.26 mV for the 10 mV step. So the follower that
+  holds `var_bias` lets it move about 0.1 V/V with vtune at ss, over about 90 ns, while the held node
+  draws no steady current after the step's charge (under 0.3 uA in 5 ns windows). The band trials' Kvco
+  (80.8 MHz/V at ss) holds that slow share, which the loop sees only in part. Next: a `var_bias` that does
+  not follow vtune (the follower's loop gain and its slow node, or the 1 kohm feeds' share), then the
+  loop's runs again.
 - The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
   vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
   Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error
