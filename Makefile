@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv
+.PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv
 
 venv: $(VENV)/installed
 
@@ -45,6 +45,10 @@ spur: venv
 # one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
 sim: venv
 	signoff sim signoff/octant.toml $(BENCH) --corner $(CORNER) --out $(SIM).$(BENCH).$(CORNER)
+
+# the drawn ring's sign-off bench at one corner: the ring alone, free at codes 63 and 0 (signoff/ring.toml)
+ring-alone: venv
+	signoff sim signoff/ring.toml ring_alone --corner $(CORNER)
 
 # the ring-side and PLL blocks at the crossings the sign-off corners leave out (outside CI)
 crossings: venv

@@ -24,6 +24,12 @@ the tracked ring and the carry steps.
 
 ## Decks
 
+- `benches/ring_alone.sp` (bench `ring_alone` of `signoff/ring.toml`, row ring_range, `make ring-alone`) is
+  the main ring alone with its bias from `octant_bias`, the eight phase buffers and the ring divider on its
+  outputs as in `octant_core`, no CML divider (the injection inputs on vdd) and inj_en low; one session a
+  corner runs the free-run trials of `benches/ring.sp` at code 63, then at code 0. The ring comes through
+  `$SIGNOFF_NETLIST`, so the extracted ring replaces the schematic once its layout key is set; the other
+  cells come from their schematics. About 11 s a corner.
 - `benches/oscillator.sp` is the LC oscillator free at its lock vtune, loaded by the CML divider, with a
   train of small charge kicks into the tank for its impulse sensitivity; the same deck holds the tank at
   points of its cycle for `.noise` (`octant/noise.py`, `doc/model.md`).
@@ -119,6 +125,7 @@ quantised as the counters do (start phase zero):
 | `loop.kvco_mhz_per_v` | oscillator gain at the start point, fitted with vtune averaged by time over the same window as the frequency |
 | `bank.step_max_pct` | largest relative step of the free run between adjacent codes |
 | `bank.margin_top_pct`, `bank.margin_bottom_pct` | free run at code 63 above 800 MHz, and at code 0 below it |
+| `ring_alone.margin_pct` | the smaller of `ring_alone.margin_top_pct` and `ring_alone.margin_bottom_pct`: the ring alone, free at code 63 above 800 MHz and at code 0 below it |
 | `bank.slope_pct_per_c`, `bank.slope_code` | largest |f(T) / f(corner) - 1| / |T - corner's temperature| of the code nearest 800 MHz, T at the other end or ends of -40 to 125 C, in percent a degree |
 | `ring.trim_err_pct` | |free run - 800 MHz| at the searched code |
 | `ring.spacing_err_deg`, `ring.duty_err_pct` | injected at 800 MHz, worst adjacent spacing error and worst |duty - 50 %| of the buffered phases from 15 to 25 ns |
