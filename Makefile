@@ -80,6 +80,7 @@ pytest: venv
 
 signoff: venv
 	signoff run signoff/octant.toml
+	signoff run signoff/ring.toml
 
 test: pytest signoff
 	@echo "signoff/pending:"

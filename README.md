@@ -121,7 +121,7 @@ Two commands do all the set-up on a fresh machine and run the work:
 
 ```
 make loop CORNER=tt   # the whole loop on transistors at one corner, and doc/plots/lock_tt.png
-make test             # known-answer tests, then signoff run signoff/octant.toml, then the pending list
+make test             # known-answer tests, then signoff run on signoff/octant.toml and signoff/ring.toml, then the pending list
 ```
 
 The tools it needs are ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Python 3.11 (the packages of
