@@ -23,8 +23,8 @@ PFD_STEP = 2e-12
 LOCK_PERIODS = 6
 LOCK_LAST = 2
 LOCK_STEP = 5e-12
-OFFSET_TRIALS = 5
-OFFSET_TOLERANCE = 0.05e-12
+OFFSET_TRIALS = 6              # the charge scatter at ff (0.02 fC) can take a fifth step
+OFFSET_TOLERANCE = 0.1e-12      # 0.025 fC at 250 uA: about the charge ripple of one trial at ff
 FILTER_BAND = (1e3, 3e9)
 VARACTOR_CURRENT = 5e-6
 VARACTOR_SETTLE = 40e-9
@@ -335,10 +335,17 @@ def static_offset(corner, band, c_vtune_f, vtune=None, trials=OFFSET_TRIALS):
         points.append((next_delay, trial))
         print("lock trial %d: feedback clock %+.3f ps, offset %+.3f ps, net charge %+.4f fC a period"
               % (count, next_delay * 1e12, trial["offset_s"] * 1e12, trial["charge_c"] * 1e15))
-        (d0, p0), (d1, p1) = points[-2], points[-1]
-        if p1["charge_c"] == p0["charge_c"]:
+        # the step takes the charge's slope against the delay fitted over every trial so far: between
+        # two trials 0.1 ps apart the charge's own ripple (0.02 fC at ff) can turn a two-point secant
+        delays = np.array([point[0] for point in points])
+        charges = np.array([point[1]["charge_c"] for point in points])
+        if np.ptp(charges) == 0:
             raise SimulationError("net charge does not move with the feedback delay")
-        step = -p1["charge_c"] * (d1 - d0) / (p1["charge_c"] - p0["charge_c"])
+        slope = float(np.polyfit(delays, charges, 1)[0])
+        if slope == 0 or not np.isfinite(slope):
+            raise SimulationError("net charge does not move with the feedback delay")
+        d1, p1 = points[-1]
+        step = -p1["charge_c"] / slope
         if abs(step) < OFFSET_TOLERANCE:
             break
         next_delay = d1 + step

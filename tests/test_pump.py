@@ -202,6 +202,23 @@ def test_static_offset_finds_the_zero_charge_point(monkeypatch, offset_zero):
     assert abs(result["residual_s"]) < 0.05e-12
 
 
+@pytest.mark.parametrize("seed", range(20))
+def test_static_offset_holds_its_slope_through_charge_scatter(monkeypatch, seed):
+    # 0.02 fC of scatter a trial (seen at ff, 0.08 ps at 250 uA), drawn with fixed seeds: two trials a
+    # few hundredths of a ps apart then give a two-point secant no usable slope (seed 6 stops a
+    # two-point secant); the slope fitted over every trial finds the zero within 0.2 ps
+    exact = fake_lock(4.53e-12, icp=250e-6)
+    draw = np.random.default_rng(seed)
+
+    def scattered(corner, band, delay, vtune, name, c_vtune_f):
+        trial = exact(corner, band, delay, vtune, name, c_vtune_f)
+        trial["charge_c"] += 0.02e-15 * draw.standard_normal()
+        return trial
+    monkeypatch.setattr(pump, "lock_trial", scattered)
+    result = pump.static_offset(FakeCorner(), 12, 1.5e-12, vtune=1.03)
+    assert result["offset_s"] == pytest.approx(4.53e-12, abs=0.2e-12)
+
+
 def test_static_offset_raises_when_the_charge_does_not_move(monkeypatch):
     monkeypatch.setattr(pump, "lock_trial", fake_lock(0.0, moves=False))
     with pytest.raises(SimulationError, match="does not move"):
