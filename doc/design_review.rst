@@ -465,3 +465,11 @@ come from a further reading of the fixes alone.
        ring benches at three corners. No step-size gain was found; 253.5 CPU-minutes at 4a0f8fc on this
        machine (608.6 at 1df2f8b on the earlier one).
      - ``doc/benches.md``, bench time
+   * - D14
+     - The follower that holds the varactors' bias (``var_bias``) lets it move about 0.1 V/V with vtune
+       over about 90 ns at ss, so the oscillator answers a vtune step with 0.85 of its settled Kvco at
+       once and the whole deck at 0.85 of the model's gain.
+     - medium
+     - The follower's pull-up from 35 to 140 uA and its shunt from 4 to 16 devices; held-vtune step
+       0.97 at once. The ss deck then fits 0.913 of the model; the rest is the pump's charge.
+     - ``loop`` bench, rows model_bandwidth and model_settling

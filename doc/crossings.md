@@ -57,6 +57,9 @@ a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending
 
 ## The loop model at the crossings (issue 15)
 
+These runs precede the varactor bias of the branch vbias (140 uA pull-up, `doc/blocks.md`); they were not
+repeated on it.
+
 The model bench (`python3 -m octant.loop --model`: band and ring searches, the blocks measured at the
 crossing, the loop model fitted to them, its jitter from device noise and the logic's lock times) was run
 once at each crossing with `make model-crossings` (bench `model_crossing` of `sweeps/crossings.toml`,

@@ -528,6 +528,26 @@ runs' own.
   (80.8 MHz/V at ss) holds that slow share, which the loop sees only in part. Next: a `var_bias` that does
   not follow vtune (the follower's loop gain and its slow node, or the 1 kohm feeds' share), then the
   loop's runs again.
+- Fix kept: the follower's pull-up from 35 to 140 uA (`xrpull` l 16.5 to 4.1) and its shunt from 4 to 16
+  devices. The held-vtune step reads 74.9 MHz/V at 11 ns and 76.9 settled at ss (0.97), 78.5 and 79.6 at
+  tt, 65.4 and 65.9 at ff; `var_bias` moves by +3.6, -1.5 and -2.9 mV at ss, tt and ff (scratch runs of
+  the same step deck). Loop runs on it (`signoff sim` loop and model at tt, ss and ff, branch vbias): ss
+  fits a gain of 0.913 against 0.853 and its lock_err falls from 18.9 to 14.4 ps; tt 1.029, 7.8 ps; ff's
+  search now takes band 12 (band 11 read 1.6128 GHz at `vmid`, on the count boundary), where the model
+  reads 2.430 MHz, 55.0 deg and 2.55 dB, and the deck fits 0.876, lock_err 4.2 ps, ring_err 73.5 ppm.
+  model_settling at ss reads 28.7 % (434.8 ns in the model against 609.6 ns in the deck).
+- With ff on band 12 the static offset search stopped: the net charge read -0.0207 and -0.0218 fC in two
+  trials 0.06 ps apart, so the two-point secant stepped 1.2 ps away. The charge scatters by about 0.02 fC
+  a trial at ff. Fix: the step takes the slope fitted over every trial, the tolerance is 0.1 ps (0.025 fC
+  at 250 uA) and a sixth trial is allowed; ff then finds 4.62 ps in four trials.
+- What is left of the ss gap is charge, not Kvco. The charge each reference cycle puts on C1 and vtune in
+  the ss deck (C1's voltage and vtune averaged over 1.5 ns before each reference edge, against the lock's
+  mean) follows the pump's charge curve at tt within 2 fC, but at ss it runs about 2 fC a cycle more
+  positive than the curve from cycle 5 on, fading to 1.2 fC by cycle 30 (about 500 ns): the deck's pump
+  settles to an offset some 10 ps off the curve's zero and returns slowly. Four times the pump
+  amplifier's tail currents (branch pumpamp, not kept) changed nothing: fitted gain 0.910, settle_err
+  29.8 %, the same extra charge. Open: the pump's slow state at ss (the replica node's 2 pF and its two
+  tenth-size sources, the bias).
 - The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
   vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
   Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error

@@ -216,7 +216,20 @@ found (`doc/failures.md`, loop design for the margin), and it leaves model_settl
 bandwidth at ff (1 % over, with the step that holds ring_lock there) in `signoff/pending`.
 Part of the ss gap has a shape: the oscillator answers a vtune step with about 0.85 of its settled Kvco
 at once and the rest over about 90 ns at ss, and a model with that lag fits the ss deck within 0.95 ps
-rms at a gain of 0.91 (design failures, loop design for the margin). The model does not take it yet.
+rms at a gain of 0.91 (design failures, loop design for the margin). The cause was the varactor bias,
+which followed vtune; it is now held (140 uA pull-up). The loop and model runs on it (`signoff sim` at
+tt, ss and ff on branch vbias) read:
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| band, Kvco at the lock point | 7, 83.4 MHz/V | 3, 80.7 MHz/V | 12, 79.3 MHz/V |
+| bandwidth, phase margin, peaking (model) | 2.426 MHz, 57.6 deg, 2.07 dB | 2.591 MHz, 58.1 deg, 1.65 dB | 2.430 MHz, 55.0 deg, 2.55 dB |
+| fitted gain, bw_transistor | 1.029, 2.491 MHz | 0.913, 2.378 MHz | 0.876, 2.170 MHz |
+| bw_err, settle_err (rows 20 %) | 2.6 %, 2.6 % | 9.0 %, 28.7 % | 12.0 %, 0.5 % |
+| lock_err, ring_err | 7.8 ps, 18.6 ppm | 14.4 ps, 36.5 ppm | 4.2 ps, 73.5 ppm |
+
+The rest of the ss gap is the pump's charge in the deck, about 2 fC a cycle over its charge curve after
+the step's first cycles, fading over about 500 ns; model_settling at ss stays in `signoff/pending`.
 
 ### The model bench and the loop bench
 
