@@ -548,6 +548,14 @@ runs' own.
   amplifier's tail currents (branch pumpamp, not kept) changed nothing: fitted gain 0.910, settle_err
   29.8 %, the same extra charge. Open: the pump's slow state at ss (the replica node's 2 pF and its two
   tenth-size sources, the bias).
+- Two scratch loop runs at ss (clones of b1bde32 with one ideal capacitor added, not kept): 100 pF on
+  the pump's `ib` changed nothing (fitted gain 0.910, the same 2 fC a cycle); 300 pF from `vbp` to vdd,
+  which freezes the match loop's output, made it worse (0.695, lock_err 25.5 ps) and the charge error
+  larger and slower (-9.8 fC at cycle 1, +4.9 fC at cycle 21). So the error follows the match loop: the
+  sources spill into the replica node between pulses, and each pulse shares the source nodes' charge
+  between the replica's voltage and vtune's; when vtune moves, the replica lags it by some mV and every
+  pulse carries the lag's charge. Next: hold the dump node at vtune with a buffer of its own (as for
+  crossing_match), so that the spill does not wait on the match loop.
 - The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
   vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
   Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error
