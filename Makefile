@@ -6,7 +6,8 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv
+.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv \
+	ring-stage
 
 venv: $(VENV)/installed
 
@@ -70,6 +71,11 @@ plots: venv
 	python3 -m octant.plot_ring build/signoff doc/plots
 	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt \
 		$(SIM).spur.ss/spec/spur/ss $(SIM).spur.ff/spec/spur/ff
+
+# the drawn ring's stage cells (with and without the c2c dummy): Magic, Magic and KLayout DRC,
+# netgen LVS against their lines of blocks/octant_ring.spice, into build/layout/
+ring-stage:
+	layout/ring_stage.sh build/layout
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -1,0 +1,548 @@
+# octant_ring_stage: one CML stage of the drawn ring (blocks/octant_ring.spice, stage 2's lines
+# xpair2a ... xnodecap2n and the c2c dummy of o2, without the cwire capacitors).
+# octant_ring_stage carries the dummy c2c input stage (stages 1 to 3); octant_ring_stage4 does not.
+#
+# Build: make ring-stage (Magic headless, then KLayout DRC and netgen LVS), into build/layout/.
+# Units: positions in um in this file, painted in Magic's internal grid (snap internal, 1 unit =
+# 0.005 um, as the kit does). Origin at the lower left.
+# Size: 114.45 um x 86.34 um (both variants).
+# Last run: see the report in build/layout/ring_stage.txt (Magic DRC, KLayout DRC, netgen).
+#
+# Plan (bottom to top): vss rail (met1/met2/met3 2 um, ptaps); the NMOS row's source and drain
+# tracks, the NMOS row (c2c tail, tail half, pair, tail half, node caps, c2c pair), its gate tracks
+# (vtail and ib under their met3 tracks); the res_high_po loads; four rows of the PMOS bank, each
+# with its source/drain tracks below and its gate tracks above; vdd rail (ntaps). The left half
+# holds outn's loads, the right half outp's, mirrored about x = W/2. Every device terminal reaches
+# a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside the arrays join
+# the tracks of one net.
+
+# Ports: inp/outp on met2 at Y_INP, inn/outn at Y_INN (so four stages abut); the global nets on
+# met3 from edge to edge.
+namespace eval ors {
+    # device column pitch of the pair, um
+    variable pair_pitch 1.05
+    # bank: columns of a row from the outer end to the centre; F = fixed share (gate vss), 5..0 =
+    # bank bits. F on the checkerboard, bit 5 to bit 3 spread by a point-symmetric pattern, the
+    # odd bits 1 and 0 beside the centre: every bit's centroid within a column of the array's.
+    variable bank_rows {
+        F5F4F5F3F2F5F4F5
+        5F4F5F3F1F5F4F5F
+        F5F4F5F0F3F5F4F5
+        5F4F5F2F3F5F4F5F
+    }
+    variable geo
+    array set geo {}
+    variable trk
+    array set trk {}
+    variable ext
+    array set ext {}
+}
+
+proc ors::u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc ors::rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# via1 with its met1 (0.03 over in y) and met2 (0.03 over in x) overlaps
+proc ors::via1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc ors::via2 {x y} {
+    rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+# A track: horizontal met2 of one net in one channel; its extent grows with each via on it.
+proc ors::track {key y} {
+    variable trk
+    set trk($key) $y
+}
+
+proc ors::reach {key x} {
+    variable ext
+    if {![info exists ext($key)]} {
+        set ext($key) [list $x $x]
+    } else {
+        lassign $ext($key) a b
+        set ext($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    }
+}
+
+proc ors::land {key x} {
+    variable trk
+    via1 $x $trk($key)
+    reach $key $x
+}
+
+proc ors::paint_tracks {} {
+    variable trk
+    variable ext
+    foreach key [array names ext] {
+        lassign $ext($key) a b
+        set y $trk($key)
+        rect m2 [expr {$a-0.2}] [expr {$y-0.15}] [expr {$b+0.2}] [expr {$y+0.15}]
+    }
+}
+
+# A kit device (magic::gencell_makecell), measured: strip and gate x offsets and the y of the
+# lowest strip end and of the gate contacts, all from the generator's own contacts.
+proc ors::mkdev {key dev params} {
+    variable geo
+    set c [magic::gencell_makecell sky130::$dev {*}$params]
+    set nf [dict get $params nf]
+    load $c
+    set dc [expr {[string match *pfet* $dev] ? "pdc" : "ndc"}]
+    box values -40000 -40000 40000 40000
+    select clear
+    select area $dc
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    box values -40000 -40000 40000 40000
+    select clear
+    select area pc
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    set s 0.005
+    set x1 [expr {$cx1*$s + 0.085}]
+    set x2 [expr {$cx2*$s - 0.085}]
+    set pitch [expr {($x2 - $x1) / $nf}]
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$x1 + $j*$pitch}] }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$x1 + ($j+0.5)*$pitch}] }
+    set geo($key) [dict create cell $c strips $strips gates $gates \
+        sbot [expr {$cy1*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
+        hx [expr {$x2 + 0.145}] ]
+}
+
+# Place device KEY with its origin at (x, y); gnets: one net a finger, snets: one net a strip.
+# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "-" (none).
+proc ors::dev {key x y gnets snets} {
+    variable geo
+    variable rail_top
+    set g $geo($key)
+    getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    foreach gx [dict get $g gates] n $gnets {
+        if {$n eq "-"} continue
+        set xx [expr {$x + $gx}]
+        variable trk
+        set yt $trk($n)
+        rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        land $n $xx
+    }
+    foreach sx [dict get $g strips] n $snets {
+        if {$n eq "-"} continue
+        set xx [expr {$x + $sx}]
+        set ytop [expr {$y + [dict get $g sbot] + 0.1}]
+        if {$n eq "vss_rail"} {
+            rect m1 [expr {$xx-0.115}] [expr {$rail_top - 0.1}] [expr {$xx+0.115}] $ytop
+        } else {
+            variable trk
+            set yt $trk($n)
+            rect m1 [expr {$xx-0.115}] [expr {$yt-0.16}] [expr {$xx+0.115}] $ytop
+            land $n $xx
+        }
+    }
+}
+
+# Vertical met1 strap at x from y1 to y2, with a via onto each listed track.
+proc ors::strap {x y1 y2 keys} {
+    rect m1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+    foreach k $keys { land $k $x }
+}
+
+proc ors::label_port {name layer x1 y1 x2 y2 idx} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make $idx
+}
+
+proc ors::draw {name with_c2c} {
+    variable geo
+    variable trk
+    variable ext
+    variable bank_rows
+    variable pair_pitch
+    variable rail_top
+    array unset trk
+    array unset ext
+    array unset geo
+
+    snap internal
+    cellname create ${name}_h
+    load ${name}_h
+    box values 0 0 0 0
+
+    # --- devices (sizes as in blocks/octant_ring.spice) ---
+    set nf1 {guard 0 topc 1 botc 0 nf 1}
+    mkdev pair sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 0.15}]
+    mkdev tail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 12 w 2 l 1}
+    mkdev ncap sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 2 w 3.8 l 1.3}
+    mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1}
+    mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]
+    mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5}
+    mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}]
+    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]
+    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]
+    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}]
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}]
+    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0]
+    set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0]
+    load ${name}_h
+
+    # --- x plan ---
+    set zw 10.8          ;# strap zone of a bank side
+    set ncol 16
+    set unit 2.55        ;# bank unit column: switch + load
+    set unit0 3.0        ;# column holding bit 0 (its load is l 1.07)
+    set col0 [string first 0 [lindex $bank_rows 2]]
+    set aw [expr {($ncol + 1) * $unit + $unit0}]   ;# 16 columns and two dummy columns
+    set gap 1.5
+    set W [expr {2 * (0.6 + $zw + $aw) + $gap}]
+    set xc [expr {$W / 2.0}]
+
+    # --- y plan, bottom up ---
+    set rail_top 2.0
+    # NMOS source/drain tracks
+    set nsd {ln lp ct outp outn tail}
+    set y 2.5
+    foreach n $nsd { track nd_$n $y; set y [expr {$y + 0.5}] }
+    set y_nsd0 [expr {$y - 0.5}]
+    set sbot 0; set gtop 0
+    foreach k {pair tail ncap ctail cpair cdum} {
+        set sbot [expr {min($sbot, [dict get $geo($k) sbot])}]
+        set gtop [expr {max($gtop, [dict get $geo($k) gtop])}]
+    }
+    set yn [expr {$y_nsd0 + 0.45 - $sbot + 0.06}]
+    set s0 [expr {$yn + $gtop + 0.45}]
+    track ng_inn $s0;  track ng_outnr $s0
+    track ng_inp [expr {$s0 + 0.5}]; track ng_outp [expr {$s0 + 0.5}]
+    track ng_outnl [expr {$s0 + 1.0}]
+    track ng_vss [expr {$s0 + 1.5}]
+    track ng_vtail [expr {$s0 + 2.5}]
+    track ng_ib [expr {$s0 + 3.8}]
+    set Y_INN $s0
+    set Y_INP [expr {$s0 + 0.5}]
+    # resistors: centre of the band
+    set rh 7.6
+    set yr [expr {$s0 + 3.8 + 0.6 + $rh}]
+    set ytop_res [expr {$yr + $rh}]
+    # bank rows, bottom (row 3) up
+    set sd_order {out m0 m1 m2 m3 m4 m5 mF vdd}
+    set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
+    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot])}]
+    set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
+    # vdd track over the resistors' top ends, below the bank's tracks
+    track rv_vdd [expr {$ytop_res + 0.1}]
+    set y [expr {$ytop_res + 0.7}]
+    set rowy {}
+    for {set r 3} {$r >= 0} {incr r -1} {
+        foreach side {L R} {
+            set yy $y
+            foreach n $sd_order { track bs${r}${side}_$n $yy; set yy [expr {$yy + 0.5}] }
+        }
+        set y [expr {$y + 4.0}]
+        set yrow [expr {$y + 0.45 - $psbot + 0.06}]
+        lappend rowy $r $yrow
+        set y [expr {$yrow + $pgtop + 0.45}]
+        foreach side {L R} {
+            if {$r == 0} {
+                set offs {0 0.5 1.5 2.8 3.8 4.8 5.8 6.8 7.8}
+            } else {
+                set offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
+            }
+            foreach n $g_order o $offs { track bg${r}${side}_$n [expr {$y + $o}] }
+        }
+        if {$r == 0} {
+            set ybg5 [expr {$y + 7.8}]
+        } else {
+            set y [expr {$y + 4.0 + 0.5}]
+        }
+    }
+    set H [expr {$ybg5 + 2.7}]
+
+    # --- rails, taps, well ---
+    rect m1 0 0 $W 2.0
+    rect m2 0 0 $W 2.0
+    rect m3 0 0 $W 2.0
+    rect m1 0 [expr {$H-2.0}] $W $H
+    rect m2 0 [expr {$H-2.0}] $W $H
+    rect m3 0 [expr {$H-2.0}] $W $H
+    for {set x 0.6} {$x < $W - 0.5} {set x [expr {$x + 0.6}]} {
+        foreach yv {0.5 1.5} {
+            rect via1 [expr {$x-0.13}] [expr {$yv-0.13}] [expr {$x+0.13}] [expr {$yv+0.13}]
+            rect via2 [expr {$x-0.14}] [expr {$yv-0.14}] [expr {$x+0.14}] [expr {$yv+0.14}]
+            set yt [expr {$H - 2.0 + $yv}]
+            rect via1 [expr {$x-0.13}] [expr {$yt-0.13}] [expr {$x+0.13}] [expr {$yt+0.13}]
+            rect via2 [expr {$x-0.14}] [expr {$yt-0.14}] [expr {$x+0.14}] [expr {$yt+0.14}]
+        }
+    }
+    # substrate taps under vss, n-well taps under vdd: a continuous strip, a contact every 0.6 um
+    rect psd 0.3 0.8 [expr {$W-0.3}] 1.2
+    rect li 0.3 0.8 [expr {$W-0.3}] 1.2
+    rect nsd 0.3 [expr {$H-1.2}] [expr {$W-0.3}] [expr {$H-0.8}]
+    rect li 0.3 [expr {$H-1.2}] [expr {$W-0.3}] [expr {$H-0.8}]
+    for {set x 0.8} {$x < $W - 0.7} {set x [expr {$x + 0.6}]} {
+        rect psc [expr {$x-0.085}] 0.915 [expr {$x+0.085}] 1.085
+        rect viali [expr {$x-0.085}] 0.915 [expr {$x+0.085}] 1.085
+        set yt [expr {$H - 1.0}]
+        rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+    }
+    set ywell [expr {$trk(bs3L_out) - 0.45}]
+    rect nwell 0 $ywell $W [expr {$H - 0.2}]
+    # n-well taps across each bank row, under its lowest tracks (LU.3: every p-diff within 15 um
+    # of a tap), tied on li to the vdd straps at the array's ends
+    foreach r {0 1 2 3} {
+        set yt [expr {$trk(bs${r}L_out) + 0.25}]
+        rect nsd 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
+        rect li 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
+        for {set x 0.9} {$x < $W - 0.8} {set x [expr {$x + 0.6}]} {
+            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+        foreach x [list 0.9 [expr {$W - 0.9}]] {
+            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+    }
+
+    # --- PMOS bank ---
+    # column x of the left side, from the outer end; the right side is mirrored about xc
+    set cx {}
+    set x [expr {0.6 + $zw}]
+    for {set c -1} {$c <= $ncol} {incr c} {
+        lappend cx $x
+        set x [expr {$x + (($c == $col0) ? $unit0 : $unit)}]
+    }
+    foreach {r yrow} $rowy {
+        set codes "D[lindex $bank_rows $r]D"
+        foreach side {L R} {
+            set sg [expr {$side eq "L" ? 1 : -1}]
+            set g bg${r}${side}_
+            set s bs${r}${side}_
+            for {set i 0} {$i < [string length $codes]} {incr i} {
+                set code [string index $codes $i]
+                set x0 [lindex $cx $i]
+                set w0 [expr {($i - 1 == $col0) ? $unit0 : $unit}]
+                # switch then load, from the outer end
+                set sws [expr {$code eq "0" ? "sw0" : "sw"}]
+                set lds [expr {$code eq "0" ? "ld0" : "ld"}]
+                set xs [expr {$x0 + 0.39}]
+                set xl [expr {$xs + 0.365 + 0.3 + [dict get $geo($lds) hx]}]
+                if {$side eq "R"} {
+                    set xs [expr {$W - $xs}]
+                    set xl [expr {$W - $xl}]
+                }
+                switch -- $code {
+                    D { set gs ${g}vdd; set gl ${g}vdd; set mid ${s}vdd; set out ${s}vdd }
+                    F { set gs ${g}vss; set gl ${g}vbp; set mid ${s}mF; set out ${s}out }
+                    default { set gs ${g}bg$code; set gl ${g}vbp; set mid ${s}m$code; set out ${s}out }
+                }
+                # strips are listed left to right: mirror the right side's
+                if {$side eq "L"} {
+                    dev $sws $xs $yrow [list $gs] [list ${s}vdd $mid]
+                    dev $lds $xl $yrow [list $gl] [list $mid $out]
+                } else {
+                    dev $sws $xs $yrow [list $gs] [list $mid ${s}vdd]
+                    dev $lds $xl $yrow [list $gl] [list $out $mid]
+                }
+            }
+        }
+    }
+    # bank straps, in the zone beside each array: one column a net
+    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0 out}
+    set ylow [expr {[dict get $rowy 3] - 5.0}]
+    foreach side {L R} {
+        set outkey [expr {$side eq "L" ? "ng_outnl" : "ng_outp"}]
+        for {set k 0} {$k < [llength $znets]} {incr k} {
+            set n [lindex $znets $k]
+            set x [expr {0.9 + $k * 0.6}]
+            if {$side eq "R"} { set x [expr {$W - $x}] }
+            set keys [expr {$n eq "vdd" ? "rv_vdd" : ""}]
+            foreach r {0 1 2 3} {
+                if {[info exists trk(bg${r}${side}_$n)]} { lappend keys bg${r}${side}_$n }
+                if {[info exists trk(bs${r}${side}_$n)]} { lappend keys bs${r}${side}_$n }
+            }
+            set ys {}
+            foreach kk $keys { lappend ys $trk($kk) }
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+            switch -- $n {
+                vdd { set y2 [expr {$H - 1.9}] }
+                vss { set y1 1.9; lappend keys ng_vss }
+                out { set y1 [expr {$trk($outkey) - 0.16}]; lappend keys $outkey }
+            }
+            strap $x $y1 $y2 $keys
+        }
+    }
+    # global met3 over the top row's gate tracks, with vias onto them on both sides
+    foreach n {vbp bg0 bg1 bg2 bg3 bg4 bg5} {
+        set y $trk(bg0L_$n)
+        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
+        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
+        foreach side {L R} {
+            for {set i 1} {$i < $ncol} {incr i 4} {
+                set x [expr {[lindex $cx $i] + 1.27}]
+                if {$side eq "R"} { set x [expr {$W - $x}] }
+                via2 $x $y
+                reach bg0${side}_$n $x
+            }
+        }
+    }
+
+    # --- NMOS row ---
+    # pair: dummy, ABBA x 5, dummy; A = xpair2a (drain outn, gate inp), B = xpair2b
+    set pat "DABBAABBAABBAABBAABBAD"
+    set np [string length $pat]
+    set xp0 [expr {$xc - ($np - 1) * $pair_pitch / 2.0}]
+    for {set i 0} {$i < $np} {incr i} {
+        set x [expr {$xp0 + $i * $pair_pitch}]
+        switch -- [string index $pat $i] {
+            D { dev pair $x $yn {ng_vss} {vss_rail vss_rail} }
+            A { dev pair $x $yn {ng_inp} {nd_tail nd_outn} }
+            B { dev pair $x $yn {ng_inn} {nd_tail nd_outp} }
+        }
+    }
+    set xpl [expr {$xp0 - $pair_pitch / 2.0}]
+    set xpr [expr {$xp0 + ($np - 0.5) * $pair_pitch}]
+    # straps beside the pair: outn drains up to outn's gate-side track, vss down to the rail;
+    # outp drains up to outp, outn's left track over to its right one
+    strap [expr {$xpl - 0.5}] [expr {$trk(nd_outn) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {nd_outn ng_outnl}
+    strap [expr {$xpl - 1.2}] 1.9 [expr {$trk(ng_vss) + 0.16}] {ng_vss}
+    strap [expr {$xpr + 0.5}] [expr {$trk(nd_outp) - 0.16}] [expr {$trk(ng_outp) + 0.16}] {nd_outp ng_outp}
+    strap [expr {$xpr + 1.2}] [expr {$trk(ng_outnr) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {ng_outnr ng_outnl}
+    # tail halves: dummy, 10 fingers, dummy; sources on the vss rail
+    set tp [lindex [dict get $geo(tail) strips] end]
+    set tgn [concat ng_vss [lrepeat 10 ng_vtail] ng_vss]
+    set tsn {}
+    for {set j 0} {$j <= 12} {incr j} { lappend tsn [expr {($j % 2 == 1 || $j == 0 || $j == 12) ? "vss_rail" : "nd_tail"}] }
+    set xtl [expr {$xpl - 1.9 - $tp}]
+    set xtr [expr {$xpr + 1.9 + $tp}]
+    dev tail $xtl $yn $tgn $tsn
+    dev tail $xtr $yn $tgn $tsn
+    # node capacitors beside the tail halves: gate on the output, channel ends on vss
+    set cp [lindex [dict get $geo(ncap) strips] end]
+    set xnl [expr {$xtl - $tp - 1.0 - $cp}]
+    set xnr [expr {$xtr + $tp + 1.0 + $cp}]
+    dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
+    dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    if {$with_c2c} {
+        # c2c tail left of the left node capacitor: a dummy finger, 7 fingers at ib, and a
+        # dummy of its own on the drain end (every dummy wholly on vss)
+        set ctp [lindex [dict get $geo(ctail) strips] end]
+        set tds [lindex [dict get $geo(tdum) strips] end]
+        set xtd [expr {$xnl - $cp - 1.0 - $tds}]
+        set xct [expr {$xtd - $tds - 0.6 - $ctp}]
+        set cgn [concat ng_vss [lrepeat 7 ng_ib]]
+        set csn {vss_rail vss_rail nd_ct vss_rail nd_ct vss_rail nd_ct vss_rail nd_ct}
+        dev ctail $xct $yn $cgn $csn
+        dev tdum $xtd $yn {ng_vss} {vss_rail vss_rail}
+        # c2c pair right of the right node capacitor: ABBA on one diffusion, separate dummies
+        set cpp [lindex [dict get $geo(cpair) strips] end]
+        set cdh [dict get $geo(cdum) hx]
+        set xlp [expr {$xnr + $cp + 2.0}]
+        set xd1 [expr {$xlp + 1.0 + $cdh}]
+        set xcp [expr {$xd1 + $cdh + 0.5 + $cpp}]
+        set xd2 [expr {$xcp + $cpp + 0.5 + $cdh}]
+        set xln [expr {$xd2 + $cdh + 1.0}]
+        dev cdum $xd1 $yn {ng_vss} {vss_rail vss_rail}
+        dev cpair $xcp $yn {ng_outp ng_outnr ng_outnr ng_outp} {nd_lp nd_ct nd_ln nd_ct nd_lp}
+        dev cdum $xd2 $yn {ng_vss} {vss_rail vss_rail}
+        # c2c loads above their stub columns
+        foreach xr [list $xlp $xln] n {nd_lp nd_ln} {
+            getcell $rc2c child 0 0 parent [u $xr] [u $yr]
+            set ybot [expr {$yr - 7.58 + 0.2}]
+            rect m1 [expr {$xr-0.13}] [expr {$trk($n)-0.16}] [expr {$xr+0.13}] [expr {$ybot+0.5}]
+            land $n $xr
+            set ytp [expr {$yr + 7.58 - 0.2}]
+            rect m1 [expr {$xr-0.13}] [expr {$ytp-0.5}] [expr {$xr+0.13}] [expr {$trk(rv_vdd)+0.16}]
+            land rv_vdd $xr
+        }
+    }
+    # fixed loads (res_high_po, 30 units) above the node capacitors
+    foreach xr [list $xnl $xnr] n {ng_outnl ng_outp} side {L R} {
+        getcell $rfix child 0 0 parent [u $xr] [u $yr]
+        set ybot [expr {$yr - 7.38 + 0.2}]
+        rect m1 [expr {$xr-0.13}] [expr {$trk($n)-0.16}] [expr {$xr+0.13}] [expr {$ybot+0.5}]
+        land $n $xr
+        set ytp [expr {$yr + 7.38 - 0.2}]
+        rect m1 [expr {$xr-0.13}] [expr {$ytp-0.5}] [expr {$xr+0.13}] [expr {$trk(rv_vdd)+0.16}]
+        land rv_vdd $xr
+    }
+    # vtail and ib: met3 from edge to edge over their tracks
+    foreach n {vtail ib} hw {0.6 0.3} {
+        set y $trk(ng_$n)
+        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
+        if {[info exists ext(ng_$n)]} {
+            lassign $ext(ng_$n) a b
+            foreach x [list [expr {$a + 0.3}] [expr {($a+$b)/2.0}] [expr {$b - 0.3}]] { via2 $x $y }
+        }
+    }
+    # ports on met2 run to the edges
+    reach ng_inn 0.2
+    reach ng_inp 0.2
+    reach ng_outnr [expr {$W - 0.2}]
+    reach ng_outp [expr {$W - 0.2}]
+    paint_tracks
+
+    # --- flatten, label the ports ---
+    flatten $name
+    load $name
+    set i 1
+    label_port inp metal2 0 [expr {$Y_INP-0.15}] 0.3 [expr {$Y_INP+0.15}] $i; incr i
+    label_port inn metal2 0 [expr {$Y_INN-0.15}] 0.3 [expr {$Y_INN+0.15}] $i; incr i
+    label_port outp metal2 [expr {$W-0.3}] [expr {$Y_INP-0.15}] $W [expr {$Y_INP+0.15}] $i; incr i
+    label_port outn metal2 [expr {$W-0.3}] [expr {$Y_INN-0.15}] $W [expr {$Y_INN+0.15}] $i; incr i
+    foreach n {bg0 bg1 bg2 bg3 bg4 bg5 vbp} {
+        set y $trk(bg0L_$n)
+        set pn [string map {bg bankgate} $n]
+        label_port $pn metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
+    }
+    foreach n {vtail ib} {
+        set y $trk(ng_$n)
+        label_port $n metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
+    }
+    label_port vdd metal2 0 [expr {$H-2.0}] 1.0 $H $i; incr i
+    label_port vss metal2 0 0 1.0 2.0 $i; incr i
+    puts [format "CELL %s %.2f x %.2f um, Y_INP %.2f Y_INN %.2f" $name $W $H $Y_INP $Y_INN]
+    return [list $W $H]
+}
+
+# Build both variants into build/layout/ (or $ORS_OUT) as .mag, unless a parent script sets
+# ors_library_only to use ors::draw alone. With ORS_CHECK set, a second Magic session reads the
+# saved cells back, counts their DRC errors, extracts them and then writes the GDS: Magic
+# extracts no res_high_po device in the session that ran the generators, nor after "gds write".
+if {![info exists ::ors_library_only]} {
+    set out [expr {[info exists ::env(ORS_OUT)] ? $::env(ORS_OUT) : "build/layout"}]
+    file mkdir $out
+    set here [pwd]
+    cd $out
+    foreach {name c2c} {octant_ring_stage 1 octant_ring_stage4 0} {
+        if {![info exists ::env(ORS_CHECK)]} {
+            lassign [ors::draw $name $c2c] W H
+            save $name.mag
+            set f [open $name.size w]
+            puts $f [format "%.2f %.2f" $W $H]
+            close $f
+        } else {
+            load $name
+            extract all
+            ext2spice lvs
+            ext2spice
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set n [drc list count total]
+            puts "MAGIC_DRC $name $n"
+            if {$n > 0} { puts [drc listall why] }
+            gds write $name.gds
+        }
+    }
+    cd $here
+    quit -noprompt
+}
