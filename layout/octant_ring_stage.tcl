@@ -30,6 +30,11 @@ namespace eval ors {
         F5F4F5F0F3F5F4F5
         5F4F5F2F3F5F4F5F
     }
+    # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
+    # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
+    # rails along the top and bottom edges.
+    variable ports {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 63.1 bankgate0 64.4 bankgate5 69.4
+        width 117.0 height 72.1}
     variable geo
     array set geo {}
     variable trk
@@ -156,6 +161,20 @@ proc ors::strap {x y1 y2 keys} {
     foreach k $keys { land $k $x }
 }
 
+# A res_high_po cell turned on its side, centred at (x, y); its end at side (1 right, -1 left),
+# off um from the centre, goes down to track key, the other end up to the vdd track rv_vdd.
+proc ors::res {cell off x y side key {via {}}} {
+    variable trk
+    getcell $cell 90 child 0 0 parent [u $x] [u $y]
+    set xd [expr {$x + $side * $off}]
+    rect m1 [expr {$xd-0.13}] [expr {$trk($key)-0.16}] [expr {$xd+0.13}] [expr {$y+0.3}]
+    land $key $xd
+    foreach k $via { land $k $xd }
+    set xu [expr {$x - $side * $off}]
+    rect m1 [expr {$xu-0.13}] [expr {$y-0.3}] [expr {$xu+0.13}] [expr {$trk(rv_vdd)+0.16}]
+    land rv_vdd $xu
+}
+
 proc ors::label_port {name layer x1 y1 x2 y2 idx} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -209,7 +228,8 @@ proc ors::draw {name with_c2c} {
     # --- y plan, bottom up ---
     set rail_top 2.0
     # NMOS source/drain tracks
-    set nsd {ln lp ct outp outn tail}
+    # (the tail's track between the two drains' tracks)
+    set nsd {ln lp ct outp tail outn}
     set y 2.5
     foreach n $nsd { track nd_$n $y; set y [expr {$y + 0.5}] }
     set y_nsd0 [expr {$y - 0.5}]
@@ -220,36 +240,45 @@ proc ors::draw {name with_c2c} {
     }
     set yn [expr {$y_nsd0 + 0.45 - $sbot + 0.06}]
     set s0 [expr {$yn + $gtop + 0.45}]
+    # the ports' y are fixed (ors::ports): the gate tracks start there, never lower
+    variable ports
+    if {$s0 > [dict get $ports inn] + 1e-6} { error "inn track wanted at $s0, above its port" }
+    set s0 [dict get $ports inn]
+    # gate tracks: vss between the input/output pairs of tracks, so that no input runs beside an
+    # output (no Miller coupling) and outp never beside outn
     track ng_inn $s0;  track ng_outnr $s0
-    track ng_inp [expr {$s0 + 0.5}]; track ng_outp [expr {$s0 + 0.5}]
-    track ng_outnl [expr {$s0 + 1.0}]
-    track ng_vss [expr {$s0 + 1.5}]
-    track ng_vtail [expr {$s0 + 2.5}]
-    track ng_ib [expr {$s0 + 3.8}]
+    track ng_vss [expr {$s0 + 0.5}]
+    track ng_inp [expr {$s0 + 1.0}]; track ng_outp [expr {$s0 + 1.0}]
+    track ng_vss2 [expr {$s0 + 1.5}]
+    track ng_outnl [expr {$s0 + 2.0}]
+    track ng_vtail [expr {$s0 + 3.0}]
+    track ng_ib [expr {$s0 + 4.3}]
     set Y_INN $s0
-    set Y_INP [expr {$s0 + 0.5}]
-    # resistors: centre of the band
-    set rh 7.6
-    set yr [expr {$s0 + 3.8 + 0.6 + $rh}]
-    set ytop_res [expr {$yr + $rh}]
+    set Y_INP [expr {$s0 + 1.0}]
+    # res_high_po loads lie on their side in two rows over the NMOS gate tracks
+    set yra [expr {$s0 + 5.7}]
+    set yrb [expr {$yra + 3.0}]
     # bank rows, bottom (row 3) up
-    set sd_order {out m0 m1 m2 m3 m4 m5 mF vdd}
+    # source/drain tracks from the bottom: the output nearest the devices (short drain stubs)
+    # and 0.6 um clear of the others (less coupling)
+    set sd_order {vdd m0 m1 m2 m3 m4 m5 mF out}
+    set sd_offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.4}
     set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
     set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot])}]
     set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
-    # vdd track over the resistors' top ends, below the bank's tracks
-    track rv_vdd [expr {$ytop_res + 0.1}]
-    set y [expr {$ytop_res + 0.7}]
+    # vdd track over the resistors, below the bank's tracks
+    track rv_vdd [expr {$yrb + 1.5}]
+    set y [expr {$yrb + 2.1}]
     set rowy {}
     for {set r 3} {$r >= 0} {incr r -1} {
         foreach side {L R} {
-            set yy $y
-            foreach n $sd_order { track bs${r}${side}_$n $yy; set yy [expr {$yy + 0.5}] }
+            foreach n $sd_order o $sd_offs { track bs${r}${side}_$n [expr {$y + $o}] }
         }
-        set y [expr {$y + 4.0}]
+        set y [expr {$y + [lindex $sd_offs end]}]
         set yrow [expr {$y + 0.45 - $psbot + 0.06}]
         lappend rowy $r $yrow
         set y [expr {$yrow + $pgtop + 0.45}]
+        if {$r == 0} { set y [expr {ceil($y * 10.0 - 1e-6) / 10.0}] }
         foreach side {L R} {
             if {$r == 0} {
                 set offs {0 0.5 1.5 2.8 3.8 4.8 5.8 6.8 7.8}
@@ -294,12 +323,12 @@ proc ors::draw {name with_c2c} {
         rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
         rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
     }
-    set ywell [expr {$trk(bs3L_out) - 0.45}]
+    set ywell [expr {$trk(bs3L_vdd) - 0.45}]
     rect nwell 0 $ywell $W [expr {$H - 0.2}]
     # n-well taps across each bank row, under its lowest tracks (LU.3: every p-diff within 15 um
     # of a tap), tied on li to the vdd straps at the array's ends
     foreach r {0 1 2 3} {
-        set yt [expr {$trk(bs${r}L_out) + 0.25}]
+        set yt [expr {$trk(bs${r}L_vdd) + 0.25}]
         rect nsd 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
         rect li 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
         for {set x 0.9} {$x < $W - 0.8} {set x [expr {$x + 0.6}]} {
@@ -354,11 +383,10 @@ proc ors::draw {name with_c2c} {
         }
     }
     # bank straps, in the zone beside each array: one column a net
-    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0 out}
+    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0}
     set ylow [expr {[dict get $rowy 3] - 5.0}]
     foreach side {L R} {
-        set outkey [expr {$side eq "L" ? "ng_outnl" : "ng_outp"}]
-        for {set k 0} {$k < [llength $znets]} {incr k} {
+            for {set k 0} {$k < [llength $znets]} {incr k} {
             set n [lindex $znets $k]
             set x [expr {0.9 + $k * 0.6}]
             if {$side eq "R"} { set x [expr {$W - $x}] }
@@ -373,11 +401,19 @@ proc ors::draw {name with_c2c} {
             set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
             switch -- $n {
                 vdd { set y2 [expr {$H - 1.9}] }
-                vss { set y1 1.9; lappend keys ng_vss }
-                out { set y1 [expr {$trk($outkey) - 0.16}]; lappend keys $outkey }
+                vss { set y1 1.9; lappend keys ng_vss ng_vss2 }
             }
             strap $x $y1 $y2 $keys
         }
+    }
+    # the outputs leave each array at its inner end, down the centre gap to a track over the
+    # resistors that meets the fixed load's output stub (ors::res)
+    track ro_outn [expr {$yra + 1.5}]
+    track ro_outp [expr {$yra + 1.5}]
+    foreach side {L R} n {outn outp} sg {-1 1} {
+        set keys ro_$n
+        foreach r {0 1 2 3} { lappend keys bs${r}${side}_out }
+        strap [expr {$xc + $sg * 0.4}] [expr {$trk(ro_$n) - 0.16}] [expr {$trk(bs0${side}_out) + 0.16}] $keys
     }
     # global met3 over the top row's gate tracks, with vias onto them on both sides
     foreach n {vbp bg0 bg1 bg2 bg3 bg4 bg5} {
@@ -412,7 +448,7 @@ proc ors::draw {name with_c2c} {
     # straps beside the pair: outn drains up to outn's gate-side track, vss down to the rail;
     # outp drains up to outp, outn's left track over to its right one
     strap [expr {$xpl - 0.5}] [expr {$trk(nd_outn) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {nd_outn ng_outnl}
-    strap [expr {$xpl - 1.2}] 1.9 [expr {$trk(ng_vss) + 0.16}] {ng_vss}
+    strap [expr {$xpl - 1.2}] 1.9 [expr {$trk(ng_vss2) + 0.16}] {ng_vss ng_vss2}
     strap [expr {$xpr + 0.5}] [expr {$trk(nd_outp) - 0.16}] [expr {$trk(ng_outp) + 0.16}] {nd_outp ng_outp}
     strap [expr {$xpr + 1.2}] [expr {$trk(ng_outnr) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {ng_outnr ng_outnl}
     # tail halves: dummy, 10 fingers, dummy; sources on the vss rail
@@ -452,27 +488,15 @@ proc ors::draw {name with_c2c} {
         dev cdum $xd1 $yn {ng_vss} {vss_rail vss_rail}
         dev cpair $xcp $yn {ng_outp ng_outnr ng_outnr ng_outp} {nd_lp nd_ct nd_ln nd_ct nd_lp}
         dev cdum $xd2 $yn {ng_vss} {vss_rail vss_rail}
-        # c2c loads above their stub columns
-        foreach xr [list $xlp $xln] n {nd_lp nd_ln} {
-            getcell $rc2c child 0 0 parent [u $xr] [u $yr]
-            set ybot [expr {$yr - 7.58 + 0.2}]
-            rect m1 [expr {$xr-0.13}] [expr {$trk($n)-0.16}] [expr {$xr+0.13}] [expr {$ybot+0.5}]
-            land $n $xr
-            set ytp [expr {$yr + 7.58 - 0.2}]
-            rect m1 [expr {$xr-0.13}] [expr {$ytp-0.5}] [expr {$xr+0.13}] [expr {$trk(rv_vdd)+0.16}]
-            land rv_vdd $xr
-        }
+        # c2c loads: row A for p, row B for n, each ending over its stub column
+        res $rc2c 6.5 [expr {$xlp - 6.5}] $yra 1 nd_lp
+        res $rc2c 6.5 [expr {$xln - 6.5}] $yrb 1 nd_ln
     }
-    # fixed loads (res_high_po, 30 units) above the node capacitors
-    foreach xr [list $xnl $xnr] n {ng_outnl ng_outp} side {L R} {
-        getcell $rfix child 0 0 parent [u $xr] [u $yr]
-        set ybot [expr {$yr - 7.38 + 0.2}]
-        rect m1 [expr {$xr-0.13}] [expr {$trk($n)-0.16}] [expr {$xr+0.13}] [expr {$ybot+0.5}]
-        land $n $xr
-        set ytp [expr {$yr + 7.38 - 0.2}]
-        rect m1 [expr {$xr-0.13}] [expr {$ytp-0.5}] [expr {$xr+0.13}] [expr {$trk(rv_vdd)+0.16}]
-        land rv_vdd $xr
-    }
+    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over the second
+    # strip of each tail half, where no gate stub rises
+    set xs1 [expr {$xtr - $tp + [lindex [dict get $geo(tail) strips] 1] - [lindex [dict get $geo(tail) strips] 0]}]
+    res $rfix 6.3 [expr {$xs1 - 6.3}] $yrb 1 ng_outp ro_outp
+    res $rfix 6.3 [expr {$W - $xs1 + 6.3}] $yrb -1 ng_outnl ro_outn
     # vtail and ib: met3 from edge to edge over their tracks
     foreach n {vtail ib} hw {0.6 0.3} {
         set y $trk(ng_$n)
@@ -508,7 +532,13 @@ proc ors::draw {name with_c2c} {
     }
     label_port vdd metal2 0 [expr {$H-2.0}] 1.0 $H $i; incr i
     label_port vss metal2 0 0 1.0 2.0 $i; incr i
-    puts [format "CELL %s %.2f x %.2f um, Y_INP %.2f Y_INN %.2f" $name $W $H $Y_INP $Y_INN]
+    # the interface the top cell relies on
+    set got [dict create inn $Y_INN inp $Y_INP vtail $trk(ng_vtail) ib $trk(ng_ib) \
+        vbp $trk(bg0L_vbp) bankgate0 $trk(bg0L_bg0) bankgate5 $trk(bg0L_bg5) width $W height $H]
+    dict for {k v} $got {
+        if {abs($v - [dict get $ports $k]) > 1e-6} { error "$k at $v, not at [dict get $ports $k]" }
+    }
+    puts [format "CELL %s %.2f x %.2f um" $name $W $H]
     return [list $W $H]
 }
 

@@ -8,9 +8,13 @@ set -e
 out=$(mkdir -p "${1:-build/layout}" && cd "${1:-build/layout}" && pwd)
 cells="octant_ring_stage octant_ring_stage4"
 magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
-rm -f "$out"/*.ext "$out"/*.spice "$out"/*.gds "$out"/*.lyrdb "$out"/*.lvs.txt
+rm -f "$out"/*.mag "$out"/*.size "$out"/*.ext "$out"/*.spice "$out"/*.gds "$out"/*.lyrdb \
+    "$out"/*.lvs.txt
 # session 1 draws and saves; session 2 reads back, extracts, counts DRC, writes GDS
 ORS_OUT="$out" $magic layout/octant_ring_stage.tcl > "$out/magic_draw.log" 2>&1
+if grep -q "^Error" "$out/magic_draw.log"; then
+    grep "^Error" "$out/magic_draw.log"; echo "ring-stage: FAILED (drawing)"; exit 1
+fi
 ORS_OUT="$out" ORS_CHECK=1 $magic layout/octant_ring_stage.tcl > "$out/magic_check.log" 2>&1
 status=0
 
@@ -40,6 +44,7 @@ property "-circuit2 sky130_fd_pr__res_high_po" delete w
 TCL
 
 for c in $cells; do
+    [ -s "$out/$c.size" ] || { echo "ring-stage: FAILED ($c not drawn)"; exit 1; }
     echo "SIZE $c $(cat "$out/$c.size") um"
     n=$(sed -n "s/^MAGIC_DRC $c //p" "$out/magic_check.log")
     echo "MAGIC_DRC $c ${n:-missing}"
