@@ -7,7 +7,7 @@ SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv \
-	ring-stage
+	ring-stage ring-stage-plot
 
 venv: $(VENV)/installed
 
@@ -76,6 +76,10 @@ plots: venv
 # netgen LVS against their lines of blocks/octant_ring.spice, into build/layout/
 ring-stage:
 	layout/ring_stage.sh build/layout
+
+# the stage cell's picture from the last ring-stage build
+ring-stage-plot:
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/octant_ring_stage.gds doc/plots/ring_stage.png
 
 pytest: venv
 	python3 -m pytest -q tests

@@ -1,29 +1,36 @@
-# octant_ring_stage: one CML stage of the drawn ring (blocks/octant_ring.spice, stage 2's lines
-# xpair2a ... xnodecap2n and the c2c dummy of o2, without the cwire capacitors).
-# octant_ring_stage carries the dummy c2c input stage (stages 1 to 3); octant_ring_stage4 does not.
+# octant_ring_stage: one CML stage of the drawn ring, as stage 2's lines of blocks/octant_ring.spice
+# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, two
+# cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it.
 #
-# Build: make ring-stage (Magic headless, then KLayout DRC and netgen LVS), into build/layout/.
-# Units: positions in um in this file, painted in Magic's internal grid (snap internal, 1 unit =
-# 0.005 um, as the kit does). Origin at the lower left.
-# Size: 114.45 um x 86.34 um (both variants).
-# Last run: see the report in build/layout/ring_stage.txt (Magic DRC, KLayout DRC, netgen).
+# Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag;
+# a second Magic session counts DRC errors (drc(full)), extracts and writes the GDS; the kit's
+# KLayout deck (FEOL, BEOL, off-grid) runs on the GDS; netgen matches the extraction against the
+# stage's lines (ports renamed: o1 -> in, o2 -> out).
+# Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
+# Size: 117.0 um x 72.1 um, both cells.
+# Last run (make ring-stage at the commit that last changed this file): Magic DRC 0 and 0,
+# KLayout DRC 0 and 0, netgen "Circuits match uniquely" with no property errors for both cells.
 #
-# Plan (bottom to top): vss rail (met1/met2/met3 2 um, ptaps); the NMOS row's source and drain
-# tracks, the NMOS row (c2c tail, tail half, pair, tail half, node caps, c2c pair), its gate tracks
-# (vtail and ib under their met3 tracks); the res_high_po loads; four rows of the PMOS bank, each
-# with its source/drain tracks below and its gate tracks above; vdd rail (ntaps). The left half
-# holds outn's loads, the right half outp's, mirrored about x = W/2. Every device terminal reaches
-# a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside the arrays join
-# the tracks of one net.
+# Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
+# the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
+# its gate tracks, vtail and ib under their met3 tracks; the res_high_po loads on their side;
+# four rows of the PMOS bank, each with source/drain tracks below and gate tracks above, n-well
+# taps across each row; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half,
+# outp's on the right, mirrored about x = W/2. Each device terminal reaches a horizontal met2
+# track by a vertical met1 stub and a via; met1 straps beside each array join a net's tracks.
+# Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
+# Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
+# abut; the global nets on met3 from edge to edge; every port labelled on its metal.
 
-# Ports: inp/outp on met2 at Y_INP, inn/outn at Y_INN (so four stages abut); the global nets on
-# met3 from edge to edge.
 namespace eval ors {
-    # device column pitch of the pair, um
+    # pair: D dummy, A = xpair2a (drain outn, gate inp), B = xpair2b; ABBA five times puts both
+    # centroids on the centre line (ABAB would leave them a finger apart). Finger pitch, um.
+    variable pair_pattern DABBAABBAABBAABBAABBAD
     variable pair_pitch 1.05
-    # bank: columns of a row from the outer end to the centre; F = fixed share (gate vss), 5..0 =
-    # bank bits. F on the checkerboard, bit 5 to bit 3 spread by a point-symmetric pattern, the
-    # odd bits 1 and 0 beside the centre: every bit's centroid within a column of the array's.
+    # bank, one side: 4 rows of 16 units from the outer end to the centre, a dummy unit at each
+    # end; F = fixed share (switch gate on vss), 5..0 = bank bits. F on the checkerboard, bits 5
+    # to 2 point-symmetric about the array's centre (common centroid), bits 1 and 0 (one unit
+    # each) beside it, half a column and half a row off.
     variable bank_rows {
         F5F4F5F3F2F5F4F5
         5F4F5F3F1F5F4F5F
@@ -199,19 +206,19 @@ proc ors::draw {name with_c2c} {
 
     # --- devices (sizes as in blocks/octant_ring.spice) ---
     set nf1 {guard 0 topc 1 botc 0 nf 1}
-    mkdev pair sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 0.15}]
-    mkdev tail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 12 w 2 l 1}
-    mkdev ncap sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 2 w 3.8 l 1.3}
-    mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1}
-    mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]
-    mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5}
-    mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}]
-    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]
-    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]
-    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}]
-    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}]
-    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0]
-    set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0]
+    mkdev pair sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 0.15}]   ;# one finger of xpair2a/b
+    mkdev tail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 12 w 2 l 1}  ;# half of xtail2 (10) and 2 dummies
+    mkdev ncap sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 2 w 3.8 l 1.3} ;# xnodecap2p/n, w 7.6 in two
+    mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1} ;# xc2ctail2 (7) and a dummy
+    mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
+    mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
+    mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
+    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# bank unit switch
+    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# bank unit load
+    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load
+    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
+    set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
     load ${name}_h
 
     # --- x plan ---
@@ -227,8 +234,7 @@ proc ors::draw {name with_c2c} {
 
     # --- y plan, bottom up ---
     set rail_top 2.0
-    # NMOS source/drain tracks
-    # (the tail's track between the two drains' tracks)
+    # NMOS source/drain tracks, the tail's between the two drains'
     set nsd {ln lp ct outp tail outn}
     set y 2.5
     foreach n $nsd { track nd_$n $y; set y [expr {$y + 0.5}] }
@@ -431,8 +437,8 @@ proc ors::draw {name with_c2c} {
     }
 
     # --- NMOS row ---
-    # pair: dummy, ABBA x 5, dummy; A = xpair2a (drain outn, gate inp), B = xpair2b
-    set pat "DABBAABBAABBAABBAABBAD"
+    variable pair_pattern
+    set pat $pair_pattern
     set np [string length $pat]
     set xp0 [expr {$xc - ($np - 1) * $pair_pitch / 2.0}]
     for {set i 0} {$i < $np} {incr i} {

@@ -750,3 +750,21 @@ these levers was kept.
   ring in the scratch runs of the stop that took the decision trials (code not recorded there; here codes
   20, 32 and 45 of the present ring take within 10 % of one another). Trials, benches and CI's minutes on this machine are not comparable with
   those of earlier stops without that factor (`doc/benches.md`, bench time).
+
+## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
+
+- The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
+  the bank's source/drain stubs on the way to the row's vdd track, and LU.3 (p-diff over 15 um from an
+  n-tap) in bank rows 1 to 3, with taps only under the vdd rail. The resistors now lie on their side below
+  the bank with a vdd track of their own, and each bank row has an n-tap strip tied on li to the vdd straps.
+- Magic extracted no res_high_po from the cell (netgen: four resistors missing). In the session that ran
+  the kit's generators, and after `gds write`, Magic extracts the resistor body as a plain node. A second
+  session reads the saved cell back and extracts it before writing the GDS.
+- The first extraction (`ext2spice cthresh 0`) gave 117 fF of wiring on outp and 131 fF on outn, against
+  `cwire` 25 fF in the schematic, with 8 fF from outp to outn and 6 fF from inp to outn (Miller). The bank's
+  drain stubs ran to the track farthest from the devices, the outputs went to straps at the arrays' outer
+  ends, and outn's track ran beside inp's. The output tracks now sit nearest the devices, 0.6 um clear of
+  the rest, leave the arrays down the centre gap; vss tracks lie between the input and output tracks and
+  the tail's track between the drains'. Now 83.0 fF (outp) and 87.5 fF (outn) in the cell, 3.8 fF between
+  them, 1.0 fF from the inputs; with the next stage's input wiring (20.6 and 15.0 fF) 103.6 and 102.5 fF a
+  ring node, four times the estimate. Not fixed: the node capacitors and the bank span were sized with 25 fF.
