@@ -9,7 +9,8 @@
 # Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
 # Size: 117.0 um x 72.1 um, both cells.
 # Last run (make ring-stage at the commit that last changed this file): Magic DRC 0 and 0,
-# KLayout DRC 0 and 0, netgen "Circuits match uniquely" with no property errors for both cells.
+# KLayout DRC 0 and 0, netgen "Circuits match uniquely" with no property errors for both cells;
+# Magic DRC 0 on three cells abutted (stage, stage4, stage).
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
@@ -578,6 +579,20 @@ if {![info exists ::ors_library_only]} {
             if {$n > 0} { puts [drc listall why] }
             gds write $name.gds
         }
+    }
+    if {[info exists ::env(ORS_CHECK)]} {
+        # three cells abutted as in the ring (stage, stage4, stage): DRC across the joins
+        set w [ors::u [dict get $ors::ports width]]
+        cellname create octant_ring_stage_abut
+        load octant_ring_stage_abut
+        box values 0 0 0 0
+        getcell octant_ring_stage child 0 0 parent 0 0
+        getcell octant_ring_stage4 child 0 0 parent $w 0
+        getcell octant_ring_stage child 0 0 parent [expr {2 * $w}] 0
+        select top cell
+        drc check
+        drc catchup
+        puts "MAGIC_DRC_ABUT [drc list count total]"
     }
     cd $here
     quit -noprompt

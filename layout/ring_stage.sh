@@ -1,7 +1,8 @@
 #!/bin/sh
 # Builds the stage cells (layout/octant_ring_stage.tcl) into OUTDIR and checks them: Magic's DRC
 # (full style), the kit's KLayout deck (FEOL, BEOL, off-grid) on the GDS that Magic writes, and
-# netgen between Magic's extraction and the cells' lines of blocks/octant_ring.spice.
+# netgen between Magic's extraction and the cells' lines of blocks/octant_ring.spice; Magic's DRC on
+# three cells abutted as in the ring.
 # Prints every count and verdict; exits nonzero on any DRC error or LVS mismatch.
 # Usage: layout/ring_stage.sh [OUTDIR]   (make ring-stage)
 set -e
@@ -63,5 +64,8 @@ for c in $cells; do
     echo "LVS $c: ${verdict:-no verdict} (property errors: $props)"
     { grep -q "^Final result: Circuits match uniquely" "$out/$c.lvs.txt" && [ "$props" = 0 ]; } || status=1
 done
+n=$(sed -n "s/^MAGIC_DRC_ABUT //p" "$out/magic_check.log")
+echo "MAGIC_DRC_ABUT stage+stage4+stage ${n:-missing}"
+[ "$n" = 0 ] || status=1
 [ $status = 0 ] && echo "ring-stage: clean" || echo "ring-stage: FAILED"
 exit $status
