@@ -271,7 +271,7 @@ proc ors::draw {name with_c2c} {
     set sd_order {vdd m0 m1 m2 m3 m4 m5 mF out}
     set sd_offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.4}
     set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
-    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot])}]
+    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot], [dict get $geo(ld0) sbot])}]
     set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
     # vdd track over the resistors, below the bank's tracks
     track rv_vdd [expr {$yrb + 1.5}]
@@ -357,13 +357,11 @@ proc ors::draw {name with_c2c} {
     foreach {r yrow} $rowy {
         set codes "D[lindex $bank_rows $r]D"
         foreach side {L R} {
-            set sg [expr {$side eq "L" ? 1 : -1}]
             set g bg${r}${side}_
             set s bs${r}${side}_
             for {set i 0} {$i < [string length $codes]} {incr i} {
                 set code [string index $codes $i]
                 set x0 [lindex $cx $i]
-                set w0 [expr {($i - 1 == $col0) ? $unit0 : $unit}]
                 # switch then load, from the outer end
                 set sws [expr {$code eq "0" ? "sw0" : "sw"}]
                 set lds [expr {$code eq "0" ? "ld0" : "ld"}]
@@ -391,9 +389,8 @@ proc ors::draw {name with_c2c} {
     }
     # bank straps, in the zone beside each array: one column a net
     set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0}
-    set ylow [expr {[dict get $rowy 3] - 5.0}]
     foreach side {L R} {
-            for {set k 0} {$k < [llength $znets]} {incr k} {
+        for {set k 0} {$k < [llength $znets]} {incr k} {
             set n [lindex $znets $k]
             set x [expr {0.9 + $k * 0.6}]
             if {$side eq "R"} { set x [expr {$W - $x}] }
