@@ -2,10 +2,12 @@
 # (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, two
 # cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it.
 #
-# Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag;
-# a second Magic session counts DRC errors (drc(full)), extracts and writes the GDS; the kit's
-# KLayout deck (FEOL, BEOL, off-grid) runs on the GDS; netgen matches the extraction against the
-# stage's lines (ports renamed: o1 -> in, o2 -> out).
+# Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
+# (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
+# a second Magic session (ORS_CHECK=1) counts DRC errors (drc(full)), extracts and writes the GDS;
+# klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc (FEOL, BEOL, off-grid) on
+# the GDS; netgen -batch lvs against the stage's lines (o1 -> in, o2 -> out; stage 4's lines for
+# octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
 # Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
 # Size: 117.0 um x 72.1 um, both cells.
 # Last run (make ring-stage at the commit that last changed this file): Magic DRC 0 and 0,
