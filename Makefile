@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv
+.PHONY: loop model noise-plots vco spur sim crossings model-crossings plots logic logic-synth test pytest signoff venv ring-ctl
 
 venv: $(VENV)/installed
 
@@ -80,3 +80,31 @@ signoff: venv
 test: pytest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# the drawn ring's control cell (issue 8): built into build/layout, then Magic's full DRC, the kit's KLayout
+# deck and netgen's LVS against the cell's lines of blocks/octant_ring.spice; fails on any DRC error or
+# on anything but a unique match
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+ring-ctl:
+	rm -rf build/layout/ctl_* build/layout/octant_ring_ctl*
+	mkdir -p build/layout
+	$(MAGIC) layout/octant_ring_ctl.tcl > build/layout/octant_ring_ctl.build.log 2>&1
+	@grep SIZE build/layout/octant_ring_ctl.build.log
+	CELL=octant_ring_ctl $(MAGIC) layout/check_cell.tcl > build/layout/octant_ring_ctl.magic.log 2>&1
+	@grep "^drc:" build/layout/octant_ring_ctl.magic.log || true
+	@n=$$(sed -n 's/^MAGIC_DRC_COUNT //p' build/layout/octant_ring_ctl.magic.log); \
+		echo "magic drc(full) errors: $$n"; test "$$n" = 0
+	klayout -b -r $(PDK_ROOT)/sky130A/libs.tech/klayout/drc/sky130A_mr.drc \
+		-rd input=$(CURDIR)/build/layout/octant_ring_ctl.gds \
+		-rd report=$(CURDIR)/build/layout/octant_ring_ctl.klayout.xml \
+		-rd feol=true -rd beol=true -rd offgrid=true -rd thr=1 > build/layout/octant_ring_ctl.klayout.log 2>&1
+	@n=$$(grep -c "<item>" build/layout/octant_ring_ctl.klayout.xml); \
+		echo "klayout sky130A_mr.drc errors: $$n"; test "$$n" = 0
+	sh layout/lvs_ref.sh
+	cd build/layout && netgen -batch lvs "octant_ring_ctl_lay.spice octant_ring_ctl" \
+		"octant_ring_ctl_ref.spice octant_ring_ctl" \
+		$(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl octant_ring_ctl.lvs.out \
+		> octant_ring_ctl.netgen.log 2>&1
+	@grep -A2 "^Final result" build/layout/octant_ring_ctl.lvs.out
+	@grep -q "^Final result: Circuits match uniquely.$$" build/layout/octant_ring_ctl.lvs.out
+	@! grep -q "Property errors were found" build/layout/octant_ring_ctl.lvs.out

@@ -1,0 +1,593 @@
+# octant_ring_ctl: the control cell of the drawn ring (issue 8). Every line of blocks/octant_ring.spice
+# outside the four stages and their c2c dummies: code drivers, bias mirror, load reference, swing
+# reference divider, swing replica, injection, quiet pair, ramps, steering, dump load.
+#
+# Build: make ring-ctl (Magic headless from the repository root; writes build/layout/octant_ring_ctl.gds
+# and .mag, extracts, runs Magic's and KLayout's DRC and netgen's LVS).
+# Units: Magic internal units of 0.005 um (snap internal); every constant below is in those units.
+# The devices are the kit's generators (magic::gencell_makecell); sizes, nets and models are read from
+# blocks/octant_ring.spice by instance name, so the script only places and wires them.
+# Wiring: each row of devices has a channel above it with one met3 track per net; every device terminal
+# rises to its track on a met2 stub (met4 for MIM plates) and drops a via there. A net that spans two
+# channels or leaves the cell runs on a met2 trunk in the column at the left edge. Inputs leave on met2
+# at the left edge, outputs on met3 (met2 for o1p o1n o4p o4n) at the top edge, all at the left.
+# Size, DRC and LVS of the last run: see the end of this header (filled by hand after a run).
+#   size: see report; magic drc(full): see report; klayout sky130A.lydrc: see report; netgen: see report
+
+set root [pwd]
+set out $root/build/layout
+file mkdir $out
+snap internal
+cd $out
+
+# ---------------------------------------------------------------- schematic lines by instance name
+set fh [open $root/blocks/octant_ring.spice]
+set txt [read $fh]
+close $fh
+regsub -all {\n\+} $txt { } txt
+foreach line [split $txt \n] {
+    set line [string trim [lindex [split $line "\$"] 0]]
+    if {![regexp {^x} $line]} continue
+    set toks [regexp -all -inline {\S+} $line]
+    set i [lsearch -glob $toks sky130_fd_pr__*]
+    set p [dict create m 1]
+    foreach kv [lrange $toks [expr {$i + 1}] end] {
+        lassign [split $kv =] k v
+        dict set p $k $v
+    }
+    set SCH([lindex $toks 0]) [list [lindex $toks $i] [lrange $toks 1 [expr {$i - 1}]] $p]
+}
+
+# ---------------------------------------------------------------- constants (internal units)
+set GAP 340        ;# 1.7 um between generator boxes: room for a D stub, an S stub and their bars
+set TPITCH 140     ;# channel track pitch 0.7 um, tracks 0.34 um wide on met3
+set TW 68
+set TKP 160        ;# trunk pitch 0.8 um on met2
+set RAIL 400       ;# rails 2 um on met1 with a met2 strap
+set X0 1600        ;# first device column, right of the trunks (set after the trunks are counted)
+
+proc U {um} { return [expr {int(round($um * 200.0))}] }
+proc R {layer x1 y1 x2 y2} {
+    if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
+    if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+proc minl {l} { return [tcl::mathfunc::min {*}$l] }
+proc maxl {l} { return [tcl::mathfunc::max {*}$l] }
+
+# ---------------------------------------------------------------- reading a generated cell
+array set GEO {}
+proc geo {cell} {
+    global GEO out
+    if {[info exists GEO($cell)]} { return $GEO($cell) }
+    load $cell
+    save $out/$cell
+    load octant_ring_ctl
+    set fh [open $out/$cell.mag]
+    set layer ""
+    set d [dict create]
+    foreach line [split [read $fh] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {[regexp {^rect (\S+) (\S+) (\S+) (\S+)} $line -> a b c e]} {
+            dict lappend d $layer [list $a $b $c $e]
+        }
+        if {[regexp {^string FIXED_BBOX (\S+) (\S+) (\S+) (\S+)} $line -> a b c e]} {
+            dict set d FB [list $a $b $c $e]
+        }
+    }
+    close $fh
+    set xs {}; set ys {}
+    dict for {k v} $d {
+        if {$k in {FB checkpaint}} continue
+        foreach r $v { lappend xs [lindex $r 0] [lindex $r 2]; lappend ys [lindex $r 1] [lindex $r 3] }
+    }
+    dict set d BB [list [minl $xs] [minl $ys] [maxl $xs] [maxl $ys]]
+    set GEO($cell) $d
+    return $d
+}
+
+# ---------------------------------------------------------------- items: a device with its pins
+# An item is a dict: kind, cell, net list, size; place returns its pins {net x y layer} in cell units.
+
+# one generated cell per distinct parameter set, named here (the toolkit's 30-bit name hash collides)
+array set GENS {}
+proc gen {fullname args} {
+    global GENS
+    set key "$fullname $args"
+    if {[info exists GENS($key)]} { return $GENS($key) }
+    set base [namespace tail $fullname]
+    set lib [namespace qualifiers $fullname]
+    set params [magic::gencell_defaults $base $lib [dict create {*}$args]]
+    set name ctl_[string map {sky130_fd_pr__ ""} $base]_[array size GENS]
+    cellname create $name
+    magic::pushstack $name
+    ${lib}::${base}_draw $params
+    property library $lib
+    property gencell $base
+    property parameters $params
+    magic::popstack
+    set GENS($key) $name
+    return $name
+}
+
+proc nf_for {w m} {
+    if {$m > 1} { return $m }
+    set wi [expr {int(round($w * 200))}]
+    for {set n 1} {$n < 64} {incr n} {
+        if {$wi % $n == 0 && $wi / $n <= 600} { return $n }
+    }
+    return 1
+}
+
+proc mos_item {name {dummy 0}} {
+    global SCH
+    lassign $SCH($name) model nets p
+    set w [dict get $p w]; set l [dict get $p l]; set m [dict get $p m]
+    set nf [nf_for $w $m]
+    set wf [expr {$w * ($m > 1 ? 1 : 1.0 / $nf)}]
+    set wf [format %.3f $wf]
+    # fingers under 0.78 um cannot hold both bars: the sources then leave below (gate contacts on top)
+    set below [expr {$nf > 1 && $wf < 0.78}]
+    set args [list w $wf l $l nf $nf m 1 guard 1 viagt 100]
+    if {$below} { lappend args topc 1 botc 0 }
+    set cell [gen sky130::$model {*}$args]
+    if {$dummy} {
+        set b [lindex $nets 3]
+        set nets [list $b $b $b $b]
+    }
+    return [dict create kind mos cell $cell nets $nets below $below nf $nf]
+}
+
+proc res_item {name} {
+    global SCH
+    lassign $SCH($name) model nets p
+    set w [dict get $p w]; set l [dict get $p l]
+    set li [expr {int(round($l * 200))}]
+    set nx [expr {int(ceil($l / 25.0))}]
+    while {$li % $nx != 0} { incr nx }
+    set tag [string map {. p} [format %.2f $w]]
+    set tag [format %s [expr {$w < 1 ? "0$tag" : $tag}]]
+    set tag [string range $tag end-3 end]
+    set cell [gen sky130::sky130_fd_pr__res_high_po_$tag w $w \
+                  l [format %.3f [expr {double($l) / $nx}]] nx $nx]
+    return [dict create kind res cell $cell nets [lrange $nets 0 1] nx $nx]
+}
+
+proc cap_item {name} {
+    global SCH
+    lassign $SCH($name) model nets p
+    set cell [gen sky130::$model w [dict get $p w] l [dict get $p l]]
+    return [dict create kind cap cell $cell nets $nets]
+}
+
+# the swing reference divider: 20 equal units in one array, the end ones dummies tied to vss
+proc div_item {} {
+    set cell [gen sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 20 nx 20]
+    return [dict create kind div cell $cell nets {}]
+}
+
+# horizontal extent of an item including its stubs, relative to its origin
+proc item_span {it} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $g BB] bx1 by1 bx2 by2
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    set by1 [expr {min($by1, $fy1 - 120)}]
+    return [list [expr {min($bx1, $fx1 - 140)}] $by1 [expr {max($bx2, $fx2 + 140)}] $by2]
+}
+
+proc via1pad {x y} {
+    # met1 0.26 x 0.32 with the via 0.26 square inside it, lower edge at y
+    R metal1 [expr {$x - 26}] $y [expr {$x + 26}] [expr {$y + 64}]
+    R via1 [expr {$x - 26}] [expr {$y + 6}] [expr {$x + 26}] [expr {$y + 58}]
+}
+
+proc place_mos {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $it nets] nd ng ns nb
+    set below [dict get $it below]
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
+    set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
+    set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
+    set pct [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]
+    set pct [lsort -integer -index 0 $pct]
+    # gates: a poly bar over the contact heads joins every finger, a met1 bar joins the top contacts
+    set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
+    set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
+    set dtop [maxl [lmap r $fin {lindex $r 3}]]
+    if {[llength $fin] > 1} {
+        R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + $pcy2 + 16}]
+    }
+    # the bottom contacts, if any, joined on met1 (each alone is under met1's minimum area)
+    set pcb [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]
+    if {[llength $pcb] > 0} {
+        set bx1 [expr {[minl [lmap r $pcb {lindex $r 0}]] - 12}]
+        set bx2 [expr {max([maxl [lmap r $pcb {lindex $r 2}]] + 12, $bx1 + 80)}]
+        R metal1 [expr {$ox + $bx1}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + $bx2}] [expr {$oy + [lindex $pcb 0 3] + 6}]
+    }
+    set gx1 [expr {[lindex $pct 0 0] - 12}]; set gx2 [expr {[lindex $pct end 2] + 12}]
+    set gy1 [expr {$pcy1 - 6}]
+    R metal1 [expr {$ox + $gx1}] [expr {$oy + $gy1}] [expr {$ox + $gx2}] [expr {$oy + $pcy2 + 6}]
+    # the gate pin at the top contact nearest the middle
+    set best ""
+    foreach r $pct {
+        set c [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
+        if {$best eq "" || abs($c) < abs($best)} { set best $c }
+    }
+    set xg $best
+    via1pad [expr {$ox + $xg}] [expr {$oy + $gy1}]
+    # the body pin on the guard ring's top met1
+    set xb [expr {$xg + 90}]
+    if {$xb + 26 > $fx2 - 40} { set xb [expr {$xg - 90}] }
+    via1pad [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}]
+    # drains: even stripes, a met2 bar across their upper ends, out to the left
+    set xd [expr {$fx1 - 100}]
+    set xs [expr {$fx2 + 100}]
+    set i 0
+    set amax 0; set bmin 100000
+    foreach s $stripes {
+        lassign $s xc ylo yhi
+        set top [expr {$yhi + 12}]; set bot [expr {$ylo - 12}]
+        if {$i % 2 == 0} {
+            via1pad [expr {$ox + $xc}] [expr {$oy + $top - 64}]
+            set amax $xc; set ytopd [expr {$top - 64}]
+        } else {
+            if {$below} {
+                set yb [expr {$fy1 - 110}]
+                R metal1 [expr {$ox + $xc - 23}] [expr {$oy + $yb}] [expr {$ox + $xc + 23}] [expr {$oy + $bot}]
+                via1pad [expr {$ox + $xc}] [expr {$oy + $yb}]
+                set ybs $yb
+            } else {
+                via1pad [expr {$ox + $xc}] [expr {$oy + $bot}]
+                set ybs $bot
+            }
+            set bmin [expr {min($bmin, $xc)}]
+        }
+        incr i
+    }
+    R metal2 [expr {$ox + $xd - 28}] [expr {$oy + $ytopd}] [expr {$ox + $amax + 26}] [expr {$oy + $ytopd + 64}]
+    R metal2 [expr {$ox + $bmin - 26}] [expr {$oy + $ybs}] [expr {$ox + $xs + 28}] [expr {$oy + $ybs + 64}]
+    return [list \
+        [list $nd [expr {$ox + $xd}] [expr {$oy + $ytopd}] m2] \
+        [list $ns [expr {$ox + $xs}] [expr {$oy + $ybs}] m2] \
+        [list $ng [expr {$ox + $xg}] [expr {$oy + $gy1}] m2] \
+        [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
+}
+
+# resistor segments, x-sorted: {xc top_lo top_hi bot_lo bot_hi}
+proc res_segs {g} {
+    set top {}; set bot {}
+    foreach r [dict get $g xpolycontact] {
+        set xc [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
+        if {[lindex $r 1] > 0} { lappend top [list $xc [lindex $r 1] [lindex $r 3]] } else { lappend bot [list $xc [lindex $r 1] [lindex $r 3]] }
+    }
+    set top [lsort -integer -index 0 $top]; set bot [lsort -integer -index 0 $bot]
+    set segs {}
+    foreach t $top b $bot {
+        lappend segs [list [lindex $t 0] [expr {[lindex $t 1] + 6}] [expr {[lindex $t 2] - 6}] [expr {[lindex $b 1] + 6}] [expr {[lindex $b 2] - 6}]]
+    }
+    return $segs
+}
+
+# met1 jumper between two segment ends (top or bottom)
+proc res_jump {ox oy s1 s2 side} {
+    if {$side eq "top"} { set y1 [lindex $s1 1]; set y2 [lindex $s1 2] } else { set y1 [lindex $s1 3]; set y2 [lindex $s1 4] }
+    R metal1 [expr {$ox + [lindex $s1 0] - 25}] [expr {$oy + $y1}] [expr {$ox + [lindex $s2 0] + 25}] [expr {$oy + $y2}]
+}
+
+proc place_res {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    lassign [dict get $it nets] na nb
+    set segs [res_segs $g]
+    set nx [llength $segs]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        res_jump $ox $oy [lindex $segs $k] [lindex $segs [expr {$k + 1}]] [expr {$k % 2 == 0 ? "bot" : "top"}]
+    }
+    set s0 [lindex $segs 0]
+    set yt [expr {[lindex $s0 2] - 64}]
+    via1pad [expr {$ox + [lindex $s0 0]}] [expr {$oy + $yt}]
+    set pins [list [list $na [expr {$ox + [lindex $s0 0]}] [expr {$oy + $yt}] m2]]
+    set sl [lindex $segs end]
+    if {$nx % 2 == 0} {
+        via1pad [expr {$ox + [lindex $sl 0]}] [expr {$oy + $yt}]
+        lappend pins [list $nb [expr {$ox + [lindex $sl 0]}] [expr {$oy + $yt}] m2]
+    } else {
+        set xb [expr {$fx2 + 100}]
+        set yb [lindex $sl 3]
+        R metal1 [expr {$ox + [lindex $sl 0] - 25}] [expr {$oy + $yb}] [expr {$ox + $xb + 26}] [expr {$oy + $yb + 64}]
+        via1pad [expr {$ox + $xb}] [expr {$oy + $yb}]
+        lappend pins [list $nb [expr {$ox + $xb}] [expr {$oy + $yb}] m2]
+    }
+    return $pins
+}
+
+proc place_div {it ox oy} {
+    set g [geo [dict get $it cell]]
+    set segs [res_segs $g]
+    # units 1 to 18 are xswdiv1 to xswdiv18; unit k runs from node k-1 to node k, node 0 vdd, node 18 vss
+    for {set k 1} {$k < 18} {incr k} {
+        res_jump $ox $oy [lindex $segs $k] [lindex $segs [expr {$k + 1}]] [expr {$k % 2 == 1 ? "bot" : "top"}]
+    }
+    res_jump $ox $oy [lindex $segs 18] [lindex $segs 19] top
+    # the dummies at both ends: shorted on met1 and tied to vss
+    foreach k {0 19} {
+        set s [lindex $segs $k]
+        R metal1 [expr {$ox + [lindex $s 0] - 25}] [expr {$oy + [lindex $s 3]}] [expr {$ox + [lindex $s 0] + 25}] [expr {$oy + [lindex $s 2]}]
+    }
+    set yt [expr {[lindex $segs 0 2] - 64}]
+    set yb [lindex $segs 0 3]
+    set pins {}
+    foreach {k net} {0 vss 1 vdd 18 vss} {
+        set x [expr {$ox + [lindex $segs $k 0]}]
+        via1pad $x [expr {$oy + $yt}]
+        lappend pins [list $net $x [expr {$oy + $yt}] m2]
+    }
+    # refv between units 3 and 4 (bottom), vswref between units 6 and 7 (top)
+    foreach {k net y} [list 3 refv $yb 6 vswref $yt] {
+        set x [expr {$ox + ([lindex $segs $k 0] + [lindex $segs [expr {$k + 1}] 0]) / 2}]
+        via1pad $x [expr {$oy + $y}]
+        lappend pins [list $net $x [expr {$oy + $y}] m2]
+    }
+    return $pins
+}
+
+proc place_cap {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $it nets] nt nbt
+    set pl [lindex [dict get $g mimcapcontact] 0]
+    set strip [lindex [lsort -integer -index 0 [dict get $g metal4]] end]
+    set xt [expr {[lindex $pl 0] + 120}]
+    set xs [expr {([lindex $strip 0] + [lindex $strip 2]) / 2}]
+    return [list [list $nt [expr {$ox + $xt}] [expr {$oy + [lindex $pl 3] - 120}] m4] \
+                 [list $nbt [expr {$ox + $xs}] [expr {$oy + [lindex $strip 3] - 120}] m4]]
+}
+
+# ---------------------------------------------------------------- the rows (bottom to top)
+proc dum {name} { return [list dum $name] }
+set ROWS {}
+# code drivers, NMOS then PMOS, bit 5 at the left; the enable's inverter at the right
+lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcoden${b}b xcoden${b}c}] xenn]
+lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcodep${b}a xcodep${b}b xcodep${b}c}] xenp]
+# bias mirror and the three amplifiers' NMOS: each input pair side by side between two dummies
+lappend ROWS {xbias xireftail xloadtail xswingtail xibm
+    {dum xirefinp} xirefinp xirefinn {dum xirefinn}
+    {dum xloadinp} xloadinp xloadinn {dum xloadinn}
+    {dum xswinginp} xswinginp xswinginn {dum xswinginn}}
+lappend ROWS {xrefsink xrepsink xireffd xireffo xloadfd xloadfo xswingfd xswingfo}
+# the amplifiers' PMOS mirrors, the cascode, the load reference's replica
+lappend ROWS {xirefpd xirefpo xirefnd xirefnm xloadpd xloadpo xloadnd xloadnm xloadpc
+    xswingpd xswingpo xswingnd xswingnm xrepsw xrep}
+# swing replica: the bank copy, switches then loads, bit by bit from the middle out, the fixed share
+# split in two halves at the ends of the order f b5 b3 b1 b0 b2 b4 f
+proc rep_row {part order} {
+    set row {}
+    foreach b $order {
+        foreach k {1 2 3 4} {
+            if {$part eq "sw"} { lappend row xrepsw${k}_$b } else { lappend row xrep${k}_$b }
+        }
+    }
+    return $row
+}
+lappend ROWS [rep_row sw {f b5 b3 b1}] [rep_row sw {b0 b2 b4 f}]
+lappend ROWS [rep_row ld {f}] [rep_row ld {b5 b3 b1 b0}] [rep_row ld {b2 b4 f}]
+# replica pair and tail, the injection and quiet branches drawn alike side by side, steering, dump
+lappend ROWS {xreppair xreptail
+    {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
+    xinjtail xquiettail
+    xsteerip xsteerin xdumpip xdumpin xsteerqp xsteerqn xdumpqp xdumpqn}
+# resistors: the divider array, the load reference, the replica's fixed part, the bias feeds, the ramps
+lappend ROWS {DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xinjresp xinjresn xqresp xqresn
+    xbiastop xbiasbot xrampatop xrampafeed xrampbtop xrampbfeed xdumpload}
+# capacitors
+lappend ROWS {xirefcap xvbpcap xvtailcap xbiascap xinjcapp xinjcapn xqcapp xqcapn xrampacap xrampbcap}
+
+# the rows' fixed share units are split over the two halves of the order
+foreach k {1 2 3 4} {
+    foreach n [list xrepsw${k}_f xrep${k}_f] {
+        lassign $SCH($n) model nets p
+        dict set p m 16
+        set SCH($n) [list $model $nets $p]
+    }
+}
+
+# ---------------------------------------------------------------- build the items
+load octant_ring_ctl
+set ITEMS {}
+foreach row $ROWS {
+    set its {}
+    foreach e $row {
+        if {[llength $e] == 2} {
+            lappend its [mos_item [lindex $e 1] 1]
+        } elseif {$e eq "DIV"} {
+            lappend its [div_item]
+        } else {
+            set model [lindex $SCH($e) 0]
+            switch -glob $model {
+                *res_high_po* { lappend its [res_item $e] }
+                *cap_mim* { lappend its [cap_item $e] }
+                default { lappend its [mos_item $e] }
+            }
+        }
+    }
+    lappend ITEMS $its
+}
+
+# ---------------------------------------------------------------- place the rows, collect the pins
+set ISPAN 160      ;# an item's box reaches 0.8 um past the generator's box: its stubs and guard
+set IGAP 100
+set NTRUNK_MAX 90
+set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
+set XSTART [expr {$TX0 + $NTRUNK_MAX * $TKP + 400}]
+set y [expr {$RAIL + 300}]
+set CH {}          ;# per row: {pins row_top}
+set W 0
+foreach its $ITEMS {
+    set x $XSTART
+    set pins {}
+    set top $y
+    foreach it $its {
+        set g [geo [dict get $it cell]]
+        lassign [dict get $g BB] bx1 by1 bx2 by2
+        lassign [dict get $g FB] fx1 fy1 fx2 fy2
+        set sx1 [expr {min($bx1, $fx1 - $ISPAN)}]
+        set sx2 [expr {max($bx2, $fx2 + $ISPAN)}]
+        set sy1 [expr {min($by1, $fy1 - 150)}]
+        set ox [expr {$x - $sx1}]
+        set oy [expr {$y - $sy1}]
+        box values $ox $oy $ox $oy
+        getcell [dict get $it cell] child 0 0 parent $ox $oy
+        switch [dict get $it kind] {
+            mos { set p [place_mos $it $ox $oy] }
+            res { set p [place_res $it $ox $oy] }
+            div { set p [place_div $it $ox $oy] }
+            cap { set p [place_cap $it $ox $oy] }
+        }
+        set pins [concat $pins $p]
+        set top [expr {max($top, $oy + $by2, $oy + $fy2 + 60)}]
+        set x [expr {$ox + $sx2 + $IGAP}]
+    }
+    set W [expr {max($W, $x)}]
+    # the channel above the row: one track per net, in order of first pin from the left
+    set nets {}
+    foreach p [lsort -integer -index 1 $pins] {
+        if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
+    }
+    set cb [expr {$top + 200}]
+    lappend CH [list $pins $nets $cb]
+    set y [expr {$cb + [llength $nets] * $TPITCH + 300}]
+}
+set W [expr {$W + 400}]
+set ytop $y
+set yexit [expr {$ytop + 100}]
+set H [expr {$yexit + 250 + $RAIL}]
+
+# ---------------------------------------------------------------- trunks
+set OUTS3 {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib}
+set OUTS2 {o1p o1n o4p o4n}
+set INS {injp injn inj_en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 ib}
+set rowsof [dict create]
+set ci 0
+foreach ch $CH {
+    foreach n [lindex $ch 1] { dict lappend rowsof $n $ci }
+    incr ci
+}
+set TRUNK [dict create vss [list 300 700] vdd [list 800 1200]]
+set ti 0
+foreach n [lsort [dict keys $rowsof]] {
+    if {$n in {vdd vss}} continue
+    if {[llength [dict get $rowsof $n]] > 1 || $n in $OUTS3 || $n in $OUTS2} {
+        set tx [expr {$TX0 + $ti * $TKP}]
+        dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
+        incr ti
+    }
+}
+if {$ti > $NTRUNK_MAX} { error "too many trunks: $ti" }
+
+# ---------------------------------------------------------------- stubs, tracks, trunk vias
+set TY [dict create]     ;# net -> list of track y
+foreach ch $CH {
+    lassign $ch pins nets cb
+    set xs [dict create]
+    foreach p $pins {
+        lassign $p n px py lay
+        set ty [expr {$cb + 34 + [lsearch $nets $n] * $TPITCH}]
+        if {$lay eq "m2"} {
+            R metal2 [expr {$px - 28}] $py [expr {$px + 28}] [expr {$ty + 73}]
+            R via2 [expr {$px - 28}] [expr {$ty - 28}] [expr {$px + 28}] [expr {$ty + 28}]
+        } else {
+            R metal4 [expr {$px - 60}] $py [expr {$px + 60}] [expr {$ty + 40}]
+            R via3 [expr {$px - 32}] [expr {$ty - 32}] [expr {$px + 32}] [expr {$ty + 32}]
+        }
+        dict lappend xs $n $px
+    }
+    foreach n $nets {
+        set ty [expr {$cb + 34 + [lsearch $nets $n] * $TPITCH}]
+        set l [dict get $xs $n]
+        if {[dict exists $TRUNK $n]} {
+            lassign [dict get $TRUNK $n] t1 t2
+            set tc [expr {($t1 + $t2) / 2}]
+            lappend l $tc
+            R via2 [expr {$tc - 28}] [expr {$ty - 28}] [expr {$tc + 28}] [expr {$ty + 28}]
+        }
+        set x1 [expr {[minl $l] - 45}]
+        if {$n in $INS && ![dict exists $TY $n]} { set x1 60 }
+        R metal3 $x1 [expr {$ty - 34}] [expr {[maxl $l] + 45}] [expr {$ty + 34}]
+        dict lappend TY $n $ty
+    }
+}
+dict for {n tr} $TRUNK {
+    lassign $tr t1 t2
+    set tys [dict get $TY $n]
+    set lo [expr {[minl $tys] - 73}]
+    set hi [expr {[maxl $tys] + 73}]
+    if {$n eq "vss"} { set lo 0 }
+    if {$n eq "vdd"} { set hi $H }
+    if {$n in $OUTS3 || $n in $OUTS2} {
+        set hi [expr {$yexit + 73}]
+        set tc [expr {($t1 + $t2) / 2}]
+        R via2 [expr {$tc - 28}] [expr {$yexit - 28}] [expr {$tc + 28}] [expr {$yexit + 28}]
+        R metal3 [expr {$tc - 33}] [expr {$yexit - 33}] [expr {$tc + 33}] $H
+    }
+    R metal2 $t1 $lo $t2 $hi
+}
+
+# ---------------------------------------------------------------- rails with taps
+proc rail {y1 y2 W} {
+    R metal1 0 $y1 $W $y2
+    R metal2 0 $y1 $W $y2
+    R via1 200 [expr {$y1 + 60}] [expr {$W - 200}] [expr {$y2 - 60}]
+}
+rail 0 $RAIL $W
+R psd 100 100 [expr {$W - 100}] 300
+R psc 160 160 [expr {$W - 160}] 240
+R locali 140 140 [expr {$W - 140}] 260
+R mcon 160 160 [expr {$W - 160}] 240
+R nwell 0 [expr {$H - $RAIL - 60}] $W $H
+R nsd 100 [expr {$H - 300}] [expr {$W - 100}] [expr {$H - 100}]
+R nsc 160 [expr {$H - 240}] [expr {$W - 160}] [expr {$H - 160}]
+R locali 140 [expr {$H - 260}] [expr {$W - 140}] [expr {$H - 140}]
+R mcon 160 [expr {$H - 240}] [expr {$W - 160}] [expr {$H - 160}]
+rail [expr {$H - $RAIL}] $H $W
+
+# ---------------------------------------------------------------- pins
+proc pin {name layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+pin vss metal2 0 0 $W $RAIL
+# the met2 outputs pass the vdd strap through gaps in it
+foreach n $OUTS2 {
+    lassign [dict get $TRUNK $n] t1 t2
+    box values [expr {$t1 - 172}] [expr {$H - $RAIL}] [expr {$t2 + 172}] $H
+    erase via1
+    erase metal2
+    R metal1 [expr {$t1 - 172}] [expr {$H - $RAIL}] [expr {$t2 + 172}] $H
+}
+foreach n [concat $OUTS3 $OUTS2] {
+    lassign [dict get $TRUNK $n] t1 t2
+    set tc [expr {($t1 + $t2) / 2}]
+    if {$n in $OUTS2} {
+        R via2 [expr {$tc - 28}] [expr {$H - 150}] [expr {$tc + 28}] [expr {$H - 94}]
+        R metal2 [expr {$tc - 45}] [expr {$H - 250}] [expr {$tc + 45}] $H
+        pin $n metal2 [expr {$tc - 45}] [expr {$H - 250}] [expr {$tc + 45}] $H
+    } else {
+        pin $n metal3 [expr {$tc - 33}] [expr {$H - 100}] [expr {$tc + 33}] $H
+    }
+}
+pin vdd metal2 [expr {$W - 1000}] [expr {$H - $RAIL}] $W $H
+foreach n $INS {
+    set ty [lindex [dict get $TY $n] 0]
+    R via2 102 [expr {$ty - 28}] 158 [expr {$ty + 28}]
+    R metal2 0 [expr {$ty - 37}] 203 [expr {$ty + 37}]
+    pin $n metal2 0 [expr {$ty - 37}] 203 [expr {$ty + 37}]
+}
+
+# ---------------------------------------------------------------- write
+select top cell
+puts "SIZE [expr {$W / 200.0}] x [expr {$H / 200.0}] um"
+save $out/octant_ring_ctl
+gds write $out/octant_ring_ctl.gds
+quit -noprompt
