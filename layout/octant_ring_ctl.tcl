@@ -44,7 +44,7 @@ set TPITCH 140     ;# channel track pitch 0.7 um, tracks 0.34 um wide on met3
 set TW 68
 set TKP 160        ;# trunk pitch 0.8 um on met2
 set RAIL 400       ;# rails 2 um on met1 with a met2 strap
-set X0 1600        ;# first device column, right of the trunks (set after the trunks are counted)
+set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
 
 proc U {um} { return [expr {int(round($um * 200.0))}] }
 proc R {layer x1 y1 x2 y2} {
@@ -255,6 +255,66 @@ proc place_mos {it ox oy} {
         [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
 }
 
+# four devices in series in one diffusion (a replica unit's switches or loads): the generator's
+# fingers share their stripes, so only the stripes are wired, each to its own net. pat is the
+# instance name with %d for the position in the series, 1 to 4.
+proc chain_item {base pat} {
+    global SCH
+    set stripes {}
+    for {set k 1} {$k <= 4} {incr k} {
+        lassign $SCH([format $base$pat $k]) model nets p
+        lassign $nets d g s b
+        if {$k == 1} { lappend stripes $s }
+        lappend stripes $d
+    }
+    set w [dict get $p w]; set l [dict get $p l]
+    set args [list w $w l $l nf 4 m 1 guard 1 viagt 100]
+    if {$l >= 0.5} { lappend args topc 1 botc 0 }
+    set cell [gen sky130::$model {*}$args]
+    return [dict create kind chain cell $cell nets [concat $g $b $stripes]]
+}
+
+proc place_chain {it ox oy} {
+    global ONCE
+    set g [geo [dict get $it cell]]
+    set nets [dict get $it nets]
+    lassign $nets ng nb
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
+    set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
+    set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
+    set pct [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]]
+    set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
+    set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
+    set dtop [maxl [lmap r $fin {lindex $r 3}]]
+    R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + $pcy2 + 16}]
+    set pcb [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]
+    if {[llength $pcb] > 0} {
+        set bx1 [expr {[minl [lmap r $pcb {lindex $r 0}]] - 12}]
+        set bx2 [expr {max([maxl [lmap r $pcb {lindex $r 2}]] + 12, $bx1 + 80)}]
+        R metal1 [expr {$ox + $bx1}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + $bx2}] [expr {$oy + [lindex $pcb 0 3] + 6}]
+    }
+    # gate: the top contacts joined on met1 and led out to the left
+    set gy1 [expr {$pcy1 - 6}]
+    set xg [expr {$fx1 - 100}]
+    R metal1 [expr {$ox + $xg - 26}] [expr {$oy + $gy1}] [expr {$ox + [lindex $pct end 2] + 12}] [expr {$oy + $pcy2 + 6}]
+    via1pad [expr {$ox + $xg}] [expr {$oy + $gy1}]
+    # body: the guard ring's top met1 led out to the right
+    set xb [expr {$fx2 + 100}]
+    R metal1 [expr {$ox + $fx2 - 60}] [expr {$oy + $fy2 - 23}] [expr {$ox + $xb + 26}] [expr {$oy + $fy2 + 23}]
+    via1pad [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}]
+    set pins [list [list $ng [expr {$ox + $xg}] [expr {$oy + $gy1}] m2] [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
+    # stripes: a via at the upper end of each, except where the net is this diffusion's alone
+    foreach s $stripes n [lrange $nets 2 end] {
+        if {[dict get $ONCE $n] < 2} continue
+        lassign $s xc ylo yhi
+        set y [expr {$yhi + 12 - 64}]
+        via1pad [expr {$ox + $xc}] [expr {$oy + $y}]
+        lappend pins [list $n [expr {$ox + $xc}] [expr {$oy + $y}] m2]
+    }
+    return $pins
+}
+
 # resistor segments, x-sorted: {xc top_lo top_hi bot_lo bot_hi}
 proc res_segs {g} {
     set top {}; set bot {}
@@ -359,19 +419,20 @@ lappend ROWS {xrefsink xrepsink xireffd xireffo xloadfd xloadfo xswingfd xswingf
 # the amplifiers' PMOS mirrors, the cascode, the load reference's replica
 lappend ROWS {xirefpd xirefpo xirefnd xirefnm xloadpd xloadpo xloadnd xloadnm xloadpc
     xswingpd xswingpo xswingnd xswingnm xrepsw xrep}
-# swing replica: the bank copy, switches then loads, bit by bit from the middle out, the fixed share
-# split in two halves at the ends of the order f b5 b3 b1 b0 b2 b4 f
-proc rep_row {part order} {
-    set row {}
-    foreach b $order {
-        foreach k {1 2 3 4} {
-            if {$part eq "sw"} { lappend row xrepsw${k}_$b } else { lappend row xrep${k}_$b }
-        }
-    }
-    return $row
+# swing replica: the bank copy as 64 units in the stage bank's pattern (F fixed share, 5..0 bank bits:
+# F on the checkerboard, bits 5 to 3 point-symmetric, bits 2 to 0 near the middle). A unit is its
+# four switches in series in one diffusion beside its four loads in series in another.
+set BANK {
+    F5F4F5F3F2F5F4F5
+    5F4F5F3F1F5F4F5F
+    F5F4F5F0F3F5F4F5
+    5F4F5F2F3F5F4F5F
 }
-lappend ROWS [rep_row sw {f b5 b3 b1}] [rep_row sw {b0 b2 b4 f}]
-lappend ROWS [rep_row ld {f}] [rep_row ld {b5 b3 b1 b0}] [rep_row ld {b2 b4 f}]
+foreach r $BANK {
+    set row {}
+    foreach c [split $r {}] { lappend row [list unit [expr {$c eq "F" ? "f" : "b$c"}]] }
+    lappend ROWS $row
+}
 # replica pair and tail, the injection and quiet branches drawn alike side by side, steering, dump
 lappend ROWS {xreppair xreptail
     {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
@@ -383,22 +444,15 @@ lappend ROWS {DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xinjresp xinjresn xqr
 # capacitors
 lappend ROWS {xirefcap xvbpcap xvtailcap xbiascap xinjcapp xinjcapn xqcapp xqcapn xrampacap xrampbcap}
 
-# the rows' fixed share units are split over the two halves of the order
-foreach k {1 2 3 4} {
-    foreach n [list xrepsw${k}_f xrep${k}_f] {
-        lassign $SCH($n) model nets p
-        dict set p m 16
-        set SCH($n) [list $model $nets $p]
-    }
-}
-
 # ---------------------------------------------------------------- build the items
 load octant_ring_ctl
 set ITEMS {}
 foreach row $ROWS {
     set its {}
     foreach e $row {
-        if {[llength $e] == 2} {
+        if {[lindex $e 0] eq "unit"} {
+            lappend its [chain_item xrepsw %d_[lindex $e 1]] [chain_item xrep %d_[lindex $e 1]]
+        } elseif {[llength $e] == 2} {
             lappend its [mos_item [lindex $e 1] 1]
         } elseif {$e eq "DIV"} {
             lappend its [div_item]
@@ -414,12 +468,58 @@ foreach row $ROWS {
     lappend ITEMS $its
 }
 
+# how many replica diffusions hold each net: a net in one only stays inside it
+set ONCE [dict create]
+foreach its $ITEMS {
+    foreach it $its {
+        if {[dict get $it kind] eq "chain"} {
+            foreach n [lrange [dict get $it nets] 2 end] { dict incr ONCE $n }
+        }
+    }
+}
+
+# ---------------------------------------------------------------- trunks
+# a net in two rows' channels, or leaving at the top, gets a met2 trunk in the left column
+set OUTS3 {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib}
+set OUTS2 {o1p o1n o4p o4n}
+set INS {injp injn inj_en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 ib}
+proc item_nets {it} {
+    global ONCE
+    switch [dict get $it kind] {
+        div { return {vdd vss refv vswref} }
+        chain {
+            set n [lrange [dict get $it nets] 0 1]
+            foreach s [lrange [dict get $it nets] 2 end] { if {[dict get $ONCE $s] > 1} { lappend n $s } }
+            return $n
+        }
+        default { return [dict get $it nets] }
+    }
+}
+set rowsof [dict create]
+set ci 0
+foreach its $ITEMS {
+    foreach it $its {
+        foreach n [item_nets $it] {
+            if {![dict exists $rowsof $n] || [lindex [dict get $rowsof $n] end] != $ci} { dict lappend rowsof $n $ci }
+        }
+    }
+    incr ci
+}
+set TRUNK [dict create vss [list 300 700] vdd [list 800 1200]]
+set ti 0
+foreach n [lsort [dict keys $rowsof]] {
+    if {$n in {vdd vss}} continue
+    if {[llength [dict get $rowsof $n]] > 1 || $n in $OUTS3 || $n in $OUTS2} {
+        set tx [expr {$TX0 + $ti * $TKP}]
+        dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
+        incr ti
+    }
+}
+set XSTART [expr {$TX0 + $ti * $TKP + 400}]
+
 # ---------------------------------------------------------------- place the rows, collect the pins
 set ISPAN 160      ;# an item's box reaches 0.8 um past the generator's box: its stubs and guard
 set IGAP 100
-set NTRUNK_MAX 90
-set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
-set XSTART [expr {$TX0 + $NTRUNK_MAX * $TKP + 400}]
 set y [expr {$RAIL + 300}]
 set CH {}          ;# per row: {pins row_top}
 set W 0
@@ -440,6 +540,7 @@ foreach its $ITEMS {
         getcell [dict get $it cell] child 0 0 parent $ox $oy
         switch [dict get $it kind] {
             mos { set p [place_mos $it $ox $oy] }
+            chain { set p [place_chain $it $ox $oy] }
             res { set p [place_res $it $ox $oy] }
             div { set p [place_div $it $ox $oy] }
             cap { set p [place_cap $it $ox $oy] }
@@ -462,28 +563,6 @@ set W [expr {$W + 400}]
 set ytop $y
 set yexit [expr {$ytop + 100}]
 set H [expr {$yexit + 250 + $RAIL}]
-
-# ---------------------------------------------------------------- trunks
-set OUTS3 {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib}
-set OUTS2 {o1p o1n o4p o4n}
-set INS {injp injn inj_en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 ib}
-set rowsof [dict create]
-set ci 0
-foreach ch $CH {
-    foreach n [lindex $ch 1] { dict lappend rowsof $n $ci }
-    incr ci
-}
-set TRUNK [dict create vss [list 300 700] vdd [list 800 1200]]
-set ti 0
-foreach n [lsort [dict keys $rowsof]] {
-    if {$n in {vdd vss}} continue
-    if {[llength [dict get $rowsof $n]] > 1 || $n in $OUTS3 || $n in $OUTS2} {
-        set tx [expr {$TX0 + $ti * $TKP}]
-        dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
-        incr ti
-    }
-}
-if {$ti > $NTRUNK_MAX} { error "too many trunks: $ti" }
 
 # ---------------------------------------------------------------- stubs, tracks, trunk vias
 set TY [dict create]     ;# net -> list of track y
