@@ -40,9 +40,8 @@ foreach line [split $txt \n] {
 
 # ---------------------------------------------------------------- constants (internal units)
 set GAP 340        ;# 1.7 um between generator boxes: room for a D stub, an S stub and their bars
-set TPITCH 140     ;# channel track pitch 0.7 um, tracks 0.34 um wide on met3
+set TPITCH 130     ;# channel track pitch 0.65 um, tracks 0.34 um wide on met3
 set TW 68
-set TKP 160        ;# trunk pitch 0.8 um on met2
 set RAIL 400       ;# rails 2 um on met1 with a met2 strap
 set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
 
@@ -407,18 +406,20 @@ proc place_cap {it ox oy} {
 # ---------------------------------------------------------------- the rows (bottom to top)
 proc dum {name} { return [list dum $name] }
 set ROWS {}
-# code drivers, NMOS then PMOS, bit 5 at the left; the enable's inverter at the right
-lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcoden${b}b xcoden${b}c}] xenn]
-lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcodep${b}a xcodep${b}b xcodep${b}c}] xenp]
-# bias mirror and the three amplifiers' NMOS: each input pair side by side between two dummies
-lappend ROWS {xbias xireftail xloadtail xswingtail xibm
-    {dum xirefinp} xirefinp xirefinn {dum xirefinn}
-    {dum xloadinp} xloadinp xloadinn {dum xloadinn}
-    {dum xswinginp} xswinginp xswinginn {dum xswinginn}}
-lappend ROWS {xrefsink xrepsink xireffd xireffo xloadfd xloadfo xswingfd xswingfo}
-# the amplifiers' PMOS mirrors, the cascode, the load reference's replica
-lappend ROWS {xirefpd xirefpo xirefnd xirefnm xloadpd xloadpo xloadnd xloadnm xloadpc
-    xswingpd xswingpo xswingnd xswingnm xrepsw xrep}
+# code drivers: each inverter's NMOS beside its PMOS, bit 5 at the left, then the enable's inverter
+lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcodep${b}a xcoden${b}b xcodep${b}b xcoden${b}c xcodep${b}c}] xenn xenp]
+# bias mirror, load reference sinks, and two amplifiers, each with its input pair side by side between
+# two dummies, then its sink mirror and its PMOS mirrors
+lappend ROWS {xbias xireftail xloadtail xswingtail xibm xrefsink xrepsink
+    {dum xirefinp} xirefinp xirefinn {dum xirefinn} xireffd xireffo xirefpd xirefpo xirefnd xirefnm
+    {dum xloadinp} xloadinp xloadinn {dum xloadinn} xloadfd xloadfo xloadpd xloadpo xloadnd xloadnm xloadpc}
+# the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
+# injection and quiet branches drawn alike side by side, their tails, steering and dump
+lappend ROWS {{dum xswinginp} xswinginp xswinginn {dum xswinginn} xswingfd xswingfo xswingpd xswingpo xswingnd xswingnm
+    xrepsw xrep xreppair xreptail
+    {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
+    xinjtail xquiettail
+    xsteerip xsteerin xdumpip xdumpin xsteerqp xsteerqn xdumpqp xdumpqn}
 # swing replica: the bank copy as 64 units in the stage bank's pattern (F fixed share, 5..0 bank bits:
 # F on the checkerboard, bits 5 to 3 point-symmetric, bits 2 to 0 near the middle). A unit is its
 # four switches in series in one diffusion beside its four loads in series in another.
@@ -433,11 +434,6 @@ foreach r $BANK {
     foreach c [split $r {}] { lappend row [list unit [expr {$c eq "F" ? "f" : "b$c"}]] }
     lappend ROWS $row
 }
-# replica pair and tail, the injection and quiet branches drawn alike side by side, steering, dump
-lappend ROWS {xreppair xreptail
-    {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
-    xinjtail xquiettail
-    xsteerip xsteerin xdumpip xdumpin xsteerqp xsteerqn xdumpqp xdumpqn}
 # resistors: the divider array, the load reference, the replica's fixed part, the bias feeds, the ramps
 lappend ROWS {DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xinjresp xinjresn xqresp xqresn
     xbiastop xbiasbot xrampatop xrampafeed xrampbtop xrampbfeed xdumpload}
@@ -505,17 +501,40 @@ foreach its $ITEMS {
     }
     incr ci
 }
+# trunks whose rows do not overlap share a column; the outputs' trunks run to the top, at the left
 set TRUNK [dict create vss [list 300 700] vdd [list 800 1200]]
-set ti 0
-foreach n [lsort [dict keys $rowsof]] {
+set want {}
+foreach n [dict keys $rowsof] {
     if {$n in {vdd vss}} continue
-    if {[llength [dict get $rowsof $n]] > 1 || $n in $OUTS3 || $n in $OUTS2} {
-        set tx [expr {$TX0 + $ti * $TKP}]
-        dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
-        incr ti
+    set rs [dict get $rowsof $n]
+    set isout [expr {$n in $OUTS3 || $n in $OUTS2}]
+    if {[llength $rs] > 1 || $isout} {
+        lappend want [list $n [expr {$isout ? -1 : [minl $rs]}] [expr {$isout ? 1000 : [maxl $rs]}]]
     }
 }
-set XSTART [expr {$TX0 + $ti * $TKP + 400}]
+set cols {}
+foreach t [lsort -integer -index 1 [lsort -index 0 $want]] {
+    lassign $t n lo hi
+    set ti -1
+    for {set k 0} {$k < [llength $cols]} {incr k} {
+        if {[lindex $cols $k] < $lo} { set ti $k; break }
+    }
+    if {$ti < 0} { set ti [llength $cols]; lappend cols $hi } else { lset cols $ti $hi }
+    dict set TRUNK $n $ti
+}
+# the outputs' columns carry met3 to the top edge (pitch 0.7 um), the others met2 only (0.45 um)
+set nout [llength [concat $OUTS3 $OUTS2]]
+proc trunk_x {k} {
+    global TX0 nout
+    return [expr {$TX0 + min($k, $nout) * 140 + max($k - $nout, 0) * 90}]
+}
+dict for {n ti} $TRUNK {
+    if {$n in {vdd vss}} continue
+    set tx [trunk_x $ti]
+    dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
+}
+set XSTART [expr {[trunk_x [llength $cols]] + 400}]
+puts "TRUNKS [llength $want] nets in [llength $cols] columns"
 
 # ---------------------------------------------------------------- place the rows, collect the pins
 set ISPAN 160      ;# an item's box reaches 0.8 um past the generator's box: its stubs and guard
@@ -557,6 +576,7 @@ foreach its $ITEMS {
     }
     set cb [expr {$top + 200}]
     lappend CH [list $pins $nets $cb]
+    puts "ROW [llength $CH]: x [expr {$x / 200.0}] um, devices [expr {($top - $y) / 200.0}] um, [llength $nets] tracks"
     set y [expr {$cb + [llength $nets] * $TPITCH + 300}]
 }
 set W [expr {$W + 400}]
