@@ -2,17 +2,23 @@
 # outside the four stages and their c2c dummies: code drivers, bias mirror, load reference, swing
 # reference divider, swing replica, injection, quiet pair, ramps, steering, dump load.
 #
-# Build: make ring-ctl (Magic headless from the repository root; writes build/layout/octant_ring_ctl.gds
-# and .mag, extracts, runs Magic's and KLayout's DRC and netgen's LVS).
+# Build and check: make ring-ctl. It runs this script with Magic headless from the repository root
+# (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc
+# layout/octant_ring_ctl.tcl), which writes build/layout/octant_ring_ctl.mag and .gds; then
+# layout/check_cell.tcl (flat extraction, Magic drc(full)), the kit's KLayout deck sky130A_mr.drc with
+# feol, beol and offgrid, and netgen against the cell's lines of the schematic (layout/lvs_ref.sh).
 # Units: Magic internal units of 0.005 um (snap internal); every constant below is in those units.
-# The devices are the kit's generators (magic::gencell_makecell); sizes, nets and models are read from
-# blocks/octant_ring.spice by instance name, so the script only places and wires them.
+# Origin at the lower left. The devices are the kit's generators (sky130::*_draw); sizes, nets and
+# models come from blocks/octant_ring.spice by instance name, so the script only places and wires them.
 # Wiring: each row of devices has a channel above it with one met3 track per net; every device terminal
-# rises to its track on a met2 stub (met4 for MIM plates) and drops a via there. A net that spans two
-# channels or leaves the cell runs on a met2 trunk in the column at the left edge. Inputs leave on met2
-# at the left edge, outputs on met3 (met2 for o1p o1n o4p o4n) at the top edge, all at the left.
-# Size, DRC and LVS of the last run: see the end of this header (filled by hand after a run).
-#   size: see report; magic drc(full): see report; klayout sky130A.lydrc: see report; netgen: see report
+# rises to its track on a met2 stub (met4 for MIM plates) and drops a via there. A net in two channels
+# or leaving the cell runs on a met2 trunk in the column at the left edge; vdd and vss have a trunk at
+# each edge. Rails: vss at the bottom, vdd at the top, met1 2 um with a met2 strap, tap strips under them.
+# Pins (build log lines PIN): inputs on met2 at the left edge; outputs on met3 (bankgate0..5, ib, vbp,
+# vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd strap) at the top edge, x 6.5 to 15.3 um.
+# Last run (at the commit that wrote these lines):
+#   size 257.86 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
+#   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
 
 set root [pwd]
 set out $root/build/layout
@@ -579,7 +585,9 @@ foreach its $ITEMS {
     puts "ROW [llength $CH]: x [expr {$x / 200.0}] um, devices [expr {($top - $y) / 200.0}] um, [llength $nets] tracks"
     set y [expr {$cb + [llength $nets] * $TPITCH + 300}]
 }
-set W [expr {$W + 400}]
+set W [expr {$W + 1400}]
+# a second pair of supply trunks at the right edge
+set RTRUNK [dict create vss [list [expr {$W - 900}] [expr {$W - 500}]] vdd [list [expr {$W - 400}] $W]]
 set ytop $y
 set yexit [expr {$ytop + 100}]
 set H [expr {$yexit + 250 + $RAIL}]
@@ -610,11 +618,23 @@ foreach ch $CH {
             lappend l $tc
             R via2 [expr {$tc - 28}] [expr {$ty - 28}] [expr {$tc + 28}] [expr {$ty + 28}]
         }
+        if {[dict exists $RTRUNK $n]} {
+            lassign [dict get $RTRUNK $n] t1 t2
+            set tc [expr {($t1 + $t2) / 2}]
+            lappend l $tc
+            R via2 [expr {$tc - 28}] [expr {$ty - 28}] [expr {$tc + 28}] [expr {$ty + 28}]
+        }
         set x1 [expr {[minl $l] - 45}]
         if {$n in $INS && ![dict exists $TY $n]} { set x1 60 }
         R metal3 $x1 [expr {$ty - 34}] [expr {[maxl $l] + 45}] [expr {$ty + 34}]
         dict lappend TY $n $ty
     }
+}
+dict for {n tr} $RTRUNK {
+    set tys [dict get $TY $n]
+    lassign $tr t1 t2
+    if {$n eq "vss"} { R metal2 $t1 0 $t2 [expr {[maxl $tys] + 73}] }
+    if {$n eq "vdd"} { R metal2 $t1 [expr {[minl $tys] - 73}] $t2 $H }
 }
 dict for {n tr} $TRUNK {
     lassign $tr t1 t2
@@ -652,6 +672,8 @@ rail [expr {$H - $RAIL}] $H $W
 
 # ---------------------------------------------------------------- pins
 proc pin {name layer x1 y1 x2 y2} {
+    puts [format "PIN %-10s %-6s x %7.3f .. %7.3f  y %7.3f .. %7.3f um" $name $layer \
+              [expr {$x1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y1 / 200.0}] [expr {$y2 / 200.0}]]
     box values $x1 $y1 $x2 $y2
     label $name c $layer
     port make

@@ -750,3 +750,14 @@ these levers was kept.
   ring in the scratch runs of the stop that took the decision trials (code not recorded there; here codes
   20, 32 and 45 of the present ring take within 10 % of one another). Trials, benches and CI's minutes on this machine are not comparable with
   those of earlier stops without that factor (`doc/benches.md`, bench time).
+
+## Drawn ring, control cell (`layout/octant_ring_ctl.tcl`)
+
+- Two devices of different sizes were drawn into one cell. The toolkit names a generated cell by a 30-bit
+  hash of its parameters, and two of the cell's parameter sets hashed alike. The script now names each
+  generated cell itself, one per distinct parameter set.
+- The extraction found no res_high_po devices, so netgen saw 16 devices fewer than the schematic. Magic
+  8.3.629 extracts no res_high_po after its DRC has loaded the DRC CIF style in the same run. The check
+  script extracts first and runs the DRC after.
+- netgen matched with a property error: xref measured l 110 against 114. The segment length was computed
+  as 114 / 5 in Tcl's integer arithmetic (22 um, not 22.8). It is now a floating-point division.
