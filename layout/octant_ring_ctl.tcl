@@ -45,13 +45,10 @@ foreach line [split $txt \n] {
 }
 
 # ---------------------------------------------------------------- constants (internal units)
-set GAP 340        ;# 1.7 um between generator boxes: room for a D stub, an S stub and their bars
 set TPITCH 130     ;# channel track pitch 0.65 um, tracks 0.34 um wide on met3
-set TW 68
 set RAIL 400       ;# rails 2 um on met1 with a met2 strap
 set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
 
-proc U {um} { return [expr {int(round($um * 200.0))}] }
 proc R {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
     if {$y1 > $y2} { lassign [list $y2 $y1] y1 y2 }
@@ -170,15 +167,6 @@ proc cap_item {name} {
 proc div_item {} {
     set cell [gen sky130::sky130_fd_pr__res_high_po_0p69 w 0.69 l 20 nx 20]
     return [dict create kind div cell $cell nets {}]
-}
-
-# horizontal extent of an item including its stubs, relative to its origin
-proc item_span {it} {
-    set g [geo [dict get $it cell]]
-    lassign [dict get $g BB] bx1 by1 bx2 by2
-    lassign [dict get $g FB] fx1 fy1 fx2 fy2
-    set by1 [expr {min($by1, $fy1 - 120)}]
-    return [list [expr {min($bx1, $fx1 - 140)}] $by1 [expr {max($bx2, $fx2 + 140)}] $by2]
 }
 
 proc via1pad {x y} {
