@@ -14,8 +14,9 @@
 # rises to its track on a met2 stub (met4 for MIM plates) and drops a via there. A net in two channels
 # or leaving the cell runs on a met2 trunk in the column at the left edge; vdd and vss have a trunk at
 # each edge. Rails: vss at the bottom, vdd at the top, met1 2 um with a met2 strap, tap strips under them.
-# Pins (build log lines PIN): inputs on met2 at the left edge; outputs on met3 (bankgate0..5, ib, vbp,
-# vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd strap) at the top edge, x 6.5 to 15.3 um.
+# Pins (build log lines PIN): inputs on met2 at the left edge (ib and vdd too; vss on the bottom strap);
+# outputs on met3 (bankgate0..5, ib, vbp, vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd
+# strap) at the top edge, between x 6.5 and 15.3 um.
 # Last run (at the commit that wrote these lines):
 #   size 257.86 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
 #   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
@@ -47,7 +48,7 @@ foreach line [split $txt \n] {
 # ---------------------------------------------------------------- constants (internal units)
 set TPITCH 130     ;# channel track pitch 0.65 um, tracks 0.34 um wide on met3
 set RAIL 400       ;# rails 2 um on met1 with a met2 strap
-set TX0 1340       ;# first signal trunk; vss trunk 300..700, vdd trunk 800..1200
+set TX0 1340       ;# first signal trunk; vdd trunk 300..700, vss trunk 800..1200
 
 proc R {layer x1 y1 x2 y2} {
     if {$x1 > $x2} { lassign [list $x2 $x1] x1 x2 }
@@ -496,7 +497,7 @@ foreach its $ITEMS {
     incr ci
 }
 # trunks whose rows do not overlap share a column; the outputs' trunks run to the top, at the left
-set TRUNK [dict create vss [list 300 700] vdd [list 800 1200]]
+set TRUNK [dict create vdd [list 300 700] vss [list 800 1200]]
 set want {}
 foreach n [dict keys $rowsof] {
     if {$n in {vdd vss}} continue
@@ -687,6 +688,9 @@ foreach n [concat $OUTS3 $OUTS2] {
     }
 }
 pin vdd metal2 [expr {$W - 1000}] [expr {$H - $RAIL}] $W $H
+# vdd also on the left edge, from its trunk just under the top rail
+R metal2 0 [expr {$H - $RAIL - 500}] 700 [expr {$H - $RAIL - 300}]
+pin vdd metal2 0 [expr {$H - $RAIL - 500}] 700 [expr {$H - $RAIL - 300}]
 foreach n $INS {
     set ty [lindex [dict get $TY $n] 0]
     R via2 102 [expr {$ty - 28}] 158 [expr {$ty + 28}]
