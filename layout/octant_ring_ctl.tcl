@@ -18,7 +18,7 @@
 # outputs on met3 (bankgate0..5, ib, vbp, vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd
 # strap) at the top edge, between x 6.5 and 15.3 um.
 # Last run (at the commit that wrote these lines):
-#   size 257.86 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
+#   size 253.38 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
 #   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
 
 set root [pwd]
@@ -309,6 +309,75 @@ proc place_chain {it ox oy} {
     return $pins
 }
 
+# an amplifier's input pair interdigitated in one diffusion, ABBAABBA with the sources shared: A's gates
+# joined over the top contacts, B's under the bottom ones, each on met2
+proc pair_item {na nb} {
+    global SCH
+    lassign $SCH($na) model netsa p
+    lassign $SCH($nb) model netsb
+    set w [dict get $p w]; set l [dict get $p l]
+    set nf [nf_for $w 1]
+    set wf [format %.3f [expr {$w / double($nf)}]]
+    set cell [gen sky130::$model w $wf l $l nf [expr {2 * $nf}] m 1 guard 1 viagt 100]
+    lassign $netsa da ga s b
+    lassign $netsb db gb
+    return [dict create kind pair cell $cell nets [list $da $db $s $ga $gb $b] margin 260]
+}
+
+proc place_pair {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $it nets] nda ndb ns nga ngb nb
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    set stripes [lsort -integer -index 0 [lmap r [dict get $g ndiffc] {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
+    set pct [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]]
+    set pcb [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]]
+    set top [expr {[lindex $stripes 0 2] + 12}]; set bot [expr {[lindex $stripes 0 1] - 12}]
+    set yda [expr {$top - 64}]; set ydb [expr {$top - 156}]; set ys $bot
+    set i 0
+    foreach st $stripes {
+        set xc [lindex $st 0]
+        if {$i % 2} {
+            via1pad [expr {$ox + $xc}] [expr {$oy + $ys}]
+        } elseif {$i % 4 == 0} {
+            via1pad [expr {$ox + $xc}] [expr {$oy + $yda}]
+        } else {
+            via1pad [expr {$ox + $xc}] [expr {$oy + $ydb}]
+        }
+        incr i
+    }
+    set x0 [lindex $stripes 0 0]; set x8 [lindex $stripes end 0]
+    R metal2 [expr {$ox + $fx1 - 128}] [expr {$oy + $yda}] [expr {$ox + $x8 + 26}] [expr {$oy + $yda + 64}]
+    R metal2 [expr {$ox + [lindex $stripes 2 0] - 26}] [expr {$oy + $ydb}] [expr {$ox + $fx2 + 128}] [expr {$oy + $ydb + 64}]
+    R metal2 [expr {$ox + $fx1 - 228}] [expr {$oy + $ys}] [expr {$ox + [lindex $stripes end-1 0] + 26}] [expr {$oy + $ys + 64}]
+    # gates: fingers 0 3 4 7 are A (top contacts), 1 2 5 6 are B (bottom contacts)
+    set gy [expr {[lindex $pct 0 1] - 6}]
+    set gby [expr {[lindex $pcb 0 3] + 6}]
+    set ax {}; set bx {}
+    for {set k 0} {$k < [llength $pct]} {incr k} {
+        if {$k % 4 == 0 || $k % 4 == 3} {
+            set c [expr {([lindex $pct $k 0] + [lindex $pct $k 2]) / 2}]
+            via1pad [expr {$ox + $c}] [expr {$oy + $gy}]
+            lappend ax $c
+        } else {
+            set c [expr {([lindex $pcb $k 0] + [lindex $pcb $k 2]) / 2}]
+            via1pad [expr {$ox + $c}] [expr {$oy + $gby - 64}]
+            lappend bx $c
+        }
+    }
+    R metal2 [expr {$ox + [minl $ax] - 26}] [expr {$oy + $gy}] [expr {$ox + [maxl $ax] + 26}] [expr {$oy + $gy + 64}]
+    R metal2 [expr {$ox + [minl $bx] - 26}] [expr {$oy + $gby - 64}] [expr {$ox + $fx2 + 228}] [expr {$oy + $gby}]
+    set xga [lindex $ax 1]
+    set xb [expr {$xga + 90}]
+    via1pad [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}]
+    return [list \
+        [list $nda [expr {$ox + $fx1 - 100}] [expr {$oy + $yda}] m2] \
+        [list $ndb [expr {$ox + $fx2 + 100}] [expr {$oy + $ydb}] m2] \
+        [list $ns [expr {$ox + $fx1 - 200}] [expr {$oy + $ys}] m2] \
+        [list $nga [expr {$ox + $xga}] [expr {$oy + $gy + 64}] m2] \
+        [list $ngb [expr {$ox + $fx2 + 200}] [expr {$oy + $gby - 64}] m2] \
+        [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
+}
+
 # resistor segments, x-sorted: {xc top_lo top_hi bot_lo bot_hi}
 proc res_segs {g} {
     set top {}; set bot {}
@@ -403,14 +472,14 @@ proc dum {name} { return [list dum $name] }
 set ROWS {}
 # code drivers: each inverter's NMOS beside its PMOS, bit 5 at the left, then the enable's inverter
 lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcodep${b}a xcoden${b}b xcodep${b}b xcoden${b}c xcodep${b}c}] xenn xenp]
-# bias mirror, load reference sinks, and two amplifiers, each with its input pair side by side between
-# two dummies, then its sink mirror and its PMOS mirrors
+# bias mirror, load reference sinks, and two amplifiers, each with its input pair interdigitated
+# (ABBAABBA) between two dummy copies of one side, then its sink mirror and its PMOS mirrors
 lappend ROWS {xbias xireftail xloadtail xswingtail xibm xrefsink xrepsink
-    {dum xirefinp} xirefinp xirefinn {dum xirefinn} xireffd xireffo xirefpd xirefpo xirefnd xirefnm
-    {dum xloadinp} xloadinp xloadinn {dum xloadinn} xloadfd xloadfo xloadpd xloadpo xloadnd xloadnm xloadpc}
+    {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} xireffd xireffo xirefpd xirefpo xirefnd xirefnm
+    {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} xloadfd xloadfo xloadpd xloadpo xloadnd xloadnm xloadpc}
 # the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
 # injection and quiet branches drawn alike side by side, their tails, steering and dump
-lappend ROWS {{dum xswinginp} xswinginp xswinginn {dum xswinginn} xswingfd xswingfo xswingpd xswingpo xswingnd xswingnm
+lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} xswingfd xswingfo xswingpd xswingpo xswingnd xswingnm
     xrepsw xrep xreppair xreptail
     {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
     xinjtail xquiettail
@@ -441,7 +510,9 @@ set ITEMS {}
 foreach row $ROWS {
     set its {}
     foreach e $row {
-        if {[lindex $e 0] eq "unit"} {
+        if {[lindex $e 0] eq "pair"} {
+            lappend its [pair_item [lindex $e 1] [lindex $e 2]]
+        } elseif {[lindex $e 0] eq "unit"} {
             lappend its [chain_item xrepsw %d_[lindex $e 1]] [chain_item xrep %d_[lindex $e 1]]
         } elseif {[llength $e] == 2} {
             lappend its [mos_item [lindex $e 1] 1]
@@ -545,8 +616,9 @@ foreach its $ITEMS {
         set g [geo [dict get $it cell]]
         lassign [dict get $g BB] bx1 by1 bx2 by2
         lassign [dict get $g FB] fx1 fy1 fx2 fy2
-        set sx1 [expr {min($bx1, $fx1 - $ISPAN)}]
-        set sx2 [expr {max($bx2, $fx2 + $ISPAN)}]
+        set mg [expr {[dict exists $it margin] ? [dict get $it margin] : $ISPAN}]
+        set sx1 [expr {min($bx1, $fx1 - $mg)}]
+        set sx2 [expr {max($bx2, $fx2 + $mg)}]
         set sy1 [expr {min($by1, $fy1 - 150)}]
         set ox [expr {$x - $sx1}]
         set oy [expr {$y - $sy1}]
@@ -555,6 +627,7 @@ foreach its $ITEMS {
         switch [dict get $it kind] {
             mos { set p [place_mos $it $ox $oy] }
             chain { set p [place_chain $it $ox $oy] }
+            pair { set p [place_pair $it $ox $oy] }
             res { set p [place_res $it $ox $oy] }
             div { set p [place_div $it $ox $oy] }
             cap { set p [place_cap $it $ox $oy] }
