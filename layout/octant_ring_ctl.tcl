@@ -18,7 +18,7 @@
 # outputs on met3 (bankgate0..5, ib, vbp, vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd
 # strap) at the top edge, between x 6.5 and 15.3 um.
 # Last run (at the commit that wrote these lines):
-#   size 253.38 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
+#   size 240.09 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
 #   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
 
 set root [pwd]
@@ -309,8 +309,9 @@ proc place_chain {it ox oy} {
     return $pins
 }
 
-# an amplifier's input pair interdigitated in one diffusion, ABBAABBA with the sources shared: A's gates
-# joined over the top contacts, B's under the bottom ones, each on met2
+# two devices interdigitated in one diffusion, ABBAABBA with the sources shared: an input pair's gates
+# A joined over the top contacts and B under the bottom ones, each on met2; a mirror's one gate joined
+# as in a single device
 proc pair_item {na nb} {
     global SCH
     lassign $SCH($na) model netsa p
@@ -328,7 +329,8 @@ proc place_pair {it ox oy} {
     set g [geo [dict get $it cell]]
     lassign [dict get $it nets] nda ndb ns nga ngb nb
     lassign [dict get $g FB] fx1 fy1 fx2 fy2
-    set stripes [lsort -integer -index 0 [lmap r [dict get $g ndiffc] {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
+    set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
+    set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
     set pct [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]]
     set pcb [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]]
     set top [expr {[lindex $stripes 0 2] + 12}]; set bot [expr {[lindex $stripes 0 1] - 12}]
@@ -349,7 +351,27 @@ proc place_pair {it ox oy} {
     R metal2 [expr {$ox + $fx1 - 128}] [expr {$oy + $yda}] [expr {$ox + $x8 + 26}] [expr {$oy + $yda + 64}]
     R metal2 [expr {$ox + [lindex $stripes 2 0] - 26}] [expr {$oy + $ydb}] [expr {$ox + $fx2 + 128}] [expr {$oy + $ydb + 64}]
     R metal2 [expr {$ox + $fx1 - 228}] [expr {$oy + $ys}] [expr {$ox + [lindex $stripes end-1 0] + 26}] [expr {$oy + $ys + 64}]
-    # gates: fingers 0 3 4 7 are A (top contacts), 1 2 5 6 are B (bottom contacts)
+    if {$nga eq $ngb} {
+        # a mirror: one gate, every finger joined as in a single device
+        set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
+        set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
+        set dtop [maxl [lmap r $fin {lindex $r 3}]]
+        R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + [lindex $pct 0 3] + 16}]
+        set gy [expr {[lindex $pct 0 1] - 6}]
+        R metal1 [expr {$ox + [lindex $pct 0 0] - 12}] [expr {$oy + $gy}] [expr {$ox + [lindex $pct end 2] + 12}] [expr {$oy + [lindex $pct 0 3] + 6}]
+        R metal1 [expr {$ox + [lindex $pcb 0 0] - 12}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + [lindex $pcb end 2] + 12}] [expr {$oy + [lindex $pcb 0 3] + 6}]
+        set xga [expr {([lindex $pct 1 0] + [lindex $pct 1 2]) / 2}]
+        via1pad [expr {$ox + $xga}] [expr {$oy + $gy}]
+        set xb [expr {$xga + 90}]
+        via1pad [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}]
+        return [list \
+            [list $nda [expr {$ox + $fx1 - 100}] [expr {$oy + $yda}] m2] \
+            [list $ndb [expr {$ox + $fx2 + 100}] [expr {$oy + $ydb}] m2] \
+            [list $ns [expr {$ox + $fx1 - 200}] [expr {$oy + $ys}] m2] \
+            [list $nga [expr {$ox + $xga}] [expr {$oy + $gy}] m2] \
+            [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
+    }
+    # two gates: fingers 0 3 4 7 are A (top contacts), 1 2 5 6 are B (bottom contacts)
     set gy [expr {[lindex $pct 0 1] - 6}]
     set gby [expr {[lindex $pcb 0 3] + 6}]
     set ax {}; set bx {}
@@ -473,13 +495,14 @@ set ROWS {}
 # code drivers: each inverter's NMOS beside its PMOS, bit 5 at the left, then the enable's inverter
 lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcodep${b}a xcoden${b}b xcodep${b}b xcoden${b}c xcodep${b}c}] xenn xenp]
 # bias mirror, load reference sinks, and two amplifiers, each with its input pair interdigitated
-# (ABBAABBA) between two dummy copies of one side, then its sink mirror and its PMOS mirrors
-lappend ROWS {xbias xireftail xloadtail xswingtail xibm xrefsink xrepsink
-    {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} xireffd xireffo xirefpd xirefpo xirefnd xirefnm
-    {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} xloadfd xloadfo xloadpd xloadpo xloadnd xloadnm xloadpc}
+# (ABBAABBA) between two dummy copies of one side, then its sink mirror and its two PMOS mirrors, each
+# interdigitated too, as the load reference's two sinks
+lappend ROWS {xbias xireftail xloadtail xswingtail xibm {pair xrefsink xrepsink}
+    {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} {pair xireffd xireffo} {pair xirefpd xirefpo} {pair xirefnd xirefnm}
+    {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} {pair xloadfd xloadfo} {pair xloadpd xloadpo} {pair xloadnd xloadnm} xloadpc}
 # the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
 # injection and quiet branches drawn alike side by side, their tails, steering and dump
-lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} xswingfd xswingfo xswingpd xswingpo xswingnd xswingnm
+lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} {pair xswingfd xswingfo} {pair xswingpd xswingpo} {pair xswingnd xswingnm}
     xrepsw xrep xreppair xreptail
     {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
     xinjtail xquiettail
