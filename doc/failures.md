@@ -775,3 +775,14 @@ these levers was kept.
   the tail's track between the drains'. Now 83.0 fF (outp) and 87.5 fF (outn) in the cell, 3.8 fF between
   them, 1.0 fF from the inputs; with the next stage's input wiring (20.6 and 15.0 fF) 103.6 and 102.5 fF a
   ring node, four times the estimate. Not fixed: the node capacitors and the bank span were sized with 25 fF.
+
+## Drawn ring, control cell (`layout/octant_ring_ctl.tcl`)
+
+- Two devices of different sizes were drawn into one cell. The toolkit names a generated cell by a 30-bit
+  hash of its parameters, and two of the cell's parameter sets hashed alike. The script now names each
+  generated cell itself, one per distinct parameter set.
+- The extraction found no res_high_po devices, so netgen saw 16 devices fewer than the schematic. Magic
+  8.3.629 extracts no res_high_po after its DRC has loaded the DRC CIF style in the same run. The check
+  script extracts first and runs the DRC after.
+- netgen matched with a property error: xref measured l 110 against 114. The segment length was computed
+  as 114 / 5 in Tcl's integer arithmetic (22 um, not 22.8). It is now a floating-point division.
