@@ -76,7 +76,7 @@ plots: venv
 	python3 -m octant.plot_spur doc/plots/spur_vtune.png $(SIM).spur.tt/spec/spur/tt \
 		$(SIM).spur.ss/spec/spur/ss $(SIM).spur.ff/spec/spur/ff
 
-# the drawn ring's stage cells (with and without the c2c dummy): Magic, Magic and KLayout DRC,
+# the drawn ring's stage cells (stage 1, stages 2 and 3, stage 4): Magic, Magic and KLayout DRC,
 # netgen LVS against their lines of blocks/octant_ring.spice, into build/layout/
 ring-stage:
 	layout/ring_stage.sh build/layout

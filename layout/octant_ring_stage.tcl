@@ -1,6 +1,8 @@
 # octant_ring_stage: one CML stage of the drawn ring, as stage 2's lines of blocks/octant_ring.spice
-# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, two
-# cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it.
+# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, three
+# cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it, and
+# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14, node capacitors w 5.6) and the c2c
+# dummy; same footprint and ports. Stage 1's inp is the gate of xpair1a (o4n: the ring's crossover).
 #
 # Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
 # (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
@@ -10,9 +12,9 @@
 # octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
 # Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
 # Size: 117.0 um x 72.1 um, both cells.
-# Last run (make ring-stage at the commit that last changed this file): Magic DRC 0 and 0,
-# KLayout DRC 0 and 0, netgen "Circuits match uniquely" with no property errors for both cells;
-# Magic DRC 0 on three cells abutted (stage, stage4, stage).
+# Last run (make ring-stage at the commit that last changed this file): Magic DRC 0, 0 and 0,
+# KLayout DRC 0, 0 and 0, netgen "Circuits match uniquely" with no property errors for all three
+# cells; Magic DRC 0 on three cells abutted (stage1, stage, stage4).
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
@@ -27,8 +29,10 @@
 
 namespace eval ors {
     # pair: D dummy, A = xpair2a (drain outn, gate inp), B = xpair2b; ABBA five times puts both
-    # centroids on the centre line (ABAB would leave them a finger apart). Finger pitch, um.
-    variable pair_pattern DABBAABBAABBAABBAABBAD
+    # centroids on the centre line (ABAB would leave them a finger apart). Stage 1 (7 + 7) takes
+    # the first 14 letters: its centroids lie 1/7 finger apart, the least an odd count allows.
+    # Finger pitch, um.
+    variable pair_abba ABBAABBAABBAABBAABBA
     variable pair_pitch 1.05
     # bank, one side: 4 rows of 16 units from the outer end to the centre, a dummy unit at each
     # end; F = fixed share (switch gate on vss), 5..0 = bank bits. F on the checkerboard, bits 5
@@ -191,7 +195,10 @@ proc ors::label_port {name layer x1 y1 x2 y2 idx} {
     port make $idx
 }
 
-proc ors::draw {name with_c2c} {
+# with_c2c: draw the dummy c2c input stage. npair: fingers of each pair device; ntail: the tail's
+# fingers (two halves about the pair; an odd half ends on its drain and takes a separate dummy, as
+# the c2c tail does); wcap: the node capacitor's w. Stages 2 to 4: 10, 20, 7.6; stage 1: 7, 14, 5.6.
+proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6}} {
     variable geo
     variable trk
     variable ext
@@ -210,8 +217,11 @@ proc ors::draw {name with_c2c} {
     # --- devices (sizes as in blocks/octant_ring.spice) ---
     set nf1 {guard 0 topc 1 botc 0 nf 1}
     mkdev pair sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 0.15}]   ;# one finger of xpair2a/b
-    mkdev tail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 12 w 2 l 1}  ;# half of xtail2 (10) and 2 dummies
-    mkdev ncap sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 2 w 3.8 l 1.3} ;# xnodecap2p/n, w 7.6 in two
+    set th [expr {$ntail / 2}]
+    set todd [expr {$th % 2}]
+    # half of xtail2 (10) and 2 dummies; an odd half (stage 1: 7) has one dummy in its diffusion
+    mkdev tail sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf [expr {$th + 2 - $todd}] w 2 l 1]
+    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wcap / 2.0}] l 1.3] ;# xnodecap2p/n in two
     mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1} ;# xc2ctail2 (7) and a dummy
     mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
     mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
@@ -437,8 +447,8 @@ proc ors::draw {name with_c2c} {
     }
 
     # --- NMOS row ---
-    variable pair_pattern
-    set pat $pair_pattern
+    variable pair_abba
+    set pat D[string range $pair_abba 0 [expr {2 * $npair - 1}]]D
     set np [string length $pat]
     set xp0 [expr {$xc - ($np - 1) * $pair_pitch / 2.0}]
     for {set i 0} {$i < $np} {incr i} {
@@ -459,19 +469,38 @@ proc ors::draw {name with_c2c} {
     strap [expr {$xpr + 1.2}] [expr {$trk(ng_outnr) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {ng_outnr ng_outnl}
     # tail halves: dummy, 10 fingers, dummy; sources on the vss rail
     set tp [lindex [dict get $geo(tail) strips] end]
-    set tgn [concat ng_vss [lrepeat 10 ng_vtail] ng_vss]
+    set tnf [expr {$th + 2 - $todd}]
+    set tgn [concat ng_vss [lrepeat $th ng_vtail] [expr {$todd ? "" : "ng_vss"}]]
     set tsn {}
-    for {set j 0} {$j <= 12} {incr j} { lappend tsn [expr {($j % 2 == 1 || $j == 0 || $j == 12) ? "vss_rail" : "nd_tail"}] }
+    for {set j 0} {$j <= $tnf} {incr j} {
+        lappend tsn [expr {($j % 2 == 1 || $j == 0 || ($j == $tnf && !$todd)) ? "vss_rail" : "nd_tail"}]
+    }
     set xtl [expr {$xpl - 1.9 - $tp}]
     set xtr [expr {$xpr + 1.9 + $tp}]
-    dev tail $xtl $yn $tgn $tsn
+    # the left half mirrors the right one (its drain end outward, where an odd half's dummy sits)
+    dev tail $xtl $yn [lreverse $tgn] [lreverse $tsn]
     dev tail $xtr $yn $tgn $tsn
+    set tx 0
+    if {$todd} {
+        set tds [lindex [dict get $geo(tdum) strips] end]
+        set tx [expr {2 * $tds + 0.6}]
+        dev tdum [expr {$xtl - $tp - 0.6 - $tds}] $yn {ng_vss} {vss_rail vss_rail}
+        dev tdum [expr {$xtr + $tp + 0.6 + $tds}] $yn {ng_vss} {vss_rail vss_rail}
+    }
     # node capacitors beside the tail halves: gate on the output, channel ends on vss
     set cp [lindex [dict get $geo(ncap) strips] end]
-    set xnl [expr {$xtl - $tp - 1.0 - $cp}]
-    set xnr [expr {$xtr + $tp + 1.0 + $cp}]
+    set xnl [expr {$xtl - $tp - $tx - 1.0 - $cp}]
+    set xnr [expr {$xtr + $tp + $tx + 1.0 + $cp}]
     dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
     dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over a source strip
+    # of each tail half (the second; the sixth in stage 1, whose narrower pair would bring the
+    # loads' vdd ends onto the centre straps), where no gate stub rises
+    set ts [dict get $geo(tail) strips]
+    for {set k 1} {$k < [llength $ts]} {incr k 2} {
+        set xs1 [expr {$xtr - $tp + [lindex $ts $k] - [lindex $ts 0]}]
+        if {$xs1 - $xc >= 14.7} break
+    }
     if {$with_c2c} {
         # c2c tail left of the left node capacitor: a dummy finger, 7 fingers at ib, and a
         # dummy of its own on the drain end (every dummy wholly on vss)
@@ -486,7 +515,9 @@ proc ors::draw {name with_c2c} {
         # c2c pair right of the right node capacitor: ABBA on one diffusion, separate dummies
         set cpp [lindex [dict get $geo(cpair) strips] end]
         set cdh [dict get $geo(cdum) hx]
-        set xlp [expr {$xnr + $cp + 2.0}]
+        # (its p load, in row A, begins 7 um clear of the fixed load's end: stage 1's narrower
+        # pair would otherwise bring them together)
+        set xlp [expr {max($xnr + $cp + 2.0, $xs1 + 13.0 + 7.0)}]
         set xd1 [expr {$xlp + 1.0 + $cdh}]
         set xcp [expr {$xd1 + $cdh + 0.5 + $cpp}]
         set xd2 [expr {$xcp + $cpp + 0.5 + $cdh}]
@@ -498,9 +529,6 @@ proc ors::draw {name with_c2c} {
         res $rc2c 6.5 [expr {$xlp - 6.5}] $yra 1 nd_lp
         res $rc2c 6.5 [expr {$xln - 6.5}] $yrb 1 nd_ln
     }
-    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over the second
-    # strip of each tail half, where no gate stub rises
-    set xs1 [expr {$xtr - $tp + [lindex [dict get $geo(tail) strips] 1] - [lindex [dict get $geo(tail) strips] 0]}]
     res $rfix 6.3 [expr {$xs1 - 6.3}] $yrb 1 ng_outp ro_outp
     res $rfix 6.3 [expr {$W - $xs1 + 6.3}] $yrb -1 ng_outnl ro_outn
     # vtail and ib: met3 from edge to edge over their tracks
@@ -557,9 +585,9 @@ if {![info exists ::ors_library_only]} {
     file mkdir $out
     set here [pwd]
     cd $out
-    foreach {name c2c} {octant_ring_stage 1 octant_ring_stage4 0} {
+    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
         if {![info exists ::env(ORS_CHECK)]} {
-            lassign [ors::draw $name $c2c] W H
+            lassign [ors::draw $name $c2c {*}$sizes] W H
             save $name.mag
             set f [open $name.size w]
             puts $f [format "%.2f %.2f" $W $H]
@@ -580,14 +608,14 @@ if {![info exists ::ors_library_only]} {
         }
     }
     if {[info exists ::env(ORS_CHECK)]} {
-        # three cells abutted as in the ring (stage, stage4, stage): DRC across the joins
+        # three cells abutted as in the ring (stage1, stage, stage4): DRC across the joins
         set w [ors::u [dict get $ors::ports width]]
         cellname create octant_ring_stage_abut
         load octant_ring_stage_abut
         box values 0 0 0 0
-        getcell octant_ring_stage child 0 0 parent 0 0
-        getcell octant_ring_stage4 child 0 0 parent $w 0
-        getcell octant_ring_stage child 0 0 parent [expr {2 * $w}] 0
+        getcell octant_ring_stage1 child 0 0 parent 0 0
+        getcell octant_ring_stage child 0 0 parent $w 0
+        getcell octant_ring_stage4 child 0 0 parent [expr {2 * $w}] 0
         select top cell
         drc check
         drc catchup

@@ -7,7 +7,7 @@
 # Usage: layout/ring_stage.sh [OUTDIR]   (make ring-stage)
 set -e
 out=$(mkdir -p "${1:-build/layout}" && cd "${1:-build/layout}" && pwd)
-cells="octant_ring_stage octant_ring_stage4"
+cells="octant_ring_stage1 octant_ring_stage octant_ring_stage4"
 magic="magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc"
 rm -f "$out"/*.mag "$out"/*.size "$out"/*.ext "$out"/*.spice "$out"/*.gds "$out"/*.lyrdb \
     "$out"/*.lvs.txt
@@ -28,11 +28,13 @@ sub() {  # NAME STAGE PREVIOUS-STAGE WITH-C2C: the stage's lines, ports renamed,
             grep -E "^x(c2ctail|c2cp|c2cn|c2cloadp|c2cloadn)$2 " blocks/octant_ring.spice
         fi
         echo ".ends"
-    } | sed -E "s/ \\$ .*//; s/\\bo$3p\\b/inp/g; s/\\bo$3n\\b/inn/g; s/\\bo$2p\\b/outp/g; s/\\bo$2n\\b/outn/g" \
+    } | sed -E "s/ \\$ .*//; s/\\bo$3p\\b/$5/g; s/\\bo$3n\\b/$6/g; s/\\bo$2p\\b/outp/g; s/\\bo$2n\\b/outn/g" \
         > "$out/$1.sch.spice"
 }
-sub octant_ring_stage 2 1 1
-sub octant_ring_stage4 4 3 0
+# stage 1 takes the ring's crossover: o4n drives xpair1a (the cell's inp), o4p xpair1b
+sub octant_ring_stage1 1 4 1 inn inp
+sub octant_ring_stage 2 1 1 inp inn
+sub octant_ring_stage4 4 3 0 inp inn
 cat > "$out/lvs_setup.tcl" <<TCL
 source \$::env(PDK_ROOT)/sky130A/libs.tech/netgen/sky130A_setup.tcl
 # netgen's own rule: a device with every pin on one net (the dummies, all on vss or vdd) is left out
@@ -65,7 +67,7 @@ for c in $cells; do
     { grep -q "^Final result: Circuits match uniquely" "$out/$c.lvs.txt" && [ "$props" = 0 ]; } || status=1
 done
 n=$(sed -n "s/^MAGIC_DRC_ABUT //p" "$out/magic_check.log")
-echo "MAGIC_DRC_ABUT stage+stage4+stage ${n:-missing}"
+echo "MAGIC_DRC_ABUT stage1+stage+stage4 ${n:-missing}"
 [ "$n" = 0 ] || status=1
 [ $status = 0 ] && echo "ring-stage: clean" || echo "ring-stage: FAILED"
 exit $status
