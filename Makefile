@@ -7,7 +7,7 @@ SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv \
-	ring-stage ring-stage-plot ring-ctl
+	ring-stage ring-stage-plot ring-ctl ring-layout
 
 venv: $(VENV)/installed
 
@@ -80,6 +80,12 @@ plots: venv
 # netgen LVS against their lines of blocks/octant_ring.spice, into build/layout/
 ring-stage:
 	layout/ring_stage.sh build/layout
+
+# the drawn ring's top cell (issue 8): both subcells and octant_ring into build/layout, Magic's drc(full)
+# (hierarchical and flattened), the kit's KLayout deck, netgen against blocks/octant_ring.spice less its
+# cwire lines; fails on any DRC error or on anything but a unique match
+ring-layout:
+	layout/ring_top.sh
 
 # the stage cell's picture from the last ring-stage build
 ring-stage-plot:

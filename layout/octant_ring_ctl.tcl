@@ -799,4 +799,5 @@ select top cell
 puts "SIZE [expr {$W / 200.0}] x [expr {$H / 200.0}] um"
 save $out/octant_ring_ctl
 gds write $out/octant_ring_ctl.gds
-quit -noprompt
+# layout/octant_ring.tcl sources this file with ctl_library_only set and goes on
+if {![info exists ::ctl_library_only]} { quit -noprompt }

@@ -6,7 +6,7 @@
 #
 # Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
 # (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
-# a second Magic session (ORS_CHECK=1) counts DRC errors (drc(full)), extracts and writes the GDS;
+# a second Magic session (ORS_CHECK=1) extracts, writes the GDS, then counts DRC errors (drc(full));
 # klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc (FEOL, BEOL, off-grid) on
 # the GDS; netgen -batch lvs against the stage's lines (o1 -> in, o2 -> out; stage 4's lines for
 # octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
@@ -597,6 +597,14 @@ if {![info exists ::ors_library_only]} {
             extract all
             ext2spice lvs
             ext2spice
+            gds write $name.gds
+        }
+    }
+    # the DRC after every extraction and GDS write: once it has loaded its CIF style, gds write
+    # leaves out the res_high_po implant (86/20)
+    foreach name {octant_ring_stage1 octant_ring_stage octant_ring_stage4} {
+        if {[info exists ::env(ORS_CHECK)]} {
+            load $name
             select top cell
             drc style drc(full)
             drc check
@@ -604,7 +612,6 @@ if {![info exists ::ors_library_only]} {
             set n [drc list count total]
             puts "MAGIC_DRC $name $n"
             if {$n > 0} { puts [drc listall why] }
-            gds write $name.gds
         }
     }
     if {[info exists ::env(ORS_CHECK)]} {

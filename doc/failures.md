@@ -786,3 +786,23 @@ these levers was kept.
   script extracts first and runs the DRC after.
 - netgen matched with a property error: xref measured l 110 against 114. The segment length was computed
   as 114 / 5 in Tcl's integer arithmetic (22 um, not 22.8). It is now a floating-point division.
+
+## Drawn ring: top cell (`layout/octant_ring.tcl`)
+
+- Stage 1's first drawing (pair 7 + 7) shorted o1p and o1n to vdd: with the narrower pair the fixed loads
+  moved 0.6 um inward and their vdd ends met the bank's centre straps. The loads now end over the tail's
+  sixth strip (as far out as in the other stages) and the c2c loads begin 7 um past them.
+- The first top-cell LVS: "Networks match locally but not globally" in the code drivers. The control
+  cell had been built into a build/layout that held the cells of an earlier build; its script read them
+  back and placed every device twice (238 uses by path and 238 by name), so each driver had twice its
+  width. `make ring-layout` now clears the control cell's and the ring's files first.
+- The vdd and vss labels, put on stage metal with no top-cell paint under them, stayed unattached: the
+  nets took the names octant_ring_ctl_0/vdd and VSUBS. Each now lies on a top-cell met2 piece.
+- `signoff extract` read the first GDS with its 30 res_high_po as res_generic_po. Magic wrote the GDS
+  after its DRC, which leaves out the res_high_po implant (86/20). The GDS is now written before the DRC,
+  in the top cell's check and in the stage cells' (`layout/octant_ring_stage.tcl`).
+- Node capacitance of the extracted ring (signoff extract, `python3 -m octant.node_caps`): 180 fF on
+  o1p and o1n, 104 and 103 fF on o2 and o3, 200 fF on o4p and o4n, against the schematic's 25 fF estimate
+  (cwire). The closing path on met5 (460 um a line) adds about 40 fF to each o4 node (143 fF with the
+  control cell deleted, 104 fF on o1 likewise); the control cell's own o1 and o4 wiring (trunks up its
+  left column beside rampa, dump and ib) adds about 76 fF to o1 and 57 fF to o4. Not fixed.
