@@ -785,3 +785,52 @@ these levers was kept.
   ring in the scratch runs of the stop that took the decision trials (code not recorded there; here codes
   20, 32 and 45 of the present ring take within 10 % of one another). Trials, benches and CI's minutes on this machine are not comparable with
   those of earlier stops without that factor (`doc/benches.md`, bench time).
+
+## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
+
+- The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
+  the bank's source/drain stubs on the way to the row's vdd track, and LU.3 (p-diff over 15 um from an
+  n-tap) in bank rows 1 to 3, with taps only under the vdd rail. The resistors now lie on their side below
+  the bank with a vdd track of their own, and each bank row has an n-tap strip tied on li to the vdd straps.
+- Magic extracted no res_high_po from the cell (netgen: four resistors missing). In the session that ran
+  the kit's generators, and after `gds write`, Magic extracts the resistor body as a plain node. A second
+  session reads the saved cell back and extracts it before writing the GDS.
+- The first extraction (`ext2spice cthresh 0`) gave 117 fF of wiring on outp and 131 fF on outn, against
+  `cwire` 25 fF in the schematic, with 8 fF from outp to outn and 6 fF from inp to outn (Miller). The bank's
+  drain stubs ran to the track farthest from the devices, the outputs went to straps at the arrays' outer
+  ends, and outn's track ran beside inp's. The output tracks now sit nearest the devices, 0.6 um clear of
+  the rest, leave the arrays down the centre gap; vss tracks lie between the input and output tracks and
+  the tail's track between the drains'. Now 83.0 fF (outp) and 87.5 fF (outn) in the cell, 3.8 fF between
+  them, 1.0 fF from the inputs; with the next stage's input wiring (20.6 and 15.0 fF) 103.6 and 102.5 fF a
+  ring node, four times the estimate. Not fixed: the node capacitors and the bank span were sized with 25 fF.
+
+## Drawn ring, control cell (`layout/octant_ring_ctl.tcl`)
+
+- Two devices of different sizes were drawn into one cell. The toolkit names a generated cell by a 30-bit
+  hash of its parameters, and two of the cell's parameter sets hashed alike. The script now names each
+  generated cell itself, one per distinct parameter set.
+- The extraction found no res_high_po devices, so netgen saw 16 devices fewer than the schematic. Magic
+  8.3.629 extracts no res_high_po after its DRC has loaded the DRC CIF style in the same run. The check
+  script extracts first and runs the DRC after.
+- netgen matched with a property error: xref measured l 110 against 114. The segment length was computed
+  as 114 / 5 in Tcl's integer arithmetic (22 um, not 22.8). It is now a floating-point division.
+
+## Drawn ring: top cell (`layout/octant_ring.tcl`)
+
+- Stage 1's first drawing (pair 7 + 7) shorted o1p and o1n to vdd: with the narrower pair the fixed loads
+  moved 0.6 um inward and their vdd ends met the bank's centre straps. The loads now end over the tail's
+  sixth strip (as far out as in the other stages) and the c2c loads begin 7 um past them.
+- The first top-cell LVS: "Networks match locally but not globally" in the code drivers. The control
+  cell had been built into a build/layout that held the cells of an earlier build; its script read them
+  back and placed every device twice (238 uses by path and 238 by name), so each driver had twice its
+  width. `make ring-layout` now clears the control cell's and the ring's files first.
+- The vdd and vss labels, put on stage metal with no top-cell paint under them, stayed unattached: the
+  nets took the names octant_ring_ctl_0/vdd and VSUBS. Each now lies on a top-cell met2 piece.
+- `signoff extract` read the first GDS with its 30 res_high_po as res_generic_po. Magic wrote the GDS
+  after its DRC, which leaves out the res_high_po implant (86/20). The GDS is now written before the DRC,
+  in the top cell's check and in the stage cells' (`layout/octant_ring_stage.tcl`).
+- Node capacitance of the extracted ring (signoff extract, `python3 -m octant.node_caps`): 180 fF on
+  o1p and o1n, 104 and 103 fF on o2 and o3, 200 fF on o4p and o4n, against the schematic's 25 fF estimate
+  (cwire). The closing path on met5 (460 um a line) adds about 40 fF to each o4 node (143 fF with the
+  control cell deleted, 104 fF on o1 likewise); the control cell's own o1 and o4 wiring (trunks up its
+  left column beside rampa, dump and ib) adds about 76 fF to o1 and 57 fF to o4. Not fixed.
