@@ -14,7 +14,7 @@ DRC error or anything but a unique match. These are design-time runs; the drawn 
 | `octant_ring_ctl` | `layout/octant_ring_ctl.tcl` | 240.09 x 287.77 um | code drivers, bias mirror, load reference, swing reference divider (18 units and a dummy at each end), swing replica (its bank copy in the stages' pattern), injection and quiet pairs side by side, ramps, steering, dump load |
 | `octant_ring` | `layout/octant_ring.tcl` | 468.00 x 362.87 um (169,823 um2) | the four stages abutted in order, the ring closed on met5 with stage 1's crossover, the control cell under stage 1 with its outputs straight up on met4, every port labelled on metal in the top cell |
 
-Figures of `make ring-layout` on a clean clone of commit 8c0a7e2 (the merge of the top cell): Magic DRC 0
+Figures of `make ring-layout` on a clean clone of commit 00973f3 (the merge of the top cell): Magic DRC 0
 (also on a flattened copy), KLayout DRC 0, netgen "Circuits match uniquely" with no property errors,
 against `blocks/octant_ring.spice` less its eight `cwire` lines (the schematic's wire estimates) and with
 each res_high_po named by the width class that Magic extracts.
