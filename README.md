@@ -129,6 +129,8 @@ The tools it needs are ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Py
 The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list.
 
+`make ring-layout` draws the ring into `build/layout/` from its scripts and runs Magic's and KLayout's DRC
+and netgen on it (`doc/layout.md`); `make ring-alone CORNER=ss` runs the drawn ring's sign-off bench.
 `make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing. `make model CORNER=ss` fits
 the loop model to the blocks at one corner and draws its phase noise by source
 (`doc/plots/phase_noise_CORNER.png`), `make vco CORNER=ss` draws the tuning curves of all 16 bands
@@ -149,6 +151,7 @@ packages are those the specification names: numpy, scipy, control, cocotb, matpl
 | `rtl/` | the logic, SystemVerilog, one part a file, top `octant_logic` |
 | `octant/` | one module a bench (`loop` with the model bench, `vco`, `spur`, `bank`, `ring`, `release`, `crossing`, `pll_crossing`, `logic`), the loop model (`model.py`), the noise sources (`noise.py`), the block measurements (`pump.py`), the logic's plant (`plant.py`) and decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
 | `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `layout/` | the drawn ring's Magic scripts (`octant_ring.tcl` and its stage and control cells) and their design-time DRC and LVS runs (`make ring-layout`, `doc/layout.md`) |
+| `signoff/` | the sign-off configurations (`octant.toml` for the chip, `ring.toml` for the drawn ring), the locked limits and the pending list |
 | `sweeps/` | the configuration run outside CI: the crossings |
 | `doc/` | design review, review table, benches, blocks and ports, the logic, the loop model and noise estimate, design failures, crossings, plots |
