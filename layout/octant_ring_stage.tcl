@@ -1,0 +1,633 @@
+# octant_ring_stage: one CML stage of the drawn ring, as stage 2's lines of blocks/octant_ring.spice
+# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, three
+# cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it, and
+# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14, node capacitors w 5.6) and the c2c
+# dummy; same footprint and ports. Stage 1's inp is the gate of xpair1a (o4n: the ring's crossover).
+#
+# Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
+# (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
+# a second Magic session (ORS_CHECK=1) extracts, writes the GDS, then counts DRC errors (drc(full));
+# klayout -b -r $PDK_ROOT/sky130A/libs.tech/klayout/drc/sky130A_mr.drc (FEOL, BEOL, off-grid) on
+# the GDS; netgen -batch lvs against the stage's lines (o1 -> in, o2 -> out; stage 4's lines for
+# octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
+# Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
+# Size: 117.0 um x 72.1 um, both cells.
+# Last run (make ring-stage at the commit that last changed this file): Magic DRC 0, 0 and 0,
+# KLayout DRC 0, 0 and 0, netgen "Circuits match uniquely" with no property errors for all three
+# cells; Magic DRC 0 on three cells abutted (stage1, stage, stage4).
+#
+# Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
+# the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
+# its gate tracks, vtail and ib under their met3 tracks; the res_high_po loads on their side;
+# four rows of the PMOS bank, each with source/drain tracks below and gate tracks above, n-well
+# taps across each row; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half,
+# outp's on the right, mirrored about x = W/2. Each device terminal reaches a horizontal met2
+# track by a vertical met1 stub and a via; met1 straps beside each array join a net's tracks.
+# Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
+# Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
+# abut; the global nets on met3 from edge to edge; every port labelled on its metal.
+
+namespace eval ors {
+    # pair: D dummy, A = xpair2a (drain outn, gate inp), B = xpair2b; ABBA five times puts both
+    # centroids on the centre line (ABAB would leave them a finger apart). Stage 1 (7 + 7) takes
+    # the first 14 letters: its centroids lie 1/7 finger apart, the least an odd count allows.
+    # Finger pitch, um.
+    variable pair_abba ABBAABBAABBAABBAABBA
+    variable pair_pitch 1.05
+    # bank, one side: 4 rows of 16 units from the outer end to the centre, a dummy unit at each
+    # end; F = fixed share (switch gate on vss), 5..0 = bank bits. F on the checkerboard, bits 5
+    # to 2 point-symmetric about the array's centre (common centroid), bits 1 and 0 (one unit
+    # each) beside it, half a column and half a row off.
+    variable bank_rows {
+        F5F4F5F3F2F5F4F5
+        5F4F5F3F1F5F4F5F
+        F5F4F5F0F3F5F4F5
+        5F4F5F2F3F5F4F5F
+    }
+    # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
+    # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
+    # rails along the top and bottom edges.
+    variable ports {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 63.1 bankgate0 64.4 bankgate5 69.4
+        width 117.0 height 72.1}
+    variable geo
+    array set geo {}
+    variable trk
+    array set trk {}
+    variable ext
+    array set ext {}
+}
+
+proc ors::u {x} { return [expr {int(round($x * 200.0))}] }
+
+proc ors::rect {layer x1 y1 x2 y2} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    paint $layer
+}
+
+# via1 with its met1 (0.03 over in y) and met2 (0.03 over in x) overlaps
+proc ors::via1 {x y} {
+    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
+    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+proc ors::via2 {x y} {
+    rect m2 [expr {$x-0.185}] [expr {$y-0.14}] [expr {$x+0.185}] [expr {$y+0.14}]
+    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+    rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+}
+
+# A track: horizontal met2 of one net in one channel; its extent grows with each via on it.
+proc ors::track {key y} {
+    variable trk
+    set trk($key) $y
+}
+
+proc ors::reach {key x} {
+    variable ext
+    if {![info exists ext($key)]} {
+        set ext($key) [list $x $x]
+    } else {
+        lassign $ext($key) a b
+        set ext($key) [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+    }
+}
+
+proc ors::land {key x} {
+    variable trk
+    via1 $x $trk($key)
+    reach $key $x
+}
+
+proc ors::paint_tracks {} {
+    variable trk
+    variable ext
+    foreach key [array names ext] {
+        lassign $ext($key) a b
+        set y $trk($key)
+        rect m2 [expr {$a-0.2}] [expr {$y-0.15}] [expr {$b+0.2}] [expr {$y+0.15}]
+    }
+}
+
+# A kit device (magic::gencell_makecell), measured: strip and gate x offsets and the y of the
+# lowest strip end and of the gate contacts, all from the generator's own contacts.
+proc ors::mkdev {key dev params} {
+    variable geo
+    set c [magic::gencell_makecell sky130::$dev {*}$params]
+    set nf [dict get $params nf]
+    load $c
+    set dc [expr {[string match *pfet* $dev] ? "pdc" : "ndc"}]
+    box values -40000 -40000 40000 40000
+    select clear
+    select area $dc
+    lassign [select bbox] cx1 cy1 cx2 cy2
+    box values -40000 -40000 40000 40000
+    select clear
+    select area pc
+    lassign [select bbox] px1 py1 px2 py2
+    select clear
+    set s 0.005
+    set x1 [expr {$cx1*$s + 0.085}]
+    set x2 [expr {$cx2*$s - 0.085}]
+    set pitch [expr {($x2 - $x1) / $nf}]
+    set strips {}
+    for {set j 0} {$j <= $nf} {incr j} { lappend strips [expr {$x1 + $j*$pitch}] }
+    set gates {}
+    for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$x1 + ($j+0.5)*$pitch}] }
+    set geo($key) [dict create cell $c strips $strips gates $gates \
+        sbot [expr {$cy1*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
+        hx [expr {$x2 + 0.145}] ]
+}
+
+# Place device KEY with its origin at (x, y); gnets: one net a finger, snets: one net a strip.
+# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "-" (none).
+proc ors::dev {key x y gnets snets} {
+    variable geo
+    variable rail_top
+    set g $geo($key)
+    getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    foreach gx [dict get $g gates] n $gnets {
+        if {$n eq "-"} continue
+        set xx [expr {$x + $gx}]
+        variable trk
+        set yt $trk($n)
+        rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        land $n $xx
+    }
+    foreach sx [dict get $g strips] n $snets {
+        if {$n eq "-"} continue
+        set xx [expr {$x + $sx}]
+        set ytop [expr {$y + [dict get $g sbot] + 0.1}]
+        if {$n eq "vss_rail"} {
+            rect m1 [expr {$xx-0.115}] [expr {$rail_top - 0.1}] [expr {$xx+0.115}] $ytop
+        } else {
+            variable trk
+            set yt $trk($n)
+            rect m1 [expr {$xx-0.115}] [expr {$yt-0.16}] [expr {$xx+0.115}] $ytop
+            land $n $xx
+        }
+    }
+}
+
+# Vertical met1 strap at x from y1 to y2, with a via onto each listed track.
+proc ors::strap {x y1 y2 keys} {
+    rect m1 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2
+    foreach k $keys { land $k $x }
+}
+
+# A res_high_po cell turned on its side, centred at (x, y); its end at side (1 right, -1 left),
+# off um from the centre, goes down to track key, the other end up to the vdd track rv_vdd.
+proc ors::res {cell off x y side key {via {}}} {
+    variable trk
+    getcell $cell 90 child 0 0 parent [u $x] [u $y]
+    set xd [expr {$x + $side * $off}]
+    rect m1 [expr {$xd-0.13}] [expr {$trk($key)-0.16}] [expr {$xd+0.13}] [expr {$y+0.3}]
+    land $key $xd
+    foreach k $via { land $k $xd }
+    set xu [expr {$x - $side * $off}]
+    rect m1 [expr {$xu-0.13}] [expr {$y-0.3}] [expr {$xu+0.13}] [expr {$trk(rv_vdd)+0.16}]
+    land rv_vdd $xu
+}
+
+proc ors::label_port {name layer x1 y1 x2 y2 idx} {
+    box values [u $x1] [u $y1] [u $x2] [u $y2]
+    label $name c $layer
+    port make $idx
+}
+
+# with_c2c: draw the dummy c2c input stage. npair: fingers of each pair device; ntail: the tail's
+# fingers (two halves about the pair; an odd half ends on its drain and takes a separate dummy, as
+# the c2c tail does); wcap: the node capacitor's w. Stages 2 to 4: 10, 20, 7.6; stage 1: 7, 14, 5.6.
+proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6}} {
+    variable geo
+    variable trk
+    variable ext
+    variable bank_rows
+    variable pair_pitch
+    variable rail_top
+    array unset trk
+    array unset ext
+    array unset geo
+
+    snap internal
+    cellname create ${name}_h
+    load ${name}_h
+    box values 0 0 0 0
+
+    # --- devices (sizes as in blocks/octant_ring.spice) ---
+    set nf1 {guard 0 topc 1 botc 0 nf 1}
+    mkdev pair sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 0.15}]   ;# one finger of xpair2a/b
+    set th [expr {$ntail / 2}]
+    set todd [expr {$th % 2}]
+    # half of xtail2 (10) and 2 dummies; an odd half (stage 1: 7) has one dummy in its diffusion
+    mkdev tail sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf [expr {$th + 2 - $todd}] w 2 l 1]
+    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wcap / 2.0}] l 1.3] ;# xnodecap2p/n in two
+    mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1} ;# xc2ctail2 (7) and a dummy
+    mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
+    mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
+    mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
+    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# bank unit switch
+    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# bank unit load
+    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load
+    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
+    set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
+    load ${name}_h
+
+    # --- x plan ---
+    set zw 10.8          ;# strap zone of a bank side
+    set ncol 16
+    set unit 2.55        ;# bank unit column: switch + load
+    set unit0 3.0        ;# column holding bit 0 (its load is l 1.07)
+    set col0 [string first 0 [lindex $bank_rows 2]]
+    set aw [expr {($ncol + 1) * $unit + $unit0}]   ;# 16 columns and two dummy columns
+    set gap 1.5
+    set W [expr {2 * (0.6 + $zw + $aw) + $gap}]
+    set xc [expr {$W / 2.0}]
+
+    # --- y plan, bottom up ---
+    set rail_top 2.0
+    # NMOS source/drain tracks, the tail's between the two drains'
+    set nsd {ln lp ct outp tail outn}
+    set y 2.5
+    foreach n $nsd { track nd_$n $y; set y [expr {$y + 0.5}] }
+    set y_nsd0 [expr {$y - 0.5}]
+    set sbot 0; set gtop 0
+    foreach k {pair tail ncap ctail cpair cdum} {
+        set sbot [expr {min($sbot, [dict get $geo($k) sbot])}]
+        set gtop [expr {max($gtop, [dict get $geo($k) gtop])}]
+    }
+    set yn [expr {$y_nsd0 + 0.45 - $sbot + 0.06}]
+    set s0 [expr {$yn + $gtop + 0.45}]
+    # the ports' y are fixed (ors::ports): the gate tracks start there, never lower
+    variable ports
+    if {$s0 > [dict get $ports inn] + 1e-6} { error "inn track wanted at $s0, above its port" }
+    set s0 [dict get $ports inn]
+    # gate tracks: vss between the input/output pairs of tracks, so that no input runs beside an
+    # output (no Miller coupling) and outp never beside outn
+    track ng_inn $s0;  track ng_outnr $s0
+    track ng_vss [expr {$s0 + 0.5}]
+    track ng_inp [expr {$s0 + 1.0}]; track ng_outp [expr {$s0 + 1.0}]
+    track ng_vss2 [expr {$s0 + 1.5}]
+    track ng_outnl [expr {$s0 + 2.0}]
+    track ng_vtail [expr {$s0 + 3.0}]
+    track ng_ib [expr {$s0 + 4.3}]
+    set Y_INN $s0
+    set Y_INP [expr {$s0 + 1.0}]
+    # res_high_po loads lie on their side in two rows over the NMOS gate tracks
+    set yra [expr {$s0 + 5.7}]
+    set yrb [expr {$yra + 3.0}]
+    # bank rows, bottom (row 3) up
+    # source/drain tracks from the bottom: the output nearest the devices (short drain stubs)
+    # and 0.6 um clear of the others (less coupling)
+    set sd_order {vdd m0 m1 m2 m3 m4 m5 mF out}
+    set sd_offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.4}
+    set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
+    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot], [dict get $geo(ld0) sbot])}]
+    set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
+    # vdd track over the resistors, below the bank's tracks
+    track rv_vdd [expr {$yrb + 1.5}]
+    set y [expr {$yrb + 2.1}]
+    set rowy {}
+    for {set r 3} {$r >= 0} {incr r -1} {
+        foreach side {L R} {
+            foreach n $sd_order o $sd_offs { track bs${r}${side}_$n [expr {$y + $o}] }
+        }
+        set y [expr {$y + [lindex $sd_offs end]}]
+        set yrow [expr {$y + 0.45 - $psbot + 0.06}]
+        lappend rowy $r $yrow
+        set y [expr {$yrow + $pgtop + 0.45}]
+        if {$r == 0} { set y [expr {ceil($y * 10.0 - 1e-6) / 10.0}] }
+        foreach side {L R} {
+            if {$r == 0} {
+                set offs {0 0.5 1.5 2.8 3.8 4.8 5.8 6.8 7.8}
+            } else {
+                set offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
+            }
+            foreach n $g_order o $offs { track bg${r}${side}_$n [expr {$y + $o}] }
+        }
+        if {$r == 0} {
+            set ybg5 [expr {$y + 7.8}]
+        } else {
+            set y [expr {$y + 4.0 + 0.5}]
+        }
+    }
+    set H [expr {$ybg5 + 2.7}]
+
+    # --- rails, taps, well ---
+    rect m1 0 0 $W 2.0
+    rect m2 0 0 $W 2.0
+    rect m3 0 0 $W 2.0
+    rect m1 0 [expr {$H-2.0}] $W $H
+    rect m2 0 [expr {$H-2.0}] $W $H
+    rect m3 0 [expr {$H-2.0}] $W $H
+    for {set x 0.6} {$x < $W - 0.5} {set x [expr {$x + 0.6}]} {
+        foreach yv {0.5 1.5} {
+            rect via1 [expr {$x-0.13}] [expr {$yv-0.13}] [expr {$x+0.13}] [expr {$yv+0.13}]
+            rect via2 [expr {$x-0.14}] [expr {$yv-0.14}] [expr {$x+0.14}] [expr {$yv+0.14}]
+            set yt [expr {$H - 2.0 + $yv}]
+            rect via1 [expr {$x-0.13}] [expr {$yt-0.13}] [expr {$x+0.13}] [expr {$yt+0.13}]
+            rect via2 [expr {$x-0.14}] [expr {$yt-0.14}] [expr {$x+0.14}] [expr {$yt+0.14}]
+        }
+    }
+    # substrate taps under vss, n-well taps under vdd: a continuous strip, a contact every 0.6 um
+    rect psd 0.3 0.8 [expr {$W-0.3}] 1.2
+    rect li 0.3 0.8 [expr {$W-0.3}] 1.2
+    rect nsd 0.3 [expr {$H-1.2}] [expr {$W-0.3}] [expr {$H-0.8}]
+    rect li 0.3 [expr {$H-1.2}] [expr {$W-0.3}] [expr {$H-0.8}]
+    for {set x 0.8} {$x < $W - 0.7} {set x [expr {$x + 0.6}]} {
+        rect psc [expr {$x-0.085}] 0.915 [expr {$x+0.085}] 1.085
+        rect viali [expr {$x-0.085}] 0.915 [expr {$x+0.085}] 1.085
+        set yt [expr {$H - 1.0}]
+        rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+    }
+    set ywell [expr {$trk(bs3L_vdd) - 0.45}]
+    rect nwell 0 $ywell $W [expr {$H - 0.2}]
+    # n-well taps across each bank row, under its lowest tracks (LU.3: every p-diff within 15 um
+    # of a tap), tied on li to the vdd straps at the array's ends
+    foreach r {0 1 2 3} {
+        set yt [expr {$trk(bs${r}L_vdd) + 0.25}]
+        rect nsd 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
+        rect li 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
+        for {set x 0.9} {$x < $W - 0.8} {set x [expr {$x + 0.6}]} {
+            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+        foreach x [list 0.9 [expr {$W - 0.9}]] {
+            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+    }
+
+    # --- PMOS bank ---
+    # column x of the left side, from the outer end; the right side is mirrored about xc
+    set cx {}
+    set x [expr {0.6 + $zw}]
+    for {set c -1} {$c <= $ncol} {incr c} {
+        lappend cx $x
+        set x [expr {$x + (($c == $col0) ? $unit0 : $unit)}]
+    }
+    foreach {r yrow} $rowy {
+        set codes "D[lindex $bank_rows $r]D"
+        foreach side {L R} {
+            set g bg${r}${side}_
+            set s bs${r}${side}_
+            for {set i 0} {$i < [string length $codes]} {incr i} {
+                set code [string index $codes $i]
+                set x0 [lindex $cx $i]
+                # switch then load, from the outer end
+                set sws [expr {$code eq "0" ? "sw0" : "sw"}]
+                set lds [expr {$code eq "0" ? "ld0" : "ld"}]
+                set xs [expr {$x0 + 0.39}]
+                set xl [expr {$xs + 0.365 + 0.3 + [dict get $geo($lds) hx]}]
+                if {$side eq "R"} {
+                    set xs [expr {$W - $xs}]
+                    set xl [expr {$W - $xl}]
+                }
+                switch -- $code {
+                    D { set gs ${g}vdd; set gl ${g}vdd; set mid ${s}vdd; set out ${s}vdd }
+                    F { set gs ${g}vss; set gl ${g}vbp; set mid ${s}mF; set out ${s}out }
+                    default { set gs ${g}bg$code; set gl ${g}vbp; set mid ${s}m$code; set out ${s}out }
+                }
+                # strips are listed left to right: mirror the right side's
+                if {$side eq "L"} {
+                    dev $sws $xs $yrow [list $gs] [list ${s}vdd $mid]
+                    dev $lds $xl $yrow [list $gl] [list $mid $out]
+                } else {
+                    dev $sws $xs $yrow [list $gs] [list $mid ${s}vdd]
+                    dev $lds $xl $yrow [list $gl] [list $out $mid]
+                }
+            }
+        }
+    }
+    # bank straps, in the zone beside each array: one column a net
+    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0}
+    foreach side {L R} {
+        for {set k 0} {$k < [llength $znets]} {incr k} {
+            set n [lindex $znets $k]
+            set x [expr {0.9 + $k * 0.6}]
+            if {$side eq "R"} { set x [expr {$W - $x}] }
+            set keys [expr {$n eq "vdd" ? "rv_vdd" : ""}]
+            foreach r {0 1 2 3} {
+                if {[info exists trk(bg${r}${side}_$n)]} { lappend keys bg${r}${side}_$n }
+                if {[info exists trk(bs${r}${side}_$n)]} { lappend keys bs${r}${side}_$n }
+            }
+            set ys {}
+            foreach kk $keys { lappend ys $trk($kk) }
+            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
+            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
+            switch -- $n {
+                vdd { set y2 [expr {$H - 1.9}] }
+                vss { set y1 1.9; lappend keys ng_vss ng_vss2 }
+            }
+            strap $x $y1 $y2 $keys
+        }
+    }
+    # the outputs leave each array at its inner end, down the centre gap to a track over the
+    # resistors that meets the fixed load's output stub (ors::res)
+    track ro_outn [expr {$yra + 1.5}]
+    track ro_outp [expr {$yra + 1.5}]
+    foreach side {L R} n {outn outp} sg {-1 1} {
+        set keys ro_$n
+        foreach r {0 1 2 3} { lappend keys bs${r}${side}_out }
+        strap [expr {$xc + $sg * 0.4}] [expr {$trk(ro_$n) - 0.16}] [expr {$trk(bs0${side}_out) + 0.16}] $keys
+    }
+    # global met3 over the top row's gate tracks, with vias onto them on both sides
+    foreach n {vbp bg0 bg1 bg2 bg3 bg4 bg5} {
+        set y $trk(bg0L_$n)
+        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
+        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
+        foreach side {L R} {
+            for {set i 1} {$i < $ncol} {incr i 4} {
+                set x [expr {[lindex $cx $i] + 1.27}]
+                if {$side eq "R"} { set x [expr {$W - $x}] }
+                via2 $x $y
+                reach bg0${side}_$n $x
+            }
+        }
+    }
+
+    # --- NMOS row ---
+    variable pair_abba
+    set pat D[string range $pair_abba 0 [expr {2 * $npair - 1}]]D
+    set np [string length $pat]
+    set xp0 [expr {$xc - ($np - 1) * $pair_pitch / 2.0}]
+    for {set i 0} {$i < $np} {incr i} {
+        set x [expr {$xp0 + $i * $pair_pitch}]
+        switch -- [string index $pat $i] {
+            D { dev pair $x $yn {ng_vss} {vss_rail vss_rail} }
+            A { dev pair $x $yn {ng_inp} {nd_tail nd_outn} }
+            B { dev pair $x $yn {ng_inn} {nd_tail nd_outp} }
+        }
+    }
+    set xpl [expr {$xp0 - $pair_pitch / 2.0}]
+    set xpr [expr {$xp0 + ($np - 0.5) * $pair_pitch}]
+    # straps beside the pair: outn drains up to outn's gate-side track, vss down to the rail;
+    # outp drains up to outp, outn's left track over to its right one
+    strap [expr {$xpl - 0.5}] [expr {$trk(nd_outn) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {nd_outn ng_outnl}
+    strap [expr {$xpl - 1.2}] 1.9 [expr {$trk(ng_vss2) + 0.16}] {ng_vss ng_vss2}
+    strap [expr {$xpr + 0.5}] [expr {$trk(nd_outp) - 0.16}] [expr {$trk(ng_outp) + 0.16}] {nd_outp ng_outp}
+    strap [expr {$xpr + 1.2}] [expr {$trk(ng_outnr) - 0.16}] [expr {$trk(ng_outnl) + 0.16}] {ng_outnr ng_outnl}
+    # tail halves: dummy, 10 fingers, dummy; sources on the vss rail
+    set tp [lindex [dict get $geo(tail) strips] end]
+    set tnf [expr {$th + 2 - $todd}]
+    set tgn [concat ng_vss [lrepeat $th ng_vtail] [expr {$todd ? "" : "ng_vss"}]]
+    set tsn {}
+    for {set j 0} {$j <= $tnf} {incr j} {
+        lappend tsn [expr {($j % 2 == 1 || $j == 0 || ($j == $tnf && !$todd)) ? "vss_rail" : "nd_tail"}]
+    }
+    set xtl [expr {$xpl - 1.9 - $tp}]
+    set xtr [expr {$xpr + 1.9 + $tp}]
+    # the left half mirrors the right one (its drain end outward, where an odd half's dummy sits)
+    dev tail $xtl $yn [lreverse $tgn] [lreverse $tsn]
+    dev tail $xtr $yn $tgn $tsn
+    set tx 0
+    if {$todd} {
+        set tds [lindex [dict get $geo(tdum) strips] end]
+        set tx [expr {2 * $tds + 0.6}]
+        dev tdum [expr {$xtl - $tp - 0.6 - $tds}] $yn {ng_vss} {vss_rail vss_rail}
+        dev tdum [expr {$xtr + $tp + 0.6 + $tds}] $yn {ng_vss} {vss_rail vss_rail}
+    }
+    # node capacitors beside the tail halves: gate on the output, channel ends on vss
+    set cp [lindex [dict get $geo(ncap) strips] end]
+    set xnl [expr {$xtl - $tp - $tx - 1.0 - $cp}]
+    set xnr [expr {$xtr + $tp + $tx + 1.0 + $cp}]
+    dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
+    dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over a source strip
+    # of each tail half (the second; the sixth in stage 1, whose narrower pair would bring the
+    # loads' vdd ends onto the centre straps), where no gate stub rises
+    set ts [dict get $geo(tail) strips]
+    for {set k 1} {$k < [llength $ts]} {incr k 2} {
+        set xs1 [expr {$xtr - $tp + [lindex $ts $k] - [lindex $ts 0]}]
+        if {$xs1 - $xc >= 14.7} break
+    }
+    if {$with_c2c} {
+        # c2c tail left of the left node capacitor: a dummy finger, 7 fingers at ib, and a
+        # dummy of its own on the drain end (every dummy wholly on vss)
+        set ctp [lindex [dict get $geo(ctail) strips] end]
+        set tds [lindex [dict get $geo(tdum) strips] end]
+        set xtd [expr {$xnl - $cp - 1.0 - $tds}]
+        set xct [expr {$xtd - $tds - 0.6 - $ctp}]
+        set cgn [concat ng_vss [lrepeat 7 ng_ib]]
+        set csn {vss_rail vss_rail nd_ct vss_rail nd_ct vss_rail nd_ct vss_rail nd_ct}
+        dev ctail $xct $yn $cgn $csn
+        dev tdum $xtd $yn {ng_vss} {vss_rail vss_rail}
+        # c2c pair right of the right node capacitor: ABBA on one diffusion, separate dummies
+        set cpp [lindex [dict get $geo(cpair) strips] end]
+        set cdh [dict get $geo(cdum) hx]
+        # (its p load, in row A, begins 7 um clear of the fixed load's end: stage 1's narrower
+        # pair would otherwise bring them together)
+        set xlp [expr {max($xnr + $cp + 2.0, $xs1 + 13.0 + 7.0)}]
+        set xd1 [expr {$xlp + 1.0 + $cdh}]
+        set xcp [expr {$xd1 + $cdh + 0.5 + $cpp}]
+        set xd2 [expr {$xcp + $cpp + 0.5 + $cdh}]
+        set xln [expr {$xd2 + $cdh + 1.0}]
+        dev cdum $xd1 $yn {ng_vss} {vss_rail vss_rail}
+        dev cpair $xcp $yn {ng_outp ng_outnr ng_outnr ng_outp} {nd_lp nd_ct nd_ln nd_ct nd_lp}
+        dev cdum $xd2 $yn {ng_vss} {vss_rail vss_rail}
+        # c2c loads: row A for p, row B for n, each ending over its stub column
+        res $rc2c 6.5 [expr {$xlp - 6.5}] $yra 1 nd_lp
+        res $rc2c 6.5 [expr {$xln - 6.5}] $yrb 1 nd_ln
+    }
+    res $rfix 6.3 [expr {$xs1 - 6.3}] $yrb 1 ng_outp ro_outp
+    res $rfix 6.3 [expr {$W - $xs1 + 6.3}] $yrb -1 ng_outnl ro_outn
+    # vtail and ib: met3 from edge to edge over their tracks
+    foreach n {vtail ib} hw {0.6 0.3} {
+        set y $trk(ng_$n)
+        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
+        if {[info exists ext(ng_$n)]} {
+            lassign $ext(ng_$n) a b
+            foreach x [list [expr {$a + 0.3}] [expr {($a+$b)/2.0}] [expr {$b - 0.3}]] { via2 $x $y }
+        }
+    }
+    # ports on met2 run to the edges
+    reach ng_inn 0.2
+    reach ng_inp 0.2
+    reach ng_outnr [expr {$W - 0.2}]
+    reach ng_outp [expr {$W - 0.2}]
+    paint_tracks
+
+    # --- flatten, label the ports ---
+    flatten $name
+    load $name
+    set i 1
+    label_port inp metal2 0 [expr {$Y_INP-0.15}] 0.3 [expr {$Y_INP+0.15}] $i; incr i
+    label_port inn metal2 0 [expr {$Y_INN-0.15}] 0.3 [expr {$Y_INN+0.15}] $i; incr i
+    label_port outp metal2 [expr {$W-0.3}] [expr {$Y_INP-0.15}] $W [expr {$Y_INP+0.15}] $i; incr i
+    label_port outn metal2 [expr {$W-0.3}] [expr {$Y_INN-0.15}] $W [expr {$Y_INN+0.15}] $i; incr i
+    foreach n {bg0 bg1 bg2 bg3 bg4 bg5 vbp} {
+        set y $trk(bg0L_$n)
+        set pn [string map {bg bankgate} $n]
+        label_port $pn metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
+    }
+    foreach n {vtail ib} {
+        set y $trk(ng_$n)
+        label_port $n metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
+    }
+    label_port vdd metal2 0 [expr {$H-2.0}] 1.0 $H $i; incr i
+    label_port vss metal2 0 0 1.0 2.0 $i; incr i
+    # the interface the top cell relies on
+    set got [dict create inn $Y_INN inp $Y_INP vtail $trk(ng_vtail) ib $trk(ng_ib) \
+        vbp $trk(bg0L_vbp) bankgate0 $trk(bg0L_bg0) bankgate5 $trk(bg0L_bg5) width $W height $H]
+    dict for {k v} $got {
+        if {abs($v - [dict get $ports $k]) > 1e-6} { error "$k at $v, not at [dict get $ports $k]" }
+    }
+    puts [format "CELL %s %.2f x %.2f um" $name $W $H]
+    return [list $W $H]
+}
+
+# Build both variants into build/layout/ (or $ORS_OUT) as .mag, unless a parent script sets
+# ors_library_only to use ors::draw alone. With ORS_CHECK set, a second Magic session reads the
+# saved cells back, counts their DRC errors, extracts them and then writes the GDS: Magic
+# extracts no res_high_po device in the session that ran the generators, nor after "gds write".
+if {![info exists ::ors_library_only]} {
+    set out [expr {[info exists ::env(ORS_OUT)] ? $::env(ORS_OUT) : "build/layout"}]
+    file mkdir $out
+    set here [pwd]
+    cd $out
+    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+        if {![info exists ::env(ORS_CHECK)]} {
+            lassign [ors::draw $name $c2c {*}$sizes] W H
+            save $name.mag
+            set f [open $name.size w]
+            puts $f [format "%.2f %.2f" $W $H]
+            close $f
+        } else {
+            load $name
+            extract all
+            ext2spice lvs
+            ext2spice
+            gds write $name.gds
+        }
+    }
+    # the DRC after every extraction and GDS write: once it has loaded its CIF style, gds write
+    # leaves out the res_high_po implant (86/20)
+    foreach name {octant_ring_stage1 octant_ring_stage octant_ring_stage4} {
+        if {[info exists ::env(ORS_CHECK)]} {
+            load $name
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set n [drc list count total]
+            puts "MAGIC_DRC $name $n"
+            if {$n > 0} { puts [drc listall why] }
+        }
+    }
+    if {[info exists ::env(ORS_CHECK)]} {
+        # three cells abutted as in the ring (stage1, stage, stage4): DRC across the joins
+        set w [ors::u [dict get $ors::ports width]]
+        cellname create octant_ring_stage_abut
+        load octant_ring_stage_abut
+        box values 0 0 0 0
+        getcell octant_ring_stage1 child 0 0 parent 0 0
+        getcell octant_ring_stage child 0 0 parent $w 0
+        getcell octant_ring_stage4 child 0 0 parent [expr {2 * $w}] 0
+        select top cell
+        drc check
+        drc catchup
+        puts "MAGIC_DRC_ABUT [drc list count total]"
+    }
+    cd $here
+    quit -noprompt
+}
