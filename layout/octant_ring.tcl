@@ -1,7 +1,8 @@
-# octant_ring: the drawn ring's top cell (blocks/octant_ring.spice, .subckt octant_ring). Four stage
-# cells abutted left to right (octant_ring_stage1, octant_ring_stage twice, octant_ring_stage4, from
-# layout/octant_ring_stage.tcl) and the control cell octant_ring_ctl (layout/octant_ring_ctl.tcl)
-# under them, joined by explicit paths; both subcell scripts are sourced, not copied.
+# octant_ring: the drawn ring's top cell (blocks/octant_ring.spice, .subckt octant_ring). The four
+# stage cells (octant_ring_stage1, octant_ring_stage twice, octant_ring_stage4, from
+# layout/octant_ring_stage.tcl) folded into two rows of two, and the control cell octant_ring_ctl
+# (layout/octant_ring_ctl.tcl) under them, joined by explicit paths; both subcell scripts are
+# sourced, not copied.
 #
 # Build and check: make ring-layout (layout/ring_top.sh). Session 1 runs this file with Magic
 # headless from the repository root (magic -dnull -noconsole -rcfile
@@ -10,39 +11,54 @@
 # extracts the flat netlist, writes build/layout/octant_ring.gds and counts Magic's drc(full) errors
 # (in that order: Magic extracts no res_high_po after a GDS write or its DRC in the same session,
 # and writes no res_high_po implant after its DRC).
-# Units: um, painted on Magic's internal grid (snap internal, 0.005 um). Origin: the stage row's
-# lower left; the control cell lies below it (negative y).
+# Node loads: signoff extract on a copy of signoff/ring.toml with layout = "build/layout/{cell}.gds",
+# then python3 -m octant.node_caps build/extracted/octant_ring.spice o1p o1n o2p o2n o3p o3n o4p o4n.
+# Units: um, painted on Magic's internal grid (snap internal, 0.005 um). Origin: row A's lower left;
+# the control cell lies below it (negative y).
 #
 # Plan:
-# - Stage row, y 0 to 72.1: stage k at x = 117 (k - 1); inputs and outputs abut on met2 (inn/outn at
-#   y 10.3, inp/outp at 11.3), the global nets run on the stages' met3 tracks from edge to edge.
-# - Closing path: o4n and o4p on met5 over the row (y 24 and 44, 20 um apart against coupling), from
-#   a met4 drop onto stage 4's outputs at its right end to a met4 drop onto stage 1's inputs at its
-#   left end, crossed as the schematic has it: o4n onto stage 1's inp (gate of xpair1a), o4p onto inn.
-# - Control cell under the row, 3 um below it, placed so that its top-edge pins lie under stage 1's
-#   output tracks: every output rises straight up on met4 (0.7 um pitch) from a via stack in the gap
-#   to its stage track (bankgate0..5, vbp, vtail, ib on met3; o1n, o1p onto stage 1's output tracks on
-#   met2) or to its closing line (o4n, o4p on met5). No ring-node path runs sideways.
-# - Inputs: met2 from the control cell's left-edge pins to the top cell's left edge (x 0).
-#   vss: a met3 strap from the control cell's bottom rail up to the row's vss rail; vdd: a met4 strap
-#   from the control cell's top rail up to the row's vdd rail.
+# - Row A, y 0 to 72.1: stage 1 at x 0, stage 2 at x 117, both upside down (vdd rail at the bottom,
+#   the ring tracks at y 61.8 (inn/outn) and 60.8 (inp/outp)); stage 1's outputs abut stage 2's inputs.
+# - Row B, 0.5 um above (the two vss rails apart: merged they would be wide metal): stage 4 over
+#   stage 1 and stage 3 over stage 2, both mirrored left to right, tracks at y 82.9 and 83.9; stage 3's
+#   outputs abut stage 4's inputs. Turned by 180 degrees about the fold's centre, row A is row B.
+# - Links: o2 (stage 2 out to stage 3 in) and o4 (stage 4 out to stage 1 in) on met3 verticals 1 and
+#   2 um outside the right and left edges, 22 um each, straight: stage 1 takes the ring's crossover
+#   in its pair (o4n drives xpair1a from the cell's inn), so that o4n and o4p see the same input tracks.
+# - Control cell 3 um under row A, its output column over stage 1's left end: bankgate0..5, vbp,
+#   vtail and ib rise on met4 over stages 1 and 4 to both rows' met3 tracks. The ring's taps leave its
+#   top row straight up (o1 from the steering drains, o4 from the quiet pair's coupling caps) and rise
+#   on met4 onto stage 1's output tracks (o1) and input tracks (o4), 64 um.
+# - Balance: o3 and o2 carry the same risers from stage 3's output and input tracks up to 3 um over
+#   row B, open at the top; trims (met4 over a row's outer vdd rail, TRIMS) even out the control cell's
+#   own load on o1 and o4 (about 10 fF) and the rest.
+# - Inputs: met2 from the control cell's left-edge pins to the top cell's left edge. vss: a met3 strap
+#   from the control cell's bottom rail up its left side, met4 up to the rows' vss rails at the seam;
+#   vdd: a met4 strap from the control cell's top rail up over both rows' vdd rails (x VX).
 # - Ports in the order of .subckt octant_ring, each labelled on top-cell metal.
-# Size: 468.00 x 362.87 um (169,823 um2): the row 468 x 72.1, the control cell 240.09 x 287.77.
-# Last run (make ring-layout at the commit that added this file): Magic drc(full) 0 errors on the
+# Size: 246.69 x 439.72 um (108,472 um2): the fold 234 x 144.7, the control cell 237.74 x 287.77.
+# Last run (make ring-layout at the commit that wrote these lines): Magic drc(full) 0 errors on the
 # top cell and 0 on its flattened copy; KLayout sky130A_mr.drc (feol, beol, offgrid) 0 errors;
 # netgen "Circuits match uniquely", pins equivalent, no property errors, against
-# blocks/octant_ring.spice less its 8 cwire lines (layout/ring_top.sh).
+# blocks/octant_ring.spice less its 8 cwire lines (layout/ring_top.sh). Node loads, fF (p/n):
+# o1 118.1/118.8, o2 118.0/117.6, o3 117.7/118.9, o4 118.3/119.4.
 
 namespace eval ort {
     variable SW 117.0      ;# stage width
     variable SH 72.1       ;# stage height
-    variable GAP 3.0       ;# control cell top to row bottom
-    variable Y4N 24.0      ;# closing lines (met5 centres)
-    variable Y4P 44.0
-    variable XL {3.0 5.0}  ;# left drops of o4n, o4p (stage 1 inputs)
-    variable XR {463.0 464.5} ;# right drops of o4n, o4p (stage 4 outputs)
-    variable O1X 88.0      ;# where o1n meets stage 1's output track (o1p 0.7 um right)
-    # the stages' track y (layout/octant_ring_stage.tcl, ors::ports)
+    variable GAP 3.0       ;# control cell top to the fold's bottom
+    variable SEAM 0.5      ;# between the rows' vss rails (merged, 4 um of met1 would be wide metal)
+    variable X0 -4.5       ;# control cell's left edge: its outputs' column over stage 1's left end
+    variable LX {1.0 2.0}  ;# the links' verticals (n, p), this far out of the fold's side edges
+    # trims: node, length (um) from its riser along its row's outer vdd rail (negative: to the left),
+    # rail half; by the extraction about 0.24 fF an um at full width (1.6 um), 0.22 on a half (0.75)
+    variable TRIMS {o3n -37 full o3p 36 hi o2p -19 lo o2n 20 full o1n -20 hi}
+    # the dummy risers: o3's (as o1n's, o1p's, onto stage 3's outn and outp) and o2's (as o4n's,
+    # o4p's, onto stage 3's inn and inp), and the vdd strap
+    variable O3X {o1n 130.0 o1p 140.0}
+    variable O2X {o4n 195.2 o4p 185.0}
+    variable VX 231.3
+    # the stages' track y, cell coordinates (layout/octant_ring_stage.tcl, ors::ports)
     variable TY
     array set TY {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 63.1 bankgate0 64.4 bankgate1 65.4
         bankgate2 66.4 bankgate3 67.4 bankgate4 68.4 bankgate5 69.4}
@@ -73,23 +89,32 @@ proc ort::via3 {x y} {
     rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
 }
 
-# via4 (1.18) with met4 0.01 and met5 0.21 um past it; the met4 pad centred at xp
-proc ort::via4 {xp y} {
-    rect m4 [expr {$xp-0.6}] [expr {$y-0.6}] [expr {$xp+0.6}] [expr {$y+0.6}]
-    rect m5 [expr {$xp-0.8}] [expr {$y-0.8}] [expr {$xp+0.8}] [expr {$y+0.8}]
-    rect via4 [expr {$xp-0.59}] [expr {$y-0.59}] [expr {$xp+0.59}] [expr {$y+0.59}]
-}
-
 # a met4 vertical 0.33 um wide
 proc ort::v4 {x y1 y2} { rect m4 [expr {$x-0.165}] $y1 [expr {$x+0.165}] $y2 }
 
-# a met4 drop from a met5 line at ytop down onto a met2 track at y (via4, via3, via2)
-proc ort::drop {x ytop y} {
-    via4 $x $ytop
-    v4 $x $y $ytop
-    via3 $x [expr {$y + 0.4}]
-    rect m3 [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.6}]
+# the fold: row A (stages 1, 2) upside down, row B (stages 4, 3) mirrored left to right above it;
+# a stage track's y in the top cell, and the side of the track a riser comes from (-1 below, +1 above)
+proc ort::ya {t} { variable SH; variable TY; return [expr {$SH - $TY($t)}] }
+proc ort::yb {t} { variable SH; variable SEAM; variable TY; return [expr {$SH + $SEAM + $TY($t)}] }
+
+# a met4 riser landing on a stage's met2 track at (x, y), coming from side s (-1: from below in row
+# A, +1: from above in row B), from yend: via2 on the track, a met3 pad out to via3 on the riser's
+# side (the drop's cell-side geometry is the same in both rows)
+proc ort::land {x y s yend} {
     via2 $x $y
+    rect m3 [expr {$x-0.165}] [expr {$y - $s*0.165}] [expr {$x+0.165}] [expr {$y + $s*0.6}]
+    via3 $x [expr {$y + $s*0.4}]
+    v4 $x [expr {$y + $s*0.235}] $yend
+}
+
+# a link between the fold's rows beside a side edge at xe (d = -1 left, +1 right): a met3 vertical
+# at xv from y1 to y2, met2 stubs from the stage tracks at y1 and y2 out to it
+proc ort::link {xe d xv y1 y2} {
+    foreach y [list $y1 $y2] {
+        rect m2 [expr {$xe - $d*0.3}] [expr {$y-0.15}] [expr {$xv + $d*0.185}] [expr {$y+0.15}]
+        via2 $xv $y
+    }
+    rect m3 [expr {$xv-0.165}] [expr {min($y1,$y2)-0.165}] [expr {$xv+0.165}] [expr {max($y1,$y2)+0.165}]
 }
 
 proc ort::label_port {name layer x1 y1 x2 y2 idx} {
@@ -99,11 +124,11 @@ proc ort::label_port {name layer x1 y1 x2 y2 idx} {
 }
 
 proc ort::draw {} {
-    variable SW; variable SH; variable GAP; variable Y4N; variable Y4P
-    variable XL; variable XR; variable O1X; variable TY; variable PORTS
+    variable SW; variable SH; variable GAP; variable SEAM; variable X0; variable LX; variable TY; variable PORTS
+    variable O2X; variable O3X; variable VX
 
     # the control cell's interface, from the variables of layout/octant_ring_ctl.tcl (internal units)
-    foreach v {W H TRUNK TY INS} {
+    foreach v {W H TRUNK TY INS EXITX} {
         if {![info exists ::$v]} { error "octant_ring_ctl.tcl did not leave $v" }
     }
     set CW [expr {$::W / 200.0}]
@@ -113,97 +138,128 @@ proc ort::draw {} {
         lassign $t t1 t2
         dict set px $n [expr {($t1 + $t2) / 400.0}]
     }
-    # control cell origin: o1n's pin under O1X
-    set x0 [expr {$O1X - [dict get $px o1n]}]
+    set x0 $X0
     set y0 [expr {-$GAP - $CH}]
     set yt [expr {-$GAP}]
+    set W2 [expr {2 * $SW}]
+    set H2 [expr {2 * $SH + $SEAM}]
     puts [format "CTL %.3f x %.3f um at (%.3f, %.3f)" $CW $CH $x0 $y0]
+    set ex [dict create]
+    dict for {n e} $::EXITX {
+        dict set ex $n [expr {$x0 + [lindex $e 0] / 200.0}]
+        puts [format "EXIT %s x %.3f (%s)" $n [dict get $ex $n] [lindex $e 1]]
+    }
+    # o4 lands on stage 1's input tracks (x 0 to 51.5), o1 on its output tracks (67.6 to 117)
+    foreach n {o4n o4p} { if {[dict get $ex $n] < 0.5 || [dict get $ex $n] > 50.0} { error "$n exit off stage 1's inputs" } }
+    foreach n {o1n o1p} { if {[dict get $ex $n] < 68.5 || [dict get $ex $n] > 116.5} { error "$n exit off stage 1's outputs" } }
 
     snap internal
     cellname create octant_ring
     load octant_ring
     box values 0 0 0 0
-    foreach k {0 1 2 3} c {octant_ring_stage1 octant_ring_stage octant_ring_stage octant_ring_stage4} {
-        getcell $c child 0 0 parent [u [expr {$k * $SW}]] 0
-    }
+    # row A upside down: stage 1, stage 2; row B mirrored: stage 4 over stage 1, stage 3 over stage 2
+    getcell octant_ring_stage1 v child 0 [u $SH] parent 0 0
+    getcell octant_ring_stage v child 0 [u $SH] parent [u $SW] 0
+    getcell octant_ring_stage4 h child [u $SW] 0 parent 0 [u [expr {$SH + $SEAM}]]
+    getcell octant_ring_stage h child [u $SW] 0 parent [u $SW] [u [expr {$SH + $SEAM}]]
     getcell octant_ring_ctl child 0 0 parent [u $x0] [u $y0]
 
-    # --- control outputs: via stacks in the gap, met4 straight up ---
+    # --- control outputs: via stacks in the gap, met4 up over stages 1 and 4 to both rows' tracks ---
     foreach n {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib} {
         set x [expr {$x0 + [dict get $px $n]}]
-        # the met3 pin carried up into the gap, via3 there
+        if {$x < 0.5} { error "$n strap off the stage tracks" }
         rect m3 [expr {$x-0.165}] [expr {$yt-0.5}] [expr {$x+0.165}] [expr {$yt+0.8}]
         via3 $x [expr {$yt + 0.4}]
-        v4 $x [expr {$yt + 0.235}] [expr {$TY($n) + 0.165}]
-        via3 $x $TY($n)
+        v4 $x [expr {$yt + 0.235}] [expr {[yb $n] + 0.165}]
+        via3 $x [ya $n]
+        via3 $x [yb $n]
     }
-    set vbot {}
-    foreach n {o1n o1p o4n o4p} {
-        set x [expr {$x0 + [dict get $px $n]}]
-        rect m2 [expr {$x-0.225}] [expr {$yt-1.25}] [expr {$x+0.225}] [expr {$yt+0.6}]
-        via2 $x [expr {$yt + 0.3}]
-        # met3 from the pin's own via2 in the control cell (0.47 to 0.75 um under its edge) up
-        rect m3 [expr {$x-0.165}] [expr {$yt-0.6}] [expr {$x+0.165}] [expr {$yt+1.5}]
-        via3 $x [expr {$yt + 1.15}]
-        dict set vbot $n [expr {$yt + 0.985}]
-    }
-    # o1n, o1p onto stage 1's output tracks (outn at inn's y, outp at inp's)
-    foreach n {o1n o1p} t {inn inp} {
-        set x [expr {$x0 + [dict get $px $n]}]
-        v4 $x [dict get $vbot $n] [expr {$TY($t) + 0.565}]
-        via3 $x [expr {$TY($t) + 0.4}]
-        rect m3 [expr {$x-0.165}] [expr {$TY($t)-0.165}] [expr {$x+0.165}] [expr {$TY($t)+0.6}]
-        via2 $x $TY($t)
-    }
-    # o4n, o4p up to their closing lines; each via4 pad sits over the column left of it, free
-    # above the shorter path that used it (o1p's for o4n, o4n's for o4p)
-    set x4n [expr {$x0 + [dict get $px o4n]}]
-    set x4p [expr {$x0 + [dict get $px o4p]}]
-    v4 $x4n [dict get $vbot o4n] $Y4N
-    via4 [expr {$x0 + [dict get $px o1p]}] $Y4N
-    rect m4 [expr {$x0 + [dict get $px o1p]}] [expr {$Y4N-0.6}] [expr {$x4n+0.165}] [expr {$Y4N+0.6}]
-    v4 $x4p [dict get $vbot o4p] $Y4P
-    via4 $x4n $Y4P
-    rect m4 $x4n [expr {$Y4P-0.6}] [expr {$x4p+0.165}] [expr {$Y4P+0.6}]
 
-    # --- the closing path: met5 lines, drops at both ends ---
-    lassign $XL xln xlp
-    lassign $XR xrn xrp
-    rect m5 [expr {$xln-0.8}] [expr {$Y4N-0.8}] [expr {$xrn+0.8}] [expr {$Y4N+0.8}]
-    rect m5 [expr {$xlp-0.8}] [expr {$Y4P-0.8}] [expr {$xrp+0.8}] [expr {$Y4P+0.8}]
-    drop $xrn $Y4N $TY(inn)   ;# stage 4 outn = o4n
-    drop $xrp $Y4P $TY(inp)   ;# stage 4 outp = o4p
-    drop $xln $Y4N $TY(inp)   ;# o4n onto stage 1's inp (xpair1a's gate)
-    drop $xlp $Y4P $TY(inn)   ;# o4p onto stage 1's inn
+    # --- the ring's taps: o1 onto stage 1's output tracks, o4 onto its input tracks, each straight
+    # up from its exit; o3 and o2 carry the same risers turned by 180 degrees (o1's from stage 3's
+    # output tracks at O3X, o4's from its input tracks at O2X), up to 3 um over row B, open there ---
+    foreach n {o1n o1p} t {inn inp} {
+        set x [dict get $ex $n]
+        foreach s {-1 1} {
+            # s = -1: the tap; s = +1: its image in row B
+            set xx [expr {$s < 0 ? $x : [dict get $O3X $n]}]
+            set c [expr {$s < 0 ? 0.0 : $H2}]
+            set m [expr {-$s}]
+            rect m2 [expr {$xx-0.225}] [expr {$c + $m*($yt-1.25)}] [expr {$xx+0.225}] [expr {$c + $m*($yt+0.6)}]
+            via2 $xx [expr {$c + $m*($yt+0.3)}]
+            rect m3 [expr {$xx-0.165}] [expr {$c + $m*($yt-0.3)}] [expr {$xx+0.165}] [expr {$c + $m*($yt+1.5)}]
+            via3 $xx [expr {$c + $m*($yt+1.15)}]
+            land $xx [expr {$s < 0 ? [ya $t] : [yb $t]}] $s [expr {$c + $m*($yt+0.985)}]
+        }
+    }
+    foreach n {o4n o4p} t {inn inp} {
+        land [dict get $ex $n] [ya $t] -1 $yt
+        land [dict get $O2X $n] [yb $t] 1 [expr {$H2 - $yt}]
+    }
+
+    # --- trims: met4 over a row's outer vdd rail, from a riser along the rail (x to x + len) ---
+    variable TRIMS
+    foreach {n len half} $TRIMS {
+        set s [expr {[string index $n 1] in {1 4} ? -1 : 1}]
+        switch -glob -- $n {
+            o1* - o4* { set x [dict get $ex $n] }
+            o3n { set x [dict get $O3X o1n] }
+            o3p { set x [dict get $O3X o1p] }
+            o2n { set x [dict get $O2X o4n] }
+            o2p { set x [dict get $O2X o4p] }
+        }
+        set yc [expr {$s < 0 ? 1.0 : $H2 - 1.0}]
+        switch -- $half { full { set y1 [expr {$yc-0.8}]; set y2 [expr {$yc+0.8}] }
+            lo { set y1 [expr {$yc-0.9}]; set y2 [expr {$yc-0.15}] }
+            hi { set y1 [expr {$yc+0.15}]; set y2 [expr {$yc+0.9}] } }
+        rect m4 $x $y1 [expr {$x + $len}] $y2
+    }
+
+    # --- the links between the rows: o2 at the right edge, o4 (crossed) at the left ---
+    lassign $LX dn dp
+    link $W2 1 [expr {$W2 + $dn}] [ya inn] [yb inn]   ;# stage 2 outn (o2n) to stage 3 inn
+    link $W2 1 [expr {$W2 + $dp}] [ya inp] [yb inp]   ;# stage 2 outp (o2p) to stage 3 inp
+    link 0 -1 [expr {-$dn}] [ya inn] [yb inn]         ;# stage 4 outn (o4n) to stage 1 inn (xpair1a)
+    link 0 -1 [expr {-$dp}] [ya inp] [yb inp]         ;# stage 4 outp (o4p) to stage 1 inp
 
     # --- inputs to the left edge on met2 ---
+    set xl [expr {$x0 - 6.0}]
     set ypin [dict create]
     foreach n $::INS {
         set y [expr {$y0 + [lindex [dict get $::TY $n] 0] / 200.0}]
-        rect m2 0 [expr {$y-0.185}] [expr {$x0 + 0.5}] [expr {$y+0.185}]
+        rect m2 $xl [expr {$y-0.185}] [expr {$x0 + 0.5}] [expr {$y+0.185}]
         dict set ypin $n $y
     }
 
-    # --- vss: the control cell's bottom rail (met2, 2 um) out to a met3 strap up to the row's rail ---
-    set xs1 [expr {$x0 - 6.0}]
-    set xs2 [expr {$x0 - 4.0}]
+    # --- vss: the control cell's bottom rail (met2) out to a met3 strap at the left, met4 from the
+    # gap up to the rows' shared vss rail (y SH), on to it over the o4 link ---
+    set xs1 $xl
+    set xs2 [expr {$xl + 2.0}]
     rect m2 $xs1 $y0 [expr {$x0 + 0.5}] [expr {$y0 + 2.0}]
-    rect m3 $xs1 $y0 $xs2 2.0
+    rect m3 $xs1 $y0 $xs2 [expr {$yt + 2.0}]
+    rect m4 $xs1 [expr {$yt + 0.6}] $xs2 [expr {$SH + $SEAM + 1.6}]
+    rect m4 $xs1 [expr {$SH - 1.6}] 0.8 [expr {$SH + $SEAM + 1.6}]
     for {set x [expr {$xs1 + 0.4}]} {$x < $xs2 - 0.3} {set x [expr {$x + 0.6}]} {
         foreach y {0.5 1.5} { rect via2 [expr {$x-0.14}] [expr {$y0+$y-0.14}] [expr {$x+0.14}] [expr {$y0+$y+0.14}] }
+        foreach y {1.0 1.6} { rect via3 [expr {$x-0.16}] [expr {$yt+$y-0.16}] [expr {$x+0.16}] [expr {$yt+$y+0.16}] }
     }
-    # --- vdd: a met4 strap from the control cell's top rail (met2) up to the row's vdd rail (met3) ---
-    set xv1 [expr {$x0 + 200.0}]
+    foreach y [list [expr {$SH - 1.4}] [expr {$SH - 0.6}] [expr {$SH + $SEAM + 0.6}] [expr {$SH + $SEAM + 1.4}]] {
+        rect m3 0.3 [expr {$y-0.2}] 0.8 [expr {$y+0.2}]
+        rect via3 0.39 [expr {$y-0.16}] 0.71 [expr {$y+0.16}]
+    }
+    # --- vdd: a met4 strap from the control cell's top rail (met2) up over both rows' vdd rails ---
+    set xv1 $VX
     set xv2 [expr {$xv1 + 2.0}]
+    if {$xv2 > $W2 - 0.5} { error "vdd strap past the fold" }
     rect m2 $xv1 [expr {$yt - 2.0}] $xv2 [expr {$yt + 1.0}]
     rect m3 $xv1 [expr {$yt + 0.2}] $xv2 [expr {$yt + 2.0}]
-    rect m4 $xv1 [expr {$yt + 1.0}] $xv2 $SH
+    rect m4 $xv1 [expr {$yt + 1.0}] $xv2 $H2
     for {set x [expr {$xv1 + 0.4}]} {$x < $xv2 - 0.3} {set x [expr {$x + 0.6}]} {
         set y [expr {$yt + 0.5}]
         rect via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
-        set y [expr {$yt + 1.5}]
-        rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
-        foreach y {70.6 71.6} { rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}] }
+        foreach y [list [expr {$yt + 1.5}] 0.5 1.5 [expr {$H2 - 1.5}] [expr {$H2 - 0.5}]] {
+            rect via3 [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+        }
     }
 
     # --- ports, in the order of .subckt octant_ring ---
@@ -212,24 +268,27 @@ proc ort::draw {} {
         switch -glob -- $n {
             inj* - rcode* - ib {
                 set y [dict get $ypin $n]
-                label_port $n metal2 0 [expr {$y-0.185}] 0.5 [expr {$y+0.185}] $i
+                label_port $n metal2 $xl [expr {$y-0.185}] [expr {$xl + 0.5}] [expr {$y+0.185}] $i
             }
             o1n - o1p {
-                set x [expr {$x0 + [dict get $px $n]}]
+                set x [dict get $ex $n]
                 label_port $n metal4 [expr {$x-0.165}] [expr {$yt+2.0}] [expr {$x+0.165}] [expr {$yt+2.5}] $i
             }
-            o4n { label_port $n metal5 [expr {$xln+1.0}] [expr {$Y4N-0.8}] [expr {$xln+2.0}] [expr {$Y4N+0.8}] $i }
-            o4p { label_port $n metal5 [expr {$xlp+1.0}] [expr {$Y4P-0.8}] [expr {$xlp+2.0}] [expr {$Y4P+0.8}] $i }
-            o2p - o2n - o3p - o3n {
-                # on top-cell met2 over the abutment of the stage cells' output and input tracks
-                set x [expr {[string index $n 1] * $SW}]
-                set y [expr {[string index $n 2] eq "p" ? $TY(inp) : $TY(inn)}]
-                rect m2 [expr {$x-0.3}] [expr {$y-0.15}] [expr {$x+0.3}] [expr {$y+0.15}]
-                label_port $n metal2 [expr {$x-0.3}] [expr {$y-0.15}] [expr {$x+0.3}] [expr {$y+0.15}] $i
+            o2n - o2p - o4n - o4p {
+                # on the link's met3 vertical, halfway up
+                set d [expr {[string index $n 2] eq "n" ? [lindex $LX 0] : [lindex $LX 1]}]
+                set x [expr {[string index $n 1] eq "2" ? $W2 + $d : -$d}]
+                label_port $n metal3 [expr {$x-0.165}] [expr {$SH-0.5}] [expr {$x+0.165}] [expr {$SH+$SEAM+0.5}] $i
+            }
+            o3p - o3n {
+                # on top-cell met2 over the abutment of stage 3's output and stage 4's input tracks
+                set y [yb [expr {[string index $n 2] eq "p" ? "inp" : "inn"}]]
+                rect m2 [expr {$SW-0.3}] [expr {$y-0.15}] [expr {$SW+0.3}] [expr {$y+0.15}]
+                label_port $n metal2 [expr {$SW-0.3}] [expr {$y-0.15}] [expr {$SW+0.3}] [expr {$y+0.15}] $i
             }
             vdd - vss {
-                # on top-cell met2 over stage 1's rail
-                set y [expr {$n eq "vdd" ? $SH - 2.0 : 0.0}]
+                # on top-cell met2 over stage 1's rail (vdd at the fold's bottom, vss at the rows' seam)
+                set y [expr {$n eq "vdd" ? 0.0 : $SH - 2.0}]
                 rect m2 0 $y 1.0 [expr {$y + 2.0}]
                 label_port $n metal2 0 $y 1.0 [expr {$y + 2.0}] $i
             }
@@ -255,7 +314,7 @@ if {![info exists ::env(ORT_CHECK)]} {
     set ::ors_library_only 1
     source $ort_root/layout/octant_ring_stage.tcl
     cd $ort_out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
         ors::draw $name $c2c {*}$sizes
         save $name.mag
     }

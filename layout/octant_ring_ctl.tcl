@@ -14,11 +14,14 @@
 # rises to its track on a met2 stub (met4 for MIM plates) and drops a via there. A net in two channels
 # or leaving the cell runs on a met2 trunk in the column at the left edge; vdd and vss have a trunk at
 # each edge. Rails: vss at the bottom, vdd at the top, met1 2 um with a met2 strap, tap strips under them.
+# The ring's nodes take no trunk: the top row holds the devices on them (the quiet pair's coupling caps
+# on o4, the steering drains on o1), and each node leaves the row straight up to the top edge from its
+# leftmost terminal (EXITS), so that the ring sees about 10 fF of this cell on o1 and on o4.
 # Pins (build log lines PIN): inputs on met2 at the left edge (ib and vdd too; vss on the bottom strap);
-# outputs on met3 (bankgate0..5, ib, vbp, vtail) and met2 (o1p, o1n, o4p, o4n, through gaps in the vdd
-# strap) at the top edge, between x 6.5 and 15.3 um.
-# Last run (at the commit that wrote these lines):
-#   size 240.09 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
+# outputs on met3 (bankgate0..5, ib, vbp, vtail) at the top edge between x 6.5 and 12.4 um; o1n, o1p
+# on met2 (through gaps in the vdd strap) and o4n, o4p on met4 at the top edge over their devices.
+# Last run (make ring-ctl at the commit that wrote these lines):
+#   size 237.74 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
 #   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
 
 set root [pwd]
@@ -501,12 +504,11 @@ lappend ROWS {xbias xireftail xloadtail xswingtail xibm {pair xrefsink xrepsink}
     {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} {pair xireffd xireffo} {pair xirefpd xirefpo} {pair xirefnd xirefnm}
     {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} {pair xloadfd xloadfo} {pair xloadpd xloadpo} {pair xloadnd xloadnm} xloadpc}
 # the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
-# injection and quiet branches drawn alike side by side, their tails, steering and dump
+# injection and quiet branches drawn alike side by side, and their tails (steering and dump: top row)
 lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} {pair xswingfd xswingfo} {pair xswingpd xswingpo} {pair xswingnd xswingnm}
     xrepsw xrep xreppair xreptail
     {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
-    xinjtail xquiettail
-    xsteerip xsteerin xdumpip xdumpin xsteerqp xsteerqn xdumpqp xdumpqn}
+    xinjtail xquiettail}
 # swing replica: the bank copy as 64 units in the stage bank's pattern (F fixed share, 5..0 bank bits:
 # F on the checkerboard, bits 5 to 3 point-symmetric, bits 2 to 0 near the middle). A unit is its
 # four switches in series in one diffusion beside its four loads in series in another.
@@ -524,8 +526,11 @@ foreach r $BANK {
 # resistors: the divider array, the load reference, the replica's fixed part, the bias feeds, the ramps
 lappend ROWS {DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xinjresp xinjresn xqresp xqresn
     xbiastop xbiasbot xrampatop xrampafeed xrampbtop xrampbfeed xdumpload}
-# capacitors
-lappend ROWS {xirefcap xvbpcap xvtailcap xbiascap xinjcapp xinjcapn xqcapp xqcapn xrampacap xrampbcap}
+# the ring's taps in the top row, each leaving straight up from its device (no track to the trunks):
+# the quiet pair's coupling caps (o4) with the injection's beside them, then the steering drains (o1,
+# o1n's two devices side by side, then o1p's), the dump switches and the other capacitors
+lappend ROWS {xqcapp xqcapn xinjcapp xinjcapn xsteerip xsteerqp xsteerqn xsteerin
+    xdumpip xdumpin xdumpqp xdumpqn xirefcap xvbpcap xvtailcap xbiascap xrampacap xrampbcap}
 
 # ---------------------------------------------------------------- build the items
 load octant_ring_ctl
@@ -566,7 +571,9 @@ foreach its $ITEMS {
 # ---------------------------------------------------------------- trunks
 # a net in two rows' channels, or leaving at the top, gets a met2 trunk in the left column
 set OUTS3 {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib}
-set OUTS2 {o1p o1n o4p o4n}
+# the ring's nodes leave the top row straight up from a device terminal (EXITS), not by a trunk
+set OUTS2 {}
+set EXITS {o1n o1p o4n o4p}
 set INS {injp injn inj_en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 ib}
 proc item_nets {it} {
     global ONCE
@@ -665,6 +672,12 @@ foreach its $ITEMS {
     foreach p [lsort -integer -index 1 $pins] {
         if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
     }
+    # a ring node with one terminal in the row leaves by its exit alone (EXITS), with no track
+    foreach n $EXITS {
+        if {[llength [lsearch -all -index 0 $pins $n]] == 1} {
+            set nets [lsearch -all -inline -not -exact $nets $n]
+        }
+    }
     set cb [expr {$top + 200}]
     lappend CH [list $pins $nets $cb]
     puts "ROW [llength $CH]: x [expr {$x / 200.0}] um, devices [expr {($top - $y) / 200.0}] um, [llength $nets] tracks"
@@ -684,6 +697,7 @@ foreach ch $CH {
     set xs [dict create]
     foreach p $pins {
         lassign $p n px py lay
+        if {$n ni $nets} continue
         set ty [expr {$cb + 34 + [lsearch $nets $n] * $TPITCH}]
         if {$lay eq "m2"} {
             R metal2 [expr {$px - 28}] $py [expr {$px + 28}] [expr {$ty + 73}]
@@ -714,6 +728,20 @@ foreach ch $CH {
         R metal3 $x1 [expr {$ty - 34}] [expr {[maxl $l] + 45}] [expr {$ty + 34}]
         dict lappend TY $n $ty
     }
+}
+# the ring's nodes: from the leftmost terminal of each in the top row straight up to the top edge,
+# on its stub's metal (met2 over a drain, met4 over a MIM top plate)
+set EXITX [dict create]
+lassign [lindex $CH end] pins
+foreach n $EXITS {
+    set best ""
+    foreach p $pins {
+        if {[lindex $p 0] eq $n && ($best eq "" || [lindex $p 1] < [lindex $best 1])} { set best $p }
+    }
+    if {$best eq ""} { error "exit $n: no terminal in the top row" }
+    lassign $best n px py lay
+    if {$lay eq "m2"} { R metal2 [expr {$px - 28}] $py [expr {$px + 28}] $H } else { R metal4 [expr {$px - 60}] $py [expr {$px + 60}] $H }
+    dict set EXITX $n [list $px $lay]
 }
 dict for {n tr} $RTRUNK {
     set tys [dict get $TY $n]
@@ -764,6 +792,17 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
 }
 pin vss metal2 0 0 $W $RAIL
+# the met2 exits pass the vdd strap through gaps in it
+dict for {n e} $EXITX {
+    lassign $e px lay
+    if {$lay ne "m2"} continue
+    box values [expr {$px - 200}] [expr {$H - $RAIL}] [expr {$px + 200}] $H
+    erase via1
+    erase metal2
+    R metal1 [expr {$px - 200}] [expr {$H - $RAIL}] [expr {$px + 200}] $H
+    R metal2 [expr {$px - 28}] [expr {$H - $RAIL - 100}] [expr {$px + 28}] $H
+    R metal2 [expr {$px - 45}] [expr {$H - 250}] [expr {$px + 45}] $H
+}
 # the met2 outputs pass the vdd strap through gaps in it
 foreach n $OUTS2 {
     lassign [dict get $TRUNK $n] t1 t2
@@ -781,6 +820,14 @@ foreach n [concat $OUTS3 $OUTS2] {
         pin $n metal2 [expr {$tc - 45}] [expr {$H - 250}] [expr {$tc + 45}] $H
     } else {
         pin $n metal3 [expr {$tc - 33}] [expr {$H - 100}] [expr {$tc + 33}] $H
+    }
+}
+dict for {n e} $EXITX {
+    lassign $e px lay
+    if {$lay eq "m2"} {
+        pin $n metal2 [expr {$px - 45}] [expr {$H - 250}] [expr {$px + 45}] $H
+    } else {
+        pin $n metal4 [expr {$px - 60}] [expr {$H - 250}] [expr {$px + 60}] $H
     }
 }
 pin vdd metal2 [expr {$W - 1000}] [expr {$H - $RAIL}] $W $H

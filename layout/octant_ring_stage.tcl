@@ -2,7 +2,9 @@
 # (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, three
 # cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it, and
 # octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14, node capacitors w 5.6) and the c2c
-# dummy; same footprint and ports. Stage 1's inp is the gate of xpair1a (o4n: the ring's crossover).
+# dummy; same footprint and ports. Stage 1 takes the ring's crossover in its pair: its inn is the gate
+# of xpair1a (o4n), its inp that of xpair1b (o4p), so that the ring's links run straight and o4n and
+# o4p load the same input tracks as every other node pair (inp's track carries 5 fF more than inn's).
 #
 # Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
 # (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
@@ -198,7 +200,8 @@ proc ors::label_port {name layer x1 y1 x2 y2 idx} {
 # with_c2c: draw the dummy c2c input stage. npair: fingers of each pair device; ntail: the tail's
 # fingers (two halves about the pair; an odd half ends on its drain and takes a separate dummy, as
 # the c2c tail does); wcap: the node capacitor's w. Stages 2 to 4: 10, 20, 7.6; stage 1: 7, 14, 5.6.
-proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6}} {
+# cross: the A fingers' gates on the inn track and the B fingers' on inp (stage 1, the crossover).
+proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     variable geo
     variable trk
     variable ext
@@ -455,8 +458,8 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6}} {
         set x [expr {$xp0 + $i * $pair_pitch}]
         switch -- [string index $pat $i] {
             D { dev pair $x $yn {ng_vss} {vss_rail vss_rail} }
-            A { dev pair $x $yn {ng_inp} {nd_tail nd_outn} }
-            B { dev pair $x $yn {ng_inn} {nd_tail nd_outp} }
+            A { dev pair $x $yn [expr {$cross ? "ng_inn" : "ng_inp"}] {nd_tail nd_outn} }
+            B { dev pair $x $yn [expr {$cross ? "ng_inp" : "ng_inn"}] {nd_tail nd_outp} }
         }
     }
     set xpl [expr {$xp0 - $pair_pitch / 2.0}]
@@ -585,7 +588,7 @@ if {![info exists ::ors_library_only]} {
     file mkdir $out
     set here [pwd]
     cd $out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
         if {![info exists ::env(ORS_CHECK)]} {
             lassign [ors::draw $name $c2c {*}$sizes] W H
             save $name.mag

@@ -31,8 +31,8 @@ sub() {  # NAME STAGE PREVIOUS-STAGE WITH-C2C: the stage's lines, ports renamed,
     } | sed -E "s/ \\$ .*//; s/\\bo$3p\\b/$5/g; s/\\bo$3n\\b/$6/g; s/\\bo$2p\\b/outp/g; s/\\bo$2n\\b/outn/g" \
         > "$out/$1.sch.spice"
 }
-# stage 1 takes the ring's crossover: o4n drives xpair1a (the cell's inp), o4p xpair1b
-sub octant_ring_stage1 1 4 1 inn inp
+# stage 1 takes the ring's crossover in its pair: o4n drives xpair1a (the cell's inn), o4p xpair1b
+sub octant_ring_stage1 1 4 1 inp inn
 sub octant_ring_stage 2 1 1 inp inn
 sub octant_ring_stage4 4 3 0 inp inn
 cat > "$out/lvs_setup.tcl" <<TCL

@@ -833,4 +833,25 @@ these levers was kept.
   o1p and o1n, 104 and 103 fF on o2 and o3, 200 fF on o4p and o4n, against the schematic's 25 fF estimate
   (cwire). The closing path on met5 (460 um a line) adds about 40 fF to each o4 node (143 fF with the
   control cell deleted, 104 fF on o1 likewise); the control cell's own o1 and o4 wiring (trunks up its
-  left column beside rampa, dump and ib) adds about 76 fF to o1 and 57 fF to o4. Not fixed.
+  left column beside rampa, dump and ib) adds about 76 fF to o1 and 57 fF to o4. Fixed below (balance).
+- Balance, first floorplan: the steering, dump and coupling-cap rows moved to the control cell's top
+  row, their nodes still on trunks down its left column: o1 124.3/117.1 fF, o4 185.1/184.6 (o2, o3
+  unchanged). The rest of o4's excess was the closing path, and o1's the 40 um tracks to the trunks.
+- Balance, the fold: stages 1 and 2 upside down in one row, 4 and 3 mirrored over them, so that the
+  links 2 -> 3 and 4 -> 1 are 22 um verticals beside the row ends; o1 and o4 leave the control cell
+  straight up from their devices (no trunk) and rise 64 um onto stage 1's tracks; o2 and o3 carry the
+  same risers, open at the top. Nodes: o1 118.1/114.8, o2 113.8/112.5, o3 110.6/109.8, o4 113.6/124.1.
+  o4n against o4p was the crossover: each stage's inp track carries 5 fF more than its inn track
+  (20.6 against 15.0), which the straight links share out as outp + inp and outn + inn, but the
+  crossed link gave both extra tracks to o4n. Stage 1 now takes the crossover in its pair (xpair1a's
+  gates on the inn track, `cross` of ors::draw) and the o4 link runs straight: o4 118.3/119.4.
+- The two rows' vss rails abutted into 4 um of met1, wide metal, with the stage's stubs 0.26 um from
+  it (Magic met1.3a, 16 errors); the rows now lie 0.5 um apart, each rail on its own.
+- An exit through the control cell's vdd strap lost its met2 where the strap was cut open around it,
+  and LVS found the steering drains apart from o1; the exit is painted again over the cut.
+- Trims (met4 over a row's outer vdd rail, about 0.24 fF an um at full width) make up the rest: the
+  control cell's own load on o1 and o4 (about 10 fF each: steering drains, the coupling caps' edges)
+  and the links on o2 and o4. Two o2 risers 2 um apart put 9.5 fF between o2p and o2n (6 to 7 on the
+  other nodes); they are now 10 um apart, as o4's. All eight nodes: 117.6 to 119.4 fF. That is
+  93 fF over the schematic's 25 fF `cwire` a node, beyond the `xnodecap` reserve (79.6 fF, stage 1
+  57.9 fF) by 13 to 15 fF (stage 1: 35 fF); the stage cell alone is 103 fF of it. Not fixed.
