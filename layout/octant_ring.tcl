@@ -23,7 +23,7 @@
 #   stage 1 and stage 3 over stage 2, both mirrored left to right, tracks at y 82.9 and 83.9; stage 3's
 #   outputs abut stage 4's inputs. Turned by 180 degrees about the fold's centre, row A is row B.
 # - Links: o2 (stage 2 out to stage 3 in) and o4 (stage 4 out to stage 1 in) on met3 verticals 1 and
-#   2 um outside the right and left edges, 22 um each, straight: stage 1 takes the ring's crossover
+#   3 um outside the right and left edges, 22 um each, straight: stage 1 takes the ring's crossover
 #   in its pair (o4n drives xpair1a from the cell's inn), so that o4n and o4p see the same input tracks.
 # - Control cell 3 um under row A, its output column over stage 1's left end: bankgate0..5, vbp,
 #   vtail and ib rise on met4 over stages 1 and 4 to both rows' met3 tracks. The ring's taps leave its
@@ -36,12 +36,12 @@
 #   from the control cell's bottom rail up its left side, met4 up to the rows' vss rails at the seam;
 #   vdd: a met4 strap from the control cell's top rail up over both rows' vdd rails (x VX).
 # - Ports in the order of .subckt octant_ring, each labelled on top-cell metal.
-# Size: 246.69 x 439.72 um (108,472 um2): the fold 234 x 144.7, the control cell 237.74 x 287.77.
+# Size: 247.69 x 439.72 um (108,912 um2): the fold 234 x 144.7, the control cell 237.74 x 287.77.
 # Last run (make ring-layout at the commit that wrote these lines): Magic drc(full) 0 errors on the
 # top cell and 0 on its flattened copy; KLayout sky130A_mr.drc (feol, beol, offgrid) 0 errors;
 # netgen "Circuits match uniquely", pins equivalent, no property errors, against
 # blocks/octant_ring.spice less its 8 cwire lines (layout/ring_top.sh). Node loads, fF (p/n):
-# o1 118.1/118.8, o2 118.0/117.6, o3 117.7/118.9, o4 118.3/119.4.
+# o1 118.1/118.4, o2 118.3/118.2, o3 118.3/118.3, o4 117.9/118.8.
 
 namespace eval ort {
     variable SW 117.0      ;# stage width
@@ -49,10 +49,10 @@ namespace eval ort {
     variable GAP 3.0       ;# control cell top to the fold's bottom
     variable SEAM 0.5      ;# between the rows' vss rails (merged, 4 um of met1 would be wide metal)
     variable X0 -4.5       ;# control cell's left edge: its outputs' column over stage 1's left end
-    variable LX {1.0 2.0}  ;# the links' verticals (n, p), this far out of the fold's side edges
+    variable LX {1.0 3.0}  ;# the links' verticals (n, p), this far out of the fold's side edges
     # trims: node, length (um) from its riser along its row's outer vdd rail (negative: to the left),
     # rail half; by the extraction about 0.24 fF an um at full width (1.6 um), 0.22 on a half (0.75)
-    variable TRIMS {o3n -37 full o3p 36 hi o2p -19 lo o2n 20 full o1n -20 hi}
+    variable TRIMS {o3n -34.5 full o3p 38 hi o2p -21.5 lo o2n 25 full o1n -18 hi}
     # the dummy risers: o3's (as o1n's, o1p's, onto stage 3's outn and outp) and o2's (as o4n's,
     # o4p's, onto stage 3's inn and inp), and the vdd strap
     variable O3X {o1n 130.0 o1p 140.0}

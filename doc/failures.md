@@ -852,6 +852,9 @@ these levers was kept.
 - Trims (met4 over a row's outer vdd rail, about 0.24 fF an um at full width) make up the rest: the
   control cell's own load on o1 and o4 (about 10 fF each: steering drains, the coupling caps' edges)
   and the links on o2 and o4. Two o2 risers 2 um apart put 9.5 fF between o2p and o2n (6 to 7 on the
-  other nodes); they are now 10 um apart, as o4's. All eight nodes: 117.6 to 119.4 fF. That is
-  93 fF over the schematic's 25 fF `cwire` a node, beyond the `xnodecap` reserve (79.6 fF, stage 1
-  57.9 fF) by 13 to 15 fF (stage 1: 35 fF); the stage cell alone is 103 fF of it. Not fixed.
+  other nodes); they are now 10 um apart, as o4's, and the links' two verticals 2 um apart (p to n
+  5.3 to 6.2 fF on every node). All eight nodes: 117.9 to 118.8 fF. That is 93 fF over the
+  schematic's 25 fF `cwire` a node, beyond the `xnodecap` reserve (79.6 fF, stage 1 57.9 fF) by
+  about 14 fF (stage 1: 35 fF); the stage cell alone is 103 fF of it. The extracted ring with its
+  `xnodecap` (ring_alone at tt on the layout of commit d9c23de) ran 705.83 MHz at code 63 and gave
+  under three edges in 6 ns at code 0. Not fixed: `xnodecap` and the bank span wait for the lead.
