@@ -857,4 +857,5 @@ these levers was kept.
   schematic's 25 fF `cwire` a node, beyond the `xnodecap` reserve (79.6 fF, stage 1 57.9 fF) by
   about 14 fF (stage 1: 35 fF); the stage cell alone is 103 fF of it. The extracted ring with its
   `xnodecap` (ring_alone at tt on the layout of commit d9c23de) ran 705.83 MHz at code 63 and gave
-  under three edges in 6 ns at code 0. Not fixed: `xnodecap` and the bank span wait for the lead.
+  two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
+  the bank span wait for the lead.
