@@ -12,9 +12,9 @@ DRC error or anything but a unique match. These are design-time runs; the drawn 
 |---|---|---|---|
 | `octant_ring_stage1`, `octant_ring_stage`, `octant_ring_stage4` | `layout/octant_ring_stage.tcl` | 117.0 x 72.1 um each | one CML stage: the pair (ABBA fingers, dummies at both ends), the tail in two halves beside it, the two load sides mirrored about the centre line with 4 x 16 bank units each (bits spread by the list in the script, dummy units at the row ends), the fixed res_high_po loads, the node capacitors, the dummy c2c input stage (stages 1 to 3) |
 | `octant_ring_ctl` | `layout/octant_ring_ctl.tcl` | 240.09 x 287.77 um | code drivers, bias mirror, load reference, swing reference divider (18 units and a dummy at each end), swing replica (its bank copy in the stages' pattern), injection and quiet pairs side by side, ramps, steering, dump load |
-| `octant_ring` | `layout/octant_ring.tcl` | 468.00 x 362.87 um (169,823 um2) | the four stages abutted in order, the ring closed on met5 with stage 1's crossover, the control cell under stage 1 with its outputs straight up on met4, every port labelled on metal in the top cell |
+| `octant_ring` | `layout/octant_ring.tcl` | 247.69 x 439.72 um (108,912 um2) | the ring folded: stages 1 and 2 in one row, stages 4 and 3 mirrored above them, the links 2 to 3 and 4 to 1 short vertical wires at the row ends, the crossover inside stage 1's pair; the control cell under the rows with its steering, dump and coupling capacitors in its top row, so that o1 and o4 leave straight up; matching risers and met4 trims on o2 and o3; every port labelled on metal in the top cell |
 
-Figures of `make ring-layout` on a clean clone of commit 00973f3 (the merge of the top cell): Magic DRC 0
+Figures of `make ring-layout` on a clean clone of commit 44d6d16 (the balanced floorplan; the first one, at 00973f3, gave the same counts): Magic DRC 0
 (also on a flattened copy), KLayout DRC 0, netgen "Circuits match uniquely" with no property errors,
 against `blocks/octant_ring.spice` less its eight `cwire` lines (the schematic's wire estimates) and with
 each res_high_po named by the width class that Magic extracts.
@@ -23,24 +23,29 @@ each res_high_po named by the width class that Magic extracts.
 
 `signoff extract` on a scratch copy of `signoff/ring.toml` with `layout = "build/layout/{cell}.gds"`
 ("wrote build/extracted/octant_ring.spice"), summed by `python3 -m octant.node_caps` (every capacitor
-touching the net), at commit a75c336:
+touching the net), at commit a75c336 (first floorplan) and 1e0663b (balanced):
 
 | node | o1p | o1n | o2p | o2n | o3p | o3n | o4p | o4n |
 |---|---|---|---|---|---|---|---|---|
 | extracted parasitic capacitance, fF | 179.8 | 180.0 | 103.9 | 102.8 | 103.6 | 102.8 | 200.2 | 200.0 |
+| balanced floorplan, fF | 118.1 | 118.4 | 118.3 | 118.2 | 118.3 | 118.3 | 117.9 | 118.8 |
 
 The schematic estimates 25 fF a node (`cwire*`) beside the node capacitors (`xnodecap*`, 79.6 fF on
 stages 2 to 4 and 57.9 fF on stage 1 at tt), which were sized as the drawn ring's reserve. o2 and o3 use
 that reserve almost exactly; o1 and o4 do not: the control cell's o1 and o4 trunks add about 76 and 57 fF,
 and the 460 um closing path about 40 fF to each o4 node (an extraction with the control cell deleted).
-Unequal node loads move the eight phases apart, so the extracted ring does not go into the benches until
-the eight nodes are balanced.
+Unequal node loads move the eight phases apart. The balanced floorplan (folded ring, short taps) holds
+the eight nodes within 0.9 fF of each other at about 118 fF: 93 fF over the schematic's 25 fF estimate,
+which is 14 fF beyond the node capacitors' reserve on stages 2 to 4 and 35 fF on stage 1. The stage cell's
+own wiring is about 103 fF of it; the risers and trims that balance o2 and o3 cost 12 to 16 fF there.
+One scratch run of `ring_alone` on the extracted ring of d9c23de at tt, node capacitors still in, ran
+705.83 MHz at code 63 (1021.41 MHz on the schematic); at code 0 the bench found too few edges in its
+window and stopped (design failures).
 
 ## Not yet done
 
-- The eight nodes balanced (floorplan of the control cell's taps and of the closing path).
 - The schematic's `cwire*` lines removed (signoff's LVS refuses ideal elements), the node capacitors
-  re-sized from the extraction, the ring's layout key in `signoff/ring.toml` and `signoff/octant.toml`,
+  taken out or re-sized and the bank re-centred from the extraction (the wiring is over the reserve), the ring's layout key in `signoff/ring.toml` and `signoff/octant.toml`,
   and every ring and loop row run again on the extracted ring, with the free-run figures before and
   after extraction recorded here.
 - The planted layout fault and its `[[fault]]` entry.
