@@ -25,7 +25,7 @@ about 30 ring periods, so it can return at any phase of the free ring without a 
                       [8 x c2c phase buffer, 20 fF each] -> ph0..ph7, 45 degrees apart
                       [c2c]->[TSPC/2 x 3] -> clk_ring (100 MHz) -> logic
              rcode_rep[5:0] -> [replica ring, never injected, same loads]->[c2c]->[TSPC/2 x 3] -> rep_ring -> logic
- bias: one generator (beta multiplier, res_high_po) feeds every block; the pump current is vdd over a res_high_po
+ bias: one generator (beta multiplier, res_high_po) feeds every block; the pump current is a bandgap over a res_high_po, stepped by band
 ```
 
 The logic counts `rep_ring` against the reference. During the ring search both rings get the same code and
@@ -35,24 +35,24 @@ rules).
 
 ## Results
 
-Every figure is simulated on the schematics (kind models, estimated wire loads) at the corners tt (1.8 V,
+Every figure is simulated on the schematics (kind models, estimated wire loads; the drawn ring is not in the benches yet) at the corners tt (1.8 V,
 27 C), ss (1.71 V, 125 C, high R and C, coil Q 10) and ff (1.89 V, -40 C, low R and C, coil Q 12). A row that
 is not built or not met is listed in `signoff/pending`, which CI prints. The last eight rows are the
 project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | status |
 |---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 9.49 ps | 18.93 ps | 9.57 ps | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 17.7 ppm | 58.0 ppm | 68.3 ppm | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 9.49 ps, 17.7 ppm | | | met |
-| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 32.3 mW | | | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 1.0 % | 16.4 % | 16.6 % | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 2.8 % | 26.9 % | 8.7 % | not met at ss, pending |
-| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.45 MHz | 2.23 MHz | 2.25 MHz | met |
-| bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.60 MHz (2.595) | 2.63 MHz | not met at ff, pending |
-| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.54 ps | 0.57 ps | 0.47 ps | met |
-| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.27 us | 27.3, 4.27 us | met |
-| band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.5 % | 30.6 % | 28.7 % | met |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 7.84 ps | 14.37 ps | 4.24 ps | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 18.6 ppm | 36.5 ppm | 73.5 ppm | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 7.84 ps, 18.6 ppm | | | met |
+| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 32.5 mW | | | met |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.6 % | 9.0 % | 12.0 % | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 2.6 % | 28.7 % | 0.5 % | not met at ss, pending |
+| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.49 MHz | 2.38 MHz | 2.17 MHz | met |
+| bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.59 MHz | 2.43 MHz | met |
+| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.54 ps | 0.57 ps | 0.75 ps | met |
+| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.27 us | 27.4, 4.27 us | met |
+| band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.4 % | 30.6 % | 44.1 % | met |
 | bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.35 % | 1.32 % | 1.31 % | met |
 | trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.45 % | 0.47 % | 0.50 % | met |
 | spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.05 deg | 1.75 deg | 2.59 deg | met |
@@ -60,11 +60,12 @@ project's own (`signoff/octant.toml`).
 | duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.27 % | 1.48 % | 2.88 % | met |
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.56 % | 46.26 % | 44.51 % | met |
 | release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.31 % | 0.09 % | 0.42 % | met |
-| spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.7 dBc | -84.9 dBc | -75.7 dBc | met |
+| spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | met |
 | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 321 passed | | | met |
-| the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | not built | | | pending |
+| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 437 passed | | | met |
+| the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | drawn, DRC and LVS clean in `make ring-layout`, not yet in the sign-off or the benches (`doc/layout.md`) | | | pending |
+| ring_range: the ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.7 % | 7.72 % | 13.1 % | on the schematic; pending until the extracted ring is signed off |
 | ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0095 %/C | 0.0078 %/C | 0.0116 %/C | met |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.7 %, 28.7 % | 7.69 %, 41.1 % | 53.5 %, 13.1 % | met |
 | spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.12 deg | 0.10 deg | 0.22 deg | met |
@@ -72,26 +73,22 @@ project's own (`signoff/octant.toml`).
 | tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.60 deg | 2.84 deg | 1.97 deg | met |
 | carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.76 % | 48.51 % | 47.27 % | met |
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.8 ps | 26.8 ps | 38.1 ps | met |
-| phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.7 deg, 2.07 dB | 58.3 deg, 1.63 dB | 54.0 deg, 2.54 dB | met |
+| phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | met |
 
-Every figure in the table comes from `signoff run signoff/octant.toml` as `.ci/run` ran it on a clean
-clone of commit e3fd95a, with an empty HOME, on eight cores here: 26 minutes of benches (spec OPEN, every
-row met but those listed in `signoff/pending`), then 15 minutes of planted faults. That run ended SIGNOFF
-FAIL: the fault `tests/faults/half_width_pump_reference.patch` was entered on the bandwidth row, which
-now fails at ff without it. Under the fault the model read 1.31, 1.36 and 1.44 MHz and 3.17, 2.47 and
-3.88 dB of peaking at tt, ss and ff, so the fault is now entered on the peaking row (2.07, 1.63, 2.54 dB
-without it); `signoff run signoff/octant.toml --only faults` on that change is the check that followed
-(its result is in the closing note of this stop); the whole `.ci/run` was not repeated after it. The
-other two faults were caught: `minimum_bank_drivers` by carry_skew and `ring_search_no_neighbour` by the
-logic row. Jitter figures are estimates from simulated device noise (`doc/model.md`). The loop figures
-of the filter before (R 25 kohm, C1 15 pF, C2 1.5 pF) are in `doc/model.md`; the table below is from the
-CI check at 4a0f8fc, on that filter:
+Every figure in the table comes from `signoff run signoff/octant.toml` and `signoff run signoff/ring.toml`
+as `.ci/run` ran them on a clean clone of commit 0b98d96, with an empty HOME, on eight cores here shared
+with helpers' runs: 33 minutes of benches (spec OPEN, every row met but those listed in
+`signoff/pending`), then 14 minutes of planted faults, all three caught (`half_width_pump_reference` by
+the peaking row, `minimum_bank_drivers` by carry_skew, `ring_search_no_neighbour` by the logic row),
+ending SIGNOFF OPEN; the ring's configuration then ran in 10 s (SIGNOFF OPEN, ring_range on the schematic).
+Jitter figures are estimates from simulated device noise (`doc/model.md`). ff's band search now takes band
+12, on the count boundary with band 11. The loop's figures by corner in that run:
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 32 | 0.862 V | 78.4 MHz/V | 0.35 deg | 0.47 % | 9.4 min | 14.6 min | 5.2 min | 8.9 mW |
-| ss | 3 | 53 | 0.706 V | 80.7 MHz/V | 0.17 deg | 0.95 % | 9.3 min | 14.4 min | 4.6 min | 8.7 mW |
-| ff | 11 | 13 | 0.806 V | 63.4 MHz/V | 0.46 deg | 1.92 % | 12.1 min | 18.7 min | 5.7 min | 9.8 mW |
+| tt | 7 | 32 | 0.847 V | 83.4 MHz/V | 0.34 deg | 0.47 % | 8.8 min | 15.2 min | 7.4 min | 8.9 mW |
+| ss | 3 | 53 | 0.701 V | 80.7 MHz/V | 0.14 deg | 0.95 % | 8.5 min | 14.5 min | 6.4 min | 8.7 mW |
+| ff | 12 | 13 | 1.035 V | 79.3 MHz/V | 0.48 deg | 1.92 % | 11.0 min | 18.0 min | 6.7 min | 9.8 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on the machine of the earlier stops);
 the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
