@@ -859,3 +859,18 @@ these levers was kept.
   `xnodecap` (ring_alone at tt on the layout of commit d9c23de) ran 705.83 MHz at code 63 and gave
   two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
   the bank span wait for the lead.
+
+### The ring on its extraction (issue 8, branch ringctr, not merged)
+
+- With the node capacitors out, the extracted ring runs 744.37 MHz at code 63 at ss, 6.95 % short of
+  800 MHz where ring_range asks 5 % over: the wiring (111 to 116 fF a node) is over the node capacitors'
+  reserve, and the tails and the bank bits' middle nets carry load that the node figures leave out.
+  Next: the stage at about 1.35 times (scratch scaling of the extracted netlist: 6.03 % at ss).
+- The bank's steps on the extraction reach 6.29 % (tt) and 7.52 % (ff) at code 15 to 16 against 0.89 to
+  0.99 % with plain node capacitance: the bits' middle nets do not follow the bits' weights. Not mended.
+- The bank bench on the extraction does not finish within its 40 minutes at tt and ff (0.6 to 1.0 minutes
+  a code against about 0.07 on the schematic). Not mended: its time goes into the CI budget when the
+  extracted ring enters the benches.
+- `ring_alone` at code 0 found two rising edges in 4 to 10 ns on the slower extracted ring and stopped;
+  on the branch, code 0 runs 4 to 16 ns with the same measurement.
+

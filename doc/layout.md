@@ -42,10 +42,33 @@ One scratch run of `ring_alone` on the extracted ring of d9c23de at tt, node cap
 705.83 MHz at code 63 (1021.41 MHz on the schematic); at code 0 the bench found too few edges in its
 window and stopped (design failures).
 
+## The ring on its extraction (study on branch ringctr, not merged)
+
+With the node capacitors and `cwire` lines taken out of the schematic and the stage cell (layout and
+schematic still matched, `make ring-layout` clean), `ring_alone` on the extraction (a scratch copy of
+`signoff/ring.toml` with the layout key) read, in MHz at codes 63 / 0:
+
+| ring | tt | ss | ff |
+|---|---|---|---|
+| schematic with node capacitors and `cwire` (commit f1ad79d) | 1021.40 / 570.39 | 861.79 / 471.54 | 1227.9 / 695.43 |
+| extracted, no node capacitors (branch ringctr, 9e9c97a) | 882.86 / 521.76 | 744.37 / 421.23 | 1067.3 / 650.24 |
+| margin_pct on the extraction (row ring_range, >= 5 %) | 10.36 | -6.95 | 18.72 |
+
+The extraction is about 9 % slower at code 63 than a schematic with the same 113.5 fF of plain
+capacitance on every node: each tail node carries 37 fF and each bank bit's middle net 12.6 to 63.3 fF.
+The bank bench on the extraction ran past its 40 minutes at tt and ff (0.6 to 1.0 minutes a code); from
+the free runs it printed, the steps at 15 to 16 read 6.29 % at tt and 7.52 % at ff against the 1.5 % of
+bank_step (0.89 to 0.99 % on the scratch schematic), which points at the bits' middle nets, whose
+capacitance does not follow the bits' weights. Scaling every stage device by k in the extracted netlist
+(wiring as extracted) gave the ss top margin 2.63 % at k = 1.25 and 6.03 % at k = 1.35, with ff's bottom
+margin 12.95 and 10.99 %: the stage needs about 1.35 times its loads, tail and pair, a lower bound since
+larger devices add wiring.
+
 ## Not yet done
 
-- The schematic's `cwire*` lines removed (signoff's LVS refuses ideal elements), the node capacitors
-  taken out or re-sized and the bank re-centred from the extraction (the wiring is over the reserve), the ring's layout key in `signoff/ring.toml` and `signoff/octant.toml`,
+- The stage redrawn at about 1.35 times its loads, tail and pair, the bank's middle nets drawn so that
+  their capacitance follows the bits' weights, the schematic's `cwire*` lines and node capacitors taken
+  out (signoff's LVS refuses ideal elements; branch ringctr does this), the ring's layout key in `signoff/ring.toml` and `signoff/octant.toml`,
   and every ring and loop row run again on the extracted ring, with the free-run figures before and
   after extraction recorded here.
 - The planted layout fault and its `[[fault]]` entry.
