@@ -551,11 +551,17 @@ runs' own.
 - Two scratch loop runs at ss (clones of b1bde32 with one ideal capacitor added, not kept): 100 pF on
   the pump's `ib` changed nothing (fitted gain 0.910, the same 2 fC a cycle); 300 pF from `vbp` to vdd,
   which freezes the match loop's output, made it worse (0.695, lock_err 25.5 ps) and the charge error
-  larger and slower (-9.8 fC at cycle 1, +4.9 fC at cycle 21). So the error follows the match loop: the
-  sources spill into the replica node between pulses, and each pulse shares the source nodes' charge
-  between the replica's voltage and vtune's; when vtune moves, the replica lags it by some mV and every
-  pulse carries the lag's charge. Next: hold the dump node at vtune with a buffer of its own (as for
-  crossing_match), so that the spill does not wait on the match loop.
+  larger and slower (-9.8 fC at cycle 1, +4.9 fC at cycle 21). The reading drawn from that, that the
+  replica node lags vtune and each pulse shares the lag's charge, did not hold:
+- A dump node held at vtune by a buffer of its own (branch dumpbuf, not merged: low-threshold pairs, a
+  cascoded fold, 0.6 mW; the match amplifier's reference filtered over 100 ns) read settle_err 2.3, 21.1
+  and 1.2 % at tt, ss and ff, fitted gain 0.932 at ss, but lock_err at ss 16.6 ps against 14.4, and the
+  UP/DN match unchanged (4.52 % at ss). The ss deck's 40 edge errors replayed open loop on the PFD, pump
+  and filter (scratch decks on that branch) gave the old pump and the buffered one within 0.12 fC a
+  cycle, and showed where the charge comes from: with vtune on the filter the pump puts more charge on it
+  than with vtune held, +0.45 fC a cycle before the step, +1.3 fC at cycles 8 to 12 and +0.5 fC at cycle
+  40. The charge curve that the model takes is measured with vtune held, so it misses that. Next: the
+  charge curve measured on the filter with the oscillator's load on vtune, as the static offset deck is.
 - The 3.2 GHz tone on vtune: 56 mV in lock at tt with C2 0.1 pF against 25 mV with 1.5 pF (loop runs'
   vtune, Fourier amplitude over the last 100 ns). It moves the band trials (the lock vtune 0.02 V lower,
   Kvco at the lock point 83.6 against 78.5 MHz/V on the held tuning curve) and leaves the tt deck's error
