@@ -179,6 +179,26 @@ proc via1pad {x y} {
     R via1 [expr {$x - 26}] [expr {$y + 6}] [expr {$x + 26}] [expr {$y + 58}]
 }
 
+# gates of a multi-finger device: a poly bar over the contact heads joins every finger, and the bottom
+# contacts, if any, are joined on met1 (each alone is under met1's minimum area); returns the top
+# contacts sorted by x
+proc join_gates {g fin ox oy} {
+    set pct [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]]
+    set pcy2 [lindex $pct 0 3]
+    set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
+    set dtop [maxl [lmap r $fin {lindex $r 3}]]
+    if {[llength $fin] > 1} {
+        R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + $pcy2 + 16}]
+    }
+    set pcb [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]
+    if {[llength $pcb] > 0} {
+        set bx1 [expr {[minl [lmap r $pcb {lindex $r 0}]] - 12}]
+        set bx2 [expr {max([maxl [lmap r $pcb {lindex $r 2}]] + 12, $bx1 + 80)}]
+        R metal1 [expr {$ox + $bx1}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + $bx2}] [expr {$oy + [lindex $pcb 0 3] + 6}]
+    }
+    return $pct
+}
+
 proc place_mos {it ox oy} {
     set g [geo [dict get $it cell]]
     lassign [dict get $it nets] nd ng ns nb
@@ -187,22 +207,8 @@ proc place_mos {it ox oy} {
     set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
     set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
     set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
-    set pct [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]
-    set pct [lsort -integer -index 0 $pct]
-    # gates: a poly bar over the contact heads joins every finger, a met1 bar joins the top contacts
+    set pct [join_gates $g $fin $ox $oy]
     set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
-    set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
-    set dtop [maxl [lmap r $fin {lindex $r 3}]]
-    if {[llength $fin] > 1} {
-        R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + $pcy2 + 16}]
-    }
-    # the bottom contacts, if any, joined on met1 (each alone is under met1's minimum area)
-    set pcb [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]
-    if {[llength $pcb] > 0} {
-        set bx1 [expr {[minl [lmap r $pcb {lindex $r 0}]] - 12}]
-        set bx2 [expr {max([maxl [lmap r $pcb {lindex $r 2}]] + 12, $bx1 + 80)}]
-        R metal1 [expr {$ox + $bx1}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + $bx2}] [expr {$oy + [lindex $pcb 0 3] + 6}]
-    }
     set gx1 [expr {[lindex $pct 0 0] - 12}]; set gx2 [expr {[lindex $pct end 2] + 12}]
     set gy1 [expr {$pcy1 - 6}]
     R metal1 [expr {$ox + $gx1}] [expr {$oy + $gy1}] [expr {$ox + $gx2}] [expr {$oy + $pcy2 + 6}]
@@ -280,17 +286,8 @@ proc place_chain {it ox oy} {
     set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
     set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
     set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
-    set pct [lsort -integer -index 0 [lmap r [dict get $g polycont] {if {[lindex $r 1] > 0} {set r} else continue}]]
+    set pct [join_gates $g $fin $ox $oy]
     set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
-    set fxs [concat {*}[lmap r $fin {list [lindex $r 0] [lindex $r 2]}]]
-    set dtop [maxl [lmap r $fin {lindex $r 3}]]
-    R poly [expr {$ox + [minl $fxs]}] [expr {$oy + $dtop + 20}] [expr {$ox + [maxl $fxs]}] [expr {$oy + $pcy2 + 16}]
-    set pcb [lmap r [dict get $g polycont] {if {[lindex $r 1] < 0} {set r} else continue}]
-    if {[llength $pcb] > 0} {
-        set bx1 [expr {[minl [lmap r $pcb {lindex $r 0}]] - 12}]
-        set bx2 [expr {max([maxl [lmap r $pcb {lindex $r 2}]] + 12, $bx1 + 80)}]
-        R metal1 [expr {$ox + $bx1}] [expr {$oy + [lindex $pcb 0 1] - 6}] [expr {$ox + $bx2}] [expr {$oy + [lindex $pcb 0 3] + 6}]
-    }
     # gate: the top contacts joined on met1 and led out to the left
     set gy1 [expr {$pcy1 - 6}]
     set xg [expr {$fx1 - 100}]
