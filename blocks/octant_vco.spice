@@ -48,7 +48,7 @@ xrshift var_bias shift_mid vss sky130_fd_pr__res_high_po w=0.35 l=27 $ sets offs
 xcshift var_bias follow_src sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, fast sensing
 xrfollow vdd follow_drain vss sky130_fd_pr__res_high_po w=0.35 l=239 $ 5 uA follower current
 xmshunt var_bias follow_drain vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 mult=16 m=16 $ sinks the pull-up and the start-up charge
-xrpull vdd var_bias vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ 140 uA pull-up: with 35 uA var_bias moved 0.1 V/V with vtune over 90 ns at ss
+xrpull vdd var_bias vss sky130_fd_pr__res_high_po w=0.35 l=4.1 $ 123 uA pull-up at tt (75 at ss, 171 at ff, operating point); at a quarter of this var_bias moved 0.1 V/V with vtune over 90 ns at ss
 
 * FIXED TANK CAPACITANCE
 xcfix tp tn sky130_fd_pr__cap_mim_m3_1 w=22.45 l=22.45 mult=2 m=2 $ 1.6 GHz at code 7, tt

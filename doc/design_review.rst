@@ -470,6 +470,6 @@ come from a further reading of the fixes alone.
        over about 90 ns at ss, so the oscillator answers a vtune step with 0.85 of its settled Kvco at
        once and the whole deck at 0.85 of the model's gain.
      - medium
-     - The follower's pull-up from 35 to 140 uA and its shunt from 4 to 16 devices; held-vtune step
+     - The follower's pull-up four times as strong (123 uA at tt) and its shunt from 4 to 16 devices; held-vtune step
        0.97 at once. The ss deck then fits 0.913 of the model; the rest is the pump's charge.
      - ``loop`` bench, rows model_bandwidth and model_settling

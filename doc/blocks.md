@@ -77,8 +77,8 @@ run of `python3 -m octant.logic` on e0b7a11's parent). The whole-loop return wit
 NMOS and PMOS cross-coupled pairs on a 2.9 mA tail, a 4-bit binary MIM bank (unit 9.45 x 9.45 um a side,
 switches biased through inverters), a fixed MIM of 2 x 22 x 22 um, and PMOS-in-nwell varactors (54 fingers
 of 5 / 0.5 um a side, source, drain and well on `vtune`) coupled to the tank through 4.9 pF of MIM and biased
-through 1 kohm from a replica that follows `vmid`. That follower holds `var_bias` with a 140 uA pull-up
-and a shunt of 16 devices: with 35 uA it let `var_bias` move about 0.1 V/V with vtune over about 90 ns
+through 1 kohm from a replica that follows `vmid`. That follower holds `var_bias` with a 123 uA pull-up (tt)
+and a shunt of 16 devices: with a quarter of that pull-up it let `var_bias` move about 0.1 V/V with vtune over about 90 ns
 at ss, so the oscillator answered a vtune step with 0.85 of its settled Kvco at once (design failures,
 loop design for the margin). The coil's pi model (3 nH, Q from the corner) is outside,
 in `blocks/coil.spice`.

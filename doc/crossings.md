@@ -57,7 +57,7 @@ a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending
 
 ## The loop model at the crossings (issue 15)
 
-These runs precede the varactor bias of the branch vbias (140 uA pull-up, `doc/blocks.md`); they were not
+These runs precede the varactor bias of the branch vbias (a pull-up four times as strong, `doc/blocks.md`); they were not
 repeated on it.
 
 The model bench (`python3 -m octant.loop --model`: band and ring searches, the blocks measured at the

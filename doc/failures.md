@@ -528,7 +528,8 @@ runs' own.
   (80.8 MHz/V at ss) holds that slow share, which the loop sees only in part. Next: a `var_bias` that does
   not follow vtune (the follower's loop gain and its slow node, or the 1 kohm feeds' share), then the
   loop's runs again.
-- Fix kept: the follower's pull-up from 35 to 140 uA (`xrpull` l 16.5 to 4.1) and its shunt from 4 to 16
+- Fix kept: the follower's pull-up four times as strong (`xrpull` l 16.5 to 4.1; 123, 75 and 171 uA at tt,
+  ss and ff in an operating point of the oscillator deck) and its shunt from 4 to 16
   devices. The held-vtune step reads 74.9 MHz/V at 11 ns and 76.9 settled at ss (0.97), 78.5 and 79.6 at
   tt, 65.4 and 65.9 at ff; `var_bias` moves by +3.6, -1.5 and -2.9 mV at ss, tt and ff (scratch runs of
   the same step deck). Loop runs on it (`signoff sim` loop and model at tt, ss and ff, branch vbias): ss

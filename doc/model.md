@@ -217,7 +217,7 @@ bandwidth at ff (1 % over, with the step that holds ring_lock there) in `signoff
 Part of the ss gap has a shape: the oscillator answers a vtune step with about 0.85 of its settled Kvco
 at once and the rest over about 90 ns at ss, and a model with that lag fits the ss deck within 0.95 ps
 rms at a gain of 0.91 (design failures, loop design for the margin). The cause was the varactor bias,
-which followed vtune; it is now held (140 uA pull-up). The loop and model runs on it (`signoff sim` at
+which followed vtune; it is now held (a pull-up four times as strong, 123 uA at tt). The loop and model runs on it (`signoff sim` at
 tt, ss and ff on branch vbias) read:
 
 | figure | tt | ss | ff |

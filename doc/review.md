@@ -68,5 +68,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; in one scratch draw each ring's own share of `ib` made about two thirds of that (the ratio drifted 0.91 % over the range with the share, 0.30 % with it off) | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
 | D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 253.5 CPU-minutes at 4a0f8fc against the 400 (the bank bench 19.3 against its 18); on the machine of the earlier stops 608.6 at 1df2f8b, so the budget closes through the machine, not through a lever; no step-size gain found |
-| D14 (project) the varactor bias follows vtune, the oscillator answers a vtune step slowly at ss | `var_bias`'s pull-up 35 to 140 uA and its shunt 4 to 16 devices: a held-vtune step at ss reads 0.97 of the settled Kvco at 11 ns against 0.85 | the loop bench's fitted gain at ss (0.913 against 0.853) and rows model_bandwidth and model_settling | done; model_settling at ss still missed for the pump's charge (pending) |
+| D14 (project) the varactor bias follows vtune, the oscillator answers a vtune step slowly at ss | `var_bias`'s pull-up resistor a quarter as long (123 uA at tt, operating point) and its shunt 4 to 16 devices: a held-vtune step at ss reads 0.97 of the settled Kvco at 11 ns against 0.85 | the loop bench's fitted gain at ss (0.913 against 0.853) and rows model_bandwidth and model_settling | done; model_settling at ss still missed for the pump's charge (pending) |
 | issue 8: the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
