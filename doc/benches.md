@@ -181,7 +181,7 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
 minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
 from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
-last write in its folder. Six runs of `.ci/run`, each on a clean clone with an empty HOME:
+last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an empty HOME:
 
 - A, commit bcd2429: 151.3 minutes (144.2 of benches, 6.4 of faults).
 - B, commit 8b2dfda: 82.6 minutes (78.6 of benches, 3.1 of faults), with the decision trials of the ring,
@@ -212,9 +212,14 @@ last write in its folder. Six runs of `.ci/run`, each on a clean clone with an e
   chip's): 48 minutes (33 of benches, 14 of faults, 10 s for `signoff/ring.toml`), SIGNOFF OPEN, three of
   three faults caught. Two helpers' ngspice runs shared the eight cores through most of it, so its minutes
   run above E's for the same benches (ring samples 0.5 to 1.2 against 0.4 to 0.9 minutes).
+- G, commit ceae2eb (F's circuits and benches; docs and the drawn ring's scripts, which CI does not run):
+  48 minutes (34 of benches, 14 of faults), SIGNOFF OPEN for both configurations, the same figures as F,
+  three of three faults caught. Two helpers' loop, bank and ring_alone runs (up to four ngspice) shared
+  the cores through most of the spec phase, so the loop, model, bank and vco benches ran 1.3 to 2 times
+  F's minutes; the faults phase, run with fewer helpers' runs, matches F's.
 
-| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | budget, CPU-min |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 84 |
 | `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 6.2 to 7.1 | 19.5 | 6.4 to 7.4 | 20.4 | 24 |
 | `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 7.0 to 8.1 | 22.1 | 6.7 to 7.2 | 20.8 | 24 |
