@@ -220,20 +220,20 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
 
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 84 |
-| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 6.2 to 7.1 | 19.5 | 6.4 to 7.4 | 20.4 | 24 |
-| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 7.0 to 8.1 | 22.1 | 6.7 to 7.2 | 20.8 | 24 |
-| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 1.4 to 1.7 | 4.7 | 1.6 to 2.1 | 5.4 | 2.1 to 2.6 | 6.8 | 15 |
-| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 0.6 to 0.9 | 2.3 | 0.7 to 0.8 | 2.1 | 0.7 to 0.9 | 2.2 | 6 |
-| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 5.7 to 6.8 | 19.3 | 4.5 to 5.3 | 14.6 | 5.0 to 7.0 | 17.2 | 18 |
-| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 0.5 to 1.4 | 70.1 | 0.4 to 0.9 | 53.7 | 0.5 to 1.2 | 73.0 | 84 |
-| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 2.1 to 3.4 | 41.4 | 1.6 to 2.9 | 36.1 | 2.6 to 4.2 | 51.4 | 60 |
-| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 7.9 to 10.6 | 26.9 | 7.0 to 8.0 | 22.6 | 10.4 to 12.1 | 33.2 | 36 |
-| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 1.4 to 2.0; 1.3 to 1.9 | 5.0 and 4.6 | 1.6 to 2.0; 1.4 to 1.6 | 5.5 and 4.5 | 1.9 to 2.2; 1.3 to 1.5 | 6.0 and 4.2 | 18 |
-| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 1.0; 0.8 | 1.0 and 0.8 | 1.0; 1.0 | 1.0 and 1.0 | 1.1; 0.9 | 1.1 and 0.9 | 4 |
-| the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | not built |  | 0.17 (ring_alone, schematic) | 0.5 | 15 |
-| the logic's flow | 1 | not built | | not built | | not built | | not built | | not built |  | not built |  | 12 |
-| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 41 minutes of wall time (15.1 of faults) | 227.6 | 48 minutes of wall time (14 of faults) | 285.5 | 400 |
+| `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 20.1 to 23.3 | 63.8 | 84 |
+| `model` | 3 | 13.5 to 17.9 | 45.0 | 14.7 to 18.4 | 48.1 | 8.8 to 11.7 | 31.4 | 4.7 to 5.7 | 15.6 | 6.2 to 7.1 | 19.5 | 6.4 to 7.4 | 20.4 | 12.2 to 13.9 | 38.5 | 24 |
+| `model` under the pump fault | 3 | no entry | | no entry | | 8.0 to 9.4 | 25.7 | 4.5 to 4.8 | 14.1 | 7.0 to 8.1 | 22.1 | 6.7 to 7.2 | 20.8 | 6.8 to 7.0 | 20.8 | 24 |
+| `spur` | 3 | 5.9 to 7.9 | 19.9 | 1.8 to 2.6 | 6.2 | 2.6 to 3.7 | 8.9 | 1.4 to 1.7 | 4.7 | 1.6 to 2.1 | 5.4 | 2.1 to 2.6 | 6.8 | 1.7 to 2.1 | 5.4 | 15 |
+| `vco` | 3 | 1.8 to 2.9 | 6.6 | 2.6 to 3.0 | 8.5 | 1.0 to 1.2 | 3.4 | 0.6 to 0.9 | 2.3 | 0.7 to 0.8 | 2.1 | 0.7 to 0.9 | 2.2 | 1.5 to 1.6 | 4.6 | 6 |
+| `bank` | 3 | 21.0 to 31.6 | 74.1 | 16.4 to 19.2 | 54.0 | 13.2 to 20.4 | 49.2 | 5.7 to 6.8 | 19.3 | 4.5 to 5.3 | 14.6 | 5.0 to 7.0 | 17.2 | 7.1 to 10.3 | 27.3 | 18 |
+| `ring` | 93 | 2.5 to 4.7 | 311.3 | 1.3 to 2.3 | 155.9 | 1.5 to 2.7 | 187.3 | 0.5 to 1.4 | 70.1 | 0.4 to 0.9 | 53.7 | 0.5 to 1.2 | 73.0 | 0.5 to 1.3 | 68.1 | 84 |
+| `tracked` | 15 | 13.7 to 31.3 | 338.5 | 7.0 to 12.9 | 148.8 | 5.2 to 8.1 | 98.7 | 2.1 to 3.4 | 41.4 | 1.6 to 2.9 | 36.1 | 2.6 to 4.2 | 51.4 | 1.6 to 3.0 | 32.3 | 60 |
+| `release` | 3 | 44.6 to 58.1 | 151.0 | 20.2 to 26.1 | 67.7 | 21.7 to 26.4 | 70.1 | 7.9 to 10.6 | 26.9 | 7.0 to 8.0 | 22.6 | 10.4 to 12.1 | 33.2 | 6.8 to 7.7 | 21.9 | 36 |
+| `carry`, and under its fault | 3 and 3 | 6.5 to 8.8 | 22.3 and the faults' share | 3.7 to 4.7 | 12.3 and the faults' share | 4.2 to 5.4; 3.2 to 3.8 | 14.2 and 10.5 | 1.4 to 2.0; 1.3 to 1.9 | 5.0 and 4.6 | 1.6 to 2.0; 1.4 to 1.6 | 5.5 and 4.5 | 1.9 to 2.2; 1.3 to 1.5 | 6.0 and 4.2 | 1.4 to 1.6; 1.5 to 1.7 | 4.5 and 4.8 | 18 |
+| `logic`, and under its fault | 1 and 1 | 3.5 | 3.5 and the faults' share | 1.4 | 1.4 and the faults' share | 2.1; 1.5 | 2.1 and 1.5 | 1.0; 0.8 | 1.0 and 0.8 | 1.0; 1.0 | 1.0 and 1.0 | 1.1; 0.9 | 1.1 and 0.9 | 1.0; 1.0 | 1.0 and 1.0 | 4 |
+| the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | not built |  | 0.17 (ring_alone, schematic) | 0.5 | 0.17 (ring_alone, schematic) | 0.5 | 15 |
+| the logic's flow | 1 | not built | | not built | | not built | | not built | | not built |  | not built |  | not built |  | 12 |
+| all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 41 minutes of wall time (15.1 of faults) | 227.6 | 48 minutes of wall time (14 of faults) | 285.5 | 48 minutes of wall time (14 of faults) | 293.9 | 400 |
 
 In C the ring samples ran 1.5 to 2.7 minutes against 1.3 to 2.3 in B: each stage's load now has two
 more device instances (the fixed PMOS share and its switch); how much of the rise is the devices and how
