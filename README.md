@@ -76,7 +76,7 @@ project's own (`signoff/octant.toml`).
 | phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | met |
 
 Every figure in the table comes from `signoff run signoff/octant.toml` and `signoff run signoff/ring.toml`
-as `.ci/run` ran them on a clean clone of commit 0b98d96, with an empty HOME, on eight cores here shared
+as `.ci/run` ran them on a clean clone of commit 0b98d96 (and again on ceae2eb, with the same figures), with an empty HOME, on eight cores here shared
 with helpers' runs: 33 minutes of benches (spec OPEN, every row met but those listed in
 `signoff/pending`), then 14 minutes of planted faults, all three caught (`half_width_pump_reference` by
 the peaking row, `minimum_bank_drivers` by carry_skew, `ring_search_no_neighbour` by the logic row),
