@@ -178,6 +178,11 @@ xswingfd swingfold swingfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=
 xswingfo vtail swingfold vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ sinks from vtail
 xvtailcap vtail vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF dominant pole
 
+* RING NODES
+* No node capacitor and no wire estimate: beyond its devices each node's load is the drawn ring's own
+* wiring, 118 fF a node in the balanced floorplan's extraction. That used up the node capacitors
+* that stood here as its reserve (79.6 fF at tt, 57.9 fF on stage 1) and 14 fF more.
+
 * STAGE 1 (INJECTED)
 xpair1a o1n o4n tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ seven tenths of a pair
 xpair1b o1p o4p tail1 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=7 m=7 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xpair1a
@@ -212,10 +217,6 @@ xo1nsw_b1 o1n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo1n_b1 o1n vbp o1n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo1nsw_b0 o1n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
 xo1n_b0 o1n vbp o1n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap1p vss o1p vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1.3 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ 58.6 fF at tt (63 fF by area): the steering drains make up the rest; the drawn ring's reserve
-xnodecap1n vss o1n vss vss sky130_fd_pr__nfet_01v8 w=5.6 l=1.3 ad=1.624 as=1.624 pd=11.78 ps=11.78 $ evens stage 1 out, trimmed in lock at zero offset
-cwire1p o1p vss 25f $ estimated wire load
-cwire1n o1n vss 25f $ estimated wire load
 
 * STAGE 2
 xpair2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -251,10 +252,6 @@ xo2nsw_b1 o2n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo2n_b1 o2n vbp o2n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo2nsw_b0 o2n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
 xo2n_b0 o2n vbp o2n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap2p vss o2p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 79.6 fF at tt (85 fF by area): sets the span's centre; the drawn ring's reserve
-xnodecap2n vss o2n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
-cwire2p o2p vss 25f $ estimated wire load
-cwire2n o2n vss 25f $ estimated wire load
 
 * STAGE 3
 xpair3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -290,10 +287,6 @@ xo3nsw_b1 o3n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo3n_b1 o3n vbp o3n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo3nsw_b0 o3n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
 xo3n_b0 o3n vbp o3n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap3p vss o3p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 79.6 fF at tt (85 fF by area): sets the span's centre; the drawn ring's reserve
-xnodecap3n vss o3n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
-cwire3p o3p vss 25f $ estimated wire load
-cwire3n o3n vss 25f $ estimated wire load
 
 * STAGE 4
 xpair4a o4n o3p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -329,10 +322,6 @@ xo4nsw_b1 o4n_b1_mid bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.2
 xo4n_b1 o4n vbp o4n_b1_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 1
 xo4nsw_b0 o4n_b0_mid bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ bit 0 switch
 xo4n_b0 o4n vbp o4n_b0_mid vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.07 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ bit 0
-xnodecap4p vss o4p vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ 79.6 fF at tt (85 fF by area): sets the span's centre; the drawn ring's reserve
-xnodecap4n vss o4n vss vss sky130_fd_pr__nfet_01v8 w=7.6 l=1.3 ad=2.204 as=2.204 pd=15.78 ps=15.78 $ node capacitance
-cwire4p o4p vss 25f $ estimated wire load
-cwire4n o4n vss 25f $ estimated wire load
 
 * INJECTION
 xinjcapp injp injgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF coupling

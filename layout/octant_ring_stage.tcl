@@ -1,7 +1,7 @@
 # octant_ring_stage: one CML stage of the drawn ring, as stage 2's lines of blocks/octant_ring.spice
-# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, three
+# (xpair2a ... xo2n_b0 and the c2c dummy on o2). One proc, three
 # cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it, and
-# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14, node capacitors w 5.6) and the c2c
+# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14) and the c2c
 # dummy; same footprint and ports. Stage 1 takes the ring's crossover in its pair: its inn is the gate
 # of xpair1a (o4n), its inp that of xpair1b (o4p), so that the ring's links run straight and o4n and
 # o4p load the same input tracks as every other node pair (inp's track carries 5 fF more than inn's).
@@ -199,9 +199,11 @@ proc ors::label_port {name layer x1 y1 x2 y2 idx} {
 
 # with_c2c: draw the dummy c2c input stage. npair: fingers of each pair device; ntail: the tail's
 # fingers (two halves about the pair; an odd half ends on its drain and takes a separate dummy, as
-# the c2c tail does); wcap: the node capacitor's w. Stages 2 to 4: 10, 20, 7.6; stage 1: 7, 14, 5.6.
+# the c2c tail does); wcap: the node capacitor's w, 0 for none (its place kept empty, 7.6 um wide, so
+# the c2c devices and the tracks stay where they were). Stages 2 to 4: 10, 20, 0; stage 1: 7, 14, 0.
+# The extracted wiring (118 fF a node) took the node capacitors' place as the node's reserve.
 # cross: the A fingers' gates on the inn track and the B fingers' on inp (stage 1, the crossover).
-proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
+proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     variable geo
     variable trk
     variable ext
@@ -224,7 +226,9 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     set todd [expr {$th % 2}]
     # half of xtail2 (10) and 2 dummies; an odd half (stage 1: 7) has one dummy in its diffusion
     mkdev tail sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf [expr {$th + 2 - $todd}] w 2 l 1]
-    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wcap / 2.0}] l 1.3] ;# xnodecap2p/n in two
+    # the node capacitor in two; at wcap 0 none is placed and the x plan keeps w 7.6's place
+    set wplace [expr {$wcap > 0 ? $wcap : 7.6}]
+    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wplace / 2.0}] l 1.3]
     mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1} ;# xc2ctail2 (7) and a dummy
     mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
     mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
@@ -494,8 +498,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     set cp [lindex [dict get $geo(ncap) strips] end]
     set xnl [expr {$xtl - $tp - $tx - 1.0 - $cp}]
     set xnr [expr {$xtr + $tp + $tx + 1.0 + $cp}]
-    dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
-    dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    if {$wcap > 0} {
+        dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
+        dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    }
     # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over a source strip
     # of each tail half (the second; the sixth in stage 1, whose narrower pair would bring the
     # loads' vdd ends onto the centre straps), where no gate stub rises
@@ -588,7 +594,7 @@ if {![info exists ::ors_library_only]} {
     file mkdir $out
     set here [pwd]
     cd $out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 0 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
         if {![info exists ::env(ORS_CHECK)]} {
             lassign [ors::draw $name $c2c {*}$sizes] W H
             save $name.mag

@@ -20,10 +20,10 @@ ORS_OUT="$out" ORS_CHECK=1 $magic layout/octant_ring_stage.tcl > "$out/magic_che
 status=0
 
 ports="inp inn outp outn bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail ib vdd vss"
-sub() {  # NAME STAGE PREVIOUS-STAGE WITH-C2C: the stage's lines, ports renamed, no cwire
+sub() {  # NAME STAGE PREVIOUS-STAGE WITH-C2C: the stage's lines, ports renamed
     {
         echo ".subckt $1 $ports"
-        sed -n "/^xpair$2a /,/^xnodecap$2n /p" blocks/octant_ring.spice
+        sed -n "/^xpair$2a /,/^$/p" blocks/octant_ring.spice | grep "^x"
         if [ "$4" = 1 ]; then
             grep -E "^x(c2ctail|c2cp|c2cn|c2cloadp|c2cloadn)$2 " blocks/octant_ring.spice
         fi

@@ -2,8 +2,8 @@
 # Builds the drawn ring's top cell (layout/octant_ring.tcl: stage cells, control cell, top cell) into
 # build/layout and checks it: Magic's drc(full) on the top cell, the kit's KLayout deck (FEOL, BEOL,
 # off-grid) on build/layout/octant_ring.gds, and netgen between Magic's flat extraction and
-# build/layout/octant_ring.ref.spice: blocks/octant_ring.spice less its eight cwire lines (the wire
-# estimates the extraction replaces), with each res_high_po named by its width's class as Magic
+# build/layout/octant_ring.ref.spice: blocks/octant_ring.spice (less any cwire line, a wire estimate
+# that the extraction replaces), with each res_high_po named by its width's class as Magic
 # extracts it (as the control cell's check does). Shorted dummies are dropped, as the sign-off LVS does.
 # Prints every count and verdict; exits nonzero on any DRC error or anything but a unique match.
 # Usage: layout/ring_top.sh   (make ring-layout, from the repository root)
