@@ -2,12 +2,19 @@
 loads on its outputs, free at code 63 and at code 0 in one session; margin_pct is the smaller end's
 margin about 800 MHz."""
 
+import math
+
 from octant import measure, trials
 from octant.spice import BLOCKS, Corner, Session
 
 DECK = trials.ROOT / "benches" / "ring_alone.sp"
 TOP_CODE = (1 << trials.RING_BITS) - 1
 BOTTOM_CODE = 0
+# Code 0's window: the free-run trial's 4 ns start, and three whole periods of a ring as slow as
+# SLOWEST_HZ after it: 4 to 10 ns held two rising edges of the extracted ring at ss (design failures).
+# The measurement is the trial's own: whole periods between the first and last rising edge.
+SLOWEST_HZ = 250e6
+WINDOW_EDGES = 3
 # The cells that the deck needs beside the ring, from their schematics: the configuration lists the ring
 # alone, so $SIGNOFF_NETLIST holds only octant_ring. octant_top.spice gives octant_ringdiv.
 OTHER_CELLS = ["octant_bias.spice", "octant_c2c.spice", "octant_tspc2.spice", "octant_top.spice"]
@@ -36,6 +43,19 @@ def alone_setup(corner):
     return "\n".join(lines) + "\n"
 
 
+def window_stop(start, slowest_hz, edges=WINDOW_EDGES):
+    """End of a free-run window from start that holds at least `edges` rising edges of a ring at
+    slowest_hz or faster: `edges` whole periods of the slowest."""
+    if isinstance(edges, bool) or not isinstance(edges, int) or edges < 2:
+        raise ValueError("edges must be a whole number of at least 2, not %r" % (edges,))
+    start, slowest_hz = float(start), float(slowest_hz)
+    if not (math.isfinite(start) and start >= 0):
+        raise ValueError("start must be finite and not negative, not %r" % start)
+    if not (math.isfinite(slowest_hz) and slowest_hz > 0):
+        raise ValueError("slowest_hz must be finite and positive, not %r" % slowest_hz)
+    return start + edges / slowest_hz
+
+
 class AloneRun(trials.RingRun):
     """One ngspice session on benches/ring_alone.sp; the trials and codes are RingRun's."""
 
@@ -49,13 +69,21 @@ class AloneRun(trials.RingRun):
         self.temperature = corner.temp
         self.runs = 0
 
+    def free_run_until(self, code, stop):
+        """The main ring's free run at the code, injection off, as RingRun.free_run's full trial but
+        with its window from FREE_START to stop."""
+        self.set_codes(code)
+        self.set_enable(False)
+        data = self.transient(stop, ["v(o1p)", "v(o1n)"])
+        return measure.frequency(data["time"], data["v(o1p)"] - data["v(o1n)"], 0.0, trials.FREE_START, stop)
+
 
 def main():
     corner = Corner()
     with AloneRun(corner, corner.folder / "ring_alone") as ring:
         top_hz = ring.free_run(TOP_CODE)[0]
         print("code %d: %.2f MHz" % (TOP_CODE, top_hz / 1e6))
-        bottom_hz = ring.free_run(BOTTOM_CODE)[0]
+        bottom_hz = ring.free_run_until(BOTTOM_CODE, window_stop(trials.FREE_START, SLOWEST_HZ))
         print("code %d: %.2f MHz" % (BOTTOM_CODE, bottom_hz / 1e6))
         seconds = ring.session.seconds
     print("session: %.1f minutes on one thread" % (seconds / 60))
