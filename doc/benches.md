@@ -27,9 +27,11 @@ the tracked ring and the carry steps.
 - `benches/ring_alone.sp` (bench `ring_alone` of `signoff/ring.toml`, row ring_range, `make ring-alone`) is
   the main ring alone with its bias from `octant_bias`, the eight phase buffers and the ring divider on its
   outputs as in `octant_core`, no CML divider (the injection inputs on vdd) and inj_en low; one session a
-  corner runs the free-run trials of `benches/ring.sp` at code 63, then at code 0. The ring comes through
+  corner runs the free-run trials of `benches/ring.sp` at code 63, then at code 0, whose window runs to
+  16 ns (three periods of a 250 MHz ring after the trial's 4 ns start). The ring comes through
   `$SIGNOFF_NETLIST`, so the extracted ring replaces the schematic once its layout key is set; the other
-  cells come from their schematics. About 11 s a corner.
+  cells come from their schematics. About 11 s a corner on the schematic, 1.9 to 2.1 minutes on the
+  extraction.
 - `benches/oscillator.sp` is the LC oscillator free at its lock vtune, loaded by the CML divider, with a
   train of small charge kicks into the tank for its impulse sensitivity; the same deck holds the tank at
   points of its cycle for `.noise` (`octant/noise.py`, `doc/model.md`).

@@ -859,3 +859,34 @@ these levers was kept.
   `xnodecap` (ring_alone at tt on the layout of commit d9c23de) ran 705.83 MHz at code 63 and gave
   two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
   the bank span wait for the lead.
+
+## Drawn ring on its extraction (issue 8, branch ringctr)
+
+- With `xnodecap` and `cwire` out of the schematic and the stage cells (commit 9e9c97a), the extracted
+  ring is still too slow for 800 MHz at ss: 744.37 MHz at code 63 (ring_alone, margin -6.95 % against
+  the row's 5 %); tt 882.86 MHz (10.36 %), ff 650.24 MHz at code 0 (18.72 %). Cause: the layout's load is
+  more than the node capacitors' reserve. Each node carries 111 to 116 fF of wiring against the 105 fF
+  (83 fF on stage 1) of `cwire` and `xnodecap` that it replaced, and the load off the ring nodes, which
+  the schematic had no estimate for, costs about 9 % more at code 63: the same node capacitance as plain
+  capacitors on the schematic runs 818.65 MHz at ss and 972.21 MHz at tt. Each tail node carries 37 fF
+  (23 fF of it to its stage's outputs, the tail track lying between the two drain tracks), each bank
+  unit's middle node 63 to 67 fF. Not fixed: the ring runs at 0.572 of its bare speed at ss, where review
+  D3 put the end of 800 MHz at 0.62, so the span must move up (the stage's load units and tail current).
+- The ring_alone bench stopped at ss on the extraction: two rising edges of code 0 between 4 and 10 ns,
+  where its measurement needs three. Code 0's trial now runs to 16 ns, three periods of a 250 MHz ring
+  after the 4 ns start (`window_stop`, commit 5afac60), with the same measurement; at tt the extracted
+  ring read 521.76 MHz over 4 to 16 ns against 521.89 MHz over 4 to 10 ns, and at ss 421.23 MHz.
+- Taking the node capacitors out also took their stubs: the nodes went from 117.9 to 118.8 fF to 111.4
+  to 115.8 fF, p 2.0 to 4.3 fF over n on each stage (why the p side lost less was not looked into).
+  Not fixed; what this does to the spacing rows was not run. Stage 1's `xnodecap` had also been trimmed
+  18 fF under the others' for zero offset in lock; without it stage 1 carries what the others do, and the
+  lock offset and spacing rows were not run either.
+- The bank on the extraction steps unevenly: 6.29 % from code 15 to 16 at tt and 7.52 % at ff, 4.19 %
+  from 7 to 8 at tt, against the row bank_step's 1.5 % (the bank bench's printed free runs, which stopped
+  at codes 55 and 43). The schematic with the same node capacitance as plain capacitors steps 0.89 to
+  0.99 % there, so the cause is in the layout off the ring nodes; the bits' middle nets (12.6 to 63.3 fF,
+  not in proportion to the weights 1 to 32) are the suspect, not confirmed: a scratch schematic with those
+  capacitors to vdd moved the steps differently. Not fixed.
+- The bank bench ran into its 40 minutes on the extraction at tt and ff (0.6 to 1.0 minutes a code against
+  about 5 s on the schematic), so it gave no figures. Not fixed: the bench's minutes in the configuration
+  that first takes the layout must allow about 65.
