@@ -7,7 +7,7 @@ SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv \
-	ring-stage ring-stage-plot ring-ctl ring-layout
+	ring-stage ring-stage-plot ring-ctl ring-layout ring-build
 
 venv: $(VENV)/installed
 
@@ -86,6 +86,13 @@ ring-stage:
 # cwire lines; fails on any DRC error or on anything but a unique match
 ring-layout:
 	layout/ring_top.sh
+	layout/extract.sh
+
+# the same build without judging it (the sign-off's DRC and LVS judge it): the GDS and the merged
+# extraction that signoff/ring.toml and signoff/octant.toml name
+ring-build:
+	RING_JUDGE=0 layout/ring_top.sh
+	layout/extract.sh
 
 # the stage cell's picture from the last ring-stage build
 ring-stage-plot:
@@ -94,7 +101,7 @@ ring-stage-plot:
 pytest: venv
 	python3 -m pytest -q tests
 
-signoff: venv
+signoff: venv ring-build
 	signoff run signoff/octant.toml
 	signoff run signoff/ring.toml
 

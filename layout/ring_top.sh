@@ -5,7 +5,8 @@
 # build/layout/octant_ring.ref.spice: blocks/octant_ring.spice (less any cwire line, a wire estimate
 # that the extraction replaces), with each res_high_po named by its width's class as Magic
 # extracts it (as the control cell's check does). Shorted dummies are dropped, as the sign-off LVS does.
-# Prints every count and verdict; exits nonzero on any DRC error or anything but a unique match.
+# Prints every count and verdict; exits nonzero on any DRC error or anything but a unique match, or with
+# RING_JUDGE=0 only when the drawing fails (make ring-build: the sign-off's own DRC and LVS judge it).
 # Usage: layout/ring_top.sh   (make ring-layout, from the repository root)
 set -e
 out=build/layout
@@ -56,4 +57,5 @@ props=$(grep -c "Property errors were found" $out/octant_ring.lvs.txt || true)
 echo "LVS octant_ring: ${verdict:-no verdict} (property errors: $props)"
 { grep -q "^Final result: Circuits match uniquely" $out/octant_ring.lvs.txt && [ "$props" = 0 ]; } || status=1
 [ $status = 0 ] && echo "ring-layout: clean" || echo "ring-layout: FAILED"
+[ "${RING_JUDGE:-1}" = 0 ] && exit 0
 exit $status
