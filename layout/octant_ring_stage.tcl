@@ -57,6 +57,8 @@ namespace eval ors {
     array set trk {}
     variable ext
     array set ext {}
+    variable vx
+    array set vx {}
 }
 
 proc ors::u {x} { return [expr {int(round($x * 200.0))}] }
@@ -95,8 +97,22 @@ proc ors::reach {key x} {
     }
 }
 
+# A via onto track key at x; a second stub within 0.4 um of a via (two rows' strips of unequal
+# devices meeting on one channel track) joins it on met1 instead of a via of its own.
 proc ors::land {key x} {
     variable trk
+    variable vx
+    if {[info exists vx($key)]} {
+        foreach x0 $vx($key) {
+            if {abs($x0 - $x) < 0.4} {
+                if {abs($x0 - $x) > 1e-6} {
+                    rect m1 [expr {min($x0,$x)-0.13}] [expr {$trk($key)-0.16}] [expr {max($x0,$x)+0.13}] [expr {$trk($key)+0.16}]
+                }
+                return
+            }
+        }
+    }
+    lappend vx($key) $x
     via1 $x $trk($key)
     reach $key $x
 }
@@ -137,28 +153,44 @@ proc ors::mkdev {key dev params} {
     set gates {}
     for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$x1 + ($j+0.5)*$pitch}] }
     set geo($key) [dict create cell $c strips $strips gates $gates \
-        sbot [expr {$cy1*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
+        sbot [expr {$cy1*$s}] stop [expr {$cy2*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
         hx [expr {$x2 + 0.145}] ]
 }
 
 # Place device KEY with its origin at (x, y); gnets: one net a finger, snets: one net a strip.
 # A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "-" (none).
-proc ors::dev {key x y gnets snets} {
+# flip: upside down (gate contacts below, strips reach up to tracks above).
+proc ors::dev {key x y gnets snets {flip 0}} {
     variable geo
     variable rail_top
     set g $geo($key)
-    getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    if {$flip} {
+        getcell [dict get $g cell] v child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    }
     foreach gx [dict get $g gates] n $gnets {
         if {$n eq "-"} continue
         set xx [expr {$x + $gx}]
         variable trk
         set yt $trk($n)
-        rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        if {$flip} {
+            rect m1 [expr {$xx-0.115}] [expr {$yt-0.16}] [expr {$xx+0.115}] [expr {$y - [dict get $g gbot]}]
+        } else {
+            rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        }
         land $n $xx
     }
     foreach sx [dict get $g strips] n $snets {
         if {$n eq "-"} continue
         set xx [expr {$x + $sx}]
+        if {$flip} {
+            variable trk
+            set yt $trk($n)
+            rect m1 [expr {$xx-0.115}] [expr {$y - [dict get $g sbot] - 0.1}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+            land $n $xx
+            continue
+        }
         set ytop [expr {$y + [dict get $g sbot] + 0.1}]
         if {$n eq "vss_rail"} {
             rect m1 [expr {$xx-0.115}] [expr {$rail_top - 0.1}] [expr {$xx+0.115}] $ytop
@@ -207,11 +239,13 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     variable geo
     variable trk
     variable ext
+    variable vx
     variable bank_rows
     variable pair_pitch
     variable rail_top
     array unset trk
     array unset ext
+    array unset vx
     array unset geo
 
     snap internal
@@ -233,23 +267,18 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
     mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
     mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
-    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# bank unit switch
-    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# bank unit load
-    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch
-    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load
-    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
+    mkdev uf sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.75}] ;# fixed share unit, xo2pf/nf (32)
+    mkdev ub sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 0.6}]  ;# bit unit, xo2p_b5..b1; the dummies
+    mkdev ub0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 1.07}] ;# bit 0, xo2p_b0
+    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.25 guard 0] ;# xo2pfix/nfix
+    set roff 7.65        ;# rfix: its end contacts' centres from its centre
     set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
     load ${name}_h
 
     # --- x plan ---
-    set zw 10.8          ;# strap zone of a bank side
-    set ncol 16
-    set unit 2.55        ;# bank unit column: switch + load
-    set unit0 3.0        ;# column holding bit 0 (its load is l 1.07)
-    set col0 [string first 0 [lindex $bank_rows 2]]
-    set aw [expr {($ncol + 1) * $unit + $unit0}]   ;# 16 columns and two dummy columns
-    set gap 1.5
-    set W [expr {2 * (0.6 + $zw + $aw) + $gap}]
+    variable ports
+    set W [dict get $ports width]
+    set H [dict get $ports height]
     set xc [expr {$W / 2.0}]
 
     # --- y plan, bottom up ---
@@ -267,7 +296,6 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     set yn [expr {$y_nsd0 + 0.45 - $sbot + 0.06}]
     set s0 [expr {$yn + $gtop + 0.45}]
     # the ports' y are fixed (ors::ports): the gate tracks start there, never lower
-    variable ports
     if {$s0 > [dict get $ports inn] + 1e-6} { error "inn track wanted at $s0, above its port" }
     set s0 [dict get $ports inn]
     # gate tracks: vss between the input/output pairs of tracks, so that no input runs beside an
@@ -284,42 +312,8 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     # res_high_po loads lie on their side in two rows over the NMOS gate tracks
     set yra [expr {$s0 + 5.7}]
     set yrb [expr {$yra + 3.0}]
-    # bank rows, bottom (row 3) up
-    # source/drain tracks from the bottom: the output nearest the devices (short drain stubs)
-    # and 0.6 um clear of the others (less coupling)
-    set sd_order {vdd m0 m1 m2 m3 m4 m5 mF out}
-    set sd_offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.4}
-    set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
-    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot], [dict get $geo(ld0) sbot])}]
-    set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
-    # vdd track over the resistors, below the bank's tracks
+    # vdd track over the resistors, below the bank
     track rv_vdd [expr {$yrb + 1.5}]
-    set y [expr {$yrb + 2.1}]
-    set rowy {}
-    for {set r 3} {$r >= 0} {incr r -1} {
-        foreach side {L R} {
-            foreach n $sd_order o $sd_offs { track bs${r}${side}_$n [expr {$y + $o}] }
-        }
-        set y [expr {$y + [lindex $sd_offs end]}]
-        set yrow [expr {$y + 0.45 - $psbot + 0.06}]
-        lappend rowy $r $yrow
-        set y [expr {$yrow + $pgtop + 0.45}]
-        if {$r == 0} { set y [expr {ceil($y * 10.0 - 1e-6) / 10.0}] }
-        foreach side {L R} {
-            if {$r == 0} {
-                set offs {0 0.5 1.5 2.8 3.8 4.8 5.8 6.8 7.8}
-            } else {
-                set offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
-            }
-            foreach n $g_order o $offs { track bg${r}${side}_$n [expr {$y + $o}] }
-        }
-        if {$r == 0} {
-            set ybg5 [expr {$y + 7.8}]
-        } else {
-            set y [expr {$y + 4.0 + 0.5}]
-        }
-    }
-    set H [expr {$ybg5 + 2.7}]
 
     # --- rails, taps, well ---
     rect m1 0 0 $W 2.0
@@ -349,110 +343,6 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
         rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
     }
-    set ywell [expr {$trk(bs3L_vdd) - 0.45}]
-    rect nwell 0 $ywell $W [expr {$H - 0.2}]
-    # n-well taps across each bank row, under its lowest tracks (LU.3: every p-diff within 15 um
-    # of a tap), tied on li to the vdd straps at the array's ends
-    foreach r {0 1 2 3} {
-        set yt [expr {$trk(bs${r}L_vdd) + 0.25}]
-        rect nsd 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
-        rect li 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
-        for {set x 0.9} {$x < $W - 0.8} {set x [expr {$x + 0.6}]} {
-            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
-        }
-        foreach x [list 0.9 [expr {$W - 0.9}]] {
-            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
-        }
-    }
-
-    # --- PMOS bank ---
-    # column x of the left side, from the outer end; the right side is mirrored about xc
-    set cx {}
-    set x [expr {0.6 + $zw}]
-    for {set c -1} {$c <= $ncol} {incr c} {
-        lappend cx $x
-        set x [expr {$x + (($c == $col0) ? $unit0 : $unit)}]
-    }
-    foreach {r yrow} $rowy {
-        set codes "D[lindex $bank_rows $r]D"
-        foreach side {L R} {
-            set g bg${r}${side}_
-            set s bs${r}${side}_
-            for {set i 0} {$i < [string length $codes]} {incr i} {
-                set code [string index $codes $i]
-                set x0 [lindex $cx $i]
-                # switch then load, from the outer end
-                set sws [expr {$code eq "0" ? "sw0" : "sw"}]
-                set lds [expr {$code eq "0" ? "ld0" : "ld"}]
-                set xs [expr {$x0 + 0.39}]
-                set xl [expr {$xs + 0.365 + 0.3 + [dict get $geo($lds) hx]}]
-                if {$side eq "R"} {
-                    set xs [expr {$W - $xs}]
-                    set xl [expr {$W - $xl}]
-                }
-                switch -- $code {
-                    D { set gs ${g}vdd; set gl ${g}vdd; set mid ${s}vdd; set out ${s}vdd }
-                    F { set gs ${g}vss; set gl ${g}vbp; set mid ${s}mF; set out ${s}out }
-                    default { set gs ${g}bg$code; set gl ${g}vbp; set mid ${s}m$code; set out ${s}out }
-                }
-                # strips are listed left to right: mirror the right side's
-                if {$side eq "L"} {
-                    dev $sws $xs $yrow [list $gs] [list ${s}vdd $mid]
-                    dev $lds $xl $yrow [list $gl] [list $mid $out]
-                } else {
-                    dev $sws $xs $yrow [list $gs] [list $mid ${s}vdd]
-                    dev $lds $xl $yrow [list $gl] [list $out $mid]
-                }
-            }
-        }
-    }
-    # bank straps, in the zone beside each array: one column a net
-    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0}
-    foreach side {L R} {
-        for {set k 0} {$k < [llength $znets]} {incr k} {
-            set n [lindex $znets $k]
-            set x [expr {0.9 + $k * 0.6}]
-            if {$side eq "R"} { set x [expr {$W - $x}] }
-            set keys [expr {$n eq "vdd" ? "rv_vdd" : ""}]
-            foreach r {0 1 2 3} {
-                if {[info exists trk(bg${r}${side}_$n)]} { lappend keys bg${r}${side}_$n }
-                if {[info exists trk(bs${r}${side}_$n)]} { lappend keys bs${r}${side}_$n }
-            }
-            set ys {}
-            foreach kk $keys { lappend ys $trk($kk) }
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
-            switch -- $n {
-                vdd { set y2 [expr {$H - 1.9}] }
-                vss { set y1 1.9; lappend keys ng_vss ng_vss2 }
-            }
-            strap $x $y1 $y2 $keys
-        }
-    }
-    # the outputs leave each array at its inner end, down the centre gap to a track over the
-    # resistors that meets the fixed load's output stub (ors::res)
-    track ro_outn [expr {$yra + 1.5}]
-    track ro_outp [expr {$yra + 1.5}]
-    foreach side {L R} n {outn outp} sg {-1 1} {
-        set keys ro_$n
-        foreach r {0 1 2 3} { lappend keys bs${r}${side}_out }
-        strap [expr {$xc + $sg * 0.4}] [expr {$trk(ro_$n) - 0.16}] [expr {$trk(bs0${side}_out) + 0.16}] $keys
-    }
-    # global met3 over the top row's gate tracks, with vias onto them on both sides
-    foreach n {vbp bg0 bg1 bg2 bg3 bg4 bg5} {
-        set y $trk(bg0L_$n)
-        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
-        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
-        foreach side {L R} {
-            for {set i 1} {$i < $ncol} {incr i 4} {
-                set x [expr {[lindex $cx $i] + 1.27}]
-                if {$side eq "R"} { set x [expr {$W - $x}] }
-                via2 $x $y
-                reach bg0${side}_$n $x
-            }
-        }
-    }
-
     # --- NMOS row ---
     variable pair_abba
     set pat D[string range $pair_abba 0 [expr {2 * $npair - 1}]]D
@@ -508,7 +398,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     set ts [dict get $geo(tail) strips]
     for {set k 1} {$k < [llength $ts]} {incr k 2} {
         set xs1 [expr {$xtr - $tp + [lindex $ts $k] - [lindex $ts 0]}]
-        if {$xs1 - $xc >= 14.7} break
+        if {$xs1 - $xc >= 2 * $roff + 2.1} break
     }
     if {$with_c2c} {
         # c2c tail left of the left node capacitor: a dummy finger, 7 fingers at ib, and a
@@ -538,8 +428,154 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         res $rc2c 6.5 [expr {$xlp - 6.5}] $yra 1 nd_lp
         res $rc2c 6.5 [expr {$xln - 6.5}] $yrb 1 nd_ln
     }
-    res $rfix 6.3 [expr {$xs1 - 6.3}] $yrb 1 ng_outp ro_outp
-    res $rfix 6.3 [expr {$W - $xs1 + 6.3}] $yrb -1 ng_outnl ro_outn
+    res $rfix $roff [expr {$xs1 - $roff}] $yrb 1 ng_outp
+    res $rfix $roff [expr {$W - $xs1 + $roff}] $yrb -1 ng_outnl
+
+    # --- PMOS bank ---
+    # Each side: 4 rows of 16 units and a dummy at each end, one PMOS a unit, source on vdd, drain
+    # on the side's output; rows 3 and 1 upside down, so that rows 3 and 2 share one source/drain
+    # channel (vdd, out) and rows 1 and 0 another: two output tracks a side. The columns leave a gap
+    # in the middle, over the fixed load's output end (x = xs1 on the right), where one met1 strap
+    # takes the output from the load's stub up through both channels: no other output wiring.
+    set kind {D ub F uf 5 ub 4 ub 3 ub 2 ub 1 ub 0 ub0}
+    set psbot 0; set pstop 0; set pgtop 0
+    foreach k {uf ub ub0} {
+        set psbot [expr {min($psbot, [dict get $geo($k) sbot])}]
+        set pgtop [expr {max($pgtop, [dict get $geo($k) gtop])}]
+    }
+    # column centres of the left side from the outer end: diffusions 0.33 apart (0.27 rule), and
+    # 1.33 apart at the strap's gap between units 7 and 8
+    set rows {}
+    foreach r {0 1 2 3} { lappend rows "D[lindex $bank_rows $r]D" }
+    set np [string length [lindex $rows 0]]
+    set cx {0.0}
+    for {set i 1} {$i < $np} {incr i} {
+        set sp 0
+        foreach row $rows {
+            set a [dict get $kind [string index $row [expr {$i-1}]]]
+            set b [dict get $kind [string index $row $i]]
+            set sp [expr {max($sp, [dict get $geo($a) hx] + [dict get $geo($b) hx] + 0.33)}]
+        }
+        if {$i == $np / 2} { set sp [expr {$sp + 1.0}] }
+        lappend cx [expr {[lindex $cx end] + $sp}]
+    }
+    set xg [expr {$W - $xs1}]   ;# the left strap
+    set sh [expr {$xg - ([lindex $cx [expr {$np/2 - 1}]] + [lindex $cx [expr {$np/2}]]) / 2.0}]
+    set cxl {}
+    foreach x $cx { lappend cxl [expr {$x + $sh}] }
+    set xin [expr {[lindex $cxl end] + [dict get $geo(ub) hx]}]
+    if {$xin > $xc - 1.0} { error "bank's inner end at $xin, over the centre" }
+    # the gate nets a row uses, nearest the row first
+    proc gnets_of {row} {
+        set out {}
+        foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0 D vdd} {
+            if {[string first $c $row] >= 0} { lappend out $n }
+        }
+        return $out
+    }
+    # y plan, bottom up: tap, row 3's gate tracks, row 3 (upside down), channel A (out, vdd), row 2,
+    # its gate tracks, tap, row 1's gate tracks, row 1 (upside down), channel B, row 0, its gate
+    # tracks, tap
+    set y [expr {$yrb + 2.1}]
+    set ywell [expr {$y - 0.45}]
+    set taps [list [expr {$y + 0.2}]]
+    set y [expr {$y + 0.9}]
+    set rowy {}
+    foreach {rf ru ch} {3 2 A 1 0 B} {
+        foreach n [lreverse [gnets_of [lindex $rows $rf]]] {
+            foreach side {L R} { track g${rf}${side}_$n $y }
+            set y [expr {$y + 0.5}]
+        }
+        set yf [expr {$y - 0.5 + 0.45 + $pgtop}]
+        set yo [expr {$yf - $psbot + 0.51}]
+        set yv [expr {$yo + 0.8}]   ;# 0.5 um clear of the output track
+        set yu [expr {$yv + 0.51 - $psbot}]
+        foreach side {L R} { track s${ch}${side}_out $yo; track s${ch}${side}_vdd $yv }
+        lappend rowy $rf $yf 1 $ch $ru $yu 0 $ch
+        set y [expr {$yu + $pgtop + 0.45}]
+        foreach n [gnets_of [lindex $rows $ru]] {
+            foreach side {L R} { track g${ru}${side}_$n $y }
+            set y [expr {$y + 0.5}]
+        }
+        lappend taps [expr {$y + 0.3}]
+        set y [expr {$y + 1.0}]
+    }
+    if {[lindex $taps end] > [dict get $ports vbp] - 1.5} { error "bank reaches the global tracks" }
+    rect nwell 0 $ywell $W [expr {$H - 0.2}]
+    foreach {r yrow flip ch} $rowy {
+        set codes [lindex $rows $r]
+        foreach side {L R} {
+            for {set i 0} {$i < $np} {incr i} {
+                set code [string index $codes $i]
+                set k [dict get $kind $code]
+                set x [lindex $cxl $i]
+                if {$side eq "R"} { set x [expr {$W - $x}] }
+                set s s${ch}${side}_
+                if {$code eq "D"} {
+                    set gn g${r}${side}_vdd
+                    set sn [list ${s}vdd ${s}vdd]
+                } else {
+                    set gn g${r}${side}_[dict get {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} $code]
+                    # drain on the outer strip (left on the left side): each column's two rows
+                    # agree, so that their stubs to a channel track meet only on one net
+                    set sn [expr {$side eq "L" ? [list ${s}out ${s}vdd] : [list ${s}vdd ${s}out]}]
+                }
+                dev $k $x $yrow [list $gn] $sn $flip
+            }
+        }
+    }
+    # the output straps, from the fixed load's output end up through both channels
+    foreach side {L R} x [list $xg $xs1] {
+        strap $x $yrb [expr {$trk(sB${side}_out) + 0.16}] [list sA${side}_out sB${side}_out]
+    }
+    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the channels' vdd, the dummies'
+    # gates, the taps, the top rail), then vbp and the bank gates, each up to its met3 track
+    set xz [expr {[lindex $cxl 0] - [dict get $geo(ub) hx] - 0.8}]
+    set gy [dict create vbp [dict get $ports vbp]]
+    foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b}] }
+    if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not 1 um apart" }
+    foreach side {L R} {
+        set k 0
+        foreach n {vdd vbp bg5 bg4 bg3 bg2 bg1 bg0} {
+            set x [expr {$xz - $k * 0.6}]
+            if {$side eq "R"} { set x [expr {$W - $x}] }
+            set keys {}
+            foreach key [array names trk *${side}_$n] {
+                if {[regexp "^\[gs\]\[0-3AB\]${side}_$n\$" $key]} { lappend keys $key }
+            }
+            set ys {}
+            foreach kk $keys { lappend ys $trk($kk) }
+            if {$n eq "vdd"} {
+                lappend keys rv_vdd
+                strap $x [expr {$trk(rv_vdd) - 0.16}] [expr {$H - 1.9}] $keys
+                set xv($side) $x
+            } else {
+                set yg [dict get $gy $n]
+                strap $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$yg + 0.16}] $keys
+                via1 $x $yg
+                via2 $x $yg
+            }
+            incr k
+        }
+    }
+    # n-well taps across both arrays (LU.3: every p-diff within 15 um), on li, tied to the vdd straps
+    foreach yt $taps {
+        set x1 [expr {$xv(L) - 0.2}]
+        set x2 [expr {$xv(R) + 0.2}]
+        rect nsd $x1 [expr {$yt-0.2}] $x2 [expr {$yt+0.2}]
+        rect li $x1 [expr {$yt-0.2}] $x2 [expr {$yt+0.2}]
+        for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.6}]} {
+            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+        foreach x [list $xv(L) $xv(R)] {
+            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+    }
+    # vbp and the bank gates on met3 from edge to edge
+    dict for {n yg} $gy {
+        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
+        rect m3 0 [expr {$yg-$hw}] $W [expr {$yg+$hw}]
+    }
     # vtail and ib: met3 from edge to edge over their tracks
     foreach n {vtail ib} hw {0.6 0.3} {
         set y $trk(ng_$n)
@@ -565,7 +601,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     label_port outp metal2 [expr {$W-0.3}] [expr {$Y_INP-0.15}] $W [expr {$Y_INP+0.15}] $i; incr i
     label_port outn metal2 [expr {$W-0.3}] [expr {$Y_INN-0.15}] $W [expr {$Y_INN+0.15}] $i; incr i
     foreach n {bg0 bg1 bg2 bg3 bg4 bg5 vbp} {
-        set y $trk(bg0L_$n)
+        set y [dict get $gy $n]
         set pn [string map {bg bankgate} $n]
         label_port $pn metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
     }
@@ -577,7 +613,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     label_port vss metal2 0 0 1.0 2.0 $i; incr i
     # the interface the top cell relies on
     set got [dict create inn $Y_INN inp $Y_INP vtail $trk(ng_vtail) ib $trk(ng_ib) \
-        vbp $trk(bg0L_vbp) bankgate0 $trk(bg0L_bg0) bankgate5 $trk(bg0L_bg5) width $W height $H]
+        vbp [dict get $gy vbp] bankgate0 [dict get $gy bg0] bankgate5 [dict get $gy bg5] width $W height $H]
     dict for {k v} $got {
         if {abs($v - [dict get $ports $k]) > 1e-6} { error "$k at $v, not at [dict get $ports $k]" }
     }
