@@ -36,15 +36,17 @@ namespace eval ors {
     # Finger pitch, um.
     variable pair_abba ABBAABBAABBAABBAABBA
     variable pair_pitch 1.05
-    # bank, one side: 4 rows of 16 units from the outer end to the centre, a dummy unit at each
-    # end; F = fixed share (switch gate on vss), 5..0 = bank bits. F on the checkerboard, bits 5
-    # to 2 point-symmetric about the array's centre (common centroid), bits 1 and 0 (one unit
-    # each) beside it, half a column and half a row off.
+    # bank, one side: 4 rows of 8 unit pairs from the outer end to the centre, a dummy unit at each
+    # end; F = fixed share (gate on vbp), 5..0 = bank bits (gate on bankgate). The two units of a
+    # pair share their drain diffusion (half the drain strips on the output), so a pair is FF or two
+    # bit units (w 0.67). Pairs FF on the checkerboard; bits 5 to 2 point-symmetric about the
+    # array's centre (common centroid), bits 1 and 0 (one unit each) beside it, a unit and a half
+    # row off.
     variable bank_rows {
-        F5F4F5F3F2F5F4F5
-        5F4F5F3F1F5F4F5F
-        F5F4F5F0F3F5F4F5
-        5F4F5F2F3F5F4F5F
+        FF55FF33FF44FF55
+        55FF44FF12FF55FF
+        FF55FF20FF44FF55
+        55FF44FF33FF55FF
     }
     # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
     # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
@@ -443,35 +445,57 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         set psbot [expr {min($psbot, [dict get $geo($k) sbot])}]
         set pgtop [expr {max($pgtop, [dict get $geo($k) gtop])}]
     }
-    # column centres of the left side from the outer end: diffusions 0.33 apart (0.27 rule), and
-    # 1.33 apart at the strap's gap between units 7 and 8
-    set rows {}
-    foreach r {0 1 2 3} { lappend rows "D[lindex $bank_rows $r]D" }
-    set np [string length [lindex $rows 0]]
-    set cx {0.0}
-    for {set i 1} {$i < $np} {incr i} {
+    # unit centres of the left side from the outer end: a pair's two units share the middle strip
+    # (the drain); pairs and end dummies 0.33 apart in diffusion (0.27 rule), pairs 3 and 4 1.33
+    # apart for the output strap in the gap
+    set rows $bank_rows
+    set npair [expr {[string length [lindex $rows 0]] / 2}]
+    proc sx_of {k} { variable geo; return [lindex [dict get $geo($k) strips] end] }
+    set dx {0.0}
+    for {set p 1} {$p < $npair} {incr p} {
         set sp 0
         foreach row $rows {
-            set a [dict get $kind [string index $row [expr {$i-1}]]]
-            set b [dict get $kind [string index $row $i]]
-            set sp [expr {max($sp, [dict get $geo($a) hx] + [dict get $geo($b) hx] + 0.33)}]
+            set a [dict get $kind [string index $row [expr {2*$p - 1}]]]
+            set b [dict get $kind [string index $row [expr {2*$p}]]]
+            set sp [expr {max($sp, [sx_of $a] + [dict get $geo($a) hx] + [sx_of $b] + [dict get $geo($b) hx] + 0.33)}]
         }
-        if {$i == $np / 2} { set sp [expr {$sp + 1.0}] }
-        lappend cx [expr {[lindex $cx end] + $sp}]
+        if {$p == $npair / 2} { set sp [expr {$sp + 1.0}] }
+        lappend dx [expr {[lindex $dx end] + $sp}]
     }
     set xg [expr {$W - $xs1}]   ;# the left strap
-    set sh [expr {$xg - ([lindex $cx [expr {$np/2 - 1}]] + [lindex $cx [expr {$np/2}]]) / 2.0}]
-    set cxl {}
-    foreach x $cx { lappend cxl [expr {$x + $sh}] }
-    set xin [expr {[lindex $cxl end] + [dict get $geo(ub) hx]}]
+    set sh [expr {$xg - ([lindex $dx [expr {$npair/2 - 1}]] + [lindex $dx [expr {$npair/2}]]) / 2.0}]
+    # per row: unit centres (a dummy at each end) and their codes
+    set hd [dict get $geo(ub) hx]
+    set eL 0; set eR 0
+    foreach row $rows {
+        set a [dict get $kind [string index $row 0]]
+        set b [dict get $kind [string index $row end]]
+        set eL [expr {max($eL, [sx_of $a] + [dict get $geo($a) hx])}]
+        set eR [expr {max($eR, [sx_of $b] + [dict get $geo($b) hx])}]
+    }
+    set xd0 [expr {[lindex $dx 0] + $sh - $eL - 0.33 - $hd}]
+    set xd1 [expr {[lindex $dx end] + $sh + $eR + 0.33 + $hd}]
+    set ucx {}
+    foreach row $rows {
+        set xs [list $xd0]
+        for {set p 0} {$p < $npair} {incr p} {
+            set d [expr {[lindex $dx $p] + $sh}]
+            lappend xs [expr {$d - [sx_of [dict get $kind [string index $row [expr {2*$p}]]]]}]
+            lappend xs [expr {$d + [sx_of [dict get $kind [string index $row [expr {2*$p+1}]]]]}]
+        }
+        lappend xs $xd1
+        lappend ucx $xs
+    }
+    set xin [expr {$xd1 + $hd}]
     if {$xin > $xc - 1.0} { error "bank's inner end at $xin, over the centre" }
+    set cxl [list $xd0]
     # the gate nets a row uses, nearest the row first
     proc gnets_of {row} {
         set out {}
-        foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0 D vdd} {
+        foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} {
             if {[string first $c $row] >= 0} { lappend out $n }
         }
-        return $out
+        return [concat $out vdd]   ;# vdd: the end dummies' gates
     }
     # y plan, bottom up: tap, row 3's gate tracks, row 3 (upside down), channel A (out, vdd), row 2,
     # its gate tracks, tap, row 1's gate tracks, row 1 (upside down), channel B, row 0, its gate
@@ -503,12 +527,12 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     if {[lindex $taps end] > [dict get $ports vbp] - 1.5} { error "bank reaches the global tracks" }
     rect nwell 0 $ywell $W [expr {$H - 0.2}]
     foreach {r yrow flip ch} $rowy {
-        set codes [lindex $rows $r]
+        set codes "D[lindex $rows $r]D"
         foreach side {L R} {
-            for {set i 0} {$i < $np} {incr i} {
+            for {set i 0} {$i < [string length $codes]} {incr i} {
                 set code [string index $codes $i]
                 set k [dict get $kind $code]
-                set x [lindex $cxl $i]
+                set x [lindex $ucx $r $i]
                 if {$side eq "R"} { set x [expr {$W - $x}] }
                 set s s${ch}${side}_
                 if {$code eq "D"} {
@@ -516,9 +540,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
                     set sn [list ${s}vdd ${s}vdd]
                 } else {
                     set gn g${r}${side}_[dict get {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} $code]
-                    # drain on the outer strip (left on the left side): each column's two rows
-                    # agree, so that their stubs to a channel track meet only on one net
-                    set sn [expr {$side eq "L" ? [list ${s}out ${s}vdd] : [list ${s}vdd ${s}out]}]
+                    # the drain on the pair's middle strip: the first unit of a pair (odd i)
+                    # has it on its inner strip, the second on its outer one
+                    set sn [list ${s}vdd ${s}out]
+                    if {($i % 2 == 0) == ($side eq "L")} { set sn [list ${s}out ${s}vdd] }
                 }
                 dev $k $x $yrow [list $gn] $sn $flip
             }
