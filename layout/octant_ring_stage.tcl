@@ -4,7 +4,7 @@
 # octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14) and the c2c
 # dummy; same footprint and ports. Stage 1 takes the ring's crossover in its pair: its inn is the gate
 # of xpair1a (o4n), its inp that of xpair1b (o4p), so that the ring's links run straight and o4n and
-# o4p load the same input tracks as every other node pair (inp's track carries 5 fF more than inn's).
+# o4p load the same input tracks as every other node pair (inp's track carries 3 to 3.6 fF more).
 #
 # Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
 # (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
@@ -13,18 +13,26 @@
 # the GDS; netgen -batch lvs against the stage's lines (o1 -> in, o2 -> out; stage 4's lines for
 # octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
 # Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
-# Size: 117.0 um x 72.1 um, both cells.
+# Size: 117.0 um x 72.1 um, all three cells.
 # Last run (make ring-stage at the commit that last changed this file): Magic DRC 0, 0 and 0,
 # KLayout DRC 0, 0 and 0, netgen "Circuits match uniquely" with no property errors for all three
-# cells; Magic DRC 0 on three cells abutted (stage1, stage, stage4).
+# cells against the gate-switched bank's lines; Magic DRC 0 on three cells abutted (stage1, stage,
+# stage4). Wiring on the outputs, fF (outp/outn): the sum of every capacitor on the net in a
+# fresh session's extraction of the saved cell (extract all; ext2spice lvs; ext2spice cthresh 0;
+# ext2spice hierarchy off): stage1 40.2/44.0, stage 44.6/48.6, stage4 40.6/46.3 (the switched
+# bank's drawing: 80.5/80.8 on stage); input tracks (inp/inn) 15.2/12.3, 17.9/14.3, 16.8/13.1.
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
 # its gate tracks, vtail and ib under their met3 tracks; the res_high_po loads on their side;
-# four rows of the PMOS bank, each with source/drain tracks below and gate tracks above, n-well
-# taps across each row; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half,
-# outp's on the right, mirrored about x = W/2. Each device terminal reaches a horizontal met2
-# track by a vertical met1 stub and a via; met1 straps beside each array join a net's tracks.
+# the PMOS bank, four rows a side in two pairs: the lower row of a pair upside down, so that both
+# rows' drains meet on one output track in the channel between them; sources by vias on the strip
+# to a met3 rail over each row; gate tracks outside each pair; n-well taps under, between and over
+# the pairs; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half, outp's on the
+# right, mirrored about x = W/2: a side's output is one met1 strap from its fixed load's output end
+# up through the array's middle gap, joining its two channel tracks. Each other device terminal
+# reaches a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside each array
+# join a gate net's tracks and rise to its met3 track.
 # Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
 # Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
 # abut; the global nets on met3 from edge to edge; every port labelled on its metal.
@@ -160,7 +168,8 @@ proc ors::mkdev {key dev params} {
 }
 
 # Place device KEY with its origin at (x, y); gnets: one net a finger, snets: one net a strip.
-# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "-" (none).
+# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "m3" (vias up
+# from the strip's middle to a met3 rail over the row), or "-" (none).
 # flip: upside down (gate contacts below, strips reach up to tracks above).
 proc ors::dev {key x y gnets snets {flip 0}} {
     variable geo
@@ -186,6 +195,13 @@ proc ors::dev {key x y gnets snets {flip 0}} {
     foreach sx [dict get $g strips] n $snets {
         if {$n eq "-"} continue
         set xx [expr {$x + $sx}]
+        if {$n eq "m3"} {
+            set ym [expr {([dict get $g sbot] + [dict get $g stop]) / 2.0}]
+            set ym [expr {$flip ? $y - $ym : $y + $ym}]
+            via1 $xx $ym
+            via2 $xx $ym
+            continue
+        }
         if {$flip} {
             variable trk
             set yt $trk($n)
@@ -223,6 +239,21 @@ proc ors::res {cell off x y side key {via {}}} {
     set xu [expr {$x - $side * $off}]
     rect m1 [expr {$xu-0.13}] [expr {$y-0.3}] [expr {$xu+0.13}] [expr {$trk(rv_vdd)+0.16}]
     land rv_vdd $xu
+}
+
+# a unit's strip offset from its centre (half the distance between its strips)
+proc ors::sx_of {k} {
+    variable geo
+    return [lindex [dict get $geo($k) strips] end]
+}
+
+# the gate nets a bank row uses, nearest the row first; vdd (the end dummies' gates) last
+proc ors::gnets_of {row} {
+    set out {}
+    foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} {
+        if {[string first $c $row] >= 0} { lappend out $n }
+    }
+    return [concat $out vdd]
 }
 
 proc ors::label_port {name layer x1 y1 x2 y2 idx} {
@@ -394,9 +425,9 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
         dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
     }
-    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over a source strip
-    # of each tail half (the second; the sixth in stage 1, whose narrower pair would bring the
-    # loads' vdd ends onto the centre straps), where no gate stub rises
+    # fixed loads (res_high_po l 13.25) in row B, mirrored: the output end over a source strip of
+    # each tail half, the first whose load leaves the two loads' vdd ends 2.1 um apart about the
+    # centre, where no gate stub rises; the bank's output strap rises from that end
     set ts [dict get $geo(tail) strips]
     for {set k 1} {$k < [llength $ts]} {incr k 2} {
         set xs1 [expr {$xtr - $tp + [lindex $ts $k] - [lindex $ts 0]}]
@@ -434,13 +465,15 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     res $rfix $roff [expr {$W - $xs1 + $roff}] $yrb -1 ng_outnl
 
     # --- PMOS bank ---
-    # Each side: 4 rows of 16 units and a dummy at each end, one PMOS a unit, source on vdd, drain
-    # on the side's output; rows 3 and 1 upside down, so that rows 3 and 2 share one source/drain
-    # channel (vdd, out) and rows 1 and 0 another: two output tracks a side. The columns leave a gap
-    # in the middle, over the fixed load's output end (x = xs1 on the right), where one met1 strap
-    # takes the output from the load's stub up through both channels: no other output wiring.
+    # Each side: 4 rows of 8 unit pairs and a dummy at each end, one PMOS a unit, drain on the
+    # side's output, source on a met3 rail over its row (vias on the strip: no source wiring beside
+    # the drains); rows 3 and 1 upside down, so that rows 3 and 2 share one output track in the
+    # channel between them and rows 1 and 0 another: two output tracks a side, nothing else in the
+    # channels. The pair columns leave a gap in the middle, over the fixed load's output end (x = xs1
+    # on the right), where one met1 strap takes the output from the load's stub up through both
+    # channels: no other output wiring.
     set kind {D ub F uf 5 ub 4 ub 3 ub 2 ub 1 ub 0 ub0}
-    set psbot 0; set pstop 0; set pgtop 0
+    set psbot 0; set pgtop 0
     foreach k {uf ub ub0} {
         set psbot [expr {min($psbot, [dict get $geo($k) sbot])}]
         set pgtop [expr {max($pgtop, [dict get $geo($k) gtop])}]
@@ -450,7 +483,6 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     # apart for the output strap in the gap
     set rows $bank_rows
     set npair [expr {[string length [lindex $rows 0]] / 2}]
-    proc sx_of {k} { variable geo; return [lindex [dict get $geo($k) strips] end] }
     set dx {0.0}
     for {set p 1} {$p < $npair} {incr p} {
         set sp 0
@@ -488,23 +520,16 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     }
     set xin [expr {$xd1 + $hd}]
     if {$xin > $xc - 1.0} { error "bank's inner end at $xin, over the centre" }
-    set cxl [list $xd0]
-    # the gate nets a row uses, nearest the row first
-    proc gnets_of {row} {
-        set out {}
-        foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} {
-            if {[string first $c $row] >= 0} { lappend out $n }
-        }
-        return [concat $out vdd]   ;# vdd: the end dummies' gates
-    }
-    # y plan, bottom up: tap, row 3's gate tracks, row 3 (upside down), channel A (out, vdd), row 2,
+    # y plan, bottom up: tap, row 3's gate tracks, row 3 (upside down), channel A (out), row 2,
     # its gate tracks, tap, row 1's gate tracks, row 1 (upside down), channel B, row 0, its gate
-    # tracks, tap
+    # tracks, tap; a met3 source rail over each row
     set y [expr {$yrb + 2.1}]
     set ywell [expr {$y - 0.45}]
     set taps [list [expr {$y + 0.2}]]
     set y [expr {$y + 0.9}]
     set rowy {}
+    set rails {}
+    set ymid [expr {([dict get $geo(ub) sbot] + [dict get $geo(ub) stop]) / 2.0}]
     foreach {rf ru ch} {3 2 A 1 0 B} {
         foreach n [lreverse [gnets_of [lindex $rows $rf]]] {
             foreach side {L R} { track g${rf}${side}_$n $y }
@@ -512,10 +537,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         }
         set yf [expr {$y - 0.5 + 0.45 + $pgtop}]
         set yo [expr {$yf - $psbot + 0.51}]
-        set yv [expr {$yo + 0.8}]   ;# 0.5 um clear of the output track
-        set yu [expr {$yv + 0.51 - $psbot}]
-        foreach side {L R} { track s${ch}${side}_out $yo; track s${ch}${side}_vdd $yv }
+        set yu [expr {$yo + 0.51 - $psbot}]
+        foreach side {L R} { track s${ch}${side}_out $yo }
         lappend rowy $rf $yf 1 $ch $ru $yu 0 $ch
+        lappend rails [expr {$yf - $ymid}] [expr {$yu + $ymid}]
         set y [expr {$yu + $pgtop + 0.45}]
         foreach n [gnets_of [lindex $rows $ru]] {
             foreach side {L R} { track g${ru}${side}_$n $y }
@@ -537,13 +562,13 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
                 set s s${ch}${side}_
                 if {$code eq "D"} {
                     set gn g${r}${side}_vdd
-                    set sn [list ${s}vdd ${s}vdd]
+                    set sn {m3 m3}
                 } else {
                     set gn g${r}${side}_[dict get {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} $code]
                     # the drain on the pair's middle strip: the first unit of a pair (odd i)
                     # has it on its inner strip, the second on its outer one
-                    set sn [list ${s}vdd ${s}out]
-                    if {($i % 2 == 0) == ($side eq "L")} { set sn [list ${s}out ${s}vdd] }
+                    set sn [list m3 ${s}out]
+                    if {($i % 2 == 0) == ($side eq "L")} { set sn [list ${s}out m3] }
                 }
                 dev $k $x $yrow [list $gn] $sn $flip
             }
@@ -553,9 +578,9 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     foreach side {L R} x [list $xg $xs1] {
         strap $x $yrb [expr {$trk(sB${side}_out) + 0.16}] [list sA${side}_out sB${side}_out]
     }
-    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the channels' vdd, the dummies'
+    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the source rails, the dummies'
     # gates, the taps, the top rail), then vbp and the bank gates, each up to its met3 track
-    set xz [expr {[lindex $cxl 0] - [dict get $geo(ub) hx] - 0.8}]
+    set xz [expr {$xd0 - $hd - 0.8}]
     set gy [dict create vbp [dict get $ports vbp]]
     foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b}] }
     if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not 1 um apart" }
@@ -573,6 +598,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
             if {$n eq "vdd"} {
                 lappend keys rv_vdd
                 strap $x [expr {$trk(rv_vdd) - 0.16}] [expr {$H - 1.9}] $keys
+                foreach yr $rails { via1 $x $yr; via2 $x $yr }
                 set xv($side) $x
             } else {
                 set yg [dict get $gy $n]
@@ -596,6 +622,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
             rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
         }
     }
+    # the sources' met3 rails, one over each row, from one vdd strap to the other
+    foreach yr $rails {
+        rect m3 [expr {$xv(L) - 0.2}] [expr {$yr - 0.4}] [expr {$xv(R) + 0.2}] [expr {$yr + 0.4}]
+    }
     # vbp and the bank gates on met3 from edge to edge
     dict for {n yg} $gy {
         set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
@@ -615,6 +645,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     reach ng_inp 0.2
     reach ng_outnr [expr {$W - 0.2}]
     reach ng_outp [expr {$W - 0.2}]
+    # vss between outn's crossing track (ng_outnl) and inp, along all of it: no Miller coupling
+    lassign $ext(ng_outnl) a b
+    reach ng_vss2 [expr {$a - 0.5}]
+    reach ng_vss2 [expr {$b + 0.5}]
     paint_tracks
 
     # --- flatten, label the ports ---
