@@ -135,10 +135,10 @@ xrep1_b1 rep_b1_d1 bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1
 xrep2_b1 rep_b1_d2 bankgate1 rep_b1_d1 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
 xrep3_b1 rep_b1_d3 bankgate1 rep_b1_d2 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
 xrep4_b1 swingrep bankgate1 rep_b1_d3 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
-xrep1_b0 rep_b0_d1 bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0, four in series
-xrep2_b0 rep_b0_d2 bankgate0 rep_b0_d1 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
-xrep3_b0 rep_b0_d3 bankgate0 rep_b0_d2 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
-xrep4_b0 swingrep bankgate0 rep_b0_d3 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xrep1_b0 rep_b0_d1 bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0, four in series
+xrep2_b0 rep_b0_d2 bankgate0 rep_b0_d1 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xrep3_b0 rep_b0_d3 bankgate0 rep_b0_d2 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xrep4_b0 swingrep bankgate0 rep_b0_d3 vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
 xreppair swingrep vdd reptail vss sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 mult=2 m=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ a quarter of a pair, fully on
 xreptail reptail vtail vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 mult=5 m=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ a quarter of a stage tail
 xswinginp swingdiodep swingrep swingtail vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 2.5 mV offset sigma
@@ -171,7 +171,7 @@ xo1p_b4 o1p bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo1p_b3 o1p bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 8 units
 xo1p_b2 o1p bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 4 units
 xo1p_b1 o1p bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 2 units, one 48 kOhm device
-xo1p_b0 o1p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 1.07 evens the first step
+xo1p_b0 o1p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 0.94 makes it half of bit 1 (free runs at codes 0 to 2, tt; l 1.07 gave 0.37 of it)
 xo1nfix vdd o1n vss sky130_fd_pr__res_high_po w=1.41 l=13.25 $ l 13.25: 0.8 of the first fixed conductance, so that code 0 stays under 760 MHz at ff
 xo1nf o1n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 devices at vbp, l 0.75 for 0.8 of the first share: the fixed load follows the reference
 xo1n_b5 o1n bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=16 m=16 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 5
@@ -179,7 +179,7 @@ xo1n_b4 o1n bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo1n_b3 o1n bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 3
 xo1n_b2 o1n bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 2
 xo1n_b1 o1n bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
-xo1n_b0 o1n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xo1n_b0 o1n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
 
 * STAGE 2
 xpair2a o2n o1p tail2 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -192,7 +192,7 @@ xo2p_b4 o2p bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo2p_b3 o2p bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 8 units
 xo2p_b2 o2p bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 4 units
 xo2p_b1 o2p bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 2 units, one 48 kOhm device
-xo2p_b0 o2p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 1.07 evens the first step
+xo2p_b0 o2p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 0.94 makes it half of bit 1 (free runs at codes 0 to 2, tt; l 1.07 gave 0.37 of it)
 xo2nfix vdd o2n vss sky130_fd_pr__res_high_po w=1.41 l=13.25 $ l 13.25: 0.8 of the first fixed conductance, so that code 0 stays under 760 MHz at ff
 xo2nf o2n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 devices at vbp, l 0.75 for 0.8 of the first share: the fixed load follows the reference
 xo2n_b5 o2n bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=16 m=16 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 5
@@ -200,7 +200,7 @@ xo2n_b4 o2n bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo2n_b3 o2n bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 3
 xo2n_b2 o2n bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 2
 xo2n_b1 o2n bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
-xo2n_b0 o2n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xo2n_b0 o2n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
 
 * STAGE 3
 xpair3a o3n o2p tail3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -213,7 +213,7 @@ xo3p_b4 o3p bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo3p_b3 o3p bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 8 units
 xo3p_b2 o3p bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 4 units
 xo3p_b1 o3p bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 2 units, one 48 kOhm device
-xo3p_b0 o3p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 1.07 evens the first step
+xo3p_b0 o3p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 0.94 makes it half of bit 1 (free runs at codes 0 to 2, tt; l 1.07 gave 0.37 of it)
 xo3nfix vdd o3n vss sky130_fd_pr__res_high_po w=1.41 l=13.25 $ l 13.25: 0.8 of the first fixed conductance, so that code 0 stays under 760 MHz at ff
 xo3nf o3n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 devices at vbp, l 0.75 for 0.8 of the first share: the fixed load follows the reference
 xo3n_b5 o3n bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=16 m=16 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 5
@@ -221,7 +221,7 @@ xo3n_b4 o3n bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo3n_b3 o3n bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 3
 xo3n_b2 o3n bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 2
 xo3n_b1 o3n bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
-xo3n_b0 o3n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xo3n_b0 o3n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
 
 * STAGE 4
 xpair4a o4n o3p tail4 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 mult=10 m=10 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ full switching at 0.4 V
@@ -234,7 +234,7 @@ xo4p_b4 o4p bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo4p_b3 o4p bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 8 units
 xo4p_b2 o4p bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 4 units
 xo4p_b1 o4p bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 2 units, one 48 kOhm device
-xo4p_b0 o4p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 1.07 evens the first step
+xo4p_b0 o4p bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ 1 unit: l 0.94 makes it half of bit 1 (free runs at codes 0 to 2, tt; l 1.07 gave 0.37 of it)
 xo4nfix vdd o4n vss sky130_fd_pr__res_high_po w=1.41 l=13.25 $ l 13.25: 0.8 of the first fixed conductance, so that code 0 stays under 760 MHz at ff
 xo4nf o4n vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 mult=32 m=32 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 32 devices at vbp, l 0.75 for 0.8 of the first share: the fixed load follows the reference
 xo4n_b5 o4n bankgate5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=16 m=16 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 5
@@ -242,7 +242,7 @@ xo4n_b4 o4n bankgate4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=8 m=8 ad
 xo4n_b3 o4n bankgate3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=4 m=4 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 3
 xo4n_b2 o4n bankgate2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 mult=2 m=2 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 2
 xo4n_b1 o4n bankgate1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.6 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 1
-xo4n_b0 o4n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=1.07 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
+xo4n_b0 o4n bankgate0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.67 l=0.94 ad=0.1943 as=0.1943 pd=1.92 ps=1.92 $ bit 0
 
 * INJECTION
 xinjcapp injp injgp sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ 100 fF coupling

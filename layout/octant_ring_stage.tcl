@@ -302,7 +302,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
     mkdev uf sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.75}] ;# fixed share unit, xo2pf/nf (32)
     mkdev ub sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 0.6}]  ;# bit unit, xo2p_b5..b1; the dummies
-    mkdev ub0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 1.07}] ;# bit 0, xo2p_b0
+    mkdev ub0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 0.94}] ;# bit 0, xo2p_b0
     set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.25 guard 0] ;# xo2pfix/nfix
     set roff 7.65        ;# rfix: its end contacts' centres from its centre
     set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
