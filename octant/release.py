@@ -18,6 +18,8 @@ CARRIES = [(15, 16), (16, 15), (31, 32), (32, 31), (47, 48), (48, 47)]
 CARRY_AT = 15e-9
 CARRY_STOP = 25e-9
 SETTLED = 10e-9
+# a bank gate that moves less than this in a code step did not switch (vdd to vbpon is about 0.8 V)
+MIN_GATE_SWING = 0.3
 RING_VECTORS = ["v(%s)" % name for name in trials.PHASES]
 GATE_VECTORS = ["v(xring.bankgate%d)" % bit for bit in range(trials.RING_BITS)]
 PHASE_VECTORS = RING_VECTORS + ["v(o1p)", "v(o1n)", "v(injp)", "v(injn)"]
@@ -53,14 +55,20 @@ def stage_one_drop(data, start, stop, vdd):
     return edges, np.array(means)
 
 
-def gate_skew(data, code_a, code_b, after, level):
-    """Spread of the mid-supply crossings of the bank gates whose bit changes in a code step."""
+def gate_skew(data, code_a, code_b, after):
+    """Spread of the crossings of the bank gates whose bit changes in a code step, each at the middle of
+    its own swing: a gate goes between vdd (off) and vbpon (on), vbp's copy, not vss."""
+    time_axis = data["time"]
     times = []
     for bit in range(trials.RING_BITS):
         if (code_a ^ code_b) >> bit & 1:
             gate = data["v(xring.bankgate%d)" % bit]
-            edges = np.concatenate([measure.crossings(data["time"], gate, level, edge) for edge in ("rise", "fall")])
-            edges = np.sort(edges[edges > after])
+            before, end = float(np.interp(after, time_axis, gate)), float(gate[-1])
+            if abs(end - before) < MIN_GATE_SWING:
+                raise SimulationError("bank gate %d did not switch in the step %d to %d (%.3f V to %.3f V)"
+                                      % (bit, code_a, code_b, before, end))
+            edges = measure.crossings(time_axis, gate, (before + end) / 2, "rise" if end > before else "fall")
+            edges = edges[edges > after]
             if edges.size == 0:
                 raise SimulationError("bank gate %d did not switch in the step %d to %d" % (bit, code_a, code_b))
             times.append(edges[0])
@@ -134,7 +142,7 @@ def carry_cases(ring, level):
         ring.set_enable(True)
         data = ring.transient(CARRY_STOP, RING_VECTORS + GATE_VECTORS)
         pulses.append(narrowest(data, SETTLED, CARRY_STOP, 1 / f_ring, level))
-        skews.append(gate_skew(data, code_a, code_b, CARRY_AT, level))
+        skews.append(gate_skew(data, code_a, code_b, CARRY_AT))
         print("step %d to %d at %.2f MHz: narrowest pulse %.2f %%, bank gates within %.1f ps"
               % (code_a, code_b, f_ring / 1e6, pulses[-1], skews[-1] * 1e12))
     ring.set_code_step(CARRIES[0][0], CARRIES[0][0], CARRY_AT)

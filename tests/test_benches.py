@@ -136,11 +136,27 @@ def test_gate_skew_of_the_switching_bits():
         rising = bit != 5
         step = np.clip((time - at) / 20e-12 + 0.5, 0, 1) * 1.8
         data["v(xring.bankgate%d)" % bit] = step if rising else 1.8 - step
-    assert gate_skew(data, 31, 32, 1e-9, 0.9) == pytest.approx(30e-12, abs=0.5e-12)
+    assert gate_skew(data, 31, 32, 1e-9) == pytest.approx(30e-12, abs=0.5e-12)
     # 15 to 16 changes bits 0 to 4 only
-    assert gate_skew(data, 15, 16, 1e-9, 0.9) == pytest.approx(20e-12, abs=0.5e-12)
+    assert gate_skew(data, 15, 16, 1e-9) == pytest.approx(20e-12, abs=0.5e-12)
     with pytest.raises(SimulationError, match="did not switch"):
-        gate_skew(data, 31, 32, 3e-9, 0.9)
+        gate_skew(data, 31, 32, 3e-9)
+
+
+def test_gate_skew_at_each_gates_own_middle():
+    # the on level is vbpon (0.95 V here): bit 5 falls from 1.8 to 0.95 V, its middle 1.375 V, which it
+    # crosses halfway through its 40 ps ramp; the others rise from 0.95 V, crossing at their ramp's middle
+    time = np.arange(0, 4e-9, 1e-12)
+    data = {"time": time}
+    for bit in range(6):
+        at = 2.0e-9 + (50e-12 if bit == 5 else 0.0)
+        ramp = np.clip((time - at) / 40e-12 + 0.5, 0, 1)
+        data["v(xring.bankgate%d)" % bit] = 1.8 - 0.85 * ramp if bit == 5 else 0.95 + 0.85 * ramp
+    assert gate_skew(data, 31, 32, 1e-9) == pytest.approx(50e-12, abs=0.5e-12)
+    # a gate that moves 0.1 V did not switch
+    data["v(xring.bankgate5)"] = 1.8 - 0.1 * np.clip((time - 2e-9) / 40e-12, 0, 1)
+    with pytest.raises(SimulationError, match="bank gate 5 did not switch"):
+        gate_skew(data, 31, 32, 1e-9)
 
 
 # DECISION TRIALS
