@@ -20,13 +20,9 @@
 # Pins (build log lines PIN): inputs on met2 at the left edge (ib and vdd too; vss on the bottom strap);
 # outputs on met3 (bankgate0..5, ib, vbp, vtail) at the top edge between x 6.5 and 12.4 um; o1n, o1p
 # on met2 (through gaps in the vdd strap) and o4n, o4p on met4 at the top edge over their devices.
-# Gate-switched bank: the swing replica's units are four loads in series from vdd (no switches), vbpon's
-# resistor and capacitor sit in row 3; the outline, the rows' left end and the rows holding pins are held
-# at their place before that change (HOLD_W, XSTART, HOLD_Y), so every pin is where it was.
-# Last run (make ring-ctl at the commit that wrote these lines, schematic of 0068f72):
-#   size 237.74 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc (feol, beol, offgrid)
-#   0 errors; netgen: "Circuits match uniquely", 143 devices and 93 nets a side, pin lists equivalent,
-#   no property errors (32 shorted dummies dropped from the layout).
+# Last run (make ring-ctl at the commit that wrote these lines):
+#   size 237.74 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
+#   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
 
 set root [pwd]
 set out $root/build/layout
@@ -256,7 +252,7 @@ proc place_mos {it ox oy} {
         [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
 }
 
-# four devices in series in one diffusion (a replica unit's loads, the top one's source on vdd): the generator's
+# four devices in series in one diffusion (a replica unit's switches or loads): the generator's
 # fingers share their stripes, so only the stripes are wired, each to its own net. pat is the
 # instance name with %d for the position in the series, 1 to 4.
 proc chain_item {base pat} {
@@ -507,18 +503,15 @@ lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcodep${b}a xcod
 lappend ROWS {xbias xireftail xloadtail xswingtail xibm {pair xrefsink xrepsink}
     {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} {pair xireffd xireffo} {pair xirefpd xirefpo} {pair xirefnd xirefnm}
     {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} {pair xloadfd xloadfo} {pair xloadpd xloadpo} {pair xloadnd xloadnm} xloadpc}
-# the third amplifier, the load reference's replica, vbpon's resistor and capacitor (beside the replica
-# at vbp, one row over the amplifier that makes vbp and two over the drivers that take vbpon), the swing
-# replica's pair and tail, then the injection and quiet branches drawn alike side by side, and their
-# tails (steering and dump: top row)
+# the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
+# injection and quiet branches drawn alike side by side, and their tails (steering and dump: top row)
 lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} {pair xswingfd xswingfo} {pair xswingpd xswingpo} {pair xswingnd xswingnm}
-    xrep xvbponres xvbponcap xreppair xreptail
+    xrepsw xrep xreppair xreptail
     {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
     xinjtail xquiettail}
 # swing replica: the bank copy as 64 units in the stage bank's pattern (F fixed share, 5..0 bank bits:
 # F on the checkerboard, bits 5 to 3 point-symmetric, bits 2 to 0 near the middle). A unit is its
-# four loads in series in one diffusion, the top one's source on vdd, its gate on vbp (F) or the bit's
-# bankgate.
+# four switches in series in one diffusion beside its four loads in series in another.
 set BANK {
     F5F4F5F3F2F5F4F5
     5F4F5F3F1F5F4F5F
@@ -548,7 +541,7 @@ foreach row $ROWS {
         if {[lindex $e 0] eq "pair"} {
             lappend its [pair_item [lindex $e 1] [lindex $e 2]]
         } elseif {[lindex $e 0] eq "unit"} {
-            lappend its [chain_item xrep %d_[lindex $e 1]]
+            lappend its [chain_item xrepsw %d_[lindex $e 1]] [chain_item xrep %d_[lindex $e 1]]
         } elseif {[llength $e] == 2} {
             lappend its [mos_item [lindex $e 1] 1]
         } elseif {$e eq "DIV"} {
@@ -636,15 +629,7 @@ dict for {n ti} $TRUNK {
     set tx [trunk_x $ti]
     dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
 }
-# the outline, the rows' left end and the rows that hold pins keep their place in the cell drawn before
-# the gate-switched bank (237.74 x 287.77 um), so that every pin, the top row's exits and
-# layout/octant_ring.tcl stay as they were: W, XSTART, and the base y of row 2 (ib) and row 9 (injp,
-# injn, the exits); row 1's tracks keep their order with vbpon's appended (LATE)
-set HOLD_W 47548
-set XSTART 7500
-set HOLD_Y [dict create 2 5982 9 49284]
-set LATE {vbpon}
-if {[trunk_x [llength $cols]] + 400 > $XSTART} { error "trunk columns past the rows' left end" }
+set XSTART [expr {[trunk_x [llength $cols]] + 400}]
 puts "TRUNKS [llength $want] nets in [llength $cols] columns"
 
 # ---------------------------------------------------------------- place the rows, collect the pins
@@ -687,9 +672,6 @@ foreach its $ITEMS {
     foreach p [lsort -integer -index 1 $pins] {
         if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
     }
-    foreach n $LATE {
-        if {$n in $nets} { set nets [concat [lsearch -all -inline -not -exact $nets $n] $n] }
-    }
     # a ring node with one terminal in the row leaves by its exit alone (EXITS), with no track
     foreach n $EXITS {
         if {[llength [lsearch -all -index 0 $pins $n]] == 1} {
@@ -700,17 +682,8 @@ foreach its $ITEMS {
     lappend CH [list $pins $nets $cb]
     puts "ROW [llength $CH]: x [expr {$x / 200.0}] um, devices [expr {($top - $y) / 200.0}] um, [llength $nets] tracks"
     set y [expr {$cb + [llength $nets] * $TPITCH + 300}]
-    # a held row: its channel below may end 0.85 um under it (met3 tracks, met2 stubs clear the row)
-    set next [expr {[llength $CH] + 1}]
-    if {[dict exists $HOLD_Y $next]} {
-        set hy [dict get $HOLD_Y $next]
-        if {$y - 130 > $hy} { error "row $next cannot keep its place: channel below ends at [expr {$y - 300}]" }
-        set y $hy
-    }
 }
 set W [expr {$W + 1400}]
-if {$W > $HOLD_W} { error "rows wider than the held outline: [expr {$W / 200.0}] um" }
-set W $HOLD_W
 # a second pair of supply trunks at the right edge
 set RTRUNK [dict create vss [list [expr {$W - 900}] [expr {$W - 500}]] vdd [list [expr {$W - 400}] $W]]
 set ytop $y

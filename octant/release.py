@@ -18,7 +18,7 @@ CARRIES = [(15, 16), (16, 15), (31, 32), (32, 31), (47, 48), (48, 47)]
 CARRY_AT = 15e-9
 CARRY_STOP = 25e-9
 SETTLED = 10e-9
-# a bank gate that moves less than this in a code step did not switch (vdd to vbpon is about 0.8 V)
+# a bank gate that moves less than this in a code step did not switch
 MIN_GATE_SWING = 0.3
 RING_VECTORS = ["v(%s)" % name for name in trials.PHASES]
 GATE_VECTORS = ["v(xring.bankgate%d)" % bit for bit in range(trials.RING_BITS)]
@@ -57,7 +57,7 @@ def stage_one_drop(data, start, stop, vdd):
 
 def gate_skew(data, code_a, code_b, after):
     """Spread of the crossings of the bank gates whose bit changes in a code step, each at the middle of
-    its own swing: a gate goes between vdd (off) and vbpon (on), vbp's copy, not vss."""
+    its own swing (vdd and vss for the source switches)."""
     time_axis = data["time"]
     times = []
     for bit in range(trials.RING_BITS):
