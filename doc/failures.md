@@ -890,3 +890,39 @@ these levers was kept.
 - The bank bench ran into its 40 minutes on the extraction at tt and ff (0.6 to 1.0 minutes a code against
   about 5 s on the schematic), so it gave no figures. Not fixed: the bench's minutes in the configuration
   that first takes the layout must allow about 65.
+
+## Drawn ring: the gate-switched bank, tried and dropped (issue 8, branch gatebank)
+
+- To take the bits' middle nets away, the bank was switched at its gates (commit 0068f72): each bit's
+  loads from vdd with their gates on bankgate, held at vdd (off) or at vbpon, vbp's copy behind 100 kOhm
+  and 1.25 pF (on); the fixed share at 0.8 and the bank units 1.6 times as wide to keep the span. The
+  drawn stage lost its switches and middle tracks (45 to 49 fF of wiring on each output in the cell,
+  against about 80), and the extracted ring bracketed 800 MHz: ring_alone 1004.4 / 597.65 MHz at tt,
+  856.68 / 490.47 at ss, 1201.5 / 728.84 at ff (margin 7.09 % at ss, 8.90 % at ff), 10 to 13 s a run.
+- Its on level failed: vbp sits at 0.30 V at tt, so a bit that turns on dumps its gate line's charge,
+  (vdd - vbp) times all the units on the line in both rings and the replica, into vbpon. After the 32 to 31
+  carry (the carry bench at tt) bit 0's gate still stood at 1.557 V 10 ns later, and the switching gates
+  spread over 424 to 648 ps against carry_skew's 50 ps. No reservoir of reasonable size holds vbpon
+  against that charge, and vbp itself would carry it to the fixed share and the replica.
+- Gates switched to vss instead (a scratch schematic with 77 fF a node) leave the bits outside vbp's
+  temperature law: at code 28 the free run moved 0.067 %/C to -40 C and 0.048 %/C to 125 C, against
+  ring_slope's 0.03. The vbpon version read 0.0421 %/C at tt (bank bench; its sizes had moved).
+- Bit 0 at l 1.07 was 0.37 of bit 1 in that bank (bank bench at tt; free runs at codes 0 to 2 on the
+  schematic), stepping 1.94 % at 25 to 26.
+- Fix: the source-switched bank again, with each row's units of a bit on a middle net of their own
+  (commit cb4f234), so that a bit's middle capacitance follows its weight.
+
+## Drawn ring: the injection and quiet gate nets (issue 8)
+
+- On the extracted ring (gate-switched bank, layout of e55b301, free run at code 28 at tt, no injection)
+  the stages ran 43.75, 41.60, 46.91 and 48.00 degrees (o1 to o2, o2 to o3, o3 to o4, o4 to o1), against
+  44.64, 44.37, 44.35 and 46.64 on its schematic with 77 fF on every node; spacing_sys read 4.18 degrees
+  (ring bench at tt) against 0.4. Cause: the AC-coupled gate nets of the injection and quiet pairs ran
+  from the control cell's top row, where their 100 fF caps sit, down to the pairs in row 3, and carried
+  104 to 120 fF each, 28 to 34 fF of it between the p and n net of a pair (doubled by Miller). That
+  divides the pairs' gate swing to about 0.4 and hangs the caps' series load on o4. The layout of
+  44d6d16 had the same nets (102.7 to 115.8 fF).
+- Fix (branch gbctl2, then ported to the source-switched control cell): the pairs and their 100 kOhm
+  feeds in a row directly under their caps, each gate net the cap's bottom plate, a stub and a few um of
+  track: 15.3 to 16.7 fF each, 0.4 fF p to n. The steering devices on o1n (and on o1p) share one drain
+  stripe, which halves o1's steering drain area.
