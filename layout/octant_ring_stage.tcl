@@ -51,10 +51,10 @@ namespace eval ors {
     # array's centre (common centroid), bits 1 and 0 (one unit each) beside it, a unit and a half
     # row off.
     variable bank_rows {
-        FF55FF33FF44FF55
-        55FF44FF12FF55FF
-        FF55FF20FF44FF55
-        55FF44FF33FF55FF
+        FF55553244FFFFFF
+        FFFFFF44135555FF
+        FF55553044FFFFFF
+        FFFFFF44235555FF
     }
     # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
     # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
@@ -300,11 +300,12 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
     mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
     mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
-    mkdev uf sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.75}] ;# fixed share unit, xo2pf/nf (32)
-    mkdev ub sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 0.6}]  ;# bit unit, xo2p_b5..b1; the dummies
-    mkdev ub0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.67 l 0.94}] ;# bit 0, xo2p_b0
-    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 13.25 guard 0] ;# xo2pfix/nfix
-    set roff 7.65        ;# rfix: its end contacts' centres from its centre
+    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# unit switch, xo2psw_* and xo2pswf (32); the dummies
+    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch, xo2psw_b0
+    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# unit load at vbp, xo2pf (32), xo2p_b5r0 ... b1; the dummies
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load, xo2p_b0
+    set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
+    set roff 6.325       ;# rfix: its end contacts' centres from its centre (l / 2 + 1.025)
     set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
     load ${name}_h
 
@@ -465,112 +466,187 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     res $rfix $roff [expr {$W - $xs1 + $roff}] $yrb -1 ng_outnl
 
     # --- PMOS bank ---
-    # Each side: 4 rows of 8 unit pairs and a dummy at each end, one PMOS a unit, drain on the
-    # side's output, source on a met3 rail over its row (vias on the strip: no source wiring beside
-    # the drains); rows 3 and 1 upside down, so that rows 3 and 2 share one output track in the
-    # channel between them and rows 1 and 0 another: two output tracks a side, nothing else in the
-    # channels. The pair columns leave a gap in the middle, over the fixed load's output end (x = xs1
-    # on the right), where one met1 strap takes the output from the load's stub up through both
-    # channels: no other output wiring.
-    set kind {D ub F uf 5 ub 4 ub 3 ub 2 ub 1 ub 0 ub0}
-    set psbot 0; set pgtop 0
-    foreach k {uf ub ub0} {
-        set psbot [expr {min($psbot, [dict get $geo($k) sbot])}]
-        set pgtop [expr {max($pgtop, [dict get $geo($k) gtop])}]
-    }
-    # unit centres of the left side from the outer end: a pair's two units share the middle strip
-    # (the drain); pairs and end dummies 0.33 apart in diffusion (0.27 rule), pairs 3 and 4 1.33
-    # apart for the output strap in the gap
+    # Each side: 4 rows of 8 unit pairs and a dummy unit at each end. A unit is its switch (source on
+    # a met3 vdd rail by vias on the strip) over its load (drain on the side's output), one column:
+    # the middle net is a met1 jog between the two, under the switch. Rows 3 and 1 upside down, so
+    # that rows 3 and 2 share one output track in the channel between them and rows 1 and 0 another:
+    # two output tracks a side, nothing else in the channels. Between load and switch: the vbp track,
+    # the segments' middle level (a segment of several units joins its jogs by one met2 strap over its
+    # own units) and the fixed share's middle track (always on, quiet). The pair columns leave a gap
+    # in the middle, over the fixed load's output end (x = xs1 on the right), where one met1 strap
+    # takes the output from the load's stub up through both channels: no other output wiring.
+    set kind {F {sw ld vss} 5 {sw ld bg5} 4 {sw ld bg4} 3 {sw ld bg3} 2 {sw ld bg2} 1 {sw ld bg1} 0 {sw0 ld0 bg0}}
     set rows $bank_rows
     set npair [expr {[string length [lindex $rows 0]] / 2}]
+    # per row and pair: the two units' switch and load centres relative to the pair centre; a pair
+    # of like loads shares its middle strip (the output); switches never (their gate contacts, 0.44
+    # apart, would break poly and li spacing), nor unlike units: 0.33 apart in diffusion
+    set rel {}
+    set eL {}; set eR {}
+    for {set p 0} {$p < $npair} {incr p} { lappend eL 0; lappend eR 0 }
+    foreach row $rows {
+        set rr {}
+        for {set p 0} {$p < $npair} {incr p} {
+            set ca [string index $row [expr {2*$p}]]
+            set cb [string index $row [expr {2*$p+1}]]
+            lassign [dict get $kind $ca] sa la
+            lassign [dict get $kind $cb] sb lb
+            set u {}
+            foreach {ka kb} [list $sa $sb $la $lb] {
+                if {$ka eq $kb && ![string match sw* $ka]} {
+                    set xa [expr {-[sx_of $ka]}]; set xb [sx_of $kb]
+                } else {
+                    set xa [expr {-0.165 - [dict get $geo($ka) hx]}]; set xb [expr {0.165 + [dict get $geo($kb) hx]}]
+                }
+                lappend u $xa $xb
+                lset eL $p [expr {max([lindex $eL $p], -$xa + [dict get $geo($ka) hx])}]
+                lset eR $p [expr {max([lindex $eR $p], $xb + [dict get $geo($kb) hx])}]
+            }
+            lappend rr $u
+        }
+        lappend rel $rr
+    }
     set dx {0.0}
     for {set p 1} {$p < $npair} {incr p} {
-        set sp 0
-        foreach row $rows {
-            set a [dict get $kind [string index $row [expr {2*$p - 1}]]]
-            set b [dict get $kind [string index $row [expr {2*$p}]]]
-            set sp [expr {max($sp, [sx_of $a] + [dict get $geo($a) hx] + [sx_of $b] + [dict get $geo($b) hx] + 0.33)}]
-        }
+        set sp [expr {[lindex $eR [expr {$p-1}]] + [lindex $eL $p] + 0.33}]
         if {$p == $npair / 2} { set sp [expr {$sp + 1.0}] }
         lappend dx [expr {[lindex $dx end] + $sp}]
     }
     set xg [expr {$W - $xs1}]   ;# the left strap
-    set sh [expr {$xg - ([lindex $dx [expr {$npair/2 - 1}]] + [lindex $dx [expr {$npair/2}]]) / 2.0}]
-    # per row: unit centres (a dummy at each end) and their codes
-    set hd [dict get $geo(ub) hx]
-    set eL 0; set eR 0
-    foreach row $rows {
-        set a [dict get $kind [string index $row 0]]
-        set b [dict get $kind [string index $row end]]
-        set eL [expr {max($eL, [sx_of $a] + [dict get $geo($a) hx])}]
-        set eR [expr {max($eR, [sx_of $b] + [dict get $geo($b) hx])}]
-    }
-    set xd0 [expr {[lindex $dx 0] + $sh - $eL - 0.33 - $hd}]
-    set xd1 [expr {[lindex $dx end] + $sh + $eR + 0.33 + $hd}]
-    set ucx {}
-    foreach row $rows {
-        set xs [list $xd0]
-        for {set p 0} {$p < $npair} {incr p} {
-            set d [expr {[lindex $dx $p] + $sh}]
-            lappend xs [expr {$d - [sx_of [dict get $kind [string index $row [expr {2*$p}]]]]}]
-            lappend xs [expr {$d + [sx_of [dict get $kind [string index $row [expr {2*$p+1}]]]]}]
-        }
-        lappend xs $xd1
-        lappend ucx $xs
-    }
+    # the strap in the middle of the free gap between the two middle pairs' diffusions
+    set pm [expr {$npair/2 - 1}]
+    set sh [expr {$xg - ([lindex $dx $pm] + [lindex $eR $pm] + [lindex $dx [expr {$pm+1}]] - [lindex $eL [expr {$pm+1}]]) / 2.0}]
+    set hd [dict get $geo(ld) hx]
+    set xd0 [expr {[lindex $dx 0] + $sh - [lindex $eL 0] - 0.33 - $hd}]
+    set xd1 [expr {[lindex $dx end] + $sh + [lindex $eR end] + 0.33 + $hd}]
     set xin [expr {$xd1 + $hd}]
     if {$xin > $xc - 1.0} { error "bank's inner end at $xin, over the centre" }
-    # y plan, bottom up: tap, row 3's gate tracks, row 3 (upside down), channel A (out), row 2,
-    # its gate tracks, tap, row 1's gate tracks, row 1 (upside down), channel B, row 0, its gate
-    # tracks, tap; a met3 source rail over each row
+    # y plan, bottom up: tap; row 3 (upside down): its gate tracks, switches, middle levels, vbp,
+    # loads; channel A (out); row 2 the same mirrored; tap; rows 1 and 0 about channel B; tap
+    set swb 0; set swt 0; set ldb 0; set ldt 0
+    foreach k {sw sw0} {
+        set swb [expr {min($swb, [dict get $geo($k) sbot])}]
+        set swt [expr {max($swt, [dict get $geo($k) gtop])}]
+    }
+    foreach k {ld ld0} {
+        set ldb [expr {min($ldb, [dict get $geo($k) sbot])}]
+        set ldt [expr {max($ldt, [dict get $geo($k) gtop])}]
+    }
     set y [expr {$yrb + 2.1}]
     set ywell [expr {$y - 0.45}]
     set taps [list [expr {$y + 0.2}]]
     set y [expr {$y + 0.9}]
     set rowy {}
     set rails {}
-    set ymid [expr {([dict get $geo(ub) sbot] + [dict get $geo(ub) stop]) / 2.0}]
+    set ymid [expr {([dict get $geo(sw) sbot] + [dict get $geo(sw) stop]) / 2.0}]
+    # the gate nets of a row's switches, most used nearest the switches
+    proc gn_row {row kind} {
+        set out {}
+        foreach c {F 5 4 3 2 1 0} {
+            if {[string first $c $row] >= 0} { lappend out [lindex [dict get $kind $c] 2] }
+        }
+        return $out
+    }
     foreach {rf ru ch} {3 2 A 1 0 B} {
-        foreach n [lreverse [gnets_of [lindex $rows $rf]]] {
+        foreach n [lreverse [gn_row [lindex $rows $rf] $kind]] {
             foreach side {L R} { track g${rf}${side}_$n $y }
             set y [expr {$y + 0.5}]
         }
-        set yf [expr {$y - 0.5 + 0.45 + $pgtop}]
-        set yo [expr {$yf - $psbot + 0.51}]
-        set yu [expr {$yo + 0.51 - $psbot}]
-        foreach side {L R} { track s${ch}${side}_out $yo }
-        lappend rowy $rf $yf 1 $ch $ru $yu 0 $ch
-        lappend rails [expr {$yf - $ymid}] [expr {$yu + $ymid}]
-        set y [expr {$yu + $pgtop + 0.45}]
-        foreach n [gnets_of [lindex $rows $ru]] {
+        set ysw [expr {$y - 0.5 + 0.45 + $swt}]
+        set yF [expr {$ysw - $swb + 0.4}]
+        set yS [expr {$yF + 0.5}]
+        set yV [expr {$yS + 0.5}]
+        set yld [expr {$yV + 0.45 + $ldt}]
+        set yo [expr {$yld - $ldb + 0.51}]
+        foreach side {L R} {
+            track f${rf}${side} $yF; track v${rf}${side} $yV; track s${ch}${side}_out $yo
+        }
+        lappend rowy $rf 1 $ch $ysw $yld $yF $yS $yV
+        lappend rails [expr {$ysw - $ymid}]
+        set yld [expr {$yo + 0.51 - $ldb}]
+        set yV [expr {$yld + $ldt + 0.45}]
+        set yS [expr {$yV + 0.5}]
+        set yF [expr {$yS + 0.5}]
+        set ysw [expr {$yF + 0.4 - $swb}]
+        foreach side {L R} { track f${ru}${side} $yF; track v${ru}${side} $yV }
+        lappend rowy $ru 0 $ch $ysw $yld $yF $yS $yV
+        lappend rails [expr {$ysw + $ymid}]
+        set y [expr {$ysw + $swt + 0.45}]
+        foreach n [gn_row [lindex $rows $ru] $kind] {
             foreach side {L R} { track g${ru}${side}_$n $y }
             set y [expr {$y + 0.5}]
         }
         lappend taps [expr {$y + 0.3}]
         set y [expr {$y + 1.0}]
     }
-    if {[lindex $taps end] > [dict get $ports vbp] - 1.5} { error "bank reaches the global tracks" }
+    if {[lindex $taps end] > [dict get $ports vbp] - 1.5} { error "bank reaches the global tracks: [lindex $taps end]" }
     rect nwell 0 $ywell $W [expr {$H - 0.2}]
-    foreach {r yrow flip ch} $rowy {
-        set codes "D[lindex $rows $r]D"
+    set segkeys {}
+    foreach {r flip ch ysw yld yF yS yV} $rowy {
+        set row [lindex $rows $r]
         foreach side {L R} {
-            for {set i 0} {$i < [string length $codes]} {incr i} {
-                set code [string index $codes $i]
-                set k [dict get $kind $code]
-                set x [lindex $ucx $r $i]
-                if {$side eq "R"} { set x [expr {$W - $x}] }
-                set s s${ch}${side}_
-                if {$code eq "D"} {
-                    set gn g${r}${side}_vdd
-                    set sn {m3 m3}
+            set mir [expr {$side eq "R"}]
+            # dummy columns: switch and load with strips, gates and the space between on one met1
+            # block, one switch strip by vias to the met3 rail: every terminal on vdd
+            foreach xd [list $xd0 $xd1] {
+                set x [expr {$mir ? $W - $xd : $xd}]
+                dev sw $x $ysw {-} {m3 -} $flip
+                dev ld $x $yld {-} {- -} $flip
+                set hw [expr {[sx_of ld] + 0.115}]
+                if {$flip} {
+                    set y1 [expr {$ysw - [dict get $geo(sw) gtop]}]
+                    set y2 [expr {$yld - [dict get $geo(ld) sbot]}]
                 } else {
-                    set gn g${r}${side}_[dict get {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} $code]
-                    # the drain on the pair's middle strip: the first unit of a pair (odd i)
-                    # has it on its inner strip, the second on its outer one
-                    set sn [list m3 ${s}out]
-                    if {($i % 2 == 0) == ($side eq "L")} { set sn [list ${s}out m3] }
+                    set y1 [expr {$yld + [dict get $geo(ld) sbot]}]
+                    set y2 [expr {$ysw + [dict get $geo(sw) gtop]}]
                 }
-                dev $k $x $yrow [list $gn] $sn $flip
+                rect m1 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
+            }
+            for {set p 0} {$p < $npair} {incr p} {
+                set d [expr {[lindex $dx $p] + $sh}]
+                lassign [lindex $rel [lsearch -exact {0 1 2 3} $r] $p] swa swb2 lda ldb2
+                set codes [list [string index $row [expr {2*$p}]] [string index $row [expr {2*$p+1}]]]
+                foreach u {0 1} code $codes xs0 [list $swa $swb2] xl0 [list $lda $ldb2] {
+                    lassign [dict get $kind $code] ks kl gnet
+                    # this unit's middle strips: the outer one of a pair's first unit, the inner of its second
+                    set sg [expr {$u == 0 ? -1 : 1}]
+                    set xs [expr {$d + $xs0}]
+                    set xl [expr {$d + $xl0}]
+                    set xsm [expr {$xs + $sg * [sx_of $ks]}]
+                    set xlm [expr {$xl + $sg * [sx_of $kl]}]
+                    if {$mir} {
+                        foreach v {xs xl xsm xlm} { set $v [expr {$W - [set $v]}] }
+                        set sg [expr {-$sg}]
+                    }
+                    # strips listed left to right: the middle strip is the outer one (sg side)
+                    set ssn [expr {$sg < 0 ? {- m3} : {m3 -}}]
+                    set lsn [expr {$sg < 0 ? [list - s${ch}${side}_out] : [list s${ch}${side}_out -]}]
+                    dev $ks $xs $ysw [list g${r}${side}_$gnet] $ssn $flip
+                    dev $kl $xl $yld [list v${r}${side}] $lsn $flip
+                    # the middle net: switch stub to its level, a jog, the load's stub (off the
+                    # strip's centre, outward: 0.14 clear of the load's gate contact)
+                    set yl [expr {$code eq "F" ? $yF : $yS}]
+                    if {$flip} {
+                        rect m1 [expr {$xsm-0.115}] [expr {$ysw - [dict get $geo($ks) sbot] - 0.1}] [expr {$xsm+0.115}] [expr {$yl+0.16}]
+                        rect m1 [expr {$xlm - ($sg < 0 ? 0.2 : 0.02)}] [expr {$yl-0.16}] [expr {$xlm + ($sg < 0 ? 0.02 : 0.2)}] [expr {$yld - [dict get $geo($kl) stop] + 0.1}]
+                    } else {
+                        rect m1 [expr {$xsm-0.115}] [expr {$yl-0.16}] [expr {$xsm+0.115}] [expr {$ysw + [dict get $geo($ks) sbot] + 0.1}]
+                        rect m1 [expr {$xlm - ($sg < 0 ? 0.2 : 0.02)}] [expr {$yld + [dict get $geo($kl) stop] - 0.1}] [expr {$xlm + ($sg < 0 ? 0.02 : 0.2)}] [expr {$yl+0.16}]
+                    }
+                    rect m1 [expr {min($xsm,$xlm)-0.13}] [expr {$yl-0.16}] [expr {max($xsm,$xlm)+0.13}] [expr {$yl+0.16}]
+                    set xj [expr {($xsm + $xlm) / 2.0}]
+                    if {$code eq "F"} {
+                        land f${r}${side} $xj
+                    } else {
+                        # a segment: this row's run of the bit's units; one unit needs no strap
+                        set seg m${r}${side}_$code
+                        set nseg [regexp -all $code $row]
+                        if {$nseg > 1} {
+                            track $seg $yS
+                            land $seg $xj
+                        }
+                    }
+                }
             }
         }
     }
@@ -578,28 +654,39 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     foreach side {L R} x [list $xg $xs1] {
         strap $x $yrb [expr {$trk(sB${side}_out) + 0.16}] [list sA${side}_out sB${side}_out]
     }
-    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the source rails, the dummies'
-    # gates, the taps, the top rail), then vbp and the bank gates, each up to its met3 track
+    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the source rails, the taps, the
+    # top rail), the fixed share's middle net, vbp and the bank gates, each up to its met3 track; vss
+    # (the fixed share's switch gates) down to the vss rail at the cell's edge
     set xz [expr {$xd0 - $hd - 0.8}]
     set gy [dict create vbp [dict get $ports vbp]]
     foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b}] }
     if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not 1 um apart" }
     foreach side {L R} {
         set k 0
-        foreach n {vdd vbp bg5 bg4 bg3 bg2 bg1 bg0} {
+        foreach n {vdd fmid vbp vss bg5 bg4 bg3 bg2 bg1 bg0} {
             set x [expr {$xz - $k * 0.6}]
+            # vss runs down to the rail 2 um from the cell's edge, clear of the c2c tail and loads
+            if {$n eq "vss"} { set x 2.0; incr k -1 }
             if {$side eq "R"} { set x [expr {$W - $x}] }
+            switch -- $n {
+                fmid { set pat "^f\[0-3\]${side}\$" }
+                vbp { set pat "^v\[0-3\]${side}\$" }
+                default { set pat "^g\[0-3\]${side}_$n\$" }
+            }
             set keys {}
-            foreach key [array names trk *${side}_$n] {
-                if {[regexp "^\[gs\]\[0-3AB\]${side}_$n\$" $key]} { lappend keys $key }
+            foreach key [array names trk] {
+                if {[regexp $pat $key]} { lappend keys $key }
             }
             set ys {}
             foreach kk $keys { lappend ys $trk($kk) }
             if {$n eq "vdd"} {
-                lappend keys rv_vdd
-                strap $x [expr {$trk(rv_vdd) - 0.16}] [expr {$H - 1.9}] $keys
+                strap $x [expr {$trk(rv_vdd) - 0.16}] [expr {$H - 1.9}] rv_vdd
                 foreach yr $rails { via1 $x $yr; via2 $x $yr }
                 set xv($side) $x
+            } elseif {$n eq "fmid"} {
+                strap $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $keys
+            } elseif {$n eq "vss"} {
+                strap $x 1.9 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $keys
             } else {
                 set yg [dict get $gy $n]
                 strap $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$yg + 0.16}] $keys
