@@ -16,23 +16,30 @@
 # Size: 117.0 um x 72.1 um, all three cells.
 # Last run (make ring-stage at the commit that last changed this file): Magic DRC 0, 0 and 0,
 # KLayout DRC 0, 0 and 0, netgen "Circuits match uniquely" with no property errors for all three
-# cells against the gate-switched bank's lines; Magic DRC 0 on three cells abutted (stage1, stage,
-# stage4). Wiring on the outputs, fF (outp/outn): the sum of every capacitor on the net in a
+# cells against the source-switched bank's lines (a middle net a segment); Magic DRC 0 on three
+# cells abutted (stage1, stage, stage4). Wiring, fF: the sum of every capacitor on the net in a
 # fresh session's extraction of the saved cell (extract all; ext2spice lvs; ext2spice cthresh 0;
-# ext2spice hierarchy off): stage1 40.2/44.0, stage 44.6/48.6, stage4 40.6/46.3 (the switched
-# bank's drawing: 80.5/80.8 on stage); input tracks (inp/inn) 15.2/12.3, 17.9/14.3, 16.8/13.1.
+# ext2spice hierarchy off). Outputs (outp/outn): stage1 36.7/39.9, stage 41.1/44.5, stage4
+# 37.2/42.4 (the gate-switched bank's drawing: 44.6/48.6 on stage); input tracks (inp/inn)
+# 15.1/12.4, 17.8/14.3, 16.7/13.1. Middle nets, each side, every cell: bit 5's four segments (4
+# units) 4.03 to 4.11, bit 4's (2 units) 2.14 to 2.29, bit 3's (1 unit) 0.92 to 1.05, bit 2's 0.86
+# and 0.93, bit 1 0.93, bit 0 0.94; the fixed share's one net (32 units, its track along each row)
+# 44.2: 0.9 to 1.1 fF a unit on every switched bit.
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
 # its gate tracks, vtail and ib under their met3 tracks; the res_high_po loads on their side;
-# the PMOS bank, four rows a side in two pairs: the lower row of a pair upside down, so that both
-# rows' drains meet on one output track in the channel between them; sources by vias on the strip
-# to a met3 rail over each row; gate tracks outside each pair; n-well taps under, between and over
+# the PMOS bank, four rows a side in two pairs: a unit is its switch over its load in one column,
+# the lower row of a pair upside down, so that both rows' load drains meet on one output track in
+# the channel between them; between a row's loads and switches the vbp track, the segments' middle
+# level and the fixed share's middle track; switch sources by vias on the strip to a met3 rail over
+# each switch row; switch gate tracks outside each pair; n-well taps under, between and over
 # the pairs; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half, outp's on the
 # right, mirrored about x = W/2: a side's output is one met1 strap from its fixed load's output end
 # up through the array's middle gap, joining its two channel tracks. Each other device terminal
 # reaches a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside each array
-# join a gate net's tracks and rise to its met3 track.
+# join a gate net's tracks and rise to its met3 track (vss's, for the fixed share's switch gates,
+# falls to the vss rail 2 um from the cell's edge, clear of the c2c devices).
 # Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
 # Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
 # abut; the global nets on met3 from edge to edge; every port labelled on its metal.
@@ -44,12 +51,14 @@ namespace eval ors {
     # Finger pitch, um.
     variable pair_abba ABBAABBAABBAABBAABBA
     variable pair_pitch 1.05
-    # bank, one side: 4 rows of 8 unit pairs from the outer end to the centre, a dummy unit at each
-    # end; F = fixed share (gate on vbp), 5..0 = bank bits (gate on bankgate). The two units of a
-    # pair share their drain diffusion (half the drain strips on the output), so a pair is FF or two
-    # bit units (w 0.67). Pairs FF on the checkerboard; bits 5 to 2 point-symmetric about the
-    # array's centre (common centroid), bits 1 and 0 (one unit each) beside it, a unit and a half
-    # row off.
+    # bank, one side: rows 0 to 3 (top down) of 8 unit pairs from the outer end to the centre, a
+    # dummy unit at each end; F = fixed share (switch gate on vss), 5..0 = bank bits (switch gate
+    # on bankgate), every load gate on vbp. A row holds its own segment of bits 5 (4 units), 4 (2)
+    # and 3 (1), each run side by side, and one unit of bit 2, 1 or 0. Rows 0 and 2 take one pattern,
+    # rows 1 and 3 its mirror about the array's middle (a checkerboard): bits 5, 4, 3, 2 and the fixed
+    # share have their centroid on the array's centre; bits 1 and 0 (one unit each) sit beside it, in
+    # the middle rows, half a unit and half a row off. The two loads of a pair share their drain strip (bit 0's l 1.07
+    # shares with nothing).
     variable bank_rows {
         FF55553244FFFFFF
         FFFFFF44135555FF
@@ -247,15 +256,6 @@ proc ors::sx_of {k} {
     return [lindex [dict get $geo($k) strips] end]
 }
 
-# the gate nets a bank row uses, nearest the row first; vdd (the end dummies' gates) last
-proc ors::gnets_of {row} {
-    set out {}
-    foreach {c n} {F vbp 5 bg5 4 bg4 3 bg3 2 bg2 1 bg1 0 bg0} {
-        if {[string first $c $row] >= 0} { lappend out $n }
-    }
-    return [concat $out vdd]
-}
-
 proc ors::label_port {name layer x1 y1 x2 y2 idx} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -426,7 +426,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
         dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
     }
-    # fixed loads (res_high_po l 13.25) in row B, mirrored: the output end over a source strip of
+    # fixed loads (res_high_po l 10.6) in row B, mirrored: the output end over a source strip of
     # each tail half, the first whose load leaves the two loads' vdd ends 2.1 um apart about the
     # centre, where no gate stub rises; the bank's output strap rises from that end
     set ts [dict get $geo(tail) strips]
