@@ -20,9 +20,27 @@
 # Pins (build log lines PIN): inputs on met2 at the left edge (ib and vdd too; vss on the bottom strap);
 # outputs on met3 (bankgate0..5, ib, vbp, vtail) at the top edge between x 6.5 and 12.4 um; o1n, o1p
 # on met2 (through gaps in the vdd strap) and o4n, o4p on met4 at the top edge over their devices.
+# Source-switched bank: a swing replica unit is four switches in series beside four loads in series,
+# the load reference's replica xrep sits beside its switch xrepsw, the code drivers' NMOS are on vss.
+# AC-coupled gates: the injection and quiet pairs and their 100 kOhm feeds sit at the left of row 8,
+# under their coupling caps in the top row; each gate net is the cap's bottom plate, a met4 stub down
+# to row 8's channel and a few um of track to its pair's gate and its feed's gate end (GATEDOWN: no
+# trunk), the p and n tracks of a pair apart in x. Row 8 holds the resistors too, at its right: in a
+# row of their own under the source-switched replica's four rows the pairs left no room for the top
+# row at its place (19 um short). The pairs and feeds rise to the row's top (RISE), so that their
+# stubs to the channel are as short as in a row of their own; their tracks are the channel's lowest.
+# Steering: the two devices on o1n share one drain stripe (one nf 2 device with its two gates apart,
+# kind dual), and so do the two on o1p. The top channel keeps empty slots where the gate nets' and
+# o1's tracks were. The outline, the rows' left end and the rows holding pins keep their place
+# (HOLD_W, XSTART, HOLD_Y), so every pin is where it was.
+# Extracted ring (make ring-layout, then python3 -m octant.node_caps on build/extracted_own/octant_ring.spice):
+#   each of the four gate nets 16.2 to 17.7 fF in all (102.7 to 115.8 before), 0.4 fF between a pair's
+#   p and n nets (30.8 to 34.3 before), 4.9 fF of it to the cap's own top plate; o1p 72.1 and o1n
+#   76.3 fF of wiring (76.8 and 80.0 before), o4p 75.5 and o4n 77.9 fF (75.7, 78.1).
 # Last run (make ring-ctl at the commit that wrote these lines):
-#   size 237.74 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc 0 errors;
-#   netgen: "Circuits match uniquely", no property errors (32 shorted dummies dropped from the layout).
+#   size 237.74 um x 287.77 um; Magic drc(full) 0 errors; KLayout sky130A_mr.drc (feol, beol, offgrid)
+#   0 errors; netgen: "Circuits match uniquely", 170 devices and 121 nets a side, pin lists equivalent,
+#   no property errors (26 shorted dummies dropped from the layout).
 
 set root [pwd]
 set out $root/build/layout
@@ -145,19 +163,23 @@ proc mos_item {name {dummy 0}} {
     return [dict create kind mos cell $cell nets $nets below $below nf $nf]
 }
 
-proc res_item {name} {
-    global SCH
+proc res_item {name {flip 0}} {
+    global SCH RESNX
     lassign $SCH($name) model nets p
     set w [dict get $p w]; set l [dict get $p l]
     set li [expr {int(round($l * 200))}]
     set nx [expr {int(ceil($l / 25.0))}]
+    if {[info exists RESNX($name)]} { set nx $RESNX($name) }
     while {$li % $nx != 0} { incr nx }
     set tag [string map {. p} [format %.2f $w]]
     set tag [format %s [expr {$w < 1 ? "0$tag" : $tag}]]
     set tag [string range $tag end-3 end]
     set cell [gen sky130::sky130_fd_pr__res_high_po_$tag w $w \
                   l [format %.3f [expr {double($l) / $nx}]] nx $nx]
-    return [dict create kind res cell $cell nets [lrange $nets 0 1] nx $nx]
+    set nets [lrange $nets 0 1]
+    # flipped: the second terminal at the left end (a gate feed beside the device to its left)
+    if {$flip} { set nets [lreverse $nets] }
+    return [dict create kind res cell $cell nets $nets nx $nx]
 }
 
 proc cap_item {name} {
@@ -326,6 +348,74 @@ proc pair_item {na nb} {
     lassign $netsa da ga s b
     lassign $netsb db gb
     return [dict create kind pair cell $cell nets [list $da $db $s $ga $gb $b] margin 260]
+}
+
+# two devices on one drain net in one diffusion: one finger each, the drain the middle stripe that
+# both share (a steering pair on o1: half the drain diffusion of two devices). The generator's nf 2
+# device with its two gates left apart: A's gate from its bottom contact, B's from its top one; the
+# sources at the stripes' tops, A's out to the left, B's to the right; the drain from the middle
+# stripe's foot to its pin at the far left (fx1 - 2.4 um), where a ring node's exit rises clear of A's
+# source stub.
+proc dual_item {na nb} {
+    global SCH
+    lassign $SCH($na) model netsa p
+    lassign $SCH($nb) modelb netsb pb
+    lassign $netsa d ga sa b
+    lassign $netsb db gb sb
+    if {$d ne $db || $model ne $modelb || [dict get $p w] != [dict get $pb w] || [dict get $p l] != [dict get $pb l]} {
+        error "dual $na $nb: not one drain, model and size"
+    }
+    set cell [gen sky130::$model w [dict get $p w] l [dict get $p l] nf 2 m 1 guard 1 viagt 100]
+    return [dict create kind dual cell $cell nets [list $sa $sb $d $ga $gb $b] margin 260]
+}
+
+proc place_dual {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $it nets] nsa nsb nd nga ngb nb
+    lassign [dict get $g FB] fx1 fy1 fx2 fy2
+    set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
+    set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
+    set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
+    set fin [lsort -integer -index 0 $fin]
+    if {[llength $stripes] != 3 || [llength $fin] != 2} { error "dual: not a two-finger device" }
+    set top [expr {[lindex $stripes 0 2] + 12}]; set bot [expr {[lindex $stripes 0 1] - 12}]
+    set ytop [expr {$top - 64}]
+    lassign [lmap s $stripes {lindex $s 0}] x0 x1 x2
+    # sources: A at the left stripe, B at the right, each a pad at the top and a met2 bar outward
+    via1pad [expr {$ox + $x0}] [expr {$oy + $ytop}]
+    via1pad [expr {$ox + $x2}] [expr {$oy + $ytop}]
+    R metal2 [expr {$ox + $fx1 - 128}] [expr {$oy + $ytop}] [expr {$ox + $x0 + 26}] [expr {$oy + $ytop + 64}]
+    R metal2 [expr {$ox + $x2 - 26}] [expr {$oy + $ytop}] [expr {$ox + $fx2 + 128}] [expr {$oy + $ytop + 64}]
+    # drain: the middle stripe's foot, out to the far left
+    via1pad [expr {$ox + $x1}] [expr {$oy + $bot}]
+    R metal2 [expr {$ox + $fx1 - 268}] [expr {$oy + $bot}] [expr {$ox + $x1 + 26}] [expr {$oy + $bot + 64}]
+    # gates: each finger's contact by its x; A below, B above
+    set pc [dict get $g polycont]
+    set ca ""; set cb ""
+    foreach r $pc {
+        set c [expr {([lindex $r 0] + [lindex $r 2]) / 2}]
+        if {$c > [lindex $fin 0 0] && $c < [lindex $fin 0 2] && [lindex $r 1] < 0} { set ca $r }
+        if {$c > [lindex $fin 1 0] && $c < [lindex $fin 1 2] && [lindex $r 1] > 0} { set cb $r }
+    }
+    if {$ca eq "" || $cb eq ""} { error "dual: no bottom contact on finger 0 or top contact on finger 1" }
+    set xa [expr {([lindex $ca 0] + [lindex $ca 2]) / 2}]
+    set gby [expr {[lindex $ca 3] + 6}]
+    via1pad [expr {$ox + $xa}] [expr {$oy + $gby - 64}]
+    R metal2 [expr {$ox + $xa - 26}] [expr {$oy + $gby - 64}] [expr {$ox + $fx2 + 228}] [expr {$oy + $gby}]
+    set xgb [expr {([lindex $cb 0] + [lindex $cb 2]) / 2}]
+    set gy [expr {[lindex $cb 1] - 6}]
+    via1pad [expr {$ox + $xgb}] [expr {$oy + $gy}]
+    # body on the guard ring's top met1
+    set xb [expr {$xgb + 90}]
+    if {$xb + 26 > $fx2 - 40} { set xb [expr {$xgb - 90}] }
+    via1pad [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}]
+    return [list \
+        [list $nsa [expr {$ox + $fx1 - 100}] [expr {$oy + $ytop}] m2] \
+        [list $nsb [expr {$ox + $fx2 + 100}] [expr {$oy + $ytop}] m2] \
+        [list $nd [expr {$ox + $fx1 - 240}] [expr {$oy + $bot}] m2] \
+        [list $nga [expr {$ox + $fx2 + 200}] [expr {$oy + $gby - 64}] m2] \
+        [list $ngb [expr {$ox + $xgb}] [expr {$oy + $gy}] m2] \
+        [list $nb [expr {$ox + $xb}] [expr {$oy + $fy2 - 23}] m2]]
 }
 
 proc place_pair {it ox oy} {
@@ -503,12 +593,10 @@ lappend ROWS [concat {*}[lmap b {5 4 3 2 1 0} {list xcoden${b}a xcodep${b}a xcod
 lappend ROWS {xbias xireftail xloadtail xswingtail xibm {pair xrefsink xrepsink}
     {dum xirefinp} {pair xirefinp xirefinn} {dum xirefinn} {pair xireffd xireffo} {pair xirefpd xirefpo} {pair xirefnd xirefnm}
     {dum xloadinp} {pair xloadinp xloadinn} {dum xloadinn} {pair xloadfd xloadfo} {pair xloadpd xloadpo} {pair xloadnd xloadnm} xloadpc}
-# the third amplifier, the load reference's replica, the swing replica's pair and tail, then the
-# injection and quiet branches drawn alike side by side, and their tails (steering and dump: top row)
+# the third amplifier, the load reference's replica (its switch beside it), the swing replica's pair and
+# tail (the injection and quiet branches: the row under the top row)
 lappend ROWS {{dum xswinginp} {pair xswinginp xswinginn} {dum xswinginn} {pair xswingfd xswingfo} {pair xswingpd xswingpo} {pair xswingnd xswingnm}
-    xrepsw xrep xreppair xreptail
-    {dum xinja} xinja xinjb xquieta xquietb {dum xquietb}
-    xinjtail xquiettail}
+    xrepsw xrep xreppair xreptail}
 # swing replica: the bank copy as 64 units in the stage bank's pattern (F fixed share, 5..0 bank bits:
 # F on the checkerboard, bits 5 to 3 point-symmetric, bits 2 to 0 near the middle). A unit is its
 # four switches in series in one diffusion beside its four loads in series in another.
@@ -523,13 +611,22 @@ foreach r $BANK {
     foreach c [split $r {}] { lappend row [list unit [expr {$c eq "F" ? "f" : "b$c"}]] }
     lappend ROWS $row
 }
-# resistors: the divider array, the load reference, the replica's fixed part, the bias feeds, the ramps
-lappend ROWS {DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xinjresp xinjresn xqresp xqresn
-    xbiastop xbiasbot xrampatop xrampafeed xrampbtop xrampbfeed xdumpload}
+# the injection and quiet branches under their coupling caps (top row): each pair's gates between
+# their bias feeds, each feed's gate end beside its gate (flip: that end at the left), so that a gate
+# net is the cap's bottom plate, a stub down to this row's channel and a few um of track (GATEDOWN);
+# the quiet pair under the quiet caps, the injection pair under the injection caps, then the tails,
+# all risen to the row's top (RISE). The feeds in 8 segments of 12.5 um to fit the free band under
+# the top row. Then the resistors: the divider array, the load reference, the replica's fixed part,
+# the injection bias, the ramps, the dump load.
+array set RESNX {xqresp 8 xqresn 8 xinjresp 8 xinjresn 8}
+lappend ROWS {xqresp xquieta xquietb {flip xqresn} xinjresp xinja xinjb {flip xinjresn}
+    xquiettail xinjtail RISE
+    DIV xref xrepfix1 xrepfix2 xrepfix3 xrepfix4 xbiastop xbiasbot xrampatop xrampafeed xrampbtop xrampbfeed xdumpload}
 # the ring's taps in the top row, each leaving straight up from its device (no track to the trunks):
 # the quiet pair's coupling caps (o4) with the injection's beside them, then the steering drains (o1,
-# o1n's two devices side by side, then o1p's), the dump switches and the other capacitors
-lappend ROWS {xqcapp xqcapn xinjcapp xinjcapn xsteerip xsteerqp xsteerqn xsteerin
+# o1n's two devices on one drain stripe, then o1p's; the gaps hold each exit where it was), the dump
+# switches and the other capacitors
+lappend ROWS {xqcapp xqcapn xinjcapp xinjcapn {gap 40} {dual xsteerip xsteerqp} {gap 640} {dual xsteerqn xsteerin}
     xdumpip xdumpin xdumpqp xdumpqn xirefcap xvbpcap xvtailcap xbiascap xrampacap xrampbcap}
 
 # ---------------------------------------------------------------- build the items
@@ -540,8 +637,16 @@ foreach row $ROWS {
     foreach e $row {
         if {[lindex $e 0] eq "pair"} {
             lappend its [pair_item [lindex $e 1] [lindex $e 2]]
+        } elseif {[lindex $e 0] eq "dual"} {
+            lappend its [dual_item [lindex $e 1] [lindex $e 2]]
         } elseif {[lindex $e 0] eq "unit"} {
             lappend its [chain_item xrepsw %d_[lindex $e 1]] [chain_item xrep %d_[lindex $e 1]]
+        } elseif {[lindex $e 0] eq "flip"} {
+            lappend its [res_item [lindex $e 1] 1]
+        } elseif {$e eq "RISE"} {
+            lappend its [dict create kind rise nets {}]
+        } elseif {[lindex $e 0] eq "gap"} {
+            lappend its [dict create kind gap nets {} w [lindex $e 1]]
         } elseif {[llength $e] == 2} {
             lappend its [mos_item [lindex $e 1] 1]
         } elseif {$e eq "DIV"} {
@@ -574,6 +679,11 @@ set OUTS3 {bankgate0 bankgate1 bankgate2 bankgate3 bankgate4 bankgate5 vbp vtail
 # the ring's nodes leave the top row straight up from a device terminal (EXITS), not by a trunk
 set OUTS2 {}
 set EXITS {o1n o1p o4n o4p}
+# the AC-coupled gate nets: no trunk; the coupling cap's bottom plate (top row) drops to its track in
+# the channel under the top row, where the pair and its feed are (their slots in the top channel stay
+# empty, so that the top channel's other tracks and the pins on them keep their place)
+set GATEDOWN {injgp injgn quietgp quietgn}
+set SLOTS {o1n o1p}
 set INS {injp injn inj_en rcode0 rcode1 rcode2 rcode3 rcode4 rcode5 ib}
 proc item_nets {it} {
     global ONCE
@@ -601,7 +711,7 @@ foreach its $ITEMS {
 set TRUNK [dict create vdd [list 300 700] vss [list 800 1200]]
 set want {}
 foreach n [dict keys $rowsof] {
-    if {$n in {vdd vss}} continue
+    if {$n in {vdd vss} || $n in $GATEDOWN} continue
     set rs [dict get $rowsof $n]
     set isout [expr {$n in $OUTS3 || $n in $OUTS2}]
     if {[llength $rs] > 1 || $isout} {
@@ -629,7 +739,14 @@ dict for {n ti} $TRUNK {
     set tx [trunk_x $ti]
     dict set TRUNK $n [list [expr {$tx - 28}] [expr {$tx + 28}]]
 }
-set XSTART [expr {[trunk_x [llength $cols]] + 400}]
+# the outline, the rows' left end and the rows that hold pins keep their place in the cell drawn before
+# the injection and quiet branches went under their caps (237.74 x 287.77 um), so that every pin, the
+# top row's exits and layout/octant_ring.tcl stay as they were: W, XSTART, and the base y of row 2 (ib)
+# and row 9, the top row (injp, injn, the exits)
+set HOLD_W 47548
+set XSTART 7500
+set HOLD_Y [dict create 2 5982 9 49284]
+if {[trunk_x [llength $cols]] + 400 > $XSTART} { error "trunk columns past the rows' left end" }
 puts "TRUNKS [llength $want] nets in [llength $cols] columns"
 
 # ---------------------------------------------------------------- place the rows, collect the pins
@@ -642,7 +759,22 @@ foreach its $ITEMS {
     set x $XSTART
     set pins {}
     set top $y
+    # RISE: the items before it go up together until their tallest meets the row's tallest (their
+    # pins as near the channel as in a row of their own)
+    set lift 0
+    set hs {}
     foreach it $its {
+        if {[dict get $it kind] eq "rise"} { set lift [llength $hs] }
+        if {[dict get $it kind] in {gap rise}} continue
+        set g [geo [dict get $it cell]]
+        lassign [dict get $g BB] bx1 by1 bx2 by2
+        lassign [dict get $g FB] fx1 fy1 fx2 fy2
+        lappend hs [expr {max($by2, $fy2 + 60) - min($by1, $fy1 - 150)}]
+    }
+    if {$lift} { set lift [expr {[maxl $hs] - [maxl [lrange $hs 0 $lift-1]]}] }
+    foreach it $its {
+        if {[dict get $it kind] eq "rise"} { set lift 0; continue }
+        if {[dict get $it kind] eq "gap"} { incr x [dict get $it w]; continue }
         set g [geo [dict get $it cell]]
         lassign [dict get $g BB] bx1 by1 bx2 by2
         lassign [dict get $g FB] fx1 fy1 fx2 fy2
@@ -651,13 +783,14 @@ foreach its $ITEMS {
         set sx2 [expr {max($bx2, $fx2 + $mg)}]
         set sy1 [expr {min($by1, $fy1 - 150)}]
         set ox [expr {$x - $sx1}]
-        set oy [expr {$y - $sy1}]
+        set oy [expr {$y - $sy1 + $lift}]
         box values $ox $oy $ox $oy
         getcell [dict get $it cell] child 0 0 parent $ox $oy
         switch [dict get $it kind] {
             mos { set p [place_mos $it $ox $oy] }
             chain { set p [place_chain $it $ox $oy] }
             pair { set p [place_pair $it $ox $oy] }
+            dual { set p [place_dual $it $ox $oy] }
             res { set p [place_res $it $ox $oy] }
             div { set p [place_div $it $ox $oy] }
             cap { set p [place_cap $it $ox $oy] }
@@ -673,8 +806,9 @@ foreach its $ITEMS {
         if {[lindex $p 0] ni $nets} { lappend nets [lindex $p 0] }
     }
     # a ring node with one terminal in the row leaves by its exit alone (EXITS), with no track
+    # (o1n, o1p: their slot in the top channel stays, empty, as when two drains took it)
     foreach n $EXITS {
-        if {[llength [lsearch -all -index 0 $pins $n]] == 1} {
+        if {[llength [lsearch -all -index 0 $pins $n]] == 1 && $n ni $SLOTS} {
             set nets [lsearch -all -inline -not -exact $nets $n]
         }
     }
@@ -682,26 +816,54 @@ foreach its $ITEMS {
     lappend CH [list $pins $nets $cb]
     puts "ROW [llength $CH]: x [expr {$x / 200.0}] um, devices [expr {($top - $y) / 200.0}] um, [llength $nets] tracks"
     set y [expr {$cb + [llength $nets] * $TPITCH + 300}]
+    # a held row: its channel below may end 0.85 um under it (met3 tracks, met2 stubs clear the row)
+    set next [expr {[llength $CH] + 1}]
+    if {[dict exists $HOLD_Y $next]} {
+        set hy [dict get $HOLD_Y $next]
+        if {$y - 130 > $hy} { error "row $next cannot keep its place: channel below ends at [expr {$y - 300}]" }
+        set y $hy
+    }
 }
 set W [expr {$W + 1400}]
+if {$W > $HOLD_W} { error "rows wider than the held outline: [expr {$W / 200.0}] um" }
+set W $HOLD_W
 # a second pair of supply trunks at the right edge
 set RTRUNK [dict create vss [list [expr {$W - 900}] [expr {$W - 500}]] vdd [list [expr {$W - 400}] $W]]
 set ytop $y
 set yexit [expr {$ytop + 100}]
 set H [expr {$yexit + 250 + $RAIL}]
 
+# the gate nets' cap terminals in the top row go to the channel below it (m4d: met4 stub downward)
+lassign [lindex $CH end] tpins tnets tcb
+lassign [lindex $CH end-1] bpins bnets bcb
+foreach p $tpins {
+    if {[lindex $p 0] in $GATEDOWN} {
+        if {[lindex $p 0] ni $bnets} { error "gate net [lindex $p 0]: not in the channel under the top row" }
+        lappend bpins [lreplace $p 3 3 m4d]
+    }
+}
+set tpins [lmap p $tpins {expr {[lindex $p 0] in $GATEDOWN ? [continue] : $p}}]
+lset CH end [list $tpins $tnets $tcb]
+lset CH end-1 [list $bpins $bnets $bcb]
+
 # ---------------------------------------------------------------- stubs, tracks, trunk vias
 set TY [dict create]     ;# net -> list of track y
+set chi 0
 foreach ch $CH {
     lassign $ch pins nets cb
+    incr chi
     set xs [dict create]
     foreach p $pins {
         lassign $p n px py lay
         if {$n ni $nets} continue
+        if {$chi == [llength $CH] && $n in $SLOTS} continue
         set ty [expr {$cb + 34 + [lsearch $nets $n] * $TPITCH}]
         if {$lay eq "m2"} {
             R metal2 [expr {$px - 28}] $py [expr {$px + 28}] [expr {$ty + 73}]
             R via2 [expr {$px - 28}] [expr {$ty - 28}] [expr {$px + 28}] [expr {$ty + 28}]
+        } elseif {$lay eq "m4d"} {
+            R metal4 [expr {$px - 60}] [expr {$ty - 40}] [expr {$px + 60}] $py
+            R via3 [expr {$px - 32}] [expr {$ty - 32}] [expr {$px + 32}] [expr {$ty + 32}]
         } else {
             R metal4 [expr {$px - 60}] $py [expr {$px + 60}] [expr {$ty + 40}]
             R via3 [expr {$px - 32}] [expr {$ty - 32}] [expr {$px + 32}] [expr {$ty + 32}]
@@ -709,6 +871,8 @@ foreach ch $CH {
         dict lappend xs $n $px
     }
     foreach n $nets {
+        # an empty slot (a gate net that went down) keeps its place
+        if {![dict exists $xs $n]} continue
         set ty [expr {$cb + 34 + [lsearch $nets $n] * $TPITCH}]
         set l [dict get $xs $n]
         if {[dict exists $TRUNK $n]} {
