@@ -10,7 +10,9 @@
 # Written here: the subcircuit named octant_ring with the schematic's port order (the top cell's port
 # labels give it); M=n as mult=n m=n, since the kit's mismatch scales with mult and ngspice's
 # multiplier is m; the control cell's nets that the stages share (vbp, vbpon, vtail, bankgate0 to 5)
-# without their instance prefix, so that benches can probe xring.bankgateN.
+# without their instance prefix, so that benches can probe xring.bankgateN; then layout/lump_caps.py
+# moves the couplings of under 0.5 fF to vss, each net keeping its capacitance (octant_ring_full.spice
+# keeps them all: the same free run within 0.2 %, in twice the time).
 # Usage: layout/extract.sh   (from the repository root, after layout/ring_top.sh)
 set -e
 gds=build/layout/octant_ring.gds
@@ -41,5 +43,6 @@ sed -e 's/^\.subckt octant_ring_flat /.subckt octant_ring /' \
     -e 's/ M=\([0-9][0-9]*\)/ mult=\1 m=\1/' \
     -e 's/octant_ring_ctl_0\.\(vbpon\|vbp\|vtail\|bankgate[0-5]\)\([ \n]\|$\)/\1\2/g' \
     -e '1s/.*/* octant_ring, extracted by layout\/extract.sh (Magic, capacitance only, parallel devices merged)/' \
-    $out/octant_ring_flat.spice > $out/octant_ring.spice
+    $out/octant_ring_flat.spice > $out/octant_ring_full.spice
+python3 layout/lump_caps.py $out/octant_ring_full.spice $out/octant_ring.spice
 echo "extract: $(grep -c '^X' $out/octant_ring.spice) device lines, $(grep -c '^C' $out/octant_ring.spice) capacitors, $(grep -o 'mult=[0-9]*' $out/octant_ring.spice | sed 's/mult=//' | awk '{n+=$1} END {print n+0}') devices in merged lines; wrote $out/octant_ring.spice"
