@@ -314,7 +314,7 @@ if {![info exists ::env(ORT_CHECK)]} {
     set ::ors_library_only 1
     source $ort_root/layout/octant_ring_stage.tcl
     cd $ort_out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 0 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 0 {7 14 0.86 1} octant_ring_stage 1 {10 20 2.8} octant_ring_stage4 0 {10 20 2.55}} {
         ors::draw $name $c2c {*}$sizes
         save $name.mag
     }

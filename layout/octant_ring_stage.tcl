@@ -303,7 +303,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# unit switch, xo2psw_* and xo2pswf (32); the dummies
     mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch, xo2psw_b0
     mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# unit load at vbp, xo2pf (32), xo2p_b5r0 ... b1; the dummies
-    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load, xo2p_b0
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1}] ;# bit 0's load, xo2p_b0
     set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
     set roff 6.325       ;# rfix: its end contacts' centres from its centre (l / 2 + 1.025)
     set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
@@ -776,7 +776,7 @@ if {![info exists ::ors_library_only]} {
     file mkdir $out
     set here [pwd]
     cd $out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 0 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 0 {7 14 0.86 1} octant_ring_stage 1 {10 20 2.8} octant_ring_stage4 0 {10 20 2.55}} {
         if {![info exists ::env(ORS_CHECK)]} {
             lassign [ors::draw $name $c2c {*}$sizes] W H
             save $name.mag

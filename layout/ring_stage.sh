@@ -32,7 +32,7 @@ sub() {  # NAME STAGE PREVIOUS-STAGE WITH-C2C: the stage's lines, ports renamed
         > "$out/$1.sch.spice"
 }
 # stage 1 takes the ring's crossover in its pair: o4n drives xpair1a (the cell's inn), o4p xpair1b
-sub octant_ring_stage1 1 4 1 inp inn
+sub octant_ring_stage1 1 4 0 inp inn
 sub octant_ring_stage 2 1 1 inp inn
 sub octant_ring_stage4 4 3 0 inp inn
 cat > "$out/lvs_setup.tcl" <<TCL
