@@ -57,7 +57,7 @@ namespace eval ors {
     # and 3 (1), each run side by side, and one unit of bit 2, 1 or 0. Rows 0 and 2 take one pattern,
     # rows 1 and 3 its mirror about the array's middle (a checkerboard): bits 5, 4, 3, 2 and the fixed
     # share have their centroid on the array's centre; bits 1 and 0 (one unit each) sit beside it, in
-    # the middle rows, half a unit and half a row off. The two loads of a pair share their drain strip (bit 0's l 1.07
+    # the middle rows, half a unit and half a row off. The two loads of a pair share their drain strip (bit 0's l 1
     # shares with nothing).
     variable bank_rows {
         FF55553244FFFFFF
