@@ -926,3 +926,37 @@ these levers was kept.
   feeds in a row directly under their caps, each gate net the cap's bottom plate, a stub and a few um of
   track: 15.3 to 16.7 fF each, 0.4 fF p to n. The steering devices on o1n (and on o1p) share one drain
   stripe, which halves o1's steering drain area.
+
+## Drawn ring: the source-switched bank redrawn (issue 8, branch segbank)
+
+- Stage cell: switches that shared a vdd strip put their gate contacts 0.44 um apart, against the poly and
+  li spacing rules; the switches now stand apart (0.33 um of diffusion between them). The vss strap for
+  the fixed share's switch gates, dropped inside the strap zone, shorted vdd to vss on the c2c load's vdd
+  stub; it now falls 2 um from the cell's edge.
+- Control cell: a row of its own for the injection and quiet pairs left the top row 19 um short of its
+  place under the source-switched replica (160 wiring tracks against 82 without switches); the resistors
+  now share the pairs' row, the pairs raised to its top (gate nets 16.2 to 17.7 fF).
+- Each bit's middle capacitance now goes with its weight: 0.9 to 1.1 fF a unit on every segment (the
+  stage cells' own extraction), against 12.6 to 63.3 fF a bit before. The bank bench on the extraction at
+  tt, ss and ff (before the node capacitors' last trim) then stepped at most 1.36, 1.39 and 1.30 %, all
+  monotonic, against 6.3 to 7.5 % before.
+- Bit 0 at l 1.07 was 0.90 of its weight on the drawn ring (a fit of the 64 free runs at tt: bits 0 to 5
+  at 0.90, 1.92, 3.95, 8.12, 15.75 and 32 units), so 7 to 8 stepped 1.89 %; l 1 makes it 1.
+- Stage 1 ran 4.9 degrees slow of 45 at tt on the extraction (free run, injection off) once stages 2 to 4
+  were even: its steering drains and the quiet pair's AC-coupled drive, which the schematic's smaller node
+  capacitor on stage 1 used to make up for. Fix: stage 1 without its c2c dummy (about 5 % of its delay)
+  and node capacitors of w 2.8 on stages 2 and 3, 2.55 on stage 4 and 0.86 on stage 1, which also bring
+  the span back to 800 MHz with about 9 % to spare at each end (ring_alone at ss and ff).
+- spacing_sys, the injected ring's spacing without mismatch, reads 0.32, 0.60 and 0.40 degrees at tt, ss
+  and ff (ring bench, samples 0) against 0.4: stage 1 runs 0.35 degrees fast at ss and 0.2 slow at ff,
+  and stage 2 (o2, 1.7 fF heavier than o3 at the top level) 0.3 slow at ss. No node capacitor holds all
+  three corners. Not fixed (signoff/pending).
+- The code drivers had been sized for their bank gates alone (10 to 330 fF). The drawn ring's bank gate
+  lines run on met3 at 1 um pitch across all four stages and the control cell: 278 to 633 fF of line a
+  bit, 98 to 152 fF of it to the neighbouring bit. The carry bench at tt read 382 to 537 ps of gate spread
+  against 50. Fix: each bit's chain a scaled copy of bit 5's for its line's load (0.30 to 0.77); bits 0
+  and 1, whose rise still came 50 to 100 ps after the rest (the chains' own wiring weighs most on them),
+  at 0.55 and 0.45 with their final PMOS 1.15 times more: 31.0 to 48.2 ps at tt.
+- The ctl script draws a device in fingers of at most 3 um only where its width divides into them; a
+  width of 12.83 um came out as one 12.83 um finger and pushed row 2 off its place. The driver widths are
+  now rounded to the finger grid.
