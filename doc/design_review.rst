@@ -473,3 +473,37 @@ come from a further reading of the fixes alone.
      - The follower's pull-up from 35 to 140 uA and its shunt from 4 to 16 devices; held-vtune step
        0.97 at once. The ss deck then fits 0.913 of the model; the rest is the pump's charge.
      - ``loop`` bench, rows model_bandwidth and model_settling
+   * - D15
+     - (project, issue 8) The drawn bank's middle nets: one middle track a bit along every row carries
+       12.6 to 63.3 fF whatever the bit's weight, and an off bit's middle net hangs on the node through
+       its load's channel.
+     - high
+     - Each row's units of a bit side by side on a middle strap of their own (0.9 to 1.1 fF a unit);
+       a bank switched at its gates was tried and dropped (its on level at vbp took the gate lines'
+       charge; gates on vss lost the temperature law).
+     - ``bank`` bench on the extraction, row bank_step (1.36, 1.39 and 1.30 % at tt, ss and ff before the
+       drivers' change, against 6.3 to 7.5 %)
+   * - D16
+     - (project, issue 8) The AC-coupled gate nets of the injection and quiet pairs ran from their caps
+       in the control cell's top row down to the pairs: 104 to 120 fF each, 28 to 34 fF between p and n,
+       so the pairs saw about 0.4 of the swing and the stages driving o4 and o1 ran 10 to 12 % slow.
+     - high
+     - The pairs and their feeds under their caps: 16 to 18 fF a gate net, 0.4 fF p to n; stage 1's
+       remaining lag taken by its missing c2c dummy and the node capacitors.
+     - ``ring`` bench, rows spacing_sys and spacing; ``ring_alone``
+   * - D17
+     - (project, issue 8) The code drivers were sized for the bank's gates (10 to 330 fF), but each
+       drawn gate line carries 278 to 633 fF, 98 to 152 fF of it to the next bit's line.
+     - high
+     - Each chain a scaled copy of bit 5's for its line, the middle stage at fanout 2.5 so that rise and
+       fall follow P and N alike (39.2, 103.3 and 36.8 ps at tt, ss and ff; with the final NMOS 1.25
+       times stronger 53.3, 75.8 and 58.8). At ss the falling lines, which turn the switches on, come
+       60 to 90 ps after the rising ones.
+     - ``carry`` bench, row carry_skew; planted fault ``minimum_bank_drivers`` (built into the layout)
+   * - D18
+     - (project, issue 8) signoff's extraction of the drawn ring lists every device on its own line;
+       the ring benches on it would take about three times as long.
+     - medium
+     - The project's own extraction (``layout/extract.sh``): Magic, parallel devices merged with ``mult``
+       and ``m``, couplings under 0.5 fF re-referenced to vss; signoff matches it against the schematic.
+     - ``ring_alone`` on both (706.66 against 706.67 MHz, 20 against 68 s); ``tests/test_lump_caps.py``
