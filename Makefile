@@ -17,7 +17,7 @@ $(VENV)/installed: requirements.txt
 	touch $@
 
 # whole loop at one corner, then its lock plot
-loop: venv
+loop: venv ring-build
 	-OCTANT_BEHAVIOURAL="$(BEHAVIOURAL)" signoff sim signoff/octant.toml loop --corner $(CORNER) \
 		--out $(SIM).loop.$(CORNER)
 	python3 -m octant.plot_lock $(SIM).loop.$(CORNER)/spec/loop/$(CORNER)/loop_trace.csv \
@@ -25,7 +25,7 @@ loop: venv
 
 # the blocks measured at one corner, the loop model fitted to them, its jitter and the logic's lock
 # times, then the phase noise by source
-model: venv
+model: venv ring-build
 	signoff sim signoff/octant.toml model --corner $(CORNER) --out $(SIM).model.$(CORNER)
 	python3 -m octant.plot_noise $(SIM).model.$(CORNER)
 
@@ -34,21 +34,21 @@ noise-plots: venv
 	python3 -m octant.plot_noise $(RUN)
 
 # tuning curves of all bands at one corner, then their plot
-vco: venv
+vco: venv ring-build
 	OCTANT_BANDS=all signoff sim signoff/octant.toml vco --corner $(CORNER) --out $(SIM).vco.$(CORNER)
 	python3 -m octant.plot_vco $(SIM).vco.$(CORNER)/spec/vco/$(CORNER)/vco_curves.csv \
 		doc/plots/tuning_$(CORNER).png
 
 # the reference spur at one corner
-spur: venv
+spur: venv ring-build
 	signoff sim signoff/octant.toml spur --corner $(CORNER) --out $(SIM).spur.$(CORNER)
 
 # one bench at one corner while designing, e.g. make sim BENCH=bank CORNER=ss
-sim: venv
+sim: venv ring-build
 	signoff sim signoff/octant.toml $(BENCH) --corner $(CORNER) --out $(SIM).$(BENCH).$(CORNER)
 
 # the drawn ring's sign-off bench at one corner: the ring alone, free at codes 63 and 0 (signoff/ring.toml)
-ring-alone: venv
+ring-alone: venv ring-build
 	signoff sim signoff/ring.toml ring_alone --corner $(CORNER)
 
 # the ring-side and PLL blocks at the crossings the sign-off corners leave out (outside CI)

@@ -125,12 +125,15 @@ make test             # known-answer tests, then signoff run on signoff/octant.t
 ```
 
 The tools it needs are ngspice 45, the SKY130 kit (sky130A) under `PDK_ROOT`, Python 3.11 (the packages of
-`requirements.txt` are installed into `.venv` by the Makefile) and `signoff`, the project's sign-off command.
+`requirements.txt` are installed into `.venv` by the Makefile), Magic, netgen and KLayout (the drawn ring:
+every bench that holds it simulates its extraction, which `make ring-build` writes first) and `signoff`,
+the project's sign-off command.
 The last line that `signoff` prints is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed stands on the pending list.
 
-`make ring-layout` draws the ring into `build/layout/` from its scripts and runs Magic's and KLayout's DRC
-and netgen on it (`doc/layout.md`); `make ring-alone CORNER=ss` runs the drawn ring's sign-off bench.
+`make ring-layout` draws the ring into `build/layout/` from its scripts, runs Magic's and KLayout's DRC
+and netgen on it and writes its extraction (`doc/layout.md`); `make ring-alone CORNER=ss` runs the drawn
+ring's sign-off bench.
 `make sim BENCH=ring CORNER=ss` runs one bench at one corner while designing. `make model CORNER=ss` fits
 the loop model to the blocks at one corner and draws its phase noise by source
 (`doc/plots/phase_noise_CORNER.png`), `make vco CORNER=ss` draws the tuning curves of all 16 bands
