@@ -1,10 +1,10 @@
 # octant_ring_stage: one CML stage of the drawn ring, as stage 2's lines of blocks/octant_ring.spice
-# (xpair2a ... xnodecap2n and the c2c dummy on o2, without the cwire estimates). One proc, three
+# (xpair2a ... xo2n_b0 and the c2c dummy on o2). One proc, three
 # cells: octant_ring_stage with the dummy c2c input stage, octant_ring_stage4 without it, and
-# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14, node capacitors w 5.6) and the c2c
+# octant_ring_stage1 with stage 1's sizes (pair 7 + 7, tail 14) and the c2c
 # dummy; same footprint and ports. Stage 1 takes the ring's crossover in its pair: its inn is the gate
 # of xpair1a (o4n), its inp that of xpair1b (o4p), so that the ring's links run straight and o4n and
-# o4p load the same input tracks as every other node pair (inp's track carries 5 fF more than inn's).
+# o4p load the same input tracks as every other node pair (inp's track carries 3 to 3.6 fF more).
 #
 # Build and check: make ring-stage (layout/ring_stage.sh): Magic draws and saves build/layout/*.mag
 # (magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc THIS_FILE);
@@ -13,18 +13,33 @@
 # the GDS; netgen -batch lvs against the stage's lines (o1 -> in, o2 -> out; stage 4's lines for
 # octant_ring_stage4). Sourced with ors_library_only set, this file only defines ors::draw.
 # Units: um here, painted on Magic's internal grid (snap internal, 0.005 um); origin lower left.
-# Size: 117.0 um x 72.1 um, both cells.
+# Size: 117.0 um x 72.1 um, all three cells.
 # Last run (make ring-stage at the commit that last changed this file): Magic DRC 0, 0 and 0,
 # KLayout DRC 0, 0 and 0, netgen "Circuits match uniquely" with no property errors for all three
-# cells; Magic DRC 0 on three cells abutted (stage1, stage, stage4).
+# cells against the source-switched bank's lines (a middle net a segment); Magic DRC 0 on three
+# cells abutted (stage1, stage, stage4). Wiring, fF: the sum of every capacitor on the net in a
+# fresh session's extraction of the saved cell (extract all; ext2spice lvs; ext2spice cthresh 0;
+# ext2spice hierarchy off). Outputs (outp/outn): stage1 36.7/39.9, stage 41.1/44.5, stage4
+# 37.2/42.4 (the gate-switched bank's drawing: 44.6/48.6 on stage); input tracks (inp/inn)
+# 15.1/12.4, 17.8/14.3, 16.7/13.1. Middle nets, each side, every cell: bit 5's four segments (4
+# units) 4.03 to 4.11, bit 4's (2 units) 2.14 to 2.29, bit 3's (1 unit) 0.92 to 1.05, bit 2's 0.86
+# and 0.93, bit 1 0.93, bit 0 0.94; the fixed share's one net (32 units, its track along each row)
+# 44.2: 0.9 to 1.1 fF a unit on every switched bit.
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
 # its gate tracks, vtail and ib under their met3 tracks; the res_high_po loads on their side;
-# four rows of the PMOS bank, each with source/drain tracks below and gate tracks above, n-well
-# taps across each row; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half,
-# outp's on the right, mirrored about x = W/2. Each device terminal reaches a horizontal met2
-# track by a vertical met1 stub and a via; met1 straps beside each array join a net's tracks.
+# the PMOS bank, four rows a side in two pairs: a unit is its switch over its load in one column,
+# the lower row of a pair upside down, so that both rows' load drains meet on one output track in
+# the channel between them; between a row's loads and switches the vbp track, the segments' middle
+# level and the fixed share's middle track; switch sources by vias on the strip to a met3 rail over
+# each switch row; switch gate tracks outside each pair; n-well taps under, between and over
+# the pairs; vdd rail (met1, met2, met3; n-well taps). outn's loads on the left half, outp's on the
+# right, mirrored about x = W/2: a side's output is one met1 strap from its fixed load's output end
+# up through the array's middle gap, joining its two channel tracks. Each other device terminal
+# reaches a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside each array
+# join a gate net's tracks and rise to its met3 track (vss's, for the fixed share's switch gates,
+# falls to the vss rail 2 um from the cell's edge, clear of the c2c devices).
 # Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
 # Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
 # abut; the global nets on met3 from edge to edge; every port labelled on its metal.
@@ -36,15 +51,19 @@ namespace eval ors {
     # Finger pitch, um.
     variable pair_abba ABBAABBAABBAABBAABBA
     variable pair_pitch 1.05
-    # bank, one side: 4 rows of 16 units from the outer end to the centre, a dummy unit at each
-    # end; F = fixed share (switch gate on vss), 5..0 = bank bits. F on the checkerboard, bits 5
-    # to 2 point-symmetric about the array's centre (common centroid), bits 1 and 0 (one unit
-    # each) beside it, half a column and half a row off.
+    # bank, one side: rows 0 to 3 (top down) of 8 unit pairs from the outer end to the centre, a
+    # dummy unit at each end; F = fixed share (switch gate on vss), 5..0 = bank bits (switch gate
+    # on bankgate), every load gate on vbp. A row holds its own segment of bits 5 (4 units), 4 (2)
+    # and 3 (1), each run side by side, and one unit of bit 2, 1 or 0. Rows 0 and 2 take one pattern,
+    # rows 1 and 3 its mirror about the array's middle (a checkerboard): bits 5, 4, 3, 2 and the fixed
+    # share have their centroid on the array's centre; bits 1 and 0 (one unit each) sit beside it, in
+    # the middle rows, half a unit and half a row off. The two loads of a pair share their drain strip (bit 0's l 1
+    # shares with nothing).
     variable bank_rows {
-        F5F4F5F3F2F5F4F5
-        5F4F5F3F1F5F4F5F
-        F5F4F5F0F3F5F4F5
-        5F4F5F2F3F5F4F5F
+        FF55553244FFFFFF
+        FFFFFF44135555FF
+        FF55553044FFFFFF
+        FFFFFF44235555FF
     }
     # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
     # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
@@ -57,6 +76,8 @@ namespace eval ors {
     array set trk {}
     variable ext
     array set ext {}
+    variable vx
+    array set vx {}
 }
 
 proc ors::u {x} { return [expr {int(round($x * 200.0))}] }
@@ -95,8 +116,22 @@ proc ors::reach {key x} {
     }
 }
 
+# A via onto track key at x; a second stub within 0.4 um of a via (two rows' strips of unequal
+# devices meeting on one channel track) joins it on met1 instead of a via of its own.
 proc ors::land {key x} {
     variable trk
+    variable vx
+    if {[info exists vx($key)]} {
+        foreach x0 $vx($key) {
+            if {abs($x0 - $x) < 0.4} {
+                if {abs($x0 - $x) > 1e-6} {
+                    rect m1 [expr {min($x0,$x)-0.13}] [expr {$trk($key)-0.16}] [expr {max($x0,$x)+0.13}] [expr {$trk($key)+0.16}]
+                }
+                return
+            }
+        }
+    }
+    lappend vx($key) $x
     via1 $x $trk($key)
     reach $key $x
 }
@@ -137,28 +172,52 @@ proc ors::mkdev {key dev params} {
     set gates {}
     for {set j 0} {$j < $nf} {incr j} { lappend gates [expr {$x1 + ($j+0.5)*$pitch}] }
     set geo($key) [dict create cell $c strips $strips gates $gates \
-        sbot [expr {$cy1*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
+        sbot [expr {$cy1*$s}] stop [expr {$cy2*$s}] gbot [expr {$py1*$s}] gtop [expr {$py2*$s + 0.03}] \
         hx [expr {$x2 + 0.145}] ]
 }
 
 # Place device KEY with its origin at (x, y); gnets: one net a finger, snets: one net a strip.
-# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "-" (none).
-proc ors::dev {key x y gnets snets} {
+# A net is a track key, or "vss_rail" (a stub down onto the vss rail's met1), or "m3" (vias up
+# from the strip's middle to a met3 rail over the row), or "-" (none).
+# flip: upside down (gate contacts below, strips reach up to tracks above).
+proc ors::dev {key x y gnets snets {flip 0}} {
     variable geo
     variable rail_top
     set g $geo($key)
-    getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    if {$flip} {
+        getcell [dict get $g cell] v child 0 0 parent [u $x] [u $y]
+    } else {
+        getcell [dict get $g cell] child 0 0 parent [u $x] [u $y]
+    }
     foreach gx [dict get $g gates] n $gnets {
         if {$n eq "-"} continue
         set xx [expr {$x + $gx}]
         variable trk
         set yt $trk($n)
-        rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        if {$flip} {
+            rect m1 [expr {$xx-0.115}] [expr {$yt-0.16}] [expr {$xx+0.115}] [expr {$y - [dict get $g gbot]}]
+        } else {
+            rect m1 [expr {$xx-0.115}] [expr {$y + [dict get $g gbot]}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+        }
         land $n $xx
     }
     foreach sx [dict get $g strips] n $snets {
         if {$n eq "-"} continue
         set xx [expr {$x + $sx}]
+        if {$n eq "m3"} {
+            set ym [expr {([dict get $g sbot] + [dict get $g stop]) / 2.0}]
+            set ym [expr {$flip ? $y - $ym : $y + $ym}]
+            via1 $xx $ym
+            via2 $xx $ym
+            continue
+        }
+        if {$flip} {
+            variable trk
+            set yt $trk($n)
+            rect m1 [expr {$xx-0.115}] [expr {$y - [dict get $g sbot] - 0.1}] [expr {$xx+0.115}] [expr {$yt+0.16}]
+            land $n $xx
+            continue
+        }
         set ytop [expr {$y + [dict get $g sbot] + 0.1}]
         if {$n eq "vss_rail"} {
             rect m1 [expr {$xx-0.115}] [expr {$rail_top - 0.1}] [expr {$xx+0.115}] $ytop
@@ -191,6 +250,12 @@ proc ors::res {cell off x y side key {via {}}} {
     land rv_vdd $xu
 }
 
+# a unit's strip offset from its centre (half the distance between its strips)
+proc ors::sx_of {k} {
+    variable geo
+    return [lindex [dict get $geo($k) strips] end]
+}
+
 proc ors::label_port {name layer x1 y1 x2 y2 idx} {
     box values [u $x1] [u $y1] [u $x2] [u $y2]
     label $name c $layer
@@ -199,17 +264,21 @@ proc ors::label_port {name layer x1 y1 x2 y2 idx} {
 
 # with_c2c: draw the dummy c2c input stage. npair: fingers of each pair device; ntail: the tail's
 # fingers (two halves about the pair; an odd half ends on its drain and takes a separate dummy, as
-# the c2c tail does); wcap: the node capacitor's w. Stages 2 to 4: 10, 20, 7.6; stage 1: 7, 14, 5.6.
+# the c2c tail does); wcap: the node capacitor's w, 0 for none (its place kept empty, 7.6 um wide, so
+# the c2c devices and the tracks stay where they were). Stages 2 to 4: 10, 20, 0; stage 1: 7, 14, 0.
+# The extracted wiring (118 fF a node) took the node capacitors' place as the node's reserve.
 # cross: the A fingers' gates on the inn track and the B fingers' on inp (stage 1, the crossover).
-proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
+proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     variable geo
     variable trk
     variable ext
+    variable vx
     variable bank_rows
     variable pair_pitch
     variable rail_top
     array unset trk
     array unset ext
+    array unset vx
     array unset geo
 
     snap internal
@@ -224,28 +293,26 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     set todd [expr {$th % 2}]
     # half of xtail2 (10) and 2 dummies; an odd half (stage 1: 7) has one dummy in its diffusion
     mkdev tail sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf [expr {$th + 2 - $todd}] w 2 l 1]
-    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wcap / 2.0}] l 1.3] ;# xnodecap2p/n in two
+    # the node capacitor in two; at wcap 0 none is placed and the x plan keeps w 7.6's place
+    set wplace [expr {$wcap > 0 ? $wcap : 7.6}]
+    mkdev ncap sky130_fd_pr__nfet_01v8 [list guard 0 topc 1 botc 0 nf 2 w [expr {$wplace / 2.0}] l 1.3]
     mkdev ctail sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 8 w 2 l 1} ;# xc2ctail2 (7) and a dummy
     mkdev tdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 2 l 1}]   ;# the c2c tail's drain-end dummy
     mkdev cpair sky130_fd_pr__nfet_01v8 {guard 0 topc 1 botc 0 nf 4 w 4 l 0.5} ;# xc2cp2/xc2cn2, w 8 each in two, ABBA
     mkdev cdum sky130_fd_pr__nfet_01v8 [concat $nf1 {w 4 l 0.5}] ;# the c2c pair's dummies
-    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# bank unit switch
-    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# bank unit load
-    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch
-    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1.07}] ;# bit 0's load
+    mkdev sw sky130_fd_pr__pfet_01v8 [concat $nf1 {w 1 l 0.15}]   ;# unit switch, xo2psw_* and xo2pswf (32); the dummies
+    mkdev sw0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.5 l 0.15}] ;# bit 0's switch, xo2psw_b0
+    mkdev ld sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 0.6}]  ;# unit load at vbp, xo2pf (32), xo2p_b5r0 ... b1; the dummies
+    mkdev ld0 sky130_fd_pr__pfet_01v8 [concat $nf1 {w 0.42 l 1}] ;# bit 0's load, xo2p_b0
     set rfix [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 10.6 guard 0] ;# xo2pfix/nfix
+    set roff 6.325       ;# rfix: its end contacts' centres from its centre (l / 2 + 1.025)
     set rc2c [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_1p41 w 1.41 l 11 guard 0] ;# c2c loads
     load ${name}_h
 
     # --- x plan ---
-    set zw 10.8          ;# strap zone of a bank side
-    set ncol 16
-    set unit 2.55        ;# bank unit column: switch + load
-    set unit0 3.0        ;# column holding bit 0 (its load is l 1.07)
-    set col0 [string first 0 [lindex $bank_rows 2]]
-    set aw [expr {($ncol + 1) * $unit + $unit0}]   ;# 16 columns and two dummy columns
-    set gap 1.5
-    set W [expr {2 * (0.6 + $zw + $aw) + $gap}]
+    variable ports
+    set W [dict get $ports width]
+    set H [dict get $ports height]
     set xc [expr {$W / 2.0}]
 
     # --- y plan, bottom up ---
@@ -263,7 +330,6 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     set yn [expr {$y_nsd0 + 0.45 - $sbot + 0.06}]
     set s0 [expr {$yn + $gtop + 0.45}]
     # the ports' y are fixed (ors::ports): the gate tracks start there, never lower
-    variable ports
     if {$s0 > [dict get $ports inn] + 1e-6} { error "inn track wanted at $s0, above its port" }
     set s0 [dict get $ports inn]
     # gate tracks: vss between the input/output pairs of tracks, so that no input runs beside an
@@ -280,42 +346,8 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     # res_high_po loads lie on their side in two rows over the NMOS gate tracks
     set yra [expr {$s0 + 5.7}]
     set yrb [expr {$yra + 3.0}]
-    # bank rows, bottom (row 3) up
-    # source/drain tracks from the bottom: the output nearest the devices (short drain stubs)
-    # and 0.6 um clear of the others (less coupling)
-    set sd_order {vdd m0 m1 m2 m3 m4 m5 mF out}
-    set sd_offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.4}
-    set g_order {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5}
-    set psbot [expr {min([dict get $geo(sw) sbot], [dict get $geo(sw0) sbot], [dict get $geo(ld) sbot], [dict get $geo(ld0) sbot])}]
-    set pgtop [expr {max([dict get $geo(sw) gtop], [dict get $geo(sw0) gtop], [dict get $geo(ld) gtop], [dict get $geo(ld0) gtop])}]
-    # vdd track over the resistors, below the bank's tracks
+    # vdd track over the resistors, below the bank
     track rv_vdd [expr {$yrb + 1.5}]
-    set y [expr {$yrb + 2.1}]
-    set rowy {}
-    for {set r 3} {$r >= 0} {incr r -1} {
-        foreach side {L R} {
-            foreach n $sd_order o $sd_offs { track bs${r}${side}_$n [expr {$y + $o}] }
-        }
-        set y [expr {$y + [lindex $sd_offs end]}]
-        set yrow [expr {$y + 0.45 - $psbot + 0.06}]
-        lappend rowy $r $yrow
-        set y [expr {$yrow + $pgtop + 0.45}]
-        if {$r == 0} { set y [expr {ceil($y * 10.0 - 1e-6) / 10.0}] }
-        foreach side {L R} {
-            if {$r == 0} {
-                set offs {0 0.5 1.5 2.8 3.8 4.8 5.8 6.8 7.8}
-            } else {
-                set offs {0 0.5 1.0 1.5 2.0 2.5 3.0 3.5 4.0}
-            }
-            foreach n $g_order o $offs { track bg${r}${side}_$n [expr {$y + $o}] }
-        }
-        if {$r == 0} {
-            set ybg5 [expr {$y + 7.8}]
-        } else {
-            set y [expr {$y + 4.0 + 0.5}]
-        }
-    }
-    set H [expr {$ybg5 + 2.7}]
 
     # --- rails, taps, well ---
     rect m1 0 0 $W 2.0
@@ -345,110 +377,6 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
         rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
         rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
     }
-    set ywell [expr {$trk(bs3L_vdd) - 0.45}]
-    rect nwell 0 $ywell $W [expr {$H - 0.2}]
-    # n-well taps across each bank row, under its lowest tracks (LU.3: every p-diff within 15 um
-    # of a tap), tied on li to the vdd straps at the array's ends
-    foreach r {0 1 2 3} {
-        set yt [expr {$trk(bs${r}L_vdd) + 0.25}]
-        rect nsd 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
-        rect li 0.6 [expr {$yt-0.2}] [expr {$W-0.6}] [expr {$yt+0.2}]
-        for {set x 0.9} {$x < $W - 0.8} {set x [expr {$x + 0.6}]} {
-            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
-        }
-        foreach x [list 0.9 [expr {$W - 0.9}]] {
-            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
-        }
-    }
-
-    # --- PMOS bank ---
-    # column x of the left side, from the outer end; the right side is mirrored about xc
-    set cx {}
-    set x [expr {0.6 + $zw}]
-    for {set c -1} {$c <= $ncol} {incr c} {
-        lappend cx $x
-        set x [expr {$x + (($c == $col0) ? $unit0 : $unit)}]
-    }
-    foreach {r yrow} $rowy {
-        set codes "D[lindex $bank_rows $r]D"
-        foreach side {L R} {
-            set g bg${r}${side}_
-            set s bs${r}${side}_
-            for {set i 0} {$i < [string length $codes]} {incr i} {
-                set code [string index $codes $i]
-                set x0 [lindex $cx $i]
-                # switch then load, from the outer end
-                set sws [expr {$code eq "0" ? "sw0" : "sw"}]
-                set lds [expr {$code eq "0" ? "ld0" : "ld"}]
-                set xs [expr {$x0 + 0.39}]
-                set xl [expr {$xs + 0.365 + 0.3 + [dict get $geo($lds) hx]}]
-                if {$side eq "R"} {
-                    set xs [expr {$W - $xs}]
-                    set xl [expr {$W - $xl}]
-                }
-                switch -- $code {
-                    D { set gs ${g}vdd; set gl ${g}vdd; set mid ${s}vdd; set out ${s}vdd }
-                    F { set gs ${g}vss; set gl ${g}vbp; set mid ${s}mF; set out ${s}out }
-                    default { set gs ${g}bg$code; set gl ${g}vbp; set mid ${s}m$code; set out ${s}out }
-                }
-                # strips are listed left to right: mirror the right side's
-                if {$side eq "L"} {
-                    dev $sws $xs $yrow [list $gs] [list ${s}vdd $mid]
-                    dev $lds $xl $yrow [list $gl] [list $mid $out]
-                } else {
-                    dev $sws $xs $yrow [list $gs] [list $mid ${s}vdd]
-                    dev $lds $xl $yrow [list $gl] [list $out $mid]
-                }
-            }
-        }
-    }
-    # bank straps, in the zone beside each array: one column a net
-    set znets {vdd vss vbp bg0 bg1 bg2 bg3 bg4 bg5 mF m5 m4 m3 m2 m1 m0}
-    foreach side {L R} {
-        for {set k 0} {$k < [llength $znets]} {incr k} {
-            set n [lindex $znets $k]
-            set x [expr {0.9 + $k * 0.6}]
-            if {$side eq "R"} { set x [expr {$W - $x}] }
-            set keys [expr {$n eq "vdd" ? "rv_vdd" : ""}]
-            foreach r {0 1 2 3} {
-                if {[info exists trk(bg${r}${side}_$n)]} { lappend keys bg${r}${side}_$n }
-                if {[info exists trk(bs${r}${side}_$n)]} { lappend keys bs${r}${side}_$n }
-            }
-            set ys {}
-            foreach kk $keys { lappend ys $trk($kk) }
-            set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.16}]
-            set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}]
-            switch -- $n {
-                vdd { set y2 [expr {$H - 1.9}] }
-                vss { set y1 1.9; lappend keys ng_vss ng_vss2 }
-            }
-            strap $x $y1 $y2 $keys
-        }
-    }
-    # the outputs leave each array at its inner end, down the centre gap to a track over the
-    # resistors that meets the fixed load's output stub (ors::res)
-    track ro_outn [expr {$yra + 1.5}]
-    track ro_outp [expr {$yra + 1.5}]
-    foreach side {L R} n {outn outp} sg {-1 1} {
-        set keys ro_$n
-        foreach r {0 1 2 3} { lappend keys bs${r}${side}_out }
-        strap [expr {$xc + $sg * 0.4}] [expr {$trk(ro_$n) - 0.16}] [expr {$trk(bs0${side}_out) + 0.16}] $keys
-    }
-    # global met3 over the top row's gate tracks, with vias onto them on both sides
-    foreach n {vbp bg0 bg1 bg2 bg3 bg4 bg5} {
-        set y $trk(bg0L_$n)
-        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
-        rect m3 0 [expr {$y-$hw}] $W [expr {$y+$hw}]
-        foreach side {L R} {
-            for {set i 1} {$i < $ncol} {incr i 4} {
-                set x [expr {[lindex $cx $i] + 1.27}]
-                if {$side eq "R"} { set x [expr {$W - $x}] }
-                via2 $x $y
-                reach bg0${side}_$n $x
-            }
-        }
-    }
-
     # --- NMOS row ---
     variable pair_abba
     set pat D[string range $pair_abba 0 [expr {2 * $npair - 1}]]D
@@ -494,15 +422,17 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     set cp [lindex [dict get $geo(ncap) strips] end]
     set xnl [expr {$xtl - $tp - $tx - 1.0 - $cp}]
     set xnr [expr {$xtr + $tp + $tx + 1.0 + $cp}]
-    dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
-    dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
-    # fixed loads (res_high_po, 30 units) in row B, mirrored: the output end over a source strip
-    # of each tail half (the second; the sixth in stage 1, whose narrower pair would bring the
-    # loads' vdd ends onto the centre straps), where no gate stub rises
+    if {$wcap > 0} {
+        dev ncap $xnl $yn {ng_outnl ng_outnl} {vss_rail vss_rail vss_rail}
+        dev ncap $xnr $yn {ng_outp ng_outp} {vss_rail vss_rail vss_rail}
+    }
+    # fixed loads (res_high_po l 10.6) in row B, mirrored: the output end over a source strip of
+    # each tail half, the first whose load leaves the two loads' vdd ends 2.1 um apart about the
+    # centre, where no gate stub rises; the bank's output strap rises from that end
     set ts [dict get $geo(tail) strips]
     for {set k 1} {$k < [llength $ts]} {incr k 2} {
         set xs1 [expr {$xtr - $tp + [lindex $ts $k] - [lindex $ts 0]}]
-        if {$xs1 - $xc >= 14.7} break
+        if {$xs1 - $xc >= 2 * $roff + 2.1} break
     }
     if {$with_c2c} {
         # c2c tail left of the left node capacitor: a dummy finger, 7 fingers at ib, and a
@@ -532,8 +462,262 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
         res $rc2c 6.5 [expr {$xlp - 6.5}] $yra 1 nd_lp
         res $rc2c 6.5 [expr {$xln - 6.5}] $yrb 1 nd_ln
     }
-    res $rfix 6.3 [expr {$xs1 - 6.3}] $yrb 1 ng_outp ro_outp
-    res $rfix 6.3 [expr {$W - $xs1 + 6.3}] $yrb -1 ng_outnl ro_outn
+    res $rfix $roff [expr {$xs1 - $roff}] $yrb 1 ng_outp
+    res $rfix $roff [expr {$W - $xs1 + $roff}] $yrb -1 ng_outnl
+
+    # --- PMOS bank ---
+    # Each side: 4 rows of 8 unit pairs and a dummy unit at each end. A unit is its switch (source on
+    # a met3 vdd rail by vias on the strip) over its load (drain on the side's output), one column:
+    # the middle net is a met1 jog between the two, under the switch. Rows 3 and 1 upside down, so
+    # that rows 3 and 2 share one output track in the channel between them and rows 1 and 0 another:
+    # two output tracks a side, nothing else in the channels. Between load and switch: the vbp track,
+    # the segments' middle level (a segment of several units joins its jogs by one met2 strap over its
+    # own units) and the fixed share's middle track (always on, quiet). The pair columns leave a gap
+    # in the middle, over the fixed load's output end (x = xs1 on the right), where one met1 strap
+    # takes the output from the load's stub up through both channels: no other output wiring.
+    set kind {F {sw ld vss} 5 {sw ld bg5} 4 {sw ld bg4} 3 {sw ld bg3} 2 {sw ld bg2} 1 {sw ld bg1} 0 {sw0 ld0 bg0}}
+    set rows $bank_rows
+    set npair [expr {[string length [lindex $rows 0]] / 2}]
+    # per row and pair: the two units' switch and load centres relative to the pair centre; a pair
+    # of like loads shares its middle strip (the output); switches never (their gate contacts, 0.44
+    # apart, would break poly and li spacing), nor unlike units: 0.33 apart in diffusion
+    set rel {}
+    set eL {}; set eR {}
+    for {set p 0} {$p < $npair} {incr p} { lappend eL 0; lappend eR 0 }
+    foreach row $rows {
+        set rr {}
+        for {set p 0} {$p < $npair} {incr p} {
+            set ca [string index $row [expr {2*$p}]]
+            set cb [string index $row [expr {2*$p+1}]]
+            lassign [dict get $kind $ca] sa la
+            lassign [dict get $kind $cb] sb lb
+            set u {}
+            foreach {ka kb} [list $sa $sb $la $lb] {
+                if {$ka eq $kb && ![string match sw* $ka]} {
+                    set xa [expr {-[sx_of $ka]}]; set xb [sx_of $kb]
+                } else {
+                    set xa [expr {-0.165 - [dict get $geo($ka) hx]}]; set xb [expr {0.165 + [dict get $geo($kb) hx]}]
+                }
+                lappend u $xa $xb
+                lset eL $p [expr {max([lindex $eL $p], -$xa + [dict get $geo($ka) hx])}]
+                lset eR $p [expr {max([lindex $eR $p], $xb + [dict get $geo($kb) hx])}]
+            }
+            lappend rr $u
+        }
+        lappend rel $rr
+    }
+    set dx {0.0}
+    for {set p 1} {$p < $npair} {incr p} {
+        set sp [expr {[lindex $eR [expr {$p-1}]] + [lindex $eL $p] + 0.33}]
+        if {$p == $npair / 2} { set sp [expr {$sp + 1.0}] }
+        lappend dx [expr {[lindex $dx end] + $sp}]
+    }
+    set xg [expr {$W - $xs1}]   ;# the left strap
+    # the strap in the middle of the free gap between the two middle pairs' diffusions
+    set pm [expr {$npair/2 - 1}]
+    set sh [expr {$xg - ([lindex $dx $pm] + [lindex $eR $pm] + [lindex $dx [expr {$pm+1}]] - [lindex $eL [expr {$pm+1}]]) / 2.0}]
+    set hd [dict get $geo(ld) hx]
+    set xd0 [expr {[lindex $dx 0] + $sh - [lindex $eL 0] - 0.33 - $hd}]
+    set xd1 [expr {[lindex $dx end] + $sh + [lindex $eR end] + 0.33 + $hd}]
+    set xin [expr {$xd1 + $hd}]
+    if {$xin > $xc - 1.0} { error "bank's inner end at $xin, over the centre" }
+    # y plan, bottom up: tap; row 3 (upside down): its gate tracks, switches, middle levels, vbp,
+    # loads; channel A (out); row 2 the same mirrored; tap; rows 1 and 0 about channel B; tap
+    set swb 0; set swt 0; set ldb 0; set ldt 0
+    foreach k {sw sw0} {
+        set swb [expr {min($swb, [dict get $geo($k) sbot])}]
+        set swt [expr {max($swt, [dict get $geo($k) gtop])}]
+    }
+    foreach k {ld ld0} {
+        set ldb [expr {min($ldb, [dict get $geo($k) sbot])}]
+        set ldt [expr {max($ldt, [dict get $geo($k) gtop])}]
+    }
+    set y [expr {$yrb + 2.1}]
+    set ywell [expr {$y - 0.45}]
+    set taps [list [expr {$y + 0.2}]]
+    set y [expr {$y + 0.9}]
+    set rowy {}
+    set rails {}
+    set ymid [expr {([dict get $geo(sw) sbot] + [dict get $geo(sw) stop]) / 2.0}]
+    # the gate nets of a row's switches, most used nearest the switches
+    proc gn_row {row kind} {
+        set out {}
+        foreach c {F 5 4 3 2 1 0} {
+            if {[string first $c $row] >= 0} { lappend out [lindex [dict get $kind $c] 2] }
+        }
+        return $out
+    }
+    foreach {rf ru ch} {3 2 A 1 0 B} {
+        foreach n [lreverse [gn_row [lindex $rows $rf] $kind]] {
+            foreach side {L R} { track g${rf}${side}_$n $y }
+            set y [expr {$y + 0.5}]
+        }
+        set ysw [expr {$y - 0.5 + 0.45 + $swt}]
+        set yF [expr {$ysw - $swb + 0.4}]
+        set yS [expr {$yF + 0.5}]
+        set yV [expr {$yS + 0.5}]
+        set yld [expr {$yV + 0.45 + $ldt}]
+        set yo [expr {$yld - $ldb + 0.51}]
+        foreach side {L R} {
+            track f${rf}${side} $yF; track v${rf}${side} $yV; track s${ch}${side}_out $yo
+        }
+        lappend rowy $rf 1 $ch $ysw $yld $yF $yS $yV
+        lappend rails [expr {$ysw - $ymid}]
+        set yld [expr {$yo + 0.51 - $ldb}]
+        set yV [expr {$yld + $ldt + 0.45}]
+        set yS [expr {$yV + 0.5}]
+        set yF [expr {$yS + 0.5}]
+        set ysw [expr {$yF + 0.4 - $swb}]
+        foreach side {L R} { track f${ru}${side} $yF; track v${ru}${side} $yV }
+        lappend rowy $ru 0 $ch $ysw $yld $yF $yS $yV
+        lappend rails [expr {$ysw + $ymid}]
+        set y [expr {$ysw + $swt + 0.45}]
+        foreach n [gn_row [lindex $rows $ru] $kind] {
+            foreach side {L R} { track g${ru}${side}_$n $y }
+            set y [expr {$y + 0.5}]
+        }
+        lappend taps [expr {$y + 0.3}]
+        set y [expr {$y + 1.0}]
+    }
+    if {[lindex $taps end] > [dict get $ports vbp] - 1.5} { error "bank reaches the global tracks: [lindex $taps end]" }
+    rect nwell 0 $ywell $W [expr {$H - 0.2}]
+    set segkeys {}
+    foreach {r flip ch ysw yld yF yS yV} $rowy {
+        set row [lindex $rows $r]
+        foreach side {L R} {
+            set mir [expr {$side eq "R"}]
+            # dummy columns: switch and load with strips, gates and the space between on one met1
+            # block, one switch strip by vias to the met3 rail: every terminal on vdd
+            foreach xd [list $xd0 $xd1] {
+                set x [expr {$mir ? $W - $xd : $xd}]
+                dev sw $x $ysw {-} {m3 -} $flip
+                dev ld $x $yld {-} {- -} $flip
+                set hw [expr {[sx_of ld] + 0.115}]
+                if {$flip} {
+                    set y1 [expr {$ysw - [dict get $geo(sw) gtop]}]
+                    set y2 [expr {$yld - [dict get $geo(ld) sbot]}]
+                } else {
+                    set y1 [expr {$yld + [dict get $geo(ld) sbot]}]
+                    set y2 [expr {$ysw + [dict get $geo(sw) gtop]}]
+                }
+                rect m1 [expr {$x - $hw}] $y1 [expr {$x + $hw}] $y2
+            }
+            for {set p 0} {$p < $npair} {incr p} {
+                set d [expr {[lindex $dx $p] + $sh}]
+                lassign [lindex $rel [lsearch -exact {0 1 2 3} $r] $p] swa swb2 lda ldb2
+                set codes [list [string index $row [expr {2*$p}]] [string index $row [expr {2*$p+1}]]]
+                foreach u {0 1} code $codes xs0 [list $swa $swb2] xl0 [list $lda $ldb2] {
+                    lassign [dict get $kind $code] ks kl gnet
+                    # this unit's middle strips: the outer one of a pair's first unit, the inner of its second
+                    set sg [expr {$u == 0 ? -1 : 1}]
+                    set xs [expr {$d + $xs0}]
+                    set xl [expr {$d + $xl0}]
+                    set xsm [expr {$xs + $sg * [sx_of $ks]}]
+                    set xlm [expr {$xl + $sg * [sx_of $kl]}]
+                    if {$mir} {
+                        foreach v {xs xl xsm xlm} { set $v [expr {$W - [set $v]}] }
+                        set sg [expr {-$sg}]
+                    }
+                    # strips listed left to right: the middle strip is the outer one (sg side)
+                    set ssn [expr {$sg < 0 ? {- m3} : {m3 -}}]
+                    set lsn [expr {$sg < 0 ? [list - s${ch}${side}_out] : [list s${ch}${side}_out -]}]
+                    dev $ks $xs $ysw [list g${r}${side}_$gnet] $ssn $flip
+                    dev $kl $xl $yld [list v${r}${side}] $lsn $flip
+                    # the middle net: switch stub to its level, a jog, the load's stub (off the
+                    # strip's centre, outward: 0.14 clear of the load's gate contact)
+                    set yl [expr {$code eq "F" ? $yF : $yS}]
+                    if {$flip} {
+                        rect m1 [expr {$xsm-0.115}] [expr {$ysw - [dict get $geo($ks) sbot] - 0.1}] [expr {$xsm+0.115}] [expr {$yl+0.16}]
+                        rect m1 [expr {$xlm - ($sg < 0 ? 0.2 : 0.02)}] [expr {$yl-0.16}] [expr {$xlm + ($sg < 0 ? 0.02 : 0.2)}] [expr {$yld - [dict get $geo($kl) stop] + 0.1}]
+                    } else {
+                        rect m1 [expr {$xsm-0.115}] [expr {$yl-0.16}] [expr {$xsm+0.115}] [expr {$ysw + [dict get $geo($ks) sbot] + 0.1}]
+                        rect m1 [expr {$xlm - ($sg < 0 ? 0.2 : 0.02)}] [expr {$yld + [dict get $geo($kl) stop] - 0.1}] [expr {$xlm + ($sg < 0 ? 0.02 : 0.2)}] [expr {$yl+0.16}]
+                    }
+                    rect m1 [expr {min($xsm,$xlm)-0.13}] [expr {$yl-0.16}] [expr {max($xsm,$xlm)+0.13}] [expr {$yl+0.16}]
+                    set xj [expr {($xsm + $xlm) / 2.0}]
+                    if {$code eq "F"} {
+                        land f${r}${side} $xj
+                    } else {
+                        # a segment: this row's run of the bit's units; one unit needs no strap
+                        set seg m${r}${side}_$code
+                        set nseg [regexp -all $code $row]
+                        if {$nseg > 1} {
+                            track $seg $yS
+                            land $seg $xj
+                        }
+                    }
+                }
+            }
+        }
+    }
+    # the output straps, from the fixed load's output end up through both channels
+    foreach side {L R} x [list $xg $xs1] {
+        strap $x $yrb [expr {$trk(sB${side}_out) + 0.16}] [list sA${side}_out sB${side}_out]
+    }
+    # strap zone beyond each array's outer end: vdd nearest (rv_vdd, the source rails, the taps, the
+    # top rail), the fixed share's middle net, vbp and the bank gates, each up to its met3 track; vss
+    # (the fixed share's switch gates) down to the vss rail at the cell's edge
+    set xz [expr {$xd0 - $hd - 0.8}]
+    set gy [dict create vbp [dict get $ports vbp]]
+    foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b}] }
+    if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not 1 um apart" }
+    foreach side {L R} {
+        set k 0
+        foreach n {vdd fmid vbp vss bg5 bg4 bg3 bg2 bg1 bg0} {
+            set x [expr {$xz - $k * 0.6}]
+            # vss runs down to the rail 2 um from the cell's edge, clear of the c2c tail and loads
+            if {$n eq "vss"} { set x 2.0; incr k -1 }
+            if {$side eq "R"} { set x [expr {$W - $x}] }
+            switch -- $n {
+                fmid { set pat "^f\[0-3\]${side}\$" }
+                vbp { set pat "^v\[0-3\]${side}\$" }
+                default { set pat "^g\[0-3\]${side}_$n\$" }
+            }
+            set keys {}
+            foreach key [array names trk] {
+                if {[regexp $pat $key]} { lappend keys $key }
+            }
+            set ys {}
+            foreach kk $keys { lappend ys $trk($kk) }
+            if {$n eq "vdd"} {
+                strap $x [expr {$trk(rv_vdd) - 0.16}] [expr {$H - 1.9}] rv_vdd
+                foreach yr $rails { via1 $x $yr; via2 $x $yr }
+                set xv($side) $x
+            } elseif {$n eq "fmid"} {
+                strap $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $keys
+            } elseif {$n eq "vss"} {
+                strap $x 1.9 [expr {[tcl::mathfunc::max {*}$ys] + 0.16}] $keys
+            } else {
+                set yg [dict get $gy $n]
+                strap $x [expr {[tcl::mathfunc::min {*}$ys] - 0.16}] [expr {$yg + 0.16}] $keys
+                via1 $x $yg
+                via2 $x $yg
+            }
+            incr k
+        }
+    }
+    # n-well taps across both arrays (LU.3: every p-diff within 15 um), on li, tied to the vdd straps
+    foreach yt $taps {
+        set x1 [expr {$xv(L) - 0.2}]
+        set x2 [expr {$xv(R) + 0.2}]
+        rect nsd $x1 [expr {$yt-0.2}] $x2 [expr {$yt+0.2}]
+        rect li $x1 [expr {$yt-0.2}] $x2 [expr {$yt+0.2}]
+        for {set x [expr {$x1 + 0.3}]} {$x < $x2 - 0.25} {set x [expr {$x + 0.6}]} {
+            rect nsc [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+        foreach x [list $xv(L) $xv(R)] {
+            rect viali [expr {$x-0.085}] [expr {$yt-0.085}] [expr {$x+0.085}] [expr {$yt+0.085}]
+        }
+    }
+    # the sources' met3 rails, one over each row, from one vdd strap to the other
+    foreach yr $rails {
+        rect m3 [expr {$xv(L) - 0.2}] [expr {$yr - 0.4}] [expr {$xv(R) + 0.2}] [expr {$yr + 0.4}]
+    }
+    # vbp and the bank gates on met3 from edge to edge
+    dict for {n yg} $gy {
+        set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
+        rect m3 0 [expr {$yg-$hw}] $W [expr {$yg+$hw}]
+    }
     # vtail and ib: met3 from edge to edge over their tracks
     foreach n {vtail ib} hw {0.6 0.3} {
         set y $trk(ng_$n)
@@ -548,6 +732,10 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     reach ng_inp 0.2
     reach ng_outnr [expr {$W - 0.2}]
     reach ng_outp [expr {$W - 0.2}]
+    # vss between outn's crossing track (ng_outnl) and inp, along all of it: no Miller coupling
+    lassign $ext(ng_outnl) a b
+    reach ng_vss2 [expr {$a - 0.5}]
+    reach ng_vss2 [expr {$b + 0.5}]
     paint_tracks
 
     # --- flatten, label the ports ---
@@ -559,7 +747,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     label_port outp metal2 [expr {$W-0.3}] [expr {$Y_INP-0.15}] $W [expr {$Y_INP+0.15}] $i; incr i
     label_port outn metal2 [expr {$W-0.3}] [expr {$Y_INN-0.15}] $W [expr {$Y_INN+0.15}] $i; incr i
     foreach n {bg0 bg1 bg2 bg3 bg4 bg5 vbp} {
-        set y $trk(bg0L_$n)
+        set y [dict get $gy $n]
         set pn [string map {bg bankgate} $n]
         label_port $pn metal3 0 [expr {$y-0.3}] 0.6 [expr {$y+0.3}] $i; incr i
     }
@@ -571,7 +759,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 7.6} {cross 0}} {
     label_port vss metal2 0 0 1.0 2.0 $i; incr i
     # the interface the top cell relies on
     set got [dict create inn $Y_INN inp $Y_INP vtail $trk(ng_vtail) ib $trk(ng_ib) \
-        vbp $trk(bg0L_vbp) bankgate0 $trk(bg0L_bg0) bankgate5 $trk(bg0L_bg5) width $W height $H]
+        vbp [dict get $gy vbp] bankgate0 [dict get $gy bg0] bankgate5 [dict get $gy bg5] width $W height $H]
     dict for {k v} $got {
         if {abs($v - [dict get $ports $k]) > 1e-6} { error "$k at $v, not at [dict get $ports $k]" }
     }
@@ -588,7 +776,7 @@ if {![info exists ::ors_library_only]} {
     file mkdir $out
     set here [pwd]
     cd $out
-    foreach {name c2c sizes} {octant_ring_stage1 1 {7 14 5.6 1} octant_ring_stage 1 {} octant_ring_stage4 0 {}} {
+    foreach {name c2c sizes} {octant_ring_stage1 0 {7 14 0.86 1} octant_ring_stage 1 {10 20 2.8} octant_ring_stage4 0 {10 20 2.55}} {
         if {![info exists ::env(ORS_CHECK)]} {
             lassign [ors::draw $name $c2c {*}$sizes] W H
             save $name.mag

@@ -867,17 +867,103 @@ these levers was kept.
   two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
   the bank span wait for the lead.
 
-### The ring on its extraction (issue 8, branch ringctr, not merged)
+## Drawn ring on its extraction (issue 8, branch ringctr)
 
-- With the node capacitors out, the extracted ring runs 744.37 MHz at code 63 at ss, 6.95 % short of
-  800 MHz where ring_range asks 5 % over: the wiring (111 to 116 fF a node) is over the node capacitors'
-  reserve, and the tails and the bank bits' middle nets carry load that the node figures leave out.
-  Next: the stage at about 1.35 times (scratch scaling of the extracted netlist: 6.03 % at ss).
-- The bank's steps on the extraction reach 6.29 % (tt) and 7.52 % (ff) at code 15 to 16 against 0.89 to
-  0.99 % with plain node capacitance: the bits' middle nets do not follow the bits' weights. Not mended.
-- The bank bench on the extraction does not finish within its 40 minutes at tt and ff (0.6 to 1.0 minutes
-  a code against about 0.07 on the schematic). Not mended: its time goes into the CI budget when the
-  extracted ring enters the benches.
-- `ring_alone` at code 0 found two rising edges in 4 to 10 ns on the slower extracted ring and stopped;
-  on the branch, code 0 runs 4 to 16 ns with the same measurement.
+- With `xnodecap` and `cwire` out of the schematic and the stage cells (commit 9e9c97a), the extracted
+  ring is still too slow for 800 MHz at ss: 744.37 MHz at code 63 (ring_alone, margin -6.95 % against
+  the row's 5 %); tt 882.86 MHz (10.36 %), ff 650.24 MHz at code 0 (18.72 %). Cause: the layout's load is
+  more than the node capacitors' reserve. Each node carries 111 to 116 fF of wiring against the 105 fF
+  (83 fF on stage 1) of `cwire` and `xnodecap` that it replaced, and the load off the ring nodes, which
+  the schematic had no estimate for, costs about 9 % more at code 63: the same node capacitance as plain
+  capacitors on the schematic runs 818.65 MHz at ss and 972.21 MHz at tt. Each tail node carries 37 fF
+  (23 fF of it to its stage's outputs, the tail track lying between the two drain tracks), each bank
+  unit's middle node 63 to 67 fF. Not fixed: the ring runs at 0.572 of its bare speed at ss, where review
+  D3 put the end of 800 MHz at 0.62, so the span must move up (the stage's load units and tail current).
+- The ring_alone bench stopped at ss on the extraction: two rising edges of code 0 between 4 and 10 ns,
+  where its measurement needs three. Code 0's trial now runs to 16 ns, three periods of a 250 MHz ring
+  after the 4 ns start (`window_stop`, commit 5afac60), with the same measurement; at tt the extracted
+  ring read 521.76 MHz over 4 to 16 ns against 521.89 MHz over 4 to 10 ns, and at ss 421.23 MHz.
+- Taking the node capacitors out also took their stubs: the nodes went from 117.9 to 118.8 fF to 111.4
+  to 115.8 fF, p 2.0 to 4.3 fF over n on each stage (why the p side lost less was not looked into).
+  Not fixed; what this does to the spacing rows was not run. Stage 1's `xnodecap` had also been trimmed
+  18 fF under the others' for zero offset in lock; without it stage 1 carries what the others do, and the
+  lock offset and spacing rows were not run either.
+- The bank on the extraction steps unevenly: 6.29 % from code 15 to 16 at tt and 7.52 % at ff, 4.19 %
+  from 7 to 8 at tt, against the row bank_step's 1.5 % (the bank bench's printed free runs, which stopped
+  at codes 55 and 43). The schematic with the same node capacitance as plain capacitors steps 0.89 to
+  0.99 % there, so the cause is in the layout off the ring nodes; the bits' middle nets (12.6 to 63.3 fF,
+  not in proportion to the weights 1 to 32) are the suspect, not confirmed: a scratch schematic with those
+  capacitors to vdd moved the steps differently. Not fixed.
+- The bank bench ran into its 40 minutes on the extraction at tt and ff (0.6 to 1.0 minutes a code against
+  about 5 s on the schematic), so it gave no figures. Not fixed: the bench's minutes in the configuration
+  that first takes the layout must allow about 65.
 
+## Drawn ring: the gate-switched bank, tried and dropped (issue 8, branch gatebank)
+
+- To take the bits' middle nets away, the bank was switched at its gates (commit 0068f72): each bit's
+  loads from vdd with their gates on bankgate, held at vdd (off) or at vbpon, vbp's copy behind 100 kOhm
+  and 1.25 pF (on); the fixed share at 0.8 and the bank units 1.6 times as wide to keep the span. The
+  drawn stage lost its switches and middle tracks (45 to 49 fF of wiring on each output in the cell,
+  against about 80), and the extracted ring bracketed 800 MHz: ring_alone 1004.4 / 597.65 MHz at tt,
+  856.68 / 490.47 at ss, 1201.5 / 728.84 at ff (margin 7.09 % at ss, 8.90 % at ff), 10 to 13 s a run.
+- Its on level failed: vbp sits at 0.30 V at tt, so a bit that turns on dumps its gate line's charge,
+  (vdd - vbp) times all the units on the line in both rings and the replica, into vbpon. After the 32 to 31
+  carry (the carry bench at tt) bit 0's gate still stood at 1.557 V 10 ns later, and the switching gates
+  spread over 424 to 648 ps against carry_skew's 50 ps. No reservoir of reasonable size holds vbpon
+  against that charge, and vbp itself would carry it to the fixed share and the replica.
+- Gates switched to vss instead (a scratch schematic with 77 fF a node) leave the bits outside vbp's
+  temperature law: at code 28 the free run moved 0.067 %/C to -40 C and 0.048 %/C to 125 C, against
+  ring_slope's 0.03. The vbpon version read 0.0421 %/C at tt (bank bench; its sizes had moved).
+- Bit 0 at l 1.07 was 0.37 of bit 1 in that bank (bank bench at tt; free runs at codes 0 to 2 on the
+  schematic), stepping 1.94 % at 25 to 26.
+- Fix: the source-switched bank again, with each row's units of a bit on a middle net of their own
+  (commit cb4f234), so that a bit's middle capacitance follows its weight.
+
+## Drawn ring: the injection and quiet gate nets (issue 8)
+
+- On the extracted ring (gate-switched bank, layout of e55b301, free run at code 28 at tt, no injection)
+  the stages ran 43.75, 41.60, 46.91 and 48.00 degrees (o1 to o2, o2 to o3, o3 to o4, o4 to o1), against
+  44.64, 44.37, 44.35 and 46.64 on its schematic with 77 fF on every node; spacing_sys read 4.18 degrees
+  (ring bench at tt) against 0.4. Cause: the AC-coupled gate nets of the injection and quiet pairs ran
+  from the control cell's top row, where their 100 fF caps sit, down to the pairs in row 3, and carried
+  104 to 120 fF each, 28 to 34 fF of it between the p and n net of a pair (doubled by Miller). That
+  divides the pairs' gate swing to about 0.4 and hangs the caps' series load on o4. The layout of
+  44d6d16 had the same nets (102.7 to 115.8 fF).
+- Fix (branch gbctl2, then ported to the source-switched control cell): the pairs and their 100 kOhm
+  feeds in a row directly under their caps, each gate net the cap's bottom plate, a stub and a few um of
+  track: 15.3 to 16.7 fF each, 0.4 fF p to n. The steering devices on o1n (and on o1p) share one drain
+  stripe, which halves o1's steering drain area.
+
+## Drawn ring: the source-switched bank redrawn (issue 8, branch segbank)
+
+- Stage cell: switches that shared a vdd strip put their gate contacts 0.44 um apart, against the poly and
+  li spacing rules; the switches now stand apart (0.33 um of diffusion between them). The vss strap for
+  the fixed share's switch gates, dropped inside the strap zone, shorted vdd to vss on the c2c load's vdd
+  stub; it now falls 2 um from the cell's edge.
+- Control cell: a row of its own for the injection and quiet pairs left the top row 19 um short of its
+  place under the source-switched replica (160 wiring tracks against 82 without switches); the resistors
+  now share the pairs' row, the pairs raised to its top (gate nets 16.2 to 17.7 fF).
+- Each bit's middle capacitance now goes with its weight: 0.9 to 1.1 fF a unit on every segment (the
+  stage cells' own extraction), against 12.6 to 63.3 fF a bit before. The bank bench on the extraction at
+  tt, ss and ff (before the node capacitors' last trim) then stepped at most 1.36, 1.39 and 1.30 %, all
+  monotonic, against 6.3 to 7.5 % before.
+- Bit 0 at l 1.07 was 0.90 of its weight on the drawn ring (a fit of the 64 free runs at tt: bits 0 to 5
+  at 0.90, 1.92, 3.95, 8.12, 15.75 and 32 units), so 7 to 8 stepped 1.89 %; l 1 makes it 1.
+- Stage 1 ran 4.9 degrees slow of 45 at tt on the extraction (free run, injection off) once stages 2 to 4
+  were even: its steering drains and the quiet pair's AC-coupled drive, which the schematic's smaller node
+  capacitor on stage 1 used to make up for. Fix: stage 1 without its c2c dummy (about 5 % of its delay)
+  and node capacitors of w 2.8 on stages 2 and 3, 2.55 on stage 4 and 0.86 on stage 1, which also bring
+  the span back to 800 MHz with about 9 % to spare at each end (ring_alone at ss and ff).
+- spacing_sys, the injected ring's spacing without mismatch, reads 0.32, 0.60 and 0.40 degrees at tt, ss
+  and ff (ring bench, samples 0) against 0.4: stage 1 runs 0.35 degrees fast at ss and 0.2 slow at ff,
+  and stage 2 (o2, 1.7 fF heavier than o3 at the top level) 0.3 slow at ss. No node capacitor holds all
+  three corners. Not fixed (signoff/pending).
+- The code drivers had been sized for their bank gates alone (10 to 330 fF). The drawn ring's bank gate
+  lines run on met3 at 1 um pitch across all four stages and the control cell: 278 to 633 fF of line a
+  bit, 98 to 152 fF of it to the neighbouring bit. The carry bench at tt read 382 to 537 ps of gate spread
+  against 50. Fix: each bit's chain a scaled copy of bit 5's for its line's load (0.30 to 0.77); bits 0
+  and 1, whose rise still came 50 to 100 ps after the rest (the chains' own wiring weighs most on them),
+  at 0.55 and 0.45 with their final PMOS 1.15 times more: 31.0 to 48.2 ps at tt.
+- The ctl script draws a device in fingers of at most 3 um only where its width divides into them; a
+  width of 12.83 um came out as one 12.83 um finger and pushed row 2 off its place. The driver widths are
+  now rounded to the finger grid.

@@ -3,72 +3,84 @@
 `octant_ring` is drawn by a short Magic script for this block alone: `layout/octant_ring.tcl` places the
 kit's Magic device generators (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1) in three subcells and
 draws every wire as an explicit path. `make ring-layout` builds `build/layout/octant_ring.gds` (and the
-`.mag` files) from the scripts; nothing of it is committed. `layout/ring_top.sh`, which the target runs,
-then runs Magic's drc(full), the kit's KLayout deck (FEOL, BEOL, off-grid) and netgen, and fails on any
-DRC error or anything but a unique match. These are design-time runs; the drawn ring's sign-off is
-`signoff run signoff/ring.toml`, which does not take the layout yet (below).
+`.mag` files) from the scripts, checks it (`layout/ring_top.sh`: Magic's drc(full) on the cell and on a
+flattened copy, the kit's KLayout deck with FEOL, BEOL and off-grid, netgen against
+`blocks/octant_ring.spice`) and writes the extraction that the benches simulate (`layout/extract.sh`).
+`make ring-build`, which `make signoff` runs, does the same without judging: the sign-off's own DRC and
+LVS judge it. Nothing of the build is committed.
 
 | cell | script | size | what it holds |
 |---|---|---|---|
-| `octant_ring_stage1`, `octant_ring_stage`, `octant_ring_stage4` | `layout/octant_ring_stage.tcl` | 117.0 x 72.1 um each | one CML stage: the pair (ABBA fingers, dummies at both ends), the tail in two halves beside it, the two load sides mirrored about the centre line with 4 x 16 bank units each (bits spread by the list in the script, dummy units at the row ends), the fixed res_high_po loads, the node capacitors, the dummy c2c input stage (stages 1 to 3) |
-| `octant_ring_ctl` | `layout/octant_ring_ctl.tcl` | 240.09 x 287.77 um | code drivers, bias mirror, load reference, swing reference divider (18 units and a dummy at each end), swing replica (its bank copy in the stages' pattern), injection and quiet pairs side by side, ramps, steering, dump load |
-| `octant_ring` | `layout/octant_ring.tcl` | 247.69 x 439.72 um (108,912 um2) | the ring folded: stages 1 and 2 in one row, stages 4 and 3 mirrored above them, the links 2 to 3 and 4 to 1 short vertical wires at the row ends, the crossover inside stage 1's pair; the control cell under the rows with its steering, dump and coupling capacitors in its top row, so that o1 and o4 leave straight up; matching risers and met4 trims on o2 and o3; every port labelled on metal in the top cell |
+| `octant_ring_stage1`, `octant_ring_stage`, `octant_ring_stage4` | `layout/octant_ring_stage.tcl` | 117.0 x 72.1 um each | one CML stage: the pair (ABBA fingers, dummies at both ends), the tail in two halves beside it, the two load sides mirrored about the centre line, each 4 rows of 16 bank units (a switch over its load in one column; each row's units of a bit side by side on a middle strap of their own; rows mirrored so that bits 5 to 2 and the fixed share have their centroid on the array's centre; a dummy unit at each row end), the fixed res_high_po loads, the node capacitors, the dummy c2c input stage (stages 2 and 3) |
+| `octant_ring_ctl` | `layout/octant_ring_ctl.tcl` | 237.74 x 287.77 um | code drivers, bias mirror, load reference, swing reference divider (18 units and a dummy at each end), swing replica (its bank copy in the stages' pattern), the injection and quiet pairs under their coupling caps, ramps, steering (the two devices on each o1 node on one drain stripe), dump load |
+| `octant_ring` | `layout/octant_ring.tcl` | 247.69 x 439.72 um (108,912 um2) | the ring folded: stages 1 and 2 in one row, stages 4 and 3 mirrored above them, the links 2 to 3 and 4 to 1 short vertical wires at the row ends, the crossover inside stage 1's pair; the control cell under the rows, o1 and o4 leaving its top row straight up; matching risers and met4 trims on o2 and o3; every port labelled on metal in the top cell |
 
-Figures of `make ring-layout` on a clean clone of commit 44d6d16 (the balanced floorplan; the first one, at 00973f3, gave the same counts): Magic DRC 0
-(also on a flattened copy), KLayout DRC 0, netgen "Circuits match uniquely" with no property errors,
-against `blocks/octant_ring.spice` less its eight `cwire` lines (the schematic's wire estimates) and with
-each res_high_po named by the width class that Magic extracts.
+`make ring-layout` at commit 56e0eac: Magic DRC 0 (and 0 flattened), KLayout DRC 0, netgen "Circuits
+match uniquely" with no property errors; `make ring-stage`: the three stage cells 0, 0 and unique
+matches, the three abutted Magic DRC 0.
 
-## Wiring capacitance a ring node
+## The extraction the benches simulate
 
-`signoff extract` on a scratch copy of `signoff/ring.toml` with `layout = "build/layout/{cell}.gds"`
-("wrote build/extracted/octant_ring.spice"), summed by `python3 -m octant.node_caps` (every capacitor
-touching the net), at commit a75c336 (first floorplan) and 1e0663b (balanced):
+`signoff/ring.toml` and `signoff/octant.toml` give the ring its layout and name
+`build/extracted_own/octant_ring.spice` as its `extracted` netlist; signoff matches it against the
+schematic before any bench runs. `layout/extract.sh` writes it from the GDS with Magic: flat,
+capacitance only, parallel devices merged (`ext2spice merge conservative`, written as `mult` and `m`
+so that the kit's mismatch, which scales with `mult`, draws as for the schematic's lines), then
+`layout/lump_caps.py` re-references the couplings of under 0.5 fF to vss, each net keeping its
+capacitance. Why not signoff's own extraction (`signoff extract`): it lists each of the ring's devices
+on a line of its own (2,287 lines on the layout of 44d6d16), and a ring_alone run on it took 68 s
+against 20 s on the merged one, with the same free run (706.67 and 706.66 MHz at code 63, tt).
 
-| node | o1p | o1n | o2p | o2n | o3p | o3n | o4p | o4n |
-|---|---|---|---|---|---|---|---|---|
-| extracted parasitic capacitance, fF | 179.8 | 180.0 | 103.9 | 102.8 | 103.6 | 102.8 | 200.2 | 200.0 |
-| balanced floorplan, fF | 118.1 | 118.4 | 118.3 | 118.2 | 118.3 | 118.3 | 117.9 | 118.8 |
+| netlist (layout of 348d8b3, ring_alone at tt, codes 63 and 0) | device lines | capacitors | MHz | s a run |
+|---|---|---|---|---|
+| every coupling (octant_ring_full.spice) | 562 | 4,356 | 1100.6, 625.3 | 47.6 |
+| couplings under 0.5 fF to vss (octant_ring.spice) | 562 | 1,235 | 1101.6, 623.95 | 24.0 |
+| the same at ss | | | 926.4, 506.03 (every coupling: 925.57, 508.34) | |
+| the same at ff | | | 1331.4, 775.05 (every coupling: 1330.2, 775.01) | |
 
-The schematic estimates 25 fF a node (`cwire*`) beside the node capacitors (`xnodecap*`, 79.6 fF on
-stages 2 to 4 and 57.9 fF on stage 1 at tt), which were sized as the drawn ring's reserve. o2 and o3 use
-that reserve almost exactly; o1 and o4 do not: the control cell's o1 and o4 trunks add about 76 and 57 fF,
-and the 460 um closing path about 40 fF to each o4 node (an extraction with the control cell deleted).
-Unequal node loads move the eight phases apart. The balanced floorplan (folded ring, short taps) holds
-the eight nodes within 0.9 fF of each other at about 118 fF: 93 fF over the schematic's 25 fF estimate,
-which is 14 fF beyond the node capacitors' reserve on stages 2 to 4 and 35 fF on stage 1. The stage cell's
-own wiring is about 103 fF of it; the risers and trims that balance o2 and o3 cost 12 to 16 fF there.
-One scratch run of `ring_alone` on the extracted ring of d9c23de at tt, node capacitors still in, ran
-705.83 MHz at code 63 (1021.41 MHz on the schematic); at code 0 the bench found too few edges in its
-window and stopped (design failures).
+The run times are of two runs one after the other on a shared machine. A transient of the ring alone
+costs the same on the extraction as on the schematic (10.4 and 11.2 s for one 10 ns trial at tt,
+ngspice alone, commit 56e0eac); the rest of a run is its operating points.
 
-## The ring on its extraction (study on branch ringctr, not merged)
+## Free run before and after extraction
 
-With the node capacitors and `cwire` lines taken out of the schematic and the stage cell (layout and
-schematic still matched, `make ring-layout` clean), `ring_alone` on the extraction (a scratch copy of
-`signoff/ring.toml` with the layout key) read, in MHz at codes 63 / 0:
+ring_alone (row ring_range of `signoff/ring.toml`: the smaller margin of code 63 over 800 MHz and of
+code 0 under it, at least 5 %), commit 56e0eac, `signoff sim CONFIG ring_alone --corner C --samples 0`:
 
 | ring | tt | ss | ff |
 |---|---|---|---|
-| schematic with node capacitors and `cwire` (commit f1ad79d) | 1021.40 / 570.39 | 861.79 / 471.54 | 1227.9 / 695.43 |
-| extracted, no node capacitors (branch ringctr, 9e9c97a) | 882.86 / 521.76 | 744.37 / 421.23 | 1067.3 / 650.24 |
-| margin_pct on the extraction (row ring_range, >= 5 %) | 10.36 | -6.95 | 18.72 |
+| schematic, no wiring (a copy of signoff/ring.toml without the layout key), MHz at 63 and 0 | 1440.3, 794.43 | 1200.7, 644.27 | 1746.3, 983.45 |
+| extracted, MHz at 63 and 0 | 1022.2, 577.18 | 862.62, 470.81 | 1232.1, 713.51 |
+| extracted over schematic | 0.710, 0.727 | 0.718, 0.731 | 0.706, 0.726 |
+| margin_pct, extracted | 27.77 | 7.83 | 10.81 |
 
-The extraction is about 9 % slower at code 63 than a schematic with the same 113.5 fF of plain
-capacitance on every node: each tail node carries 37 fF and each bank bit's middle net 12.6 to 63.3 fF.
-The bank bench on the extraction ran past its 40 minutes at tt and ff (0.6 to 1.0 minutes a code); from
-the free runs it printed, the steps at 15 to 16 read 6.29 % at tt and 7.52 % at ff against the 1.5 % of
-bank_step (0.89 to 0.99 % on the scratch schematic), which points at the bits' middle nets, whose
-capacitance does not follow the bits' weights. Scaling every stage device by k in the extracted netlist
-(wiring as extracted) gave the ss top margin 2.63 % at k = 1.25 and 6.03 % at k = 1.35, with ff's bottom
-margin 12.95 and 10.99 %: the stage needs about 1.35 times its loads, tail and pair, a lower bound since
-larger devices add wiring.
+## Wiring capacitance a ring node
+
+`python3 -m octant.node_caps build/extracted_own/octant_ring_full.spice o1p ... o4n` (every capacitor
+touching the net, node capacitors' own devices not counted), commit acf6be0:
+
+| node | o1p | o1n | o2p | o2n | o3p | o3n | o4p | o4n |
+|---|---|---|---|---|---|---|---|---|
+| extracted wiring, fF | 67.7 | 74.3 | 76.7 | 80.5 | 75.2 | 78.6 | 73.6 | 78.7 |
+
+Each node also carries its node capacitor (nfet, l 1.3: w 0.86 on stage 1, 2.8 on stages 2 and 3, 2.55
+on stage 4), which centres the span on 800 MHz and evens the stages' delays (design failures, the drawn
+ring). The n side of every stage carries 3.4 to 6.6 fF more than the p side (duty_err 0.39, 0.97 and
+1.75 % at tt, ss and ff in the ring bench, against 3 %). Each bank segment's middle net carries 0.9 to
+1.1 fF a unit (the stage cells' own extraction); each bank gate line 278 to 633 fF, 98 to 152 fF of it
+to the neighbouring bit's line, which the code drivers are sized for.
+
+## How it got here
+
+- The first floorplan gave 103 to 200 fF a node; folding the ring balanced the nodes at 118 fF
+  (commit 44d6d16). With one middle track a bit along every row the bank stepped 6.3 to 7.5 % at the 15
+  to 16 carry, and the ring reached only 744.37 MHz at code 63 at ss (branch ringctr).
+- A bank switched at its gates (branch gatebank) made the ring fast and small, but its on level, vbp
+  at 0.3 V, could not take the gate lines' charge, and gates on vss lost the temperature law.
+- The source-switched bank with a middle net for each row's units of a bit, and the injection and quiet
+  gate nets drawn short (104 to 120 fF down to 16 to 18 fF), give the figures above.
 
 ## Not yet done
 
-- The stage redrawn at about 1.35 times its loads, tail and pair, the bank's middle nets drawn so that
-  their capacitance follows the bits' weights, the schematic's `cwire*` lines and node capacitors taken
-  out (signoff's LVS refuses ideal elements; branch ringctr does this), the ring's layout key in `signoff/ring.toml` and `signoff/octant.toml`,
-  and every ring and loop row run again on the extracted ring, with the free-run figures before and
-  after extraction recorded here.
-- The planted layout fault and its `[[fault]]` entry.
+- spacing_sys at ss (0.60 degrees against 0.4, ring bench, samples 0): stage 1's speed against the
+  others moves with the corner (signoff/pending).
