@@ -385,6 +385,10 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     lines += ["alter @vsup[acmag] = 0", "alter @vbuffer_p[acmag] = 0.5", "alter @vbuffer_n[acmag] = 0.5",
               "alter @vbuffer_n[acphase] = 180", "ac lin 1 %g %g" % (F_OUT, F_OUT),
               "wrdata buffer_gain.txt v(ph0)",
+              # a 1 TOhm shunt on every node for the edge's transient alone (after the noise and ac
+              # analyses): without it, the deck with the drawn ring's extraction stopped at ff on a time
+              # step too small at 4e-14 s (node ib_div) in the kit's compatibility mode
+              "option rshunt=1e12",
               "tran 1p 2.5n 0 4p", "wrdata reference_edge.txt v(ref_in)", ".endc"]
     setup += "\n".join(lines) + "\n"
     (folder / "block_noise_setup.spice").write_text(setup)
