@@ -967,3 +967,10 @@ these levers was kept.
 - The ctl script draws a device in fingers of at most 3 um only where its width divides into them; a
   width of 12.83 um came out as one 12.83 um finger and pushed row 2 off its place. The driver widths are
   now rounded to the finger grid.
+- The model bench stopped at ff in the first CI check with the drawn ring (commit d7143fa): the block
+  noise deck's last analysis, the reference edge's 2.5 ns transient after the noise and ac analyses,
+  ended on "Timestep too small" at 4e-14 s (node ib_div). It fails only in the kit's compatibility mode
+  (`ngbehavior=hsa`, which signoff's runs have and a plain `ngspice -b` in a shell had not, so a rerun
+  outside signoff passed); the same transient run first fails too, and gear integration fails. A 1 TOhm
+  shunt on every node for that transient alone (`option rshunt=1e12`) runs it; the edge's 10 to 90 %
+  slew reads 80.0 ps with it as without compatibility mode.
