@@ -33,7 +33,7 @@ rspare_repdiv ib_repdiv 0 30k
 rspare_cp ib_cp 0 30k
 
 * REFERENCE INPUT
-* 200 ohm source; dc at the PFD's switching level for .noise, a 100 ps edge in the transient.
+* 200 ohm source at the PFD's switching level for .noise (its 100 ps edge: benches/reference_edge.sp).
 vref ref_drive 0 dc {vdd_run / 2} pulse(0 {vdd_run} 1n 100p 100p 4n 10n)
 rref ref_drive ref_in 200
 xpfd ref_in low up upb dn dnb vdd vss octant_pfd

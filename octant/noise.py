@@ -11,6 +11,7 @@ from octant.spice import ROOT, Corner, SimulationError, run
 
 OSCILLATOR_DECK = ROOT / "benches" / "oscillator.sp"
 BLOCK_DECK = ROOT / "benches" / "block_noise.sp"
+EDGE_DECK = ROOT / "benches" / "reference_edge.sp"
 PUMP_DECK = ROOT / "benches" / "pump_noise.sp"
 F_VCO = 1.6e9
 F_OUT = 800e6
@@ -384,12 +385,7 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
                   "setplot noise%d" % (2 * number + 1), "wrdata block_%s.txt onoise_spectrum" % name]
     lines += ["alter @vsup[acmag] = 0", "alter @vbuffer_p[acmag] = 0.5", "alter @vbuffer_n[acmag] = 0.5",
               "alter @vbuffer_n[acphase] = 180", "ac lin 1 %g %g" % (F_OUT, F_OUT),
-              "wrdata buffer_gain.txt v(ph0)",
-              # a 1 TOhm shunt on every node for the edge's transient alone (after the noise and ac
-              # analyses): without it, the deck with the drawn ring's extraction stopped at ff on a time
-              # step too small at 4e-14 s (node ib_div) in the kit's compatibility mode
-              "option rshunt=1e12",
-              "tran 1p 2.5n 0 4p", "wrdata reference_edge.txt v(ref_in)", ".endc"]
+              "wrdata buffer_gain.txt v(ph0)", ".endc"]
     setup += "\n".join(lines) + "\n"
     (folder / "block_noise_setup.spice").write_text(setup)
     seconds = run(BLOCK_DECK.read_text(), folder, "block_noise")
@@ -397,6 +393,13 @@ def block_noise(corner, vtune, ring_code, held, tank_common):
     for name, _, _ in BLOCK_OUTPUTS:
         data = measure.read_wrdata(folder / ("block_%s.txt" % name), ["onoise_spectrum"])
         spectra[name] = (data["time"], data["onoise_spectrum"] ** 2)
+    # the reference edge in a deck of its own: in the block deck, with the drawn ring's extraction, its
+    # transient stopped at ff on a time step too small (node ib_div, the divider held on its inductors)
+    edge_setup = corner.includes() + ".param vdd_run=%.9g\n" % corner.vdd
+    edge_setup += "\n".join([".control", "set num_threads=1", "set wr_singlescale", "tran 1p 2.5n 0 4p",
+                             "wrdata reference_edge.txt v(ref_in)", ".endc"]) + "\n"
+    (folder / "reference_edge_setup.spice").write_text(edge_setup)
+    seconds += run(EDGE_DECK.read_text(), folder, "reference_edge")
     edge = measure.read_wrdata(folder / "reference_edge.txt", ["v(ref_in)"])
     slews, _ = slew_at_crossings(edge["time"], edge["v(ref_in)"], corner.vdd / 2)
     buffer_gain = abs(read_complex_point(folder / "buffer_gain.txt"))
