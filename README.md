@@ -35,78 +35,82 @@ rules).
 
 ## Results
 
-Every figure is simulated on the schematics (kind models, estimated wire loads; the drawn ring is not in the benches yet) at the corners tt (1.8 V,
-27 C), ss (1.71 V, 125 C, high R and C, coil Q 10) and ff (1.89 V, -40 C, low R and C, coil Q 12). A row that
-is not built or not met is listed in `signoff/pending`, which CI prints. The last eight rows are the
-project's own (`signoff/octant.toml`).
+Every figure is simulated at the corners tt (1.8 V, 27 C), ss (1.71 V, 125 C, high R and C, coil Q 10) and
+ff (1.89 V, -40 C, low R and C, coil Q 12). The ring, both its instances (the main ring and the replica), is
+its drawn layout's extraction in every bench that holds it (`layout/extract.sh`, `doc/layout.md`); the
+other blocks are schematics. The column "ring" says which rows come from the extracted ring. A row that is
+not built or not met is listed in `signoff/pending`, which CI prints. The rows from tracked_trim down are
+the project's own (`signoff/octant.toml`).
 
-| row | limit | tt | ss | ff | status |
-|---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 7.84 ps | 14.37 ps | 4.24 ps | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 18.6 ppm | 36.5 ppm | 73.5 ppm | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 7.84 ps, 18.6 ppm | | | met |
-| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 32.5 mW | | | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.6 % | 9.0 % | 12.0 % | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 2.6 % | 28.7 % | 0.5 % | not met at ss, pending |
-| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.49 MHz | 2.38 MHz | 2.17 MHz | met |
-| bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.59 MHz | 2.43 MHz | met |
-| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.54 ps | 0.57 ps | 0.75 ps | met |
-| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.3, 4.27 us | 27.4, 4.27 us | met |
-| band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.4 % | 30.6 % | 44.1 % | met |
-| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.35 % | 1.32 % | 1.31 % | met |
-| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.45 % | 0.47 % | 0.50 % | met |
-| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.05 deg | 1.75 deg | 2.59 deg | met |
-| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.05 deg | 1.75 deg | 2.59 deg | printed only |
-| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.27 % | 1.48 % | 2.88 % | met |
-| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.56 % | 46.26 % | 44.51 % | met |
-| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.31 % | 0.09 % | 0.42 % | met |
-| spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | met |
-| logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | met |
-| flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | pending |
-| known-answer tests of the measurements, rules, model and plant (pytest) | every measurement | 437 passed | | | met |
-| the drawn ring (Magic, DRC, LVS, extraction, back in the loop) | | drawn, DRC and LVS clean in `make ring-layout`, not yet in the sign-off or the benches (`doc/layout.md`) | | | pending |
-| ring_range: the ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.7 % | 7.72 % | 13.1 % | on the schematic; pending until the extracted ring is signed off |
-| ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0095 %/C | 0.0078 %/C | 0.0116 %/C | met |
-| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.7 %, 28.7 % | 7.69 %, 41.1 % | 53.5 %, 13.1 % | met |
-| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.12 deg | 0.10 deg | 0.22 deg | met |
-| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 1.30 % | 1.57 % | 1.95 % | not met, pending |
-| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.60 deg | 2.84 deg | 1.97 deg | met |
-| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 48.76 % | 48.51 % | 47.27 % | met |
-| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 20.8 ps | 26.8 ps | 38.1 ps | met |
-| phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | met |
+| row | limit | tt | ss | ff | ring | status |
+|---|---|---|---|---|---|---|
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 8.08 ps | 16.73 ps | 6.47 ps | extracted | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 25.2 ppm | 37.0 ppm | 80.8 ppm | extracted | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 8.08 ps, 25.2 ppm | | | extracted | met |
+| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.65 mW | | | extracted | met |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.54 % | 8.53 % | 13.08 % | extracted | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 5.31 % | 33.57 % | 3.77 % | extracted | not met at ss, pending |
+| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.49 MHz | 2.39 MHz | 2.15 MHz | extracted | met |
+| bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.59 MHz | 2.43 MHz | extracted | met |
+| jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.55 ps | 0.58 ps | 0.77 ps | extracted | met |
+| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.4, 4.27 us | 27.4, 4.27 us | extracted | met |
+| band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.4 % | 30.6 % | 44.1 % | none | met |
+| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.36 % | 1.39 % | 1.30 % | extracted | met |
+| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.49 % | 0.48 % | 0.51 % | extracted | met |
+| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.93 deg | 1.66 deg | 2.94 deg | extracted | met |
+| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 1.93 deg | 1.66 deg | 2.94 deg | extracted | printed only |
+| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.02 % | 1.42 % | 2.64 % | extracted | met |
+| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.31 % | 47.32 % | 43.56 % | extracted | met |
+| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.16 % | 0.17 % | 0.18 % | extracted | met |
+| spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | none | met |
+| logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | none | met |
+| flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | none | pending |
+| ring_range: the drawn ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.77 % | 7.83 % | 10.81 % | extracted | met |
+| the drawn ring's DRC (Magic, KLayout), LVS (netgen) and extraction (`signoff/ring.toml`) | clean | 108,912 um2 | | | drawn | met |
+| known-answer tests of the measurements, rules, model, plant and extraction (pytest) | every measurement | 453 passed | | | | met |
+| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 0.57 % | 2.29 % | 1.19 % | extracted | not met, pending |
+| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 2.09 deg | 2.32 deg | 2.24 deg | extracted | met |
+| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 49.04 % | 48.73 % | 47.67 % | extracted | met |
+| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 39.2 ps | 103.3 ps | 36.8 ps | extracted | not met at ss, pending |
+| ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0177 %/C | 0.0099 %/C | 0.0299 %/C | extracted | met |
+| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.8 %, 27.8 % | 7.69 %, 41.1 % | 54.0 %, 11.0 % | extracted | met |
+| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.32 deg | 0.60 deg | 0.36 deg | extracted | not met at ss, pending |
+| phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | extracted | met |
 
-Every figure in the table comes from `signoff run signoff/octant.toml` and `signoff run signoff/ring.toml`
-as `.ci/run` ran them on a clean clone of commit 0b98d96 (and again on ceae2eb, with the same figures), with an empty HOME, on eight cores here shared
-with helpers' runs: 33 minutes of benches (spec OPEN, every row met but those listed in
-`signoff/pending`), then 14 minutes of planted faults, all three caught (`half_width_pump_reference` by
-the peaking row, `minimum_bank_drivers` by carry_skew, `ring_search_no_neighbour` by the logic row),
-ending SIGNOFF OPEN; the ring's configuration then ran in 10 s (SIGNOFF OPEN, ring_range on the schematic).
-Jitter figures are estimates from simulated device noise (`doc/model.md`). ff's band search now takes band
-12, on the count boundary with band 11. The loop's figures by corner in that run:
+The rows' figures come from `.ci/run` on a clean clone of commit d7143fa with an empty HOME, the first CI
+check with the drawn ring in every bench: 49 minutes of benches and 19 of planted faults, 70 in all, on
+eight cores here (`doc/benches.md`, H), over CI's 60 (listed in `signoff/pending` as bench_time). It ended
+SIGNOFF FAIL: the model bench stopped at ff on its block noise deck (the reference edge's transient, a
+time step too small). That is mended in dccda46, the edge in a deck of its own; the model rows' figures
+(bandwidth, jitter, lock_time, relock_time, phase_margin, peaking) at all three corners are from
+`signoff sim signoff/octant.toml model --corner C` at that commit. In that check `ring_search_no_neighbour`
+was caught by the logic row, `minimum_bank_drivers` read 4056.8 to 4445.5 ps of carry skew but is listed,
+since carry_skew fails at ss without it, and `half_width_pump_reference` went uncounted, since peaking had
+no ff figure without it; `signoff/ring.toml`, run by hand on that clone after it, ended SIGNOFF PASS with
+its layout fault caught by LVS. A second check on 06202cf was stopped after 55 minutes, in its spec
+phase, when its model bench stopped at ff the same way; no whole check has run on dccda46. Jitter figures
+are estimates from simulated device noise (`doc/model.md`). The loop's figures by corner in the first
+check:
 
-| corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | model bench | replica ring power |
-|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 32 | 0.847 V | 83.4 MHz/V | 0.34 deg | 0.47 % | 8.8 min | 15.2 min | 7.4 min | 8.9 mW |
-| ss | 3 | 53 | 0.701 V | 80.7 MHz/V | 0.14 deg | 0.95 % | 8.5 min | 14.5 min | 6.4 min | 8.7 mW |
-| ff | 12 | 13 | 1.035 V | 79.3 MHz/V | 0.48 deg | 1.92 % | 11.0 min | 18.0 min | 6.7 min | 9.8 mW |
+| corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | replica ring power |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 7 | 30 | 0.847 V | 83.4 MHz/V | 0.53 deg | 0.40 % | 14.1 min | 23.3 min | 8.5 mW |
+| ss | 3 | 52 | 0.701 V | 80.7 MHz/V | 0.54 deg | 0.98 % | 13.0 min | 21.5 min | 8.3 mW |
+| ff | 12 | 10 | 1.035 V | 79.3 MHz/V | 0.41 deg | 1.76 % | 15.1 min | 24.8 min | 9.3 mW |
 
-The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on the machine of the earlier stops);
-the replica's power, taken from a run of its own at the searched code, is added to `power_mw`. Minutes
-were taken with eight runs sharing eight cores. Each bench's minutes and CPU-minutes, and the budget that
-CI's 60 minutes set, are in `doc/benches.md`: 253.5 CPU-minutes here against the 400.
+The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on
+the machine of the earlier stops); the replica's power, taken from a run of its own at the searched code,
+is added to `power_mw`. Each bench's minutes and CPU-minutes, and the budget that CI's 60 minutes set, are
+in `doc/benches.md`.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
-| held code after a trim at the far end and tracking (start code, steps) | 32 (33, 1) | 53 (51, 2) | 13 (14, 1) |
-| held ring's drift per degree (`drift_per_c_pct`) | -0.004 %/C | -0.020 %/C | -0.004 %/C |
-| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 413 C | 95 C | 386 C |
-| largest gap between the 16 return phases reached | 24.2 deg | 24.6 deg | 24.0 deg |
-| stage 1 load drop through the injection ramp, largest deviation | 1.15 % | 1.34 % | 1.95 % |
+| held code after a trim at the far end and tracking (start code, steps) | 30 (32, 2) | 52 (50, 2) | 10 (14, 4) |
+| held ring's drift per degree (`drift_per_c_pct`) | -0.013 %/C | -0.020 %/C | -0.024 %/C |
+| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 141 C | 92 C | 76 C |
 
 The outage tolerance is the release row's 2 % over the held ring's drift per degree, and the drift was
-taken over one 20 C step from the corner's temperature; where the tolerance exceeds the 165 C of the whole
-range (tt and ff), a drift at that rate stays inside the row over the range, which was not simulated. Before the flat free run (commit
-86e0725) the held ring drifted -0.102 to -0.124 %/C and tolerated 14.9 to 19.3 C.
+taken over one 20 C step from the corner's temperature.
 
 The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and
 stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from the

@@ -220,6 +220,22 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
   the cores through most of the spec phase, so the loop, model, bank and vco benches ran 1.3 to 2 times
   F's minutes; the faults phase, run with fewer helpers' runs, matches F's.
 
+- H, commit d7143fa (the drawn ring's extraction in every bench that holds the ring, both instances;
+  issue 8): 70 minutes (49 of benches, 19 of faults, SIGNOFF FAIL: the model bench stopped at ff on its
+  block noise deck, mended in 7986b66; `signoff/ring.toml`, which `make signoff` did not reach, run by
+  hand after it: SIGNOFF PASS). 422.3 CPU-minutes against the budget's 400 and F's 285.5: the benches
+  that hold the ring ran 1.3 to 1.7 times F's minutes (ring samples 0.8 to 1.7, tracked 4.3 to 8.1,
+  release 14.1 to 16.3, loop 21.5 to 24.8), the others about as in F. The faults run two corners at a
+  time, so the model fault takes two model runs (19 minutes). A transient of the ring alone costs the
+  same on the extraction as on the schematic (doc/layout.md); where the rest of the rise comes from was
+  not found.
+- I, commit 06202cf (H with the pending list and a 1 TOhm shunt in the block noise deck's edge
+  transient): stopped after 55 minutes, in its spec phase, when the model bench stopped at ff on that
+  transient again (mended in dccda46, the edge in a deck of its own). The bank, ring, vco and spur
+  benches and the model bench at tt and ss gave H's figures; the loop bench gave them at ss and within
+  0.6 ps of lock, 0.6 ppm of ring_lock and 1.5 points of model_settling at tt and ff (tt settling 3.80
+  against 5.31 %, ff lock 5.90 against 6.47 ps); why the loop's moved was not looked into.
+
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 20.1 to 23.3 | 63.8 | 84 |

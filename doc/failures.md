@@ -793,6 +793,15 @@ these levers was kept.
   20, 32 and 45 of the present ring take within 10 % of one another). Trials, benches and CI's minutes on this machine are not comparable with
   those of earlier stops without that factor (`doc/benches.md`, bench time).
 
+
+- With the drawn ring's extraction in every bench that holds the ring (issue 8), the first CI check
+  (commit d7143fa) took 70 minutes against CI's 60: 422.3 CPU-minutes against the budget's 400 (review
+  D13). The ring samples, tracked, release and loop benches ran 1.3 to 1.7 times their minutes on the
+  schematic ring (F), though one 10 ns transient of the ring alone costs the same on both netlists
+  (10.4 s on the schematic, 11.2 s on the extraction, ngspice alone at tt) and signoff's own extraction
+  would have cost three times as much again. Not fixed: where the rest of the rise comes from (the
+  sessions' operating points, the decision trials' count or the cores' load) was not separated; the
+  model fault, run two corners at a time, adds 19 minutes of its own.
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
@@ -969,8 +978,11 @@ these levers was kept.
   now rounded to the finger grid.
 - The model bench stopped at ff in the first CI check with the drawn ring (commit d7143fa): the block
   noise deck's last analysis, the reference edge's 2.5 ns transient after the noise and ac analyses,
-  ended on "Timestep too small" at 4e-14 s (node ib_div). It fails only in the kit's compatibility mode
-  (`ngbehavior=hsa`, which signoff's runs have and a plain `ngspice -b` in a shell had not, so a rerun
-  outside signoff passed); the same transient run first fails too, and gear integration fails. A 1 TOhm
-  shunt on every node for that transient alone (`option rshunt=1e12`) runs it; the edge's 10 to 90 %
-  slew reads 80.0 ps with it as without compatibility mode.
+  ended on "Timestep too small" at 4e-14 s (node ib_div, the divider held on its inductors). It fails
+  only in the kit's compatibility mode (`ngbehavior=hsa`, which signoff's runs have and a plain
+  `ngspice -b` in a shell had not, so a rerun outside signoff passed); the same transient run first
+  fails too, and gear integration fails. A 1 TOhm shunt on every node for that transient (commit
+  7986b66) ran the first check's deck, but the second CI check (commit 06202cf) stopped the same way at
+  1.25e-15 s on its own deck. Fix (commit dccda46): the edge in a deck of its own,
+  `benches/reference_edge.sp` (the reference source, its 200 ohm and the PFD), and the block deck with
+  its .noise and .ac analyses alone.

@@ -82,5 +82,9 @@ to the neighbouring bit's line, which the code drivers are sized for.
 
 ## Not yet done
 
-- spacing_sys at ss (0.60 degrees against 0.4, ring bench, samples 0): stage 1's speed against the
-  others moves with the corner (signoff/pending).
+- spacing_sys at ss: 0.601 degrees against 0.4 (tt 0.316, ff 0.358; the CI check at d7143fa): stage 1's
+  speed against the others moves with the corner (signoff/pending).
+- carry_skew at ss: 103.3 ps against 50 (tt 39.2, ff 36.8): the bank gate lines run 1 um apart on met3,
+  98 to 152 fF between neighbours; shielding them is the next step (signoff/pending).
+- The benches that hold the ring run 1.3 to 1.7 times their minutes on the schematic ring, and CI takes
+  70 minutes against its 60 (doc/benches.md, H; signoff/pending, bench_time).
