@@ -221,16 +221,23 @@ proc join_gates {g fin ox oy} {
     return $pct
 }
 
-proc place_mos {it ox oy} {
-    set g [geo [dict get $it cell]]
-    lassign [dict get $it nets] nd ng ns nb
-    set below [dict get $it below]
+# A generated device's frame for place_mos and place_chain, set in the caller: its box (fx1 fy1 fx2
+# fy2), its diffusion stripes by x (stripes), its gate contacts joined (pct, pcy1, pcy2)
+proc device_frame {g ox oy} {
+    upvar fx1 fx1 fy1 fy1 fx2 fx2 fy2 fy2 stripes stripes pct pct pcy1 pcy1 pcy2 pcy2
     lassign [dict get $g FB] fx1 fy1 fx2 fy2
     set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
     set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
     set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
     set pct [join_gates $g $fin $ox $oy]
     set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
+}
+
+proc place_mos {it ox oy} {
+    set g [geo [dict get $it cell]]
+    lassign [dict get $it nets] nd ng ns nb
+    set below [dict get $it below]
+    device_frame $g $ox $oy
     set gx1 [expr {[lindex $pct 0 0] - 12}]; set gx2 [expr {[lindex $pct end 2] + 12}]
     set gy1 [expr {$pcy1 - 6}]
     R metal1 [expr {$ox + $gx1}] [expr {$oy + $gy1}] [expr {$ox + $gx2}] [expr {$oy + $pcy2 + 6}]
@@ -304,12 +311,7 @@ proc place_chain {it ox oy} {
     set g [geo [dict get $it cell]]
     set nets [dict get $it nets]
     lassign $nets ng nb
-    lassign [dict get $g FB] fx1 fy1 fx2 fy2
-    set dc [expr {[dict exists $g ndiffc] ? [dict get $g ndiffc] : [dict get $g pdiffc]}]
-    set fin [expr {[dict exists $g nmos] ? [dict get $g nmos] : [dict get $g pmos]}]
-    set stripes [lsort -integer -index 0 [lmap r $dc {list [expr {([lindex $r 0] + [lindex $r 2]) / 2}] [lindex $r 1] [lindex $r 3]}]]
-    set pct [join_gates $g $fin $ox $oy]
-    set pcy1 [lindex $pct 0 1]; set pcy2 [lindex $pct 0 3]
+    device_frame $g $ox $oy
     # gate: the top contacts joined on met1 and led out to the left
     set gy1 [expr {$pcy1 - 6}]
     set xg [expr {$fx1 - 100}]
