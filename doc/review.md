@@ -69,9 +69,9 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
 | D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 253.5 CPU-minutes at 4a0f8fc against the 400 (the bank bench 19.3 against its 18); on the machine of the earlier stops 608.6 at 1df2f8b, so the budget closes through the machine, not through a lever; no step-size gain found |
 | D14 (project) the varactor bias follows vtune, the oscillator answers a vtune step slowly at ss | `var_bias`'s pull-up resistor a quarter as long (123 uA at tt, operating point) and its shunt 4 to 16 devices: a held-vtune step at ss reads 0.97 of the settled Kvco at 11 ns against 0.85 | the loop bench's fitted gain at ss (0.913 against 0.853) and rows model_bandwidth and model_settling | done; model_settling at ss still missed for the pump's charge (pending) |
-| D15 (project) the drawn bank's middle nets do not follow the weights | a middle strap for each row's units of a bit (0.9 to 1.1 fF a unit) | the bank bench on the extraction (row bank_step) | see the README's table |
+| D15 (project) the drawn bank's middle nets do not follow the weights | a middle strap for each row's units of a bit (0.9 to 1.1 fF a unit) | the bank bench on the extraction (row bank_step) | met: 1.36, 1.39, 1.30 % at tt, ss, ff (CI check at d7143fa) |
 | D16 (project) the injection and quiet gate nets divide the pairs' swing | pairs and feeds under their caps: 16 to 18 fF a net | the ring bench (spacing, spacing_sys), ring_alone | spacing_sys at ss listed in `signoff/pending` |
-| D17 (project) the code drivers against their drawn lines | chains scaled to each line, middle stage at fanout 2.5 | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | see the README's table |
+| D17 (project) the code drivers against their drawn lines | chains scaled to each line, middle stage at fanout 2.5 | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | not met at ss: 103.3 ps (tt 39.2, ff 36.8; CI check at d7143fa), listed; the fault listed with it |
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
-| D19 (project, issue 8) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | see the README |
+| D19 (project, issue 8) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
 | issue 8: the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
