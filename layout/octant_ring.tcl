@@ -60,8 +60,8 @@ namespace eval ort {
     variable VX 231.3
     # the stages' track y, cell coordinates (layout/octant_ring_stage.tcl, ors::ports)
     variable TY
-    array set TY {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 63.1 bankgate0 64.4 bankgate1 65.4
-        bankgate2 66.4 bankgate3 67.4 bankgate4 68.4 bankgate5 69.4}
+    array set TY {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 59.5 bankgate0 61.4 bankgate1 63.0
+        bankgate2 64.6 bankgate3 66.2 bankgate4 67.8 bankgate5 69.4}
     variable PORTS {injp injn inj_en rcode5 rcode4 rcode3 rcode2 rcode1 rcode0
         o1p o1n o2p o2n o3p o3n o4p o4n ib vdd vss}
 }

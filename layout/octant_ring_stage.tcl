@@ -19,12 +19,12 @@
 # cells against the source-switched bank's lines (a middle net a segment); Magic DRC 0 on three
 # cells abutted (stage1, stage, stage4). Wiring, fF: the sum of every capacitor on the net in a
 # fresh session's extraction of the saved cell (extract all; ext2spice lvs; ext2spice cthresh 0;
-# ext2spice hierarchy off). Outputs (outp/outn): stage1 36.7/39.9, stage 41.1/44.5, stage4
-# 37.2/42.4 (the gate-switched bank's drawing: 44.6/48.6 on stage); input tracks (inp/inn)
-# 15.1/12.4, 17.8/14.3, 16.7/13.1. Middle nets, each side, every cell: bit 5's four segments (4
-# units) 4.03 to 4.11, bit 4's (2 units) 2.14 to 2.29, bit 3's (1 unit) 0.92 to 1.05, bit 2's 0.86
-# and 0.93, bit 1 0.93, bit 0 0.94; the fixed share's one net (32 units, its track along each row)
-# 44.2: 0.9 to 1.1 fF a unit on every switched bit.
+# ext2spice hierarchy off). Outputs (outp/outn): stage1 35.0/41.8, stage 43.4/50.4, stage4
+# 39.4/48.2; input tracks (inp/inn) 14.6/11.3, 18.8/14.4, 17.7/13.2; bank gate tracks, edge to edge
+# between their vdd shields, 39.5, 42.3, 55.0, 70.1, 70.0 and 70.8 (bits 0 to 5). Middle nets, each
+# side, every cell: bit 5's four segments (4 units) 4.04 to 4.12, bit 4's (2 units) 2.15 to 2.29, the
+# one-unit segments 0.86 to 1.05; the fixed share's one net (32 units, its track along each row)
+# 44.6: 0.9 to 1.1 fF a unit on every switched bit.
 #
 # Plan, bottom up: vss rail (met1, met2, met3, 2 um; substrate taps); the NMOS source/drain tracks;
 # the NMOS row (c2c tail, node capacitor, tail half, pair, tail half, node capacitor, c2c pair);
@@ -39,7 +39,10 @@
 # up through the array's middle gap, joining its two channel tracks. Each other device terminal
 # reaches a horizontal met2 track by a vertical met1 stub and a via; met1 straps beside each array
 # join a gate net's tracks and rise to its met3 track (vss's, for the fixed share's switch gates,
-# falls to the vss rail 2 um from the cell's edge, clear of the c2c devices).
+# falls to the vss rail 2 um from the cell's edge, clear of the c2c devices). The bank gate nets are
+# kept apart, since a carry swings neighbouring bits in opposite directions: a vdd strap between
+# two gate straps, a vdd shield under each gate's met3 track, switch gate tracks 0.8 um apart with
+# the fixed share's between bits 4 and 3.
 # Dummies (pair, tail, c2c, the bank's end units) have every terminal on vss or vdd.
 # Ports: inp/outp on met2 at the left/right edge, at the same y, and inn/outn likewise, so stages
 # abut; the global nets on met3 from edge to edge; every port labelled on its metal.
@@ -66,10 +69,13 @@ namespace eval ors {
         FFFFFF44235555FF
     }
     # interface (um): port track centres, cell size; draw checks that the drawing keeps them.
-    # bankgate1 to 4 lie 1 um apart between bankgate0 and bankgate5; vdd and vss are the 2 um
+    # bankgate1 to 4 lie gate_pitch apart between bankgate0 and bankgate5; vdd and vss are the 2 um
     # rails along the top and bottom edges.
-    variable ports {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 63.1 bankgate0 64.4 bankgate5 69.4
+    variable ports {inn 10.3 inp 11.3 vtail 13.3 ib 14.6 vbp 59.5 bankgate0 61.4 bankgate5 69.4
         width 117.0 height 72.1}
+    # a 0.6 um gate track, a 0.34 um vdd shield and two 0.33 um spaces; a shield under every gate
+    # track, the lowest between bankgate0 and vbp
+    variable gate_pitch 1.6
     variable geo
     array set geo {}
     variable trk
@@ -311,6 +317,7 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
 
     # --- x plan ---
     variable ports
+    variable gate_pitch
     set W [dict get $ports width]
     set H [dict get $ports height]
     set xc [expr {$W / 2.0}]
@@ -539,20 +546,24 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     set rowy {}
     set rails {}
     set ymid [expr {([dict get $geo(sw) sbot] + [dict get $geo(sw) stop]) / 2.0}]
-    # the gate nets of a row's switches, most used nearest the switches
+    # the gate nets of a row's switches, bits 5 and 4 nearest the switches, then the fixed share's
+    # (vss), which keeps bit 4's track away from bit 3's
     proc gn_row {row kind} {
         set out {}
-        foreach c {F 5 4 3 2 1 0} {
+        foreach c {5 4 F 3 2 1 0} {
             if {[string first $c $row] >= 0} { lappend out [lindex [dict get $kind $c] 2] }
         }
         return $out
     }
+    # switch gate tracks 0.8 um apart: in a carry, neighbouring bits' tracks swing in opposite
+    # directions
+    set gate_track_pitch 0.8
     foreach {rf ru ch} {3 2 A 1 0 B} {
         foreach n [lreverse [gn_row [lindex $rows $rf] $kind]] {
             foreach side {L R} { track g${rf}${side}_$n $y }
-            set y [expr {$y + 0.5}]
+            set y [expr {$y + $gate_track_pitch}]
         }
-        set ysw [expr {$y - 0.5 + 0.45 + $swt}]
+        set ysw [expr {$y - $gate_track_pitch + 0.45 + $swt}]
         set yF [expr {$ysw - $swb + 0.4}]
         set yS [expr {$yF + 0.5}]
         set yV [expr {$yS + 0.5}]
@@ -574,8 +585,9 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
         set y [expr {$ysw + $swt + 0.45}]
         foreach n [gn_row [lindex $rows $ru] $kind] {
             foreach side {L R} { track g${ru}${side}_$n $y }
-            set y [expr {$y + 0.5}]
+            set y [expr {$y + $gate_track_pitch}]
         }
+        set y [expr {$y - $gate_track_pitch + 0.5}]
         lappend taps [expr {$y + 0.3}]
         set y [expr {$y + 1.0}]
     }
@@ -659,12 +671,20 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     # (the fixed share's switch gates) down to the vss rail at the cell's edge
     set xz [expr {$xd0 - $hd - 0.8}]
     set gy [dict create vbp [dict get $ports vbp]]
-    foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b}] }
-    if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not 1 um apart" }
+    foreach b {0 1 2 3 4 5} { dict set gy bg$b [expr {[dict get $ports bankgate0] + $b * $gate_pitch}] }
+    if {abs([dict get $gy bg5] - [dict get $ports bankgate5]) > 1e-6} { error "bankgate tracks not $gate_pitch um apart" }
     foreach side {L R} {
         set k 0
-        foreach n {vdd fmid vbp vss bg5 bg4 bg3 bg2 bg1 bg0} {
+        foreach n {vdd fmid vbp vss bg5 shield bg4 shield bg3 shield bg2 shield bg1 shield bg0} {
             set x [expr {$xz - $k * 0.6}]
+            # a vdd strap between two bank gate straps, from below every gate track to the top rail
+            if {$n eq "shield"} {
+                if {$side eq "R"} { set x [expr {$W - $x}] }
+                set ylow [tcl::mathfunc::min {*}[lmap key [array names trk g*${side}_*] {set trk($key)}]]
+                strap $x [expr {$ylow - 0.16}] [expr {$H - 1.9}] {}
+                incr k
+                continue
+            }
             # vss runs down to the rail 2 um from the cell's edge, clear of the c2c tail and loads
             if {$n eq "vss"} { set x 2.0; incr k -1 }
             if {$side eq "R"} { set x [expr {$W - $x}] }
@@ -717,6 +737,13 @@ proc ors::draw {name with_c2c {npair 10} {ntail 20} {wcap 0} {cross 0}} {
     dict for {n yg} $gy {
         set hw [expr {$n eq "vbp" ? 0.6 : 0.3}]
         rect m3 0 [expr {$yg-$hw}] $W [expr {$yg+$hw}]
+    }
+    # vdd shields under every bank gate track, on met3 from edge to edge, tied to both vdd straps:
+    # a carry drives neighbouring gate lines in opposite directions, which doubled their coupling
+    foreach b {0 1 2 3 4 5} {
+        set ys [expr {[dict get $gy bg$b] - $gate_pitch / 2.0}]
+        rect m3 0 [expr {$ys-0.17}] $W [expr {$ys+0.17}]
+        foreach side {L R} { via1 $xv($side) $ys; via2 $xv($side) $ys }
     }
     # vtail and ib: met3 from edge to edge over their tracks
     foreach n {vtail ib} hw {0.6 0.3} {
