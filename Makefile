@@ -101,9 +101,15 @@ ring-stage-plot:
 pytest: venv
 	python3 -m pytest -q tests
 
+# both configurations at once: the drawn ring's is short and takes two cores beside the chip's; each
+# verdict is printed whole, and the target fails if either fails
 signoff: venv ring-build
-	signoff run signoff/octant.toml
-	signoff run signoff/ring.toml
+	@mkdir -p build
+	signoff run signoff/ring.toml -j 2 > build/signoff_ring.log 2>&1 & ring=$$!; \
+		signoff run signoff/octant.toml; chip=$$?; \
+		wait $$ring; drawn=$$?; \
+		cat build/signoff_ring.log; \
+		test $$chip -eq 0 && test $$drawn -eq 0
 
 test: pytest signoff
 	@echo "signoff/pending:"

@@ -495,10 +495,13 @@ come from a further reading of the fixes alone.
      - (project, issue 8) The code drivers were sized for the bank's gates (10 to 330 fF), but each
        drawn gate line carries 278 to 633 fF, 98 to 152 fF of it to the next bit's line.
      - high
-     - Each chain a scaled copy of bit 5's for its line, the middle stage at fanout 2.5 so that rise and
-       fall follow P and N alike (39.2, 103.3 and 36.8 ps at tt, ss and ff; with the final NMOS 1.25
-       times stronger 53.3, 75.8 and 58.8). At ss the falling lines, which turn the switches on, come
-       60 to 90 ps after the rising ones.
+     - Each chain a scaled copy of bit 5's for its line (39.2, 103.3 and 36.8 ps at tt, ss and ff). Two
+       causes remained: a carry swings neighbouring lines in opposite directions, which moved a line
+       by 40 to 60 ps with the carry, and the rise and fall balance moved with the corner. The lines
+       are now kept apart (vdd shields and straps between them in the stage cells, bit 3 to bit 4
+       152 fF down to 36.5 fF) and each bit's middle stage sets its rise (NMOS) and fall (PMOS):
+       21.8, 26.0 and 28.5 ps. At ff, 125 C, 1.71 V the falls come 24 to 47 ps after the rises (69.5 ps,
+       listed).
      - ``carry`` bench, row carry_skew; planted fault ``minimum_bank_drivers`` (built into the layout)
    * - D18
      - (project, issue 8) signoff's extraction of the drawn ring lists every device on its own line;

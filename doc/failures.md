@@ -986,3 +986,24 @@ these levers was kept.
   1.25e-15 s on its own deck. Fix (commit dccda46): the edge in a deck of its own,
   `benches/reference_edge.sp` (the reference source, its 200 ohm and the PFD), and the block deck with
   its .noise and .ac analyses alone.
+
+## Drawn ring: the code drivers across corners and carries
+
+- carry_skew read 39.2, 103.3 and 36.8 ps at tt, ss and ff (CI check at d7143fa) against 50. The
+  crossing times of each line in each carry step (the carry bench's waveforms) gave two causes.
+  First, a carry swings neighbouring gate lines in opposite directions, so their coupling (98 to
+  152 fF) counts twice on both: bit 3 crossed 48 ps later at ss in the 15 to 16 step, where bit 4
+  swings against it, than in the 31 to 32 step, where it swings with it. Second, the balance of rise
+  and fall moved with the corner: at ss every falling line came 60 to 90 ps after the rising ones.
+- Halving every middle stage (a scratch run) balanced rise and fall at ss (85.2 ps, worst now between
+  bits) but left the carry dependence. A vdd shield under each gate's met3 track in the stage cells
+  alone took bit 3 to bit 4 from 152 to 108 fF and the carry dependence only from 48 to 41 ps; most of
+  the coupling was in the bank itself (switch gate tracks 0.5 um apart, gate straps 0.6 um apart).
+- Fix: switch gate tracks 0.8 um apart with the fixed share's vss track between bits 4 and 3, a vdd
+  strap between two gate straps (bit 3 to bit 4 36.5 fF, bit 4 to bit 5 62.6 fF), then each bit's
+  middle stage trimmed on the carry bench: its NMOS sets the line's rise, its PMOS the fall (a lumped
+  chain at the three corners gave the sensitivities; the bench's moved the same way, bit 5's about
+  twice as far). Carry bench: 21.8, 26.0 and 28.5 ps at tt, ss and ff (`signoff sim` at f6d21d5).
+- Not fixed: at ff, 125 C, 1.71 V every line's fall comes 24 to 47 ps after its rise and the carry
+  bench reads 69.5 ps; ss at -40 C reads 29.7 ps. A middle stage 1.3 times larger (scratch run) moved
+  that crossing only to 55.1 ps and ss to 48.4 ps. The crossing is listed (crossing_carry_ff_hot).

@@ -67,8 +67,15 @@ Each node also carries its node capacitor (nfet, l 1.3: w 0.86 on stage 1, 2.8 o
 on stage 4), which centres the span on 800 MHz and evens the stages' delays (design failures, the drawn
 ring). The n side of every stage carries 3.4 to 6.6 fF more than the p side (duty_err 0.39, 0.97 and
 1.75 % at tt, ss and ff in the ring bench, against 3 %). Each bank segment's middle net carries 0.9 to
-1.1 fF a unit (the stage cells' own extraction); each bank gate line 278 to 633 fF, 98 to 152 fF of it
-to the neighbouring bit's line, which the code drivers are sized for.
+1.1 fF a unit (the stage cells' own extraction).
+
+The bank gate lines carry 293, 301, 383, 495, 566 and 590 fF of wiring (bits 0 to 5, the extraction at
+f6d21d5). A carry swings neighbouring lines in opposite directions, so their coupling counts twice on
+both. Each gate's met3 track in the stage cells has a vdd shield under it (1.6 um pitch), a vdd strap
+stands between two gate straps, and the switch gate tracks run 0.8 um apart with the fixed share's vss
+track between bits 4 and 3. Neighbouring lines now couple by 33 to 63 fF (bit 3 to bit 4 36.5 fF,
+against 152 fF before); most of what is left is in the control cell's trunks and the risers over stages
+1 and 4.
 
 ## How it got here
 
@@ -84,7 +91,5 @@ to the neighbouring bit's line, which the code drivers are sized for.
 
 - spacing_sys at ss: 0.601 degrees against 0.4 (tt 0.316, ff 0.358; the CI check at d7143fa): stage 1's
   speed against the others moves with the corner (signoff/pending).
-- carry_skew at ss: 103.3 ps against 50 (tt 39.2, ff 36.8): the bank gate lines run 1 um apart on met3,
-  98 to 152 fF between neighbours; shielding them is the next step (signoff/pending).
 - The benches that hold the ring run 1.3 to 1.7 times their minutes on the schematic ring, and CI takes
   70 minutes against its 60 (doc/benches.md, H; signoff/pending, bench_time).

@@ -71,7 +71,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D14 (project) the varactor bias follows vtune, the oscillator answers a vtune step slowly at ss | `var_bias`'s pull-up resistor a quarter as long (123 uA at tt, operating point) and its shunt 4 to 16 devices: a held-vtune step at ss reads 0.97 of the settled Kvco at 11 ns against 0.85 | the loop bench's fitted gain at ss (0.913 against 0.853) and rows model_bandwidth and model_settling | done; model_settling at ss still missed for the pump's charge (pending) |
 | D15 (project) the drawn bank's middle nets do not follow the weights | a middle strap for each row's units of a bit (0.9 to 1.1 fF a unit) | the bank bench on the extraction (row bank_step) | met: 1.36, 1.39, 1.30 % at tt, ss, ff (CI check at d7143fa) |
 | D16 (project) the injection and quiet gate nets divide the pairs' swing | pairs and feeds under their caps: 16 to 18 fF a net | the ring bench (spacing, spacing_sys), ring_alone | spacing_sys at ss listed in `signoff/pending` |
-| D17 (project) the code drivers against their drawn lines | chains scaled to each line, middle stage at fanout 2.5 | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | not met at ss: 103.3 ps (tt 39.2, ff 36.8; CI check at d7143fa), listed; the fault listed with it |
+| D17 (project) the code drivers against their drawn lines | chains scaled to each line; the gate lines kept apart by vdd shields and straps in the stage cells; each bit's middle stage trimmed for its rise and fall | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | met: 21.8, 26.0, 28.5 ps at tt, ss, ff (`signoff sim` of the carry bench at f6d21d5); ff at 125 C and 1.71 V 69.5 ps, listed as crossing_carry_ff_hot |
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
 | D19 (project, issue 8) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
 | issue 8: the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
