@@ -81,7 +81,7 @@ plots: venv
 ring-stage:
 	layout/ring_stage.sh build/layout
 
-# the drawn ring's top cell (issue 8): both subcells and octant_ring into build/layout, Magic's drc(full)
+# the drawn ring's top cell: both subcells and octant_ring into build/layout, Magic's drc(full)
 # (hierarchical and flattened), the kit's KLayout deck, netgen against blocks/octant_ring.spice less its
 # cwire lines; fails on any DRC error or on anything but a unique match
 ring-layout:
@@ -115,7 +115,7 @@ test: pytest signoff
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# the drawn ring's control cell (issue 8): built into build/layout, then Magic's full DRC, the kit's KLayout
+# the drawn ring's control cell: built into build/layout, then Magic's full DRC, the kit's KLayout
 # deck and netgen's LVS against the cell's lines of blocks/octant_ring.spice; fails on any DRC error or
 # on anything but a unique match
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

@@ -378,7 +378,7 @@ come from a further reading of the fixes alone.
        stay on ``pd``). The divider bench measures the release to fb50's first edge at eight phases of the
        800 MHz clock: 0.592 ns mean at tt, 0.727 at ss, 0.479 at ff; the plant carries the corner's mean.
      - relock_time (model) with the measured delay, 4.27 to 4.29 us; ``tests/test_divider.py``; the
-       transistor return with the reference 10 ns off is the sweeps' case (issue 9, not built)
+       transistor return with the reference 10 ns off is the sweeps' case (not built)
    * - D5
      - If ``pll_lock`` falls while the reference runs, ``locked`` stays high, injection stays on and the
        tracking keeps stepping.
@@ -474,7 +474,7 @@ come from a further reading of the fixes alone.
        0.97 at once. The ss deck then fits 0.913 of the model; the rest is the pump's charge.
      - ``loop`` bench, rows model_bandwidth and model_settling
    * - D15
-     - (project, issue 8) The drawn bank's middle nets: one middle track a bit along every row carries
+     - (project) The drawn bank's middle nets: one middle track a bit along every row carries
        12.6 to 63.3 fF whatever the bit's weight, and an off bit's middle net hangs on the node through
        its load's channel.
      - high
@@ -484,7 +484,7 @@ come from a further reading of the fixes alone.
      - ``bank`` bench on the extraction, row bank_step (1.36, 1.39 and 1.30 % at tt, ss and ff before the
        drivers' change, against 6.3 to 7.5 %)
    * - D16
-     - (project, issue 8) The AC-coupled gate nets of the injection and quiet pairs ran from their caps
+     - (project) The AC-coupled gate nets of the injection and quiet pairs ran from their caps
        in the control cell's top row down to the pairs: 104 to 120 fF each, 28 to 34 fF between p and n,
        so the pairs saw about 0.4 of the swing and the stages driving o4 and o1 ran 10 to 12 % slow.
      - high
@@ -492,7 +492,7 @@ come from a further reading of the fixes alone.
        remaining lag taken by its missing c2c dummy and the node capacitors.
      - ``ring`` bench, rows spacing_sys and spacing; ``ring_alone``
    * - D17
-     - (project, issue 8) The code drivers were sized for the bank's gates (10 to 330 fF), but each
+     - (project) The code drivers were sized for the bank's gates (10 to 330 fF), but each
        drawn gate line carries 278 to 633 fF, 98 to 152 fF of it to the next bit's line.
      - high
      - Each chain a scaled copy of bit 5's for its line (39.2, 103.3 and 36.8 ps at tt, ss and ff). Two
@@ -504,7 +504,7 @@ come from a further reading of the fixes alone.
        listed).
      - ``carry`` bench, row carry_skew; planted fault ``minimum_bank_drivers`` (built into the layout)
    * - D18
-     - (project, issue 8) signoff's extraction of the drawn ring lists every device on its own line;
+     - (project) signoff's extraction of the drawn ring lists every device on its own line;
        the ring benches on it would take about three times as long.
      - medium
      - The project's own extraction (``layout/extract.sh``): Magic, parallel devices merged with ``mult``

@@ -1,4 +1,4 @@
-# octant_ring_ctl: the control cell of the drawn ring (issue 8). Every line of blocks/octant_ring.spice
+# octant_ring_ctl: the control cell of the drawn ring. Every line of blocks/octant_ring.spice
 # outside the four stages and their c2c dummies: code drivers, bias mirror, load reference, swing
 # reference divider, swing replica, injection, quiet pair, ramps, steering, dump load.
 #

@@ -204,7 +204,7 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
   ring of commit 8628672 at tt ran in 3.7 to 3.9 s on this machine against 9.1 s alone on the machine of
   the earlier stops (design failures, bench time), a factor of about 2.4, and C's 608.6 CPU-minutes over
   D's 253.5 is 2.4. On the machine of A to C the same work would take about as long as C.
-- E, commit e3fd95a (issue 15's loop: the pump's bandgap reference and trim, the charge curve, the
+- E, commit e3fd95a (the loop of that landing: the pump's bandgap reference and trim, the charge curve, the
   divider bench in the model bench, the Kvco secant's two trials): 41 minutes (25.5 of benches, 15.1 of
   faults), SIGNOFF FAIL only because the pump fault was entered on a row that failed without it (moved to
   peaking in 3b0f5ea; the landing run of 9ef61ff passed in 39.1 minutes). The loop bench's whole deck ran
@@ -220,8 +220,8 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
   the cores through most of the spec phase, so the loop, model, bank and vco benches ran 1.3 to 2 times
   F's minutes; the faults phase, run with fewer helpers' runs, matches F's.
 
-- H, commit d7143fa (the drawn ring's extraction in every bench that holds the ring, both instances;
-  issue 8): 70 minutes (49 of benches, 19 of faults, SIGNOFF FAIL: the model bench stopped at ff on its
+- H, commit d7143fa (the drawn ring's extraction in every bench that holds the ring, both
+  instances): 70 minutes (49 of benches, 19 of faults, SIGNOFF FAIL: the model bench stopped at ff on its
   block noise deck, mended in 7986b66; `signoff/ring.toml`, which `make signoff` did not reach, run by
   hand after it: SIGNOFF PASS). 422.3 CPU-minutes against the budget's 400 and F's 285.5: the benches
   that hold the ring ran 1.3 to 1.7 times F's minutes (ring samples 0.8 to 1.7, tracked 4.3 to 8.1,

@@ -257,7 +257,7 @@ Peak slope: the largest slope over two neighbouring points' spacing on the held 
 `/tmp/survey2-vco-C` (vco, vco_crossing) and the scratch reads beside them, commit 8fe97e0. Through the
 filter the lock sits 0.05 V lower than on the held curve at tt, ss and ff (0.01 to 0.03 V at the crossings)
 and Kvco reads 3 to 7 % higher on the searched bands; they agree with the loop bench's `fit_vtune`
-figures given with issue 15 (83.6, 81.1 and 79.2 MHz/V) within 0.5 MHz/V at tt and ss and 0.8 at ff.
+figures given with the pump trim (83.6, 81.1 and 79.2 MHz/V) within 0.5 MHz/V at tt and ss and 0.8 at ff.
 Reads about centres 0.03 to 0.06 V apart differ by up to 8 % (ss band 4: 82.1 and 87.5 MHz/V; 16 % on
 ff's band 13), part curvature, part the 45 ns trials' resolution, so a figure is good to a few per cent.
 

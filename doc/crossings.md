@@ -55,7 +55,7 @@ a row of `sweeps/crossings.toml` where it has one and a line of `signoff/pending
   (-1.2 to +0.6 %; `doc/blocks.md`, bias and pump reference); in those runs the match reads 3.54, 2.76,
   4.72 and 1.62 %.
 
-## The loop model at the crossings (issue 15)
+## The loop model at the crossings
 
 These runs precede the varactor bias of the branch vbias (a pull-up four times as strong, `doc/blocks.md`); they were not
 repeated on it.

@@ -474,7 +474,7 @@ come from the block's own scratch benches at the corner named; loop entries from
   feedback period off by 0.3 %. Besides the oscillator's own fix, the deck is now run once with the pump off,
   and vtune is corrected from its feedback period before the phase step is placed.
 
-### Loop design for the margin (issue 15, review D2, D10)
+### Loop design for the margin (review D2, D10)
 
 Runs: `signoff sim signoff/octant.toml loop --corner C --samples 0` on scratch copies of the working tree
 between commits 8fe97e0 and the filter of this stop, one filter change at a time; the figures are the
@@ -794,7 +794,7 @@ these levers was kept.
   those of earlier stops without that factor (`doc/benches.md`, bench time).
 
 
-- With the drawn ring's extraction in every bench that holds the ring (issue 8), the first CI check
+- With the drawn ring's extraction in every bench that holds the ring, the first CI check
   (commit d7143fa) took 70 minutes against CI's 60: 422.3 CPU-minutes against the budget's 400 (review
   D13). The ring samples, tracked, release and loop benches ran 1.3 to 1.7 times their minutes on the
   schematic ring (F), though one 10 ns transient of the ring alone costs the same on both netlists
@@ -876,7 +876,7 @@ these levers was kept.
   two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
   the bank span wait for the lead.
 
-## Drawn ring on its extraction (issue 8, branch ringctr)
+## Drawn ring on its extraction (branch ringctr)
 
 - With `xnodecap` and `cwire` out of the schematic and the stage cells (commit 9e9c97a), the extracted
   ring is still too slow for 800 MHz at ss: 744.37 MHz at code 63 (ring_alone, margin -6.95 % against
@@ -907,7 +907,7 @@ these levers was kept.
   about 5 s on the schematic), so it gave no figures. Not fixed: the bench's minutes in the configuration
   that first takes the layout must allow about 65.
 
-## Drawn ring: the gate-switched bank, tried and dropped (issue 8, branch gatebank)
+## Drawn ring: the gate-switched bank, tried and dropped (branch gatebank)
 
 - To take the bits' middle nets away, the bank was switched at its gates (commit 0068f72): each bit's
   loads from vdd with their gates on bankgate, held at vdd (off) or at vbpon, vbp's copy behind 100 kOhm
@@ -928,7 +928,7 @@ these levers was kept.
 - Fix: the source-switched bank again, with each row's units of a bit on a middle net of their own
   (commit cb4f234), so that a bit's middle capacitance follows its weight.
 
-## Drawn ring: the injection and quiet gate nets (issue 8)
+## Drawn ring: the injection and quiet gate nets
 
 - On the extracted ring (gate-switched bank, layout of e55b301, free run at code 28 at tt, no injection)
   the stages ran 43.75, 41.60, 46.91 and 48.00 degrees (o1 to o2, o2 to o3, o3 to o4, o4 to o1), against
@@ -943,7 +943,7 @@ these levers was kept.
   track: 15.3 to 16.7 fF each, 0.4 fF p to n. The steering devices on o1n (and on o1p) share one drain
   stripe, which halves o1's steering drain area.
 
-## Drawn ring: the source-switched bank redrawn (issue 8, branch segbank)
+## Drawn ring: the source-switched bank redrawn (branch segbank)
 
 - Stage cell: switches that shared a vdd strip put their gate contacts 0.44 um apart, against the poly and
   li spacing rules; the switches now stand apart (0.33 um of diffusion between them). The vss strap for

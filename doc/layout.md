@@ -1,4 +1,4 @@
-# The drawn ring (issue 8)
+# The drawn ring
 
 `octant_ring` is drawn by a short Magic script for this block alone: `layout/octant_ring.tcl` places the
 kit's Magic device generators (nfet_01v8, pfet_01v8, res_high_po, cap_mim_m3_1) in three subcells and

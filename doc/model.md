@@ -191,7 +191,7 @@ C2 0.1 pF; `signoff sim signoff/octant.toml model --corner C` on that tree befor
 `make noise-plots RUN=RUN_FOLDER`) draws every corner it finds in a run folder into `doc/plots/`, each
 titled with its bench, corner, commit and run; `make model CORNER=...` runs the bench and draws its plot.
 
-### The loop of issue 15: margin, start state and the model's gap
+### The loop for the margin: margin, start state and the model's gap
 
 Runs: `signoff sim signoff/octant.toml loop` and `model` at tt, ss and ff on the working tree that became
 commit e3fd95a (tt and ss; ff with the pump's two-unit step on band 11, as committed). The model takes the

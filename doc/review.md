@@ -54,11 +54,11 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | read again: two band searches (`benches/vco.sp` with a VCVS at `vmid`, `benches/band.sp` through the filter's clamp) could pick different codes at a count tie (V4) | the vco bench takes its band from `search_band` on `benches/band.sp`, as the loop and model benches do; `benches/vco.sp` only holds vtune for the curves | the vco bench at tt, ss, ff: bands 7, 3, 11 as in the loop and model benches, spare 40.5, 30.6, 28.7 % (signoff sim at d81f137) | done |
 | read again: the tuning run repeated the session wrapper | `SessionRun` in `octant/spice.py`, the base of `RingRun` and `TuningRun` | every ring, tracked, release, carry, bank and vco bench | done |
 | read again: the noise functions hold the tank by node names inside `octant_vco` | not mended | the model bench stops with the missing vector's name when the oscillator changes | open |
-| CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the issue's 110 | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
+| CI time: 117 minutes by CI's clock at the last landing (7,031 s), over the 110 minutes then allowed | the project's rows ordered so that the tracked samples (16 to 20 minutes at ff) start first and the short runs end the list; the loop bench's ring search on the main ring alone | `.ci/run` on a clean clone | `.ci/run` 105.5 minutes on a clean clone of 25b3509 (111 before); CI's clock read 117 against 111 at the last landing, so about 111 is expected: open |
 | D1 the whole deck's bandwidth is over its row at tt, Icp R follows vdd | a Banba bandgap forces 0.301 V across the pump reference resistor: Icp R within -1.2 to +0.6 % of 5.037 V over tt, ss, ff, the four crossings and 1.71 / 1.89 V (pll_crossing, e0aef25); a pump trim from the band code (`icp_trim`, one unit +14 %); the model's Kvco is the secant at the lock point, Icp the pump's slope at lock, and its step response starts from the deck's measured filter state | row bandwidth_transistors (loop bench); the planted fault `half_width_pump_reference` on the new reference; `tests/test_pump_trim.py`, `tests/test_loop_start.py` | bandwidth_transistors met: 2.452, 2.230, 2.254 MHz at tt, ss, ff (loop runs before e3fd95a); the tt gap of 1.141 is closed (fitted gain 1.01), the ss and ff decks answer at 0.84 to 0.85 of the model: open |
 | D2 the phase margin is capped by b = 1 + C1 / (C2 + Cvar) | explicit C2 0.1 pF (b 9 to 12), R 18.5 kohm, C1 16.5 pF; the 3.2 GHz tone on vtune grows to 56 mV in lock, which moves the band trials and leaves about 7 ps in the tt deck's error | project rows phase_margin (> 45 deg) and peaking (< 2.8 dB) on the model bench | met before commit: 57.7, 58.3, 54.0 deg and 2.07, 1.63, 2.54 dB at tt, ss, ff; at the four crossings 56.4 to 60.5 deg, 1.42 to 2.31 dB |
 | D3 the ring's wiring reserve covers 7 % of a node | `xnodecap` is the drawn ring's reserve (19 % of stage 1's node, 25 % of the others' at tt); each node's capacitance by part, and the drawn-to-bare speed ratio down to which the bank keeps 5 % at ss (0.729 of the ring without `xnodecap`), in `doc/blocks.md` from scratch runs; its sizing after extraction waits for the layout | rows bank_top and bank_bottom; the drawn ring's row ring_range | open: the layout is not built |
-| D4 the feedback divider's realignment is not wired | `div_rstb` on `octant_fbdiv` (a reset gate beside `rstb`), brought out through `octant_pll`, `octant_core` and `octant_top`; the ring dividers stay on `pd`. The divider bench (`benches/divider.sp`, `octant/divider.py`) runs inside the model bench and gives the plant its realignment delay: 0.592 ns mean (0.418 to 0.998 over eight release phases) at tt, 0.727 at ss, 0.479 at ff (model bench at e0b7a11) | relock_time with the measured delay, 4.27 to 4.29 us at tt, ss, ff; `tests/test_divider.py`; the transistor return with the reference 10 ns off belongs to `make sweeps` (issue 9, not built) | wired and measured; the transistor return is open |
+| D4 the feedback divider's realignment is not wired | `div_rstb` on `octant_fbdiv` (a reset gate beside `rstb`), brought out through `octant_pll`, `octant_core` and `octant_top`; the ring dividers stay on `pd`. The divider bench (`benches/divider.sp`, `octant/divider.py`) runs inside the model bench and gives the plant its realignment delay: 0.592 ns mean (0.418 to 0.998 over eight release phases) at tt, 0.727 at ss, 0.479 at ff (model bench at e0b7a11) | relock_time with the measured delay, 4.27 to 4.29 us at tt, ss, ff; `tests/test_divider.py`; the transistor return with the reference 10 ns off belongs to `make sweeps` (not built) | wired and measured; the transistor return is open |
 | D5 the logic stays locked when the PLL unlocks with the reference present | `pll_lock` low past the window after its fall (64 + 4 reference cycles) in INJECT or LOCKED is handled as a loss: `locked` and injection fall, recovery runs; a second failure before LOCKED searches the band again, then the retry rule; once locked, one failed window is restored by the next passing one | logic bench `test_unlock_with_reference_present`, `test_unlock_second_failure_searches_band`, `test_unlock_that_cannot_recover`, `test_missing_reference_edges` (signoff sim logic at 194478c: 17 tests, no failures) | met in the logic bench |
 | D6 the pump's noise is taken in the wrong state | the pump's own deck (`benches/pump_noise.sp`): the pump in its idle state, both sources into the dump, with overlap copies whose gates are noisy and quiet; the white part scaled by the overlap share d, the slow part (gate noise from the amplifier, flicker) by d squared (`noise.pump_parts`, `noise.pump_source`) | the model bench's jitter row; `tests/test_noise.py` (split and scaling, garbled inputs) | met at 07300ea: jitter 0.583, 0.612, 0.520 ps at tt, ss, ff (the pump 0.204, 0.271, 0.141) against 1.539, 1.954, 1.170 ps before |
 | D7 the phase buffer's duty follows process | attempts 2 and 3 on the buffer were not kept (design failures, ring); the buffer is unchanged, and with the ring's new loads (D8) the duty reads 1.08, 1.45 and 2.84 % worst of 30 at tt, ss and ff and 2.20 % at the ss cold crossing | the ring bench's duty row (30 samples); crossing row crossing_duty (`make crossings`, outside CI) | the duty row met in CI (`.ci/run` at 1df2f8b); the buffer's duty still rests on two inverter thresholds, so the finding stays open |
@@ -73,5 +73,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D16 (project) the injection and quiet gate nets divide the pairs' swing | pairs and feeds under their caps: 16 to 18 fF a net | the ring bench (spacing, spacing_sys), ring_alone | spacing_sys at ss listed in `signoff/pending` |
 | D17 (project) the code drivers against their drawn lines | chains scaled to each line; the gate lines kept apart by vdd shields and straps in the stage cells; each bit's middle stage trimmed for its rise and fall | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | met: 21.8, 26.0, 28.5 ps at tt, ss, ff (`signoff sim` of the carry bench at f6d21d5); ff at 125 C and 1.71 V 69.5 ps, listed as crossing_carry_ff_hot |
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
-| D19 (project, issue 8) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
-| issue 8: the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
+| D19 (project) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
+| (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
