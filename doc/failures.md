@@ -874,7 +874,7 @@ these levers was kept.
   about 14 fF (stage 1: 35 fF); the stage cell alone is 103 fF of it. The extracted ring with its
   `xnodecap` (ring_alone at tt on the layout of commit d9c23de) ran 705.83 MHz at code 63 and gave
   two rising edges between 4 and 10 ns at code 0 (the bench needs three). Not fixed: `xnodecap` and
-  the bank span wait for the lead.
+  the bank span were left for the re-centring after extraction.
 
 ## Drawn ring on its extraction (branch ringctr)
 
