@@ -7,7 +7,7 @@ SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv \
-	ring-stage ring-stage-plot ring-ctl ring-layout ring-build
+	ring-stage ring-stage-plot ring-ctl ring-layout ring-build datasheet
 
 venv: $(VENV)/installed
 
@@ -97,6 +97,10 @@ ring-build:
 # the stage cell's picture from the last ring-stage build
 ring-stage-plot:
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/octant_ring_stage.gds doc/plots/ring_stage.png
+
+# doc/datasheet.md from the last sign-off runs' tables (make signoff or make test first)
+datasheet: venv
+	python3 -m octant.datasheet --chip build/signoff/octant --ring build/signoff/ring --out doc/datasheet.md
 
 pytest: venv
 	python3 -m pytest -q tests
