@@ -7,7 +7,7 @@ SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
 .PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv \
-	ring-stage ring-stage-plot ring-ctl ring-layout ring-build datasheet
+	ring-stage ring-stage-plot ring-ctl ring-layout ring-build datasheet sweeps
 
 venv: $(VENV)/installed
 
@@ -101,6 +101,17 @@ ring-stage-plot:
 # doc/datasheet.md from the last sign-off runs' tables (make signoff or make test first)
 datasheet: venv
 	python3 -m octant.datasheet --chip build/signoff/octant --ring build/signoff/ring --out doc/datasheet.md
+
+# long runs outside CI: the loop, ring, release and model benches at ss and -40 C, at ff and 125 C, and on
+# a grid of supply and temperature at tt, every failure recorded in doc/sweeps.md (several hours on 8 cores)
+SWEEP := build/signoff/sweeps
+sweeps: venv ring-build
+	-signoff sim signoff/octant.toml loop ring release model --corner ss --at temp=-40 --out $(SWEEP)/ss_cold
+	-signoff sim signoff/octant.toml loop ring release model --corner ff --at temp=125 --out $(SWEEP)/ff_hot
+	-signoff sim signoff/octant.toml loop ring release model --corner tt --at vdd=1.71,1.8,1.89 \
+		--at temp=-40,27,125 --out $(SWEEP)/tt_grid
+	python3 -m octant.sweeps --out doc/sweeps.md --commit $$(git rev-parse --short HEAD) \
+		$(SWEEP)/ss_cold $(SWEEP)/ff_hot $(SWEEP)/tt_grid
 
 pytest: venv
 	python3 -m pytest -q tests
