@@ -39,10 +39,10 @@ rtankp tankp_drive tp 150
 rtankn tankn_drive tn 150
 
 * REALIGNMENT
-* A 50 MHz flop of the logic: 100 ps edges through 1 kohm. div_rstb is low for t_low (two reference
-* cycles) in every t_cycle, from the start; t_cycle is a whole number of 800 MHz periods plus a fraction,
-* so each release comes at another phase of the 800 MHz clock.
-vdivrstb div_rstb_drive 0 pulse({vdd_run} 0 0 100p 100p {t_low} {t_cycle})
+* A 50 MHz flop of the logic: 100 ps edges through 1 kohm. div_rstb is low for t_low in every t_cycle from
+* t_start on; t_cycle is a whole number of 800 MHz periods plus a fraction, so each release comes at another
+* phase of the 800 MHz clock.
+vdivrstb div_rstb_drive 0 pulse({vdd_run} 0 {t_start} 100p 100p {t_low} {t_cycle})
 rdivrstb div_rstb_drive div_rstb 1k
 
 * DIVIDERS

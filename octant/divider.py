@@ -9,8 +9,14 @@ from octant.spice import ROOT, Corner, SimulationError, run
 
 T_800 = 1 / 800e6
 RELEASES = 8                   # release phases, evenly over one 800 MHz period
-T_LOW = 40e-9                  # two reference cycles
-T_CYCLE = 36 * T_800 + T_800 / RELEASES
+# The logic holds div_rstb low for two reference cycles (40 ns); the divider's stages reach their reset
+# state within a nanosecond of it, so each hold here is 10 ns, and the delays read as after 40 ns holds
+# (doc/failures.md, divider realignment bench). The first release comes 40 ns in, as with 40 ns holds
+# from the start, so the CML divider has run as long before it.
+T_LOW = 10e-9
+T_FIRST = 40e-9
+T_START = T_FIRST - T_LOW
+T_CYCLE = 12 * T_800 + T_800 / RELEASES
 EDGE = 100e-12                 # the logic flop's edges
 AFTER = 4e-9                   # after the last release: fb50 comes within two 800 MHz periods
 MAX_STEP = 12e-12             # 52 steps a 1.6 GHz cycle, as the band trials
@@ -71,9 +77,9 @@ def realign_delay(corner):
     phases of the 800 MHz clock; the mean delay to fb50's first edge, its spread and each release."""
     folder = corner.folder / "divider"
     folder.mkdir(parents=True, exist_ok=True)
-    stop = (RELEASES - 1) * T_CYCLE + T_LOW + 2 * EDGE + AFTER
+    stop = T_START + (RELEASES - 1) * T_CYCLE + T_LOW + 2 * EDGE + AFTER
     setup = corner.includes() + ".options klu\n"
-    setup += ".param vdd_run=%g t_low=%.6g t_cycle=%.6g\n" % (corner.vdd, T_LOW, T_CYCLE)
+    setup += ".param vdd_run=%g t_start=%.6g t_low=%.6g t_cycle=%.6g\n" % (corner.vdd, T_START, T_LOW, T_CYCLE)
     setup += (".control\nset num_threads=1\nset wr_singlescale\nsave %s\ntran 1p %g 0 %g\nwrdata %s %s\n.endc\n"
               % (" ".join(VECTORS), stop, MAX_STEP, "divider.txt", " ".join(VECTORS)))
     (folder / "divider_setup.spice").write_text(setup)

@@ -5,7 +5,7 @@ import time
 
 import numpy as np
 
-from octant import logic, measure, model, noise, pump, rules, trials
+from octant import logic, measure, model, noise, pump, ring, rules, trials
 from octant.spice import ROOT, Corner, SimulationError, run
 from octant.vco import band_trial, control, fit_vtune, search_band
 
@@ -36,20 +36,26 @@ INJECTION_RANGE = 0.03         # the plant's lock range of the injected ring, as
 
 def search_ring(corner, behavioural, seen=None, both=True):
     """The logic's ring search; returns the code, its free run and the replica's supply power there.
-    With both, every trial runs both rings at the same code and leaves (main, replica) in seen by code
-    (the model bench's plant needs the replica's curve), and the power is None: the model bench does
-    not use it. Without, the trials run the main ring alone and the replica's power comes from a run
-    of its own, which is shorter for a nominal run."""
+    With both, every trial runs both rings at the same code in full and leaves (main, replica) in seen
+    by code (the model bench's plant takes the curves of both rings from them), and the power is None:
+    the model bench does not use it. Without, the trials run the main ring alone, with the ring
+    bench's decision trials for the SAR steps (octant/ring.py), and the replica's power comes from a
+    run of its own at the searched code."""
     seen = {} if seen is None else seen
     replica = 0 if both else None
     with trials.RingRun(corner, corner.folder / "ring", replica=replica, behavioural=behavioural) as rings:
-        def trial(code):
-            seen[code] = rings.free_run(code)
-            replica_text = " (replica %.2f MHz)" % (seen[code][1] / 1e6) if both else ""
-            print("ring trial: code %d gives %.2f MHz%s" % (code, seen[code][0] / 1e6, replica_text))
-            return seen[code][0]
+        if both:
+            def trial(code):
+                seen[code] = rings.free_run(code)
+                print("ring trial: code %d gives %.2f MHz (replica %.2f MHz)"
+                      % (code, seen[code][0] / 1e6, seen[code][1] / 1e6))
+                return seen[code][0]
 
-        code, _ = rules.ring_search(trial)
+            code, _ = rules.ring_search(trial)
+        else:
+            free = ring.Trials(rings)
+            code, _ = rules.ring_search(free.main_decision, final_trial=free.main)
+            seen[code] = free.at(code)
     if both:
         print("ring code %d: free run %.2f MHz" % (code, seen[code][0] / 1e6))
         return code, seen[code][0], None

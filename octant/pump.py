@@ -41,6 +41,7 @@ CHARGE_GAP = T_REF
 CHARGE_WINDOW = (2e-9, 8e-9)   # the charge read from before to after the edge under test
 CHARGE_IDLE = 1e-9             # the idle current from the first part of the window
 CHARGE_STEP = 5e-12
+CHARGE_PLACE = 1e-9            # the placing run past the first pair: both edges come within 0.2 ns
 CHARGE_EDGE = 100e-12
 CLOCK_EDGE = 60e-12
 SLOPE_SPAN = 25e-12            # the small-signal slope from the points this near the curve's zero
@@ -445,8 +446,23 @@ def charge_curve(corner, band, vtune, offset_s=0.0, icp_a=None, errors=CHARGE_ER
         charge = net_charge(time_axis, data["i(vsense)"], start, end) + idle * (T_REF - (end - start))
         return ref - fb, charge
 
+    def place(name):
+        """The first pair alone, with the clock at the reference's edge: its error, which places the
+        clock. The run stops CHARGE_PLACE after the pair, so it is the first part of a whole trial."""
+        session.command(*_charge_edges(vdd, (CHARGE_PRIME, t_test), (CHARGE_PRIME, CHARGE_PRIME + CHARGE_GAP / 2,
+                                                                      t_test)))
+        session.command("tran 1p %g 0 %g" % (CHARGE_PRIME + CHARGE_PLACE, CHARGE_STEP), "set wr_singlescale",
+                        "wrdata %s %s" % (name, " ".join(vectors)), "destroy all")
+        data = measure.read_wrdata(folder / name, vectors)
+        ref = measure.crossings(data["time"], data["v(ref)"], level, "rise")
+        fb = measure.crossings(data["time"], data["v(fb)"], level, "rise")
+        if ref.size != 1 or fb.size != 1:
+            raise SimulationError("%s: %d reference and %d feedback edges, not 1 and 1" % (name, ref.size, fb.size))
+        return float(ref[0] - fb[0])
+
     with Session(folder, "charge", DECKS["charge"], ("charge_setup.spice", setup)) as session:
-        (first, _), _ = trial(0.0, 0.0, "charge_place.txt")
+        session.command("save %s" % " ".join(vectors))
+        first = place("charge_place.txt")
         placed = first - offset_s
         points = []
         for index, error in enumerate(errors):

@@ -251,3 +251,43 @@ def test_a_decision_trial_without_edges_falls_back_to_a_full_trial():
     ring = Slow(None, None, 0.0)
     assert Trials(ring).main_decision(5) == 500e6
     assert ring.runs == [(5, True), (5, False)]
+
+
+def test_loop_ring_search_takes_the_full_trials_code_and_the_replica_run(monkeypatch, tmp_path):
+    from octant import loop, rules, trials
+
+    def main(code):
+        return 680e6 * (1 + 0.012 * code)
+
+    exact, _ = rules.ring_search(main)
+    for bias in (0.0, 0.005, -0.005):
+        sessions = []
+
+        class Run(FakeRing):
+            def __init__(self, corner, folder, replica=None, behavioural=()):
+                super().__init__(main, main, bias)
+                self.replica = replica
+                sessions.append(self)
+
+            def __enter__(self):
+                return self
+
+            def __exit__(self, *exc):
+                return False
+
+            def replica_power(self, code):
+                self.runs.append((code, "power"))
+                return 8e-3
+
+        monkeypatch.setattr(trials, "RingRun", Run)
+
+        class Corner:
+            folder = tmp_path
+
+        seen = {}
+        code, hertz, power = loop.search_ring(Corner(), (), seen, both=False)
+        assert code == exact == 15 and hertz == main(15) and power == 8e-3
+        search, replica = sessions
+        assert search.replica is None and replica.replica == 15
+        assert (32, True) in search.runs and (15, False) in search.runs
+        assert replica.runs == [(15, "power")]
