@@ -7,7 +7,7 @@ cells, the codes and the timing of that run.
 
 | bench | rows | what it runs |
 |---|---|---|
-| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | 12.3 to 14.8 | 39.5 | band and ring searches by short transistor runs (the ring search on the main ring alone, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
+| `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | 12.3 to 14.8 | 39.5 | band and ring searches by short transistor runs (the ring search on the main ring alone, its SAR steps on decision trials as in the ring bench, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
 | `model` | bandwidth, jitter, lock_time, relock_time | 6.2 to 7.1 | 19.5 | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
 | `bank` | bank_step, ring_slope, bank_top, bank_bottom | 4.5 to 5.3 | 14.6 | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | 0.4 to 0.9 | 53.7 | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
@@ -55,13 +55,17 @@ the tracked ring and the carry steps.
   counts it.
 - `benches/loop.sp` is the whole chip without the replica ring (`octant_core`) with preset codes and `div_rstb` held high; the replica's power comes from its own run.
 - `benches/divider.sp` is the CML divider and the feedback divider (`octant_fbdiv`) driven like the ring
-  bench's, with `div_rstb` from a logic-like source (100 ps edges through 1 kohm) low for two reference
-  cycles and released eight times, each 1/8 of an 800 MHz period later in that clock's phase
-  (`octant/divider.py`, which the model bench runs for the plant's realignment delay).
+  bench's, with `div_rstb` from a logic-like source (100 ps edges through 1 kohm) low for 10 ns and released
+  eight times, each 1/8 of an 800 MHz period later in that clock's phase, the first 40 ns in
+  (`octant/divider.py`, which the model bench runs for the plant's realignment delay). The logic holds it
+  low for two reference cycles; holds of 10 ns read every delay within 2 ps of 40 ns holds at tt, ss and
+  ff (`doc/failures.md`, bench time).
 - `benches/charge.sp` is the PFD and pump with the output held at the locked vtune, the reference through
   200 ohm and the feedback edge from the last TSPC stage, both from sources the session sets: a pair of
   edges at the static offset, then a reference period later one pair at the edge error under test, for the
-  net charge a cycle that the model's step response takes (`octant/pump.py`, `charge_curve`).
+  net charge a cycle that the model's step response takes (`octant/pump.py`, `charge_curve`). The run that
+  places the clock stops 1 ns after the first pair: its error is all it reads, and the first 3 ns of a
+  whole trial give it to the last bit.
 
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
 the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same
@@ -69,8 +73,10 @@ devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 t
 comes from such full trials.
 
 A decision trial runs 6 ns and takes the frequency from 2.5 to 6 ns, which reads 0.0 to +0.32 % above
-the full trial (`doc/failures.md`, bench time). The ring, tracked and release benches use it for the
-logic's decisions only, and only where its error can't change them:
+the full trial (`doc/failures.md`, bench time). The ring, tracked and release benches, and the loop
+bench's ring search, use it for the logic's decisions only, and only where its error can't change them
+(the model bench's search runs every code in full, since its plant takes the curves of both rings from
+them):
 
 - a SAR step of a ring search, when the SAR's count falls on the same side of its target with the
   reading moved by 0.6 % either way (`SHORT_ERROR` and `SHORT_SPREAD`); the final pair's codes, whose

@@ -55,8 +55,9 @@ and an inverter beside `rstb` reset the four TSPC stages while either is low, an
 on `pd`. Bench `benches/divider.sp` (`octant/divider.py`, `realign_delay`): the CML divider and
 `octant_fbdiv` driven by the tank's swing (0.5 V a side through 150 ohm at 1.6 GHz), `div_rstb` from a
 logic-like source (100 ps edges through 1 kohm) low 40 ns and released eight times, 1/8 of an 800 MHz
-period apart in that clock's phase; the delay runs from `div_rstb`'s rise to fb50's first rise, both at
-mid-supply. Released while the 800 MHz clock is high, fb50 follows through the gate and the four stages;
+period apart in that clock's phase (since commit 5d9829f each hold is 10 ns, the first release still
+40 ns in, which reads every delay within 2 ps of these); the delay runs from `div_rstb`'s rise to fb50's
+first rise, both at mid-supply. Released while the 800 MHz clock is high, fb50 follows through the gate and the four stages;
 otherwise it waits for the next rising edge. Model bench (`signoff sim signoff/octant.toml model --corner C
 --samples 0`, commit e0b7a11), which passes the mean to the logic's plant as `div_realign_s`:
 

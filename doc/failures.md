@@ -802,6 +802,44 @@ these levers was kept.
   would have cost three times as much again. Not fixed: where the rest of the rise comes from (the
   sessions' operating points, the decision trials' count or the cores' load) was not separated; the
   model fault, run two corners at a time, adds 19 minutes of its own.
+Scratch runs of this stop on the loop, model, spur and vco benches (commit 62d7d98 and after it, the drawn
+ring's extraction; `signoff sim` at tt, ss and ff, up to three of these runs beside two other developers'
+sessions; figures before and after equal to the last printed digit). Kept, in commit 5d9829f: the loop
+bench's ring search on decision trials (27 to 39 s against 34 to 51 s), the divider bench's 10 ns holds
+(10 to 11 s against 24 to 26 s) and the charge curve's placing run cut to its first pair (with saving only
+the trial's vectors, 67 to 77 s against 77 to 90 s). What did not pay or could not stand:
+
+- Load and operating point, ngspice alone at tt: the band deck loads in 0.45 s and finds its operating
+  point in 0.3 s of a 4.9 s trial; the whole loop deck loads in 1.8 s and finds its operating point (true
+  gmin stepping) in 3.7 s of a 57 s prerun. Sessions for the band trials, the lock trials or the preruns
+  would save 2 to 4 s a bench. Not made. In a band session, `alterparam vtune0` and `reset` put a new
+  `.ic` in place in 0.1 s, so a session could hold the fit's trials.
+- Charge curve: its 20 trials repeat the same first 22 of 30 ns. `stop when` and `snsave` at 19.5 ns,
+  then `remcirc`, `snload` and `resume` with the clock's edge altered, stopped ngspice on the resume; the
+  loaded circuit ran on Sparse 1.3, not KLU, and a met `stop when` stops every `resume` until `delete all`.
+  Not used.
+- Charge curve's window past the edge under test, from the same traces cut short (the first part of a
+  trial is that of a shorter one): 6, 5 and 4 ns in place of 8 moved a cycle's charge by up to 0.045,
+  0.080 and 0.123 fC at ss, and the small-signal slope by 0.08 % at 6 ns. The model's bandwidth at ss
+  reads 2.591 MHz against the row's 2.6, so a tenth of that margin is 0.035 %. Not changed.
+- Lock trials of the static offset cut to 5 and 4 of their 6 periods: the charge a period moved by up to
+  0.004 and 0.015 fC, and the ripple at ff from 38.0 to 40.2 and 47.8 uV. The search's steps would move
+  with them, its last step at ff lies near its 0.1 ps tolerance, and an extra trial would cost more than the
+  periods save. Not changed.
+- The first prerun over the period of 40 to 60 ns: in the second prerun the feedback period read
+  -1.8e-4 (tt) and -1.3e-4 (ff) there against -3e-5 and +2e-5 over 60 to 80 ns, most of the 2e-4
+  tolerance. Not changed. Every corner took two preruns, and the step's edge is the third feedback edge
+  (about 60 ns) at all three.
+- The replica ring's power over 4 to 7 ns: within 0.02 mW of 4 to 10 ns at tt, ss and ff, 3 s a loop
+  bench. Not made.
+- Saving only the three vectors in the tuning session of the vco bench: 18.7 to 20.9 s against 19.0 to
+  21.2 s, inside the spread. Not kept.
+- The model bench's ring search stays on full trials: its plant takes both rings' curves from every code
+  it tried.
+- What the loop bench costs is its whole deck (8.1 to 10.0 minutes on one thread) and the two preruns
+  (1.8 to 2.1 minutes); both run at their maximum step (72,221 to 74,446 points for 860 ns), and the
+  preparation before them 4.0 to 5.3 minutes.
+
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
