@@ -146,6 +146,16 @@ def model_bench(corner, behavioural):
             "band_code": band, "ring_code": rcode}
 
 
+def gain_bench(corner, behavioural):
+    """The band, the oscillator's gain and the pump, PFD and filter at the corner: the loop model's
+    open and closed loop, without the noise, the ring and the logic."""
+    band, vmid, f_vmid = search_band(corner, behavioural)
+    vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
+    loop = block_parameters(corner, band, vtune0, kvco)
+    return {"bw_mhz": model.bandwidth_hz(loop) / 1e6, "peaking_db": model.peaking_db(loop),
+            "phase_margin_deg": model.phase_margin_deg(loop), "kvco_mhz_per_v": kvco / 1e6, "band_code": band}
+
+
 # WHOLE DECK
 
 def top_run(corner, behavioural, name, band, rcode, vtune0, t_ref, t_pump, tstop):
@@ -295,6 +305,8 @@ def main(argv=None):
                         help="comma-separated leaf cells to run as behavioural models")
     parser.add_argument("--model", action="store_true",
                         help="stop before the whole deck: the model, its jitter and the logic's lock times")
+    parser.add_argument("--gain", action="store_true",
+                        help="the loop model's margin and peaking from the band, pump, PFD and filter alone")
     args = parser.parse_args(argv)
     behavioural = [cell for cell in args.behavioural.replace(" ", ",").split(",") if cell]
     corner = Corner()
@@ -302,7 +314,10 @@ def main(argv=None):
     if behavioural:
         print("behavioural cells in this run: %s" % " ".join(behavioural))
 
-    if args.model:
+    if args.gain:
+        figures = gain_bench(corner, behavioural)
+        names = ["bw_mhz", "peaking_db", "phase_margin_deg", "kvco_mhz_per_v", "band_code"]
+    elif args.model:
         figures = model_bench(corner, behavioural)
         names = ["bw_mhz", "jitter_ps", "lock_us", "relock_us", "peaking_db", "phase_margin_deg", "kvco_mhz_per_v",
                  "band_code", "ring_code"]

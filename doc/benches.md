@@ -9,6 +9,7 @@ cells, the codes and the timing of that run.
 |---|---|---|
 | `loop` | lock, ring_lock, lock_tt, ring_lock_tt, power, model_bandwidth, model_settling | 12.3 to 14.8 | 39.5 | band and ring searches by short transistor runs (the ring search on the main ring alone, its SAR steps on decision trials as in the ring bench, the replica ring's power from a run of its own at the searched code), the pump, PFD, filter and varactor figures of `octant/pump.py` with the pump's charge a cycle against the edge error (`benches/charge.sp`), then the whole transistor deck (`benches/loop.sp`) for 40 reference cycles after a 200 ps reference phase step, and the model's response to the same step beside it |
 | `model` | bandwidth, jitter, lock_time, relock_time | 6.2 to 7.1 | 19.5 | the same script without the whole deck: the blocks measured, the model fitted, the noise functions at the operating point (`octant/noise.py`), and the logic closed around the plant with this corner's trials (`doc/model.md`) |
+| `gain` | phase_margin, peaking | the band search, the oscillator's gain and the pump, PFD, filter and charge curve of the model bench, and the loop model's open and closed loop from them alone; the pump's planted fault reruns it at every corner |
 | `bank` | bank_step, ring_slope, bank_top, bank_bottom | 4.5 to 5.3 | 14.6 | the free ring at all 64 codes in one session (`benches/ring.sp`), then the code nearest 800 MHz at the other end or ends of the temperature range for the free run's slope |
 | `ring` | trim, spacing, spacing_stretch, duty (30 samples), spacing_sys | 0.4 to 0.9 | 53.7 | one session a sample: the logic's search at the corner's temperature, then the ring injected from the CML divider at 800 MHz; without mismatch also at its own free run |
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | 1.6 to 2.9 | 36.1 | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
