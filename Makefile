@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth test pytest signoff venv \
+.PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth flow test pytest signoff venv \
 	ring-stage ring-stage-plot ring-ctl ring-layout ring-build
 
 venv: $(VENV)/installed
@@ -69,6 +69,11 @@ logic: venv
 # the logic through generic synthesis: fails on a latch or any other problem check finds
 logic-synth:
 	yosys -q -p "read_slang rtl/*.sv --top octant_logic; synth -top octant_logic; check -assert; stat"
+
+# the logic through OpenROAD-flow-scripts to a routed GDS (sky130hd, slow and fast corners), then its
+# timing, DRC, LVS and antenna checks; everything into build/flow
+flow:
+	NUM_CORES=2 flow/flow.sh
 
 # bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv
