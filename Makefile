@@ -6,7 +6,7 @@ PYTHON_BASE ?= python3.11
 SIM := build/signoff/octant.sim
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth flow test pytest signoff venv \
+.PHONY: loop model noise-plots vco spur sim ring-alone crossings model-crossings plots logic logic-synth flow flow-plot test pytest signoff venv \
 	ring-stage ring-stage-plot ring-ctl ring-layout ring-build
 
 venv: $(VENV)/installed
@@ -74,6 +74,11 @@ logic-synth:
 # timing, DRC, LVS and antenna checks; everything into build/flow
 flow:
 	NUM_CORES=2 flow/flow.sh
+
+# the routed logic's picture (the flow's own) from the last make flow
+flow-plot:
+	convert build/flow/reports/sky130hd/octant_logic/base/final_all.webp.png -resize 450x450 -colors 64 \
+		PNG8:doc/plots/logic_layout.png
 
 # bank curves, the injection ramp and vtune in lock from the newest runs of the bank, release and spur benches
 plots: venv

@@ -82,7 +82,7 @@ First review of the plan
        logic's 100 MHz.
      - medium
      - The two search counters and their synchronisers are timed at those periods.
-     - flow (not built)
+     - ``flow`` bench, row flow_setup
 
 Second review of the plan
 -------------------------
@@ -510,3 +510,14 @@ come from a further reading of the fixes alone.
      - The project's own extraction (``layout/extract.sh``): Magic, parallel devices merged with ``mult``
        and ``m``, couplings under 0.5 fF re-referenced to vss; signoff matches it against the schematic.
      - ``ring_alone`` on both (706.66 against 706.67 MHz, 20 against 68 s); ``tests/test_lump_caps.py``
+   * - D20
+     - (project) The sequencer's ``measure``, ``cp_request`` (which synthesis merged with it) and
+       ``inj_request`` are decodes of its binary state and reach the detector's synchronisers through
+       gates (an a21oi and a nor2 in the routed netlist). From CLOSED (3) to INJECT (4) three state bits
+       change, so ``measure`` can dip low for a gate delay; a ``clk_ring`` edge in the dip passes a
+       cycle low through the synchroniser, which clears the lock windows and ``pll_lock`` and drops
+       ``cp_en`` for a cycle as injection comes on.
+     - medium
+     - Not made: the three requests as flops on ``clk_ref``, one cycle later.
+     - nothing yet: the logic bench runs the RTL without delays; the flow's timing false-paths the
+       synchroniser

@@ -64,7 +64,8 @@ the project's own (`signoff/octant.toml`).
 | release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.16 % | 0.17 % | 0.18 % | extracted | met |
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | none | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | none | met |
-| flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna | slack >= 0, no violation | not built | | | none | pending |
+| flow_setup, flow_hold: the routed logic's worst setup slack at the slow Liberty corner, hold at the fast, 5 % derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | >= 0 ns | 0.82 ns, 0.13 ns | | | none | met (`signoff sim` at ce2d0de) |
+| flow_drc, flow_lvs, flow_antenna: the routed logic's GDS (`flow.drc_errors`, `flow.lvs_errors`, `flow.antenna_violations`) | 0 | 0, 0, 0 | | | none | met (`signoff sim` at ce2d0de) |
 | ring_range: the drawn ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.77 % | 7.83 % | 10.81 % | extracted | met |
 | the drawn ring's DRC (Magic, KLayout), LVS (netgen) and extraction (`signoff/ring.toml`) | clean | 108,912 um2 | | | drawn | met |
 | known-answer tests of the measurements, rules, model, plant and extraction (pytest) | every measurement | 453 passed | | | | met |
@@ -140,7 +141,8 @@ the loop model to the blocks at one corner and draws its phase noise by source
 (`doc/plots/phase_noise_CORNER.png`), `make vco CORNER=ss` draws the tuning curves of all 16 bands
 (`doc/plots/tuning_CORNER.png`), `make spur CORNER=ss` runs the reference-spur bench at one corner,
 and `make logic` runs the logic's cocotb bench (`doc/logic.md`);
-`make logic-synth` puts the RTL through generic synthesis. `make plots` redraws the bank, injection-ramp
+`make logic-synth` puts the RTL through generic synthesis, and `make flow` takes it through
+OpenROAD-flow-scripts to a routed GDS on sky130hd with its timing, DRC, LVS and antenna checks (`doc/logic.md`, flow). `make plots` redraws the bank, injection-ramp
 and spur plots from such runs, and `make crossings` runs each block's shortest bench at the crossings of
 the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). CI runs
 `.ci/run`, which checks the tools, builds the Python environment and runs `make test`. The Python
@@ -153,6 +155,7 @@ packages are those the specification names: numpy, scipy, control, cocotb, matpl
 | `blocks/` | one SPICE subcircuit a file for each leaf block, the coil's pi model, and the levels above in `octant_top.spice` |
 | `benches/` | the decks: whole loop `loop.sp`; LC oscillator `band.sp` and `vco.sp`; ring `ring.sp` and replica `replica.sp`; pump, PFD, filter, lock, charge and varactor decks (`pump.sp`, `pfd.sp`, `filter.sp`, `offset.sp`, `charge.sp`, `varactor.sp`); noise decks `oscillator.sp`, `block_noise.sp` and `pump_noise.sp`; the feedback divider's realignment deck `divider.sp`; behavioural models of every block in `behavioural/` |
 | `rtl/` | the logic, SystemVerilog, one part a file, top `octant_logic` |
+| `flow/` | the logic's OpenROAD flow: `flow.sh` (`make flow`), its ORFS `config.mk` and its constraints `octant_logic.sdc` |
 | `octant/` | one module a bench (`loop` with the model bench, `vco`, `spur`, `bank`, `ring`, `release`, `crossing`, `pll_crossing`, `logic`), the loop model (`model.py`), the noise sources (`noise.py`), the block measurements (`pump.py`), the logic's plant (`plant.py`) and decision rules (`rules.py`), measurements (`measure.py`), the ngspice runner and session, plots |
 | `tests/` | pytest known-answer tests; `logic/` the cocotb bench; `cases/` holds inputs written here, `fixtures/` files taken from elsewhere, `faults/` planted faults |
 | `layout/` | the drawn ring's Magic scripts (`octant_ring.tcl` and its stage and control cells) and their design-time DRC and LVS runs (`make ring-layout`, `doc/layout.md`) |

@@ -14,6 +14,7 @@ cells, the codes and the timing of that run.
 | `tracked` | tracked_trim, tracked_spacing (5 samples) | 1.6 to 2.9 | 36.1 | both rings searched at the far end of the temperature range, the code tracked on the replica at the corner's temperature, then the main ring free and injected |
 | `release` | release_pulse, release_drift | 7.0 to 8.0 | 22.6 | codes as tracking leaves them; injection released, returned at 16 phases, code steps across the carries, a 20 C change during an outage |
 | `carry` | carry_pulse | the code steps across the carries alone |
+| `flow` | flow_setup, flow_hold, flow_drc, flow_lvs, flow_antenna (no corner) | the logic through OpenROAD-flow-scripts on sky130hd to a routed GDS on 2 cores (about 7 minutes), timed at the slow and fast Liberty corners, KLayout's DRC, Magic and netgen's LVS, check_antennas (`flow/flow.sh`, `doc/logic.md`) |
 | `logic` | logic, logic_tests (no corner) | the RTL on Icarus under cocotb, closed around the behavioural plant with typical parameters from the model bench's tt run, each test in a simulator of its own (`doc/logic.md`) |
 | `vco` | band_centre | 0.7 to 0.8 | 2.1 | the logic's band search with vtune at `vmid` on `benches/band.sp` (as in the loop and model benches), then the searched band's tuning curve from 0.3 V to vdd - 0.3 V (9 points) in one session (`benches/vco.sp`); prints the spare, Kvco and vtune at the lock point and the band's range. `make vco` adds the curves of all 16 bands (5 points, or `OCTANT_BAND_POINTS`) and their plot, and prints the lock point and Kvco of every band that reaches 1.6 GHz (the pump trim's survey; `sweeps/crossings.toml` bench `vco_crossing` runs the same at the crossings); CI runs the searched band alone for its time |
 | `spur` | spur | 1.6 to 2.1 | 5.4 | band search and tuning fit by short transistor runs, then the PFD, pump and filter held in lock (`benches/offset.sp`) at the fitted vtune; `make spur` runs it at one corner |
@@ -252,6 +253,10 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
 | the drawn ring's configuration | 3 | not built | | not built | | not built | | not built | | not built |  | 0.17 (ring_alone, schematic) | 0.5 | 0.17 (ring_alone, schematic) | 0.5 | 15 |
 | the logic's flow | 1 | not built | | not built | | not built | | not built | | not built |  | not built |  | not built |  | 12 |
 | all, with the planted faults | | 151.3 minutes of wall time (6.4 of faults) | 1132 | 82.6 minutes of wall time (3.1 of faults) | 619 | 94 minutes of wall time (17.4 of faults) | 608.6 | 39.5 minutes of wall time (9.3 of faults) | 253.5 | 41 minutes of wall time (15.1 of faults) | 227.6 | 48 minutes of wall time (14 of faults) | 285.5 | 48 minutes of wall time (14 of faults) | 293.9 | 400 |
+
+The logic's flow (bench `flow`, `signoff sim signoff/octant.toml flow` at ce2d0de, 2 cores, the machine
+shared): 7.1 minutes of wall time and 12.2 CPU-minutes against its 12, of which the detailed router took
+about 3.5 minutes of wall time and the checks after the GDS under one.
 
 In C the ring samples ran 1.5 to 2.7 minutes against 1.3 to 2.3 in B: each stage's load now has two
 more device instances (the fixed PMOS share and its switch); how much of the rise is the devices and how

@@ -118,7 +118,62 @@ during an outage.
 
 During the searches `fb100` reaches about 112 MHz and `clk_ring` about 134 MHz (code 63 at tt), so the
 counters and their synchronisers must be timed at those periods (R10); everything else runs at or below
-100 MHz.
+100 MHz. The flow times them at the benches' tops at ff, which lie higher (Flow, below).
+
+## Flow
+
+`make flow` (`flow/flow.sh`, on 2 cores) takes the RTL through OpenROAD-flow-scripts on sky130hd
+(`flow/config.mk`: Yosys's `read_slang`, `SYNTH_ARGS = -noabc`, synthesis on the typical library,
+`CORNERS = slow fast`) to a routed GDS in `build/flow/`, then checks what the flow left: setup at the slow
+corner and hold at the fast one on the routed block's OpenRCX parasitics, the router's DRC count and
+KLayout's `sky130A_mr.drc` (front and back end, off-grid) on the GDS with its pins copied from datatype 16
+onto the drawing layers, Magic's extraction of the GDS against the routed netlist (with power) in netgen,
+and OpenROAD's `check_antennas`. The bench `flow` of `signoff/octant.toml` runs the same script.
+
+Corners: `sky130_fd_sc_hd__ss_100C_1v60` and `ff_n40C_1v95`, beyond the specification's 1.71 to 1.89 V
+on both sides. `set_timing_derate` in the SDC puts 5 % on every cell and wire delay (late 1.05, early
+0.95), so the flow's own repairs see it too.
+
+| clock | period | clocks | taken from |
+|---|---|---|---|
+| `clk_ref` | 20 ns | sequencer, searches, tracking, registers | the 50 MHz reference |
+| `fb100` | 8.3 ns | band counter | band 0 at ff with vtune at 1.6 V, 1.91 GHz / 16 (tuning curves at ff) |
+| `fb50` | 16.6 ns | the feedback toggle | `fb100` / 2 |
+| `clk_ring` | 6.4 ns | ring counter, detector, `cp_en`, `inj_en` | the bank's top at ff, 1232 MHz / 8 (row bank_top, 54.0 %, CI check at d7143fa) |
+| `rep_ring` | 6.4 ns | replica counter | as `clk_ring`: the replica gets the trial codes during the ring search |
+
+A port carries one clock, so the detector is timed at the ring's search period with the ring counter; it
+runs on the same clock through the ring search.
+
+| exception | paths | what stands behind it |
+|---|---|---|
+| false path | `clk_ref` into the counters' gate flops (`rise_meta`, `fall_meta`) and the detector's `octant_sync` first flops | two-flop synchronisers |
+| false path | `fb50` into `detector.sync_feedback` | two-flop synchroniser |
+| false path | `fb100`, `clk_ring`, `rep_ring` into the `clk_ref` synchronisers (acknowledges, `ref_lost`, loss toggle, `pll_lock`, `ring_lock`) | two-flop synchronisers |
+| max delay 20 ns, no hold check | counts (`rising`, `falling`) into `clk_ref` | the window handshake: a count is read three `clk_ref` edges after its acknowledge falls |
+| false path | from `rst_n` | the reset synchronisers; each domain's own reset is timed (recovery, removal) |
+| max delay 10 ns, no output delay | to `locked` | an asynchronous status, the sequencer's state gated by the detector's hold, which its reader synchronises |
+
+The bus inputs and the `clk_ref` outputs have 20 % of the reference period outside the block, `cp_en` and
+`inj_en` 20 % of the ring's, and every output 20 fF.
+
+Run: `signoff sim signoff/octant.toml flow` at ce2d0de (`make flow` on the same tree gave the same figures).
+
+| figure | value |
+|---|---|
+| worst setup slack, slow corner, derated | 0.82 ns (`clk_ring`: the PLL lock window's compare into `detector.first_pass`; 1.11 ns without the derate) |
+| by group | `rep_ring` 2.87, `fb100` 4.87, `clk_ref` 7.12, `fb50` 15.51, the counts' max delay 3.35, recovery 2.04 ns |
+| worst hold slack, fast corner, derated | 0.13 ns (a reset removal; the worst data hold 0.17 ns, `clk_ring`) |
+| DRC | 0 (detailed route 0, KLayout 0) |
+| LVS | 0: circuits match uniquely |
+| antennas | 0 (one diode placed by the flow) |
+| cells | 3,054 (414 flops), besides 855 taps and 6,020 fill cells; 29,442 um2 of cells, die 257.5 x 257.5 um, 46 % utilisation |
+| time | 7.1 minutes on 2 cores, 6 of them to the GDS |
+
+The routed block is in `doc/plots/logic_layout.png` (the flow's own picture, `make flow-plot`).
+
+The requests `measure` (and `cp_request`, which synthesis merged with it) and `inj_request` reach the
+detector's synchronisers through the sequencer's state decode, not from flops (review D20).
 
 ## Pump trim
 

@@ -15,7 +15,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | R7 reference dropout during a search | qualification, abort and restart, recovery only from the closed loop, `cal_fail` | logic bench `test_loss_during_band_search`, `test_loss_during_ring_search`, `test_missing_reference_edges`, `test_calibration_that_cannot_succeed` | met |
 | R8 the ring divider's buffer loads one output more | three dummy buffer inputs on the other ring outputs (`octant_ring`) | the ring bench's `spacing_sys_deg` (row spacing_sys, at most 0.4 degree without mismatch) and spacing row | met: spacing_sys 0.07 to 0.17 degree |
 | R9 spacing and duty budgets at their limits | phase buffer input pairs sized for about 2.5 mV offset sigma, and the buffer's inverters widened for delay mismatch (`octant_c2c`) | the ring bench's spacing and duty rows with 30 mismatch samples a corner | spacing met (2.65 degree worst, at ff); duty not met at ff (3.32 %), listed in `signoff/pending` |
-| R10 divided clocks above 100 MHz during the searches | the two search counters are timed at those periods | the logic's flow clock definitions | open: the flow is not built (the plant runs `clk_ring` up to 134 MHz at code 63 in the searches) |
+| R10 divided clocks above 100 MHz during the searches | the counted clocks are timed at the benches' tops at ff: `fb100` at 8.3 ns, `clk_ring` (the ring counter and the detector beside it) and `rep_ring` at 6.4 ns (`flow/octant_logic.sdc`) | the flow bench, row flow_setup at the slow Liberty corner with a 5 % derate | met in `signoff sim` at ce2d0de: 0.82 ns (`clk_ring`), 2.87 ns (`rep_ring`), 4.87 ns (`fb100`); not yet in a CI check |
 | S1 the ring code is trimmed once, the free run drifts over temperature | replica ring (`octant_tracker` in `octant_top`) counted in the background; target `R0 + N800 - M0`; one step at most a tracking period | the `tracked` bench (rows tracked_trim and tracked_spacing, 5 samples a corner, both rings mismatched); the release bench's held code | spacing after tracking met; the free-run residual is not (T7), listed in `signoff/pending` |
 | S2 injection returns at an arbitrary phase | injection ramps on and off over about 30 ring periods (`octant_ring`, injection ramps) | the release bench: 16 return phases at every corner, the narrowest pulse in release_pulse | met: 43.5 % worst, at ff |
 | T1 tracking keeps the trim error | target aimed at 800 MHz, `R0 + N800 - M0` | `tests/test_rules.py`; the `tracked` bench | built |
@@ -74,4 +74,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D17 (project) the code drivers against their drawn lines | chains scaled to each line; the gate lines kept apart by vdd shields and straps in the stage cells; each bit's middle stage trimmed for its rise and fall | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | met: 21.8, 26.0, 28.5 ps at tt, ss, ff (`signoff sim` of the carry bench at f6d21d5); ff at 125 C and 1.71 V 69.5 ps, listed as crossing_carry_ff_hot |
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
 | D19 (project) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
+| D20 (project) decoded requests into the detector's synchronisers | not made: `measure`, `cp_request` and `inj_request` as flops on `clk_ref` | nothing yet: the cocotb bench runs the RTL without delays and STA does not see a glitch behind a false path | open |
 | (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
