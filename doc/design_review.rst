@@ -510,7 +510,7 @@ come from a further reading of the fixes alone.
      - The project's own extraction (``layout/extract.sh``): Magic, parallel devices merged with ``mult``
        and ``m``, couplings under 0.5 fF re-referenced to vss; signoff matches it against the schematic.
      - ``ring_alone`` on both (706.66 against 706.67 MHz, 20 against 68 s); ``tests/test_lump_caps.py``
-   * - D20
+   * - D26
      - (project) The sequencer's ``measure``, ``cp_request`` (which synthesis merged with it) and
        ``inj_request`` are decodes of its binary state and reach the detector's synchronisers through
        gates (an a21oi and a nor2 in the routed netlist). From CLOSED (3) to INJECT (4) three state bits
@@ -518,6 +518,6 @@ come from a further reading of the fixes alone.
        cycle low through the synchroniser, which clears the lock windows and ``pll_lock`` and drops
        ``cp_en`` for a cycle as injection comes on.
      - medium
-     - Not made: the three requests as flops on ``clk_ref``, one cycle later.
-     - nothing yet: the logic bench runs the RTL without delays; the flow's timing false-paths the
-       synchroniser
+     - The three requests as flops on ``clk_ref`` in ``octant_logic``, one reference cycle later.
+     - the logic bench (18 tests pass with the extra cycle); no test sees the glitch itself, since the
+       cocotb bench runs the RTL without gate delays and the flow's timing false-paths the synchroniser

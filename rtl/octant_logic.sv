@@ -71,7 +71,8 @@ module octant_logic (
   octant_sync sync_replica_ack (.clk(clk_ref), .rst_n(ref_rst_n), .level(replica_ack), .synced(replica_ack_synced));
 
   // DETECTOR
-  logic measure, cp_request, inj_request;
+  logic measure, cp_request, inj_request;            // flops on clk_ref, into the detector's synchronisers
+  logic measure_state, cp_request_state, inj_request_state;
   logic inj_override, cp_override, vt_override, inj_level, cp_level, vt_level;
   logic ref_lost, loss_toggle, pll_lock, ring_lock, holding;
 
@@ -105,8 +106,15 @@ module octant_logic (
     .clk(clk_ref), .rst_n(ref_rst_n), .power_down, .restart, .loss_event,
     .ref_lost(ref_lost_synced), .pll_lock(pll_lock_synced), .ring_lock(ring_lock_synced),
     .band_done, .ring_done, .band_start, .ring_start, .search_abort,
-    .vt_force(sequence_vt_force), .cp_request, .inj_request, .measure, .div_rstb,
+    .vt_force(sequence_vt_force), .cp_request(cp_request_state), .inj_request(inj_request_state),
+    .measure(measure_state), .div_rstb,
     .locked(sequence_locked), .done, .cal_fail, .lock_lost, .state_code);
+
+  // The requests are decoded from the state, and a state change can glitch them; a clk_ring edge
+  // in a glitch would drop the pump or the lock windows, so they cross from flops.
+  always_ff @(posedge clk_ref or negedge ref_rst_n)
+    if (!ref_rst_n) {measure, cp_request, inj_request} <= '0;
+    else            {measure, cp_request, inj_request} <= {measure_state, cp_request_state, inj_request_state};
 
   // SEARCHES
   logic [3:0] band_trial;

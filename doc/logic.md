@@ -172,8 +172,9 @@ Run: `signoff sim signoff/octant.toml flow` at ce2d0de (`make flow` on the same 
 
 The routed block is in `doc/plots/logic_layout.png` (the flow's own picture, `make flow-plot`).
 
-The requests `measure` (and `cp_request`, which synthesis merged with it) and `inj_request` reach the
-detector's synchronisers through the sequencer's state decode, not from flops (review D20).
+The requests `measure`, `cp_request` and `inj_request` are decoded from the sequencer's state, so they
+are registered on `clk_ref` before they cross to the detector's synchronisers: a decode can glitch when
+several state bits change (review D26). The figures above were taken before that change.
 
 ## Pump trim
 

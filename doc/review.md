@@ -74,5 +74,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D17 (project) the code drivers against their drawn lines | chains scaled to each line; the gate lines kept apart by vdd shields and straps in the stage cells; each bit's middle stage trimmed for its rise and fall | the carry bench (carry_skew); planted fault `minimum_bank_drivers`, built into the layout | met: 21.8, 26.0, 28.5 ps at tt, ss, ff (`signoff sim` of the carry bench at f6d21d5); ff at 125 C and 1.71 V 69.5 ps, listed as crossing_carry_ff_hot |
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
 | D19 (project) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
-| D20 (project) decoded requests into the detector's synchronisers | not made: `measure`, `cp_request` and `inj_request` as flops on `clk_ref` | nothing yet: the cocotb bench runs the RTL without delays and STA does not see a glitch behind a false path | open |
+| D26 (project) decoded requests into the detector's synchronisers | `measure`, `cp_request` and `inj_request` as flops on `clk_ref` in `octant_logic` | the logic bench (18 tests with the extra cycle); no test sees the glitch, since the cocotb bench has no gate delays and STA false-paths the synchroniser | fixed |
 | (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
