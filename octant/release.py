@@ -10,7 +10,9 @@ from octant.spice import Corner, SimulationError
 OUTAGE_CHANGE = 20.0
 DRIFT_LIMIT = 2.0              # the release row's limit, for the outage the datasheet states
 RELEASE_AT = 20e-9
-RELEASE_STOP = 70e-9
+# 30 ns of the free ring after the release: its narrowest pulse there equals 70 ns's at tt and ss and
+# reads 0.02 points wider at ff, where its pulses still narrow slowly (doc/failures.md, bench time)
+RELEASE_STOP = 50e-9
 RETURN_AT = 5e-9
 RETURN_STOP = 50e-9
 RETURN_PHASES = 16

@@ -59,10 +59,32 @@ class Trials:
 
     def expected(self, code, ring):
         """The free run of ring 0 (main) or 1 (replica) at the code, interpolated between the two
-        codes nearest to it already simulated at this temperature; None with fewer than two. It only
-        chooses a trial's length."""
-        known = sorted(((abs(at - code), at, values[ring]) for (at, temp), values in self.seen.items()
-                        if temp == self.ring.temperature and at != code), key=lambda item: item[:2])[:2]
+        codes nearest to it already simulated at this temperature. With fewer than two, the session's
+        other temperature stands in: the code's free run there (itself or interpolated), moved by the
+        ratio of a code simulated at both. None without either. It only chooses a trial's length."""
+        here = self.ring.temperature
+        guess = self.interpolated(code, ring, here)
+        if guess is not None:
+            return guess
+        # tracking's first periods at the corner's temperature, after the search at the far end
+        for temp in sorted({temp for _, temp in self.seen if temp != here}):
+            known = (self.seen[(code, temp)][ring] if (code, temp) in self.seen
+                     else self.interpolated(code, ring, temp))
+            if known is None:
+                continue
+            both = sorted((abs(at - code), at) for at, other in self.seen if other == here
+                          and (at, temp) in self.seen)
+            if both:
+                at = both[0][1]
+                known *= self.seen[(at, here)][ring] / self.seen[(at, temp)][ring]
+            return known
+        return None
+
+    def interpolated(self, code, ring, temp):
+        """The two codes nearest to the code simulated at temp, the code itself left out, interpolated;
+        None with fewer than two."""
+        known = sorted(((abs(at - code), at, values[ring]) for (at, other), values in self.seen.items()
+                        if other == temp and at != code), key=lambda item: item[:2])[:2]
         if len(known) < 2:
             return None
         (_, code_a, hz_a), (_, code_b, hz_b) = known

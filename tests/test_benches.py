@@ -251,3 +251,47 @@ def test_a_decision_trial_without_edges_falls_back_to_a_full_trial():
     ring = Slow(None, None, 0.0)
     assert Trials(ring).main_decision(5) == 500e6
     assert ring.runs == [(5, True), (5, False)]
+
+
+class DriftingRing(FakeRing):
+    """FakeRing whose curves run 0.03 % a degree slower above 27 C."""
+
+    def set_temperature(self, temp):
+        self.temperature = temp
+
+    def free_run(self, code, short=False):
+        self.runs.append((code, short, self.temperature))
+        scale = (1 + self.bias if short else 1.0) * (1 - 3e-4 * (self.temperature - 27))
+        return self.curves[0](code) * scale, self.curves[1](code) * scale
+
+
+def test_tracking_after_the_far_search_runs_no_code_twice():
+    from types import SimpleNamespace
+    from octant import rules
+    from octant.ring import Trials, track_from_far
+
+    def main(code):
+        return 690e6 * 1.011 ** code
+
+    def replica(code):
+        return 0.95 * main(code)
+
+    for bias in (0.0, 0.003, -0.005, 0.005):
+        ring = DriftingRing(main, replica, bias)
+        tracking = track_from_far(SimpleNamespace(temp=27.0), Trials(ring))
+        exact = DriftingRing(main, replica, 0.0)
+        exact.set_temperature(125.0)
+        start, _ = rules.ring_search(lambda code: exact.free_run(code)[0])
+
+        def replica_count(code):
+            return rules.count(exact.free_run(code)[1], 250, 0.25)
+
+        target = rules.tracking_target(rules.count(exact.free_run(start)[0], 250, 0.25), replica_count(start))
+        exact.set_temperature(27.0)
+        codes = rules.track(start, replica_count, target, 6, 64)
+        assert (tracking["start_code"], tracking["target"], tracking["code"]) == (start, target, codes[-1])
+        assert tracking["steps"] == len(codes) - 1 >= 2
+        # the tracked codes lie near the target: each runs once, in full, with no decision trial first
+        tracked = [(code, short) for code, short, temp in ring.runs if temp == 27.0]
+        assert tracked and all(not short for _, short in tracked)
+        assert len({code for code, _ in tracked}) == len(tracked)

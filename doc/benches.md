@@ -80,10 +80,13 @@ logic's decisions only, and only where its error can't change them:
   either way and each by 0.1 % either way; otherwise the period decides on full trials.
 
 A code that the codes already simulated put near where a decision trial would not stand is simulated in
-full at once. The interpolation between simulated codes only chooses a trial's length. Tests with a
-known ring curve (`tests/test_benches.py`) check that the search and the tracking reach the codes of full
-trials with the decision trials reading 0.5 % high or low, and that a period whose readings could turn it
-is decided on full trials.
+full at once. Where fewer than two codes have run at the session's present temperature (tracking's first
+periods at the corner's temperature, after the search at the far end), the other temperature's codes
+stand in, moved by the ratio of a code run at both. The interpolation only chooses a trial's length.
+Tests with a known ring curve (`tests/test_benches.py`) check that the search and the tracking reach the
+codes of full trials with the decision trials reading 0.5 % high or low, that a period whose readings
+could turn it is decided on full trials, and that tracking after the far end's search runs each code
+once.
 
 ## The spur bench
 
@@ -146,7 +149,7 @@ quantised as the counters do (start phase zero):
 - Held code: both rings are searched at the far end of the temperature range (125 C for tt and ff, -40 C
   for ss), the target is stored, and the code is tracked at the corner's temperature. The free ring at that
   code gives the drift; the same code 20 C away (hotter, or cooler at ss) gives the outage figures.
-- Release: the ring, locked at the held code, is released at 20 ns and runs to 70 ns.
+- Release: the ring, locked at the held code, is released at 20 ns and runs to 50 ns.
 - Return: the free ring gets injection back at 5 ns. The 1.6 GHz drive is shifted in 8 steps of 45 degrees,
   each with the ring started both ways, which gives 16 return phases 22.5 degrees apart over one ring
   period; the bench prints the largest gap between the phases it reached.

@@ -802,6 +802,41 @@ these levers was kept.
   would have cost three times as much again. Not fixed: where the rest of the rise comes from (the
   sessions' operating points, the decision trials' count or the cores' load) was not separated; the
   model fault, run two corners at a time, adds 19 minutes of its own.
+
+Scratch runs on the drawn ring's extraction (commit 62d7d98; `signoff sim` of the ring, tracked, release
+and bank benches at tt, ss and ff, and sessions of `benches/ring.sp` with the setup files of those runs;
+two to eight runs sharing the cores):
+
+- Each transient's operating point took 676 Newton iterations (0.75 s) at tt and 1,325 to 2,035 (1.4 to
+  2.3 s) at ff, against about 4,000 in a 10 ns transient. Dynamic gmin stepping reaches the kit's gmin,
+  its last solve without the diagonal gmin fails, and true gmin stepping starts again from zero. No node
+  of the expanded deck lacks a DC path. With `.option rshunt=1e12` in the setup file (1 TOhm from every
+  node to ground), dynamic stepping completes: 871 and 1,402 iterations at ff (codes 10 and 14), a 10 ns
+  trial there 8 to 10 % fewer iterations (codes 10, 14, 40) and 5 % fewer at tt; but at ss (125 C), where
+  dynamic stepping already completes, 5 and 35 % more (codes 52 and 30). In the benches it moved the free
+  runs by -16 to +7 ppm (bank, ff), the injected spacing by up to 0.043 degree (ring, tt, no mismatch,
+  0.447 to 0.490) and the injected lock_ppm by up to 21 ppm (ring, ff). Not kept: a mixed gain for a
+  change to every node of the deck. `option rshunt` given in a running session and `option
+  gminfactor=100` changed nothing; `option gminsteps=4` (fixed gmin steps) did not finish one operating
+  point at ff in 5 minutes.
+- Decision trials: over the bank bench's 64 full trials, the 2.5 to 6 ns window read -0.24 to +0.28 % from
+  the 4 to 10 ns window at tt and -0.25 to +1.01 % at ss, against 0.0 to +0.32 % on the schematic ring.
+  Above the 0.6 % that the rules allow for only at codes 0 to 16 at ss (471 to 574 MHz, 28 % or more under
+  800 MHz), where no SAR or tracking decision can turn; not fixed. Shorter windows (2 to 5, 2 to 4.5, 1.5
+  to 4 ns) read up to +0.42 to +0.83 % at ss: not used.
+- Tracking's first periods at the corner's temperature ran each code twice, a decision trial and then a
+  full trial: with no two codes yet run at that temperature nothing chose the full trial at once, and the
+  replica lay within 3 % of the target (2 of the 5 corner-temperature trials of each tracked sample at tt
+  and ss). Fix: the far end's codes stand in, moved by the ratio of a code run at both temperatures: the
+  tracked samples' simulated time fell from 232 to 208 ns at tt and from 226 to 202 ns at ss (two samples
+  each, every figure equal). At ff the replica drifts 5 % between the ends, so the first codes, expected
+  near the target, run in full where decision trials would have stood: 266 against 260 ns.
+- The return cases can't be shortened: the narrowest pulse falls at 35 to 40 ns (tt and ss case 5, ff
+  case 8, returns at 204 to 244 degrees of the ring that pull in slowly), and the load-drop deviation is taken
+  against the last ring period (tt 9.79 % at 50 ns, 6.67 % at 40 ns). The release case's narrowest pulse
+  over 10 to 50 ns equals that over 10 to 70 ns at tt and ss and reads 0.02 points wider at ff (47.870
+  against 47.852 %): the release case now stops at 50 ns.
+
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
