@@ -47,13 +47,12 @@ class DatasheetError(Exception):
     pass
 
 
-def read_values(path):
-    """{(row, corner): [values]} from a sign-off run's spec/values.csv; a missing file or a line
-    without a number is an error."""
+def read_table(path):
+    """(row, where, value) for each line of a sign-off run's spec/values.csv; a missing file, a table
+    without its columns or a line without a number is an error."""
     path = Path(path)
     if not path.is_file():
         raise DatasheetError("no sign-off table at %s: run the sign-off first" % path)
-    values = defaultdict(list)
     with open(path, newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
@@ -64,8 +63,14 @@ def read_values(path):
             except (TypeError, ValueError):
                 raise DatasheetError("%s: row %s at %s has no number (%r)"
                                      % (path, line["row"], line["where"], line["value"])) from None
-            corner = line["where"].split()[0]
-            values[(line["row"], corner)].append(value)
+            yield line["row"], line["where"], value
+
+
+def read_values(path):
+    """{(row, corner): [values]} from a sign-off run's spec/values.csv."""
+    values = defaultdict(list)
+    for row, where, value in read_table(path):
+        values[(row, where.split()[0])].append(value)
     if not values:
         raise DatasheetError("%s holds no rows" % path)
     return values
@@ -147,6 +152,11 @@ def doc_section(path, heading):
     return match.group(1).strip()
 
 
+def corner_row(name, figures, key):
+    """A table line of one figure at each corner."""
+    return "| %s | %s |" % (name, " | ".join(number(figures[c][key]) if key in figures[c] else "" for c in CORNERS))
+
+
 def commit():
     done = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True)
     return done.stdout.strip() if done.returncode == 0 else "unknown"
@@ -197,14 +207,12 @@ def write(chip, ring, out):
                               ("peaking (dB)", "peaking_db", model), ("oscillator gain at lock (MHz/V)", "kvco_mhz_per_v", loop),
                               ("band code", "band_code", loop), ("ring code", "ring_code", loop),
                               ("vtune in lock (V)", "vtune_v", loop), ("power (mW)", "power_mw", loop)]:
-        text.append("| %s | %s |" % (name, " | ".join(number(source[c][key]) if key in source[c] else "" for c in CORNERS)))
+        text.append(corner_row(name, source, key))
     text.append("")
     text.append("## Calibration and recovery\n")
     text.append("| time | tt | ss | ff |\n|---|---|---|---|")
-    text.append("| lock from power-up, both searches included (us) | %s |"
-                % " | ".join(number(model[c]["lock_us"]) for c in CORNERS))
-    text.append("| relock after the reference returns (us) | %s |"
-                % " | ".join(number(model[c]["relock_us"]) for c in CORNERS))
+    text.append(corner_row("lock from power-up, both searches included (us)", model, "lock_us"))
+    text.append(corner_row("relock after the reference returns (us)", model, "relock_us"))
     text.append("")
     text.append("The times come from the logic closed around the loop model in cocotb. The sequence:\n")
     text.append(doc_section("doc/logic.md", "Sequence"))
@@ -213,10 +221,9 @@ def write(chip, ring, out):
     text.append("During a loss of reference the ring holds its code and runs free. Its drift is taken over one 20 C "
                 "step from the corner's temperature (release bench).\n")
     text.append("| figure | tt | ss | ff |\n|---|---|---|---|")
-    text.append("| held ring's offset from 800 MHz (%%) | %s |" % " | ".join(number(release[c]["held_offset_pct"]) for c in CORNERS))
-    text.append("| held ring's drift per degree (%%/C) | %s |" % " | ".join(number(release[c]["drift_per_c_pct"]) for c in CORNERS))
-    text.append("| temperature change an outage tolerates within 2 %% (C) | %s |"
-                % " | ".join(number(release[c]["outage_tolerance_c"]) for c in CORNERS))
+    text.append(corner_row("held ring's offset from 800 MHz (%)", release, "held_offset_pct"))
+    text.append(corner_row("held ring's drift per degree (%/C)", release, "drift_per_c_pct"))
+    text.append(corner_row("temperature change an outage tolerates within 2 % (C)", release, "outage_tolerance_c"))
     text.append("")
     text.append("## Registers\n")
     text.append(doc_section("doc/logic.md", "Registers"))

@@ -4,13 +4,12 @@ miss against the row's limit.
 Usage: python3 -m octant.sweeps --out doc/sweeps.md --commit HASH FOLDER...
 """
 import argparse
-import csv
 import re
 import sys
 from collections import defaultdict
 from pathlib import Path
 
-from octant.datasheet import DatasheetError, limit_text, number, rows_of, worst
+from octant.datasheet import DatasheetError, limit_text, number, read_table, rows_of, worst
 
 WHERE = re.compile(r"^(\w+)((?: \w+=[-+0-9.eE]+)*)(?: sample (\d+))?$")
 
@@ -25,20 +24,9 @@ def point_of(where):
 
 def read_points(path):
     """{(corner, point): {row: [values]}} from one run's spec/values.csv."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError("no values table at %s" % path)
     points = defaultdict(lambda: defaultdict(list))
-    with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
-            raise DatasheetError("%s: not a sign-off values table" % path)
-        for line in reader:
-            try:
-                value = float(line["value"])
-            except (TypeError, ValueError):
-                raise DatasheetError("%s: %s at %s has no number" % (path, line["row"], line["where"])) from None
-            points[point_of(line["where"])][line["row"]].append(value)
+    for row, where, value in read_table(path):
+        points[point_of(where)][row].append(value)
     return points
 
 
