@@ -44,60 +44,54 @@ the project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | ring | status |
 |---|---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 8.08 ps | 16.73 ps | 6.47 ps | extracted | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 25.2 ppm | 37.0 ppm | 80.8 ppm | extracted | met |
-| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 8.08 ps, 25.2 ppm | | | extracted | met |
-| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.65 mW | | | extracted | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.54 % | 8.53 % | 13.08 % | extracted | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 5.31 % | 33.57 % | 3.77 % | extracted | not met at ss, pending |
-| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.49 MHz | 2.39 MHz | 2.15 MHz | extracted | met |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 7.47 ps | 16.80 ps | 6.18 ps | extracted | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 24.2 ppm | 40.1 ppm | 81.3 ppm | extracted | met |
+| lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 7.47 ps, 24.2 ppm | | | extracted | met |
+| power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.72 mW | | | extracted | met |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.78 % | 8.65 % | 13.96 % | extracted | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 4.27 % | 33.75 % | 3.42 % | extracted | not met at ss, pending |
+| bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.50 MHz | 2.38 MHz | 2.13 MHz | extracted | met |
 | bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.59 MHz | 2.43 MHz | extracted | met |
 | jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.55 ps | 0.58 ps | 0.77 ps | extracted | met |
-| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.3, 4.27 us | 27.4, 4.27 us | 27.4, 4.27 us | extracted | met |
+| lock_time, relock_time: logic closed around the model (`model.lock_us`, `model.relock_us`) | <= 40 us, <= 10 us | 27.36, 4.31 us | 27.38, 4.31 us | 27.38, 4.31 us | extracted | met |
 | band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.4 % | 30.6 % | 44.1 % | none | met |
-| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.36 % | 1.39 % | 1.30 % | extracted | met |
-| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.49 % | 0.48 % | 0.51 % | extracted | met |
-| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 1.93 deg | 1.66 deg | 2.94 deg | extracted | met |
-| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 1.93 deg | 1.66 deg | 2.94 deg | extracted | printed only |
-| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 1.02 % | 1.42 % | 2.64 % | extracted | met |
-| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 47.31 % | 47.32 % | 43.56 % | extracted | met |
-| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.16 % | 0.17 % | 0.18 % | extracted | met |
+| bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.36 % | 1.39 % | 1.28 % | extracted | met |
+| trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.43 % | 0.46 % | 0.57 % | extracted | met |
+| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.20 deg | 1.97 deg | 2.64 deg | extracted | met |
+| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.20 deg | 1.97 deg | 2.64 deg | extracted | printed only |
+| duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 0.86 % | 1.52 % | 2.76 % | extracted | met |
+| release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 44.05 % | 45.49 % | 41.97 % | extracted | met |
+| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.43 % | 0.10 % | 0.13 % | extracted | met |
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | none | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | none | met |
-| flow_setup, flow_hold: the routed logic's worst setup slack at the slow Liberty corner, hold at the fast, 5 % derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | >= 0 ns | 0.82 ns, 0.13 ns | | | none | met (`signoff sim` at ce2d0de) |
-| flow_drc, flow_lvs, flow_antenna: the routed logic's GDS (`flow.drc_errors`, `flow.lvs_errors`, `flow.antenna_violations`) | 0 | 0, 0, 0 | | | none | met (`signoff sim` at ce2d0de) |
-| ring_range: the drawn ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.77 % | 7.83 % | 10.81 % | extracted | met |
+| flow_setup, flow_hold: the routed logic's worst setup slack at the slow Liberty corner, hold at the fast, 5 % derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | >= 0 ns | 0.80 ns, 0.12 ns | | | none | met |
+| flow_drc, flow_lvs, flow_antenna: the routed logic's GDS (`flow.drc_errors`, `flow.lvs_errors`, `flow.antenna_violations`) | 0 | 0, 0, 0 | | | none | met |
+| ring_range: the drawn ring alone at codes 63 and 0 (`signoff/ring.toml`, `ring_alone.margin_pct`) | >= 5 % | 27.43 % | 7.55 % | 11.07 % | extracted | met |
 | the drawn ring's DRC (Magic, KLayout), LVS (netgen) and extraction (`signoff/ring.toml`) | clean | 108,912 um2 | | | drawn | met |
-| known-answer tests of the measurements, rules, model, plant and extraction (pytest) | every measurement | 453 passed | | | | met |
-| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 0.57 % | 2.29 % | 1.19 % | extracted | not met, pending |
-| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 2.09 deg | 2.32 deg | 2.24 deg | extracted | met |
-| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 49.04 % | 48.73 % | 47.67 % | extracted | met |
-| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 39.2 ps | 103.3 ps | 36.8 ps | extracted | not met at ss, pending |
-| ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0177 %/C | 0.0099 %/C | 0.0299 %/C | extracted | met |
-| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.8 %, 27.8 % | 7.69 %, 41.1 % | 54.0 %, 11.0 % | extracted | met |
-| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.32 deg | 0.60 deg | 0.36 deg | extracted | not met at ss, pending |
-| phase_margin, peaking: the loop model's open and closed loop (`model.phase_margin_deg`, `model.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | extracted | met |
+| known-answer tests of the measurements, rules, model, plant, extraction, datasheet and sweeps (pytest) | every measurement | 472 passed | | | | met |
+| tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 0.52 % | 2.03 % | 0.73 % | extracted | not met at ss, pending |
+| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.71 deg | 1.68 deg | 2.82 deg | extracted | met |
+| carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 49.03 % | 48.27 % | 47.76 % | extracted | met |
+| carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 21.8 ps | 26.0 ps | 28.5 ps | extracted | met |
+| ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0172 %/C | 0.0097 %/C | 0.0297 %/C | extracted | met |
+| bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.5 %, 28.0 % | 7.42 %, 41.3 % | 53.6 %, 11.2 % | extracted | met |
+| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.30 deg | 0.67 deg | 0.37 deg | extracted | not met at ss, pending |
+| phase_margin, peaking: the loop model's open and closed loop (`gain.phase_margin_deg`, `gain.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | extracted | met |
 
-The rows' figures come from `.ci/run` on a clean clone of commit d7143fa with an empty HOME, the first CI
-check with the drawn ring in every bench: 49 minutes of benches and 19 of planted faults, 70 in all, on
-eight cores here (`doc/benches.md`, H), over CI's 60 (listed in `signoff/pending` as bench_time). It ended
-SIGNOFF FAIL: the model bench stopped at ff on its block noise deck (the reference edge's transient, a
-time step too small). That is mended in dccda46, the edge in a deck of its own; the model rows' figures
-(bandwidth, jitter, lock_time, relock_time, phase_margin, peaking) at all three corners are from
-`signoff sim signoff/octant.toml model --corner C` at that commit. In that check `ring_search_no_neighbour`
-was caught by the logic row, `minimum_bank_drivers` read 4056.8 to 4445.5 ps of carry skew but is listed,
-since carry_skew fails at ss without it, and `half_width_pump_reference` went uncounted, since peaking had
-no ff figure without it; `signoff/ring.toml`, run by hand on that clone after it, ended SIGNOFF PASS with
-its layout fault caught by LVS. A second check on 06202cf was stopped after 55 minutes, in its spec
-phase, when its model bench stopped at ff the same way; no whole check has run on dccda46. Jitter figures
-are estimates from simulated device noise (`doc/model.md`). The loop's figures by corner in the first
-check:
+The rows' figures come from `.ci/run` on a clean clone of commit 3028c5d with an empty HOME: 45.2 minutes on
+eight cores here (36.8 of the chip's benches, 7.5 of its planted faults, the drawn ring's configuration
+beside them), 295.5 CPU-minutes, SIGNOFF OPEN for the chip (the three rows above that are not met stand in
+`signoff/pending`) and SIGNOFF PASS for the drawn ring. All four planted faults were caught:
+`ring_search_no_neighbour` by the logic row (8 failures), `minimum_bank_drivers` by carry_skew (2748 to
+3395 ps), `half_width_pump_reference` by peaking (3.87 dB at ff) and `bank_pattern_typo` by the drawn
+ring's LVS. Jitter figures are estimates from simulated device noise (`doc/model.md`). The loop's figures
+by corner in that check:
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 30 | 0.847 V | 83.4 MHz/V | 0.53 deg | 0.40 % | 14.1 min | 23.3 min | 8.5 mW |
-| ss | 3 | 52 | 0.701 V | 80.7 MHz/V | 0.54 deg | 0.98 % | 13.0 min | 21.5 min | 8.3 mW |
-| ff | 12 | 10 | 1.035 V | 79.3 MHz/V | 0.41 deg | 1.76 % | 15.1 min | 24.8 min | 9.3 mW |
+| tt | 7 | 31 | 0.847 V | 83.4 MHz/V | 0.34 deg | 0.39 % | 9.8 min | 16.1 min | 8.5 mW |
+| ss | 3 | 52 | 0.701 V | 80.7 MHz/V | 0.80 deg | 0.98 % | 9.1 min | 15.4 min | 8.3 mW |
+| ff | 12 | 10 | 1.035 V | 79.3 MHz/V | 0.55 deg | 1.75 % | 10.3 min | 17.5 min | 9.3 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on
 the machine of the earlier stops); the replica's power, taken from a run of its own at the searched code,
@@ -106,12 +100,13 @@ in `doc/benches.md`.
 
 | release bench | tt | ss | ff |
 |---|---|---|---|
-| held code after a trim at the far end and tracking (start code, steps) | 30 (32, 2) | 52 (50, 2) | 10 (14, 4) |
+| held code after a trim at the far end and tracking (start code, steps) | 31 (32, 1) | 52 (50, 2) | 10 (14, 4) |
 | held ring's drift per degree (`drift_per_c_pct`) | -0.013 %/C | -0.020 %/C | -0.024 %/C |
-| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 141 C | 92 C | 76 C |
+| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 123 C | 96 C | 80 C |
 
 The outage tolerance is the release row's 2 % over the held ring's drift per degree, and the drift was
-taken over one 20 C step from the corner's temperature.
+taken over one 20 C step from the corner's temperature. The datasheet (`doc/datasheet.md`, `make
+datasheet`) gathers these tables from the same check.
 
 The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and
 stage 1's load drop through a returning injection in `doc/plots/ramp_tt.png`, all drawn from the
@@ -144,7 +139,7 @@ and `make logic` runs the logic's cocotb bench (`doc/logic.md`);
 `make logic-synth` puts the RTL through generic synthesis, and `make flow` takes it through
 OpenROAD-flow-scripts to a routed GDS on sky130hd with its timing, DRC, LVS and antenna checks (`doc/logic.md`, flow). `make plots` redraws the bank, injection-ramp
 and spur plots from such runs, and `make crossings` runs each block's shortest bench at the crossings of
-the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). CI runs
+the supply, temperature and process ranges that the three corners leave out (`doc/crossings.md`). `make datasheet` writes `doc/datasheet.md` from the last sign-off run's tables, and `make sweeps` runs the loop, ring, release and model benches at ss and -40 C, at ff and 125 C and on a supply and temperature grid at tt, outside CI, recording every point and miss in `doc/sweeps.md`. CI runs
 `.ci/run`, which checks the tools, builds the Python environment and runs `make test`. The Python
 packages are those the specification names: numpy, scipy, control, cocotb, matplotlib and pytest.
 

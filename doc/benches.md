@@ -247,6 +247,34 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
   0.6 ps of lock, 0.6 ppm of ring_lock and 1.5 points of model_settling at tt and ff (tt settling 3.80
   against 5.31 %, ff lock 5.90 against 6.47 ps); why the loop's moved was not looked into.
 
+- J, commit 3028c5d (the bank gate lines shielded and the code drivers trimmed, the gain bench for the
+  pump's planted fault, the logic's flow bench, the drawn ring's configuration beside the chip's, the
+  shorter runs of the loop, model, tracked and release benches): 45.2 minutes (36.8 of the chip's
+  benches, 7.5 of its planted faults, 3.6 of set-up, tests and the ring's build), 295.5 CPU-minutes by
+  `/usr/bin/time` of the whole `.ci/run`, SIGNOFF OPEN for the chip with three of three faults caught,
+  SIGNOFF PASS for the drawn ring. Minutes a run from each folder's first and last write:
+
+| bench | runs | J: minutes a run | J: CPU-min |
+|---|---|---|---|
+| `loop` | 3 | 15.4 to 17.5 | 49.0 |
+| `model` | 3 | 6.2 to 7.3 | 19.8 |
+| `gain` | 3 | 3.2 to 3.8 | 10.4 |
+| `spur` | 3 | 1.6 to 2.0 | 5.2 |
+| `vco` | 3 | 0.8 | 2.4 |
+| `bank` | 3 | 5.6 to 8.1 | 20.1 |
+| `ring` | 93 | 0.7 to 1.1 | 75.8 |
+| `tracked` | 15 | 2.6 to 4.3 | 49.8 |
+| `release` | 3 | 9.2 to 11.4 | 30.2 |
+| `carry` | 3 | 1.7 to 2.3 | 5.9 |
+| `logic` | 1 | 0.9 | 0.9 |
+| `flow` (2 cores) | 1 | 7.0 | about 12 |
+| all, with the planted faults and `signoff/ring.toml` | | 45.2 minutes of wall time | 295.5 |
+
+  The faults phase ran 448 s: the pump fault reruns the gain bench (3.2 to 3.8 minutes a corner) where
+  it reran the model bench before. A machine 2.7 times slower, as seen here for commit 62d7d98 (60.5
+  against 163 minutes), would take about 120 minutes for J; the longest single run, the loop bench, would
+  take about 47.
+
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 20.1 to 23.3 | 63.8 | 84 |

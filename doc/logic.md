@@ -174,7 +174,9 @@ The routed block is in `doc/plots/logic_layout.png` (the flow's own picture, `ma
 
 The requests `measure`, `cp_request` and `inj_request` are decoded from the sequencer's state, so they
 are registered on `clk_ref` before they cross to the detector's synchronisers: a decode can glitch when
-several state bits change (review D26). The figures above were taken before that change.
+several state bits change (review D26). The figures above were taken before that change; with it, the
+`.ci/run` at commit 3028c5d read 0.80 ns of setup slack and 0.12 ns of hold slack, with no DRC, LVS or
+antenna errors.
 
 ## Pump trim
 

@@ -67,7 +67,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D10 the lock row bounds the bandwidth from below | the loop designed against the deck's residual first; the slow corner's and band 11's pump steps keep the residual and ring_lock where the decks answer slower than the model | lock rows; bandwidth_transistors; model_settling | lock met: 9.5, 18.9, 9.6 ps at tt, ss, ff (ss within 1.1 ps of its limit); no loop of margin above 55 deg left the ss residual near 10 ps while the model's bandwidth stayed in its row (design failures, loop design for the margin): open |
 | D11 a smaller slope alone leaves the tracked ring 0.9 to 1.4 % off | not built yet: larger bank units; with the flat free run (D8) the tracked ring lands 0.93, 1.91 and 1.59 % off, and in one sample at ss it is 1.39 % off with no tracking step, so the two rings' slopes differ too; in one scratch draw each ring's own share of `ib` made about two thirds of that (the ratio drifted 0.91 % over the range with the share, 0.30 % with it off) | the `tracked` bench, row tracked_trim | open: listed in `signoff/pending` with three attempts |
 | D12 stage 1's reserve runs out first | measured on the schematic: at ss, code 63 stage 1 takes 29 fF beyond its 57.9 fF `xnodecap` before the bank's 5 % is used up (`doc/blocks.md`); the resizing waits for the drawn ring's extraction | the drawn ring's rows | open |
-| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 253.5 CPU-minutes at 4a0f8fc against the 400 (the bank bench 19.3 against its 18); on the machine of the earlier stops 608.6 at 1df2f8b, so the budget closes through the machine, not through a lever; no step-size gain found |
+| D13 the 60-minute budget does not close on the named levers | a CPU-minute budget for every bench (`doc/benches.md`); a step-size gain counted once measured on the loop and ring benches at three corners; decision trials for the logic's decisions; fewer tracking steps (D8) | `doc/benches.md` | within it here: 295.5 CPU-minutes and 45.2 minutes at 3028c5d, the drawn ring in every bench and the flow included (doc/benches.md, J); a machine 2.7 times slower would take about 120 minutes, so the budget still closes through the machine: the loop bench (15 to 18 minutes, its whole deck 9 to 10 at its 12 ps step) and the ring samples are the levers left |
 | D14 (project) the varactor bias follows vtune, the oscillator answers a vtune step slowly at ss | `var_bias`'s pull-up resistor a quarter as long (123 uA at tt, operating point) and its shunt 4 to 16 devices: a held-vtune step at ss reads 0.97 of the settled Kvco at 11 ns against 0.85 | the loop bench's fitted gain at ss (0.913 against 0.853) and rows model_bandwidth and model_settling | done; model_settling at ss still missed for the pump's charge (pending) |
 | D15 (project) the drawn bank's middle nets do not follow the weights | a middle strap for each row's units of a bit (0.9 to 1.1 fF a unit) | the bank bench on the extraction (row bank_step) | met: 1.36, 1.39, 1.30 % at tt, ss, ff (CI check at d7143fa) |
 | D16 (project) the injection and quiet gate nets divide the pairs' swing | pairs and feeds under their caps: 16 to 18 fF a net | the ring bench (spacing, spacing_sys), ring_alone | spacing_sys at ss listed in `signoff/pending` |
