@@ -89,7 +89,11 @@ against 152 fF before); most of what is left is in the control cell's trunks and
 
 ## Not yet done
 
-- spacing_sys at ss: 0.601 degrees against 0.4 (tt 0.316, ff 0.358; the CI check at d7143fa): stage 1's
-  speed against the others moves with the corner (signoff/pending).
-- The benches that hold the ring run 1.3 to 1.7 times their minutes on the schematic ring, and CI takes
-  70 minutes against its 60 (doc/benches.md, H; signoff/pending, bench_time).
+- spacing_sys at ss: 0.671 degrees against 0.4 (tt 0.304, ff 0.373; the CI check at 3028c5d, 0.601 at
+  d7143fa before the gate lines were shielded): stage 1's speed against the others moves with the
+  corner (signoff/pending).
+- carry_skew at ff, 125 C, 1.71 V: 69.5 ps against 50, a crossing outside the sign-off's corners
+  (signoff/pending, crossing_carry_ff_hot).
+- Since the gate lines were shielded, release_pulse reads 44.05, 45.49 and 41.97 % at tt, ss and ff
+  against 47.31, 47.32 and 43.56 % before (CI checks at 3028c5d and d7143fa); the held codes and their
+  offsets moved too (tt code 31 at +0.43 % against code 30 at -0.16 %). Met, not looked into further.
