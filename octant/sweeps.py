@@ -47,10 +47,13 @@ def table(points, rows):
                 raise DatasheetError("row %s is in no configuration" % name)
             row = known[name]
             ok = held(row, values)
+            # a row of fewer corners (power at typical) holds only there, at its own supply and temperature
+            judged = not row.get("corners") or (corner in row["corners"] and not point)
             text = " to ".join(number(v) for v in worst(values, row.get("min"), row.get("max")))
-            lines.append("| %s | %s | %s | %s | %d | %s |" % (label, name, limit_text(row), text, len(values),
-                                                              "met" if ok else "stretch, not met" if row.get("stretch") else "missed"))
-            if not ok and not row.get("stretch"):
+            status = ("met" if ok else "not judged here" if not judged else
+                      "stretch, not met" if row.get("stretch") else "missed")
+            lines.append("| %s | %s | %s | %s | %d | %s |" % (label, name, limit_text(row), text, len(values), status))
+            if status == "missed":
                 misses.append("%s at %s: %s against %s" % (name, label, text, limit_text(row)))
     return lines, misses
 

@@ -5,7 +5,8 @@ from octant.sweeps import point_of, read_points, table
 
 ROWS = [{"name": "trim", "figure": "ring.trim_err_pct", "max": 0.75, "unit": "%"},
         {"name": "release_pulse", "figure": "release.min_pulse_pct", "min": 40, "unit": "%"},
-        {"name": "spacing_stretch", "figure": "ring.spacing_err_deg", "max": 2, "unit": "deg", "stretch": True}]
+        {"name": "spacing_stretch", "figure": "ring.spacing_err_deg", "max": 2, "unit": "deg", "stretch": True},
+        {"name": "power", "figure": "loop.power_mw", "max": 45, "unit": "mW", "corners": ["tt"]}]
 
 
 def test_point_with_sample():
@@ -48,3 +49,13 @@ def test_unknown_row_fails(tmp_path):
     path.write_text("row,where,value,unit,netlist\nnowhere,tt,1,%,schematic\n")
     with pytest.raises(DatasheetError):
         table(read_points(path), ROWS)
+
+
+def test_a_row_of_typical_only_is_not_judged_away_from_it(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n"
+                    "power,tt temp=125.0,54.0,mW,schematic\n"
+                    "power,tt,46.0,mW,schematic\n")
+    lines, misses = table(read_points(path), ROWS)
+    assert misses == ["power at tt: 46 against <= 45 mW"]
+    assert any(line.startswith("| tt temp=125.0 | power |") and line.endswith("| not judged here |") for line in lines)
