@@ -35,7 +35,7 @@ def held(row, values):
     return all((low is None or v >= low) and (high is None or v <= high) for v in values)
 
 
-def table(points, rows):
+def table(points, rows, corners=("tt", "ss", "ff")):
     """Markdown lines: a row a point and specification row, and the misses."""
     known = {row["name"]: row for row in rows}
     lines = ["| point | row | limit | figure | samples | |", "|---|---|---|---|---|---|"]
@@ -48,8 +48,9 @@ def table(points, rows):
             row = known[name]
             ok = held(row, values)
             # a row of fewer corners (power at typical) holds only there, at its own supply and temperature
-            judged = not row.get("corners") or (corner in row["corners"] and not point)
-            text = " to ".join(number(v) for v in worst(values, row.get("min"), row.get("max")))
+            judged = (not row.get("corners") or set(corners) <= set(row["corners"])
+                      or (corner in row["corners"] and not point))
+            text = " to ".join(dict.fromkeys(number(v) for v in worst(values, row.get("min"), row.get("max"))))
             status = ("met" if ok else "not judged here" if not judged else
                       "stretch, not met" if row.get("stretch") else "missed")
             lines.append("| %s | %s | %s | %s | %d | %s |" % (label, name, limit_text(row), text, len(values), status))

@@ -3,7 +3,7 @@ import pytest
 from octant.datasheet import DatasheetError
 from octant.sweeps import point_of, read_points, table
 
-ROWS = [{"name": "trim", "figure": "ring.trim_err_pct", "max": 0.75, "unit": "%"},
+ROWS = [{"name": "trim", "figure": "ring.trim_err_pct", "max": 0.75, "unit": "%", "corners": ["tt", "ss", "ff"]},
         {"name": "release_pulse", "figure": "release.min_pulse_pct", "min": 40, "unit": "%"},
         {"name": "spacing_stretch", "figure": "ring.spacing_err_deg", "max": 2, "unit": "deg", "stretch": True},
         {"name": "power", "figure": "loop.power_mw", "max": 45, "unit": "mW", "corners": ["tt"]}]

@@ -1080,3 +1080,13 @@ two to eight runs sharing the cores):
 - Not fixed: at ff, 125 C, 1.71 V every line's fall comes 24 to 47 ps after its rise and the carry
   bench reads 69.5 ps; ss at -40 C reads 29.7 ps. A middle stage 1.3 times larger (scratch run) moved
   that crossing only to 55.1 ps and ss to 48.4 ps. The crossing is listed (crossing_carry_ff_hot).
+
+## Sweeps (`make sweeps`)
+
+- The first sweep (commit c702adc, 96 minutes on eight cores, `doc/sweeps.md`) missed 14 points. At
+  -40 C the ring bench's spacing reached 9.10 degrees at ss (30 samples) and 6.61 at tt and 1.71 V, its
+  duty 4.33 % at ss, and spacing_sys 0.50 to 0.90 degrees at every cold point; the trim held there, and
+  a sample 0.10 % off still read 6.34 degrees, so the cause is not the trim. The injected ring read 66
+  to 85 ppm off 800 MHz over the bench's window at ss and -40 C. At ff and 125 C the loop's lock error
+  read 23.8 ps and its ring 139.9 ppm. The model's bandwidth at ss and -40 C read 3.20 MHz, as the
+  crossings had (crossing_bandwidth). Not fixed: listed as sweep_ring_cold and sweep_loop_ff_hot.
