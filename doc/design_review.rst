@@ -521,3 +521,9 @@ come from a further reading of the fixes alone.
      - The three requests as flops on ``clk_ref`` in ``octant_logic``, one reference cycle later.
      - the logic bench (18 tests pass with the extra cycle); no test sees the glitch itself, since the
        cocotb bench runs the RTL without gate delays and the flow's timing false-paths the synchroniser
+   * - D27
+     - (project) Documents disagreed with the RTL and benches: the pump trim table, ``pd`` as
+       power-down, release_drift as the released ring's deviation.
+     - low
+     - Each states what the RTL does and the bench reads.
+     - documents alone

@@ -39,9 +39,17 @@ PORTS = [
     ("fb100", "out", "oscillator / 16, to the logic's band counter"),
     ("band[3:0], icp_trim[1:0]", "in", "oscillator bank and pump current step, from the logic"),
     ("rcode[5:0], rcode_rep[5:0]", "in", "main and replica ring codes, from the logic"),
-    ("inj_en, cp_en, vt_force, div_rstb, pd", "in", "injection, pump, vtune hold, feedback divider reset, power-down"),
+    ("inj_en, cp_en, vt_force, div_rstb", "in", "injection, pump, vtune hold, feedback divider reset"),
+    ("pd", "in", "turns off the bias currents and resets the dividers. The CML-to-CMOS buffers stay self-biased "
+     "and keep drawing current, and ph0 to ph7, clk_ring and rep_ring are undefined while pd is high; no "
+     "bench has held the whole chip with pd high, so its supply current there is not known"),
     ("vtune", "analog", "control voltage, for test"),
 ]
+# a row whose bench measures less than the row's text in the limits file says what the bench measures
+MEASURED = {
+    "release_drift": "free-run offset of the held code, from a free-run trial; the released ring's frequency "
+                     "swings about it after a release, which this figure does not include",
+}
 
 
 class DatasheetError(Exception):
@@ -139,7 +147,7 @@ def row_table(rows, values):
         if not any(cells):
             cells[0] = "not run"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        about = row.get("about", "").replace("|", "\\|")
+        about = MEASURED.get(row["name"], row.get("about", "")).replace("|", "\\|")
         lines.append("| %s: %s | %s | %s | %s |" % (name, about, limit_text(row), " | ".join(cells),
                                                      SOURCE.get(bench, bench)))
     return "\n".join(lines)
@@ -220,12 +228,15 @@ def write(chip, ring, out, run=None):
     text.append(doc_section("doc/logic.md", "Sequence"))
     text.append("")
     text.append("## Reference outage\n")
-    text.append("During a loss of reference the ring holds its code and runs free. Its drift is taken over one 20 C "
-                "step from the corner's temperature (release bench).\n")
+    text.append("During a loss of reference the ring holds its code and runs free. The held code's offset and its "
+                "drift are read in free-run trials at the corner's temperature and 20 C from it (release bench). "
+                "After a release the ring's frequency swings about that offset, which these figures do not "
+                "include, so the tolerated change counts the held offset alone.\n")
     text.append("| figure | tt | ss | ff |\n|---|---|---|---|")
-    text.append(corner_row("held ring's offset from 800 MHz (%)", release, "held_offset_pct"))
-    text.append(corner_row("held ring's drift per degree (%/C)", release, "drift_per_c_pct"))
-    text.append(corner_row("temperature change an outage tolerates within 2 % (C)", release, "outage_tolerance_c"))
+    text.append(corner_row("held code's free-run offset from 800 MHz (%)", release, "held_offset_pct"))
+    text.append(corner_row("held code's free-run drift per degree (%/C)", release, "drift_per_c_pct"))
+    text.append(corner_row("temperature change an outage tolerates within 2 %, counting the held offset "
+                           "alone (C)", release, "outage_tolerance_c"))
     text.append("")
     text.append("## Registers\n")
     text.append(doc_section("doc/logic.md", "Registers"))

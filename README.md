@@ -61,7 +61,7 @@ the project's own (`signoff/octant.toml`).
 | spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.20 deg | 1.97 deg | 2.64 deg | extracted | printed only |
 | duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 0.86 % | 1.52 % | 2.76 % | extracted | met |
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 44.05 % | 45.49 % | 41.97 % | extracted | met |
-| release_drift: free ring at the held code (`release.drift_pct`) | <= 2 % | 0.43 % | 0.10 % | 0.13 % | extracted | met |
+| release_drift: free-run offset of the held code, from a free-run trial; the released ring's frequency swings about it after a release, which this figure does not include (`release.drift_pct`) | <= 2 % | 0.43 % | 0.10 % | 0.13 % | extracted | met |
 | spur (`spur.ref_spur_dbc`) | <= -40 dBc | -87.6 dBc | -85.1 dBc | -96.4 dBc | none | met |
 | logic, logic_tests (cocotb on Icarus, `logic.failures`, `logic.tests`) | 0 failures, >= 12 tests | 0 of 18 | | | none | met |
 | flow_setup, flow_hold: the routed logic's worst setup slack at the slow Liberty corner, hold at the fast, 5 % derate (`flow.setup_slack_ns`, `flow.hold_slack_ns`) | >= 0 ns | 0.80 ns, 0.12 ns | | | none | met |
@@ -101,11 +101,13 @@ in `doc/benches.md`.
 | release bench | tt | ss | ff |
 |---|---|---|---|
 | held code after a trim at the far end and tracking (start code, steps) | 31 (32, 1) | 52 (50, 2) | 10 (14, 4) |
-| held ring's drift per degree (`drift_per_c_pct`) | -0.013 %/C | -0.020 %/C | -0.024 %/C |
-| temperature change an outage tolerates within 2 % (`outage_tolerance_c`) | 123 C | 96 C | 80 C |
+| held code's free-run drift per degree (`drift_per_c_pct`) | -0.013 %/C | -0.020 %/C | -0.024 %/C |
+| temperature change an outage tolerates within 2 %, counting the held offset alone (`outage_tolerance_c`) | 123 C | 96 C | 80 C |
 
-The outage tolerance is the release row's 2 % over the held ring's drift per degree, and the drift was
-taken over one 20 C step from the corner's temperature. The datasheet (`doc/datasheet.md`, `make
+The outage tolerance is what the held code's free-run offset leaves of the release row's 2 %, over the
+held code's free-run drift per degree, both read in free-run trials, the drift over one 20 C step from the
+corner's temperature. It counts the held offset alone: after a release the ring's frequency swings about
+that offset, and the swing is not in it. The datasheet (`doc/datasheet.md`, `make
 datasheet`) gathers these tables from the same check.
 
 The lock transient at tt is in `doc/plots/lock_tt.png`, the bank curves in `doc/plots/bank.png` and

@@ -23,7 +23,8 @@ pulse-octant is an eight-phase 800 MHz clock for SKY130 1.8 V chips, the receive
 | `fb100` | out | oscillator / 16, to the logic's band counter |
 | `band[3:0], icp_trim[1:0]` | in | oscillator bank and pump current step, from the logic |
 | `rcode[5:0], rcode_rep[5:0]` | in | main and replica ring codes, from the logic |
-| `inj_en, cp_en, vt_force, div_rstb, pd` | in | injection, pump, vtune hold, feedback divider reset, power-down |
+| `inj_en, cp_en, vt_force, div_rstb` | in | injection, pump, vtune hold, feedback divider reset |
+| `pd` | in | turns off the bias currents and resets the dividers. The CML-to-CMOS buffers stay self-biased and keep drawing current, and ph0 to ph7, clk_ring and rep_ring are undefined while pd is high; no bench has held the whole chip with pd high, so its supply current there is not known |
 | `vtune` | analog | control voltage, for test |
 
 ## Specification and results
@@ -51,7 +52,7 @@ Each figure is the worst of its corner (both extremes for a row with two bounds,
 | spacing_stretch (stretch): stretch: 45 +/- 2 degrees spacing | <= 2 deg | 2.199 (30 samples) | 1.974 (30 samples) | 2.636 (30 samples) | transistors, extracted ring |
 | duty: largest \|duty cycle - 50 %\| over the eight buffered phases, with mismatch | <= 3 % | 0.8575 (30 samples) | 1.518 (30 samples) | 2.762 (30 samples) | transistors, extracted ring |
 | release_pulse: narrowest high or low pulse at any buffered phase across injection release and return, as a share of 1.25 ns | >= 40 % | 44.05 | 45.49 | 41.97 | transistors, extracted ring |
-| release_drift: largest deviation of the free ring from 800 MHz while injection is released | <= 2 % | 0.4334 | 0.1016 | 0.1269 | transistors, extracted ring |
+| release_drift: free-run offset of the held code, from a free-run trial; the released ring's frequency swings about it after a release, which this figure does not include | <= 2 % | 0.4334 | 0.1016 | 0.1269 | transistors, extracted ring |
 | spur: reference spur at the 800 MHz output, from the PFD and charge pump bench with the oscillator's gain | <= -40 dBc | -87.58 | -85.08 | -96.44 | transistors, schematic |
 | logic: failing cocotb tests of the logic closed around the model | <= 0 | 0 |  |  | RTL (cocotb, Icarus) |
 | logic_tests: cocotb tests run: sequencer, both searches, lock and loss-of-reference detector, registers | >= 12 | 18 |  |  | RTL (cocotb, Icarus) |
@@ -107,8 +108,8 @@ The times come from the logic closed around the loop model in cocotb. The sequen
 | LOCKED | 5 | `cp_en`, `inj_en`, tracking | a loss of reference or an unlock |
 | RECOVER | 6 | codes held, pump off | reference back, lock windows cleared, 8 cycles |
 | REALIGN | 7 | `div_rstb` low | 2 cycles, then CLOSED |
-| FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or power-down |
-| OFF | 9 | `pd` | power-down released |
+| FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or `pd` set |
+| OFF | 9 | `pd` | `pd` cleared |
 
 The band and ring searches start together. The loop closes as soon as the band search ends, so PLL
 acquisition runs beside the rest of the ring search. A loss of reference during QUALIFY, BIAS or SEARCH
@@ -127,19 +128,19 @@ lost-lock bit is set on the `pll_lock` fall as before.
 
 ## Reference outage
 
-During a loss of reference the ring holds its code and runs free. Its drift is taken over one 20 C step from the corner's temperature (release bench).
+During a loss of reference the ring holds its code and runs free. The held code's offset and its drift are read in free-run trials at the corner's temperature and 20 C from it (release bench). After a release the ring's frequency swings about that offset, which these figures do not include, so the tolerated change counts the held offset alone.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| held ring's offset from 800 MHz (%) | 0.4334 | -0.1016 | -0.1269 |
-| held ring's drift per degree (%/C) | -0.0127 | -0.0199 | -0.0235 |
-| temperature change an outage tolerates within 2 % (C) | 123.2 | 95.57 | 79.62 |
+| held code's free-run offset from 800 MHz (%) | 0.4334 | -0.1016 | -0.1269 |
+| held code's free-run drift per degree (%/C) | -0.0127 | -0.0199 | -0.0235 |
+| temperature change an outage tolerates within 2 %, counting the held offset alone (C) | 123.2 | 95.57 | 79.62 |
 
 ## Registers
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x0 | CONTROL | rw | 0 `pd`, 1 restart (write 1, reads 0), 2 tracking enable (reset 1) |
+| 0x0 | CONTROL | rw | 0 `pd` (bias currents off, dividers reset), 1 restart (write 1, reads 0), 2 tracking enable (reset 1) |
 | 0x1 | STATUS | ro, bit 3 write 1 to clear | 0 locked, 1 loss of reference, 2 done, 3 lost lock (sticky), 4 `cal_fail`, 5 PLL lock, 6 ring lock |
 | 0x2 | BAND | ro | band in use |
 | 0x3 | RCODE | ro | main ring code |

@@ -31,7 +31,7 @@ SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
 | `vt_force` | out | `clk_ref` | vtune held at `vmid` (band search, failure) |
 | `cp_en`, `inj_en` | out | `clk_ring` | pump and injection enables, flops on `clk_ring` |
 | `div_rstb` | out | `clk_ref` | feedback divider reset, low two cycles to realign fb50 |
-| `pd` | out | `clk_ref` | power-down from the control register |
+| `pd` | out | `clk_ref` | CONTROL bit 0, to `octant_top`'s `pd`: it turns off the bias currents and resets the dividers. The CML-to-CMOS buffers stay self-biased and keep drawing current, and ph0 to ph7, `clk_ring` and `rep_ring` are undefined while `pd` is high; no bench has held the whole chip with `pd` high, so its supply current there is not known |
 | `locked`, `cal_fail` | out | mixed | status |
 
 ## Sequence
@@ -46,8 +46,8 @@ SystemVerilog in `rtl/`, top module `octant_logic`, one part a file.
 | LOCKED | 5 | `cp_en`, `inj_en`, tracking | a loss of reference or an unlock |
 | RECOVER | 6 | codes held, pump off | reference back, lock windows cleared, 8 cycles |
 | REALIGN | 7 | `div_rstb` low | 2 cycles, then CLOSED |
-| FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or power-down |
-| OFF | 9 | `pd` | power-down released |
+| FAILED | 8 | `vt_force`, `cal_fail` | reset, restart or `pd` set |
+| OFF | 9 | `pd` | `pd` cleared |
 
 The band and ring searches start together. The loop closes as soon as the band search ends, so PLL
 acquisition runs beside the rest of the ring search. A loss of reference during QUALIFY, BIAS or SEARCH
@@ -185,11 +185,12 @@ Icp Kvco stays flat where the band code shows the capacitors' corner (`doc/block
 a flop on `clk_ref` that takes the table's value of `band` as the outputs give it (search trial or band
 override), so it follows every band trial one reference cycle later; during the band search the pump is
 off, and the step is in place before the loop closes. The register override (OVERRIDE_ENABLE bit 6,
-ICP_TRIM_VALUE) replaces the table; ICP_TRIM reads the trim in use. Reset gives the value for band 0.
+ICP_TRIM_VALUE) replaces the table; ICP_TRIM reads the trim in use. Reset gives 1, the value for band 0.
+Trim 3 is reached by the register override alone.
 
-| band | 0 to 9 | 10 to 15 |
-|---|---|---|
-| `icp_trim` | 0 | 1 |
+| band | 0 to 3 | 4 to 10 | 11 | 12 to 15 |
+|---|---|---|---|---|
+| `icp_trim` | 1 | 0 | 2 | 0 |
 
 `octant/rules.py` `icp_trim(band)` holds the same table for the benches. The cocotb case
 `test_pump_trim_follows_band` checks the output against it at every band trial of a search and for all 16
@@ -200,7 +201,7 @@ case under pytest and checks that the loop deck's decoding of `band_code` gives 
 
 | address | name | access | bits |
 |---|---|---|---|
-| 0x0 | CONTROL | rw | 0 `pd`, 1 restart (write 1, reads 0), 2 tracking enable (reset 1) |
+| 0x0 | CONTROL | rw | 0 `pd` (bias currents off, dividers reset), 1 restart (write 1, reads 0), 2 tracking enable (reset 1) |
 | 0x1 | STATUS | ro, bit 3 write 1 to clear | 0 locked, 1 loss of reference, 2 done, 3 lost lock (sticky), 4 `cal_fail`, 5 PLL lock, 6 ring lock |
 | 0x2 | BAND | ro | band in use |
 | 0x3 | RCODE | ro | main ring code |

@@ -22,7 +22,7 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | T2 a step at a carry passes through distant codes | each bit's driver sized to its gate load (`octant_ring`, code drivers) | the `carry` bench (rows carry_skew and carry_pulse); planted fault `tests/faults/minimum_bank_drivers.patch` fails carry_skew | met (see the README) |
 | T3 a ramp on `inj_en` undone by an inverter | two complementary RC ramps on the steering gates, the inverter ahead of them | the release bench's return cases and `ramp_drop_dev_pct` (stage 1's load drop through the ramp) | met: the drop moves 1.5 % at most through a ramp |
 | T4 an outage spans a tracking window | sticky loss flag voids the window | logic bench `test_loss_in_tracking_window_end` | met |
-| T5 a held code drifts through a long outage | the datasheet states the drift per degree and the tolerated change | the release bench's `drift_per_c_pct` and `outage_tolerance_c` | printed; the datasheet is not written |
+| T5 a held code drifts through a long outage | the datasheet states the drift per degree and the tolerated change | the release bench's `drift_per_c_pct` and `outage_tolerance_c` | printed, and in the datasheet (reference outage), where the tolerated change counts the held code's free-run offset alone |
 | T6 tracking dithers on a counter's one-count error | a step needs the neighbour nearer by two counts | `tests/test_rules.py` | built |
 | T7 tracking carries the rings' bank mismatch | none yet | the `tracked` bench, row tracked_trim | open: 2.55 % worst (ff), listed in `signoff/pending` |
 | L1 `locked` stays high through an outage | `locked` cleared from the `clk_ring` side | logic bench `test_loss_and_return` | met |
@@ -75,4 +75,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
 | D19 (project) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
 | D26 (project) decoded requests into the detector's synchronisers | `measure`, `cp_request` and `inj_request` as flops on `clk_ref` in `octant_logic` | the logic bench (18 tests with the extra cycle); no test sees the glitch, since the cocotb bench has no gate delays and STA false-paths the synchroniser | fixed |
+| D27 (project) documents that disagreed with the RTL and the benches: the pump trim table, `pd` called power-down, release_drift called the released ring's deviation | none in the design; each document states what the RTL does and what the bench reads | documents alone: `doc/logic.md` against `octant_logic`'s `pump_trim` and `ICP_TRIM` in `octant/rules.py`; the release bench's `held_codes` for release_drift | fixed in the documents; no bench holds the chip with `pd` high |
 | (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
