@@ -67,9 +67,9 @@ def search_ring(corner, behavioural, seen=None, both=True):
 
 # MODEL
 
-def block_parameters(corner, band, vtune0, kvco):
+def block_parameters(corner, band, vtune0, kvco, errors=pump.CHARGE_ERRORS):
     """The pump, PFD and filter measured at the corner, with the varactors' capacitance on vtune:
-    the loop model's parameters and the figures behind them."""
+    the loop model's parameters and the figures behind them. errors are the charge curve's edge errors."""
     figures = {}
     currents = pump.pump_currents(corner, band)
     figures.update(icp_a=currents["icp_a"], match_pct=currents["match_pct"])
@@ -77,7 +77,7 @@ def block_parameters(corner, band, vtune0, kvco):
     figures.update(c_vtune_f=pump.vtune_capacitance(corner, band, vtune0)["c_vtune_f"])
     figures.update(offset_s=pump.static_offset(corner, band, figures["c_vtune_f"], vtune=vtune0)["offset_s"])
     figures.update(pump.filter_values(corner))
-    curve = pump.charge_curve(corner, band, vtune0, figures["offset_s"], figures["icp_a"])
+    curve = pump.charge_curve(corner, band, vtune0, figures["offset_s"], figures["icp_a"], errors=errors)
     charge = model.ChargeCurve(curve["errors_s"], curve["charges_c"])
     # The step response takes the pump's charge a cycle from the measured curve. The linear model's Icp
     # is the curve's slope at its zero, -dQ/de, the PFD and pump's small-signal gain in lock, which sets
@@ -151,7 +151,8 @@ def gain_bench(corner, behavioural):
     open and closed loop, without the noise, the ring and the logic."""
     band, vmid, f_vmid = search_band(corner, behavioural)
     vtune0, kvco = fit_vtune(corner, behavioural, band, vmid, f_vmid)
-    loop = block_parameters(corner, band, vtune0, kvco)
+    # the open and closed loop take the charge curve's slope alone, not its far points
+    loop = block_parameters(corner, band, vtune0, kvco, errors=pump.SLOPE_ERRORS)
     return {"bw_mhz": model.bandwidth_hz(loop) / 1e6, "peaking_db": model.peaking_db(loop),
             "phase_margin_deg": model.phase_margin_deg(loop), "kvco_mhz_per_v": kvco / 1e6, "band_code": band}
 

@@ -33,6 +33,9 @@ VARACTOR_STEP = 12e-12
 # The charge curve: edge errors the 200 ps step response goes through, both signs, denser near zero.
 CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 35, 20, 10, 5)
                       for sign in (-1, 1)) + (0.0,)
+# The linear model needs only the curve's slope about its zero (SLOPE_SPAN): the gain bench runs these
+# points, every one within 55 ps, two steps past the span either way, of the 19 above.
+SLOPE_ERRORS = tuple(error for error in CHARGE_ERRORS if abs(error) <= 55e-12)
 CHARGE_PRIME = 2e-9            # the pair at the static offset
 # From it to the pair under test a reference period, as in lock: at ff a gap of 5 ns added 2.6 fC to every
 # pulse (0.03 fC at tt). A step of 5 ps read within 0.02 fC of 2.5 ps, 10 ps up to 0.13 fC off (scratch

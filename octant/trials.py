@@ -52,7 +52,13 @@ def ring_setup(corner, code=0, replica=None, enable=False, f_drive=2 * F_RING, k
                                                  code_bits(code_b, RING_BITS, vdd))):
         values["bit%d_a" % bit] = level_a
         values["bit%d_b" % bit] = level_b
-    text = corner.includes(behavioural) + ".options klu\n"
+    # Every operating point of these decks failed Newton's first 100 iterations and then dynamic gmin
+    # stepping's last step to no shunt, and ended in true gmin stepping (731 iterations at tt, code 32).
+    # noopiter goes to gmin stepping at once, and a 1 Tohm shunt on every node, the size of the gmin
+    # that ngspice already puts across each junction, lets that stepping end: 404 iterations, the same
+    # operating point to six digits. The ring and carry figures moved by up to 0.0013 deg and 0.06 ps,
+    # but at ff without mismatch by 0.028 deg (spacing_sys) and 0.21 ps (doc/benches.md, bench time).
+    text = corner.includes(behavioural) + ".options klu noopiter gshunt=1e-12\n"
     if replica is None:
         text += "* no replica: its bias lines end near a diode's voltage\n"
         text += "".join("rspare_%s %s 0 30k\n" % (line, line) for line in ("ib_rep", "ib_repload", "ib_repdiv"))
@@ -130,9 +136,10 @@ class RingRun(SessionRun):
     def transient(self, tstop, vectors, max_step=MAX_STEP):
         self.runs += 1
         output = "%s_%03d.txt" % (self.name, self.runs)
-        self.session.command("tran 1p %g 0 %g" % (tstop, max_step),
+        # only the vectors read are saved; "delete all" clears the save list for the next analysis
+        self.session.command("save %s" % " ".join(vectors), "tran 1p %g 0 %g" % (tstop, max_step),
                              "set wr_singlescale", "wrdata %s %s" % (output, " ".join(vectors)),
-                             "destroy all")
+                             "destroy all", "delete all")
         return measure.read_wrdata(self.folder / output, vectors)
 
     def free_run(self, main, replica=None, short=False):

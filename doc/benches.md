@@ -145,8 +145,8 @@ quantised as the counters do (start phase zero):
 | `ring.spacing_sys_deg` | the same spacing error without mismatch, injected at the ring's own free run (zero offset) |
 | `tracked.err_pct`, `tracked.spacing_err_deg` | free-run error and injected spacing error at the tracked code |
 | `release.min_pulse_pct` | narrowest high or low pulse of any buffered phase over every case of the bench, in percent of 1.25 ns (of the injected period for the carry steps) |
-| `release.drift_pct` | |free run - 800 MHz| of the ring released at the held code |
-| `release.drift_per_c_pct`, `release.outage_tolerance_c` | the held ring's drift per degree, and the temperature change an outage tolerates within the release row's 2 % |
+| `release.drift_pct` | |free run - 800 MHz| at the held code, from a free-run trial (`held_codes`); the released ring's frequency is not read, and it swings about this offset after a release |
+| `release.drift_per_c_pct`, `release.outage_tolerance_c` | the held code's free-run drift per degree, and the temperature change an outage tolerates within the release row's 2 %, counting the held offset alone |
 | `release.return_phase_gap_deg` | largest gap between the 16 return phases actually reached, in degrees of the ring |
 | `carry.min_pulse_pct` | narrowest buffered pulse across the six carry steps |
 | `spur.ref_spur_dbc` | reference sideband at 800 MHz from the 50 MHz component of vtune in lock and the measured Kvco |
@@ -156,8 +156,8 @@ quantised as the counters do (start phase zero):
 
 - Held code: both rings are searched at the far end of the temperature range (125 C for tt and ff, -40 C
   for ss), the target is stored, and the code is tracked at the corner's temperature. The free ring at that
-  code gives the drift; the same code 20 C away (hotter, or cooler at ss) gives the outage figures.
-- Release: the ring, locked at the held code, is released at 20 ns and runs to 50 ns.
+  code gives the drift figure; the same code 20 C away (hotter, or cooler at ss) gives the outage figures.
+- Release: the ring, locked at the held code, is released at 20 ns and runs to 50 ns; the case reads pulse widths alone.
 - Return: the free ring gets injection back at 5 ns. The 1.6 GHz drive is shifted in 8 steps of 45 degrees,
   each with the ring started both ways, which gives 16 return phases 22.5 degrees apart over one ring
   period; the bench prints the largest gap between the phases it reached.
@@ -275,6 +275,48 @@ last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an
   against 163 minutes), would take about 120 minutes for J; the longest single run, the loop bench, would
   take about 47.
 
+- K, commit 2a3bfca (J's circuits and benches; documents since J): 148 minutes (129 of the chip's
+  benches, 17.5 of its planted faults), 1,036 CPU-minutes by `/usr/bin/time` of the whole `.ci/run`,
+  SIGNOFF OPEN for the chip with three of three faults caught, SIGNOFF PASS for the drawn ring, every
+  figure as in J. The machine ran a ring sample in 2.5 to 4.8 minutes against J's 0.7 to 1.1, so it is
+  about 3.3 times slower than J's. CPU-minutes a bench from each folder's first and last write: ring 322
+  (93 runs), loop 177 (55.6 to 64.0 minutes a run), tracked 155, release 105, bank 85, model 54, gain 26,
+  carry 21, flow 18.5, spur 14, vco 6.5, logic 2.7. Eight runs filled the eight cores from the first
+  minutes to the 120th; the faults ran two corners of a bench at a time, so the gain bench under the pump
+  fault (8.4 to 9.6 minutes a corner) set the faults phase. One ngspice run of the ring deck holds about
+  720 MB.
+
+After K, two changes that leave the figures where they were:
+
+- Every operating point of the ring decks (ring, tracked, bank, release and carry benches) failed
+  Newton's first attempt and dynamic gmin stepping's last step, then ended in true gmin stepping. With
+  `noopiter` and a 1 TOhm shunt on every node (`gshunt=1e-12`, the size of the gmin that ngspice puts
+  across every junction) dynamic stepping completes: 404, 711 and 849 iterations against 731, 812 and
+  1,503 at tt, ss and ff (the nominal sessions' search codes 32, 52 and 10). `signoff sim` of the ring
+  bench (nominal and samples 1 and 2 at tt, ss and ff), the carry bench at the three corners and the
+  tracked bench (samples 1 and 2 at ss) against K: codes and tracking steps equal; free runs within
+  0.3 kHz; trim, duty and tracked err within 0.0004 points; spacing within 0.0013 degree but for ff
+  without mismatch (-0.017), where spacing_sys moved +0.028 degree (0.350 to 0.378) and lock_ppm -18 ppm;
+  carry_skew within 0.21 ps (ff 28.51 to 28.30 ps). The two tracked sessions at ss took 8.7 and 10.1
+  minutes against K's 9.9 and 11.2, with fewer runs sharing the cores, so only part of that is the
+  change.
+- The gain bench's charge curve runs its 11 edge errors within 55 ps, not all 19: the open and closed
+  loop take the curve's slope over the points within 25 ps of its zero, which are the same points.
+  `signoff sim` of the gain bench at tt, ss and ff printed every figure as K did (bandwidth, peaking,
+  phase margin, Kvco, band); the charge curve took 102 to 118 s of ngspice against K's 195 to 240 s, and
+  the bench 6.6 to 7.5 minutes against 8.4 to 9.5, with fewer runs sharing the cores.
+- L, commit 032b06b (K with the two changes above): 142.6 minutes (125.8 of the chip's benches, 14.3 of
+  its planted faults), 1,011 CPU-minutes of user time, SIGNOFF FAIL for the chip only because the flow
+  bench ran past its 20-minute time-out (its GDS after 19 minutes, KLayout's DRC after 20.6), three of
+  three faults caught, every other row as in K, SIGNOFF PASS for the drawn ring. CPU-minutes a bench:
+  ring 300 (2.2 to 4.8 minutes a run), loop 172 (54.2 to 63.1), tracked 170 (9.2 to 14.5), release 118
+  (36.0 to 44.2), bank 70 (20.1 to 27.4), model 56, carry 23, gain 20 (6.4 to 7.2 against K's 8.4 to
+  9.6), spur 16, vco 8, logic 3. The model, spur and vco benches, which did not change, ran 1.04 to 1.26 times K's CPU-minutes,
+  and the tracked and release benches, which did, 1.10 and 1.12 times, so the machine's speed or load
+  differed between the two. The time-outs are now 40 minutes for the flow, 90 for the
+  loop and 50 for the bank bench (commit 4e4d365); the flow alone on a clean clone of 4e4d365 took 16.4
+  minutes (`signoff sim`). No `.ci/run` of 4e4d365 was run.
+
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
 | `loop` | 3 | 49.4 to 59.8 | 160.0 | 36.6 to 41.5 | 115.8 | 32.2 to 39.6 | 105.6 | 14.5 to 18.7 | 47.7 | 12.3 to 14.8 | 39.5 | 14.5 to 18.0 | 47.7 | 20.1 to 23.3 | 63.8 | 84 |
@@ -309,7 +351,8 @@ the whole by 146 CPU-minutes, because this machine runs a trial 2.4 times as fas
 to C the 400 still does not close: C's 608.6 is the figure there. Every free-run trial of the
 ring benches costs about 1 s a simulated ns on that machine (0.4 s here), 2.2 times as much with the replica ring, and that cost follows the
 device count and the Newton iterations a point, not the number of points: a larger maximum step saved
-nothing, nor did looser tolerances or nodesets at the operating point (design failures, bench time). The
+nothing, nor did nodesets at the operating point; a looser truncation tolerance cut the iterations but
+moved the figures (design failures, bench time). The
 flat free run (review D8) cut the tracking from the far end from 11 to 19 steps to 0 to 4, and the
 tracked bench from 148.8 to 98.7 CPU-minutes (B to C); the release bench did not fall, because its 16
 return cases of 50 ns each and the release case (70 ns) are most of it, and tracking was a few minutes

@@ -875,6 +875,22 @@ two to eight runs sharing the cores):
   over 10 to 50 ns equals that over 10 to 70 ns at tt and ss and reads 0.02 points wider at ff (47.870
   against 47.852 %): the release case now stops at 50 ns.
 
+Scratch runs at commit a6ee0f5 (the setup files of the .ci/run check of 2a3bfca; `signoff sim` of the
+ring bench, samples 1 to 3 at tt and ss, against that check; its other runs were stopped):
+
+- A 24 ps maximum step with `trtol=14` (or `trtol=10`) took 1,361 Newton iterations for a 6 ns trial
+  against 2,142 (a 24 ps step alone: 1,854 with 91 rejected points; `reltol=2e-3` with it: 1,348; Gear's
+  method: 2,897). But it moved the figures: free runs -0.67 to -0.86 MHz, spacing +0.29 to +0.79
+  degree, duty up to +0.27 points, and one sample's code (tt sample 1, 28 to 29). Not kept: the step and
+  tolerance of 12 ps and trtol 7 stay.
+- `noopiter` with a 1 TOhm shunt on every node (`gshunt=1e-12`): unlike `rshunt` alone above, no corner
+  took more iterations, since the failing first attempt is skipped as well (731, 812 and 1,503 to 404,
+  711 and 849 at tt, ss and ff). Kept for the ring decks (`doc/benches.md`, bench time, after K).
+- The `.ci/run` check of 032b06b failed on the flow bench's time-out: on 2 cores beside eight ngspice
+  runs the flow had its GDS after 19 minutes and KLayout's DRC after 20.6, and signoff stopped it at the
+  bench's 20 minutes (18.5 minutes in the check of 2a3bfca). Fix: time-outs of 40 minutes for the flow,
+  90 for the loop bench (54 to 64 minutes a corner) and 50 for the bank bench (20 to 35).
+
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
