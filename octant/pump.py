@@ -33,8 +33,11 @@ VARACTOR_STEP = 12e-12
 # The charge curve: edge errors the 200 ps step response goes through, both signs, denser near zero.
 CHARGE_ERRORS = tuple(sign * width * 1e-12 for width in (250, 170, 120, 80, 55, 35, 20, 10, 5)
                       for sign in (-1, 1)) + (0.0,)
-# The linear model needs only the curve's slope about its zero (SLOPE_SPAN): the gain bench runs these
-# points, every one within 55 ps, two steps past the span either way, of the 19 above.
+# The linear model needs only the curve's slope about its zero (SLOPE_SPAN): the gain bench runs the 11 of
+# the 19 above that lie within 55 ps. charge_figures takes the zero between the two points that straddle
+# it and the slope over the points within SLOPE_SPAN of it, and returns only when the 11 cross zero, so
+# the zero lies inside +/-55 ps; the points left out, 80 ps out or more, then lie over 25 ps from it, and
+# the zero and the slope are those the 19 give. A zero beyond that stops the bench (no crossing).
 SLOPE_ERRORS = tuple(error for error in CHARGE_ERRORS if abs(error) <= 55e-12)
 CHARGE_PRIME = 2e-9            # the pair at the static offset
 # From it to the pair under test a reference period, as in lock: at ff a gap of 5 ns added 2.6 fC to every

@@ -268,6 +268,41 @@ def test_charge_figures_of_a_curve_with_up_high():
     assert pump.charge_figures(CURVE_ERRORS, bent, 200e-6)["up_wide_a"] == pytest.approx(250e-6, rel=1e-9, abs=0)
 
 
+def figures_or_error(errors, charges):
+    try:
+        return pump.charge_figures(errors, charges, 200e-6)
+    except ValueError as error:
+        return str(error)
+
+
+@pytest.mark.parametrize("zero_ps", [-50, -30, -12, 0, 3, 17, 40, 54])
+def test_slope_points_give_the_whole_curves_zero_and_slope(zero_ps):
+    # a curve bent beyond its zero (UP 10 % high, pulses growing with width), its zero moved across the
+    # 11 points' range: they give the 19 points' zero and slope, or the same refusal (at 54 ps only two
+    # points of either set lie within 25 ps of the zero)
+    def curve(errors):
+        shifted = np.asarray(errors) - zero_ps * 1e-12
+        return np.where(shifted < 0, -220e-6, -200e-6) * shifted * (1 + np.abs(shifted) / 1e-9)
+
+    whole_errors = sorted(pump.CHARGE_ERRORS)
+    slope_errors = sorted(pump.SLOPE_ERRORS)
+    assert len(whole_errors) == 19 and len(slope_errors) == 11
+    whole = figures_or_error(whole_errors, curve(whole_errors))
+    part = figures_or_error(slope_errors, curve(slope_errors))
+    if isinstance(whole, str) or isinstance(part, str):
+        assert part == whole
+        return
+    assert part["zero_s"] == pytest.approx(whole["zero_s"], rel=1e-12, abs=0)
+    assert part["slope_a"] == pytest.approx(whole["slope_a"], rel=1e-12, abs=0)
+
+
+def test_slope_points_stop_on_a_zero_beyond_them():
+    # the whole curve's zero at 70 ps: the 11 points within 55 ps do not cross zero
+    slope = np.array(sorted(pump.SLOPE_ERRORS))
+    with pytest.raises(ValueError, match="cross zero"):
+        pump.charge_figures(slope, -200e-6 * (slope - 70e-12), 200e-6)
+
+
 @pytest.mark.parametrize("garble", ["nan", "reversed", "bump", "no_zero", "sparse", "short", "unsorted"])
 def test_charge_figures_garbled(garble):
     errors = CURVE_ERRORS.copy()

@@ -891,6 +891,28 @@ ring bench, samples 1 to 3 at tt and ss, against that check; its other runs were
   bench's 20 minutes (18.5 minutes in the check of 2a3bfca). Fix: time-outs of 40 minutes for the flow,
   90 for the loop bench (54 to 64 minutes a corner) and 50 for the bank bench (20 to 35).
 
+Scratch runs at commit 17f86f0 (the ring deck's setup files of a `signoff sim` run of the ring bench at
+tt without mismatch; a 6 ns trial at code 32 with `rusage`; runs started together so that they share the
+machine's state). None of these levers was kept.
+
+- Where a trial's time goes: 2,550 Newton iterations (2,146 in the transient, 541 points), 9.4 s of
+  analysis alone, 6.98 s of it device evaluation, 1.35 s factoring, 0.39 s solving; the session's load
+  before it 11.9 s, 11.4 s of it subcircuit and parameter expansion. The expanded deck holds 659
+  transistors, 332 resistors and 1,590 capacitors, and 31,952 model cards: every transistor carries the
+  kit's 48 size bins as cards of its own, while ngspice builds a model only for the bin each instance
+  uses (about 1,000 models in all).
+- Eight runs at once: each trial's analysis took 1.85 to 2 times its time alone (12.3 to 14.4 s against
+  6.8 s), and the load about 1.5 times. Whole runs a second, for 1, 4, 6 and 8 runs at once: 0.050,
+  0.143, 0.202 and 0.245, so eight runs at once still give the most, about five times one run.
+- `option bypass=1` (ngspice's default here is off): device evaluation 29 % shorter, but the free run
+  read 812.61 against 811.34 MHz (+0.16 %, above a tenth of the trim row's margin), as before.
+- `abstol=1e-9 vntol=1e-4`: 10 % fewer iterations, the free run within 1 ppm; the injected spacing moved
+  0.011 degree in the earlier runs above, so not kept.
+- glibc's malloc on transparent huge pages (`GLIBC_TUNABLES=glibc.malloc.hugetlb=1`; the kernel offers
+  them on madvise): the same waveforms to the last digit, and in three batches of four runs with and
+  four without, the session's load 2.5 s shorter (about 16 against 18.5 s) and the analysis the same
+  (12.4 to 12.9 s). About 2.5 s a session, some 6 CPU-minutes of a `.ci/run`: not kept.
+
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
