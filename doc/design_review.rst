@@ -527,3 +527,11 @@ come from a further reading of the fixes alone.
      - low
      - Each states what the RTL does and the bench reads.
      - documents alone
+   * - D28
+     - (project) A figure at ff moves between CI checks of the same circuits: each build of the drawn
+       ring writes its capacitors in another order, which changes the round-off and the accepted time
+       points (spacing_sys at ff 0.343 to 0.378 degree over five builds, limit 0.4).
+     - medium
+     - Not made yet: capacitors written in a fixed order by ``layout/lump_caps.py``; the figures then
+       move once within that spread.
+     - two runs on one build give equal figures (doc/failures.md, bench time); nothing checks the order

@@ -297,7 +297,7 @@ After K, two changes that leave the figures where they were:
   tracked bench (samples 1 and 2 at ss) against K: codes and tracking steps equal; free runs within
   0.3 kHz; trim, duty and tracked err within 0.0004 points; spacing within 0.0013 degree but for ff
   without mismatch (-0.017), where spacing_sys moved +0.028 degree (0.350 to 0.378) and lock_ppm -18 ppm;
-  carry_skew within 0.21 ps (ff 28.51 to 28.30 ps). The two tracked sessions at ss took 8.7 and 10.1
+  carry_skew within 0.21 ps (ff 28.51 to 28.30 ps). Those runs used another build of the drawn ring than K's, and at ff without mismatch builds alone differ by up to 0.035 degree (M, below), so the change's own share of the ff moves is not known. The two tracked sessions at ss took 8.7 and 10.1
   minutes against K's 9.9 and 11.2, with fewer runs sharing the cores, so only part of that is the
   change.
 - The gain bench's charge curve runs its 11 edge errors within 55 ps, not all 19: the open and closed
@@ -316,6 +316,33 @@ After K, two changes that leave the figures where they were:
   differed between the two. The time-outs are now 40 minutes for the flow, 90 for the
   loop and 50 for the bank bench (commit 4e4d365); the flow alone on a clean clone of 4e4d365 took 16.4
   minutes (`signoff sim`). No `.ci/run` of 4e4d365 was run.
+
+- M, commit b78a50c (L with the time-outs of 4e4d365, comments, a test and documents): 136.8 minutes
+  (120.0 of the chip's benches, 14.1 of its planted faults, 2.7 of set-up, tests and the ring's build),
+  957 CPU-minutes of user time, SIGNOFF OPEN for the chip with three of three faults caught, SIGNOFF PASS
+  for the drawn ring with its fault caught. Every figure as in J (the README's table before this check) to its printed digits, or one unit in the last (release_pulse at tt 44.06 against 44.05 %, power 31.73 against 31.72 mW), but for the loop
+  bench at ff, whose inputs (band 12, code 10, the fitted vtune) did not change: lock 6.29 against 6.18
+  ps, ring_lock 84.5 against 81.3 ppm, model_bandwidth 13.38 against 13.96 %, model_settling 3.92
+  against 3.42 %; and the ring decks at ff without mismatch: spacing_sys 0.354 against 0.373 degree,
+  carry_skew 28.30 against 28.51 ps. Each build of the drawn ring writes its capacitors in another order
+  (Magic's extraction; the same devices in the same order and the same capacitors, four lumped ones
+  1e-19 F apart): two `signoff sim` runs of the ring bench at ff without mismatch on one build read
+  spacing_sys 0.3428 degree both, against 0.3543 on M's build and 0.378 on the build of the runs after
+  K. So a figure at ff moves by up to 0.035 degree (spacing_sys) from build to build with no change to
+  the circuit, and the loop's by a few ppm and tenths of a ps, as in I. CPU-minutes a bench from each folder's first and last write: ring 276 (2.1 to
+  4.1 minutes a run), loop 176 (55.6 to 62.9; the whole deck 35.2 to 39.7 minutes), tracked 147 (8.0 to
+  12.4), release 98 (30.6 to 36.6), bank 78 (22.5 to 31.9), model 61, gain 25, carry 23, flow 15 (on 2
+  cores, 15 minutes of wall time), spur 10, vco 7, logic 2. The last run, the gain bench at ff, ended
+  the spec phase at 120.0 minutes; a greedy schedule of these minutes on eight cores in signoff's order
+  ends at about 125, and the work over eight cores at 115, so nearly all of the wall time is the work.
+
+  What a run costs on this machine (scratch runs of this stop, doc/failures.md, bench time): a ring-deck
+  trial's analysis took 1.85 to 2 times as long with eight runs on the eight cores as alone, and whole
+  runs a second grew as 0.050, 0.143, 0.202 and 0.245 for 1, 4, 6 and 8 runs at once: eight runs do about
+  five runs' work. Device evaluation of the 659 transistors is three quarters of each trial. So CI's 60
+  minutes and 400 CPU-minutes, which J met on its machine, need about 2.4 times less transistor work here
+  than M runs, with every row, corner, sample and fault kept: no solver setting tried gave that without
+  moving a figure.
 
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|

@@ -913,6 +913,16 @@ machine's state). None of these levers was kept.
   four without, the session's load 2.5 s shorter (about 16 against 18.5 s) and the analysis the same
   (12.4 to 12.9 s). About 2.5 s a session, some 6 CPU-minutes of a `.ci/run`: not kept.
 
+- Figures that move between CI checks of the same circuits (M against J and the runs after K): each
+  `make ring-build` writes the drawn ring's capacitors in another order and with other names (Magic's
+  extraction; `layout/lump_caps.py` keeps the order it is given), while the devices come in the same order
+  and the capacitors sum to the same values (four lumped ones 1e-19 F apart). Two runs on one build give
+  equal figures to the last digit (ring bench at ff without mismatch, spacing_sys 0.3428 degree twice);
+  builds read 0.3428, 0.3543 (M) and 0.378 degree, the loop at ff 6.18 and 6.29 ps and 81.3 and 84.5 ppm.
+  The order of the stamps changes the round-off, and with it the accepted time points. Not mended in this
+  stop: capacitors written in a fixed order would make the figures repeat from build to build, and every
+  figure would then move once by up to this spread, which needs a whole check to show.
+
 ## Drawn ring: stage cell (`layout/octant_ring_stage.tcl`)
 
 - The first drawing had 444 Magic DRC errors: met1 spacing where the standing resistors' vdd stubs crossed
