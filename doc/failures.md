@@ -918,7 +918,7 @@ machine's state). None of these levers was kept.
   extraction; `layout/lump_caps.py` keeps the order it is given), while the devices come in the same order
   and the capacitors sum to the same values (four lumped ones 1e-19 F apart). Two runs on one build give
   equal figures to the last digit (ring bench at ff without mismatch, spacing_sys 0.3428 degree twice);
-  builds read 0.3428, 0.3543 (M) and 0.378 degree, the loop at ff 6.18 and 6.29 ps and 81.3 and 84.5 ppm.
+  builds read 0.3428, 0.3543 (M) and 0.378 degree. The loop at ff, whose inputs did not change, read 6.18 and 6.29 ps and 81.3 and 84.5 ppm in J and M; it was not run twice on one build.
   The order of the stamps changes the round-off, and with it the accepted time points. Not mended in this
   stop: capacitors written in a fixed order would make the figures repeat from build to build, and every
   figure would then move once by up to this spread, which needs a whole check to show.
