@@ -56,9 +56,10 @@ def ring_setup(corner, code=0, replica=None, enable=False, f_drive=2 * F_RING, k
     # stepping's last step to no shunt, and ended in true gmin stepping (731 iterations at tt, code 32).
     # noopiter goes to gmin stepping at once, and a 1 Tohm shunt on every node, the size of the gmin
     # that ngspice already puts across each junction, lets that stepping end: 404 iterations, the same
-    # operating point to six digits. The ring and carry figures moved by up to 0.0013 deg and 0.06 ps,
-    # but at ff without mismatch by 0.028 deg (spacing_sys) and 0.21 ps, on another build of the drawn
-    # ring, where builds alone differ by up to 0.035 deg (doc/benches.md, bench time).
+    # operating point to six digits. Against the CI check before it, which ran another build of the
+    # drawn ring, the ring and carry figures read within 0.0013 deg and 0.06 ps, and at ff without
+    # mismatch 0.028 deg (spacing_sys) and 0.21 ps apart; builds alone differ by up to 0.035 deg there,
+    # so the change's own share is not known (doc/benches.md, bench time).
     text = corner.includes(behavioural) + ".options klu noopiter gshunt=1e-12\n"
     if replica is None:
         text += "* no replica: its bias lines end near a diode's voltage\n"

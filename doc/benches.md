@@ -297,7 +297,7 @@ After K, two changes that leave the figures where they were:
   tracked bench (samples 1 and 2 at ss) against K: codes and tracking steps equal; free runs within
   0.3 kHz; trim, duty and tracked err within 0.0004 points; spacing within 0.0013 degree but for ff
   without mismatch (-0.017), where spacing_sys moved +0.028 degree (0.350 to 0.378) and lock_ppm -18 ppm;
-  carry_skew within 0.21 ps (ff 28.51 to 28.30 ps). Those runs used another build of the drawn ring than K's, and at ff without mismatch builds alone differ by up to 0.035 degree (M, below), so the change's own share of the ff moves is not known. The two tracked sessions at ss took 8.7 and 10.1
+  carry_skew within 0.21 ps (ff 28.51 to 28.30 ps). Those runs used another build of the drawn ring than K's, and at ff without mismatch builds alone differ by up to 0.035 degree (M, below), so the change's own share of any of these moves is not known. The two tracked sessions at ss took 8.7 and 10.1
   minutes against K's 9.9 and 11.2, with fewer runs sharing the cores, so only part of that is the
   change.
 - The gain bench's charge curve runs its 11 edge errors within 55 ps, not all 19: the open and closed
@@ -329,10 +329,11 @@ After K, two changes that leave the figures where they were:
   1e-19 F apart): two `signoff sim` runs of the ring bench at ff without mismatch on one build read
   spacing_sys 0.3428 degree both, against 0.3543 on M's build and 0.378 on the build of the runs after
   K. So a figure at ff moves by up to 0.035 degree (spacing_sys) from build to build with no change to
-  the circuit, and the loop's by a few ppm and tenths of a ps, as in I. CPU-minutes a bench from each folder's first and last write: ring 276 (2.1 to
-  4.1 minutes a run), loop 176 (55.6 to 62.9; the whole deck 35.2 to 39.7 minutes), tracked 147 (8.0 to
-  12.4), release 98 (30.6 to 36.6), bank 78 (22.5 to 31.9), model 61, gain 25, carry 23, flow 15 (on 2
-  cores, 15 minutes of wall time), spur 10, vco 7, logic 2. The last run, the gain bench at ff, ended
+  the circuit, and the loop's by a few ppm and tenths of a ps, as in I. CPU-minutes a bench from each folder's first and last write, and minutes a run: ring 276 (93 runs,
+  2.1 to 4.1), loop 176 (55.6 to 62.9; the whole deck 35.2 to 39.7 minutes), tracked 147 (15 runs, 8.0
+  to 12.4), release 98 (30.6 to 36.6), bank 78 (22.5 to 31.9), model 61 (17.8 to 22.8), gain 25 (8.1
+  to 8.7), carry 23 (7.2 to 8.4), flow 15 (one run on 2 cores, 15.0), spur 10 (2.8 to 3.8), vco 7 (2.0
+  to 2.4), logic 2 (1.8). The last run, the gain bench at ff, ended
   the spec phase at 120.0 minutes; a greedy schedule of these minutes on eight cores in signoff's order
   ends at about 125, and the work over eight cores at 115, so nearly all of the wall time is the work.
 

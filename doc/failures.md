@@ -885,7 +885,7 @@ ring bench, samples 1 to 3 at tt and ss, against that check; its other runs were
   tolerance of 12 ps and trtol 7 stay.
 - `noopiter` with a 1 TOhm shunt on every node (`gshunt=1e-12`): unlike `rshunt` alone above, no corner
   took more iterations, since the failing first attempt is skipped as well (731, 812 and 1,503 to 404,
-  711 and 849 at tt, ss and ff). Kept for the ring decks (`doc/benches.md`, bench time, after K).
+  711 and 849 at tt, ss and ff). Kept for the ring decks (`doc/benches.md`, bench time, after K); its figures were compared on another build of the drawn ring, whose capacitor order alone moves them at ff (below).
 - The `.ci/run` check of 032b06b failed on the flow bench's time-out: on 2 cores beside eight ngspice
   runs the flow had its GDS after 19 minutes and KLayout's DRC after 20.6, and signoff stopped it at the
   bench's 20 minutes (18.5 minutes in the check of 2a3bfca). Fix: time-outs of 40 minutes for the flow,

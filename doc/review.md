@@ -75,6 +75,6 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D18 (project) signoff's extraction lists every device | `layout/extract.sh`: merged devices, small couplings to vss | ring_alone on both extractions; `tests/test_lump_caps.py` | done |
 | D19 (project) a slip in the drawn ring's script | the sign-off's DRC and LVS of `signoff/ring.toml` | planted fault `tests/faults/bank_pattern_typo.patch` (a typo in the bank's pattern) fails lvs | caught (`signoff run signoff/ring.toml` on the clone of d7143fa: SIGNOFF PASS) |
 | D26 (project) decoded requests into the detector's synchronisers | `measure`, `cp_request` and `inj_request` as flops on `clk_ref` in `octant_logic` | the logic bench (18 tests with the extra cycle); no test sees the glitch, since the cocotb bench has no gate delays and STA false-paths the synchroniser | fixed |
-| D27 (project) documents that disagreed with the RTL and the benches: the pump trim table, `pd` called power-down, release_drift called the released ring's deviation | none in the design; each document states what the RTL does and what the bench reads | documents alone: `doc/logic.md` against `octant_logic`'s `pump_trim` and `ICP_TRIM` in `octant/rules.py`; the release bench's `held_codes` for release_drift | fixed in the documents; no bench holds the chip with `pd` high |
+| D27 (project) documents that disagreed with the RTL and the benches: the pump trim table, `pd` called power-down, release_drift called the released ring's deviation | none in the design; each document states what the RTL does and what the bench reads | documents alone: `doc/logic.md` against `octant_logic`'s `pump_trim` and `ICP_TRIM` in `octant/rules.py`; the release bench's `held_codes` for release_drift | fixed in the documents; no bench holds the chip with `pd` high; the released ring's frequency, which the row release_drift asks for, is not measured (`signoff/pending`, release_drift_released) |
 | D28 (project) a figure at ff moves between CI checks of the same circuits, through the drawn ring's capacitor order | not made: capacitors written in a fixed order by `layout/lump_caps.py` | two `signoff sim` runs on one build against M's build (doc/failures.md, bench time) | open: spacing_sys at ff 0.343 to 0.378 degree over five builds, the loop at ff 6.18 to 6.29 ps and 81.3 to 84.5 ppm |
 | (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
