@@ -127,11 +127,14 @@ pytest: venv
 	python3 -m pytest -q tests
 
 # both configurations at once: the drawn ring's is short and takes two cores beside the chip's; each
-# verdict is printed whole, and the target fails if either fails
+# verdict is printed whole, and the target fails if either fails. The chip's runs nine benches at a time
+# on eight cores: signoff gives each of the three planted faults a third of them, so each fault reruns
+# its bench at all three corners at once (with eight, two corners and then the third).
+SIGNOFF_JOBS ?= 9
 signoff: venv ring-build
 	@mkdir -p build
 	signoff run signoff/ring.toml -j 2 > build/signoff_ring.log 2>&1 & ring=$$!; \
-		signoff run signoff/octant.toml; chip=$$?; \
+		signoff run signoff/octant.toml -j $(SIGNOFF_JOBS); chip=$$?; \
 		wait $$ring; drawn=$$?; \
 		cat build/signoff_ring.log; \
 		test $$chip -eq 0 && test $$drawn -eq 0

@@ -6,8 +6,16 @@ from octant.spice import Corner
 
 COLD = -40.0
 HOT = 125.0
-INJECT_STOP = 25e-9
-INJECT_WINDOW = (15e-9, 25e-9)
+# The ring injected at 800 MHz (rows spacing, duty and tracked_spacing, with mismatch): 20 ns, read from
+# 12 to 20 ns. Read so from the 25 ns runs of the .ci/run check at commit b78a50c in place of 15 to 25 ns,
+# the spacing moved -0.058 to +0.086 deg and the duty -0.012 to +0.014 points over its 93 ring runs (worst
+# spacing at ff 2.636 to 2.682 deg, limit 4), the tracked spacing -0.030 to +0.011 deg over its 15.
+INJECT_STOP = 20e-9
+INJECT_WINDOW = (12e-9, 20e-9)
+# The ring injected at its own free run without mismatch (row spacing_sys, limit 0.4 deg) keeps 25 ns
+# read from 15 ns: at ff the same waveforms read 0.352 deg from 15 to 25 ns and 0.380 from 12 to 20.
+SYS_STOP = 25e-9
+SYS_WINDOW = (15e-9, 25e-9)
 TRACK_PERIODS = 64
 # In tracking, a decision trial stands only for a replica more than this far from the frequency that
 # counts the target; nearer, the code is simulated in full. 3 % is six times SHORT_ERROR and over two
@@ -155,15 +163,15 @@ def tracking_rule(free, target):
     return step
 
 
-def injected_figures(ring, code, f_ring, level):
+def injected_figures(ring, code, f_ring, level, stop=INJECT_STOP, window=INJECT_WINDOW):
     """Spacing and duty of the buffered phases with the ring injected at f_ring."""
-    data = ring.injected(code, f_ring, INJECT_STOP)
-    edges = trials.phase_edges(data, *INJECT_WINDOW, level)
+    data = ring.injected(code, f_ring, stop)
+    edges = trials.phase_edges(data, *window, level)
     return {
         "spacing_err_deg": measure.spacing_errors(edges, 1 / f_ring),
-        "duty_err_pct": max(measure.duty_error(data["time"], data["v(%s)" % name], level, *INJECT_WINDOW)
+        "duty_err_pct": max(measure.duty_error(data["time"], data["v(%s)" % name], level, *window)
                             for name in trials.PHASES),
-        "lock_ppm": 1e6 * (trials.ring_frequency(data, *INJECT_WINDOW, level) / f_ring - 1),
+        "lock_ppm": 1e6 * (trials.ring_frequency(data, *window, level) / f_ring - 1),
     }
 
 
@@ -179,7 +187,8 @@ def trimmed(corner):
                    "trim_err_pct": abs(measure.frequency_offset_pct(frequency, trials.F_RING))}
         figures.update(injected_figures(ring, code, trials.F_RING, level))
         if not corner.seed:
-            figures["spacing_sys_deg"] = injected_figures(ring, code, frequency, level)["spacing_err_deg"]
+            figures["spacing_sys_deg"] = injected_figures(ring, code, frequency, level, SYS_STOP,
+                                                         SYS_WINDOW)["spacing_err_deg"]
         figures["minutes"] = ring.session.seconds / 60
     return figures
 
