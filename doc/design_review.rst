@@ -535,3 +535,15 @@ come from a further reading of the fixes alone.
      - Not made yet: capacitors written in a fixed order by ``layout/lump_caps.py``; the figures then
        move once within that spread.
      - two runs on one build give equal figures (doc/failures.md, bench time); nothing checks the order
+   * - D29
+     - (project) With injection off the free ring is still pulled by the CML divider (through the off
+       injection pair or the shared bias lines, not found): the ring deck drives the divider as in
+       lock while ``inj_en`` is low, and at tt, code 29, stage 1's frequency in
+       4 ns windows swung from +0.05 to -0.39 % of its 4 to 10 ns reading over 80 ns, with the beat of
+       the ring and the divider's 800 MHz; with the drive at 1.7 GHz the 4 to 10 ns reading fell 0.32 %
+       and the swing followed the beat with 850 MHz. Every free-run figure is read at one phase of that
+       beat, and the swing is more than the trim and bank_step rows' margins.
+     - high
+     - Not made yet. First the path (the injection pair's off state, the bias lines), then either the
+       coupling cut or the logic's count and the benches' windows spanning whole beats.
+     - scratch runs of the ring deck (doc/failures.md, bench time); no bench or row covers it

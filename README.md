@@ -44,12 +44,12 @@ the project's own (`signoff/octant.toml`).
 
 | row | limit | tt | ss | ff | ring | status |
 |---|---|---|---|---|---|---|
-| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 7.47 ps | 16.80 ps | 6.29 ps | extracted | met |
-| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 24.2 ppm | 40.1 ppm | 84.5 ppm | extracted | met |
+| lock: worst edge error, cycles 36 to 40 (`loop.lock_err_ps`) | <= 20 ps | 7.47 ps | 16.80 ps | 6.08 ps | extracted | met |
+| ring_lock: ring frequency, last 5 cycles (`loop.ring_err_ppm`) | <= 100 ppm | 24.2 ppm | 40.1 ppm | 84.1 ppm | extracted | met |
 | lock_tt, ring_lock_tt: the same at tt | <= 20 ps, <= 100 ppm | 7.47 ps, 24.2 ppm | | | extracted | met |
 | power, every phase loaded, replica ring included (`loop.power_mw`) | <= 45 mW | 31.73 mW | | | extracted | met |
-| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.78 % | 8.65 % | 13.38 % | extracted | met |
-| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 4.27 % | 33.75 % | 3.92 % | extracted | not met at ss, pending |
+| model_bandwidth: bandwidth, model against transistors (`loop.bw_err_pct`) | <= 20 % | 2.78 % | 8.65 % | 13.40 % | extracted | met |
+| model_settling: settling time, model against transistors (`loop.settle_err_pct`) | <= 20 % | 4.27 % | 33.75 % | 3.48 % | extracted | not met at ss, pending |
 | bandwidth_transistors: the model's bandwidth at the gain fitted to the whole deck's step response (`loop.bw_transistor_mhz`) | 1.4 to 2.6 MHz | 2.50 MHz | 2.38 MHz | 2.14 MHz | extracted | met |
 | bandwidth, model (`model.bw_mhz`) | 1.4 to 2.6 MHz | 2.43 MHz | 2.59 MHz | 2.43 MHz | extracted | met |
 | jitter, 10 kHz to 100 MHz, estimate from simulated device noise (`model.jitter_ps`) | <= 2 ps | 0.55 ps | 0.58 ps | 0.77 ps | extracted | met |
@@ -57,8 +57,8 @@ the project's own (`signoff/octant.toml`).
 | band_centre: varactor range spare at the searched band (`vco.spare_pct`) | >= 20 % | 40.4 % | 30.6 % | 44.1 % | none | met |
 | bank_step (`bank.step_max_pct`) | <= 1.5 % | 1.36 % | 1.39 % | 1.28 % | extracted | met |
 | trim, worst of 30 samples (`ring.trim_err_pct`) | <= 0.75 % | 0.43 % | 0.46 % | 0.57 % | extracted | met |
-| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.20 deg | 1.97 deg | 2.64 deg | extracted | met |
-| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.20 deg | 1.97 deg | 2.64 deg | extracted | printed only |
+| spacing, worst of 30 samples (`ring.spacing_err_deg`) | <= 4 deg | 2.21 deg | 1.97 deg | 2.68 deg | extracted | met |
+| spacing_stretch (`ring.spacing_err_deg`) | <= 2 deg, stretch | 2.21 deg | 1.97 deg | 2.68 deg | extracted | printed only |
 | duty, worst of 30 samples (`ring.duty_err_pct`) | <= 3 % | 0.86 % | 1.52 % | 2.76 % | extracted | met |
 | release_pulse: narrowest pulse, release and 16 return phases (`release.min_pulse_pct`) | >= 40 % | 44.06 % | 45.49 % | 41.97 % | extracted | met |
 | release_drift: free-run offset of the held code, from a free-run trial; the released ring's frequency swings about it after a release, which this figure does not include (`release.drift_pct`) | <= 2 % | 0.43 % | 0.10 % | 0.13 % | extracted | met |
@@ -70,30 +70,33 @@ the project's own (`signoff/octant.toml`).
 | the drawn ring's DRC (Magic, KLayout), LVS (netgen) and extraction (`signoff/ring.toml`) | clean | 108,912 um2 | | | drawn | met |
 | known-answer tests of the measurements, rules, model, plant, extraction, datasheet and sweeps (pytest) | every measurement | 482 passed | | | | met |
 | tracked_trim: tracked free run, worst of 5 samples (`tracked.err_pct`) | <= 0.75 % | 0.52 % | 2.03 % | 0.73 % | extracted | not met at ss, pending |
-| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.71 deg | 1.68 deg | 2.82 deg | extracted | met |
+| tracked_spacing: injected at the tracked code, worst of 5 (`tracked.spacing_err_deg`) | <= 4 deg | 1.72 deg | 1.68 deg | 2.82 deg | extracted | met |
 | carry_pulse: narrowest pulse across the carry steps (`carry.min_pulse_pct`) | >= 40 % | 49.03 % | 48.27 % | 47.76 % | extracted | met |
 | carry_skew: bank gates' spread at a carry step (`carry.gate_skew_ps`) | <= 50 ps | 21.8 ps | 26.0 ps | 28.3 ps | extracted | met |
 | ring_slope: free run's slope at the code nearest 800 MHz (`bank.slope_pct_per_c`) | <= 0.03 %/C | 0.0172 %/C | 0.0097 %/C | 0.0297 %/C | extracted | met |
 | bank_top, bank_bottom: margins at codes 63 and 0 (`bank.margin_*_pct`) | >= 5 % | 27.5 %, 28.0 % | 7.42 %, 41.3 % | 53.6 %, 11.2 % | extracted | met |
-| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.30 deg | 0.67 deg | 0.35 deg | extracted | not met at ss, pending |
+| spacing_sys: no mismatch, injected at its own free run (`ring.spacing_sys_deg`) | <= 0.4 deg | 0.30 deg | 0.67 deg | 0.37 deg | extracted | not met at ss, pending |
 | phase_margin, peaking: the loop model's open and closed loop (`gain.phase_margin_deg`, `gain.peaking_db`) | > 45 deg, < 2.8 dB | 57.6 deg, 2.07 dB | 58.1 deg, 1.65 dB | 55.0 deg, 2.55 dB | extracted | met |
 
-The rows' figures come from `.ci/run` on a clean clone of commit b78a50c with an empty HOME (run M of
-`doc/benches.md`): 136.8 minutes on eight cores here (120 of the chip's benches, 14.1 of its planted
-faults, the drawn ring's configuration beside them), 957 CPU-minutes, SIGNOFF OPEN for the chip (the
-three rows above that are not met stand in `signoff/pending`) and SIGNOFF PASS for the drawn ring. The same
-work took 45.2 minutes and 295.5 CPU-minutes in the check of commit 3028c5d on the machine of the earlier
-stops, so CI's 60 minutes hold there and not here (`doc/benches.md`, bench time). All four planted faults
-were caught: `ring_search_no_neighbour` by the logic row (8 failures), `minimum_bank_drivers` by carry_skew
-(2748 to 3386 ps), `half_width_pump_reference` by peaking (3.87 dB at ff) and `bank_pattern_typo` by the
-drawn ring's LVS. Jitter figures are estimates from simulated device noise (`doc/model.md`). The loop's
-figures by corner in that check:
+The rows' figures come from `.ci/run` on a clean clone of commit 7af5c88 with an empty HOME (run N of
+`doc/benches.md`): 116.4 minutes on eight cores here (105.8 of the chip's benches, 8.9 of its planted
+faults, the drawn ring's configuration beside them), 864 CPU-minutes, SIGNOFF OPEN for the chip (the
+three rows above that are not met stand in `signoff/pending`) and SIGNOFF PASS for the drawn ring. CI's
+60 minutes and 400 CPU-minutes are not met on this machine; the check of commit 3028c5d took 45.2
+minutes and 295.5 CPU-minutes on the machine of the earlier stops (`doc/benches.md`, bench time). All
+four planted faults were caught: `ring_search_no_neighbour` by the logic row (8 failures),
+`minimum_bank_drivers` by carry_skew (2748 to 3386 ps), `half_width_pump_reference` by peaking (3.87 dB
+at ff) and `bank_pattern_typo` by the drawn ring's LVS. Jitter figures are estimates from simulated device
+noise (`doc/model.md`). The free-run figures (trim, bank_step, ring_slope, bank_top, bank_bottom,
+tracked_trim, release_drift) each read one 6 ns window of a ring that the CML divider still pulls with
+injection off, at one phase of a beat whose swing is about 0.4 % of the frequency (review D29, open).
+The loop's figures by corner in that check:
 
 | corner | band code | ring code | vtune | Kvco (band fit) | loop spacing error | loop duty error | whole deck on one thread | loop bench | replica ring power |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 31 | 0.847 V | 83.4 MHz/V | 0.34 deg | 0.39 % | 36.6 min | 57.5 min | 8.5 mW |
-| ss | 3 | 52 | 0.701 V | 80.7 MHz/V | 0.80 deg | 0.98 % | 35.2 min | 55.6 min | 8.3 mW |
-| ff | 12 | 10 | 1.035 V | 79.3 MHz/V | 0.50 deg | 1.75 % | 39.7 min | 62.8 min | 9.3 mW |
+| tt | 7 | 31 | 0.847 V | 83.4 MHz/V | 0.34 deg | 0.39 % | 34.0 min | 54.3 min | 8.5 mW |
+| ss | 3 | 52 | 0.701 V | 80.7 MHz/V | 0.80 deg | 0.98 % | 33.9 min | 54.2 min | 8.3 mW |
+| ff | 12 | 10 | 1.035 V | 79.3 MHz/V | 0.49 deg | 1.75 % | 38.7 min | 61.9 min | 9.3 mW |
 
 The whole deck leaves the replica ring out, because with it the deck ran 40 minutes at tt on one thread (on
 the machine of the earlier stops); the replica's power, taken from a run of its own at the searched code,

@@ -72,7 +72,11 @@ the tracked ring and the carry steps.
 A mismatch sample is one ngspice session: the scripts keep the session open and change codes, the enable,
 the drive and the temperature with `alter` and `option temp`, so every trial of a sample sees the same
 devices. A free-run trial runs 10 ns and takes the frequency of stage 1 from 4 to 10 ns. Every figure
-comes from such full trials.
+comes from such full trials. A run injected at 800 MHz (the spacing, duty and tracked_spacing rows)
+runs 20 ns and reads the buffered phases from 12 to 20 ns; the run injected at the ring's own free run
+without mismatch (spacing_sys) runs 25 ns and reads from 15 ns (bench time, below). With injection off
+the ring deck still drives the CML divider, and the free ring beats with it (review D29): a free-run
+figure is read at one phase of that beat.
 
 A decision trial runs 6 ns and takes the frequency from 2.5 to 6 ns, which reads 0.0 to +0.32 % above
 the full trial (`doc/failures.md`, bench time). The ring, tracked and release benches, and the loop
@@ -191,8 +195,8 @@ Deck minutes were taken with up to ten runs sharing eight cores. lock_err_ps in 
 
 ## Bench time
 
-signoff runs eight benches at once on eight cores, so CI's wall time is about the sum of the runs'
-minutes over eight, plus the planted faults after them, and the longest run (the loop bench) bounds it
+signoff runs nine benches at once on eight cores (eight before N), so CI's wall time is about the sum of
+the runs' minutes over the cores, plus the planted faults after them, and the longest run (the loop bench) bounds it
 from below. Minutes below were taken with eight runs sharing eight cores, each run's from the first and
 last write in its folder. Seven runs of `.ci/run`, each on a clean clone with an empty HOME:
 
@@ -344,6 +348,27 @@ After K, two changes that leave the figures where they were:
   minutes and 400 CPU-minutes, which J met on its machine, need about 2.4 times less transistor work here
   than M runs, with every row, corner, sample and fault kept: no solver setting tried gave that without
   moving a figure.
+
+- N, commit 7af5c88 (M with the ring injected at 800 MHz for 20 ns and read from 12 ns, spacing_sys's run
+  kept at 25 ns from 15, and the chip's configuration run nine benches at a time): 116.4 minutes (105.8
+  of the chip's benches, 8.9 of its planted faults, the rest set-up, tests and the ring's build), 864
+  CPU-minutes of user time against M's 957, SIGNOFF OPEN for the chip with three of three faults caught
+  (logic 8 failures, carry_skew 2748 to 3386 ps, peaking 3.87 dB at ff), SIGNOFF PASS for the drawn ring
+  with its fault caught. Figures against M: the spacing's worst 2.208, 1.973 and 2.682 degrees at tt, ss
+  and ff against 2.204, 1.974 and 2.636, the duty's 0.860, 1.518 and 2.762 % against 0.858, 1.518 and
+  2.762, tracked_spacing 1.722 degrees at tt against 1.711, each as the 12 to 20 ns window of M's own
+  waveforms had read (`octant/ring.py`); at ff, from the drawn ring's build (D28), spacing_sys 0.372
+  against 0.354 degree, lock 6.08 against 6.29 ps, ring_lock 84.1 against 84.5 ppm, model_settling 3.48
+  against 3.92 %, model_bandwidth 13.40 against 13.38 %; every other row's figure as in M. Each planted
+  fault's three corners ran at once, so the faults phase took 534 s against M's 847. CPU-minutes a bench
+  from each folder's first and last write (nine runs sharing eight cores), and minutes a run: ring 260 (93
+  runs, 2.2 to 4.0), loop 171 (54.2 to 62.0; the whole deck 33.9 to 38.7 minutes), tracked 163 (15 runs,
+  8.7 to 14.5), release 111 (35.1 to 39.7), bank 80 (23.6 to 31.4), model 60 (18.7 to 21.9), flow 20 (one
+  run on 2 cores, 20.4), carry 20 (5.9 to 7.1), gain 15 (4.7 to 5.7), spur 11 (3.4 to 4.4), vco 6 (2.1 to
+  2.2), logic 2 (2.0). The shorter injected runs cut about 7 % of the ring bench's simulated time and 4 %
+  of the tracked bench's, some 25 CPU-minutes at M's rates, of the 93 by which user time fell from M; the
+  rest is not this commit's changes, so the machine's speed or load differed between the two checks as
+  well. 116.4 minutes is still over CI's 60 and near the 120 that CI allows on a machine like this one.
 
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
