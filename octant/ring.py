@@ -13,7 +13,7 @@ HOT = 125.0
 INJECT_STOP = 20e-9
 INJECT_WINDOW = (12e-9, 20e-9)
 # The ring injected at its own free run without mismatch (row spacing_sys, limit 0.4 deg) keeps 25 ns
-# read from 15 ns: at ff the same waveforms read 0.352 deg from 15 to 25 ns and 0.380 from 12 to 20.
+# read from 15 ns: at ff the same waveforms read 0.354 deg from 15 to 25 ns and 0.377 from 12 to 20.
 SYS_STOP = 25e-9
 SYS_WINDOW = (15e-9, 25e-9)
 TRACK_PERIODS = 64

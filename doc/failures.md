@@ -924,16 +924,15 @@ machine's state). None of these levers was kept.
   figure would then move once by up to this spread, which needs a whole check to show.
 
 Scratch runs at commit 1f4f1ee, for CI's time on this machine (the `.ci/run` check M at b78a50c took
-136.8 minutes, over the 120 that CI allows). The ring deck's batch runs used the setup files and
-signoff's `.spiceinit` of a `signoff sim` run of the ring bench at tt; the figures read from M's
-waveforms are exact for a shorter stop, since a transient's first part does not depend on its stop.
+136.8 minutes, over the 120 that CI allows). The ring deck's batch runs used the setup files of a
+`signoff sim` run of the ring bench at tt, most of them signoff's `.spiceinit` as well (without it a
+nominal run read stage 1's period the same to seven digits); the figures read from M's waveforms are
+exact for a shorter stop, since a transient's first part does not depend on its stop.
 
 - With signoff's `.spiceinit` (compatibility `hs a`) the ring deck's load took 1.6 to 3.1 s of
-  subcircuit and parameter expansion, against 11 to 15 s without it, which the 11.4 s above
-  matches. With a mismatch sample's header, ngspice's default mode drew other devices (stage
-  1's period at 10 ns 1.2296 against 1.2081 ns), so the mode is signoff's to set and stays as it is.
-- Eight batch ring trials at once: 9.5 to 14.3 s of analysis against 8.3 s alone; one trial beside
-  seven busy loops of `yes` took 8.9 s. The slowdown is the runs' shared memory, not the clock.
+  subcircuit and parameter expansion, against 11 to 16 s without it, which the 11.4 s above
+  matches. With a mismatch sample's header, ngspice's default mode drew other devices (one
+  period of stage 1 read 1.2296 against 1.2081 ns), so the mode is signoff's to set and stays as it is.
 - Newton iterations do not follow the tolerances: `reltol=2e-3`, `abstol=1e-10`, `vntol=1e-5`,
   `chgtol=1e-13`, `itl4=100` and `gmin=1e-15` took 2,031 to 2,146 iterations for a 6 ns trial against
   2,146. A maximum step of 24 ps took 3,143 iterations for 10 ns against 3,566 (565 points against 867)
@@ -941,12 +940,13 @@ waveforms are exact for a shorter stop, since a transient's first part does not 
   stepping and `itl1=300` all took more iterations than the 404 of `noopiter` with the shunt;
   `gminfactor=30` and `1000` took 302 and 287, not checked further (about 3 % of a ring session).
 - A trial stopped at 6 ns (`stop when time > 6e-9`) and resumed equals a 6 ns decision trial to the last
-  digit up to 6 ns, and its 4 to 10 ns frequency reads 6e-7 of the uninterrupted trial's. But in M only
-  8 of the 93 ring sessions (7 of the 15 tracked, 1 of the 3 release sessions) ran a code first as a
-  decision trial and then in full, so resuming would save about 50 ns of the ring bench's 6,800: not built.
+  digit up to 6 ns, and its 4 to 10 ns frequency reads 6e-7 off the uninterrupted trial's. But in M only
+  8 codes in the 93 ring sessions (7 in the 15 tracked, 1 in the 3 release sessions) ran first as a
+  decision trial and then in full, so resuming would save about 50 ns of the ring bench's some 6,900:
+  not built.
 - Shorter free-run windows on M's waveforms: 4 to 8.5 ns against 4 to 10 ns moved the ring bench's 258
   full trials by -0.002 to +0.012 %, but codes far from 800 MHz in the bank, carry and model benches by
-  -0.19 to +0.15 % (the beat below), so the full trial keeps its 10 ns. A decision level at 4.5 ns
+  -0.11 to +0.15 % (likely the beat below), so the full trial keeps its 10 ns. A decision level at 4.5 ns
   (2.0 to 4.5 ns) read -0.09 to +0.81 % against the full trial for codes within 15 % of 800 MHz: no
   shorter level than the 6 ns trial's.
 - A code step on a running free ring (32 to 29 at 10 ns, tt) read 11 to 17 ns -0.57 % against a trial
@@ -954,8 +954,8 @@ waveforms are exact for a shorter stop, since a transient's first part does not 
 - The ring injected at 800 MHz read from 12 to 20 ns in place of 15 to 25 ns (M's waveforms, every ring
   and tracked session): kept (`octant/ring.py`, INJECT_WINDOW, and doc/benches.md, bench time). From
   10 to 16 ns moved a spacing by -0.16 degree, more than a tenth of the spacing row's margin at ff;
-  spacing_sys at ff read 0.352 degree from 15 to 25 ns, 0.380 from 12 to 20, 0.314 from 15 to 20 and
-  0.390 from 10 to 20, so its run keeps 25 ns.
+  spacing_sys at ff read 0.354 degree from 15 to 25 ns, 0.377 from 12 to 20, 0.312 from 15 to 20 and
+  0.387 from 10 to 20, so its run keeps 25 ns.
 - `signoff run --only faults -j 9` started each planted fault's bench at its three corners at once
   (with eight, two corners and then the third), and then a clean run of the spec to compare with, which
   was stopped. `make signoff` now runs the chip's configuration with nine benches at a time.
@@ -966,7 +966,8 @@ waveforms are exact for a shorter stop, since a transient's first part does not 
   ring deck drives at 1.6 GHz as in lock while `inj_en` is low; whether through the off injection pair
   or the bias lines the two share was not found. One 80 ns trial at tt, code 29,
   without mismatch read stage 1 at 788.73 MHz from 4 to 10 ns, and in 4 ns windows after it from +0.05
-  to -0.39 % of that, a swing of about 80 ns, the beat of the ring with the divider's 800 MHz (11.3 MHz).
+  to -0.39 % of that, a slow swing of about one beat of the ring with the divider's 800 MHz (11.3 MHz,
+  88 ns) over the 80 ns.
   With the drive at 1.7 GHz the same trial read 786.24 MHz from 4 to 10 ns (-0.32 %) and swung from
   -0.06 to +0.33 % with a period of about 16 ns, the beat with 850 MHz (64 MHz). So every free-run
   figure is read at some phase of a beat whose swing is about 0.4 % of the frequency, more than the
