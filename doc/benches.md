@@ -367,8 +367,8 @@ After K, two changes that leave the figures where they were:
   run on 2 cores, 20.4), carry 20 (5.9 to 7.1), gain 15 (4.7 to 5.7), spur 11 (3.4 to 4.4), vco 6 (2.1 to
   2.2), logic 2 (2.0). The shorter injected runs cut about 7 % of the ring bench's simulated time and 4 %
   of the tracked bench's, some 25 CPU-minutes at M's rates, of the 93 by which user time fell from M; the
-  rest is not this commit's changes, so the machine's speed or load differed between the two checks as
-  well. 116.4 minutes is still over CI's 60 and near the 120 that CI allows on a machine like this one.
+  rest is not explained by this commit's changes (a ninth run adds contention, not less), so the
+  machine's speed or load differed between the two checks as well. 116.4 minutes is still over CI's 60 and near the 120 that CI allows on a machine like this one.
 
 | bench | runs | A: minutes a run | A: CPU-min | B: minutes a run | B: CPU-min | C: minutes a run | C: CPU-min | D: minutes a run | D: CPU-min | E: minutes a run | E: CPU-min | F: minutes a run | F: CPU-min | G: minutes a run | G: CPU-min | budget, CPU-min |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
