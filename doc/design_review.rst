@@ -546,4 +546,5 @@ come from a further reading of the fixes alone.
      - high
      - Not made yet. First the path (the injection pair's off state, the bias lines), then either the
        coupling cut or the logic's count and the benches' windows spanning whole beats.
-     - scratch runs of the ring deck (doc/failures.md, bench time); no bench or row covers it
+     - scratch runs of the ring deck at commit 1f4f1ee (doc/failures.md, bench time); no bench or row
+       covers it

@@ -77,5 +77,5 @@ The failing cases themselves are kept in `doc/design_review.rst`.
 | D26 (project) decoded requests into the detector's synchronisers | `measure`, `cp_request` and `inj_request` as flops on `clk_ref` in `octant_logic` | the logic bench (18 tests with the extra cycle); no test sees the glitch, since the cocotb bench has no gate delays and STA false-paths the synchroniser | fixed |
 | D27 (project) documents that disagreed with the RTL and the benches: the pump trim table, `pd` called power-down, release_drift called the released ring's deviation | none in the design; each document states what the RTL does and what the bench reads | documents alone: `doc/logic.md` against `octant_logic`'s `pump_trim` and `ICP_TRIM` in `octant/rules.py`; the release bench's `held_codes` for release_drift | fixed in the documents; no bench holds the chip with `pd` high; the released ring's frequency, which the row release_drift asks for, is not measured (`signoff/pending`, release_drift_released) |
 | D28 (project) a figure at ff moves between CI checks of the same circuits, through the drawn ring's capacitor order | not made: capacitors written in a fixed order by `layout/lump_caps.py` | two `signoff sim` runs on one build against M's build (doc/failures.md, bench time) | open: spacing_sys at ff 0.343 to 0.378 degree over five builds, the loop at ff 6.18 to 6.29 ps and 81.3 to 84.5 ppm |
-| D29 (project) with injection off the free ring is still pulled by the CML divider (path not found): its frequency swings about 0.4 % with the beat of the ring and the divided drive, and the benches' free runs read one phase of it | not made | scratch runs of the ring deck (doc/failures.md, bench time); no bench or row covers it | open: at tt, code 29, +0.05 to -0.39 % over 80 ns in 4 ns windows; the 4 to 10 ns reading 0.32 % lower with the drive at 1.7 GHz |
+| D29 (project) with injection off the free ring is still pulled by the CML divider (path not found): its frequency swings about 0.4 % with the beat of the ring and the divided drive, and the benches' free runs read one phase of it | not made | scratch runs of the ring deck at commit 1f4f1ee (doc/failures.md, bench time); no bench or row covers it | open: at tt, code 29, +0.05 to -0.39 % over 80 ns in 4 ns windows; the 4 to 10 ns reading 0.32 % lower with the drive at 1.7 GHz |
 | (project) the drawn ring's eight nodes carry unequal wiring | the ring folded, the control cell's o1 and o4 taps straight up from its top row, matching wire on o2 and o3 (doc/layout.md) | `python3 -m octant.node_caps` on the extraction; then the ring's spacing rows on the extracted ring | balanced at 118 fF within 0.9 fF (was 180, 103, 103 and 200 fF); the spacing rows on the extracted ring not run yet |
